@@ -1,0 +1,54 @@
+"""The cell catalogue: each cell's logic function, ports and kit equivalents.
+
+One entry per cell; the schematic, layout, characterisation, Verilog and datasheets read
+their pin lists and truth tables from here.
+"""
+from dataclasses import dataclass, field
+from itertools import product
+from typing import Callable
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    style: str                      # "asdc", "asdd" or "dcvs"
+    inputs: tuple[str, ...]         # dual-rail logical inputs, e.g. ("A", "B")
+    outputs: tuple[str, ...]        # dual-rail logical outputs, e.g. ("Y",)
+    func: Callable[..., tuple]      # logical inputs (0/1) -> logical outputs (0/1)
+    kit_equiv: tuple[str, ...]      # kit cells giving both rails
+    description: str = ""
+    extra_inputs: tuple[str, ...] = field(default=())   # single-rail inputs (RESET, CLK)
+
+    @property
+    def ports(self) -> list[str]:
+        """Subcircuit port order: dual-rail inputs, extras, outputs, supplies."""
+        p = [f"{n}_{r}" for n in self.inputs for r in "TF"]
+        p += list(self.extra_inputs)
+        p += [f"{n}_{r}" for n in self.outputs for r in "TF"]
+        return p + ["VDD", "VSS"]
+
+    @property
+    def input_pins(self) -> list[str]:
+        return [f"{n}_{r}" for n in self.inputs for r in "TF"] + list(self.extra_inputs)
+
+    @property
+    def output_pins(self) -> list[str]:
+        return [f"{n}_{r}" for n in self.outputs for r in "TF"]
+
+    def valid_vectors(self):
+        """Every valid logical input combination with its logical outputs."""
+        for bits in product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, bits)), dict(zip(self.outputs, self.func(*bits)))
+
+    @staticmethod
+    def rails(value: int) -> tuple[int, int]:
+        """Logical value -> (T, F) rail levels: 0 -> (0,1), 1 -> (1,0)."""
+        return (1, 0) if value else (0, 1)
+
+
+CELLS = {
+    "asdc_and2_1": CellSpec(
+        "asdc_and2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a & b,),
+        ("sg13g2_and2_1", "sg13g2_or2_1"),
+        "ASD-CMOS dual-rail AND2 (NAND2 with output rails swapped)"),
+}

@@ -1,0 +1,1 @@
+"""klayout.db layout generators: frame, device placement, pins, one generator per cell family."""

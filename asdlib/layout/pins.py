@@ -1,0 +1,101 @@
+"""Pin shapes and router access for a cell: Metal1 pin rectangles on 8/0 + 8/2, labels on
+8/25, and `grow_access`, which adds Metal1 bars so each signal pin encloses a Via1 landing at
+a point of both routing grids (tech LEF and ORFS make_tracks, from asdlib.template).
+Input: the cell's Metal1 per net (klayout.db Regions); output: shapes in the cell."""
+import klayout.db as db
+
+from asdlib import template as T
+from asdlib.template import dbu
+
+# Via1 as the tech LEF defines it: 0.19 cut, Metal1 enclosure 0.01 / 0.05 (ENCLOSURE BELOW)
+VIA1 = 0.19
+VIA1_M1_ENC = (0.01, 0.05)
+
+
+def via_footprints(x: float, y: float) -> list[db.Box]:
+    """Metal1 a Via1 centred at (x, y) needs, in both orientations."""
+    out = []
+    for ex, ey in (VIA1_M1_ENC, VIA1_M1_ENC[::-1]):
+        hx, hy = VIA1 / 2 + ex, VIA1 / 2 + ey
+        out.append(db.Box(dbu(x - hx), dbu(y - hy), dbu(x + hx), dbu(y + hy)))
+    return out
+
+
+def grids() -> list[tuple[float, float]]:
+    """(x pitch of the vertical Metal2 tracks, y pitch of the horizontal Metal1 tracks)."""
+    return list(zip(T.M2_TRACK_PITCHES, T.M1_TRACK_PITCHES))
+
+
+def access_points(pin: db.Region, xp: float, yp: float) -> list[tuple[float, float]]:
+    """Grid points (x = k*xp, y = j*yp) where a Via1 fits inside the pin's Metal1."""
+    bb = pin.bbox()
+    pts = []
+    kx0, kx1 = int(bb.left * T.DBU_UM / xp) - 1, int(bb.right * T.DBU_UM / xp) + 2
+    ky0, ky1 = int(bb.bottom * T.DBU_UM / yp) - 1, int(bb.top * T.DBU_UM / yp) + 2
+    for kx in range(kx0, kx1):
+        for ky in range(ky0, ky1):
+            x, y = round(kx * xp, 3), round(ky * yp, 3)
+            if any((db.Region(f) - pin).is_empty() for f in via_footprints(x, y)):
+                pts.append((x, y))
+    return pts
+
+
+def grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
+                reach: float = 0.6) -> dict[str, db.Region]:
+    """For each pin lacking an access point on a grid, add the nearest Metal1 bar that gives
+    one and keeps M1.b spacing to every other net. Returns the grown regions (all nets)."""
+    lo, hi = dbu(T.M1_SPACE / 2), dbu(width - T.M1_SPACE / 2)
+    for name in pins:
+        for xp, yp in grids():
+            pin = nets[name]
+            if access_points(pin, xp, yp):
+                continue
+            others = db.Region()
+            for n, r in nets.items():
+                if n != name:
+                    others += r
+            keepout = others.sized(dbu(T.M1_SPACE) - 1)
+            bb = pin.bbox()
+            cands = []
+            for kx in range(int((bb.left * T.DBU_UM - reach) / xp), int((bb.right * T.DBU_UM + reach) / xp) + 2):
+                for ky in range(int((bb.bottom * T.DBU_UM - reach) / yp), int((bb.top * T.DBU_UM + reach) / yp) + 2):
+                    x, y = round(kx * xp, 3), round(ky * yp, 3)
+                    for f in via_footprints(x, y):
+                        bars = []
+                        for band in (pin & db.Region(db.Box(bb.left - dbu(reach), f.bottom, bb.right + dbu(reach), f.top)),
+                                     pin & db.Region(db.Box(f.left, bb.bottom - dbu(reach), f.right, bb.top + dbu(reach)))):
+                            if not band.is_empty():
+                                bars.append(db.Region((db.Region(f) + band).bbox()))
+                        # an L: a vertical arm on the pin's own x range up/down to the via row,
+                        # then a horizontal arm over to the via
+                        arm_v = db.Box(bb.left, min(bb.bottom, f.bottom), bb.right, max(bb.top, f.top))
+                        arm_h = db.Box(min(f.left, bb.left), f.bottom, max(f.right, bb.right), f.top)
+                        bars.append(db.Region(arm_v) + db.Region(arm_h))
+                        for bar in bars:
+                            if bar.bbox().left < lo or bar.bbox().right > hi:
+                                continue
+                            if not (bar & keepout).is_empty():
+                                continue
+                            grown = (pin + bar).merged()
+                            if not grown.notch_check(dbu(T.M1_SPACE)).is_empty():
+                                continue      # a same-net notch below M1.b
+                            cands.append(((bar - pin).area(), abs(x - bb.center().x * T.DBU_UM), bar.merged()))
+            if not cands:
+                raise RuntimeError(f"pin {name}: no Metal1 bar gives a Via1 access on the "
+                                   f"{xp}/{yp} grid within {reach} um")
+            cands.sort(key=lambda c: (c[0], c[1]))
+            nets[name] = (pin + cands[0][2]).merged()
+    return nets
+
+
+def draw_pins(ly: db.Layout, cell: db.Cell, nets: dict[str, db.Region], pins: list[str]) -> None:
+    """Pin Metal1 also on the pin purpose 8/2, and a label on 8/25 inside the pin."""
+    lp = ly.layer(*T.L_METAL1_PIN)
+    lt = ly.layer(*T.L_METAL1_TEXT)
+    for name in pins:
+        reg = nets[name].merged()
+        cell.shapes(lp).insert(reg)
+        # label on the largest rectangle of the pin
+        rects = sorted(reg.decompose_trapezoids_to_region().each(), key=lambda p: -p.area())
+        c = rects[0].bbox().center()
+        cell.shapes(lt).insert(db.Text(name, db.Trans(c.x, c.y)))

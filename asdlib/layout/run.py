@@ -1,0 +1,22 @@
+"""Entry point run by `klayout -zz -r asdlib/layout/run.py -rd cell=NAME -rd out=GDS`:
+loads cells/<cell>/layout.py (the cell's plan) and calls its family generator."""
+import importlib.util
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from asdlib.layout import dualrail_static  # noqa: E402
+
+
+def main(cell_name: str, out: str) -> None:
+    spec = importlib.util.spec_from_file_location(f"{cell_name}_layout", ROOT / "cells" / cell_name / "layout.py")
+    plan = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plan)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    dualrail_static.build(cell_name, plan.STAGES, plan.WIDTH_SITES, out)
+    print(f"layout {cell_name}: {plan.WIDTH_SITES} sites -> {out}")
+
+
+main(cell, out)  # noqa: F821  (cell, out come from klayout's -rd)
