@@ -1,0 +1,105 @@
+# Whetra cell library: build and sign-off stages. `make` builds everything, `make test` runs
+# the full sign-off suite. Each stage is a target that can run alone and reruns only what changed.
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+.SECONDEXPANSION:
+
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export TMPDIR := /tmp
+
+CELLS   := asdc_and2_1
+CORNERS := tt ss
+LIBNAME := whetra_asd
+B       := build
+VENV    := $(B)/venv
+PY      := $(VENV)/bin/python
+JOBS    ?= 2
+
+PKG      := $(wildcard asdlib/*.py)
+LAYOUTPY := asdlib/template.py asdlib/sizing.py $(wildcard asdlib/layout/*.py) $(wildcard sizing/*.csv)
+SIGNOFF  := $(wildcard asdlib/signoff/*.py)
+CHARPY   := $(wildcard asdlib/char/*.py) asdlib/corners.py asdlib/cells.py
+
+GDS   := $(CELLS:%=$(B)/gds/%.gds)
+CDLOK := $(CELLS:%=$(B)/ok/cdl/%.ok)
+DRCOK := $(CELLS:%=$(B)/ok/drc/%.ok)
+LVSOK := $(CELLS:%=$(B)/ok/lvs/%.ok)
+PEX   := $(CELLS:%=$(B)/pex/%.spice)
+FUNOK := $(CELLS:%=$(B)/ok/func/%.ok)
+LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
+LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
+DS    := $(CELLS:%=docs/datasheets/%.md)
+
+.PHONY: all venv cells drc lvs pex char views datasheets test clean
+all: cells drc lvs pex char views datasheets
+
+# --- Python environment (pinned in pyproject.toml) ---------------------------------------
+$(VENV)/.stamp: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+venv: $(VENV)/.stamp
+
+# --- cells: layout from the plan + sizing, CDL re-exported from the schematic -------------
+cells: $(GDS) $(CDLOK)
+$(B)/gds/%.gds: cells/$$*/layout.py $(LAYOUTPY) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	klayout -zz -r asdlib/layout/run.py -rd cell=$* -rd out=$@
+$(B)/ok/cdl/%.ok: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$*.cdl asdlib/netlist.py $(wildcard sizing/*.csv) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.netlist check $*
+	touch $@
+
+# --- kit DRC and LVS --------------------------------------------------------------------
+drc: $(DRCOK) $(B)/ok/drc/abut.ok
+$(B)/ok/drc/%.ok: $(B)/gds/%.gds $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.signoff.drc $< --top $*
+	touch $@
+$(B)/ok/drc/abut.ok: $(GDS) $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.signoff.abut $(CELLS)
+	touch $@
+lvs: $(LVSOK)
+$(B)/ok/lvs/%.ok: $(B)/gds/%.gds cells/$$*/$$*.cdl $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.signoff.lvs $*
+	touch $@
+
+# --- extraction with parasitics (Magic) ----------------------------------------------------
+pex: $(PEX)
+$(B)/pex/%.spice: $(B)/gds/%.gds asdlib/signoff/pex.py | $(VENV)/.stamp
+	$(PY) -m asdlib.signoff.pex $*
+
+# --- characterisation: functional sign-off at tt and ss -----------------------------------
+char: $(FUNOK)
+$(B)/ok/func/%.ok: $(B)/pex/%.spice $(CHARPY) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.char.functional $* --netlist $<
+	touch $@
+
+# --- views ------------------------------------------------------------------------------
+views: $(LIBFILES) lib/$(LIBNAME).lef lib/$(LIBNAME).v lib/$(LIBNAME).cdl
+lib/$(LIBNAME)_typ_1p20V_25C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.char.liberty $(CELLS) --corner tt --out $@
+lib/$(LIBNAME)_slow_1p08V_125C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.char.liberty $(CELLS) --corner ss --out $@
+lib/$(LIBNAME).lef: $(GDS) asdlib/views/lef.py asdlib/cells.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.lef $(CELLS) --out $@
+lib/$(LIBNAME).v: lib/$(LIBNAME)_typ_1p20V_25C.lib asdlib/views/verilog.py asdlib/cells.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.verilog $(CELLS) --lib $< --out $@
+lib/$(LIBNAME).cdl: $(CELLS:%=cells/%/%.cdl)
+	cat $^ > $@
+
+# --- datasheets ---------------------------------------------------------------------------
+datasheets: $(DS)
+docs/datasheets/%.md: $(LIBFILES) $(B)/gds/%.gds $(B)/ok/func/%.ok asdlib/views/datasheet.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.datasheet $*
+
+# --- the full sign-off suite ----------------------------------------------------------------
+test: | $(VENV)/.stamp
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf $(B)/gds $(B)/ok $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char

@@ -1,0 +1,115 @@
+"""Kit DRC of a GDS: runs the kit's run_drc.py on it and counts violations per rule.
+
+Makes build/drc/<name>/ (the kit runner's run dir, its merged <gds>_<top>_full.lyrdb report)
+from a GDS file. Every rule set the kit runs by default is kept (main tables, offgrid/angle,
+the sg13g2_maximal extra rules); only density is left out (`--no_density`), as density is a
+chip-level check that a single cell cannot meet.
+
+    python -m asdlib.signoff.drc <gds> [--top CELL] [--name NAME] [--mp N]
+
+prints the violation count per rule and exits nonzero if there is any violation.
+"""
+import argparse
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from asdlib import BUILD
+from asdlib.signoff import kit_env, kit_python, run_drc_py
+
+
+@dataclass
+class DrcResult:
+    gds: Path
+    top: str
+    run_dir: Path
+    report: Path
+    counts: dict = field(default_factory=dict)   # rule -> violation count
+    seconds: float = 0.0
+
+    @property
+    def clean(self) -> bool:
+        return not self.counts
+
+    @property
+    def total(self) -> int:
+        return sum(self.counts.values())
+
+
+def top_cell_of(gds: Path) -> str:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise ValueError(f"{gds} has {len(tops)} top cells {tops}; give --top")
+    return tops[0]
+
+
+def parse_lyrdb(report: Path) -> dict:
+    """Violation count per rule (category) in a KLayout report database."""
+    root = ET.parse(report).getroot()
+    counts = Counter()
+    items = root.find("items")
+    for item in (items if items is not None else []):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        counts[cat] += 1
+    return dict(sorted(counts.items()))
+
+
+def run_drc(gds, top: str | None = None, name: str | None = None, mp: int = 1,
+            run_dir: Path | None = None) -> DrcResult:
+    """Run the kit DRC (all default rule sets, no density) on `gds`; return counts per rule."""
+    gds = Path(gds).resolve()
+    top = top or top_cell_of(gds)
+    name = name or gds.stem
+    run_dir = Path(run_dir or BUILD / "drc" / name).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [kit_python(), str(run_drc_py()), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", f"--mp={mp}"]
+    t0 = time.monotonic()
+    proc = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True)
+    secs = time.monotonic() - t0
+    (run_dir / "run_drc.stdout").write_text(proc.stdout + proc.stderr)
+    report = run_dir / f"{gds.stem}_{top}_full.lyrdb"
+    if not report.exists():
+        # a single rule deck writes no merged report
+        cands = sorted(run_dir.glob(f"{gds.stem}_{top}_*.lyrdb"))
+        if len(cands) != 1:
+            raise RuntimeError(f"kit DRC wrote no report in {run_dir} (rc {proc.returncode}):\n"
+                               + (proc.stdout + proc.stderr)[-3000:])
+        report = cands[0]
+    counts = parse_lyrdb(report)
+    # the runner's own verdict must agree with ours (guards the parser)
+    if (proc.returncode != 0) != bool(counts):
+        raise RuntimeError(f"kit DRC rc {proc.returncode} disagrees with report {report}: {counts}")
+    return DrcResult(gds, top, run_dir, report, counts, secs)
+
+
+def format_result(r: DrcResult) -> str:
+    lines = [f"DRC {r.top} ({r.gds.name}): " + ("CLEAN" if r.clean else f"{r.total} violations")
+             + f" in {r.seconds:.1f} s, report {r.report}"]
+    lines += [f"  {rule}: {n}" for rule, n in r.counts.items()]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("--top", help="top cell (default: the GDS's only top cell)")
+    ap.add_argument("--name", help="run dir name under build/drc/ (default: GDS stem)")
+    ap.add_argument("--mp", type=int, default=1, help="kit runner parallel parts")
+    a = ap.parse_args(argv)
+    r = run_drc(a.gds, a.top, a.name, a.mp)
+    print(format_result(r))
+    return 0 if r.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

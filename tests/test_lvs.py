@@ -1,0 +1,17 @@
+"""Kit LVS of the real cell against its CDL (must match) and of a copy missing contacts (must not)."""
+from asdlib.signoff.lvs import format_result, run_lvs
+from cases.physical_damage import input_contacts, real_cell  # noqa: F401  (fixture)
+
+
+def test_lvs_real_cell_matches(real_cell):
+    r = run_lvs(real_cell.gds, real_cell.cdl, real_cell.name)
+    print(format_result(r))
+    assert r.match, format_result(r)
+    assert r.extracted.exists()
+
+
+def test_lvs_fails_without_input_contacts(real_cell):
+    gds, what = input_contacts(real_cell)
+    r = run_lvs(gds, real_cell.cdl, real_cell.name, name=f"damaged_{gds.stem}")
+    print(what, "\n", format_result(r))
+    assert not r.match, format_result(r)

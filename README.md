@@ -1,0 +1,27 @@
+# Whetra: dual-rail ASD-CMOS / ASDDL standard cells for IHP SG13G2 (1.2 V)
+
+Asymmetric-slope dual-rail cells (logic 0 = {T,F} = {0,1}, 1 = {1,0}, null = {0,0}) for the
+IHP SG13G2 open kit, drawn from the kit's SG13_dev PCells, signed off with the kit's own DRC
+and LVS decks, characterised with ngspice on Magic-extracted netlists.
+Source paper: `../shared/seeds/000_9e0825e154f4d1fe.txt`. Template: `docs/template.md`.
+
+## Two commands
+```
+make          # builds every cell (schematic export, layout, DRC, LVS, extraction, characterisation) and its views
+make test     # the full sign-off suite (pytest), the one `.ci/run` calls
+```
+Both create `build/venv` (Python 3.11, pinned `klayout` and `pytest` from `pyproject.toml`) on
+first use. Needs the machine's EDA tools on PATH (klayout, magic, ngspice, xschem, sta,
+iverilog) and `PDK_ROOT` with `ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2`.
+
+Tool versions seen here: KLayout 0.30.8, Magic 8.3, ngspice 45, OpenSTA 3.1, Icarus 13,
+xschem 3.4.7 (the brief says "xschem 3.4"; 3.4.7 is what the machine serves), kit ihp-sg13g2 0.3.0.
+
+## Stages (each a make target that can run alone)
+`cells` (GDS + CDL re-export check), `drc`, `lvs`, `pex`, `char` (functional sign-off at tt/ss),
+`views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `datasheets`, `test`.
+
+## Layout of the repository
+`asdlib/` the Python package (template, sizing, layout generators, sign-off, characterisation,
+views); `cells/<cell>/` schematic, symbol, exported CDL, layout plan; `sizing/` the sizing
+table; `lib/` committed views; `docs/` template, datasheets, reports; `tests/` pytest.

@@ -1,0 +1,53 @@
+# The Whetra row template (IHP SG13G2, 1.2 V core)
+
+Chosen once; held in `asdlib/template.py`, which every generator and check imports. The frame
+is the kit's own (`sg13g2_stdcell`, measured in `../shared/KIT_FACTS.md`) so that our cells abut
+the kit's cells in one row, in both orientations, and rows flip in Y on shared rails.
+
+## Frame
+| item | value (um) | why |
+|---|---|---|
+| site | `CoreSite`, 0.48 wide, SYMMETRY Y (the kit's; our LEF never redefines it) | kit |
+| row height | 3.78 | kit |
+| boundary | prBoundary 189/4, (0, 0) - (W, 3.78), W a whole number of sites | kit |
+| VSS rail | Metal1 8/0 + 8/2, y -0.22 .. 0.22, x 0 .. W | kit |
+| VDD rail | Metal1 8/0 + 8/2, y 3.56 .. 4.00, x 0 .. W | kit |
+| substrate tie | Activ y -0.15 .. 0.15, x 0 .. W, in pSD y -0.18 .. 0.18, x -0.07 .. W+0.07 | kit (no tap cells exist) |
+| well tie | Activ y 3.63 .. 3.93, x 0 .. W, in NWell (n+: outside pSD) | kit |
+| tie contacts | 0.16 square, centres x = 0.24 + 0.48 k, y 0 and 3.78 | kit |
+| NWell | y 1.75 .. 4.17, x -0.24 .. W+0.24 | kit |
+| pSD (PMOS) | y 1.76 .. 3.60, x -0.07 .. W+0.07 | kit |
+| nSD | not drawn (n+ = Activ outside pSD) | kit |
+
+## Device bands (ours)
+| item | value (um) | limiting rule |
+|---|---|---|
+| NMOS channel bottom | 0.48 | pSD.j: 0.30 from the tie's pSD at 0.18 |
+| NMOS channel top (logic stages) | <= 1.40 | the inverter's poly contact (y 1.51..1.81) clears it by Gat.d / Cnt.e |
+| PMOS channel top | 3.30 | pSD.i: 0.30 inside pSD (3.60) |
+| PMOS channel bottom (inverters) | >= 2.38 | the input poly contacts (y 1.99..2.29) clear it by Gat.d / Cnt.e |
+| max W per device in this family | 0.92 NMOS, 0.92 PMOS | from the two rows above |
+| device Activ from the cell edge | >= 0.105 | half of Act.b, so any two cells abut |
+| contacted gate pitch | 0.51 | Gat.a 0.13 + 2 x Cnt.f 0.11 + Cnt.a 0.16 |
+| Activ step beside a narrower neighbour's gate | 0.15 from its poly | as the kit's cells step |
+
+## Wiring and pins
+- Metal1 only inside cells (width >= 0.16, M1.b 0.18, M1.c1 endcap 0.05 over contacts).
+- Inputs: Metal1 pads on poly contacts beside their gate; outputs: vertical Metal1 strips on
+  the output column. Labels on Metal1.text 8/25, pin shapes on 8/2, as the kit does.
+- Router access: every signal pin encloses a Via1 landing (Via1 0.19, Metal1 enclosure
+  0.01 / 0.05, from the tech LEF) centred on a point of **both** grids:
+  - tech LEF: Metal2 vertical pitch 0.48 (x), Metal1 horizontal pitch 0.42 (y), offsets 0;
+  - ORFS `platforms/ihp-sg13g2/make_tracks.tcl`: Metal2 x pitch 0.42, Metal1 y pitch 0.48.
+  The generator grows Metal1 access bars (`asdlib/layout/pins.py`) until both hold, keeping
+  M1.b to every other net; the LEF check verifies it on the written LEF.
+
+## The two-stage dual-rail family (`asdlib/layout/dualrail_static.py`)
+Per output rail one diffusion strip per row, columns `Y | inv | rail | in1 | n | in2 | n`;
+stages side by side, one Activ break (Act.b) between them. The logic node X runs on one
+Metal1 track (y 1.58 .. 1.74) to the inverter's gate contact. The stage start positions are
+chosen on a 5 nm grid, centred first, as the first that gives every pin access on both grids.
+
+| cell | sites | width um | limited by |
+|---|---|---|---|
+| asdc_and2_1 | 9 | 4.32 | 6 gates at the contacted pitch (every diffusion column between gates is a contact column in one of the rows) plus the one Activ break both rows need (NMOS and PMOS graphs each have four odd-degree nodes, so no single Euler strip exists); 4.08 um of Activ + edge margins |
