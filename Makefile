@@ -31,7 +31,7 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs pex char views datasheets test clean
+.PHONY: all venv cells drc lvs pex char buildviews views datasheets test clean
 all: cells drc lvs pex char views datasheets
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
@@ -79,27 +79,36 @@ $(B)/ok/func/%.ok: $(B)/pex/%.spice $(CHARPY) | $(VENV)/.stamp
 	$(PY) -m asdlib.char.functional $* --netlist $<
 	touch $@
 
-# --- views ------------------------------------------------------------------------------
-views: $(LIBFILES) lib/$(LIBNAME).lef lib/$(LIBNAME).v lib/$(LIBNAME).cdl
-lib/$(LIBNAME)_typ_1p20V_25C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
+# --- views: made under build/lib, copied to lib/ (committed) by `make views` ------------
+# `make test` builds build/lib and checks it equals the committed lib/ byte for byte.
+BLIB  := $(B)/lib
+VIEWS := $(LIBFILES:lib/%=%) $(LIBNAME).lef $(LIBNAME).v $(LIBNAME).cdl
+buildviews: $(VIEWS:%=$(BLIB)/%)
+views: buildviews $(VIEWS:%=lib/%)
+lib/%: $(BLIB)/%
+	cp $< $@
+$(BLIB)/$(LIBNAME)_typ_1p20V_25C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
 	$(PY) -m asdlib.char.liberty $(CELLS) --corner tt --out $@
-lib/$(LIBNAME)_slow_1p08V_125C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
+$(BLIB)/$(LIBNAME)_slow_1p08V_125C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
 	$(PY) -m asdlib.char.liberty $(CELLS) --corner ss --out $@
-lib/$(LIBNAME).lef: $(GDS) asdlib/views/lef.py asdlib/cells.py | $(VENV)/.stamp
+$(BLIB)/$(LIBNAME).lef: $(GDS) asdlib/views/lef.py asdlib/signoff/pex.py asdlib/cells.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.lef $(CELLS) --out $@
-lib/$(LIBNAME).v: lib/$(LIBNAME)_typ_1p20V_25C.lib asdlib/views/verilog.py asdlib/cells.py | $(VENV)/.stamp
-	$(PY) -m asdlib.views.verilog $(CELLS) --lib $< --out $@
-lib/$(LIBNAME).cdl: $(CELLS:%=cells/%/%.cdl)
+$(BLIB)/$(LIBNAME).v: $(BLIB)/$(LIBNAME)_typ_1p20V_25C.lib asdlib/views/verilog.py asdlib/cells.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.verilog --lib $< --out $@
+$(BLIB)/$(LIBNAME).cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+	@mkdir -p $(@D)
 	cat $^ > $@
 
 # --- datasheets ---------------------------------------------------------------------------
-datasheets: $(DS)
-docs/datasheets/%.md: $(LIBFILES) $(B)/gds/%.gds $(B)/ok/func/%.ok asdlib/views/datasheet.py | $(VENV)/.stamp
+datasheets: $(DS) $(CELLS:%=$(B)/png/%.png)
+docs/datasheets/%.md: $(LIBFILES:lib/%=$(BLIB)/%) $(B)/gds/%.gds $(B)/ok/func/%.ok asdlib/views/datasheet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.datasheet $*
+$(B)/png/%.png: $(B)/gds/%.gds asdlib/views/picture.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.picture $*
 
 # --- the full sign-off suite ----------------------------------------------------------------
-test: | $(VENV)/.stamp
+test: cells drc lvs pex char buildviews | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf $(B)/gds $(B)/ok $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char
+	rm -rf $(B)/gds $(B)/ok $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png

@@ -27,20 +27,14 @@ from pathlib import Path
 from asdlib import BUILD, ROOT
 from asdlib.cells import CELLS
 from asdlib import sizing
+from asdlib.kit import libs_tech
+from asdlib.template import PDK
 
-PDK = "ihp-sg13g2"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root)
-
-
 def xschemrc() -> Path:
-    return pdk_root() / PDK / "libs.tech" / "xschem" / "xschemrc"
+    return libs_tech() / "xschem" / "xschemrc"
 
 
 def cell_dir(cell: str) -> Path:

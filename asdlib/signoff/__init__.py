@@ -10,19 +10,8 @@ import re
 from pathlib import Path
 
 from asdlib import BUILD
+from asdlib.kit import kit_dir
 from asdlib.template import PDK
-
-
-def pdk_root() -> Path:
-    """$PDK_ROOT (the machine's kit install)."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root)
-
-
-def kit_dir() -> Path:
-    return pdk_root() / PDK
 
 
 def klayout_tech() -> Path:

@@ -13,8 +13,6 @@ import argparse
 import sys
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
-
 import klayout.db as kdb
 
 from asdlib import BUILD

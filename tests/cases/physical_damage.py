@@ -9,13 +9,13 @@ generic helpers of asdlib.signoff.damage, and says what the check must report on
   kit_as_ours      - a kit cell (as drawn / flipped) placed as if ours      -> XOR finds it equal
 Also the `real_cell` fixture: builds the real layout through the project Makefile.
 """
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from conftest import make_target
 
-from asdlib import BUILD, ROOT
+from asdlib import BUILD
 from asdlib.cells import CELLS
 from asdlib.signoff import cell_cdl, cell_gds, damage, extract_cell, kit_gds
 
@@ -29,19 +29,12 @@ class RealCell:
     cdl: Path
 
 
-def _make(target: Path) -> None:
-    rel = target.relative_to(ROOT)
-    p = subprocess.run(["make", "-C", str(ROOT), str(rel)], capture_output=True, text=True)
-    if p.returncode != 0 or not target.exists():
-        pytest.fail(f"`make -C <root> {rel}` did not produce {rel}:\n{p.stdout}{p.stderr}")
-
-
 def build_real_cell(name: str = CELL) -> RealCell:
     """Make sure the real layout (and its LVS reference) exist, building them with make."""
     gds, cdl = cell_gds(name), cell_cdl(name)
-    _make(gds)
+    make_target(gds)
     if not cdl.exists():
-        _make(cdl)
+        pytest.fail(f"the committed LVS reference {cdl} is missing")
     return RealCell(name, gds, cdl)
 
 

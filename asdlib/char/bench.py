@@ -1,0 +1,144 @@
+"""Characterisation benches: NLDM timing tables of one arc, input pin capacitances and
+per-state leakage of a cell at one corner, each as ONE ngspice run.
+
+Timing: one cell instance per (slew, load) point in the deck, each with its own linear-ramp
+input (null -> valid -> null on the arc's input rail, side inputs held valid) and load.
+"""
+from pathlib import Path
+
+from asdlib import BUILD
+from asdlib.cells import CELLS
+from asdlib.corners import CORNERS
+from asdlib.char import config as K
+from asdlib.char import ngspice
+from asdlib.char.dualrail import NULL, rail_levels
+from asdlib.char.netlist import instance, sim_copy, subckt_ports
+
+
+RUNS = BUILD / "char" / "runs"
+
+
+def _workdir(root, cell, corner, name):
+    return Path(root) / corner / cell / name
+
+
+def _nodes(spec, k, drive: dict[str, str]):
+    """Node map of instance k: inputs from drive {pin: node}, outputs out<k>_<pin>."""
+    n = dict(drive)
+    n.update({p: f"o{k}_{p}" for p in spec.output_pins})
+    n.update(VDD="vdd", VSS="0")
+    return n
+
+
+def _levels_nodes(spec, state):
+    """Static input nodes for a state: 'vhi' (a source at VDD) or '0'."""
+    return {p: ("vhi" if v else "0") for p, v in rail_levels(spec, state).items()}
+
+
+def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
+               slews=K.SLEWS_NS, loads=K.LOADS_PF, root=RUNS) -> dict[str, list[list[float]]]:
+    """cell_rise, rise_transition, cell_fall, fall_transition tables (ns) of one arc."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    name = f"arc_{arc['pin']}_{arc['out']}"
+    work = _workdir(root, cell, corner, name)
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, work / f"{cell}.spice")
+    base = {n: v for n, v in arc["side"].items()}
+    base[arc["pin"].rsplit("_", 1)[0]] = NULL
+    static = _levels_nodes(spec, base)
+    rmax = K.full_ramp(max(slews))
+    t1 = 0.1
+    t2 = t1 + rmax + K.SETTLE_NS
+    tstop = t2 + rmax + K.SETTLE_NS
+    lines = [ngspice.header(corner, local, f"{cell} {corner} {name}"),
+             f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
+    meas, pts = [], []
+    lo, mid, hi = K.SLEW_LO * vdd, K.DELAY_TH * vdd, K.SLEW_HI * vdd
+    for i, s in enumerate(slews):
+        ramp = K.full_ramp(s)
+        for j, c in enumerate(loads):
+            k = i * len(loads) + j
+            pts.append((i, j, k))
+            drive = dict(static, **{arc["pin"]: f"in{k}"})
+            nodes = _nodes(spec, k, drive)
+            o = nodes[arc["out"]]
+            lines.append(instance(f"X{k}", cell, ports, nodes))
+            lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
+                         f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
+            lines += [f"c{k}_{p} {nodes[p]} 0 {c}p" for p in spec.output_pins]
+            meas += [
+                f".meas tran cr{k} TRIG AT={t1 + ramp / 2:.6f}n TARG v({o}) VAL={mid} RISE=1",
+                f".meas tran rt{k} TRIG v({o}) VAL={lo} RISE=1 TARG v({o}) VAL={hi} RISE=1",
+                f".meas tran cf{k} TRIG AT={t2 + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+                f"TD={t2}n FALL=1",
+                f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={t2}n FALL=1 "
+                f"TARG v({o}) VAL={lo} TD={t2}n FALL=1",
+                f".meas tran vs{k} FIND v({o}) AT={t2}n",
+                f".meas tran ve{k} FIND v({o}) AT={tstop}n",
+            ]
+    lines += meas + [f".tran {K.TSTEP_NS}n {tstop}n", ".end", ""]
+    vals = ngspice.run("\n".join(lines), work, name)
+    tabs = {t: [[0.0] * len(loads) for _ in slews]
+            for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    for i, j, k in pts:
+        where = f"{cell} {corner} {name} slew {slews[i]} load {loads[j]}"
+        if ngspice.need(vals, f"vs{k}", where) < 0.98 * vdd or \
+                ngspice.need(vals, f"ve{k}", where) > 0.02 * vdd:
+            raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
+        for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
+                         ("cf", "cell_fall"), ("ft", "fall_transition")):
+            tabs[tab][i][j] = ngspice.need(vals, f"{key}{k}", where) * 1e9
+    return tabs
+
+
+def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=RUNS) -> dict:
+    """{pin: (rise_cap, fall_cap)} in pF, from the charge each input source delivers over
+    its rising and falling edge, side inputs as in `sides[pin]` (the arc's sensitising state)."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    work = _workdir(root, cell, corner, "pincap")
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, work / f"{cell}.spice")
+    ramp = K.full_ramp(K.CAP_SLEW_NS)
+    t1, t2 = 0.1, 0.1 + ramp + K.SETTLE_NS
+    tstop = t2 + ramp + K.SETTLE_NS
+    lines = [ngspice.header(corner, local, f"{cell} {corner} pin capacitance"),
+             f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
+    pins = spec.input_pins
+    for k, pin in enumerate(pins):
+        state = dict(sides[pin], **{pin.rsplit("_", 1)[0]: NULL})
+        nodes = _nodes(spec, k, dict(_levels_nodes(spec, state), **{pin: f"in{k}"}))
+        lines.append(instance(f"X{k}", cell, ports, nodes))
+        lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
+                     f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
+        lines += [f"c{k}_{p} {nodes[p]} 0 {K.CAP_LOAD_PF}p" for p in spec.output_pins]
+        lines += [f".meas tran qr{k} INTEG i(vin{k}) FROM=0 TO={t2}n",
+                  f".meas tran qf{k} INTEG i(vin{k}) FROM={t2}n TO={tstop}n"]
+    lines += [f".tran {K.TSTEP_NS}n {tstop}n", ".end", ""]
+    vals = ngspice.run("\n".join(lines), work, "pincap")
+    out = {}
+    for k, pin in enumerate(pins):
+        where = f"{cell} {corner} pin cap {pin}"
+        qr, qf = ngspice.need(vals, f"qr{k}", where), ngspice.need(vals, f"qf{k}", where)
+        out[pin] = (-qr / vdd * 1e12, qf / vdd * 1e12)
+    return out
+
+
+def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS) -> list[float]:
+    """Static VDD power (pW) of the cell in each input state (one instance per state)."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    work = _workdir(root, cell, corner, "leakage")
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, work / f"{cell}.spice")
+    lines = [ngspice.header(corner, local, f"{cell} {corner} leakage"), f"vhi vhi 0 {vdd}"]
+    for k, st in enumerate(states):
+        nodes = _nodes(spec, k, _levels_nodes(spec, st))
+        nodes["VDD"] = f"vdd{k}"
+        lines += [f"vdd{k} vdd{k} 0 {vdd}", instance(f"X{k}", cell, ports, nodes),
+                  f".meas tran i{k} FIND i(vdd{k}) AT=2n"]
+    lines += [".tran 0.01n 2n", ".end", ""]
+    vals = ngspice.run("\n".join(lines), work, "leakage")
+    return [-ngspice.need(vals, f"i{k}", f"{cell} {corner} leakage") * vdd * 1e12
+            for k in range(len(states))]

@@ -1,0 +1,30 @@
+"""Characterisation settings: table indexes, stimulus and functional-check parameters.
+
+These are bench choices (not template, corner or sizing numbers); every bench imports them here.
+"""
+# NLDM table indexes (ns, pF): what a router meets for small dual-rail cells
+SLEWS_NS = (0.02, 0.05, 0.12, 0.3, 0.6)
+LOADS_PF = (0.001, 0.004, 0.01, 0.025, 0.05)
+MID = 2                      # middle index: used for the Verilog specify block and the recheck
+
+# thresholds (fractions of VDD), written into the Liberty header as well
+DELAY_TH = 0.5
+SLEW_LO, SLEW_HI = 0.2, 0.8
+
+# functional sign-off stimulus
+FUNC_SLEW_NS = 0.1           # input 20-80 % transition
+FUNC_LOAD_PF = 0.01          # fixed load on every output rail
+FUNC_HIGH, FUNC_LOW = 0.9, 0.1   # output rail levels, fractions of VDD
+
+# transient settings
+TSTEP_NS = 0.002
+SETTLE_NS = 2.5              # time allowed for an output to settle after an input edge
+
+# pin-capacitance bench
+CAP_SLEW_NS = 0.1
+CAP_LOAD_PF = 0.004
+
+
+def full_ramp(slew_ns: float) -> float:
+    """0-100 % ramp time of a linear edge whose 20-80 % time is slew_ns."""
+    return slew_ns / (SLEW_HI - SLEW_LO)

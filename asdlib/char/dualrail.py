@@ -1,0 +1,83 @@
+"""Dual-rail semantics of a CellSpec: input states (0, 1, null), the output each state forces,
+the monotone rail functions and the sensitised timing arcs.
+
+An output rail is high when the valid inputs alone force its value whatever the null inputs
+become (early evaluation, as the monotone rail networks do); null inputs leave it low.
+"""
+from itertools import combinations, product
+
+from asdlib.cells import CellSpec
+
+NULL = None
+
+
+def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
+    """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None}."""
+    free = [n for n in spec.inputs if state[n] is NULL]
+    vals = []
+    for bits in product((0, 1), repeat=len(free)):
+        full = dict(state, **dict(zip(free, bits)))
+        vals.append(spec.func(*(full[n] for n in spec.inputs)))
+    out = {}
+    for i, y in enumerate(spec.outputs):
+        seen = {v[i] for v in vals}
+        out[y] = spec.rails(seen.pop()) if len(seen) == 1 else (0, 0)
+    return out
+
+
+def all_states(spec: CellSpec):
+    """Every legal input state: each input 0, 1 or null."""
+    for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
+        yield dict(zip(spec.inputs, vals))
+
+
+def rail_levels(spec: CellSpec, state: dict) -> dict[str, int]:
+    """Input pin levels of a state: {A_T: 1, A_F: 0, ...}."""
+    lv = {}
+    for n in spec.inputs:
+        t, f = (0, 0) if state[n] is NULL else spec.rails(state[n])
+        lv[f"{n}_T"], lv[f"{n}_F"] = t, f
+    return lv
+
+
+def rail_function(spec: CellSpec, pin: str) -> list[tuple[str, ...]]:
+    """Minimal sets of input rails whose being high forces output rail `pin` high
+    (a positive sum of products of the rails)."""
+    y, r = pin.rsplit("_", 1)
+    k = "TF".index(r)
+    terms = []
+    rails = [f"{n}_{s}" for n in spec.inputs for s in "TF"]
+    for size in range(1, len(spec.inputs) + 1):
+        for combo in combinations(rails, size):
+            names = [c.rsplit("_", 1)[0] for c in combo]
+            if len(set(names)) != len(names):
+                continue          # both rails of one input: illegal
+            if any(set(t) <= set(combo) for t in terms):
+                continue
+            state = {n: NULL for n in spec.inputs}
+            for c in combo:
+                n, s = c.rsplit("_", 1)
+                state[n] = 1 if s == "T" else 0
+            if forced(spec, state)[y][k]:
+                terms.append(combo)
+    return terms
+
+
+def arcs(spec: CellSpec) -> list[dict]:
+    """Sensitised arcs: input rail rising forces output rail rising (evaluation) and its
+    falling returns the output to null. Each arc: out, pin, side (other inputs' values)."""
+    found = []
+    for y in spec.outputs:
+        for r in "TF":
+            for n in spec.inputs:
+                for s in "TF":
+                    for side_vals in product((1, 0), repeat=len(spec.inputs) - 1):
+                        others = [m for m in spec.inputs if m != n]
+                        side = dict(zip(others, side_vals))
+                        null_state = dict(side, **{n: NULL})
+                        on_state = dict(side, **{n: 1 if s == "T" else 0})
+                        if forced(spec, null_state)[y] == (0, 0) and \
+                                forced(spec, on_state)[y]["TF".index(r)]:
+                            found.append(dict(out=f"{y}_{r}", pin=f"{n}_{s}", side=side))
+                            break
+    return found

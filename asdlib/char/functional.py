@@ -1,0 +1,153 @@
+"""Functional sign-off of a dual-rail cell from its netlist, by ngspice at each corner.
+
+For every valid input vector the inputs go null -> valid -> null (linear edges, fixed output
+load); the right output rail must rise above 0.9 VDD, the other stay below 0.1 VDD, both return
+below 0.1 VDD at null. Rise (evaluation) and fall (null) delays are measured 50 %-50 %; a corner
+passes only if its worst rise is shorter than its worst fall. One ngspice run per corner,
+corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
+"""
+import argparse
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from asdlib import BUILD
+from asdlib.cells import CELLS
+from asdlib.corners import CI_CORNERS, CORNERS
+from asdlib.char import config as K
+from asdlib.char import ngspice
+from asdlib.char.netlist import default_netlist, instance, sim_copy, subckt_ports
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
+
+
+def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
+    """Deck text and the per-vector schedule [(inputs, outputs, tv, tn, tend)]."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, workdir / f"{cell}.spice")
+    ramp = K.full_ramp(K.FUNC_SLEW_NS)
+    period = 2 * K.SETTLE_NS
+    sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
+    for k, (ins, outs) in enumerate(spec.valid_vectors()):
+        tv = k * period + 0.2
+        tn = tv + K.SETTLE_NS
+        sched.append((ins, outs, tv, tn, (k + 1) * period))
+        for n, v in ins.items():
+            for rail, level in zip("TF", spec.rails(v)):
+                if level:
+                    waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+    tstop = len(sched) * period
+    nodes = {p: f"in_{p}" for p in spec.input_pins}
+    nodes.update({p: f"out_{p}" for p in spec.output_pins})
+    nodes.update(VDD="vdd", VSS="0")
+    lines = [ngspice.header(corner, local, f"functional {cell} {corner}"),
+             f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
+    for p in spec.input_pins:
+        lines.append(f"v_{p} in_{p} 0 {_pwl(waves[p])}")
+    for p in spec.output_pins:
+        lines.append(f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p")
+    half = vdd * K.DELAY_TH
+    for k, (ins, outs, tv, tn, tend) in enumerate(sched):
+        for y, val in outs.items():
+            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
+            lines += [
+                f".meas tran vmax_{k}_{hi} MAX v(out_{hi}) FROM={tv}n TO={tn}n",
+                f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * 2 * K.SETTLE_NS}n TO={tend}n",
+                f".meas tran vend_{k}_{hi} FIND v(out_{hi}) AT={tend - 0.05}n",
+                f".meas tran vend_{k}_{lo} FIND v(out_{lo}) AT={tend - 0.05}n",
+                f".meas tran dr_{k}_{hi} TRIG AT={tv + ramp / 2}n "
+                f"TARG v(out_{hi}) VAL={half} TD={tv}n RISE=1",
+                f".meas tran df_{k}_{hi} TRIG AT={tn + ramp / 2}n "
+                f"TARG v(out_{hi}) VAL={half} TD={tn}n FALL=1",
+            ]
+    lines += [f".tran {K.TSTEP_NS}n {tstop}n", ".end", ""]
+    return "\n".join(lines), sched
+
+
+def check_corner(cell: str, netlist: str, corner: str) -> dict:
+    """Simulate one corner; return rows, worst delays, errors and ok."""
+    work = BUILD / "char" / "functional" / cell / corner
+    deck, sched = build_deck(cell, Path(netlist), corner, work)
+    vals = ngspice.run(deck, work, "functional")
+    vdd = CORNERS[corner].vdd
+    rows, errors = [], []
+    for k, (ins, outs, *_t) in enumerate(sched):
+        vec = " ".join(f"{n}={v}" for n, v in ins.items())
+        for y, val in outs.items():
+            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
+            vhi, vlo = vals.get(f"vmax_{k}_{hi}".lower()), vals.get(f"vmax_{k}_{lo}".lower())
+            ehi, elo = vals.get(f"vend_{k}_{hi}".lower()), vals.get(f"vend_{k}_{lo}".lower())
+            dr, df = vals.get(f"dr_{k}_{hi}".lower()), vals.get(f"df_{k}_{hi}".lower())
+            # a crossing later than the settle time belongs to another vector's window
+            dr, df = (d if d is not None and d < K.SETTLE_NS * 1e-9 else None for d in (dr, df))
+            rows.append(dict(vector=vec, rail=hi, vhi=vhi, vlo=vlo, rise=dr, fall=df))
+            if vhi is None or vhi < K.FUNC_HIGH * vdd:
+                errors.append(f"{vec}: {hi} does not rise above {K.FUNC_HIGH} VDD ({vhi})")
+            if vlo is None or vlo > K.FUNC_LOW * vdd:
+                errors.append(f"{vec}: {lo} does not stay below {K.FUNC_LOW} VDD ({vlo})")
+            for r, e in ((hi, ehi), (lo, elo)):
+                if e is None or e > K.FUNC_LOW * vdd:
+                    errors.append(f"{vec}: {r} does not return below {K.FUNC_LOW} VDD at null ({e})")
+            if dr is None or df is None:
+                errors.append(f"{vec}: {hi} delay not measurable (rise {dr}, fall {df})")
+    rises = [r["rise"] for r in rows if r["rise"] is not None]
+    falls = [r["fall"] for r in rows if r["fall"] is not None]
+    wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
+    if wr is not None and wf is not None and not wr < wf:
+        errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
+    return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
+                ok=not errors)
+
+
+def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS) -> dict[str, dict]:
+    """All corners in parallel processes: {corner: result}."""
+    netlist = Path(netlist) if netlist else default_netlist(cell)
+    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
+        futs = {c: pool.submit(check_corner, cell, str(netlist), c) for c in corners}
+        return {c: f.result() for c, f in futs.items()}
+
+
+def _ns(v):
+    return "   -   " if v is None else f"{v * 1e9:7.4f}"
+
+
+def report(cell: str, results: dict[str, dict]) -> str:
+    out = []
+    for c, r in results.items():
+        out.append(f"{cell} @ {c} ({CORNERS[c].vdd} V, {CORNERS[c].temp} C), "
+                   f"load {K.FUNC_LOAD_PF} pF, input slew {K.FUNC_SLEW_NS} ns")
+        out.append(f"  {'vector':12s} {'rail':5s} {'max hi V':>8s} {'max lo V':>8s} "
+                   f"{'rise ns':>8s} {'fall ns':>8s}")
+        for row in r["rows"]:
+            f = lambda v: "   -    " if v is None else f"{v:8.3f}"
+            out.append(f"  {row['vector']:12s} {row['rail']:5s} {f(row['vhi'])} {f(row['vlo'])} "
+                       f"{_ns(row['rise']):>8s} {_ns(row['fall']):>8s}")
+        out.append(f"  worst rise {_ns(r['worst_rise'])} ns, worst fall {_ns(r['worst_fall'])} ns: "
+                   + ("PASS" if r["ok"] else "FAIL"))
+        out += [f"  ERROR {e}" for e in r["errors"]]
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell", choices=sorted(CELLS))
+    ap.add_argument("--netlist", help="cell netlist (default build/pex/<cell>.spice, "
+                    "else the development netlist)")
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    a = ap.parse_args(argv)
+    res = check(a.cell, a.netlist, tuple(a.corner) if a.corner else CI_CORNERS)
+    print(report(a.cell, res))
+    out = BUILD / "char" / "func" / f"{a.cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({c: {k: r[k] for k in ("worst_rise", "worst_fall", "ok", "errors")}
+                               for c, r in res.items()}, indent=1))
+    return 0 if all(r["ok"] for r in res.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

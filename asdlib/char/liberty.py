@@ -1,0 +1,234 @@
+"""Writes the NLDM Liberty view of Whetra cells at one corner from ngspice characterisation.
+
+Inputs: each cell's netlist (build/pex/<cell>.spice, or --netlist-dir), its layout for the area
+(build/gds/<cell>.gds prBoundary, or --gds-dir), the corner from asdlib.corners and the table
+indexes from asdlib.char.config. Timing arcs, pin capacitances and leakage are simulated in
+parallel (one ngspice run per arc / bench); the output is deterministic (fixed formatting,
+no dates). CLI: python -m asdlib.char.liberty <cells> --corner tt|ss --out lib/<name>.lib
+"""
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from asdlib import ROOT
+from asdlib.cells import CELLS
+from asdlib.corners import CORNERS
+from asdlib.char import bench
+from asdlib.char import config as K
+from asdlib.char.area import GDS_DIR, AreaError, cell_area
+from asdlib.char.dualrail import arcs, rail_function, rail_levels
+from asdlib.char.netlist import PEX_DIR, NetlistError, subckt_ports
+from asdlib.char.sta import sta_reads_clean
+
+TEMPLATE = f"delay_template_{len(K.SLEWS_NS)}x{len(K.LOADS_PF)}"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def leak_states(spec):
+    """Leakage states: every valid vector, then all-null."""
+    states = [ins for ins, _ in spec.valid_vectors()]
+    return states + [{n: None for n in spec.inputs}]
+
+
+def when(spec, state) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in rail_levels(spec, state).items())
+
+
+def characterise(cells: list[str], corner: str, netlists: dict[str, Path],
+                 gds_dir: Path = GDS_DIR, workers: int | None = None,
+                 root: Path = bench.RUNS) -> dict:
+    """{cell: data} with area, arcs (tables), caps, leakage, from parallel ngspice runs."""
+    data = {}
+    for cell in cells:                     # fail early and clearly on missing inputs
+        subckt_ports(netlists[cell], cell)
+        sites, area = cell_area(cell, gds_dir)
+        data[cell] = dict(sites=sites, area=area, arcs=arcs(CELLS[cell]))
+    workers = workers or min(8, len(os.sched_getaffinity(0)))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futs = {}
+        for cell in cells:
+            spec, net = CELLS[cell], str(netlists[cell])
+            for k, arc in enumerate(data[cell]["arcs"]):
+                futs[(cell, "arc", k)] = pool.submit(bench.arc_tables, cell, net, corner, arc, root=root)
+            sides = {}
+            for arc in data[cell]["arcs"]:
+                sides.setdefault(arc["pin"], arc["side"])
+            futs[(cell, "caps")] = pool.submit(bench.pin_caps, cell, net, corner, sides, root=root)
+            futs[(cell, "leak")] = pool.submit(bench.leakage, cell, net, corner,
+                                               leak_states(spec), root=root)
+        for key, f in futs.items():
+            cell = key[0]
+            if key[1] == "arc":
+                data[cell]["arcs"][key[2]] = dict(data[cell]["arcs"][key[2]], tables=f.result())
+            else:
+                data[cell][key[1]] = f.result()
+    return data
+
+
+# --- writer ---------------------------------------------------------------------------
+def _f(x, nd=5):
+    s = f"{x:.{nd}f}"
+    return "0" + s[2:] if s.startswith("-0") and float(s) == 0 else s
+
+
+def _idx(vals, nd=5):
+    return '"' + ", ".join(_f(v, nd) for v in vals) + '"'
+
+
+def _header(corner) -> list[str]:
+    c = CORNERS[corner]
+    v = f"{c.vdd:g}"
+    t = f"{c.temp:g}"
+    return [
+        f"library ({c.liberty_name}) {{",
+        '  comment : "Whetra dual-rail ASD standard cells, IHP SG13G2; ngspice NLDM '
+        'characterisation (asdlib.char)";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1mA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.003;",
+        "  default_input_pin_cap : 0.003;",
+        "  default_output_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_capacitance : {_f(max(K.LOADS_PF))};",
+        f"  default_max_transition : {_f(max(K.SLEWS_NS))};",
+        "  default_max_fanout : 8;",
+        f"  input_threshold_pct_fall : {K.DELAY_TH * 100:g};",
+        f"  input_threshold_pct_rise : {K.DELAY_TH * 100:g};",
+        f"  output_threshold_pct_fall : {K.DELAY_TH * 100:g};",
+        f"  output_threshold_pct_rise : {K.DELAY_TH * 100:g};",
+        f"  slew_lower_threshold_pct_fall : {K.SLEW_LO * 100:g};",
+        f"  slew_lower_threshold_pct_rise : {K.SLEW_LO * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {K.SLEW_HI * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {K.SLEW_HI * 100:g};",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {t};",
+        f"  nom_voltage : {v};",
+        f"  voltage_map (VDD, {v});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({c.liberty_name}) {{",
+        "    process : 1;",
+        f"    temperature : {t};",
+        f"    voltage : {v};",
+        "  }",
+        f"  default_operating_conditions : {c.liberty_name};",
+        f"  lu_table_template ({TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_idx(K.SLEWS_NS)});",
+        f"    index_2 ({_idx(K.LOADS_PF)});",
+        "  }",
+    ]
+
+
+def _table(kind, rows) -> list[str]:
+    out = [f"        {kind} ({TEMPLATE}) {{",
+           f"          index_1 ({_idx(K.SLEWS_NS)});",
+           f"          index_2 ({_idx(K.LOADS_PF)});",
+           "          values ( \\"]
+    for i, r in enumerate(rows):
+        out.append(f"            {_idx(r)}" + (", \\" if i < len(rows) - 1 else " \\"))
+    out += ["          );", "        }"]
+    return out
+
+
+def _cell(cell, d) -> list[str]:
+    spec = CELLS[cell]
+    leaks = d["leak"]
+    out = [f"  cell ({cell}) {{",
+           f"    area : {_f(d['area'], 4)};",
+           f"    cell_leakage_power : {_f(sum(leaks) / len(leaks), 3)};"]
+    for st, lk in zip(leak_states(spec), leaks):
+        out += ["    leakage_power () {", f"      value : {_f(lk, 3)};",
+                f'      when : "{when(spec, st)}";', '      related_pg_pin : "VDD";', "    }"]
+    out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;",
+            "    }", "    pg_pin (VSS) {", "      voltage_name : VSS;",
+            "      pg_type : primary_ground;", "    }"]
+    for pin in spec.input_pins:
+        cr, cf = d["caps"][pin]
+        out += [f"    pin ({pin}) {{", "      direction : input;",
+                '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+                f"      capacitance : {_f((cr + cf) / 2, 6)};",
+                f"      rise_capacitance : {_f(cr, 6)};",
+                f"      fall_capacitance : {_f(cf, 6)};",
+                f"      max_transition : {_f(max(K.SLEWS_NS))};", "    }"]
+    for pin in spec.output_pins:
+        func = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))
+        out += [f"    pin ({pin}) {{", "      direction : output;",
+                '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+                f'      function : "{func}";',
+                f"      max_capacitance : {_f(max(K.LOADS_PF))};",
+                f"      max_transition : {_f(max(K.SLEWS_NS))};"]
+        for arc in d["arcs"]:
+            if arc["out"] != pin:
+                continue
+            out += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                    "        timing_sense : positive_unate;",
+                    "        timing_type : combinational;"]
+            for kind in TABLES:
+                out += _table(kind, arc["tables"][kind])
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+def write_library(data: dict, corner: str) -> str:
+    lines = _header(corner)
+    for cell in sorted(data):
+        lines += _cell(cell, data[cell])
+    return "\n".join(lines + ["}", ""])
+
+
+def default_out(corner: str) -> Path:
+    return ROOT / "lib" / f"{CORNERS[corner].liberty_name}.lib"
+
+
+def build(cells, corner, out: Path, netlist_dir: Path = PEX_DIR, gds_dir: Path = GDS_DIR,
+          workers=None) -> dict:
+    """Characterise and write one library; returns timing and the data."""
+    t0 = time.time()
+    netlists = {c: Path(netlist_dir) / f"{c}.spice" for c in cells}
+    out = Path(out)
+    # runs beside their output, so two libraries can be characterised at once
+    data = characterise(cells, corner, netlists, gds_dir, workers, root=bench.RUNS / out.stem)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(write_library(data, corner))
+    return dict(out=out, seconds=time.time() - t0, data=data)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="+", choices=sorted(CELLS))
+    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--out", help="default lib/whetra_asd_<suffix>.lib")
+    ap.add_argument("--netlist-dir", default=str(PEX_DIR))
+    ap.add_argument("--gds-dir", default=str(GDS_DIR))
+    ap.add_argument("--workers", type=int)
+    a = ap.parse_args(argv)
+    try:
+        r = build(a.cells, a.corner, Path(a.out) if a.out else default_out(a.corner),
+                  Path(a.netlist_dir), Path(a.gds_dir), a.workers)
+    except (NetlistError, AreaError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+    ok, log = sta_reads_clean(r["out"])
+    print(f"wrote {r['out']} in {r['seconds']:.1f} s wall; sta read: "
+          + ("clean" if ok else "NOT clean"))
+    if not ok:
+        print(log)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

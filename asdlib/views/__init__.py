@@ -1,0 +1,1 @@
+"""Views of the Whetra cells written from the catalogue and characterisation (Verilog, ...)."""

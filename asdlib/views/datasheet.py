@@ -1,0 +1,170 @@
+"""One-page datasheet per cell, docs/datasheets/<cell>.md, made from: the cell's GDS (width),
+our Liberty files at tt and ss (build/lib, as freshly characterised) (delays, transitions, leakage, pin capacitance), the
+functional sign-off results (build/char/func/<cell>.json: worst rise/fall over every valid
+vector), and the kit's own Liberty files for the nearest kit cells giving both rails
+(asdlib.cells CellSpec.kit_equiv). Kit and ours are read at the same (slew, load) point.
+The layout picture is build/png/<cell>.png, made at build time and not committed."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from asdlib import BUILD, ROOT
+from asdlib import template as T
+from asdlib.kit import stdcell_ref
+from asdlib.cells import CELLS
+from asdlib.corners import CI_CORNERS, CORNERS
+from asdlib.char import config as K
+from asdlib.char import libread
+
+KIT_LIB_DIR = stdcell_ref() / "lib"
+KIT_LIB_FILE = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+FUNC_DIR = BUILD / "char" / "func"
+OUT_DIR = ROOT / "docs" / "datasheets"
+SLEW, LOAD = K.SLEWS_NS[K.MID], K.LOADS_PF[K.MID]      # the comparison point
+
+_lib_cache: dict[Path, libread.Group] = {}
+
+
+def _lib(path: Path) -> libread.Group:
+    if path not in _lib_cache:
+        _lib_cache[path] = libread.read(path)
+    return _lib_cache[path]
+
+
+def _interp(xs, v):
+    """Index pair and weight for linear interpolation (clamped to the table)."""
+    if v <= xs[0]:
+        return 0, 0, 0.0
+    for i in range(len(xs) - 1):
+        if v <= xs[i + 1]:
+            return i, i + 1, (v - xs[i]) / (xs[i + 1] - xs[i])
+    return len(xs) - 1, len(xs) - 1, 0.0
+
+
+def lookup(tab, slew: float, load: float) -> float:
+    """Bilinear value of a Liberty table (index_1 slew, index_2 load) at (slew, load)."""
+    i1, i2, rows = tab
+    a0, a1, wa = _interp(i1, slew)
+    b0, b1, wb = _interp(i2, load)
+    top = rows[a0][b0] * (1 - wb) + rows[a0][b1] * wb
+    bot = rows[a1][b0] * (1 - wb) + rows[a1][b1] * wb
+    return top * (1 - wa) + bot * wa
+
+
+def cell_arcs(lib, cell: str):
+    """[(related, out, rise ns, fall ns)] of every timing arc of a cell at the point."""
+    c = lib.find("cell", cell)[0]
+    arcs = []
+    for p in c.find("pin"):
+        for t in p.find("timing"):
+            rel = t.attrs["related_pin"]
+            r = lookup(libread.table(lib, cell, p.args[0], rel, "cell_rise"), SLEW, LOAD)
+            f = lookup(libread.table(lib, cell, p.args[0], rel, "cell_fall"), SLEW, LOAD)
+            arcs.append((rel, p.args[0], r, f))
+    return arcs
+
+
+def cell_scalars(lib, cell: str):
+    """(area um2, leakage pW, {input pin: capacitance pF})."""
+    c = lib.find("cell", cell)[0]
+    area = float(c.attrs["area"])
+    leak = float(c.attrs["cell_leakage_power"])
+    caps = {p.args[0]: float(p.attrs["capacitance"]) for p in c.find("pin")
+            if p.attrs.get("direction") == "input"}
+    return area, leak, caps
+
+
+def ours_lib(corner: str) -> Path:
+    return BUILD / "lib" / f"{CORNERS[corner].liberty_name}.lib"
+
+
+def _width_sites(cell: str) -> int:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(BUILD / "gds" / f"{cell}.gds"))
+    bb = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*T.L_BOUNDARY))).bbox()
+    return T.sites(bb.width() * ly.dbu)
+
+
+def summary(cell: str) -> dict:
+    """Every number the datasheet prints, per corner, ours and kit."""
+    spec = CELLS[cell]
+    func = json.loads((FUNC_DIR / f"{cell}.json").read_text())
+    kit_tt = _lib(KIT_LIB_DIR / KIT_LIB_FILE["tt"])
+    kit_lef_sites = {k: round(cell_scalars(kit_tt, k)[0] / (T.SITE_W * T.ROW_H)) for k in spec.kit_equiv}
+    out = {"cell": cell, "sites": _width_sites(cell), "kit_sites": kit_lef_sites, "corners": {}}
+    for c in CI_CORNERS:
+        lib = _lib(ours_lib(c))
+        arcs = cell_arcs(lib, cell)
+        area, leak, caps = cell_scalars(lib, cell)
+        kit = {"arcs": [], "leak": 0.0, "caps": {}}
+        for k in spec.kit_equiv:
+            klib = _lib(KIT_LIB_DIR / KIT_LIB_FILE[c])
+            kit["arcs"] += [(k, *a) for a in cell_arcs(klib, k)]
+            _, kl, kc = cell_scalars(klib, k)
+            kit["leak"] += kl
+            kit["caps"].update({f"{k}/{p}": v for p, v in kc.items()})
+        out["corners"][c] = {
+            "func_worst_rise": func[c]["worst_rise"], "func_worst_fall": func[c]["worst_fall"],
+            "rise": max(a[2] for a in arcs), "fall": max(a[3] for a in arcs),
+            "arcs": arcs, "leak": leak, "caps": caps, "area": area,
+            "kit_worst": max(max(a[3], a[4]) for a in kit["arcs"]), "kit": kit}
+    return out
+
+
+def render(s: dict) -> str:
+    spec = CELLS[s["cell"]]
+    kit_total = sum(s["kit_sites"].values())
+    L = [f"# {s['cell']}", "",
+         f"{spec.description}. Style `{spec.style}` (paper: `../shared/seeds/000_9e0825e154f4d1fe.txt`).",
+         "Encoding: logic 0 = {T,F} = {0,1}, logic 1 = {1,0}, null = {0,0}; {1,1} is illegal.", "",
+         "## Function"]
+    ins = ", ".join(spec.inputs)
+    L += ["| " + " | ".join(spec.inputs) + " | " + " | ".join(spec.outputs) + " |",
+          "|" + "---|" * (len(spec.inputs) + len(spec.outputs))]
+    for vin, vout in spec.valid_vectors():
+        L.append("| " + " | ".join(str(vin[i]) for i in spec.inputs) + " | "
+                 + " | ".join(str(vout[o]) for o in spec.outputs) + " |")
+    L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation.", "",
+          "## Pins",
+          f"inputs {', '.join(spec.input_pins)}; outputs {', '.join(spec.output_pins)}; supplies VDD, VSS.", "",
+          "## Size",
+          f"{s['sites']} sites ({s['sites'] * T.SITE_W:.2f} x {T.ROW_H} um); kit cells giving both rails: "
+          + " + ".join(f"{k} ({n})" for k, n in s["kit_sites"].items())
+          + f" = {kit_total} sites; ratio {s['sites'] / kit_total:.2f} (target <= 0.80).", "",
+          f"## Timing and power (extracted layout; Liberty at input slew {SLEW} ns, load {LOAD * 1000:g} fF)",
+          "| corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | "
+          "leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for c, d in s["corners"].items():
+        cn = CORNERS[c]
+        L.append(f"| {c} {cn.vdd:.2f} V {cn.temp:g} C | {d['rise']:.4f} | {d['fall']:.4f} | "
+                 f"{d['rise'] / d['fall']:.2f} | {d['kit_worst']:.4f} | {d['rise'] / d['kit_worst']:.2f} | "
+                 f"{d['leak']:.1f} ({d['kit']['leak']:.1f}) | {max(d['caps'].values()) * 1000:.2f} "
+                 f"({max(d['kit']['caps'].values()) * 1000:.2f}) | "
+                 f"{d['func_worst_rise'] * 1e9:.4f} / {d['func_worst_fall'] * 1e9:.4f} |")
+    L += ["", "Kit pair worst = the slowest edge of any arc of " + " + ".join(spec.kit_equiv)
+          + " (single-rail cells evaluate on both edges). "
+          "Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %.",
+          "", "### Arcs (tt)", "| from | to | rise ns | fall ns |", "|---|---|---|---|"]
+    for rel, out, r, f in s["corners"]["tt"]["arcs"]:
+        L.append(f"| {rel} | {out} | {r:.4f} | {f:.4f} |")
+    L += ["", "## Layout", f"`build/png/{s['cell']}.png` (made by `make datasheets`, not committed).", ""]
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="+", choices=sorted(CELLS))
+    a = ap.parse_args(argv)
+    for cell in a.cells:
+        out = OUT_DIR / f"{cell}.md"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(render(summary(cell)))
+        print(f"datasheet {cell} -> {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

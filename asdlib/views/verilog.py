@@ -1,0 +1,92 @@
+"""Writes lib/whetra_asd.v: a behavioural dual-rail Verilog model of every cell.
+
+From asdlib.cells (function, pins) and the tt Liberty file (specify delays: the table value at
+the middle index, rise from cell_rise, fall from cell_fall). Model: null in -> null out,
+any {1,1} or unknown input -> x on both output rails, valid in -> the right rails (with the
+early evaluation of the monotone rail networks, see asdlib.char.dualrail).
+CLI: python -m asdlib.views.verilog [--lib PATH] [--out PATH]
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from asdlib import ROOT
+from asdlib.cells import CELLS
+from asdlib.corners import CORNERS, LIB_NAME
+from asdlib.char import config as K
+from asdlib.char import libread
+from asdlib.char.dualrail import all_states, forced, rail_levels
+
+DEFAULT_LIB = ROOT / "lib" / f"{CORNERS['tt'].liberty_name}.lib"
+DEFAULT_OUT = ROOT / "lib" / f"{LIB_NAME}.v"
+
+
+def specify_delays(lib, cell) -> list[tuple[str, str, float, float]]:
+    """[(input pin, output pin, rise ns, fall ns)] from the Liberty arcs of the cell."""
+    out = []
+    c = lib.find("cell", cell)
+    if not c:
+        raise KeyError(f"Liberty has no cell {cell}")
+    for pin in c[0].find("pin"):
+        for t in pin.find("timing"):
+            rel = t.attrs["related_pin"]
+            r = libread.table(lib, cell, pin.args[0], rel, "cell_rise")[2][K.MID][K.MID]
+            f = libread.table(lib, cell, pin.args[0], rel, "cell_fall")[2][K.MID][K.MID]
+            out.append((rel, pin.args[0], r, f))
+    return out
+
+
+def module(cell: str, delays) -> str:
+    spec = CELLS[cell]
+    ins, outs = spec.input_pins, spec.output_pins
+    w_in = len(ins)
+    lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
+    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines.append(f"  reg [{len(outs) - 1}:0] y;   // {{{', '.join(outs)}}}")
+    lines += ["  always @* begin", f"    case ({{{', '.join(ins)}}})"]
+    for st in all_states(spec):
+        lv = rail_levels(spec, st)
+        val = forced(spec, st)
+        obits = "".join(str(val[y][k]) for y in spec.outputs for k in (0, 1))
+        ibits = "".join(str(lv[p]) for p in ins)
+        name = " ".join(f"{n}={'N' if v is None else v}" for n, v in st.items())
+        lines.append(f"      {w_in}'b{ibits}: y = {len(outs)}'b{obits};   // {name}")
+    lines += [f"      default: y = {{{len(outs)}{{1'bx}}}};   // a {{1,1}} or unknown input",
+              "    endcase", "  end"]
+    for k, p in enumerate(outs):
+        lines.append(f"  assign {p} = y[{len(outs) - 1 - k}];")
+    lines.append("  specify")
+    for rel, out, r, f in delays:
+        lines.append(f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def generate(lib_path: Path = DEFAULT_LIB, cells=None) -> str:
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise FileNotFoundError(f"{lib_path}: write the tt Liberty first (asdlib.char.liberty)")
+    lib = libread.read(lib_path)
+    cells = cells or sorted(CELLS)
+    head = ["// Whetra dual-rail ASD cells: behavioural models (asdlib.views.verilog).",
+            f"// Specify delays: {lib.args[0]} tables at slew {K.SLEWS_NS[K.MID]} ns, "
+            f"load {K.LOADS_PF[K.MID]} pF.",
+            "// Rails: 0 = {T,F}={0,1}, 1 = {1,0}, null = {0,0}; {1,1} gives x.",
+            "`timescale 1ns/1ps", ""]
+    return "\n".join(head) + "\n".join(module(c, specify_delays(lib, c)) for c in cells)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--lib", default=str(DEFAULT_LIB))
+    ap.add_argument("--out", default=str(DEFAULT_OUT))
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(generate(Path(a.lib)))
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

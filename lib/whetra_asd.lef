@@ -1,0 +1,118 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO asdc_and2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_and2_1 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.735 1.995 1.135 2.27 ;
+        RECT 0.735 2.27 0.945 2.545 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 1.995 3.045 2.205 ;
+        RECT 3.045 1.995 3.235 2.27 ;
+        RECT 2.835 2.205 3.045 2.545 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.655 1.995 2.065 2.255 ;
+        RECT 1.655 2.255 2.205 2.545 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.5 2.01 3.745 2.735 ;
+        RECT 3.255 2.735 3.745 3.085 ;
+    END
+  END B_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.295 0.55 0.455 3.15 ;
+        RECT 0.455 0.735 0.625 0.945 ;
+        RECT 0.455 2.255 0.525 2.545 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.395 0.55 2.555 3.15 ;
+        RECT 2.295 0.695 2.395 0.985 ;
+        RECT 2.555 2.735 2.625 3.025 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.805 3.02 0.965 3.56 ;
+        RECT 1.825 3.02 1.985 3.56 ;
+        RECT 2.905 3.02 3.065 3.56 ;
+        RECT 0 3.56 4.32 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0.805 0.22 0.965 0.81 ;
+        RECT 2.905 0.22 3.065 0.81 ;
+        RECT 3.925 0.22 4.085 1.23 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.825 0.63 1.985 1.74 ;
+      RECT 3.415 0.63 3.575 1.58 ;
+      RECT 0.635 1.53 0.795 1.58 ;
+      RECT 2.735 1.53 2.895 1.58 ;
+      RECT 0.635 1.58 1.825 1.74 ;
+      RECT 2.735 1.58 4.085 1.74 ;
+      RECT 0.635 1.74 0.795 1.79 ;
+      RECT 1.315 1.74 1.475 3.28 ;
+      RECT 2.735 1.74 2.895 1.79 ;
+      RECT 3.925 1.74 4.085 3.28 ;
+  END
+END asdc_and2_1
+
+END LIBRARY

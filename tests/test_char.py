@@ -1,0 +1,84 @@
+"""Characterisation sign-off of asdc_and2_1: functional check, Liberty (sta-clean,
+deterministic) and the independent re-simulation, each also run on a damaged copy that must fail.
+
+Netlist: the extracted build/pex/<cell>.spice and layout build/gds/<cell>.gds, both built
+through the project Makefile. The freshly characterised Liberty must equal the committed one.
+"""
+import pytest
+
+from asdlib import BUILD
+from asdlib.char import functional, recheck
+from asdlib.char.area import AreaError, cell_area
+from asdlib.char.netlist import PEX_DIR
+from asdlib.corners import CORNERS
+from asdlib.char.sta import sta_reads_clean
+from conftest import make_target
+from cases.char_damage import drop_table_values, halve_delay, swap_input_rails
+
+CELL = "asdc_and2_1"
+WORK = BUILD / "char" / "test"
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return make_target(PEX_DIR / f"{CELL}.spice")
+
+
+def fresh_lib(corner: str):
+    """The library `make` characterises from the extracted netlists (build/lib)."""
+    return make_target(BUILD / "lib" / f"{CORNERS[corner].liberty_name}.lib")
+
+
+@pytest.fixture(scope="module")
+def tt_lib():
+    return fresh_lib("tt")
+
+
+def test_functional_passes(netlist):
+    res = functional.check(CELL, netlist)
+    print(functional.report(CELL, res))
+    assert all(r["ok"] for r in res.values())
+
+
+def test_functional_fails_with_swapped_rails(netlist):
+    bad = swap_input_rails(netlist, CELL, "A", WORK / "swapped" / f"{CELL}.spice")
+    res = functional.check(CELL, bad)
+    print(functional.report(CELL, res))
+    assert not any(r["ok"] for r in res.values())
+
+
+def test_functional_cli_exit_code(netlist):
+    bad = swap_input_rails(netlist, CELL, "A", WORK / "swapped_cli" / f"{CELL}.spice")
+    assert functional.main([CELL, "--netlist", str(netlist), "--corner", "tt"]) == 0
+    assert functional.main([CELL, "--netlist", str(bad), "--corner", "tt"]) != 0
+
+
+def test_liberty_reads_clean_in_sta(tt_lib):
+    ok, log = sta_reads_clean(tt_lib)
+    assert ok, log
+    text = tt_lib.read_text()
+    for pin, rel in (("Y_T", "A_T"), ("Y_T", "B_T"), ("Y_F", "A_F"), ("Y_F", "B_F")):
+        assert f'related_pin : "{rel}"' in text.split(f"pin ({pin})")[1].split("pin (")[0]
+
+
+def test_sta_check_fails_on_broken_liberty(tt_lib):
+    ok, log = sta_reads_clean(drop_table_values(tt_lib, WORK / "broken.lib"))
+    assert not ok, log
+
+
+def test_area_needs_a_layout(tmp_path):
+    with pytest.raises(AreaError, match="no layout"):
+        cell_area(CELL, tmp_path)
+
+
+def test_recheck_passes(tt_lib, netlist):
+    r = recheck.recheck(CELL, tt_lib, "tt", netlist)
+    print(r)
+    assert r["ok"]
+
+
+def test_recheck_fails_on_halved_delay(tt_lib, netlist):
+    bad = halve_delay(tt_lib, WORK / "halved.lib", CELL, "Y_T", "A_T")
+    r = recheck.recheck(CELL, bad, "tt", netlist)
+    print(r)
+    assert not r["ok"]
