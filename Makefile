@@ -3,12 +3,13 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
+.DELETE_ON_ERROR:
 
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export TMPDIR := /tmp
 
-CELLS   := asdc_and2_1
+CELLS   := asdc_and2_1 asdc_or2_1
 CORNERS := tt ss
 LIBNAME := whetra_asd
 B       := build
@@ -31,8 +32,8 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs pex char buildviews views datasheets test clean
-all: cells drc lvs pex char views datasheets
+.PHONY: all venv cells drc lvs xor pex char buildviews views datasheets test clean
+all: cells drc lvs xor pex char views datasheets
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
 $(VENV)/.stamp: pyproject.toml
@@ -65,6 +66,13 @@ lvs: $(LVSOK)
 $(B)/ok/lvs/%.ok: $(B)/gds/%.gds cells/$$*/$$*.cdl $(SIGNOFF) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m asdlib.signoff.lvs $*
+	touch $@
+
+# --- no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1) --------------------------
+xor: $(CELLS:%=$(B)/ok/xor/%.ok)
+$(B)/ok/xor/%.ok: $(B)/gds/%.gds asdlib/signoff/xor_kit.py | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.signoff.xor_kit $*
 	touch $@
 
 # --- extraction with parasitics (Magic) ----------------------------------------------------
@@ -107,8 +115,8 @@ $(B)/png/%.png: $(B)/gds/%.gds asdlib/views/picture.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.picture $*
 
 # --- the full sign-off suite ----------------------------------------------------------------
-test: cells drc lvs pex char buildviews | $(VENV)/.stamp
+test: cells drc lvs xor pex char buildviews | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf $(B)/gds $(B)/ok $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png
+	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png

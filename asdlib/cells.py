@@ -51,4 +51,8 @@ CELLS = {
         "asdc_and2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),
         "ASD-CMOS dual-rail AND2 (NAND2 with output rails swapped)"),
+    "asdc_or2_1": CellSpec(
+        "asdc_or2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a | b,),
+        ("sg13g2_or2_1", "sg13g2_and2_1"),
+        "ASD-CMOS dual-rail OR2 (NOR2 with output rails swapped)"),
 }

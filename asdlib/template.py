@@ -81,6 +81,7 @@ POLYCONT_ACTIV_SPACE = 0.14   # Cnt.e
 CONT_GATE_SPACE = 0.11    # Cnt.f
 M1_W = 0.16               # M1.a
 M1_SPACE = 0.18           # M1.b
+M1_SPACE_WIDE = 0.22      # M1.e: beside a line wider than 0.30 over a run longer than 1.0
 M1_CONT_ENDCAP = 0.05     # M1.c1
 ACTIV_JOG_GATE_SPACE = 0.15   # Activ width step this far from a gate, as the kit's cells do
 

@@ -115,4 +115,118 @@ MACRO asdc_and2_1
   END
 END asdc_and2_1
 
+MACRO asdc_or2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_or2_1 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.735 1.995 1.105 2.27 ;
+        RECT 0.735 2.27 0.945 2.545 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 1.995 3.045 2.205 ;
+        RECT 3.045 1.995 3.155 2.27 ;
+        RECT 2.835 2.205 3.045 2.545 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 1.995 1.615 2.775 ;
+        RECT 1.115 2.775 1.615 2.985 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.675 1.995 3.985 2.205 ;
+        RECT 3.675 2.205 3.92 2.27 ;
+        RECT 3.675 2.27 3.885 2.545 ;
+    END
+  END B_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.265 0.55 0.425 3.15 ;
+        RECT 0.425 0.695 0.585 1.065 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.315 0.55 2.475 0.695 ;
+        RECT 2.295 0.695 2.505 0.815 ;
+        RECT 2.295 0.815 2.625 1.105 ;
+        RECT 2.315 1.105 2.475 3.15 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.775 3.02 0.935 3.56 ;
+        RECT 2.825 3.02 2.985 3.56 ;
+        RECT 3.845 3.02 4.005 3.56 ;
+        RECT 0 3.56 4.32 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0.775 0.22 0.935 0.81 ;
+        RECT 1.795 0.22 1.955 1.23 ;
+        RECT 2.825 0.22 2.985 0.81 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.285 0.63 1.445 1.58 ;
+      RECT 3.845 0.63 4.005 1.74 ;
+      RECT 0.605 1.53 0.765 1.58 ;
+      RECT 2.655 1.53 2.815 1.58 ;
+      RECT 0.605 1.58 1.955 1.74 ;
+      RECT 2.655 1.58 3.845 1.74 ;
+      RECT 0.605 1.74 0.765 1.79 ;
+      RECT 1.795 1.74 1.955 3.28 ;
+      RECT 2.655 1.74 2.815 1.79 ;
+      RECT 3.335 1.74 3.495 3.28 ;
+  END
+END asdc_or2_1
+
 END LIBRARY

@@ -82,36 +82,36 @@ library (whetra_asd_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003087;
-      rise_capacitance : 0.003124;
-      fall_capacitance : 0.003049;
+      capacitance : 0.003071;
+      rise_capacitance : 0.003103;
+      fall_capacitance : 0.003040;
       max_transition : 0.60000;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003247;
-      rise_capacitance : 0.003246;
-      fall_capacitance : 0.003247;
+      capacitance : 0.003234;
+      rise_capacitance : 0.003229;
+      fall_capacitance : 0.003239;
       max_transition : 0.60000;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003345;
-      rise_capacitance : 0.003344;
-      fall_capacitance : 0.003346;
+      capacitance : 0.003330;
+      rise_capacitance : 0.003323;
+      fall_capacitance : 0.003337;
       max_transition : 0.60000;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003495;
-      rise_capacitance : 0.003494;
-      fall_capacitance : 0.003495;
+      capacitance : 0.003483;
+      rise_capacitance : 0.003477;
+      fall_capacitance : 0.003489;
       max_transition : 0.60000;
     }
     pin (Y_T) {
@@ -129,44 +129,44 @@ library (whetra_asd_slow_1p08V_125C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.08328, 0.10166, 0.13476, 0.21553, 0.34982", \
-            "0.09648, 0.11489, 0.14807, 0.22888, 0.36316", \
-            "0.12333, 0.14184, 0.17520, 0.25619, 0.39052", \
-            "0.17404, 0.19409, 0.22830, 0.30970, 0.44410", \
-            "0.22494, 0.24822, 0.28418, 0.36610, 0.50085" \
+            "0.08316, 0.10158, 0.13463, 0.21534, 0.34963", \
+            "0.09674, 0.11517, 0.14823, 0.22902, 0.36327", \
+            "0.12359, 0.14212, 0.17534, 0.25629, 0.39055", \
+            "0.17418, 0.19439, 0.22856, 0.30987, 0.44422", \
+            "0.22462, 0.24830, 0.28442, 0.36626, 0.50094" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.02752, 0.04931, 0.09424, 0.20894, 0.40104", \
-            "0.02754, 0.04931, 0.09423, 0.20894, 0.40104", \
-            "0.02795, 0.04947, 0.09428, 0.20894, 0.40104", \
-            "0.03273, 0.05285, 0.09605, 0.20941, 0.40106", \
-            "0.04202, 0.06037, 0.10031, 0.21101, 0.40194" \
+            "0.02790, 0.04956, 0.09435, 0.20920, 0.40114", \
+            "0.02815, 0.04976, 0.09439, 0.20905, 0.40125", \
+            "0.02866, 0.05022, 0.09461, 0.20907, 0.40113", \
+            "0.03425, 0.05396, 0.09647, 0.20967, 0.40125", \
+            "0.04428, 0.06180, 0.10139, 0.21137, 0.40216" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.20720, 0.23819, 0.28798, 0.39919, 0.57914", \
-            "0.21907, 0.25003, 0.29982, 0.41106, 0.59103", \
-            "0.25057, 0.28148, 0.33120, 0.44248, 0.62250", \
-            "0.33642, 0.36715, 0.41674, 0.52807, 0.70827", \
-            "0.47187, 0.50394, 0.55417, 0.66570, 0.84604" \
+            "0.20605, 0.23725, 0.28705, 0.39808, 0.57797", \
+            "0.21836, 0.24937, 0.29911, 0.41017, 0.59008", \
+            "0.24988, 0.28090, 0.33061, 0.44170, 0.62166", \
+            "0.33667, 0.36752, 0.41700, 0.52821, 0.70834", \
+            "0.47177, 0.50436, 0.55455, 0.66598, 0.84626" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.05244, 0.07923, 0.13285, 0.27312, 0.51320", \
-            "0.05245, 0.07924, 0.13285, 0.27312, 0.51320", \
-            "0.05245, 0.07926, 0.13287, 0.27312, 0.51320", \
-            "0.05263, 0.07947, 0.13302, 0.27316, 0.51321", \
-            "0.05897, 0.08401, 0.13553, 0.27395, 0.51344" \
+            "0.05417, 0.08051, 0.13347, 0.27317, 0.51337", \
+            "0.05362, 0.08031, 0.13337, 0.27327, 0.51333", \
+            "0.05412, 0.08062, 0.13336, 0.27326, 0.51328", \
+            "0.05469, 0.08055, 0.13360, 0.27338, 0.51334", \
+            "0.06194, 0.08597, 0.13663, 0.27447, 0.51367" \
           );
         }
       }
@@ -178,44 +178,44 @@ library (whetra_asd_slow_1p08V_125C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.07658, 0.09514, 0.12847, 0.20947, 0.34388", \
-            "0.08827, 0.10680, 0.14022, 0.22131, 0.35575", \
-            "0.11479, 0.13343, 0.16696, 0.24822, 0.38276", \
-            "0.15850, 0.17866, 0.21313, 0.29530, 0.42983", \
-            "0.19776, 0.22139, 0.25696, 0.33893, 0.47451" \
+            "0.07622, 0.09480, 0.12806, 0.20903, 0.34345", \
+            "0.08861, 0.10713, 0.14042, 0.22146, 0.35589", \
+            "0.11479, 0.13354, 0.16701, 0.24816, 0.38267", \
+            "0.15855, 0.17895, 0.21347, 0.29560, 0.43000", \
+            "0.19751, 0.22146, 0.25726, 0.33922, 0.47473" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.02748, 0.04927, 0.09421, 0.20894, 0.40104", \
-            "0.02756, 0.04930, 0.09422, 0.20894, 0.40104", \
-            "0.02861, 0.04974, 0.09434, 0.20894, 0.40104", \
-            "0.03497, 0.05423, 0.09745, 0.21034, 0.40123", \
-            "0.04688, 0.06305, 0.10152, 0.21248, 0.40352" \
+            "0.02802, 0.04946, 0.09438, 0.20914, 0.40119", \
+            "0.02828, 0.04970, 0.09432, 0.20906, 0.40118", \
+            "0.02948, 0.05053, 0.09473, 0.20908, 0.40117", \
+            "0.03680, 0.05573, 0.09797, 0.21062, 0.40142", \
+            "0.04897, 0.06506, 0.10294, 0.21314, 0.40385" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.17399, 0.20408, 0.25291, 0.36304, 0.54225", \
-            "0.18465, 0.21467, 0.26344, 0.37357, 0.55280", \
-            "0.21563, 0.24554, 0.29419, 0.40434, 0.58363", \
-            "0.30098, 0.33071, 0.37925, 0.48947, 0.66895", \
-            "0.42318, 0.45595, 0.50648, 0.61701, 0.79636" \
+            "0.17361, 0.20367, 0.25252, 0.36255, 0.54173", \
+            "0.18358, 0.21380, 0.26258, 0.37257, 0.55176", \
+            "0.21537, 0.24537, 0.29397, 0.40394, 0.58321", \
+            "0.30113, 0.33094, 0.37945, 0.48949, 0.66893", \
+            "0.42321, 0.45636, 0.50694, 0.61742, 0.79667" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.04947, 0.07617, 0.12994, 0.27063, 0.51105", \
-            "0.04947, 0.07618, 0.12995, 0.27063, 0.51105", \
-            "0.04950, 0.07625, 0.13000, 0.27064, 0.51106", \
-            "0.05024, 0.07680, 0.13029, 0.27070, 0.51106", \
-            "0.06186, 0.08615, 0.13601, 0.27239, 0.51125" \
+            "0.05042, 0.07713, 0.13039, 0.27080, 0.51117", \
+            "0.05058, 0.07725, 0.13054, 0.27069, 0.51121", \
+            "0.05083, 0.07758, 0.13064, 0.27072, 0.51119", \
+            "0.05205, 0.07823, 0.13093, 0.27089, 0.51121", \
+            "0.06463, 0.08843, 0.13702, 0.27283, 0.51149" \
           );
         }
       }
@@ -235,44 +235,44 @@ library (whetra_asd_slow_1p08V_125C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.06095, 0.07783, 0.11033, 0.19098, 0.32529", \
-            "0.07461, 0.09163, 0.12430, 0.20504, 0.33935", \
-            "0.10303, 0.12020, 0.15304, 0.23398, 0.36836", \
-            "0.14911, 0.16725, 0.20035, 0.28154, 0.41594", \
-            "0.19128, 0.21246, 0.24637, 0.32743, 0.46201" \
+            "0.06070, 0.07744, 0.10997, 0.19060, 0.32493", \
+            "0.07479, 0.09174, 0.12439, 0.20510, 0.33938", \
+            "0.10310, 0.12026, 0.15306, 0.23400, 0.36828", \
+            "0.14908, 0.16736, 0.20048, 0.28159, 0.41592", \
+            "0.19102, 0.21247, 0.24657, 0.32754, 0.46209" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.02597, 0.04861, 0.09453, 0.20978, 0.40196", \
-            "0.02603, 0.04861, 0.09453, 0.20978, 0.40196", \
-            "0.02705, 0.04897, 0.09457, 0.20978, 0.40196", \
-            "0.03260, 0.05208, 0.09596, 0.21029, 0.40209", \
-            "0.04366, 0.05993, 0.09955, 0.21152, 0.40295" \
+            "0.02619, 0.04876, 0.09464, 0.20998, 0.40205", \
+            "0.02658, 0.04911, 0.09467, 0.20991, 0.40210", \
+            "0.02792, 0.04965, 0.09509, 0.20994, 0.40207", \
+            "0.03398, 0.05313, 0.09634, 0.21052, 0.40227", \
+            "0.04548, 0.06139, 0.10041, 0.21214, 0.40325" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.32155, 0.36086, 0.42006, 0.53991, 0.72240", \
-            "0.32968, 0.36887, 0.42801, 0.54783, 0.73033", \
-            "0.35363, 0.39278, 0.45183, 0.57161, 0.75412", \
-            "0.41854, 0.45761, 0.51651, 0.63623, 0.81883", \
-            "0.52647, 0.56603, 0.62518, 0.74504, 0.92776" \
+            "0.32106, 0.36057, 0.41990, 0.53962, 0.72203", \
+            "0.32934, 0.36869, 0.42791, 0.54766, 0.73007", \
+            "0.35295, 0.39219, 0.45125, 0.57108, 0.75348", \
+            "0.41838, 0.45763, 0.51668, 0.63630, 0.81877", \
+            "0.52627, 0.56611, 0.62545, 0.74526, 0.92789" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.07970, 0.10865, 0.16175, 0.29557, 0.52870", \
-            "0.07969, 0.10865, 0.16176, 0.29557, 0.52870", \
-            "0.07969, 0.10865, 0.16178, 0.29558, 0.52870", \
-            "0.07973, 0.10874, 0.16190, 0.29564, 0.52871", \
-            "0.08374, 0.11148, 0.16346, 0.29626, 0.52889" \
+            "0.08270, 0.11060, 0.16284, 0.29608, 0.52884", \
+            "0.08249, 0.11055, 0.16276, 0.29606, 0.52893", \
+            "0.08200, 0.10997, 0.16306, 0.29614, 0.52887", \
+            "0.08229, 0.11078, 0.16331, 0.29616, 0.52883", \
+            "0.08628, 0.11313, 0.16504, 0.29682, 0.52907" \
           );
         }
       }
@@ -284,44 +284,329 @@ library (whetra_asd_slow_1p08V_125C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.05978, 0.07676, 0.10936, 0.19007, 0.32439", \
-            "0.07341, 0.09048, 0.12324, 0.20405, 0.33840", \
-            "0.10113, 0.11834, 0.15121, 0.23221, 0.36665", \
-            "0.14485, 0.16308, 0.19625, 0.27756, 0.41197", \
-            "0.18368, 0.20517, 0.23919, 0.32028, 0.45497" \
+            "0.05959, 0.07645, 0.10906, 0.18976, 0.32411", \
+            "0.07354, 0.09068, 0.12330, 0.20410, 0.33842", \
+            "0.10128, 0.11850, 0.15128, 0.23228, 0.36664", \
+            "0.14483, 0.16324, 0.19641, 0.27764, 0.41197", \
+            "0.18339, 0.20517, 0.23938, 0.32040, 0.45506" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.02577, 0.04842, 0.09438, 0.20965, 0.40184", \
-            "0.02583, 0.04843, 0.09438, 0.20965, 0.40184", \
-            "0.02701, 0.04886, 0.09442, 0.20965, 0.40184", \
-            "0.03288, 0.05224, 0.09608, 0.21029, 0.40199", \
-            "0.04453, 0.06059, 0.09987, 0.21169, 0.40306" \
+            "0.02595, 0.04845, 0.09448, 0.20985, 0.40202", \
+            "0.02645, 0.04881, 0.09453, 0.20979, 0.40194", \
+            "0.02789, 0.04952, 0.09487, 0.20980, 0.40192", \
+            "0.03436, 0.05307, 0.09646, 0.21054, 0.40207", \
+            "0.04640, 0.06216, 0.10087, 0.21228, 0.40339" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.31271, 0.35198, 0.41115, 0.53110, 0.71379", \
-            "0.31820, 0.35738, 0.41649, 0.53639, 0.71908", \
-            "0.34260, 0.38175, 0.44079, 0.56064, 0.74333", \
-            "0.41621, 0.45528, 0.51418, 0.63393, 0.81667", \
-            "0.54234, 0.58161, 0.64061, 0.76041, 0.94320" \
+            "0.31223, 0.35165, 0.41090, 0.53072, 0.71333", \
+            "0.31699, 0.35634, 0.41551, 0.53534, 0.71794", \
+            "0.34143, 0.38069, 0.43973, 0.55960, 0.74220", \
+            "0.41600, 0.45523, 0.51419, 0.63387, 0.81649", \
+            "0.54205, 0.58169, 0.64089, 0.76059, 0.94328" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.07969, 0.10865, 0.16175, 0.29553, 0.52867", \
-            "0.07969, 0.10865, 0.16176, 0.29554, 0.52867", \
-            "0.07970, 0.10865, 0.16178, 0.29556, 0.52868", \
-            "0.07972, 0.10873, 0.16190, 0.29563, 0.52870", \
-            "0.08318, 0.11097, 0.16324, 0.29618, 0.52886" \
+            "0.08207, 0.11065, 0.16259, 0.29587, 0.52878", \
+            "0.08238, 0.11046, 0.16269, 0.29606, 0.52887", \
+            "0.08165, 0.11013, 0.16301, 0.29614, 0.52884", \
+            "0.08198, 0.11058, 0.16305, 0.29612, 0.52889", \
+            "0.08577, 0.11317, 0.16465, 0.29679, 0.52909" \
+          );
+        }
+      }
+    }
+  }
+  cell (asdc_or2_1) {
+    area : 16.3296;
+    cell_leakage_power : 823.241;
+    leakage_power () {
+      value : 985.859;
+      when : "!A_T&A_F&!B_T&B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 714.650;
+      when : "!A_T&A_F&B_T&!B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 736.264;
+      when : "A_T&!A_F&!B_T&B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 541.116;
+      when : "A_T&!A_F&B_T&!B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1138.315;
+      when : "!A_T&!A_F&!B_T&!B_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003223;
+      rise_capacitance : 0.003221;
+      fall_capacitance : 0.003225;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003058;
+      rise_capacitance : 0.003092;
+      fall_capacitance : 0.003023;
+      max_transition : 0.60000;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003486;
+      rise_capacitance : 0.003483;
+      fall_capacitance : 0.003489;
+      max_transition : 0.60000;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003126;
+      rise_capacitance : 0.003122;
+      fall_capacitance : 0.003129;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T) | (B_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05953, 0.07652, 0.10912, 0.18982, 0.32416", \
+            "0.07369, 0.09083, 0.12355, 0.20432, 0.33863", \
+            "0.10227, 0.11960, 0.15250, 0.23341, 0.36778", \
+            "0.14857, 0.16737, 0.20058, 0.28172, 0.41612", \
+            "0.19060, 0.21307, 0.24744, 0.32854, 0.46314" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02395, 0.04642, 0.09236, 0.20776, 0.39981", \
+            "0.02460, 0.04677, 0.09240, 0.20761, 0.39978", \
+            "0.02576, 0.04738, 0.09263, 0.20765, 0.39977", \
+            "0.03241, 0.05104, 0.09416, 0.20828, 0.39993", \
+            "0.04420, 0.05994, 0.09861, 0.20989, 0.40087" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.32181, 0.36317, 0.42380, 0.54460, 0.72743", \
+            "0.33018, 0.37135, 0.43189, 0.55272, 0.73553", \
+            "0.35388, 0.39502, 0.45540, 0.57625, 0.75906", \
+            "0.41912, 0.46025, 0.52062, 0.64128, 0.82416", \
+            "0.52740, 0.56910, 0.62967, 0.75049, 0.93346" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.08065, 0.10888, 0.16137, 0.29406, 0.52640", \
+            "0.08032, 0.10889, 0.16137, 0.29423, 0.52654", \
+            "0.07971, 0.10866, 0.16156, 0.29427, 0.52646", \
+            "0.08024, 0.10888, 0.16181, 0.29420, 0.52647", \
+            "0.08383, 0.11132, 0.16333, 0.29504, 0.52668" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05836, 0.07541, 0.10804, 0.18875, 0.32308", \
+            "0.07239, 0.08965, 0.12233, 0.20313, 0.33744", \
+            "0.10030, 0.11768, 0.15053, 0.23148, 0.36587", \
+            "0.14434, 0.16323, 0.19647, 0.27775, 0.41206", \
+            "0.18304, 0.20580, 0.24033, 0.32137, 0.45604" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02378, 0.04631, 0.09224, 0.20762, 0.39968", \
+            "0.02409, 0.04668, 0.09224, 0.20750, 0.39968", \
+            "0.02557, 0.04726, 0.09240, 0.20753, 0.39965", \
+            "0.03256, 0.05147, 0.09429, 0.20825, 0.39979", \
+            "0.04483, 0.06059, 0.09880, 0.20989, 0.40107" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.31309, 0.35435, 0.41496, 0.53579, 0.71874", \
+            "0.31780, 0.35903, 0.41952, 0.54034, 0.72330", \
+            "0.34223, 0.38333, 0.44367, 0.56455, 0.74751", \
+            "0.41672, 0.45778, 0.51804, 0.63871, 0.82168", \
+            "0.54298, 0.58446, 0.64492, 0.76564, 0.94865" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.07987, 0.10928, 0.16130, 0.29412, 0.52641", \
+            "0.08013, 0.10870, 0.16124, 0.29421, 0.52641", \
+            "0.07910, 0.10838, 0.16149, 0.29417, 0.52648", \
+            "0.07957, 0.10891, 0.16156, 0.29432, 0.52648", \
+            "0.08330, 0.11114, 0.16319, 0.29489, 0.52664" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F & B_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.08293, 0.10123, 0.13427, 0.21506, 0.34941", \
+            "0.09650, 0.11482, 0.14787, 0.22871, 0.36302", \
+            "0.12336, 0.14175, 0.17498, 0.25596, 0.39025", \
+            "0.17366, 0.19372, 0.22779, 0.30914, 0.44353", \
+            "0.22356, 0.24690, 0.28289, 0.36473, 0.49947" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02832, 0.05009, 0.09498, 0.20987, 0.40190", \
+            "0.02878, 0.05027, 0.09503, 0.20976, 0.40200", \
+            "0.02916, 0.05073, 0.09532, 0.20976, 0.40190", \
+            "0.03492, 0.05478, 0.09718, 0.21038, 0.40199", \
+            "0.04463, 0.06236, 0.10197, 0.21220, 0.40299" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.20468, 0.23539, 0.28490, 0.39586, 0.57580", \
+            "0.21691, 0.24746, 0.29689, 0.40788, 0.58783", \
+            "0.24862, 0.27915, 0.32850, 0.43951, 0.61952", \
+            "0.33534, 0.36569, 0.41488, 0.52598, 0.70613", \
+            "0.47004, 0.50211, 0.55198, 0.66330, 0.84357" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05417, 0.08078, 0.13408, 0.27389, 0.51425", \
+            "0.05406, 0.08066, 0.13385, 0.27395, 0.51416", \
+            "0.05455, 0.08096, 0.13380, 0.27396, 0.51413", \
+            "0.05508, 0.08089, 0.13395, 0.27403, 0.51423", \
+            "0.06199, 0.08623, 0.13704, 0.27519, 0.51448" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.07595, 0.09436, 0.12760, 0.20857, 0.34300", \
+            "0.08828, 0.10667, 0.13992, 0.22098, 0.35542", \
+            "0.11445, 0.13307, 0.16646, 0.24764, 0.38216", \
+            "0.15760, 0.17773, 0.21217, 0.29433, 0.42873", \
+            "0.19590, 0.21947, 0.25506, 0.33698, 0.47252" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02847, 0.05002, 0.09502, 0.20983, 0.40190", \
+            "0.02874, 0.05024, 0.09498, 0.20977, 0.40193", \
+            "0.02995, 0.05114, 0.09536, 0.20973, 0.40187", \
+            "0.03712, 0.05599, 0.09865, 0.21131, 0.40214", \
+            "0.04914, 0.06508, 0.10330, 0.21383, 0.40463" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.17212, 0.20172, 0.25025, 0.36016, 0.53932", \
+            "0.18217, 0.21186, 0.26031, 0.37020, 0.54936", \
+            "0.21389, 0.24348, 0.29176, 0.40160, 0.58086", \
+            "0.29961, 0.32900, 0.37718, 0.48709, 0.66651", \
+            "0.42082, 0.45351, 0.50379, 0.61411, 0.79336" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05069, 0.07728, 0.13088, 0.27149, 0.51206", \
+            "0.05094, 0.07736, 0.13087, 0.27143, 0.51210", \
+            "0.05180, 0.07748, 0.13084, 0.27139, 0.51206", \
+            "0.05225, 0.07839, 0.13138, 0.27165, 0.51211", \
+            "0.06515, 0.08897, 0.13761, 0.27362, 0.51237" \
           );
         }
       }

@@ -82,36 +82,36 @@ library (whetra_asd_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003223;
-      rise_capacitance : 0.003263;
-      fall_capacitance : 0.003184;
+      capacitance : 0.003217;
+      rise_capacitance : 0.003244;
+      fall_capacitance : 0.003190;
       max_transition : 0.60000;
     }
     pin (A_F) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003380;
-      rise_capacitance : 0.003380;
-      fall_capacitance : 0.003381;
+      capacitance : 0.003375;
+      rise_capacitance : 0.003362;
+      fall_capacitance : 0.003387;
       max_transition : 0.60000;
     }
     pin (B_T) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003478;
-      rise_capacitance : 0.003478;
-      fall_capacitance : 0.003478;
+      capacitance : 0.003473;
+      rise_capacitance : 0.003463;
+      fall_capacitance : 0.003484;
       max_transition : 0.60000;
     }
     pin (B_F) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.003628;
-      rise_capacitance : 0.003627;
-      fall_capacitance : 0.003628;
+      capacitance : 0.003622;
+      rise_capacitance : 0.003608;
+      fall_capacitance : 0.003637;
       max_transition : 0.60000;
     }
     pin (Y_T) {
@@ -129,44 +129,44 @@ library (whetra_asd_typ_1p20V_25C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.05509, 0.06697, 0.08825, 0.14004, 0.22611", \
-            "0.06665, 0.07856, 0.09993, 0.15180, 0.23788", \
-            "0.08812, 0.10049, 0.12216, 0.17416, 0.26030", \
-            "0.12089, 0.13499, 0.15759, 0.21003, 0.29637", \
-            "0.14568, 0.16326, 0.18817, 0.24119, 0.32754" \
+            "0.05509, 0.06694, 0.08818, 0.13997, 0.22603", \
+            "0.06687, 0.07880, 0.10014, 0.15194, 0.23803", \
+            "0.08832, 0.10068, 0.12229, 0.17429, 0.26039", \
+            "0.12081, 0.13509, 0.15774, 0.21013, 0.29646", \
+            "0.14539, 0.16302, 0.18808, 0.24110, 0.32744" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.01779, 0.03187, 0.06100, 0.13544, 0.26017", \
-            "0.01783, 0.03189, 0.06100, 0.13544, 0.26017", \
-            "0.01929, 0.03286, 0.06139, 0.13547, 0.26017", \
-            "0.02452, 0.03684, 0.06361, 0.13636, 0.26054", \
-            "0.03352, 0.04518, 0.06898, 0.13811, 0.26127" \
+            "0.01804, 0.03194, 0.06105, 0.13553, 0.26022", \
+            "0.01823, 0.03225, 0.06107, 0.13558, 0.26024", \
+            "0.02003, 0.03330, 0.06160, 0.13562, 0.26024", \
+            "0.02582, 0.03771, 0.06421, 0.13681, 0.26067", \
+            "0.03461, 0.04624, 0.06978, 0.13852, 0.26153" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.13108, 0.15014, 0.18030, 0.24657, 0.35312", \
-            "0.14314, 0.16216, 0.19230, 0.25859, 0.36516", \
-            "0.17432, 0.19328, 0.22334, 0.28966, 0.39628", \
-            "0.25461, 0.27384, 0.30403, 0.37046, 0.47722", \
-            "0.35807, 0.38008, 0.41236, 0.47992, 0.58695" \
+            "0.13070, 0.14982, 0.17996, 0.24614, 0.35267", \
+            "0.14255, 0.16158, 0.19170, 0.25794, 0.36447", \
+            "0.17427, 0.19329, 0.22335, 0.28960, 0.39617", \
+            "0.25459, 0.27387, 0.30411, 0.37050, 0.47723", \
+            "0.35796, 0.38015, 0.41251, 0.48005, 0.58703" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.03239, 0.04847, 0.08026, 0.16330, 0.30597", \
-            "0.03237, 0.04848, 0.08028, 0.16330, 0.30597", \
-            "0.03240, 0.04852, 0.08031, 0.16331, 0.30597", \
-            "0.03462, 0.05006, 0.08116, 0.16358, 0.30605", \
-            "0.04402, 0.05867, 0.08761, 0.16689, 0.30749" \
+            "0.03356, 0.04917, 0.08053, 0.16335, 0.30603", \
+            "0.03300, 0.04921, 0.08067, 0.16348, 0.30602", \
+            "0.03346, 0.04926, 0.08066, 0.16346, 0.30604", \
+            "0.03574, 0.05091, 0.08167, 0.16400, 0.30619", \
+            "0.04535, 0.06010, 0.08844, 0.16737, 0.30790" \
           );
         }
       }
@@ -178,44 +178,44 @@ library (whetra_asd_typ_1p20V_25C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.05042, 0.06240, 0.08383, 0.13580, 0.22197", \
-            "0.06184, 0.07381, 0.09532, 0.14739, 0.23360", \
-            "0.08206, 0.09462, 0.11661, 0.16877, 0.25505", \
-            "0.10920, 0.12331, 0.14573, 0.19842, 0.28532", \
-            "0.12702, 0.14475, 0.16911, 0.22162, 0.30813" \
+            "0.05022, 0.06219, 0.08357, 0.13553, 0.22171", \
+            "0.06193, 0.07388, 0.09539, 0.14739, 0.23359", \
+            "0.08221, 0.09483, 0.11679, 0.16894, 0.25515", \
+            "0.10909, 0.12332, 0.14582, 0.19849, 0.28537", \
+            "0.12672, 0.14461, 0.16916, 0.22166, 0.30819" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.01777, 0.03184, 0.06099, 0.13544, 0.26017", \
-            "0.01793, 0.03193, 0.06100, 0.13544, 0.26017", \
-            "0.02013, 0.03362, 0.06189, 0.13554, 0.26017", \
-            "0.02673, 0.03794, 0.06424, 0.13736, 0.26132", \
-            "0.03693, 0.04721, 0.06959, 0.13857, 0.26235" \
+            "0.01808, 0.03193, 0.06109, 0.13551, 0.26022", \
+            "0.01838, 0.03215, 0.06107, 0.13553, 0.26024", \
+            "0.02091, 0.03399, 0.06223, 0.13569, 0.26021", \
+            "0.02763, 0.03899, 0.06487, 0.13786, 0.26144", \
+            "0.03844, 0.04831, 0.07065, 0.13904, 0.26265" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.10909, 0.12756, 0.15709, 0.22270, 0.32885", \
-            "0.12054, 0.13895, 0.16842, 0.23403, 0.34020", \
-            "0.15162, 0.16991, 0.19930, 0.26495, 0.37121", \
-            "0.22619, 0.24572, 0.27580, 0.34155, 0.44784", \
-            "0.31483, 0.33757, 0.37032, 0.43790, 0.54477" \
+            "0.10900, 0.12748, 0.15698, 0.22250, 0.32861", \
+            "0.12005, 0.13850, 0.16792, 0.23347, 0.33961", \
+            "0.15169, 0.17004, 0.19939, 0.26498, 0.37119", \
+            "0.22625, 0.24583, 0.27593, 0.34168, 0.44794", \
+            "0.31459, 0.33766, 0.37051, 0.43809, 0.54491" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.03036, 0.04645, 0.07839, 0.16181, 0.30480", \
-            "0.03038, 0.04647, 0.07841, 0.16181, 0.30480", \
-            "0.03046, 0.04657, 0.07850, 0.16183, 0.30480", \
-            "0.03579, 0.05072, 0.08081, 0.16239, 0.30488", \
-            "0.04635, 0.06087, 0.08908, 0.16743, 0.30706" \
+            "0.03147, 0.04700, 0.07862, 0.16187, 0.30484", \
+            "0.03140, 0.04695, 0.07867, 0.16198, 0.30486", \
+            "0.03131, 0.04726, 0.07878, 0.16199, 0.30489", \
+            "0.03701, 0.05152, 0.08133, 0.16289, 0.30499", \
+            "0.04802, 0.06229, 0.09015, 0.16796, 0.30734" \
           );
         }
       }
@@ -235,44 +235,44 @@ library (whetra_asd_typ_1p20V_25C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.04141, 0.05231, 0.07321, 0.12493, 0.21102", \
-            "0.05413, 0.06511, 0.08615, 0.13798, 0.22410", \
-            "0.07516, 0.08643, 0.10766, 0.15960, 0.24577", \
-            "0.10378, 0.11646, 0.13790, 0.18994, 0.27626", \
-            "0.12289, 0.13887, 0.16190, 0.21381, 0.29999" \
+            "0.04119, 0.05208, 0.07294, 0.12469, 0.21077", \
+            "0.05415, 0.06517, 0.08618, 0.13795, 0.22408", \
+            "0.07521, 0.08652, 0.10769, 0.15966, 0.24578", \
+            "0.10363, 0.11648, 0.13795, 0.18995, 0.27627", \
+            "0.12263, 0.13875, 0.16193, 0.21385, 0.29999" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.01681, 0.03142, 0.06121, 0.13604, 0.26082", \
-            "0.01699, 0.03146, 0.06121, 0.13604, 0.26082", \
-            "0.01885, 0.03243, 0.06157, 0.13610, 0.26083", \
-            "0.02498, 0.03625, 0.06321, 0.13679, 0.26123", \
-            "0.03479, 0.04478, 0.06787, 0.13804, 0.26191" \
+            "0.01718, 0.03144, 0.06130, 0.13613, 0.26087", \
+            "0.01725, 0.03177, 0.06133, 0.13620, 0.26089", \
+            "0.01952, 0.03271, 0.06185, 0.13623, 0.26089", \
+            "0.02592, 0.03711, 0.06360, 0.13705, 0.26134", \
+            "0.03605, 0.04575, 0.06880, 0.13854, 0.26242" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.19805, 0.22219, 0.25838, 0.33072, 0.43944", \
-            "0.20652, 0.23059, 0.26672, 0.33903, 0.44775", \
-            "0.22890, 0.25294, 0.28900, 0.36127, 0.47002", \
-            "0.28908, 0.31309, 0.34910, 0.42140, 0.53024", \
-            "0.37481, 0.40115, 0.43953, 0.51424, 0.62379" \
+            "0.19729, 0.22150, 0.25778, 0.33010, 0.43877", \
+            "0.20645, 0.23057, 0.26670, 0.33899, 0.44764", \
+            "0.22873, 0.25287, 0.28898, 0.36121, 0.46990", \
+            "0.28914, 0.31339, 0.34939, 0.42163, 0.53044", \
+            "0.37477, 0.40136, 0.43982, 0.51452, 0.62405" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.04881, 0.06662, 0.09869, 0.17836, 0.31658", \
-            "0.04880, 0.06662, 0.09869, 0.17836, 0.31658", \
-            "0.04881, 0.06663, 0.09873, 0.17838, 0.31658", \
-            "0.04979, 0.06735, 0.09922, 0.17860, 0.31665", \
-            "0.05747, 0.07517, 0.10635, 0.18348, 0.31895" \
+            "0.05002, 0.06746, 0.09943, 0.17860, 0.31672", \
+            "0.05016, 0.06751, 0.09939, 0.17868, 0.31666", \
+            "0.04999, 0.06748, 0.09946, 0.17874, 0.31670", \
+            "0.05139, 0.06880, 0.09977, 0.17903, 0.31679", \
+            "0.05999, 0.07693, 0.10755, 0.18422, 0.31943" \
           );
         }
       }
@@ -284,44 +284,329 @@ library (whetra_asd_typ_1p20V_25C) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.04068, 0.05164, 0.07261, 0.12439, 0.21051", \
-            "0.05322, 0.06422, 0.08531, 0.13721, 0.22336", \
-            "0.07327, 0.08458, 0.10588, 0.15785, 0.24406", \
-            "0.09972, 0.11251, 0.13399, 0.18609, 0.27249", \
-            "0.11573, 0.13204, 0.15528, 0.20721, 0.29340" \
+            "0.04052, 0.05154, 0.07242, 0.12422, 0.21033", \
+            "0.05319, 0.06423, 0.08527, 0.13713, 0.22330", \
+            "0.07331, 0.08467, 0.10591, 0.15789, 0.24406", \
+            "0.09958, 0.11251, 0.13402, 0.18611, 0.27251", \
+            "0.11543, 0.13191, 0.15535, 0.20727, 0.29347" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.01664, 0.03128, 0.06111, 0.13596, 0.26076", \
-            "0.01683, 0.03134, 0.06112, 0.13596, 0.26076", \
-            "0.01888, 0.03245, 0.06155, 0.13604, 0.26076", \
-            "0.02530, 0.03647, 0.06331, 0.13690, 0.26127", \
-            "0.03560, 0.04558, 0.06833, 0.13817, 0.26203" \
+            "0.01700, 0.03132, 0.06125, 0.13603, 0.26081", \
+            "0.01724, 0.03172, 0.06119, 0.13611, 0.26080", \
+            "0.01956, 0.03274, 0.06173, 0.13616, 0.26081", \
+            "0.02611, 0.03741, 0.06379, 0.13712, 0.26135", \
+            "0.03706, 0.04662, 0.06938, 0.13854, 0.26248" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.19170, 0.21581, 0.25198, 0.32438, 0.43322", \
-            "0.19965, 0.22371, 0.25983, 0.33219, 0.44103", \
-            "0.22562, 0.24966, 0.28572, 0.35803, 0.46689", \
-            "0.29856, 0.32250, 0.35847, 0.43075, 0.53966", \
-            "0.40124, 0.42774, 0.46602, 0.54041, 0.64966" \
+            "0.19116, 0.21526, 0.25154, 0.32391, 0.43269", \
+            "0.19876, 0.22292, 0.25907, 0.33140, 0.44019", \
+            "0.22523, 0.24933, 0.28544, 0.35773, 0.46654", \
+            "0.29881, 0.32284, 0.35875, 0.43096, 0.53983", \
+            "0.40102, 0.42786, 0.46624, 0.54065, 0.64989" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
           index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
           values ( \
-            "0.04880, 0.06662, 0.09868, 0.17834, 0.31656", \
-            "0.04881, 0.06662, 0.09870, 0.17834, 0.31656", \
-            "0.04881, 0.06663, 0.09873, 0.17837, 0.31657", \
-            "0.04940, 0.06715, 0.09912, 0.17855, 0.31663", \
-            "0.05978, 0.07670, 0.10710, 0.18330, 0.31855" \
+            "0.05015, 0.06768, 0.09945, 0.17869, 0.31665", \
+            "0.05005, 0.06746, 0.09938, 0.17873, 0.31668", \
+            "0.05001, 0.06740, 0.09942, 0.17876, 0.31667", \
+            "0.05124, 0.06856, 0.09960, 0.17895, 0.31680", \
+            "0.06225, 0.07841, 0.10819, 0.18407, 0.31897" \
+          );
+        }
+      }
+    }
+  }
+  cell (asdc_or2_1) {
+    area : 16.3296;
+    cell_leakage_power : 142.416;
+    leakage_power () {
+      value : 172.046;
+      when : "!A_T&A_F&!B_T&B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 131.270;
+      when : "!A_T&A_F&B_T&!B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 121.698;
+      when : "A_T&!A_F&!B_T&B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 100.963;
+      when : "A_T&!A_F&B_T&!B_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 186.101;
+      when : "!A_T&!A_F&!B_T&!B_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003361;
+      rise_capacitance : 0.003354;
+      fall_capacitance : 0.003368;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003200;
+      rise_capacitance : 0.003233;
+      fall_capacitance : 0.003166;
+      max_transition : 0.60000;
+    }
+    pin (B_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003622;
+      rise_capacitance : 0.003614;
+      fall_capacitance : 0.003631;
+      max_transition : 0.60000;
+    }
+    pin (B_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003265;
+      rise_capacitance : 0.003261;
+      fall_capacitance : 0.003269;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T) | (B_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04041, 0.05146, 0.07237, 0.12414, 0.21024", \
+            "0.05345, 0.06457, 0.08561, 0.13744, 0.22358", \
+            "0.07474, 0.08624, 0.10747, 0.15947, 0.24560", \
+            "0.10327, 0.11665, 0.13826, 0.19028, 0.27663", \
+            "0.12242, 0.13933, 0.16287, 0.21481, 0.30102" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01582, 0.02999, 0.05984, 0.13460, 0.25936", \
+            "0.01580, 0.03033, 0.05984, 0.13459, 0.25938", \
+            "0.01832, 0.03135, 0.06039, 0.13473, 0.25938", \
+            "0.02511, 0.03599, 0.06226, 0.13560, 0.25983", \
+            "0.03497, 0.04486, 0.06745, 0.13708, 0.26086" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.19777, 0.22313, 0.26021, 0.33321, 0.44217", \
+            "0.20695, 0.23212, 0.26908, 0.34206, 0.45101", \
+            "0.22916, 0.25437, 0.29133, 0.36425, 0.47321", \
+            "0.28965, 0.31507, 0.35187, 0.42475, 0.53380", \
+            "0.37584, 0.40352, 0.44278, 0.51817, 0.62794" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04867, 0.06663, 0.09865, 0.17766, 0.31531", \
+            "0.04880, 0.06642, 0.09838, 0.17768, 0.31533", \
+            "0.04827, 0.06650, 0.09844, 0.17781, 0.31536", \
+            "0.04988, 0.06761, 0.09907, 0.17788, 0.31536", \
+            "0.05772, 0.07589, 0.10652, 0.18303, 0.31786" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03972, 0.05083, 0.07175, 0.12355, 0.20964", \
+            "0.05248, 0.06361, 0.08471, 0.13655, 0.22271", \
+            "0.07281, 0.08434, 0.10561, 0.15757, 0.24375", \
+            "0.09925, 0.11274, 0.13440, 0.18647, 0.27288", \
+            "0.11522, 0.13252, 0.15633, 0.20834, 0.29447" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01541, 0.02986, 0.05974, 0.13454, 0.25929", \
+            "0.01579, 0.03022, 0.05975, 0.13458, 0.25928", \
+            "0.01831, 0.03135, 0.06020, 0.13467, 0.25934", \
+            "0.02551, 0.03623, 0.06238, 0.13562, 0.25984", \
+            "0.03604, 0.04569, 0.06818, 0.13726, 0.26103" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.19150, 0.21672, 0.25381, 0.32687, 0.43591", \
+            "0.19924, 0.22454, 0.26149, 0.33450, 0.44353", \
+            "0.22551, 0.25077, 0.28769, 0.36065, 0.46969", \
+            "0.29916, 0.32433, 0.36105, 0.43392, 0.54301", \
+            "0.40206, 0.43007, 0.46936, 0.54442, 0.65389" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04849, 0.06642, 0.09865, 0.17761, 0.31529", \
+            "0.04837, 0.06652, 0.09859, 0.17761, 0.31531", \
+            "0.04813, 0.06651, 0.09845, 0.17772, 0.31531", \
+            "0.04974, 0.06731, 0.09901, 0.17780, 0.31542", \
+            "0.06034, 0.07691, 0.10737, 0.18278, 0.31747" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F & B_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05499, 0.06677, 0.08800, 0.13984, 0.22594", \
+            "0.06676, 0.07861, 0.09995, 0.15177, 0.23791", \
+            "0.08809, 0.10037, 0.12199, 0.17400, 0.26013", \
+            "0.12036, 0.13448, 0.15706, 0.20944, 0.29581", \
+            "0.14445, 0.16190, 0.18681, 0.23979, 0.32614" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01831, 0.03227, 0.06145, 0.13599, 0.26072", \
+            "0.01860, 0.03256, 0.06154, 0.13604, 0.26075", \
+            "0.02018, 0.03358, 0.06208, 0.13608, 0.26074", \
+            "0.02618, 0.03804, 0.06456, 0.13737, 0.26120", \
+            "0.03490, 0.04651, 0.07005, 0.13913, 0.26231" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.12992, 0.14874, 0.17869, 0.24480, 0.35135", \
+            "0.14178, 0.16053, 0.19042, 0.25659, 0.36315", \
+            "0.17352, 0.19224, 0.22209, 0.28825, 0.39484", \
+            "0.25370, 0.27267, 0.30270, 0.36899, 0.47575", \
+            "0.35636, 0.37834, 0.41042, 0.47781, 0.58480" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03362, 0.04925, 0.08079, 0.16373, 0.30655", \
+            "0.03348, 0.04922, 0.08085, 0.16386, 0.30653", \
+            "0.03351, 0.04950, 0.08085, 0.16385, 0.30654", \
+            "0.03592, 0.05113, 0.08197, 0.16443, 0.30671", \
+            "0.04589, 0.06036, 0.08870, 0.16787, 0.30843" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05013, 0.06199, 0.08334, 0.13531, 0.22150", \
+            "0.06178, 0.07368, 0.09511, 0.14713, 0.23335", \
+            "0.08183, 0.09434, 0.11628, 0.16842, 0.25467", \
+            "0.10833, 0.12238, 0.14480, 0.19740, 0.28436", \
+            "0.12558, 0.14314, 0.16749, 0.21994, 0.30648" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01836, 0.03227, 0.06150, 0.13598, 0.26072", \
+            "0.01861, 0.03270, 0.06150, 0.13597, 0.26074", \
+            "0.02122, 0.03434, 0.06265, 0.13615, 0.26072", \
+            "0.02799, 0.03913, 0.06511, 0.13828, 0.26195", \
+            "0.03869, 0.04851, 0.07094, 0.13937, 0.26330" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.10797, 0.12617, 0.15547, 0.22088, 0.32699", \
+            "0.11924, 0.13740, 0.16660, 0.23204, 0.33819", \
+            "0.15089, 0.16894, 0.19810, 0.26358, 0.36978", \
+            "0.22502, 0.24432, 0.27424, 0.33986, 0.44613", \
+            "0.31279, 0.33540, 0.36797, 0.43535, 0.54219" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03125, 0.04709, 0.07889, 0.16229, 0.30538", \
+            "0.03136, 0.04705, 0.07895, 0.16237, 0.30538", \
+            "0.03169, 0.04740, 0.07900, 0.16239, 0.30541", \
+            "0.03736, 0.05165, 0.08163, 0.16335, 0.30552", \
+            "0.04818, 0.06244, 0.09043, 0.16834, 0.30801" \
           );
         }
       }

@@ -77,7 +77,7 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
                 f".meas tran vs{k} FIND v({o}) AT={t2}n",
                 f".meas tran ve{k} FIND v({o}) AT={tstop}n",
             ]
-    lines += meas + [f".tran {K.TSTEP_NS}n {tstop}n", ".end", ""]
+    lines += meas + [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, name)
     tabs = {t: [[0.0] * len(loads) for _ in slews]
             for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
@@ -115,7 +115,7 @@ def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=
         lines += [f"c{k}_{p} {nodes[p]} 0 {K.CAP_LOAD_PF}p" for p in spec.output_pins]
         lines += [f".meas tran qr{k} INTEG i(vin{k}) FROM=0 TO={t2}n",
                   f".meas tran qf{k} INTEG i(vin{k}) FROM={t2}n TO={tstop}n"]
-    lines += [f".tran {K.TSTEP_NS}n {tstop}n", ".end", ""]
+    lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, "pincap")
     out = {}
     for k, pin in enumerate(pins):

@@ -18,6 +18,7 @@ FUNC_HIGH, FUNC_LOW = 0.9, 0.1   # output rail levels, fractions of VDD
 
 # transient settings
 TSTEP_NS = 0.002
+TMAX_NS = 0.02               # largest step; edges are resolved by the truncation-error control (trtol=1)
 SETTLE_NS = 2.5              # time allowed for an output to settle after an input edge
 
 # pin-capacitance bench

@@ -65,7 +65,7 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                 f".meas tran df_{k}_{hi} TRIG AT={tn + ramp / 2}n "
                 f"TARG v(out_{hi}) VAL={half} TD={tn}n FALL=1",
             ]
-    lines += [f".tran {K.TSTEP_NS}n {tstop}n", ".end", ""]
+    lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     return "\n".join(lines), sched
 
 

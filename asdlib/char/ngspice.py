@@ -5,7 +5,6 @@ PDK=ihp-sg13g2, and parses `.meas` results and `print` lines (name = value) from
 """
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -21,21 +20,28 @@ class SimError(RuntimeError):
     """ngspice failed or a measurement is missing."""
 
 
+def write_spiceinit(workdir: Path) -> None:
+    """The kit's .spiceinit beside a deck, plus one thread per ngspice: our benches run as
+    parallel processes, and ngspice's own OpenMP threads (it ignores OMP_NUM_THREADS) spin
+    against each other when processes outnumber cores."""
+    Path(workdir, ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+
+
 def header(corner: str, netlist: Path, title: str) -> str:
     """Deck preamble: models of the corner, the cell netlist, temperature, options."""
     c = CORNERS[corner]
     return (f"* {title}\n.lib cornerMOSlv.lib {c.lib_section}\n.include {Path(netlist).resolve()}\n"
-            f".temp {c.temp}\n.option reltol=1e-4 method=gear\n")
+            f".temp {c.temp}\n.option reltol=1e-4 trtol=1 method=gear\n")
 
 
 def run(deck: str, workdir: Path, name: str, timeout: float = 600) -> dict[str, float]:
     """Run deck as workdir/name.cir; return {lowercase name: value} of every result line."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPICEINIT, workdir / ".spiceinit")
+    write_spiceinit(workdir)
     cir = workdir / f"{name}.cir"
     cir.write_text(deck)
-    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")   # parallel runs, not threads
+    env = dict(os.environ, PDK=PDK)
     proc = subprocess.run(["ngspice", "-b", cir.name], cwd=workdir, env=env,
                           capture_output=True, text=True, timeout=timeout)
     log = proc.stdout + proc.stderr

@@ -10,6 +10,8 @@ from asdlib.template import dbu
 # Via1 as the tech LEF defines it: 0.19 cut, Metal1 enclosure 0.01 / 0.05 (ENCLOSURE BELOW)
 VIA1 = 0.19
 VIA1_M1_ENC = (0.01, 0.05)
+M1_WIDE_LINE = 0.30        # M1.e applies beside Metal1 wider than this ...
+M1_WIDE_RUN = 1.0          # ... over a parallel run longer than this
 
 
 def via_footprints(x: float, y: float) -> list[db.Box]:
@@ -55,6 +57,7 @@ def grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
                 if n != name:
                     others += r
             keepout = others.sized(dbu(T.M1_SPACE) - 1)
+            keepout_wide = others.sized(dbu(T.M1_SPACE_WIDE) - 1)
             bb = pin.bbox()
             cands = []
             for kx in range(int((bb.left * T.DBU_UM - reach) / xp), int((bb.right * T.DBU_UM + reach) / xp) + 2):
@@ -77,6 +80,13 @@ def grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
                             if not (bar & keepout).is_empty():
                                 continue
                             grown = (pin + bar).merged()
+                            # where the pin becomes wider than 0.30 um, keep M1.e's 0.22 space
+                            half = dbu(M1_WIDE_LINE / 2)
+                            wide = grown.sized(-half).sized(half)
+                            run = dbu(M1_WIDE_RUN)
+                            if any(max(w.bbox().width(), w.bbox().height()) > run and
+                                   not (db.Region(w) & keepout_wide).is_empty() for w in wide.each()):
+                                continue
                             if not grown.notch_check(dbu(T.M1_SPACE)).is_empty():
                                 continue      # a same-net notch below M1.b
                             cands.append(((bar - pin).area(), abs(x - bb.center().x * T.DBU_UM), bar.merged()))

@@ -20,6 +20,7 @@ from pathlib import Path
 
 from asdlib import BUILD
 from asdlib.kit import libs_tech
+from asdlib.char.ngspice import write_spiceinit
 from asdlib.template import L_METAL1_TEXT, PDK
 
 PEX_DIR = BUILD / "pex"
@@ -164,7 +165,7 @@ def op_points(netlist: Path, cell: str, biases: list[dict[str, float]], workdir:
     ports = subckt_ports(netlist.read_text(), cell)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_tech() / "ngspice" / ".spiceinit", workdir / ".spiceinit")
+    write_spiceinit(workdir)
     lines = [f"* DC operating points of {cell}", f".lib cornerMOSlv.lib {corner}",
              f".include {netlist}"]
     probes = []

@@ -18,7 +18,7 @@ Tool versions seen here: KLayout 0.30.8, Magic 8.3, ngspice 45, OpenSTA 3.1, Ica
 xschem 3.4.7 (the brief says "xschem 3.4"; 3.4.7 is what the machine serves), kit ihp-sg13g2 0.3.0.
 
 ## Stages (each a make target that can run alone)
-`cells` (GDS + CDL re-export check), `drc`, `lvs`, `pex`, `char` (functional sign-off at tt/ss),
+`cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `datasheets`, `test`.
 
 ## Layout of the repository

@@ -10,6 +10,7 @@ Encoding: logic 0 = {T,F} = {0,1}, logic 1 = {1,0}, null = {0,0}; {1,1} is illeg
 | 0 | 1 | 0 |
 | 1 | 0 | 0 |
 | 1 | 1 | 1 |
+
 All of A, B null gives every output null. The output rails rise only on evaluation.
 
 ## Pins
@@ -21,18 +22,18 @@ inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1222 | 0.2890 | 0.42 | 0.1548 | 0.79 | 142.4 (252.5) | 3.63 (2.54) | 0.1251 / 0.2992 |
-| ss 1.08 V 125 C | 0.1752 | 0.4518 | 0.39 | 0.2264 | 0.77 | 823.2 (1158.1) | 3.49 (2.38) | 0.1741 / 0.4636 |
+| tt 1.20 V 25 C | 0.1223 | 0.2890 | 0.42 | 0.1548 | 0.79 | 142.4 (252.5) | 3.62 (2.54) | 0.1244 / 0.2975 |
+| ss 1.08 V 125 C | 0.1753 | 0.4512 | 0.39 | 0.2264 | 0.77 | 823.2 (1158.1) | 3.48 (2.38) | 0.1731 / 0.4613 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_and2_1 + sg13g2_or2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1222 | 0.2233 |
-| B_T | Y_T | 0.1166 | 0.1993 |
+| A_T | Y_T | 0.1223 | 0.2233 |
+| B_T | Y_T | 0.1168 | 0.1994 |
 | A_F | Y_F | 0.1077 | 0.2890 |
-| B_F | Y_F | 0.1059 | 0.2857 |
+| B_F | Y_F | 0.1059 | 0.2854 |
 
 ## Layout
 `build/png/asdc_and2_1.png` (made by `make datasheets`, not committed).

@@ -1,0 +1,39 @@
+# asdc_or2_1
+
+ASD-CMOS dual-rail OR2 (NOR2 with output rails swapped). Style `asdc` (paper: `../shared/seeds/000_9e0825e154f4d1fe.txt`).
+Encoding: logic 0 = {T,F} = {0,1}, logic 1 = {1,0}, null = {0,0}; {1,1} is illegal.
+
+## Function
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 1 |
+
+All of A, B null gives every output null. The output rails rise only on evaluation.
+
+## Pins
+inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
+
+## Size
+9 sites (4.32 x 3.78 um); kit cells giving both rails: sg13g2_or2_1 (5) + sg13g2_and2_1 (5) = 10 sites; ratio 0.90 (target <= 0.80).
+
+## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
+| corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 0.1220 | 0.2913 | 0.42 | 0.1548 | 0.79 | 142.4 (252.5) | 3.62 (2.54) | 0.1258 / 0.2997 |
+| ss 1.08 V 125 C | 0.1750 | 0.4554 | 0.38 | 0.2264 | 0.77 | 823.2 (1158.1) | 3.49 (2.38) | 0.1751 / 0.4654 |
+
+Kit pair worst = the slowest edge of any arc of sg13g2_or2_1 + sg13g2_and2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %.
+
+### Arcs (tt)
+| from | to | rise ns | fall ns |
+|---|---|---|---|
+| A_T | Y_T | 0.1075 | 0.2913 |
+| B_T | Y_T | 0.1056 | 0.2877 |
+| A_F | Y_F | 0.1220 | 0.2221 |
+| B_F | Y_F | 0.1163 | 0.1981 |
+
+## Layout
+`build/png/asdc_or2_1.png` (made by `make datasheets`, not committed).
