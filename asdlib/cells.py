@@ -55,4 +55,8 @@ CELLS = {
         "asdc_or2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a | b,),
         ("sg13g2_or2_1", "sg13g2_and2_1"),
         "ASD-CMOS dual-rail OR2 (NOR2 with output rails swapped)"),
+    "asdc_buf_1": CellSpec(
+        "asdc_buf_1", "asdc", ("A",), ("Y",), lambda a: (a,),
+        ("sg13g2_buf_1", "sg13g2_buf_1"),
+        "ASD-CMOS dual-rail buffer (inverter with output rails swapped)"),
 }

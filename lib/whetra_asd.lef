@@ -229,4 +229,91 @@ MACRO asdc_or2_1
   END
 END asdc_or2_1
 
+MACRO asdc_buf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_buf_1 0 0 ;
+  SIZE 3.36 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.735 1.995 0.945 2.545 ;
+        RECT 0.945 1.995 1.165 2.27 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.55 2.01 2.795 2.665 ;
+        RECT 2.295 2.295 2.55 2.665 ;
+    END
+  END A_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.325 0.55 0.485 2.255 ;
+        RECT 0.485 0.695 0.585 0.985 ;
+        RECT 0.315 2.255 0.525 2.545 ;
+        RECT 0.325 2.545 0.485 3.15 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.955 0.55 2.115 3.15 ;
+        RECT 1.775 0.735 1.955 1.065 ;
+        RECT 2.115 0.855 2.245 1.065 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.835 3.02 0.995 3.56 ;
+        RECT 2.465 3.02 2.625 3.56 ;
+        RECT 0 3.56 3.36 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0.835 0.22 0.995 0.81 ;
+        RECT 2.465 0.22 2.625 0.81 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.345 0.63 1.505 3.28 ;
+      RECT 2.975 0.63 3.135 3.28 ;
+      RECT 0.665 1.53 0.825 1.58 ;
+      RECT 2.295 1.53 2.455 1.58 ;
+      RECT 0.665 1.58 1.345 1.74 ;
+      RECT 2.295 1.58 2.975 1.74 ;
+      RECT 0.665 1.74 0.825 1.79 ;
+      RECT 2.295 1.74 2.455 1.79 ;
+  END
+END asdc_buf_1
+
 END LIBRARY

@@ -327,6 +327,165 @@ library (whetra_asd_slow_1p08V_125C) {
       }
     }
   }
+  cell (asdc_buf_1) {
+    area : 12.7008;
+    cell_leakage_power : 840.809;
+    leakage_power () {
+      value : 713.391;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 713.391;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1095.644;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003128;
+      rise_capacitance : 0.003122;
+      fall_capacitance : 0.003134;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003213;
+      rise_capacitance : 0.003207;
+      fall_capacitance : 0.003219;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05488, 0.07168, 0.10411, 0.18463, 0.31886", \
+            "0.06866, 0.08562, 0.11820, 0.19881, 0.33304", \
+            "0.09480, 0.11200, 0.14482, 0.22561, 0.35987", \
+            "0.13483, 0.15332, 0.18636, 0.26740, 0.40164", \
+            "0.16922, 0.19125, 0.22527, 0.30603, 0.44048" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02367, 0.04637, 0.09240, 0.20763, 0.39984", \
+            "0.02436, 0.04652, 0.09231, 0.20768, 0.39982", \
+            "0.02565, 0.04723, 0.09282, 0.20765, 0.39980", \
+            "0.03252, 0.05096, 0.09447, 0.20838, 0.40009", \
+            "0.04460, 0.06016, 0.09851, 0.20993, 0.40111" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.16322, 0.19266, 0.24068, 0.34997, 0.52880", \
+            "0.17439, 0.20380, 0.25175, 0.36105, 0.53990", \
+            "0.20721, 0.23648, 0.28430, 0.39367, 0.57260", \
+            "0.29311, 0.32222, 0.37002, 0.47960, 0.65878", \
+            "0.41231, 0.44492, 0.49491, 0.60496, 0.78402" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04906, 0.07562, 0.12916, 0.27038, 0.51109", \
+            "0.04943, 0.07570, 0.12949, 0.27036, 0.51113", \
+            "0.05016, 0.07585, 0.12956, 0.27030, 0.51109", \
+            "0.05077, 0.07681, 0.12989, 0.27059, 0.51116", \
+            "0.06400, 0.08784, 0.13647, 0.27273, 0.51136" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05512, 0.07179, 0.10419, 0.18467, 0.31891", \
+            "0.06872, 0.08571, 0.11818, 0.19876, 0.33299", \
+            "0.09451, 0.11160, 0.14437, 0.22512, 0.35937", \
+            "0.13382, 0.15201, 0.18492, 0.26597, 0.40020", \
+            "0.16728, 0.18868, 0.22247, 0.30317, 0.43761" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02489, 0.04760, 0.09371, 0.20906, 0.40119", \
+            "0.02519, 0.04791, 0.09368, 0.20900, 0.40117", \
+            "0.02673, 0.04855, 0.09406, 0.20901, 0.40114", \
+            "0.03331, 0.05260, 0.09567, 0.20969, 0.40145", \
+            "0.04532, 0.06080, 0.09960, 0.21117, 0.40250" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.16126, 0.18990, 0.23734, 0.34640, 0.52516", \
+            "0.17234, 0.20094, 0.24839, 0.35746, 0.53623", \
+            "0.20532, 0.23374, 0.28103, 0.39017, 0.56905", \
+            "0.29089, 0.31925, 0.36657, 0.47595, 0.65509", \
+            "0.40877, 0.44033, 0.48975, 0.59965, 0.77861" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04990, 0.07640, 0.13040, 0.27180, 0.51278", \
+            "0.05016, 0.07652, 0.13063, 0.27181, 0.51271", \
+            "0.05076, 0.07709, 0.13056, 0.27177, 0.51274", \
+            "0.05173, 0.07761, 0.13095, 0.27190, 0.51273", \
+            "0.06474, 0.08831, 0.13762, 0.27406, 0.51307" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 823.241;

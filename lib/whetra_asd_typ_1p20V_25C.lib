@@ -327,6 +327,165 @@ library (whetra_asd_typ_1p20V_25C) {
       }
     }
   }
+  cell (asdc_buf_1) {
+    area : 12.7008;
+    cell_leakage_power : 141.934;
+    leakage_power () {
+      value : 127.066;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 127.067;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 171.668;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003263;
+      rise_capacitance : 0.003258;
+      fall_capacitance : 0.003267;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003348;
+      rise_capacitance : 0.003343;
+      fall_capacitance : 0.003353;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03761, 0.04855, 0.06932, 0.12099, 0.20703", \
+            "0.04982, 0.06085, 0.08182, 0.13355, 0.21962", \
+            "0.06832, 0.07966, 0.10082, 0.15272, 0.23881", \
+            "0.09193, 0.10495, 0.12636, 0.17828, 0.26452", \
+            "0.10550, 0.12211, 0.14531, 0.19703, 0.28307" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01534, 0.02993, 0.05986, 0.13465, 0.25942", \
+            "0.01583, 0.03031, 0.05985, 0.13465, 0.25943", \
+            "0.01826, 0.03134, 0.06038, 0.13483, 0.25949", \
+            "0.02494, 0.03600, 0.06231, 0.13561, 0.25991", \
+            "0.03559, 0.04500, 0.06768, 0.13717, 0.26105" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.10259, 0.12061, 0.14955, 0.21456, 0.32045", \
+            "0.11478, 0.13274, 0.16162, 0.22670, 0.33264", \
+            "0.14701, 0.16486, 0.19370, 0.25887, 0.36491", \
+            "0.22032, 0.23956, 0.26932, 0.33471, 0.44081", \
+            "0.30686, 0.32920, 0.36145, 0.42846, 0.53514" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03050, 0.04612, 0.07787, 0.16157, 0.30477", \
+            "0.03058, 0.04611, 0.07805, 0.16164, 0.30477", \
+            "0.03063, 0.04637, 0.07807, 0.16159, 0.30481", \
+            "0.03689, 0.05145, 0.08093, 0.16259, 0.30491", \
+            "0.04743, 0.06157, 0.08911, 0.16729, 0.30738" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03778, 0.04867, 0.06941, 0.12107, 0.20711", \
+            "0.04986, 0.06077, 0.08178, 0.13347, 0.21955", \
+            "0.06796, 0.07917, 0.10031, 0.15219, 0.23830", \
+            "0.09104, 0.10373, 0.12503, 0.17696, 0.26317", \
+            "0.10409, 0.12014, 0.14304, 0.19472, 0.28074" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01615, 0.03077, 0.06065, 0.13553, 0.26031", \
+            "0.01659, 0.03107, 0.06072, 0.13550, 0.26033", \
+            "0.01880, 0.03209, 0.06117, 0.13570, 0.26034", \
+            "0.02535, 0.03663, 0.06313, 0.13644, 0.26081", \
+            "0.03589, 0.04534, 0.06823, 0.13805, 0.26194" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.10134, 0.11889, 0.14748, 0.21231, 0.31816", \
+            "0.11366, 0.13111, 0.15965, 0.22454, 0.33044", \
+            "0.14586, 0.16320, 0.19174, 0.25673, 0.36272", \
+            "0.21833, 0.23705, 0.26651, 0.33173, 0.43777", \
+            "0.30387, 0.32558, 0.35732, 0.42403, 0.53070" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03078, 0.04659, 0.07842, 0.16239, 0.30574", \
+            "0.03091, 0.04658, 0.07855, 0.16238, 0.30576", \
+            "0.03128, 0.04673, 0.07864, 0.16247, 0.30576", \
+            "0.03726, 0.05162, 0.08155, 0.16330, 0.30588", \
+            "0.04815, 0.06186, 0.08953, 0.16806, 0.30821" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 142.416;

@@ -1,9 +1,9 @@
 """Layout generator for two-stage dual-rail cells (ASD-CMOS family): per output rail one
-"stage" = a logic gate (wide NMOS network, small PMOS network) driving an output inverter
-(small NMOS, wide PMOS), laid as one diffusion strip per row:
+"stage" = a logic gate of one or two inputs (wide NMOS network, small PMOS network) driving an
+output inverter (small NMOS, wide PMOS), laid as one diffusion strip per row:
 
     columns   c0    g0    c1     g1    c2    g2    c3
-    NMOS      Y  | inv |  VSS | in1 |  n  | in2 |  n
+    NMOS      Y  | inv |  VSS | in1 |  n  | in2 |  n        (one-input stages stop at c2)
     PMOS      Y  | inv |  VDD | in1 |  p  | in2 |  p
 
 Stages sit side by side, separated by one Activ break. The internal node X (logic output)
@@ -51,9 +51,18 @@ class Stage:
     out: str                    # output pin, e.g. Y_T
     x: str                      # internal node (logic output / inverter input)
     inv: Gate                   # the output inverter (net = x)
-    gates: tuple[Gate, Gate]
-    ncols: tuple[str, str, str, str]   # nets of NMOS diffusion columns c0..c3
-    pcols: tuple[str, str, str, str]
+    gates: tuple[Gate, ...]     # one or two logic inputs
+    ncols: tuple[str, ...]      # nets of NMOS diffusion columns c0..c(n), n = 1 + len(gates)
+    pcols: tuple[str, ...]
+
+    @property
+    def n_gates(self) -> int:
+        return 1 + len(self.gates)
+
+    @property
+    def span(self) -> float:
+        """Activ length of this stage."""
+        return 2 * COL_HALF + self.n_gates * 2 * GATE_TO_COL
 
 
 def _contacts(y0, y1):
@@ -85,8 +94,11 @@ def _geometry(cell_name, stages, sizing, width, x_starts):
 
     for st, x_act in zip(stages, x_starts):
         cc0 = x_act + COL_HALF
-        xs_c = [cc0 + 2 * GATE_TO_COL * k for k in range(4)]            # contact columns
-        xs_g = [cc0 + GATE_TO_COL + 2 * GATE_TO_COL * k for k in range(3)]   # gates
+        ng = st.n_gates
+        if len(st.ncols) != ng + 1 or len(st.pcols) != ng + 1:
+            raise ValueError(f"{cell_name}: stage {st.out} needs {ng + 1} diffusion columns per row")
+        xs_c = [cc0 + 2 * GATE_TO_COL * k for k in range(ng + 1)]        # contact columns
+        xs_g = [cc0 + GATE_TO_COL + 2 * GATE_TO_COL * k for k in range(ng)]   # gates
         gcols = [st.inv] + list(st.gates)
         # devices
         for g, gx in zip(gcols, xs_g):
@@ -104,11 +116,11 @@ def _geometry(cell_name, stages, sizing, width, x_starts):
         for row, cols in (("n", st.ncols), ("p", st.pcols)):
             for k, net in enumerate(cols):
                 xc = xs_c[k]
-                adj = [gcols[j] for j in (k - 1, k) if 0 <= j < 3]
+                adj = [gcols[j] for j in (k - 1, k) if 0 <= j < ng]
                 rngs = [dev_range(g.nmos if row == "n" else g.pmos) for g in adj]
                 y0, y1 = max(r[0] for r in rngs), min(r[1] for r in rngs)
                 xl = xc - COL_HALF if k == 0 else xs_g[k - 1] + HALF_GATE
-                xr = xc + COL_HALF if k == 3 else xs_g[k] - HALF_GATE
+                xr = xc + COL_HALF if k == ng else xs_g[k] - HALF_GATE
                 activ += db.Region(box(xl, y0, xr, y1))
                 if net not in (st.out, st.x, "VDD", "VSS"):
                     continue                      # series-internal node: no contact needed
@@ -130,15 +142,15 @@ def _geometry(cell_name, stages, sizing, width, x_starts):
         gi = xs_g[0]
         poly += db.Region(box(gi - HALF_GATE, X_TRACK[0] - T.CONT_POLY_ENC, gi - HALF_GATE + PAD, X_TRACK[1] + T.CONT_POLY_ENC))
         conts += db.Region(box(gi + HALF_GATE - 0.06, X_TRACK[0], gi + HALF_GATE + 0.10, X_TRACK[1]))
-        x_cols = [xs_c[k] for k in range(4) if st.x in (st.ncols[k], st.pcols[k])]
+        x_cols = [xs_c[k] for k in range(ng + 1) if st.x in (st.ncols[k], st.pcols[k])]
         m1(st.x, box(gi + HALF_GATE - 0.06, X_TRACK[0], max(x_cols) + T.CONT / 2, X_TRACK[1]))
         # the contact sits at the track's end: M1.c1 endcap above and below it instead
         m1(st.x, box(gi + HALF_GATE - 0.06, X_TRACK[0] - T.M1_CONT_ENDCAP, gi + HALF_GATE + 0.10, X_TRACK[1] + T.M1_CONT_ENDCAP))
-        # input pads: first gate's pad on its left (over c1); second gate's on the side whose
+        # input pads: first gate's pad on its left (over c1); a later gate's on the side whose
         # column carries no PMOS X strip through the pin band
         for j, (g, gx) in enumerate(zip(st.gates, xs_g[1:])):
-            left = j == 0 or st.pcols[2] != st.x
-            if not left and st.pcols[3] == st.x:
+            left = j == 0 or st.pcols[j + 1] != st.x
+            if not left and st.pcols[j + 2] == st.x:
                 raise ValueError(f"{cell_name}: no free side for the pad of {g.net}")
             s = -1 if left else 1
             pad_x = sorted((gx - s * HALF_GATE, gx - s * HALF_GATE + s * PAD))
@@ -155,13 +167,11 @@ def _geometry(cell_name, stages, sizing, width, x_starts):
     return activ, keepout, poly, conts, nets, pins, placements
 
 
-SPAN = 2 * COL_HALF + 3 * (2 * GATE_TO_COL)     # one stage's Activ length
-
-
-def _placements_to_try(n_stages, width):
+def _placements_to_try(spans, width):
     """Stage start positions, centred first, then shifted in 5 nm steps: the first whose pins
     all reach both routing grids is used."""
-    free = width - n_stages * SPAN - (n_stages - 1) * T.ACTIV_SPACE - 2 * T.EDGE_ACTIV_MIN
+    n_stages = len(spans)
+    free = width - sum(spans) - (n_stages - 1) * T.ACTIV_SPACE - 2 * T.EDGE_ACTIV_MIN
     if free < -1e-9:
         raise ValueError(f"{n_stages} stages need {width - free:.3f} um")
     steps = int(round(free / 0.005))
@@ -176,7 +186,7 @@ def _placements_to_try(n_stages, width):
             xs, x = [], T.EDGE_ACTIV_MIN + a * 0.005
             for i in range(n_stages):
                 xs.append(round(x, 3))
-                x += SPAN + T.ACTIV_SPACE + (b * 0.005 if i == 0 else 0)
+                x += spans[i] + T.ACTIV_SPACE + (b * 0.005 if i == 0 else 0)
             yield xs
 
 
@@ -184,7 +194,7 @@ def build(cell_name: str, stages: list[Stage], width_sites: int, out_gds: str) -
     sizing = load_sizing(cell_name)
     width = width_sites * T.SITE_W
     last = None
-    for xs in _placements_to_try(len(stages), width):
+    for xs in _placements_to_try([st.span for st in stages], width):
         activ, keepout, poly, conts, nets, pins, placements = _geometry(cell_name, stages, sizing, width, xs)
         try:
             nets = grow_access(nets, pins, width)

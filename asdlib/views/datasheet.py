@@ -92,7 +92,7 @@ def summary(cell: str) -> dict:
     spec = CELLS[cell]
     func = json.loads((FUNC_DIR / f"{cell}.json").read_text())
     kit_tt = _lib(KIT_LIB_DIR / KIT_LIB_FILE["tt"])
-    kit_lef_sites = {k: round(cell_scalars(kit_tt, k)[0] / (T.SITE_W * T.ROW_H)) for k in spec.kit_equiv}
+    kit_lef_sites = [(k, round(cell_scalars(kit_tt, k)[0] / (T.SITE_W * T.ROW_H))) for k in spec.kit_equiv]
     out = {"cell": cell, "sites": _width_sites(cell), "kit_sites": kit_lef_sites, "corners": {}}
     for c in CI_CORNERS:
         lib = _lib(ours_lib(c))
@@ -115,7 +115,7 @@ def summary(cell: str) -> dict:
 
 def render(s: dict) -> str:
     spec = CELLS[s["cell"]]
-    kit_total = sum(s["kit_sites"].values())
+    kit_total = sum(n for _, n in s["kit_sites"])
     L = [f"# {s['cell']}", "",
          f"{spec.description}. Style `{spec.style}` (paper: `../shared/seeds/000_9e0825e154f4d1fe.txt`).",
          "Encoding: logic 0 = {T,F} = {0,1}, logic 1 = {1,0}, null = {0,0}; {1,1} is illegal.", "",
@@ -131,7 +131,7 @@ def render(s: dict) -> str:
           f"inputs {', '.join(spec.input_pins)}; outputs {', '.join(spec.output_pins)}; supplies VDD, VSS.", "",
           "## Size",
           f"{s['sites']} sites ({s['sites'] * T.SITE_W:.2f} x {T.ROW_H} um); kit cells giving both rails: "
-          + " + ".join(f"{k} ({n})" for k, n in s["kit_sites"].items())
+          + " + ".join(f"{k} ({n})" for k, n in s["kit_sites"])
           + f" = {kit_total} sites; ratio {s['sites'] / kit_total:.2f} (target <= 0.80).", "",
           f"## Timing and power (extracted layout; Liberty at input slew {SLEW} ns, load {LOAD * 1000:g} fF)",
           "| corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | "
