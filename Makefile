@@ -32,8 +32,8 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs xor pex char buildviews views datasheets test clean
-all: cells drc lvs xor pex char views datasheets
+.PHONY: all venv cells drc lvs xor pex char buildviews views datasheets reports test clean
+all: cells drc lvs xor pex char views datasheets reports
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
 $(VENV)/.stamp: pyproject.toml
@@ -113,6 +113,11 @@ docs/datasheets/%.md: $(LIBFILES:lib/%=$(BLIB)/%) $(B)/gds/%.gds $(B)/ok/func/%.
 	$(PY) -m asdlib.views.datasheet $*
 $(B)/png/%.png: $(B)/gds/%.gds asdlib/views/picture.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.picture $*
+
+# --- reports ---------------------------------------------------------------------------
+reports: docs/reports/area.md
+docs/reports/area.md: $(GDS) $(foreach c,$(CELLS),cells/$(c)/layout.py) asdlib/views/area_report.py asdlib/views/datasheet.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.area_report $(CELLS)
 
 # --- the full sign-off suite ----------------------------------------------------------------
 test: cells drc lvs xor pex char buildviews | $(VENV)/.stamp

@@ -44,14 +44,14 @@ library (whetra_asd_slow_1p08V_125C) {
   }
   cell (asdc_and2_1) {
     area : 16.3296;
-    cell_leakage_power : 823.243;
+    cell_leakage_power : 823.244;
     leakage_power () {
-      value : 541.115;
+      value : 541.117;
       when : "!A_T&A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 736.266;
+      value : 736.267;
       when : "!A_T&A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
@@ -61,12 +61,12 @@ library (whetra_asd_slow_1p08V_125C) {
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 985.860;
+      value : 985.863;
       when : "A_T&!A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 1138.319;
+      value : 1138.318;
       when : "!A_T&!A_F&!B_T&!B_F";
       related_pg_pin : "VDD";
     }
@@ -329,19 +329,19 @@ library (whetra_asd_slow_1p08V_125C) {
   }
   cell (asdc_buf_1) {
     area : 12.7008;
-    cell_leakage_power : 840.809;
+    cell_leakage_power : 840.818;
     leakage_power () {
-      value : 713.391;
+      value : 713.400;
       when : "!A_T&A_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 713.391;
+      value : 713.399;
       when : "A_T&!A_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 1095.644;
+      value : 1095.657;
       when : "!A_T&!A_F";
       related_pg_pin : "VDD";
     }
@@ -488,29 +488,29 @@ library (whetra_asd_slow_1p08V_125C) {
   }
   cell (asdc_or2_1) {
     area : 16.3296;
-    cell_leakage_power : 823.241;
+    cell_leakage_power : 823.243;
     leakage_power () {
-      value : 985.859;
+      value : 985.861;
       when : "!A_T&A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 714.650;
+      value : 714.653;
       when : "!A_T&A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 736.264;
+      value : 736.267;
       when : "A_T&!A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 541.116;
+      value : 541.117;
       when : "A_T&!A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 1138.315;
+      value : 1138.318;
       when : "!A_T&!A_F&!B_T&!B_F";
       related_pg_pin : "VDD";
     }

@@ -44,29 +44,29 @@ library (whetra_asd_typ_1p20V_25C) {
   }
   cell (asdc_and2_1) {
     area : 16.3296;
-    cell_leakage_power : 142.412;
+    cell_leakage_power : 142.416;
     leakage_power () {
-      value : 100.960;
+      value : 100.965;
       when : "!A_T&A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 121.694;
+      value : 121.699;
       when : "!A_T&A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 131.264;
+      value : 131.270;
       when : "A_T&!A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 172.044;
+      value : 172.046;
       when : "A_T&!A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 186.097;
+      value : 186.100;
       when : "!A_T&!A_F&!B_T&!B_F";
       related_pg_pin : "VDD";
     }
@@ -329,19 +329,19 @@ library (whetra_asd_typ_1p20V_25C) {
   }
   cell (asdc_buf_1) {
     area : 12.7008;
-    cell_leakage_power : 141.934;
+    cell_leakage_power : 141.941;
     leakage_power () {
-      value : 127.066;
+      value : 127.072;
       when : "!A_T&A_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 127.067;
+      value : 127.073;
       when : "A_T&!A_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 171.668;
+      value : 171.677;
       when : "!A_T&!A_F";
       related_pg_pin : "VDD";
     }
@@ -488,29 +488,29 @@ library (whetra_asd_typ_1p20V_25C) {
   }
   cell (asdc_or2_1) {
     area : 16.3296;
-    cell_leakage_power : 142.416;
+    cell_leakage_power : 142.419;
     leakage_power () {
-      value : 172.046;
+      value : 172.050;
       when : "!A_T&A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 131.270;
+      value : 131.274;
       when : "!A_T&A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 121.698;
+      value : 121.703;
       when : "A_T&!A_F&!B_T&B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 100.963;
+      value : 100.965;
       when : "A_T&!A_F&B_T&!B_F";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 186.101;
+      value : 186.104;
       when : "!A_T&!A_F&!B_T&!B_F";
       related_pg_pin : "VDD";
     }

@@ -130,28 +130,38 @@ def extract(cell: str, gds: Path | None = None, out_dir: Path | None = None,
     labels = gds_labels(gds, cell)
     if not labels:
         raise ValueError(f"{gds}: no Metal1.text labels in {cell}")
-    t0 = time.time()
-    modes = [True, False] if rc else [False]
-    problems = []
-    for mode in modes:
-        spice, log = _run_magic(cell, gds, labels, work, mode)
-        if not spice.exists():
-            problems.append(f"{'RC' if mode else 'C'}: no netlist written")
-            continue
-        ports = subckt_ports(spice.read_text(), cell)
-        if sorted(ports) != labels:
-            problems.append(f"{'RC' if mode else 'C'}: ports {ports} != labels {labels}")
-            continue
-        break
-    else:
-        raise RuntimeError(f"extraction of {cell} failed: {problems}; see {work}/magic.log")
-    kind = "RC (extresist)" if mode else "C only"
-    note = f"* whetra pex: {cell} from {gds.name}, Magic {kind}, {time.time() - t0:.2f} s"
-    if problems:
-        note += "\n* whetra pex: fallback after " + "; ".join(problems)
+    spice, log = _run_magic(cell, gds, labels, work, rc)
+    kind = "RC (extresist)" if rc else "C only"
+    if not spice.exists():
+        raise RuntimeError(f"{kind} extraction of {cell} wrote no netlist; see {work}/magic.log")
+    ports = subckt_ports(spice.read_text(), cell)
+    if sorted(ports) != labels:
+        raise RuntimeError(f"{kind} extraction of {cell}: ports {ports} != labels {labels}; "
+                           f"see {work}/magic.log")
     out = out_dir / f"{cell}.spice"
-    out.write_text(note + "\n" + spice.read_text())
+    out.write_text(f"* whetra pex: {cell} from {gds.name}, Magic {kind}\n"
+                   + canonical(spice.read_text()))
     return out
+
+
+def canonical(text: str) -> str:
+    """Magic writes the parasitic R and C lines in an order that changes from run to run;
+    sort them (each element's two nodes in name order), renumber them, and drop zero-valued
+    capacitors, so the same layout always gives the same netlist, byte for byte."""
+    head, elems, tail = [], {"R": [], "C": []}, []
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) == 4 and tok[0][:1] in elems and tok[0][1:].isdigit():
+            a, b = sorted(tok[1:3])
+            if tok[0][0] == "C" and float(tok[3].rstrip("f") or 0) == 0.0:
+                continue
+            elems[tok[0][0]].append((a, b, tok[3]))
+        elif elems["R"] or elems["C"]:
+            tail.append(line)
+        else:
+            head.append(line)
+    body = [f"{k}{i} {a} {b} {v}" for k in ("R", "C") for i, (a, b, v) in enumerate(sorted(elems[k]))]
+    return "\n".join(head + body + tail) + "\n"
 
 
 def op_points(netlist: Path, cell: str, biases: list[dict[str, float]], workdir: Path,
