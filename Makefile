@@ -47,8 +47,9 @@ cells: $(GDS) $(CDLOK)
 $(B)/gds/%.gds: cells/$$*/layout.py $(LAYOUTPY) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	klayout -zz -r asdlib/layout/run.py -rd cell=$* -rd out=$@
-$(B)/ok/cdl/%.ok: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$*.cdl asdlib/netlist.py $(wildcard sizing/*.csv) | $(VENV)/.stamp
+$(B)/ok/cdl/%.ok: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$*.cdl asdlib/netlist.py asdlib/schematic.py asdlib/networks.py $(wildcard sizing/*.csv) | $(VENV)/.stamp
 	@mkdir -p $(@D)
+	$(PY) -m asdlib.schematic check $*
 	$(PY) -m asdlib.netlist check $*
 	touch $@
 

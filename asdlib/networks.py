@@ -1,0 +1,156 @@
+"""Transistor networks of ASD-CMOS cells, derived from the BDD of each output rail's function.
+
+From a CellSpec (asdlib.cells): for every output rail (Y_T: f = 1, Y_F: f = 0) the reduced
+ordered BDD of that rail's condition over the cell's inputs (in CellSpec order), turned into
+an NMOS pull-down network of the logic node X as a DCVS tree does (the BDD root next to VSS,
+each node's 1-edge a transistor on the input's true rail, its 0-edge one on the false rail,
+edges to the 0 terminal dropped), reduced under the dual-rail encoding, then:
+  - the PMOS network is its dual (series <-> parallel; the root again next to the supply),
+  - the output inverter X -> Y completes the rail.
+Output: a list of Device records (name, type, gate, drain, source, bulk) per cell.
+
+Reduction (valid for valid inputs, never wrong under partial null): when one edge of a node
+reaches the 1 terminal directly, the other edge's transistor is redundant, e.g.
+x_F | (x_T & G) -> x_F | G. The rail may then evaluate before every input is valid, with the
+value those inputs already decide (asdlib.switchlevel.expected allows exactly that).
+"""
+from dataclasses import dataclass
+from functools import lru_cache
+from itertools import product
+
+from asdlib.cells import CELLS, CellSpec
+
+ONE = ("one",)          # a short: the terminal 1
+ZERO = ("zero",)        # an open: the terminal 0
+
+
+def lit(name: str):
+    return ("lit", name)
+
+
+def ser(*xs):
+    xs = [x for x in xs if x != ONE]
+    if any(x == ZERO for x in xs):
+        return ZERO
+    flat = []
+    for x in xs:
+        flat += x[1] if x[0] == "ser" else [x]
+    return ONE if not flat else flat[0] if len(flat) == 1 else ("ser", flat)
+
+
+def par(*xs):
+    xs = [x for x in xs if x != ZERO]
+    if any(x == ONE for x in xs):
+        return ONE
+    flat = []
+    for x in xs:
+        flat += x[1] if x[0] == "par" else [x]
+    return ZERO if not flat else flat[0] if len(flat) == 1 else ("par", flat)
+
+
+def bdd_network(f, names: tuple[str, ...]):
+    """Series-parallel NMOS network (from the VSS side) conducting where f(bits) = 1."""
+    n = len(names)
+
+    @lru_cache(maxsize=None)
+    def node(fixed: tuple[int, ...]):
+        i = len(fixed)
+        vals = {f(*(fixed + rest)) for rest in product((0, 1), repeat=n - i)}
+        if vals == {1}:
+            return ONE
+        if vals == {0}:
+            return ZERO
+        v = names[i]
+        lo, hi = node(fixed + (0,)), node(fixed + (1,))
+        if lo == hi:                    # the variable does not matter here
+            return lo
+        if hi == ONE:                   # x_T | (x_F & lo)  ->  x_T | lo
+            return par(lit(f"{v}_T"), lo)
+        if lo == ONE:                   # x_F | (x_T & hi)  ->  x_F | hi
+            return par(lit(f"{v}_F"), hi)
+        return par(ser(lit(f"{v}_T"), hi), ser(lit(f"{v}_F"), lo))
+
+    return node(())
+
+
+def dual(e):
+    if e[0] == "lit":
+        return e
+    if e[0] == "ser":
+        return ("par", [dual(x) for x in e[1]])
+    if e[0] == "par":
+        return ("ser", [dual(x) for x in e[1]])
+    raise ValueError(f"no dual of {e}")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str        # nmos | pmos
+    gate: str
+    drain: str
+    source: str
+
+    @property
+    def bulk(self) -> str:
+        return "VSS" if self.type == "nmos" else "VDD"
+
+    # the names asdlib.switchlevel reads
+    d = property(lambda self: self.drain)
+    g = property(lambda self: self.gate)
+    s = property(lambda self: self.source)
+
+
+def _devices(expr, typ, rail, supply, top, names, counter):
+    """Devices of a series-parallel expression between `supply` (its first element's side)
+    and `top`; internal nodes N1, N2 ... (nmos) / P1, P2 ... (pmos) numbered per cell."""
+    out = []
+    if expr[0] == "lit":
+        g = expr[1]
+        base = f"M{'N' if typ == 'nmos' else 'P'}{rail}{g.split('_')[0]}"
+        k = names.get(base, 0) + 1
+        names[base] = k
+        out.append(Device(base if k == 1 else f"{base}{k}", typ, g, top, supply))
+    elif expr[0] == "par":
+        for x in expr[1]:
+            out += _devices(x, typ, rail, supply, top, names, counter)
+    elif expr[0] == "ser":
+        lo = supply
+        for j, x in enumerate(expr[1]):
+            if j == len(expr[1]) - 1:
+                hi = top
+            else:
+                counter[typ] += 1
+                hi = f"{'N' if typ == 'nmos' else 'P'}{counter[typ]}"
+            out += _devices(x, typ, rail, lo, hi, names, counter)
+            lo = hi
+    else:
+        raise ValueError(f"rail network is constant: {expr}")
+    return out
+
+
+def rail_networks(spec: CellSpec):
+    """{output rail pin: (nmos expression, pmos expression)} for every output rail."""
+    nets = {}
+    for k, o in enumerate(spec.outputs):
+        for rail, want in (("T", 1), ("F", 0)):
+            f = (lambda *b, k=k, want=want: int(spec.func(*b)[k] == want))
+            n = bdd_network(f, spec.inputs)
+            nets[f"{o}_{rail}"] = (n, dual(n))
+    return nets
+
+
+def cell_devices(cell: str) -> list[Device]:
+    """Every transistor of a two-stage ASD-CMOS cell: per output rail the BDD-derived NMOS
+    network and its dual PMOS network on the logic node X_<rail>, and the output inverter."""
+    spec = CELLS[cell]
+    if len(spec.outputs) != 1 or spec.extra_inputs:
+        raise ValueError(f"{cell}: only single-output combinational cells are derived here")
+    devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
+    for pin, (n, p) in rail_networks(spec).items():
+        rail = pin.split("_")[1]
+        x = f"X_{rail}"
+        devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
+        devs += _devices(p, "pmos", rail, "VDD", x, names, counter)
+        devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"), Device(f"MPI{rail}", "pmos", x, pin, "VDD")]
+    return devs

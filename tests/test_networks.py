@@ -1,0 +1,48 @@
+"""BDD-derived networks (asdlib/networks.py): every committed ASD-CMOS schematic is exactly
+the derived network (names, gates, drains, sources); the derived networks of the functions
+the library needs next evaluate correctly at switch level; a damaged derivation is caught."""
+from types import SimpleNamespace
+
+import pytest
+
+from asdlib import netlist, switchlevel
+from asdlib.cells import CELLS, CellSpec
+from asdlib.networks import Device, cell_devices
+
+COMBINATIONAL = [c for c, s in CELLS.items() if s.style == "asdc" and not s.extra_inputs]
+# functions the ASD-CMOS set needs next (issue: full cell set), checked before their cells exist
+NEXT = {
+    "xor2": CellSpec("xor2", "asdc", ("A", "B"), ("Y",), lambda a, b: (a ^ b,), ()),
+    "ao21": CellSpec("ao21", "asdc", ("A", "B", "C"), ("Y",), lambda a, b, c: ((a & b) | c,), ()),
+    "fasum": CellSpec("fasum", "asdc", ("A", "B", "C"), ("Y",), lambda a, b, c: (a ^ b ^ c,), ()),
+    "facarry": CellSpec("facarry", "asdc", ("A", "B", "C"), ("Y",),
+                        lambda a, b, c: ((a & b) | (a & c) | (b & c),), ()),
+}
+
+
+def topology(devs):
+    return sorted((d.name, d.type, d.g, d.d, d.s) for d in devs)
+
+
+@pytest.mark.parametrize("cell", COMBINATIONAL)
+def test_committed_schematic_is_the_derived_network(cell):
+    sub = netlist.read(netlist.committed_cdl(cell))
+    assert topology(sub.devices) == topology(cell_devices(cell))
+
+
+@pytest.mark.parametrize("name", sorted(NEXT))
+def test_derived_network_evaluates(name, monkeypatch):
+    spec = NEXT[name]
+    monkeypatch.setitem(CELLS, name, spec)
+    devs = cell_devices(name)
+    assert switchlevel.check(SimpleNamespace(devices=devs), spec) == []
+
+
+def test_damaged_network_is_caught(monkeypatch):
+    """The xor2 network with one transistor's gate moved to the other rail must fail."""
+    spec = NEXT["xor2"]
+    monkeypatch.setitem(CELLS, "xor2", spec)
+    devs = cell_devices("xor2")
+    d0 = next(d for d in devs if d.g == "A_T" and d.type == "nmos")
+    bad = [Device(d.name, d.type, "A_F", d.drain, d.source) if d is d0 else d for d in devs]
+    assert switchlevel.check(SimpleNamespace(devices=bad), spec) != []
