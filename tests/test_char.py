@@ -14,6 +14,7 @@ from asdlib.corners import CORNERS
 from asdlib.char.sta import sta_reads_clean
 from conftest import make_target
 from cases.char_damage import drop_table_values, halve_delay, swap_input_rails
+from cases.physical_damage import real_cell  # noqa: F401  (fixture)
 
 CELL = "asdc_and2_1"
 WORK = BUILD / "char" / "test"
@@ -82,3 +83,14 @@ def test_recheck_fails_on_halved_delay(tt_lib, netlist):
     r = recheck.recheck(CELL, bad, "tt", netlist)
     print(r)
     assert not r["ok"]
+
+
+def test_functional_fails_with_inner_node_cut(real_cell):
+    """Extraction of the layout with the series node N1 cut: Y_T never evaluates."""
+    from asdlib.signoff.pex import extract
+    from cases.physical_damage import inner_node_cut
+    gds, what = inner_node_cut(real_cell)
+    bad = extract(CELL, gds, WORK / "n1cut")
+    res = functional.check(CELL, bad)
+    print(what, "\n", functional.report(CELL, res))
+    assert not any(r["ok"] for r in res.values())

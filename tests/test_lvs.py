@@ -15,3 +15,11 @@ def test_lvs_fails_without_input_contacts(real_cell):
     r = run_lvs(gds, real_cell.cdl, real_cell.name, name=f"damaged_{gds.stem}")
     print(what, "\n", format_result(r))
     assert not r.match, format_result(r)
+
+
+def test_lvs_fails_with_inner_node_cut(real_cell):
+    from cases.physical_damage import inner_node_cut
+    gds, what = inner_node_cut(real_cell)
+    r = run_lvs(gds, real_cell.cdl, real_cell.name, name=f"damaged_{gds.stem}")
+    print(what, "\n", format_result(r))
+    assert not r.match, format_result(r)

@@ -174,3 +174,30 @@ def mirror_left_right(gds, out, top: str | None = None) -> str:
     cell.transform(kdb.Trans(kdb.Trans.M90, bnd.left + bnd.right, 0))
     _write(ly, out)
     return "mirrored left-right"
+
+
+def cut_inner_node(gds, out, slit_um: float = 0.06, top: str | None = None) -> str:
+    """Cut a series-internal node: a slit across the first Activ column that lies between two
+    gates and carries no contact (the node of a series stack), splitting it in two."""
+    from asdlib.template import L_ACTIV
+    ly, cell = _load(gds, top)
+    act = _flat_region(ly, cell, L_ACTIV)
+    poly = _flat_region(ly, cell, L_GATPOLY)
+    cont = _flat_region(ly, cell, L_CONT)
+    sd = act - poly                       # source/drain diffusion pieces
+    for piece in sd.each():
+        r = kdb.Region(piece)
+        gates = poly.interacting(r.sized(1))
+        if gates.count() < 2 or not r.interacting(cont).is_empty():
+            continue
+        b = piece.bbox()
+        xc = b.center().x
+        slit = kdb.Box(xc - dbu(slit_um) // 2, b.bottom - dbu(0.05), xc + dbu(slit_um) // 2, b.top + dbu(0.05))
+        new = act - kdb.Region(slit)
+        li = ly.layer(*L_ACTIV)
+        cell.flatten(True)
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(new)
+        _write(ly, out)
+        return f"Activ slit {slit.to_dtype(ly.dbu)} cuts the uncontacted node between two gates"
+    raise ValueError(f"{gds}: no uncontacted diffusion between two gates to cut")

@@ -73,3 +73,9 @@ def kit_as_ours(kit_cell: str = "sg13g2_and2_1", mirrored: bool = False) -> tupl
     if mirrored:
         damage.mirror_left_right(out, out, top=name)
     return out, name
+
+
+def inner_node_cut(cell: RealCell) -> tuple[Path, str]:
+    """LVS and simulation recipe: the series node of the AND2's true-rail stack (N1) cut."""
+    out = BUILD / "lvs" / "damaged" / f"{cell.name}_n1cut.gds"
+    return out, damage.cut_inner_node(cell.gds, out, top=cell.name)
