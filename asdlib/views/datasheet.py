@@ -16,6 +16,7 @@ from asdlib.cells import CELLS
 from asdlib.corners import CI_CORNERS, CORNERS
 from asdlib.char import config as K
 from asdlib.char import libread
+from asdlib.char.area import cell_area
 
 KIT_LIB_DIR = stdcell_ref() / "lib"
 KIT_LIB_FILE = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
@@ -80,11 +81,7 @@ def ours_lib(corner: str) -> Path:
 
 
 def _width_sites(cell: str) -> int:
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(BUILD / "gds" / f"{cell}.gds"))
-    bb = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*T.L_BOUNDARY))).bbox()
-    return T.sites(bb.width() * ly.dbu)
+    return cell_area(cell)[0]
 
 
 def summary(cell: str) -> dict:
