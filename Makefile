@@ -32,8 +32,8 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs xor pex char buildviews views datasheets reports test clean
-all: cells drc lvs xor pex char views datasheets reports
+.PHONY: all venv cells drc lvs xor block pex char buildviews views datasheets reports test clean
+all: cells drc lvs xor pex char views block datasheets reports
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
 $(VENV)/.stamp: pyproject.toml
@@ -115,14 +115,44 @@ docs/datasheets/%.md: $(LIBFILES:lib/%=$(BLIB)/%) $(B)/gds/%.gds $(B)/ok/func/%.
 $(B)/png/%.png: $(B)/gds/%.gds asdlib/views/picture.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.picture $*
 
+# --- a routed block using every cell: ORFS place and route, kit DRC and LVS of the result ---
+BLK   := $(B)/block
+BLKRES := $(BLK)/results/ihp-sg13g2/allcells/base
+KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+NPROC := $(shell nproc)
+block: $(B)/ok/block_drc.ok $(B)/ok/block_lvs.ok
+$(BLK)/allcells.v: demo/allcells/gen_netlist.py asdlib/cells.py | $(VENV)/.stamp
+	$(PY) demo/allcells/gen_netlist.py $@ $(CELLS)
+$(BLK)/whetra_asd.gds: $(GDS) asdlib/views/gdslib.py | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.views.gdslib $@ $(CELLS)
+$(BLKRES)/6_final.gds: $(BLK)/allcells.v $(BLK)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/allcells/*)
+	rm -rf $(BLK)/results $(BLK)/logs $(BLK)/objects $(BLK)/reports
+	cd $(BLK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/allcells/config.mk \
+	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(BLK) NUM_CORES=$(NPROC) > flow.log 2>&1 || \
+	  { tail -30 $(BLK)/flow.log; exit 1; }
+	@grep -E "^Total|6_report" $(BLK)/flow.log | tail -2
+$(BLK)/allcells_lvs.cdl: $(BLKRES)/6_final.gds $(BLIB)/$(LIBNAME).cdl demo/allcells/write_cdl.tcl
+	ODB=$(BLKRES)/6_final.odb KIT_CDL=$(KIT_CDL) OUR_CDL=$(CURDIR)/$(BLIB)/$(LIBNAME).cdl OUT=$(BLK)/allcells_top.cdl \
+	  openroad -exit demo/allcells/write_cdl.tcl > $(BLK)/write_cdl.log 2>&1
+	cat $(BLK)/allcells_top.cdl $(KIT_CDL) $(BLIB)/$(LIBNAME).cdl > $@
+$(B)/ok/block_drc.ok: $(BLKRES)/6_final.gds $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.signoff.drc $< --top allcells --name block_allcells
+	touch $@
+$(B)/ok/block_lvs.ok: $(BLKRES)/6_final.gds $(BLK)/allcells_lvs.cdl $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.signoff.lvs allcells --gds $< --cdl $(BLK)/allcells_lvs.cdl --top allcells --name block_allcells
+	touch $@
+
 # --- reports ---------------------------------------------------------------------------
 reports: docs/reports/area.md
 docs/reports/area.md: $(GDS) $(foreach c,$(CELLS),cells/$(c)/layout.py) asdlib/views/area_report.py asdlib/views/datasheet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.area_report $(CELLS)
 
 # --- the full sign-off suite ----------------------------------------------------------------
-test: cells drc lvs xor pex char buildviews | $(VENV)/.stamp
+test: cells drc lvs xor pex char buildviews block | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png
+	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/block $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png

@@ -42,9 +42,10 @@ def _subckts(cdl: Path) -> list[str]:
 
 
 def reference_for(cdl: Path, top: str, run_dir: Path, subckt: str | None = None) -> Path:
-    """The CDL to compare against: `cdl` itself if its only subckt is `top`, else a copy."""
+    """The CDL to compare against: `cdl` itself if it defines `top` (with any subcircuits it
+    instantiates, as a block's netlist does), else a copy of one subckt renamed to `top`."""
     names = _subckts(cdl)
-    if names == [top]:
+    if top in names and subckt in (None, top):
         return Path(cdl)
     src = subckt or (top if top in names else (names[-1] if names else None))
     if src is None:
