@@ -11,15 +11,22 @@ make          # builds every cell (schematic export, layout, DRC, LVS, extractio
 make test     # the full sign-off suite (pytest), the one `.ci/run` calls
 ```
 Both create `build/venv` (Python 3.11, pinned `klayout` and `pytest` from `pyproject.toml`) on
-first use. Needs the machine's EDA tools on PATH (klayout, magic, ngspice, xschem, sta,
-iverilog) and `PDK_ROOT` with `ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2`.
+first use. Needs the machine's EDA tools on PATH (klayout, magic, ngspice, xschem, sta, openroad,
+iverilog), OpenROAD-flow-scripts in `FLOW_HOME` and `PDK_ROOT` with `ihp-sg13g2`; the Makefile
+exports `PDK=ihp-sg13g2`.
 
 Tool versions seen here: KLayout 0.30.8, Magic 8.3, ngspice 45, OpenSTA 3.1, Icarus 13,
 xschem 3.4.7 (the brief says "xschem 3.4"; 3.4.7 is what the machine serves), kit ihp-sg13g2 0.3.0.
 
 ## Stages (each a make target that can run alone)
 `cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
-`views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `datasheets`, `test`.
+`views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
+by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
+`reports`, `test`.
+
+New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
+BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
+export <cell>` exports its CDL with xschem.
 
 ## Layout of the repository
 `asdlib/` the Python package (template, sizing, layout generators, sign-off, characterisation,
