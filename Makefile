@@ -6,7 +6,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 export PDK := ihp-sg13g2
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export TMPDIR := /tmp
 
 CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1
@@ -44,9 +44,11 @@ venv: $(VENV)/.stamp
 
 # --- cells: layout from the plan + sizing, CDL re-exported from the schematic -------------
 cells: $(GDS) $(CDLOK)
+# the kit's PCell library writes fixed-name files into TMPDIR: one private TMPDIR per run
 $(B)/gds/%.gds: cells/$$*/layout.py $(LAYOUTPY) | $(VENV)/.stamp
 	@mkdir -p $(@D)
-	klayout -zz -r asdlib/layout/run.py -rd cell=$* -rd out=$@
+	@mkdir -p $(B)/tmp/$*
+	KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$(CURDIR)/$(B)/tmp/$* klayout -zz -r asdlib/layout/run.py -rd cell=$* -rd out=$@
 $(B)/ok/cdl/%.ok: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$*.cdl asdlib/netlist.py asdlib/schematic.py asdlib/networks.py $(wildcard sizing/*.csv) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m asdlib.schematic check $*
@@ -128,7 +130,7 @@ $(BLK)/whetra_asd.gds: $(GDS) asdlib/views/gdslib.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.gdslib $@ $(CELLS)
 $(BLKRES)/6_final.gds: $(BLK)/allcells.v $(BLK)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/allcells/*)
 	rm -rf $(BLK)/results $(BLK)/logs $(BLK)/objects $(BLK)/reports
-	cd $(BLK) && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/allcells/config.mk \
+	cd $(BLK) && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/allcells/config.mk \
 	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(BLK) NUM_CORES=$(NPROC) > flow.log 2>&1 || \
 	  { tail -30 $(BLK)/flow.log; exit 1; }
 	@grep -E "^Total|6_report" $(BLK)/flow.log | tail -2
