@@ -81,6 +81,16 @@ def paths(cell: str):
     return d / f"{cell}.sch", d / f"{cell}.sym"
 
 
+def stale(cell: str, sch=None, sym=None) -> list[str]:
+    """Files (default: the committed ones) that differ from what the writer makes now."""
+    d_sch, d_sym = paths(cell)
+    out = []
+    for p, text in ((sch or d_sch, schematic(cell)), (sym or d_sym, symbol(cell))):
+        if not p.exists() or p.read_text() != text:
+            out.append(str(p))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("action", choices=("write", "check"))
@@ -88,16 +98,16 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     bad = 0
     for cell in a.cells:
-        sch, sym = paths(cell)
-        want = {sch: schematic(cell), sym: symbol(cell)}
-        for p, text in want.items():
-            if a.action == "write":
+        if a.action == "write":
+            sch, sym = paths(cell)
+            for p, text in ((sch, schematic(cell)), (sym, symbol(cell))):
                 p.parent.mkdir(parents=True, exist_ok=True)
                 p.write_text(text)
                 print(f"wrote {p.relative_to(ROOT)}")
-            elif not p.exists() or p.read_text() != text:
-                print(f"{p.relative_to(ROOT)} is not what the network writer makes")
-                bad += 1
+            continue
+        for p in stale(cell):
+            print(f"{p} is not what the network writer makes")
+            bad += 1
     return 1 if bad else 0
 
 

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from asdlib import netlist, switchlevel
+from asdlib import netlist, schematic, switchlevel
 from asdlib.cells import CELLS, CellSpec
 from asdlib.networks import Device, cell_devices
 
@@ -46,3 +46,17 @@ def test_damaged_network_is_caught(monkeypatch):
     d0 = next(d for d in devs if d.g == "A_T" and d.type == "nmos")
     bad = [Device(d.name, d.type, "A_F", d.drain, d.source) if d is d0 else d for d in devs]
     assert switchlevel.check(SimpleNamespace(devices=bad), spec) != []
+
+
+@pytest.mark.parametrize("cell", COMBINATIONAL)
+def test_committed_schematic_is_what_the_writer_makes(cell):
+    assert schematic.stale(cell) == []
+
+
+def test_writer_check_catches_an_edited_schematic(tmp_path):
+    """A schematic with one device width edited by hand is reported stale."""
+    cell = COMBINATIONAL[0]
+    sch, sym = schematic.paths(cell)
+    bad = tmp_path / sch.name
+    bad.write_text(sch.read_text().replace("w=0.90u", "w=0.80u", 1))
+    assert schematic.stale(cell, sch=bad, sym=sym) == [str(bad)]
