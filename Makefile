@@ -32,7 +32,7 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs xor block pex char buildviews views datasheets reports test clean
+.PHONY: all venv cells drc lvs xor block pex char buildviews views datasheets reports corners test clean
 all: cells drc lvs xor pex char views block datasheets reports
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
@@ -116,6 +116,24 @@ docs/datasheets/%.md: $(LIBFILES:lib/%=$(BLIB)/%) $(B)/gds/%.gds $(B)/ok/func/%.
 	$(PY) -m asdlib.views.datasheet $*
 $(B)/png/%.png: $(B)/gds/%.gds asdlib/views/picture.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.picture $*
+
+# --- corners beyond CI's tt and ss (`make corners`): sign-off and Liberty at each -----------
+# the corner list and the kit-style Liberty names come from asdlib/corners.py
+EXTRA_CORNERS := $(shell python3 -m asdlib.corners extra)
+corner_suffix  = $(shell python3 -m asdlib.corners suffix $(1))
+CORNER_LIBS   := $(foreach c,$(EXTRA_CORNERS),$(LIBNAME)_$(call corner_suffix,$(c)).lib)
+CORNER_FUNC   := $(CELLS:%=$(B)/char/func_corners/%.json)
+corners: $(CORNER_LIBS:%=lib/%) docs/reports/corners.md
+$(B)/char/func_corners/%.json: $(B)/pex/%.spice $(CHARPY) | $(VENV)/.stamp
+	@mkdir -p $(@D)
+	$(PY) -m asdlib.char.functional $* --netlist $< $(EXTRA_CORNERS:%=--corner %) --json $@
+define CORNER_LIB_RULE
+$(BLIB)/$(LIBNAME)_$(call corner_suffix,$(1)).lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.char.liberty $(CELLS) --corner $(1) --out $$@
+endef
+$(foreach c,$(EXTRA_CORNERS),$(eval $(call CORNER_LIB_RULE,$(c))))
+docs/reports/corners.md: $(CORNER_FUNC) $(FUNOK) $(CORNER_LIBS:%=$(BLIB)/%) $(LIBFILES:lib/%=$(BLIB)/%) asdlib/views/corner_report.py asdlib/views/datasheet.py | $(VENV)/.stamp
+	$(PY) -m asdlib.views.corner_report $(CELLS)
 
 # --- a routed block using every cell: ORFS place and route, kit DRC and LVS of the result ---
 BLK   := $(B)/block

@@ -139,10 +139,11 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", help="cell netlist (default build/pex/<cell>.spice, "
                     "else the development netlist)")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    ap.add_argument("--json", help="result file (default build/char/func/<cell>.json)")
     a = ap.parse_args(argv)
     res = check(a.cell, a.netlist, tuple(a.corner) if a.corner else CI_CORNERS)
     print(report(a.cell, res))
-    out = BUILD / "char" / "func" / f"{a.cell}.json"
+    out = Path(a.json) if a.json else BUILD / "char" / "func" / f"{a.cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({c: {k: r[k] for k in ("worst_rise", "worst_fall", "ok", "errors")}
                                for c, r in res.items()}, indent=1))

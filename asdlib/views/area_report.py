@@ -10,7 +10,8 @@ import sys
 from asdlib import ROOT
 from asdlib import template as T
 from asdlib.cells import CELLS
-from asdlib.views.datasheet import KIT_LIB_DIR, KIT_LIB_FILE, _lib, _width_sites, cell_scalars
+from asdlib.corners import CORNERS
+from asdlib.views.datasheet import KIT_LIB_DIR, _lib, _width_sites, cell_scalars
 
 OUT = ROOT / "docs" / "reports" / "area.md"
 TARGET = 0.80
@@ -29,7 +30,7 @@ def least_sites(cell: str) -> int:
 
 
 def rows(cells):
-    kit = _lib(KIT_LIB_DIR / KIT_LIB_FILE["tt"])
+    kit = _lib(KIT_LIB_DIR / CORNERS["tt"].kit_liberty)
     for c in cells:
         sites = _width_sites(c)
         kit_sites = sum(round(cell_scalars(kit, k)[0] / SITE_AREA) for k in CELLS[c].kit_equiv)

@@ -19,7 +19,6 @@ from asdlib.char import libread
 from asdlib.char.area import cell_area
 
 KIT_LIB_DIR = stdcell_ref() / "lib"
-KIT_LIB_FILE = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 FUNC_DIR = BUILD / "char" / "func"
 OUT_DIR = ROOT / "docs" / "datasheets"
 SLEW, LOAD = K.SLEWS_NS[K.MID], K.LOADS_PF[K.MID]      # the comparison point
@@ -84,26 +83,34 @@ def _width_sites(cell: str) -> int:
     return cell_area(cell)[0]
 
 
-def summary(cell: str) -> dict:
-    """Every number the datasheet prints, per corner, ours and kit."""
+def summary(cell: str, corners=CI_CORNERS, func_dirs=(FUNC_DIR,)) -> dict:
+    """Every number the datasheet prints, per corner, ours and kit. Functional results are
+    read from the first of func_dirs holding <cell>.json with the corner."""
     spec = CELLS[cell]
-    func = json.loads((FUNC_DIR / f"{cell}.json").read_text())
-    kit_tt = _lib(KIT_LIB_DIR / KIT_LIB_FILE["tt"])
+    func = {}
+    for d in reversed(func_dirs):
+        f = Path(d) / f"{cell}.json"
+        if f.exists():
+            func.update(json.loads(f.read_text()))
+    kit_tt = _lib(KIT_LIB_DIR / CORNERS["tt"].kit_liberty)
     kit_lef_sites = [(k, round(cell_scalars(kit_tt, k)[0] / (T.SITE_W * T.ROW_H))) for k in spec.kit_equiv]
     out = {"cell": cell, "sites": _width_sites(cell), "kit_sites": kit_lef_sites, "corners": {}}
-    for c in CI_CORNERS:
+    for c in corners:
+        if c not in func:
+            raise FileNotFoundError(f"{cell}: no functional result at corner {c} in {func_dirs}")
         lib = _lib(ours_lib(c))
         arcs = cell_arcs(lib, cell)
         area, leak, caps = cell_scalars(lib, cell)
         kit = {"arcs": [], "leak": 0.0, "caps": {}}
         for k in spec.kit_equiv:
-            klib = _lib(KIT_LIB_DIR / KIT_LIB_FILE[c])
+            klib = _lib(KIT_LIB_DIR / CORNERS[c].kit_liberty)
             kit["arcs"] += [(k, *a) for a in cell_arcs(klib, k)]
             _, kl, kc = cell_scalars(klib, k)
             kit["leak"] += kl
             kit["caps"].update({f"{k}/{p}": v for p, v in kc.items()})
         out["corners"][c] = {
             "func_worst_rise": func[c]["worst_rise"], "func_worst_fall": func[c]["worst_fall"],
+            "func_ok": func[c]["ok"],
             "rise": max(a[2] for a in arcs), "fall": max(a[3] for a in arcs),
             "arcs": arcs, "leak": leak, "caps": caps, "area": area,
             "kit_worst": max(max(a[3], a[4]) for a in kit["arcs"]), "kit": kit}

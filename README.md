@@ -22,7 +22,13 @@ xschem 3.4.7 (the brief says "xschem 3.4"; 3.4.7 is what the machine serves), ki
 `cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
 by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
-`reports`, `test`.
+`reports`, `corners`, `test`.
+
+`make corners` signs off and characterises every cell at the corners CI does not run (ff
+1.32 V -40 C, and tt/ss/ff at the 1.5 V nominal: 1.50/1.35/1.65 V, all from
+`asdlib/corners.py`), writes their Liberty files under `lib/` with the kit's corner names and
+`docs/reports/corners.md`. CI checks the committed corner Liberty files (STA-clean, stated
+voltage and temperature) but does not re-characterise them.
 
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
 BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
