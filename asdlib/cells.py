@@ -18,6 +18,7 @@ class CellSpec:
     kit_equiv: tuple[str, ...]      # kit cells giving both rails
     description: str = ""
     extra_inputs: tuple[str, ...] = field(default=())   # single-rail inputs (RESET, CLK)
+    drive: int = 1                  # output inverter fingers per rail (drive strength)
 
     @property
     def ports(self) -> list[str]:
@@ -59,4 +60,8 @@ CELLS = {
         "asdc_buf_1", "asdc", ("A",), ("Y",), lambda a: (a,),
         ("sg13g2_buf_1", "sg13g2_buf_1"),
         "ASD-CMOS dual-rail buffer (inverter with output rails swapped)"),
+    "asdc_buf_2": CellSpec(
+        "asdc_buf_2", "asdc", ("A",), ("Y",), lambda a: (a,),
+        ("sg13g2_buf_2", "sg13g2_buf_2"),
+        "ASD-CMOS dual-rail buffer, drive 2 (output inverters of two fingers)", drive=2),
 }

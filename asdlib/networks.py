@@ -142,7 +142,8 @@ def rail_networks(spec: CellSpec):
 
 def cell_devices(cell: str) -> list[Device]:
     """Every transistor of a two-stage ASD-CMOS cell: per output rail the BDD-derived NMOS
-    network and its dual PMOS network on the logic node X_<rail>, and the output inverter."""
+    network and its dual PMOS network on the logic node X_<rail>, and the output inverter
+    (`drive` parallel fingers: MNIT, MNIT2, ...)."""
     spec = CELLS[cell]
     if len(spec.outputs) != 1 or spec.extra_inputs:
         raise ValueError(f"{cell}: only single-output combinational cells are derived here")
@@ -152,5 +153,8 @@ def cell_devices(cell: str) -> list[Device]:
         x = f"X_{rail}"
         devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
         devs += _devices(p, "pmos", rail, "VDD", x, names, counter)
-        devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"), Device(f"MPI{rail}", "pmos", x, pin, "VDD")]
+        for k in range(1, spec.drive + 1):          # one pair per output-inverter finger
+            sfx = "" if k == 1 else str(k)
+            devs += [Device(f"MNI{rail}{sfx}", "nmos", x, pin, "VSS"),
+                     Device(f"MPI{rail}{sfx}", "pmos", x, pin, "VDD")]
     return devs

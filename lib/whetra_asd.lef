@@ -316,4 +316,94 @@ MACRO asdc_buf_1
   END
 END asdc_buf_1
 
+MACRO asdc_buf_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_buf_2 0 0 ;
+  SIZE 3.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.65 1.995 0.735 2.27 ;
+        RECT 0.735 1.995 1.105 2.205 ;
+        RECT 0.735 2.205 0.945 2.545 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 1.995 3.045 2.205 ;
+        RECT 3.045 1.995 3.19 2.27 ;
+        RECT 2.835 2.205 3.045 2.545 ;
+    END
+  END A_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4940 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.33 0.55 1.49 3.15 ;
+        RECT 1.49 0.695 1.545 0.985 ;
+        RECT 1.49 1.335 1.825 1.545 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4940 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.35 0.55 2.51 3.15 ;
+        RECT 2.295 0.695 2.35 0.985 ;
+        RECT 2.51 2.775 2.665 2.985 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.84 2.55 2 3.56 ;
+        RECT 0.82 3.02 0.98 3.56 ;
+        RECT 2.86 3.02 3.02 3.56 ;
+        RECT 0 3.56 3.84 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0.82 0.22 0.98 0.81 ;
+        RECT 1.84 0.22 2 0.81 ;
+        RECT 2.86 0.22 3.02 0.81 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.31 0.63 0.47 1.58 ;
+      RECT 3.37 0.63 3.53 3.28 ;
+      RECT 0.99 1.53 1.15 1.79 ;
+      RECT 2.69 1.53 2.85 1.58 ;
+      RECT 0.31 1.58 0.99 1.74 ;
+      RECT 2.69 1.58 3.37 1.74 ;
+      RECT 0.31 1.74 0.47 3.28 ;
+      RECT 2.69 1.74 2.85 1.79 ;
+  END
+END asdc_buf_2
+
 END LIBRARY

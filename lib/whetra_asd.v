@@ -61,6 +61,30 @@ endmodule
 `endcelldefine
 
 `celldefine
+module asdc_buf_2 (A_T, A_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  always @* begin
+    case ({A_T, A_F})
+      2'b01: y = 2'b01;   // A=0
+      2'b10: y = 2'b10;   // A=1
+      2'b00: y = 2'b00;   // A=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.0936, 0.2031);
+    (A_F => Y_F) = (0.0935, 0.2028);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module asdc_or2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
   input A_T;
   input A_F;

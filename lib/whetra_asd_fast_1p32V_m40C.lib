@@ -486,6 +486,165 @@ library (whetra_asd_fast_1p32V_m40C) {
       }
     }
   }
+  cell (asdc_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 321.575;
+    leakage_power () {
+      value : 305.202;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 305.200;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 354.323;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003408;
+      rise_capacitance : 0.003398;
+      fall_capacitance : 0.003417;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003409;
+      rise_capacitance : 0.003399;
+      fall_capacitance : 0.003418;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02905, 0.03324, 0.04044, 0.05724, 0.08475", \
+            "0.04001, 0.04432, 0.05162, 0.06848, 0.09602", \
+            "0.05435, 0.05942, 0.06721, 0.08425, 0.11189", \
+            "0.06889, 0.07571, 0.08536, 0.10328, 0.13071", \
+            "0.07130, 0.07983, 0.09219, 0.11299, 0.14081" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.00863, 0.01309, 0.02232, 0.04601, 0.08608", \
+            "0.00982, 0.01390, 0.02262, 0.04613, 0.08607", \
+            "0.01343, 0.01702, 0.02473, 0.04714, 0.08650", \
+            "0.02112, 0.02468, 0.03120, 0.05031, 0.08794", \
+            "0.03038, 0.03466, 0.04166, 0.05784, 0.09165" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.08228, 0.09067, 0.10358, 0.12893, 0.16590", \
+            "0.09443, 0.10278, 0.11563, 0.14095, 0.17793", \
+            "0.12495, 0.13322, 0.14596, 0.17119, 0.20818", \
+            "0.18967, 0.19892, 0.21293, 0.23928, 0.27660", \
+            "0.26664, 0.27706, 0.29301, 0.32181, 0.36036" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02304, 0.02918, 0.04004, 0.06674, 0.11312", \
+            "0.02296, 0.02913, 0.04002, 0.06680, 0.11316", \
+            "0.02317, 0.02915, 0.04023, 0.06691, 0.11325", \
+            "0.03080, 0.03655, 0.04652, 0.07113, 0.11538", \
+            "0.04057, 0.04655, 0.05674, 0.07988, 0.12150" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02902, 0.03321, 0.04042, 0.05722, 0.08473", \
+            "0.03997, 0.04428, 0.05158, 0.06844, 0.09599", \
+            "0.05428, 0.05935, 0.06715, 0.08419, 0.11184", \
+            "0.06879, 0.07561, 0.08525, 0.10318, 0.13060", \
+            "0.07116, 0.07969, 0.09204, 0.11284, 0.14067" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.00863, 0.01310, 0.02232, 0.04602, 0.08609", \
+            "0.00982, 0.01390, 0.02262, 0.04613, 0.08608", \
+            "0.01343, 0.01701, 0.02473, 0.04714, 0.08650", \
+            "0.02112, 0.02469, 0.03120, 0.05028, 0.08790", \
+            "0.03036, 0.03464, 0.04166, 0.05784, 0.09164" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.08213, 0.09056, 0.10345, 0.12879, 0.16575", \
+            "0.09429, 0.10265, 0.11550, 0.14081, 0.17778", \
+            "0.12484, 0.13309, 0.14583, 0.17106, 0.20803", \
+            "0.18951, 0.19876, 0.21276, 0.23910, 0.27641", \
+            "0.26641, 0.27681, 0.29275, 0.32155, 0.36009" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02309, 0.02909, 0.04007, 0.06674, 0.11314", \
+            "0.02291, 0.02907, 0.03999, 0.06679, 0.11318", \
+            "0.02314, 0.02918, 0.04021, 0.06694, 0.11326", \
+            "0.03069, 0.03648, 0.04650, 0.07111, 0.11540", \
+            "0.04058, 0.04650, 0.05670, 0.07985, 0.12149" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 190.977;

@@ -486,6 +486,165 @@ library (whetra_asd_fast_1p65V_m40C) {
       }
     }
   }
+  cell (asdc_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 1195.565;
+    leakage_power () {
+      value : 1064.317;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1064.320;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1458.057;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003458;
+      rise_capacitance : 0.003456;
+      fall_capacitance : 0.003460;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003459;
+      rise_capacitance : 0.003457;
+      fall_capacitance : 0.003461;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02181, 0.02494, 0.03033, 0.04284, 0.06328", \
+            "0.02789, 0.03131, 0.03688, 0.04951, 0.06994", \
+            "0.03242, 0.03648, 0.04264, 0.05539, 0.07583", \
+            "0.02798, 0.03299, 0.04067, 0.05476, 0.07519", \
+            "0.00557, 0.01143, 0.02065, 0.03740, 0.05890" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.00686, 0.01015, 0.01700, 0.03495, 0.06538", \
+            "0.00854, 0.01150, 0.01789, 0.03528, 0.06546", \
+            "0.01175, 0.01461, 0.02020, 0.03634, 0.06613", \
+            "0.01792, 0.02101, 0.02646, 0.04033, 0.06784", \
+            "0.02578, 0.02903, 0.03502, 0.04827, 0.07262" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05907, 0.06477, 0.07412, 0.09317, 0.12110", \
+            "0.07084, 0.07655, 0.08591, 0.10490, 0.13283", \
+            "0.09841, 0.10408, 0.11337, 0.13229, 0.16017", \
+            "0.15164, 0.15777, 0.16786, 0.18789, 0.21628", \
+            "0.22408, 0.23067, 0.24149, 0.26282, 0.29200" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01690, 0.02141, 0.02980, 0.05013, 0.08528", \
+            "0.01686, 0.02137, 0.02982, 0.05014, 0.08527", \
+            "0.01852, 0.02280, 0.03083, 0.05073, 0.08558", \
+            "0.02467, 0.02862, 0.03656, 0.05547, 0.08864", \
+            "0.03136, 0.03530, 0.04312, 0.06136, 0.09287" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02179, 0.02492, 0.03030, 0.04282, 0.06326", \
+            "0.02786, 0.03128, 0.03685, 0.04947, 0.06991", \
+            "0.03238, 0.03644, 0.04259, 0.05534, 0.07578", \
+            "0.02790, 0.03291, 0.04059, 0.05468, 0.07511", \
+            "0.00547, 0.01134, 0.02055, 0.03729, 0.05879" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.00686, 0.01015, 0.01700, 0.03496, 0.06539", \
+            "0.00854, 0.01149, 0.01789, 0.03528, 0.06547", \
+            "0.01176, 0.01461, 0.02020, 0.03634, 0.06615", \
+            "0.01793, 0.02101, 0.02646, 0.04032, 0.06785", \
+            "0.02580, 0.02903, 0.03502, 0.04826, 0.07262" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05900, 0.06469, 0.07404, 0.09308, 0.12100", \
+            "0.07075, 0.07647, 0.08582, 0.10480, 0.13274", \
+            "0.09831, 0.10399, 0.11327, 0.13219, 0.16007", \
+            "0.15154, 0.15769, 0.16776, 0.18778, 0.21615", \
+            "0.22392, 0.23050, 0.24132, 0.26263, 0.29181" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01692, 0.02139, 0.02976, 0.05012, 0.08529", \
+            "0.01686, 0.02135, 0.02980, 0.05013, 0.08528", \
+            "0.01852, 0.02279, 0.03082, 0.05071, 0.08559", \
+            "0.02471, 0.02880, 0.03668, 0.05549, 0.08865", \
+            "0.03134, 0.03527, 0.04307, 0.06137, 0.09283" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 660.254;

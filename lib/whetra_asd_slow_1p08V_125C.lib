@@ -486,6 +486,165 @@ library (whetra_asd_slow_1p08V_125C) {
       }
     }
   }
+  cell (asdc_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 1388.605;
+    leakage_power () {
+      value : 1153.863;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1153.861;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1858.091;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003130;
+      rise_capacitance : 0.003117;
+      fall_capacitance : 0.003143;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003131;
+      rise_capacitance : 0.003118;
+      fall_capacitance : 0.003144;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05799, 0.06766, 0.08480, 0.12560, 0.19285", \
+            "0.07216, 0.08184, 0.09906, 0.13994, 0.20725", \
+            "0.10185, 0.11160, 0.12884, 0.16988, 0.23734", \
+            "0.15099, 0.16275, 0.18106, 0.22227, 0.28966", \
+            "0.19659, 0.21201, 0.23340, 0.27555, 0.34262" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01926, 0.03011, 0.05242, 0.10968, 0.20573", \
+            "0.01948, 0.03038, 0.05255, 0.10969, 0.20565", \
+            "0.02136, 0.03119, 0.05301, 0.10984, 0.20567", \
+            "0.03070, 0.03889, 0.05769, 0.11165, 0.20642", \
+            "0.04540, 0.05285, 0.06808, 0.11662, 0.20892" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.20047, 0.22149, 0.25351, 0.31671, 0.41009", \
+            "0.21214, 0.23305, 0.26486, 0.32801, 0.42141", \
+            "0.24379, 0.26470, 0.29651, 0.35958, 0.45296", \
+            "0.33079, 0.35157, 0.38314, 0.44599, 0.53942", \
+            "0.46622, 0.48849, 0.52115, 0.58445, 0.67782" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05682, 0.07112, 0.09792, 0.16413, 0.27968", \
+            "0.05675, 0.07109, 0.09770, 0.16418, 0.27964", \
+            "0.05631, 0.07118, 0.09788, 0.16422, 0.27959", \
+            "0.05674, 0.07157, 0.09781, 0.16446, 0.27982", \
+            "0.06733, 0.07999, 0.10398, 0.16717, 0.28077" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05792, 0.06759, 0.08472, 0.12551, 0.19277", \
+            "0.07208, 0.08176, 0.09897, 0.13985, 0.20716", \
+            "0.10175, 0.11150, 0.12873, 0.16977, 0.23724", \
+            "0.15082, 0.16263, 0.18094, 0.22216, 0.28955", \
+            "0.19633, 0.21177, 0.23315, 0.27529, 0.34238" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01924, 0.03009, 0.05242, 0.10968, 0.20573", \
+            "0.01946, 0.03036, 0.05254, 0.10968, 0.20568", \
+            "0.02133, 0.03118, 0.05300, 0.10985, 0.20568", \
+            "0.03078, 0.03887, 0.05761, 0.11167, 0.20643", \
+            "0.04542, 0.05287, 0.06814, 0.11664, 0.20897" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.20011, 0.22111, 0.25311, 0.31628, 0.40965", \
+            "0.21178, 0.23268, 0.26447, 0.32760, 0.42098", \
+            "0.24343, 0.26433, 0.29611, 0.35915, 0.45252", \
+            "0.33042, 0.35125, 0.38279, 0.44560, 0.53902", \
+            "0.46579, 0.48806, 0.52074, 0.58401, 0.67736" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.05677, 0.07104, 0.09783, 0.16408, 0.27967", \
+            "0.05667, 0.07101, 0.09763, 0.16412, 0.27961", \
+            "0.05621, 0.07111, 0.09781, 0.16417, 0.27959", \
+            "0.05716, 0.07164, 0.09796, 0.16432, 0.27974", \
+            "0.06748, 0.08002, 0.10416, 0.16713, 0.28073" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 823.243;

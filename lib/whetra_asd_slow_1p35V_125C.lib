@@ -486,6 +486,165 @@ library (whetra_asd_slow_1p35V_125C) {
       }
     }
   }
+  cell (asdc_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 2157.655;
+    leakage_power () {
+      value : 1792.214;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 1792.215;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 2888.536;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003194;
+      rise_capacitance : 0.003189;
+      fall_capacitance : 0.003199;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003195;
+      rise_capacitance : 0.003190;
+      fall_capacitance : 0.003200;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04030, 0.04692, 0.05855, 0.08617, 0.13164", \
+            "0.05183, 0.05836, 0.07005, 0.09774, 0.14326", \
+            "0.06931, 0.07658, 0.08855, 0.11634, 0.16185", \
+            "0.08759, 0.09700, 0.11064, 0.13872, 0.18414", \
+            "0.09167, 0.10354, 0.12047, 0.15076, 0.19589" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01347, 0.02081, 0.03613, 0.07575, 0.14233", \
+            "0.01397, 0.02116, 0.03631, 0.07577, 0.14239", \
+            "0.01792, 0.02408, 0.03789, 0.07632, 0.14242", \
+            "0.02662, 0.03245, 0.04383, 0.07886, 0.14365", \
+            "0.03782, 0.04434, 0.05513, 0.08517, 0.14621" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.12654, 0.14040, 0.16208, 0.20536, 0.26921", \
+            "0.13755, 0.15128, 0.17284, 0.21611, 0.27996", \
+            "0.16768, 0.18148, 0.20302, 0.24619, 0.31004", \
+            "0.24414, 0.25819, 0.27982, 0.32294, 0.38672", \
+            "0.34112, 0.35677, 0.38092, 0.42662, 0.49141" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03729, 0.04712, 0.06521, 0.10999, 0.18769", \
+            "0.03695, 0.04696, 0.06519, 0.11002, 0.18775", \
+            "0.03682, 0.04697, 0.06534, 0.11001, 0.18780", \
+            "0.04121, 0.05065, 0.06797, 0.11136, 0.18830", \
+            "0.05333, 0.06315, 0.07974, 0.12036, 0.19343" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.04025, 0.04687, 0.05850, 0.08611, 0.13159", \
+            "0.05177, 0.05830, 0.06999, 0.09768, 0.14320", \
+            "0.06922, 0.07649, 0.08846, 0.11625, 0.16176", \
+            "0.08745, 0.09687, 0.11051, 0.13858, 0.18400", \
+            "0.09148, 0.10335, 0.12027, 0.15056, 0.19569" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01346, 0.02080, 0.03613, 0.07575, 0.14234", \
+            "0.01396, 0.02115, 0.03630, 0.07577, 0.14240", \
+            "0.01791, 0.02406, 0.03789, 0.07632, 0.14243", \
+            "0.02662, 0.03244, 0.04382, 0.07885, 0.14366", \
+            "0.03780, 0.04432, 0.05513, 0.08517, 0.14622" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.12640, 0.14017, 0.16184, 0.20510, 0.26894", \
+            "0.13729, 0.15103, 0.17259, 0.21585, 0.27968", \
+            "0.16748, 0.18126, 0.20279, 0.24593, 0.30977", \
+            "0.24389, 0.25791, 0.27955, 0.32266, 0.38642", \
+            "0.34082, 0.35639, 0.38051, 0.42620, 0.49098" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03683, 0.04698, 0.06512, 0.10993, 0.18770", \
+            "0.03680, 0.04677, 0.06512, 0.10997, 0.18780", \
+            "0.03681, 0.04697, 0.06529, 0.11008, 0.18780", \
+            "0.04122, 0.05072, 0.06789, 0.11133, 0.18826", \
+            "0.05357, 0.06318, 0.07990, 0.12030, 0.19345" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 1266.933;

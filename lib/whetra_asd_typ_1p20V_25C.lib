@@ -486,6 +486,165 @@ library (whetra_asd_typ_1p20V_25C) {
       }
     }
   }
+  cell (asdc_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 234.404;
+    leakage_power () {
+      value : 209.163;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 209.165;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 284.884;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003258;
+      rise_capacitance : 0.003245;
+      fall_capacitance : 0.003271;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003258;
+      rise_capacitance : 0.003245;
+      fall_capacitance : 0.003271;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03952, 0.04583, 0.05689, 0.08309, 0.12623", \
+            "0.05280, 0.05905, 0.07015, 0.09649, 0.13966", \
+            "0.07547, 0.08226, 0.09364, 0.12001, 0.16324", \
+            "0.10666, 0.11549, 0.12829, 0.15495, 0.19811", \
+            "0.12939, 0.14103, 0.15715, 0.18569, 0.22852" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01259, 0.01959, 0.03401, 0.07116, 0.13344", \
+            "0.01281, 0.01975, 0.03416, 0.07115, 0.13349", \
+            "0.01630, 0.02222, 0.03544, 0.07161, 0.13355", \
+            "0.02509, 0.02999, 0.04095, 0.07399, 0.13493", \
+            "0.03681, 0.04235, 0.05169, 0.07988, 0.13717" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.12703, 0.13999, 0.15964, 0.19804, 0.25396", \
+            "0.13890, 0.15180, 0.17134, 0.20974, 0.26567", \
+            "0.17065, 0.18355, 0.20306, 0.24135, 0.29729", \
+            "0.25150, 0.26453, 0.28420, 0.32249, 0.37844", \
+            "0.35433, 0.36992, 0.39246, 0.43350, 0.49054" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03535, 0.04414, 0.06014, 0.09989, 0.16821", \
+            "0.03516, 0.04400, 0.06017, 0.09984, 0.16826", \
+            "0.03538, 0.04413, 0.06027, 0.09992, 0.16832", \
+            "0.03887, 0.04706, 0.06211, 0.10071, 0.16859", \
+            "0.05253, 0.06088, 0.07485, 0.11007, 0.17385" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03948, 0.04578, 0.05684, 0.08304, 0.12619", \
+            "0.05275, 0.05900, 0.07010, 0.09644, 0.13962", \
+            "0.07539, 0.08218, 0.09355, 0.11993, 0.16316", \
+            "0.10653, 0.11536, 0.12816, 0.15482, 0.19799", \
+            "0.12919, 0.14084, 0.15695, 0.18549, 0.22832" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.01258, 0.01959, 0.03400, 0.07116, 0.13345", \
+            "0.01280, 0.01974, 0.03415, 0.07115, 0.13350", \
+            "0.01628, 0.02220, 0.03543, 0.07161, 0.13356", \
+            "0.02509, 0.02999, 0.04095, 0.07399, 0.13494", \
+            "0.03681, 0.04235, 0.05169, 0.07987, 0.13717" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.12682, 0.13977, 0.15940, 0.19779, 0.25372", \
+            "0.13870, 0.15158, 0.17111, 0.20950, 0.26541", \
+            "0.17041, 0.18333, 0.20284, 0.24111, 0.29702", \
+            "0.25128, 0.26433, 0.28394, 0.32223, 0.37816", \
+            "0.35391, 0.36957, 0.39215, 0.43315, 0.49018" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.03532, 0.04408, 0.06011, 0.09984, 0.16818", \
+            "0.03515, 0.04394, 0.06013, 0.09982, 0.16821", \
+            "0.03525, 0.04423, 0.06020, 0.09990, 0.16824", \
+            "0.03874, 0.04704, 0.06199, 0.10081, 0.16864", \
+            "0.05288, 0.06100, 0.07522, 0.11010, 0.17388" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 142.419;

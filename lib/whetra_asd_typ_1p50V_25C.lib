@@ -486,6 +486,165 @@ library (whetra_asd_typ_1p50V_25C) {
       }
     }
   }
+  cell (asdc_buf_2) {
+    area : 14.5152;
+    cell_leakage_power : 547.485;
+    leakage_power () {
+      value : 484.355;
+      when : "!A_T&A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 484.356;
+      when : "A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 673.745;
+      when : "!A_T&!A_F";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A_T) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003323;
+      rise_capacitance : 0.003315;
+      fall_capacitance : 0.003331;
+      max_transition : 0.60000;
+    }
+    pin (A_F) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.003324;
+      rise_capacitance : 0.003316;
+      fall_capacitance : 0.003331;
+      max_transition : 0.60000;
+    }
+    pin (Y_T) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_T)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_T";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02877, 0.03324, 0.04115, 0.05981, 0.09049", \
+            "0.03797, 0.04259, 0.05056, 0.06928, 0.09998", \
+            "0.04825, 0.05364, 0.06204, 0.08082, 0.11160", \
+            "0.05405, 0.06104, 0.07119, 0.09066, 0.12111", \
+            "0.04398, 0.05248, 0.06509, 0.08727, 0.11794" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.00930, 0.01436, 0.02472, 0.05172, 0.09716", \
+            "0.01062, 0.01520, 0.02513, 0.05179, 0.09717", \
+            "0.01424, 0.01826, 0.02709, 0.05267, 0.09757", \
+            "0.02129, 0.02562, 0.03332, 0.05547, 0.09863", \
+            "0.03012, 0.03497, 0.04328, 0.06252, 0.10200" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.08506, 0.09381, 0.10766, 0.13520, 0.17536", \
+            "0.09656, 0.10526, 0.11909, 0.14662, 0.18679", \
+            "0.12619, 0.13484, 0.14854, 0.17598, 0.21615", \
+            "0.19003, 0.19933, 0.21398, 0.24241, 0.28286", \
+            "0.26957, 0.27963, 0.29571, 0.32615, 0.36770" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02439, 0.03075, 0.04249, 0.07060, 0.11932", \
+            "0.02423, 0.03071, 0.04243, 0.07070, 0.11933", \
+            "0.02446, 0.03093, 0.04267, 0.07080, 0.11946", \
+            "0.03164, 0.03761, 0.04869, 0.07495, 0.12152", \
+            "0.04013, 0.04639, 0.05745, 0.08265, 0.12706" \
+          );
+        }
+      }
+    }
+    pin (Y_F) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "(A_F)";
+      max_capacitance : 0.05000;
+      max_transition : 0.60000;
+      timing () {
+        related_pin : "A_F";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02874, 0.03320, 0.04112, 0.05978, 0.09046", \
+            "0.03793, 0.04254, 0.05052, 0.06924, 0.09994", \
+            "0.04819, 0.05357, 0.06197, 0.08076, 0.11154", \
+            "0.05395, 0.06094, 0.07109, 0.09056, 0.12101", \
+            "0.04385, 0.05235, 0.06495, 0.08712, 0.11779" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.00930, 0.01435, 0.02471, 0.05173, 0.09717", \
+            "0.01061, 0.01519, 0.02512, 0.05179, 0.09718", \
+            "0.01424, 0.01825, 0.02708, 0.05269, 0.09757", \
+            "0.02128, 0.02560, 0.03331, 0.05547, 0.09862", \
+            "0.03012, 0.03497, 0.04327, 0.06251, 0.10201" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.08492, 0.09367, 0.10752, 0.13505, 0.17520", \
+            "0.09643, 0.10513, 0.11894, 0.14646, 0.18663", \
+            "0.12606, 0.13471, 0.14840, 0.17582, 0.21599", \
+            "0.18988, 0.19912, 0.21380, 0.24222, 0.28267", \
+            "0.26936, 0.27938, 0.29544, 0.32588, 0.36743" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.02000, 0.05000, 0.12000, 0.30000, 0.60000");
+          index_2 ("0.00100, 0.00400, 0.01000, 0.02500, 0.05000");
+          values ( \
+            "0.02437, 0.03072, 0.04246, 0.07058, 0.11932", \
+            "0.02420, 0.03069, 0.04240, 0.07067, 0.11933", \
+            "0.02443, 0.03089, 0.04264, 0.07078, 0.11946", \
+            "0.03157, 0.03765, 0.04857, 0.07491, 0.12156", \
+            "0.04047, 0.04631, 0.05743, 0.08262, 0.12702" \
+          );
+        }
+      }
+    }
+  }
   cell (asdc_or2_1) {
     area : 16.3296;
     cell_leakage_power : 318.292;

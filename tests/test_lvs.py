@@ -23,3 +23,15 @@ def test_lvs_fails_with_inner_node_cut(real_cell):
     r = run_lvs(gds, real_cell.cdl, real_cell.name, name=f"damaged_{gds.stem}")
     print(what, "\n", format_result(r))
     assert not r.match, format_result(r)
+
+
+def test_lvs_multi_finger_cell_and_its_bar_cut():
+    """asdc_buf_2 matches; with its finger bar cut the second finger's gate floats: mismatch."""
+    from cases.physical_damage import FINGER_CELL, build_real_cell, finger_bar_cut
+    cell = build_real_cell(FINGER_CELL)
+    r = run_lvs(cell.gds, cell.cdl, cell.name)
+    assert r.match, format_result(r)
+    gds, what = finger_bar_cut(cell)
+    r = run_lvs(gds, cell.cdl, cell.name, name=f"damaged_{gds.stem}")
+    print(what, "\n", format_result(r))
+    assert not r.match, format_result(r)

@@ -204,6 +204,13 @@ def build(cell_name: str, stages: list[Stage], width_sites: int, out_gds: str) -
     else:
         raise RuntimeError(f"{cell_name}: no placement in {width_sites} sites gives every pin "
                            f"router access: {last}")
+    draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds)
+    print(f"{cell_name}: stages at x = {xs}")
+
+
+def draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds):
+    """Write the cell: the kit PCells reduced to their channels, the generator's Activ,
+    poly, contacts and Metal1, the row frame and the pins."""
     ly = db.Layout()
     ly.dbu = T.DBU_UM
     ly.technology_name = T.TECH_NAME
@@ -222,4 +229,3 @@ def build(cell_name: str, stages: list[Stage], width_sites: int, out_gds: str) -
     draw_frame(ly, top, width)
     draw_pins(ly, top, nets, pins)
     ly.write(out_gds)
-    print(f"{cell_name}: stages at x = {xs}")

@@ -1,5 +1,6 @@
 """Entry point run by `klayout -zz -r asdlib/layout/run.py -rd cell=NAME -rd out=GDS`:
-loads cells/<cell>/layout.py (the cell's plan) and calls its family generator."""
+loads cells/<cell>/layout.py (the cell's plan) and calls its family generator (FAMILY,
+default the two-stage strip generator dualrail_static)."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from asdlib.layout import dualrail_static  # noqa: E402
+from asdlib.layout import buffer_strip, dualrail_static  # noqa: E402
 
 
 def main(cell_name: str, out: str) -> None:
@@ -15,7 +16,13 @@ def main(cell_name: str, out: str) -> None:
     plan = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(plan)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    dualrail_static.build(cell_name, plan.STAGES, plan.WIDTH_SITES, out)
+    family = getattr(plan, "FAMILY", "dualrail_static")
+    if family == "dualrail_static":
+        dualrail_static.build(cell_name, plan.STAGES, plan.WIDTH_SITES, out)
+    elif family == "buffer_strip":
+        buffer_strip.build(cell_name, plan.WIDTH_SITES, out)
+    else:
+        raise ValueError(f"{cell_name}: unknown layout family {family!r}")
     print(f"layout {cell_name}: {plan.WIDTH_SITES} sites -> {out}")
 
 

@@ -201,3 +201,22 @@ def cut_inner_node(gds, out, slit_um: float = 0.06, top: str | None = None) -> s
         _write(ly, out)
         return f"Activ slit {slit.to_dtype(ly.dbu)} cuts the uncontacted node between two gates"
     raise ValueError(f"{gds}: no uncontacted diffusion between two gates to cut")
+
+
+def cut_poly_under(gds, out, label: str, top: str | None = None) -> str:
+    """Remove the GatPoly that runs under pin `label`'s Metal1 outside any Activ (a poly bar
+    joining gate fingers across that net's column), splitting the fingers' gate node."""
+    from asdlib.template import L_ACTIV
+    ly, cell = _load(gds, top)
+    cell.flatten(True)
+    island = _label_region(ly, cell, label)
+    act = _flat_region(ly, cell, L_ACTIV)
+    poly = _flat_region(ly, cell, L_GATPOLY)
+    doomed = (poly & island) - act
+    if doomed.is_empty():
+        raise ValueError(f"{gds}: no GatPoly under {label}'s Metal1 outside Activ")
+    li = ly.layer(*L_GATPOLY)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(poly - doomed.sized(dbu(0.02)))
+    _write(ly, out)
+    return f"GatPoly under {label} cut at {doomed.bbox().to_dtype(ly.dbu)}"

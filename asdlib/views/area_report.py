@@ -19,12 +19,18 @@ SITE_AREA = T.SITE_W * T.ROW_H
 
 
 def least_sites(cell: str) -> int:
-    """Fewest sites the cell's diffusion strips fit in: every stage at the contacted gate
-    pitch, one Act.b break between stages, half an Act.b to each cell edge."""
+    """Fewest sites the cell's diffusion strips fit in: every gate at the contacted gate
+    pitch, one Act.b break between stages (none in a one-strip buffer), half an Act.b to each
+    cell edge."""
     spec = importlib.util.spec_from_file_location(f"{cell}_plan", ROOT / "cells" / cell / "layout.py")
     plan = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(plan)
-    spans = [st.span for st in plan.STAGES]
+    if getattr(plan, "FAMILY", "dualrail_static") == "buffer_strip":
+        from asdlib.layout.buffer_strip import columns
+        from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL
+        spans = [2 * COL_HALF + len(columns(cell)[0]) * 2 * GATE_TO_COL]     # one strip
+    else:
+        spans = [st.span for st in plan.STAGES]
     need = sum(spans) + (len(spans) - 1) * T.ACTIV_SPACE + 2 * T.EDGE_ACTIV_MIN
     return math.ceil(need / T.SITE_W - 1e-9)
 
@@ -36,7 +42,7 @@ def rows(cells):
         kit_sites = sum(round(cell_scalars(kit, k)[0] / SITE_AREA) for k in CELLS[c].kit_equiv)
         least = least_sites(c)
         limit = ("contacted gate pitch 0.51 um (Gat.a + 2 Cnt.f + Cnt.a) for every gate, one Act.b "
-                 "break per extra stage" if sites == least else
+                 "break per extra stage (none where the rails share one strip)" if sites == least else
                  f"pin access on both routing grids (the strips alone fit {least} sites)")
         yield c, sites, kit_sites, limit
 

@@ -7,6 +7,8 @@ generic helpers of asdlib.signoff.damage, and says what the check must report on
   edge_stub        - Metal1 stretched to 0.05 um from the cell edge         -> cell DRC clean,
                                                                               abutment DRC M1.b
   kit_as_ours      - a kit cell (as drawn / flipped) placed as if ours      -> XOR finds it equal
+  finger_bar_cut   - asdc_buf_2's poly bar joining its output-inverter
+                     fingers cut under the output strip                     -> LVS mismatch
 Also the `real_cell` fixture: builds the real layout through the project Makefile.
 """
 from dataclasses import dataclass
@@ -79,3 +81,12 @@ def inner_node_cut(cell: RealCell) -> tuple[Path, str]:
     """LVS and simulation recipe: the series node of the AND2's true-rail stack (N1) cut."""
     out = BUILD / "lvs" / "damaged" / f"{cell.name}_n1cut.gds"
     return out, damage.cut_inner_node(cell.gds, out, top=cell.name)
+
+
+FINGER_CELL = "asdc_buf_2"     # the cell whose inverter fingers are joined by a poly bar
+
+
+def finger_bar_cut(cell: RealCell) -> tuple[Path, str]:
+    """LVS recipe: cut the poly bar under the first output's strip (second finger floats)."""
+    out = BUILD / "lvs" / "damaged" / f"{cell.name}_barcut.gds"
+    return out, damage.cut_poly_under(cell.gds, out, CELLS[cell.name].output_pins[0], top=cell.name)
