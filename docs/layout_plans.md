@@ -1,0 +1,46 @@
+# Layout plans of the cells still to come
+
+Worked out by hand from each rail's BDD-derived network (`asdlib/networks.py`) and the row
+template (`docs/template.md`). Columns read left to right; `|G|` is a gate on net G, the
+names between gates are the diffusion nets. NMOS over PMOS, one row each. These are plans,
+not built cells: the generators that lay them are not on `main` yet.
+
+## What the built cells use
+- `dualrail_static` (asdc_and2_1, asdc_or2_1, asdc_buf_1): one strip per rail, Activ break
+  between the rails.
+- `buffer_strip` (asdc_buf_2): both rails in ONE strip, the false rail mirrored so the two
+  rails share the middle supply column; the output inverter's fingers are joined by a poly
+  bar across the output column, between the device bands (no Activ there).
+
+## asdc_xor2_1 (15 sites planned; kit xor2_1 + xnor2_1 = 16)
+Euler paths (gate order A_T, B_F, B_T, A_F for the true rail):
+
+    N  Y_T |X_T| VSS |A_T| n1 |B_F| X_T |B_T| n2 |A_F| VSS |A_F| m2 |B_F| X_F |B_T| m1 |A_T| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD  ||  P1 |A_T| VDD |B_F| P1 |B_T| X_T |A_F| P1 || P2 |A_F| X_F |B_F| P2 |B_T| VDD |A_T| P2 || VDD |X_F| Y_F
+
+(`||`: an Activ break in the PMOS row only; the NMOS row stays one strip.) Every input
+gates one device per rail, so all four inputs must cross from the true half to the false half:
+with NMOS at 0.90 um the channel between the bands holds four Metal1 rows (1.62 ... 2.64 at
+0.34 pitch), exactly the four crossings, with nothing left for X and P1/P2. Ways out, in
+order of preference:
+1. Join A_F's two gates (adjacent across the middle VSS column) by a poly bar, as buf_2
+   joins its fingers: three crossings remain.
+2. Run X_T's NMOS side along y = 1.10 over the NMOS diffusion (VSS contacts kept low,
+   n1/n2 have no contact), reach the inverter gate there, and join X_T's PMOS contact by a
+   Metal2 jumper (Via1 on the contact) instead of a Metal1 wall through the channel.
+3. P1 / P2 on the top channel row (2.64), passing under the VDD stubs and over X_T's
+   Metal2 jumper.
+A_F's pin then needs room of its own between P1 and P2 on the top row: about 0.27 um more
+break, i.e. 16 sites.
+
+## asdc_ao21_1 (12 sites planned; kit a21o_1 + a21oi_1 = 12)
+With the BDD variable order C, A, B (not A, B, C) each rail uses only its own rail's inputs:
+X_T = NOT(C_T + A_T B_T), X_F = NOT(C_F (A_F + B_F)), so no input crosses between the
+rails. Gate order C, B, A:
+
+    N  Y_T |X_T| VSS |C_T| X_T |B_T| n1 |A_T| VSS |C_F| m1 |B_F| X_F |A_F| m1 || VSS |X_F| Y_F
+    P  Y_T |X_T| VDD |C_T| P1  |B_T| X_T |A_T| P1 || VDD |C_F| X_F |B_F| p2 |A_F| VDD |X_F| Y_F
+
+(A break in either row costs both rows the same 0.51 um in x: 8 gates + 2 breaks = 5.61 um.)
+P1 (and m1 in the false rail) must pass the column where X leaves its other row: the same
+Metal2 jumper for X as in the XOR plan frees the Metal1 run.
