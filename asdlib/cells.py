@@ -19,6 +19,7 @@ class CellSpec:
     description: str = ""
     extra_inputs: tuple[str, ...] = field(default=())   # single-rail inputs (RESET, CLK)
     drive: int = 1                  # output inverter fingers per rail (drive strength)
+    bdd_order: tuple[str, ...] = field(default=())   # BDD variable order (default: inputs)
 
     @property
     def ports(self) -> list[str]:
@@ -64,4 +65,9 @@ CELLS = {
         "asdc_buf_2", "asdc", ("A",), ("Y",), lambda a: (a,),
         ("sg13g2_buf_2", "sg13g2_buf_2"),
         "ASD-CMOS dual-rail buffer, drive 2 (output inverters of two fingers)", drive=2),
+    "asdc_ao21_1": CellSpec(
+        "asdc_ao21_1", "asdc", ("A", "B", "C"), ("Y",), lambda a, b, c: ((a & b) | c,),
+        ("sg13g2_a21o_1", "sg13g2_a21oi_1"),
+        "ASD-CMOS dual-rail AND-OR21, Y = (A & B) | C (AOI21 with output rails swapped)",
+        bdd_order=("C", "A", "B")),
 }

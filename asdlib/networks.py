@@ -1,7 +1,8 @@
 """Transistor networks of ASD-CMOS cells, derived from the BDD of each output rail's function.
 
 From a CellSpec (asdlib.cells): for every output rail (Y_T: f = 1, Y_F: f = 0) the reduced
-ordered BDD of that rail's condition over the cell's inputs (in CellSpec order), turned into
+ordered BDD of that rail's condition over the cell's inputs (in CellSpec.bdd_order, default
+the input order), turned into
 an NMOS pull-down network of the logic node X as a DCVS tree does (the BDD root next to VSS,
 each node's 1-edge a transistor on the input's true rail, its 0-edge one on the false rail,
 edges to the 0 terminal dropped), reduced under the dual-rail encoding, then:
@@ -135,7 +136,10 @@ def rail_networks(spec: CellSpec):
     for k, o in enumerate(spec.outputs):
         for rail, want in (("T", 1), ("F", 0)):
             f = (lambda *b, k=k, want=want: int(spec.func(*b)[k] == want))
-            n = bdd_network(f, spec.inputs)
+            order = spec.bdd_order or spec.inputs
+            # f over the BDD order: each argument taken from its place in CellSpec order
+            g = (lambda *b, f=f, order=order: f(*(b[order.index(x)] for x in spec.inputs)))
+            n = bdd_network(g, tuple(order))
             nets[f"{o}_{rail}"] = (n, dual(n))
     return nets
 

@@ -406,4 +406,153 @@ MACRO asdc_buf_2
   END
 END asdc_buf_2
 
+MACRO asdc_ao21_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_ao21_1 0 0 ;
+  SIZE 6.24 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.36 1.52 2.625 1.785 ;
+        RECT 2.625 1.575 3.025 1.785 ;
+        RECT 2.415 1.785 2.625 2.065 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.4 1.52 4.725 1.785 ;
+        RECT 4.725 1.575 4.945 1.785 ;
+        RECT 4.515 1.785 4.725 2.065 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 1.575 1.84 1.785 ;
+        RECT 1.575 1.785 1.785 2.065 ;
+        RECT 1.785 1.785 1.84 2.05 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.89 1.79 4.05 2.625 ;
+        RECT 4.05 2.295 4.465 2.625 ;
+    END
+  END B_F
+  PIN C_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.155 1.97 1.365 2.415 ;
+        RECT 1.155 2.415 1.585 2.625 ;
+    END
+  END C_T
+  PIN C_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.21 1.97 3.37 2.625 ;
+        RECT 2.735 2.295 3.21 2.625 ;
+    END
+  END C_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.49 0.55 0.65 3.15 ;
+        RECT 0.335 0.735 0.49 0.815 ;
+        RECT 0.315 0.815 0.49 1.105 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.59 0.55 5.75 3.15 ;
+        RECT 5.75 0.735 5.905 1.065 ;
+        RECT 5.905 0.855 6.025 1.065 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.08 2.55 5.24 3.56 ;
+        RECT 1 3.02 1.16 3.56 ;
+        RECT 3.04 3.02 3.2 3.56 ;
+        RECT 4.57 3.02 4.73 3.56 ;
+        RECT 0 3.56 6.24 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 1 0.22 1.16 0.81 ;
+        RECT 2.53 0.22 2.69 1.23 ;
+        RECT 3.04 0.22 3.2 1.23 ;
+        RECT 5.08 0.22 5.24 0.81 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 3.55 0.5 3.71 0.55 ;
+      RECT 4.57 0.5 4.73 0.76 ;
+      RECT 3.55 0.55 4.57 0.71 ;
+      RECT 3.55 0.71 3.71 0.76 ;
+      RECT 5.25 1.01 5.41 1.27 ;
+      RECT 0.83 1.06 2.18 1.22 ;
+      RECT 3.55 1.06 5.25 1.22 ;
+      RECT 0.83 1.22 0.99 1.73 ;
+      RECT 1.51 1.22 1.67 1.36 ;
+      RECT 2.02 1.22 2.18 3.28 ;
+      RECT 3.55 1.22 3.71 3.28 ;
+      RECT 4.06 1.22 4.22 1.36 ;
+      RECT 1.51 3.02 1.67 3.28 ;
+      RECT 2.53 3.02 2.69 3.28 ;
+      RECT 1.39 3.045 1.51 3.255 ;
+      RECT 1.67 3.045 1.79 3.255 ;
+      RECT 2.41 3.045 2.53 3.255 ;
+      RECT 2.69 3.045 2.81 3.255 ;
+    LAYER Metal2 ;
+      RECT 1.445 3.05 2.755 3.25 ;
+  END
+END asdc_ao21_1
+
 END LIBRARY

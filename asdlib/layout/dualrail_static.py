@@ -208,9 +208,11 @@ def build(cell_name: str, stages: list[Stage], width_sites: int, out_gds: str) -
     print(f"{cell_name}: stages at x = {xs}")
 
 
-def draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds):
+def draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds,
+         extra=None):
     """Write the cell: the kit PCells reduced to their channels, the generator's Activ,
-    poly, contacts and Metal1, the row frame and the pins."""
+    poly, contacts and Metal1, any extra {layer: Region} (Via1, Metal2), the row frame and
+    the pins."""
     ly = db.Layout()
     ly.dbu = T.DBU_UM
     ly.technology_name = T.TECH_NAME
@@ -226,6 +228,8 @@ def draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, plac
     top.shapes(L(T.L_CONT)).insert(conts)
     for r in nets.values():
         top.shapes(L(T.L_METAL1)).insert(r)
+    for ld, r in (extra or {}).items():
+        top.shapes(L(ld)).insert(r.merged())
     draw_frame(ly, top, width)
     draw_pins(ly, top, nets, pins)
     ly.write(out_gds)

@@ -10,6 +10,8 @@ from asdlib.template import dbu
 # Via1 as the tech LEF defines it: 0.19 cut, Metal1 enclosure 0.01 / 0.05 (ENCLOSURE BELOW)
 VIA1 = 0.19
 VIA1_M1_ENC = (0.01, 0.05)
+VIA1_M2_ENC = (0.005, 0.05)   # Metal2 enclosure of Via1 (M2.c / M2.c1), landing 0.20 x 0.29
+M2_SPACE = 0.21               # M2.b
 M1_WIDE_LINE = 0.30        # M1.e applies beside Metal1 wider than this ...
 M1_WIDE_RUN = 1.0          # ... over a parallel run longer than this
 
@@ -28,8 +30,18 @@ def grids() -> list[tuple[float, float]]:
     return list(zip(T.M2_TRACK_PITCHES, T.M1_TRACK_PITCHES))
 
 
-def access_points(pin: db.Region, xp: float, yp: float) -> list[tuple[float, float]]:
-    """Grid points (x = k*xp, y = j*yp) where a Via1 fits inside the pin's Metal1."""
+def m2_clear(x: float, y: float, m2: db.Region | None) -> bool:
+    """A Via1 at (x, y) with its Metal2 landing keeps M2.b from the cell's own Metal2."""
+    if m2 is None or m2.is_empty():
+        return True
+    hx, hy = VIA1 / 2 + VIA1_M2_ENC[0], VIA1 / 2 + VIA1_M2_ENC[1]
+    land = db.Region(db.Box(dbu(x - hx), dbu(y - hy), dbu(x + hx), dbu(y + hy)))
+    return (land & m2.sized(dbu(M2_SPACE) - 1)).is_empty()
+
+
+def access_points(pin: db.Region, xp: float, yp: float, m2: db.Region | None = None) -> list[tuple[float, float]]:
+    """Grid points (x = k*xp, y = j*yp) where a Via1 fits inside the pin's Metal1 (and its
+    Metal2 landing clear of the cell's own Metal2)."""
     bb = pin.bbox()
     pts = []
     kx0, kx1 = int(bb.left * T.DBU_UM / xp) - 1, int(bb.right * T.DBU_UM / xp) + 2
@@ -37,20 +49,40 @@ def access_points(pin: db.Region, xp: float, yp: float) -> list[tuple[float, flo
     for kx in range(kx0, kx1):
         for ky in range(ky0, ky1):
             x, y = round(kx * xp, 3), round(ky * yp, 3)
-            if any((db.Region(f) - pin).is_empty() for f in via_footprints(x, y)):
+            if any((db.Region(f) - pin).is_empty() for f in via_footprints(x, y)) and m2_clear(x, y, m2):
                 pts.append((x, y))
     return pts
 
 
+class AccessError(RuntimeError):
+    def __init__(self, pin: str, msg: str):
+        super().__init__(msg)
+        self.pin = pin
+
+
 def grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
-                reach: float = 0.6) -> dict[str, db.Region]:
+                reach: float = 0.6, m2: db.Region | None = None) -> dict[str, db.Region]:
     """For each pin lacking an access point on a grid, add the nearest Metal1 bar that gives
-    one and keeps M1.b spacing to every other net. Returns the grown regions (all nets)."""
+    one and keeps M1.b spacing to every other net. Pins are served in their given order; a
+    pin that finds no bar (a bar taken earlier can crowd it) is served first next time.
+    Returns the grown regions (all nets)."""
+    order, first = list(pins), None
+    for _ in range(3 * len(pins) + 1):
+        try:
+            return _grow_access(dict(nets), order, width, reach, m2)
+        except AccessError as e:
+            first = first or e
+            order = [e.pin] + [q for q in order if q != e.pin]     # the crowded pin first
+    raise first
+
+
+def _grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
+                 reach: float, m2: db.Region | None) -> dict[str, db.Region]:
     lo, hi = dbu(T.M1_SPACE / 2), dbu(width - T.M1_SPACE / 2)
     for name in pins:
         for xp, yp in grids():
             pin = nets[name]
-            if access_points(pin, xp, yp):
+            if access_points(pin, xp, yp, m2):
                 continue
             others = db.Region()
             for n, r in nets.items():
@@ -63,6 +95,8 @@ def grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
             for kx in range(int((bb.left * T.DBU_UM - reach) / xp), int((bb.right * T.DBU_UM + reach) / xp) + 2):
                 for ky in range(int((bb.bottom * T.DBU_UM - reach) / yp), int((bb.top * T.DBU_UM + reach) / yp) + 2):
                     x, y = round(kx * xp, 3), round(ky * yp, 3)
+                    if not m2_clear(x, y, m2):
+                        continue
                     for f in via_footprints(x, y):
                         bars = []
                         for band in (pin & db.Region(db.Box(bb.left - dbu(reach), f.bottom, bb.right + dbu(reach), f.top)),
@@ -91,7 +125,7 @@ def grow_access(nets: dict[str, db.Region], pins: list[str], width: float,
                                 continue      # a same-net notch below M1.b
                             cands.append(((bar - pin).area(), abs(x - bb.center().x * T.DBU_UM), bar.merged()))
             if not cands:
-                raise RuntimeError(f"pin {name}: no Metal1 bar gives a Via1 access on the "
+                raise AccessError(name, f"pin {name}: no Metal1 bar gives a Via1 access on the "
                                    f"{xp}/{yp} grid within {reach} um")
             cands.sort(key=lambda c: (c[0], c[1]))
             nets[name] = (pin + cands[0][2]).merged()

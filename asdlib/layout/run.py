@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from asdlib.layout import buffer_strip, dualrail_static  # noqa: E402
+from asdlib.layout import buffer_strip, dualrail_static, planned_strip  # noqa: E402
 
 
 def main(cell_name: str, out: str) -> None:
@@ -21,6 +21,8 @@ def main(cell_name: str, out: str) -> None:
         dualrail_static.build(cell_name, plan.STAGES, plan.WIDTH_SITES, out)
     elif family == "buffer_strip":
         buffer_strip.build(cell_name, plan.WIDTH_SITES, out)
+    elif family == "planned_strip":
+        planned_strip.build(cell_name, plan, out)
     else:
         raise ValueError(f"{cell_name}: unknown layout family {family!r}")
     print(f"layout {cell_name}: {plan.WIDTH_SITES} sites -> {out}")

@@ -220,3 +220,25 @@ def cut_poly_under(gds, out, label: str, top: str | None = None) -> str:
     cell.shapes(li).insert(poly - doomed.sized(dbu(0.02)))
     _write(ly, out)
     return f"GatPoly under {label} cut at {doomed.bbox().to_dtype(ly.dbu)}"
+
+
+def swap_labels(gds, out, pairs, top: str | None = None) -> str:
+    """Exchange pin labels (Metal1.text) pairwise, e.g. [("C_T", "A_T")]: the copy connects
+    each of those inputs where the other belongs, as a mis-wired instance would."""
+    ly, cell = _load(gds, top)
+    cell.flatten(True)
+    swap = {}
+    for a, b in pairs:
+        swap[a], swap[b] = b, a
+    li = ly.layer(*L_METAL1_TEXT)
+    done = 0
+    for s in cell.shapes(li).each():
+        if s.is_text() and s.text_string in swap:
+            t = s.text
+            t.string = swap[s.text_string]
+            s.text = t
+            done += 1
+    if done < 2 * len(pairs):
+        raise ValueError(f"{gds}: found {done} of the {2 * len(pairs)} labels to swap")
+    _write(ly, out)
+    return "swapped labels " + ", ".join(f"{a}<->{b}" for a, b in pairs)

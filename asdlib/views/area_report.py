@@ -25,7 +25,11 @@ def least_sites(cell: str) -> int:
     spec = importlib.util.spec_from_file_location(f"{cell}_plan", ROOT / "cells" / cell / "layout.py")
     plan = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(plan)
-    if getattr(plan, "FAMILY", "dualrail_static") == "buffer_strip":
+    family = getattr(plan, "FAMILY", "dualrail_static")
+    if family == "planned_strip":
+        from asdlib.layout.planned_strip import positions
+        spans = [positions(plan.STRIP, 0.0)[2]]          # breaks are part of the plan
+    elif family == "buffer_strip":
         from asdlib.layout.buffer_strip import columns
         from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL
         spans = [2 * COL_HALF + len(columns(cell)[0]) * 2 * GATE_TO_COL]     # one strip
@@ -42,7 +46,7 @@ def rows(cells):
         kit_sites = sum(round(cell_scalars(kit, k)[0] / SITE_AREA) for k in CELLS[c].kit_equiv)
         least = least_sites(c)
         limit = ("contacted gate pitch 0.51 um (Gat.a + 2 Cnt.f + Cnt.a) for every gate, one Act.b "
-                 "break per extra stage (none where the rails share one strip)" if sites == least else
+                 "break per extra stage or where a row's nets change (none where the rails share one strip)" if sites == least else
                  f"pin access on both routing grids (the strips alone fit {least} sites)")
         yield c, sites, kit_sites, limit
 

@@ -2,7 +2,8 @@
 
 Per cell: CLASS CORE, ORIGIN 0 0, SIZE from the prBoundary (189/4), SYMMETRY X Y, SITE CoreSite
 (the site itself is the kit's, not redefined here). Each PIN's PORT is the Metal1 (8/0) polygon
-touched by the pin's Metal1.text (8/25) label, cut into RECTs; all other Metal1 is OBS.
+touched by the pin's Metal1.text (8/25) label, cut into RECTs; all other Metal1 is OBS, and so
+is every Metal2 (10/0) shape (a cell's internal jumpers).
 Directions/uses come from asdlib.cells (input_pins, output_pins; VDD power, VSS ground).
 ANTENNAGATEAREA (inputs) and ANTENNADIFFAREA (outputs) come from a capacitance-only Magic
 extraction of the same GDS (sum of W*L on the gate net, of AS/AD on the output net).
@@ -20,11 +21,12 @@ import klayout.db as db
 
 from asdlib import BUILD, ROOT
 from asdlib.kit import stdcell_ref
-from asdlib.template import DBU_UM, L_BOUNDARY, L_METAL1, L_METAL1_TEXT, SITE_NAME, dbu
+from asdlib.template import DBU_UM, L_BOUNDARY, L_METAL1, L_METAL1_TEXT, L_METAL2, SITE_NAME, dbu
 
 DEFAULT_OUT = ROOT / "lib" / "whetra_asd.lef"
 LEF_WORK = BUILD / "lef"
 M1_LEF = "Metal1"
+M2_LEF = "Metal2"
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -42,6 +44,7 @@ class CellGeom:
     origin: tuple[int, int]                    # boundary lower-left (must be 0,0)
     metal1: db.Region
     pins: dict[str, db.Region] = field(default_factory=dict)   # label -> touched Metal1
+    metal2: db.Region = field(default_factory=db.Region)       # internal jumpers: all OBS
 
 
 def read_geom(gds: Path, cell: str) -> CellGeom:
@@ -62,6 +65,8 @@ def read_geom(gds: Path, cell: str) -> CellGeom:
         raise ValueError(f"{gds}: no prBoundary {L_BOUNDARY}")
     m1 = region(L_METAL1).merged()
     g = CellGeom(cell, (bnd.width(), bnd.height()), (bnd.left, bnd.bottom), m1)
+    # copied polygon by polygon: a region still tied to `ly` would be empty once ly is gone
+    g.metal2 = db.Region(list(region(L_METAL2).merged().each()))
     li = ly.find_layer(*L_METAL1_TEXT)
     if li is not None:
         for it in top.begin_shapes_rec(li):
@@ -163,10 +168,14 @@ def macro(gds: Path, cell: str, roles: dict | None = None, antenna: bool = True)
     for r in g.pins.values():
         pin_m1 += r
     obs = g.metal1.not_interacting(pin_m1)
-    if not obs.is_empty():
-        L += ["  OBS", f"    LAYER {M1_LEF} ;"]
-        L += [f"      RECT {fmt(b.left)} {fmt(b.bottom)} {fmt(b.right)} {fmt(b.top)} ;"
-              for b in rects(obs)]
+    if not obs.is_empty() or not g.metal2.is_empty():
+        L += ["  OBS"]
+        for lef_layer, reg in ((M1_LEF, obs), (M2_LEF, g.metal2)):
+            if reg.is_empty():
+                continue
+            L += [f"    LAYER {lef_layer} ;"]
+            L += [f"      RECT {fmt(b.left)} {fmt(b.bottom)} {fmt(b.right)} {fmt(b.top)} ;"
+                  for b in rects(reg)]
         L += ["  END"]
     L += [f"END {cell}", ""]
     return "\n".join(L)
@@ -294,7 +303,8 @@ class LefCheck:
 
 def check_lef(lef: Path, gds: Path, cell: str | None = None) -> LefCheck:
     """LEF vs GDS: SIZE = prBoundary, pins = labels, each LEF pin shape covered by its label's
-    Metal1, and each signal pin reachable on both routing grids (template M1/M2 pitches)."""
+    Metal1, and each signal pin reachable on both routing grids (template M1/M2 pitches) by a
+    Via1 whose Metal2 landing keeps M2.b from the cell's own Metal2."""
     from asdlib.template import M1_TRACK_PITCHES, M2_TRACK_PITCHES
     macros = parse_lef(Path(lef).read_text())
     cell = cell or Path(gds).stem
@@ -323,7 +333,10 @@ def check_lef(lef: Path, gds: Path, cell: str | None = None) -> LefCheck:
             errors.append(f"LEF pin {p}: {outside.area() * DBU_UM ** 2:.4f} um2 not on the "
                           f"Metal1 under label {p} (bbox {outside.bbox()})")
         if m.uses.get(p, "SIGNAL") == "SIGNAL":
-            n = [len(access_points(shapes, dbu(p1), dbu(p2), encl))
+            from asdlib.layout.pins import m2_clear
+            # a Via1 whose Metal2 landing would touch the cell's own Metal2 is no access
+            n = [sum(1 for x, y in access_points(shapes, dbu(p1), dbu(p2), encl)
+                     if m2_clear(x * DBU_UM, y * DBU_UM, g.metal2))
                  for p1, p2 in zip(M1_TRACK_PITCHES, M2_TRACK_PITCHES)]
             access[p] = n
             for k, cnt in enumerate(n):

@@ -1,0 +1,287 @@
+"""Layout generator for cells laid from a hand-worked strip plan (cells/<cell>/layout.py):
+one NMOS and one PMOS diffusion row, a sequence of contact columns and gates left to right,
+and the cell's wiring written as anchored pieces (docs/layout_plans.md gives the plans).
+
+Plan vocabulary (asdlib.layout.planned_strip):
+  Col(n, p, nc, pc)   a contact column: NMOS net n, PMOS net p; contacts "full" (fill the
+                      Activ), "top" / "bottom" (one contact at that end) or None (no contact)
+  Gate(net, nmos, pmos)   a poly column gating the two sized devices
+  BREAK               the next column stands one contacted pitch further on (an Activ break in
+                      each row whose nets differ; a row whose nets agree stays one diffusion)
+Wiring, in um and column / gate indices (counted in plan order, from 0):
+  Run(net, x0, x1, y)      Metal1 0.16 wide along y from anchor x0 to anchor x1
+  VRun(net, x, y0, y1)     Metal1 0.16 wide at anchor x from y0 to y1
+  Stub(net, col, row, y)   extends a contact column's Metal1 in row "n" / "p" to y
+  GatePad(net, gate, y, dx)  poly contact on a gate (dx off the gate line), Metal1 end caps
+                           along the gate (vertical); an input's is its pin
+  Jumper(net, col, y0, y1)  Via1 at (col, y0) and (col, y1) joined by Metal2
+  Strap(net, col0, col1, y) Via1 at (col0, y) and (col1, y) joined by horizontal Metal2
+Anchors: ("c", i) contact column i, ("g", i, dx) gate i shifted by dx.
+Supplies reach their rails; a column whose two nets are the same output becomes its pin strip.
+Input: the plan and sizing table; output: build/gds/<cell>.gds (inside `klayout -zz`)."""
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from asdlib import template as T
+from asdlib.cells import CELLS
+from asdlib.sizing import load as load_sizing
+from asdlib.layout.frame import box
+from asdlib.layout.pins import grow_access
+from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL, HALF_GATE, _contacts, draw
+
+PAD_ENC = T.CONT_POLY_ENC
+VIA1 = 0.19
+VIA1_M1 = (VIA1 / 2 + 0.05, VIA1 / 2 + 0.01)       # Metal1 landing half sizes (x, y): V1.c1 / V1.c
+VIA1_M2 = (VIA1 / 2 + 0.005, VIA1 / 2 + 0.05)      # Metal2 landing half sizes: M2.c / M2.c1
+M2_W = 0.20
+JUMPER_M1_HALF = 0.20       # a jumper's Metal1 landing half width: with the contact it meets M1.d
+SHIFT_STEP = 0.005
+
+
+@dataclass(frozen=True)
+class Col:
+    n: str
+    p: str
+    nc: str | None = "full"
+    pc: str | None = "full"
+
+
+@dataclass(frozen=True)
+class Gate:
+    net: str
+    nmos: str
+    pmos: str
+
+
+BREAK = "break"
+
+
+@dataclass(frozen=True)
+class Run:
+    net: str
+    x0: tuple
+    x1: tuple
+    y: float
+
+
+@dataclass(frozen=True)
+class VRun:
+    net: str
+    x: tuple
+    y0: float
+    y1: float
+
+
+@dataclass(frozen=True)
+class Stub:
+    net: str
+    col: int
+    row: str
+    y: float
+
+
+@dataclass(frozen=True)
+class GatePad:
+    net: str
+    gate: int
+    y: float
+    dx: float = 0.0
+
+
+@dataclass(frozen=True)
+class Strap:
+    """Via1 on columns col0 and col1 at height y, joined by a horizontal Metal2 strap."""
+    net: str
+    col0: int
+    col1: int
+    y: float
+
+
+@dataclass(frozen=True)
+class Jumper:
+    net: str
+    col: int
+    y0: float
+    y1: float
+
+
+def positions(strip, x_act):
+    """x of every contact column and gate (plan order), and the Activ span."""
+    cols, gates, x, pending_break = [], [], x_act + COL_HALF, False
+    last = None
+    for item in strip:
+        if item == BREAK:
+            pending_break = True
+            continue
+        if isinstance(item, Col):
+            if last == "c" and not pending_break:
+                raise ValueError("two columns in a row need a BREAK between them")
+            if pending_break:
+                x += 2 * GATE_TO_COL
+            cols.append(round(x, 3))
+            last, pending_break = "c", False
+        else:
+            x += GATE_TO_COL
+            gates.append(round(x, 3))
+            x += GATE_TO_COL
+            last = "g"
+    return cols, gates, cols[-1] + COL_HALF - x_act
+
+
+def geometry(cell_name, plan, sizing, width, x_act):
+    strip, wiring = plan.STRIP, plan.WIRING
+    spec = CELLS[cell_name]
+    xs_c, xs_g, span = positions(strip, x_act)
+    activ, keepout, poly, conts, m2, via1 = (db.Region() for _ in range(6))
+    nets, placements = {}, []
+
+    def m1(net, b):
+        nets.setdefault(net, db.Region())
+        nets[net] += db.Region(b)
+
+    def rng(name):
+        d = sizing[name]
+        return (T.NMOS_Y_MIN, T.NMOS_Y_MIN + d.w) if d.type == "nmos" else (T.PMOS_Y_MAX - d.w, T.PMOS_Y_MAX)
+
+    def ax(a):
+        return xs_c[a[1]] if a[0] == "c" else xs_g[a[1]] + (a[2] if len(a) > 2 else 0.0)
+
+    # neighbours of each column: the gates on either side (None across a break)
+    seq, gi, ci = [], 0, 0
+    for item in strip:
+        if item == BREAK:
+            seq.append(BREAK)
+        elif isinstance(item, Col):
+            seq.append(("c", ci, item))
+            ci += 1
+        else:
+            seq.append(("g", gi, item))
+            gi += 1
+    for k, it in enumerate(seq):
+        if it == BREAK or it[0] != "g":
+            continue
+        _, i, g = it
+        gx = xs_g[i]
+        for name in (g.nmos, g.pmos):
+            y0, y1 = rng(name)
+            placements.append((name, gx, y0))
+            band = (0.0, 1.60) if sizing[name].type == "nmos" else (1.90, T.ROW_H)
+            kx0, kx1 = gx - HALF_GATE - T.ACTIV_JOG_GATE_SPACE, gx + HALF_GATE + T.ACTIV_JOG_GATE_SPACE
+            keepout += db.Region(box(kx0, band[0], kx1, y0)) + db.Region(box(kx0, y1, kx1, band[1]))
+        poly += db.Region(box(gx - HALF_GATE, rng(g.nmos)[0] - T.POLY_ENDCAP, gx + HALF_GATE, rng(g.pmos)[1] + T.POLY_ENDCAP))
+    stub = {}
+    for k, it in enumerate(seq):
+        if it == BREAK or it[0] != "c":
+            continue
+        _, i, c = it
+        xc = xs_c[i]
+        left = seq[k - 1] if k > 0 and seq[k - 1] != BREAK and seq[k - 1][0] == "g" else None
+        right = seq[k + 1] if k + 1 < len(seq) and seq[k + 1] != BREAK and seq[k + 1][0] == "g" else None
+        for row, net, how in (("n", c.n, c.nc), ("p", c.p, c.pc)):
+            adj = [g[2].nmos if row == "n" else g[2].pmos for g in (left, right) if g is not None]
+            y0, y1 = max(rng(a)[0] for a in adj), min(rng(a)[1] for a in adj)
+            xl = xc - COL_HALF if left is None else xs_g[left[1]] + HALF_GATE
+            xr = xc + COL_HALF if right is None else xs_g[right[1]] - HALF_GATE
+            activ += db.Region(box(xl, y0, xr, y1))
+            if how is None:
+                continue
+            e = T.CONT_ACTIV_ENC
+            cs = (_contacts(y0, y1) if how == "full" else
+                  [(round(y1 - e - T.CONT, 3), round(y1 - e, 3))] if how == "top" else
+                  [(round(y0 + e, 3), round(y0 + e + T.CONT, 3))])
+            for c0, c1 in cs:
+                conts += db.Region(box(xc - T.CONT / 2, c0, xc + T.CONT / 2, c1))
+            lo, hi = cs[0][0] - T.M1_CONT_ENDCAP, cs[-1][1] + T.M1_CONT_ENDCAP
+            lo = 0.0 if net == "VSS" else lo
+            hi = T.ROW_H if net == "VDD" else hi
+            stub[(i, row)] = (lo, hi)
+            m1(net, box(xc - T.CONT / 2, lo, xc + T.CONT / 2, hi))
+        # a break column pair whose row nets agree: one diffusion across the break
+    for k in range(len(seq) - 2):
+        if seq[k] != BREAK and seq[k][0] == "c" and seq[k + 1] == BREAK:
+            a, b = seq[k], seq[k + 2]
+            for row in ("n", "p"):
+                na = a[2].n if row == "n" else a[2].p
+                nb = b[2].n if row == "n" else b[2].p
+                if na == nb:
+                    ga = seq[k - 1][2] if seq[k - 1] != BREAK and seq[k - 1][0] == "g" else None
+                    gb = seq[k + 3][2] if k + 3 < len(seq) and seq[k + 3] != BREAK and seq[k + 3][0] == "g" else None
+                    devs = [g.nmos if row == "n" else g.pmos for g in (ga, gb) if g is not None]
+                    y0, y1 = max(rng(d)[0] for d in devs), min(rng(d)[1] for d in devs)
+                    activ += db.Region(box(xs_c[a[1]], y0, xs_c[b[1]], y1))
+    # output strips: a column carrying the same output in both rows
+    outs = set(spec.output_pins)
+    for k, it in enumerate(seq):
+        if it != BREAK and it[0] == "c" and it[2].n == it[2].p and it[2].n in outs:
+            i = it[1]
+            m1(it[2].n, box(xs_c[i] - T.CONT / 2, stub[(i, "n")][0], xs_c[i] + T.CONT / 2, stub[(i, "p")][1]))
+    hw = T.M1_W / 2
+    for w in wiring:
+        if isinstance(w, Run):
+            x0, x1 = sorted((ax(w.x0), ax(w.x1)))
+            m1(w.net, box(x0 - hw, w.y - hw, x1 + hw, w.y + hw))
+        elif isinstance(w, VRun):
+            x = ax(w.x)
+            y0, y1 = sorted((w.y0, w.y1))
+            m1(w.net, box(x - hw, y0 - hw, x + hw, y1 + hw))
+        elif isinstance(w, Stub):
+            lo, hi = stub[(w.col, w.row)]
+            x = xs_c[w.col]
+            m1(w.net, box(x - hw, min(lo, w.y - hw), x + hw, max(hi, w.y + hw)))
+        elif isinstance(w, GatePad):
+            x = xs_g[w.gate] + w.dx
+            c = T.CONT / 2
+            conts += db.Region(box(x - c, w.y - c, x + c, w.y + c))
+            poly += db.Region(box(x - c - PAD_ENC, w.y - c - PAD_ENC, x + c + PAD_ENC, w.y + c + PAD_ENC))
+            if w.dx:      # join the pad to the gate line
+                poly += db.Region(box(min(x, xs_g[w.gate]) - HALF_GATE, w.y - c - PAD_ENC,
+                                      max(x, xs_g[w.gate]) + HALF_GATE, w.y + c + PAD_ENC))
+            m1(w.net, box(x - c, w.y - c - T.M1_CONT_ENDCAP, x + c, w.y + c + T.M1_CONT_ENDCAP))
+        elif isinstance(w, Jumper):
+            x = xs_c[w.col]
+            for y in (w.y0, w.y1):
+                via1 += db.Region(box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
+                m1(w.net, box(x - JUMPER_M1_HALF, y - VIA1_M1[1], x + JUMPER_M1_HALF, y + VIA1_M1[1]))
+            y0, y1 = sorted((w.y0, w.y1))
+            m2 += db.Region(box(x - M2_W / 2, y0 - VIA1_M2[1], x + M2_W / 2, y1 + VIA1_M2[1]))
+        elif isinstance(w, Strap):
+            x0, x1 = sorted((xs_c[w.col0], xs_c[w.col1]))
+            for x in (x0, x1):
+                via1 += db.Region(box(x - VIA1 / 2, w.y - VIA1 / 2, x + VIA1 / 2, w.y + VIA1 / 2))
+                m1(w.net, box(x - JUMPER_M1_HALF, w.y - VIA1_M1[1], x + JUMPER_M1_HALF, w.y + VIA1_M1[1]))
+            m2 += db.Region(box(x0 - VIA1_M2[1], w.y - M2_W / 2, x1 + VIA1_M2[1], w.y + M2_W / 2))
+        else:
+            raise TypeError(f"{cell_name}: unknown wiring piece {w}")
+    m1("VSS", box(0, T.VSS_Y[0], width, T.VSS_Y[1]))
+    m1("VDD", box(0, T.VDD_Y[0], width, T.VDD_Y[1]))
+    nets = {k: v.merged() for k, v in nets.items()}
+    pins = list(spec.input_pins) + list(spec.output_pins)
+    return activ, keepout, poly, conts, nets, pins, placements, m2, via1, span
+
+
+def build(cell_name: str, plan, out_gds: str) -> None:
+    """Lay the plan centred, then shifted in 5 nm steps, until every pin has router access."""
+    sizing = load_sizing(cell_name)
+    width = plan.WIDTH_SITES * T.SITE_W
+    span = positions(plan.STRIP, 0.0)[2]
+    free = width - span - 2 * T.EDGE_ACTIV_MIN
+    if free < -1e-9:
+        raise ValueError(f"{cell_name}: the strip needs {span + 2 * T.EDGE_ACTIV_MIN:.3f} um, "
+                         f"more than {plan.WIDTH_SITES} sites")
+    steps = int(round(free / SHIFT_STEP))
+    last = None
+    for a in sorted(range(steps + 1), key=lambda k: abs(k - steps / 2)):
+        x_act = round(T.EDGE_ACTIV_MIN + a * SHIFT_STEP, 3)
+        activ, keepout, poly, conts, nets, pins, placements, m2, via1, _ = geometry(cell_name, plan, sizing, width, x_act)
+        try:
+            nets = grow_access(nets, pins, width, m2=m2)
+            break
+        except RuntimeError as e:
+            last = e
+    else:
+        raise RuntimeError(f"{cell_name}: no position in {plan.WIDTH_SITES} sites gives every pin "
+                           f"router access: {last}")
+    draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds,
+         extra={T.L_METAL2: m2, T.L_VIA1: via1})
+    print(f"{cell_name}: strip at x = {x_act}")

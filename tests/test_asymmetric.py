@@ -1,0 +1,24 @@
+"""An asymmetric cell (asdc_ao21_1) with two inputs swapped is caught by LVS and by simulation
+of its extracted netlist; the real cell passes both."""
+from cases.asymmetric_damage import CELL, inputs_swapped
+from cases.physical_damage import build_real_cell
+
+from asdlib import BUILD
+from asdlib.char.functional import check_corner
+from asdlib.signoff.lvs import format_result, run_lvs
+from asdlib.signoff.pex import extract
+
+
+def test_swapped_inputs_fail_lvs_and_simulation():
+    cell = build_real_cell(CELL)
+    assert run_lvs(cell.gds, cell.cdl, CELL).match
+    gds, what = inputs_swapped(cell.gds)
+    r = run_lvs(gds, cell.cdl, CELL, name=f"damaged_{gds.stem}")
+    print(what, "\n", format_result(r))
+    assert not r.match, format_result(r)
+
+    good = check_corner(CELL, str(extract(CELL, cell.gds, BUILD / "pex" / "asym_real")), "tt")
+    assert good["ok"], good["errors"]
+    bad = check_corner(CELL, str(extract(CELL, gds, BUILD / "pex" / "asym_damaged")), "tt")
+    assert not bad["ok"], "the swapped copy still evaluates as (A & B) | C"
+    print(bad["errors"][:3])

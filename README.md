@@ -37,5 +37,6 @@ export <cell>` exports its CDL with xschem.
 ## Layout of the repository
 `asdlib/` the Python package (template, sizing, layout generators, sign-off, characterisation,
 views; layout families: `dualrail_static` one strip per rail, `buffer_strip` both rails in one
-strip for multi-finger buffers; plans for the cells to come in `docs/layout_plans.md`); `cells/<cell>/` schematic, symbol, exported CDL, layout plan; `sizing/` the sizing
+strip for multi-finger buffers, `planned_strip` a hand-worked strip plan per cell with
+Metal1/Metal2 wiring pieces (`docs/layout_plans.md`)); `cells/<cell>/` schematic, symbol, exported CDL, layout plan; `sizing/` the sizing
 table; `lib/` committed views; `docs/` template, datasheets, reports; `tests/` pytest.

@@ -1,9 +1,9 @@
-# Layout plans of the cells still to come
+# Layout plans of the multi-input cells
 
 Worked out by hand from each rail's BDD-derived network (`asdlib/networks.py`) and the row
 template (`docs/template.md`). Columns read left to right; `|G|` is a gate on net G, the
-names between gates are the diffusion nets. NMOS over PMOS, one row each. These are plans,
-not built cells: the generators that lay them are not on `main` yet.
+names between gates are the diffusion nets. NMOS over PMOS, one row each. The XOR2 plan is
+not built yet; the AO21 plan is.
 
 ## What the built cells use
 - `dualrail_static` (asdc_and2_1, asdc_or2_1, asdc_buf_1): one strip per rail, Activ break
@@ -33,7 +33,7 @@ order of preference:
 A_F's pin then needs room of its own between P1 and P2 on the top row: about 0.27 um more
 break, i.e. 16 sites.
 
-## asdc_ao21_1 (12 sites planned; kit a21o_1 + a21oi_1 = 12)
+## asdc_ao21_1 (13 sites built; kit a21o_1 + a21oi_1 = 12)
 With the BDD variable order C, A, B (not A, B, C) each rail uses only its own rail's inputs:
 X_T = NOT(C_T + A_T B_T), X_F = NOT(C_F (A_F + B_F)), so no input crosses between the
 rails. Gate order C, B, A:
@@ -42,5 +42,9 @@ rails. Gate order C, B, A:
     P  Y_T |X_T| VDD |C_T| P1  |B_T| X_T |A_T| P1 || VDD |C_F| X_F |B_F| p2 |A_F| VDD |X_F| Y_F
 
 (A break in either row costs both rows the same 0.51 um in x: 8 gates + 2 breaks = 5.61 um.)
-P1 (and m1 in the false rail) must pass the column where X leaves its other row: the same
-Metal2 jumper for X as in the XOR plan frees the Metal1 run.
+Built (`cells/asdc_ao21_1/layout.py`, generator `asdlib/layout/planned_strip.py`): X runs at
+y = 1.14 over the NMOS diffusion to its inverter and crosses the channel in Metal1 on the one
+column where it has a PMOS contact (no input track crosses there: no input is shared); P1
+passes over that column on a Metal2 strap at the PMOS contacts; the false rail's N2 runs
+low (y = 0.63) under X_F's NMOS contact. The strip fits 12 sites; the input contacts
+(staggered heights, off their gate lines away from X) reach both routing grids only in 13.
