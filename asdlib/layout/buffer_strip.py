@@ -18,11 +18,12 @@ from asdlib.cells import CELLS
 from asdlib.sizing import load as load_sizing
 from asdlib.layout.frame import box
 from asdlib.layout.pins import grow_access
+from asdlib.layout.placement import accessible_start
 from asdlib.layout.dualrail_static import (COL_HALF, GATE_TO_COL, HALF_GATE, IN_CONT_Y, N_BOTTOM,
-                                          N_W_MAX, P_TOP, P_W_MAX, PIN_Y, X_TRACK, _contacts, draw)
+                                          N_W_MAX, P_TOP, P_W_MAX, PIN_Y, X_TRACK, _contacts, draw,
+                                          gate_devices)
 
 PAD_ENC = T.CONT_POLY_ENC
-SHIFT_STEP = 0.005
 
 
 def columns(cell_name: str):
@@ -71,12 +72,7 @@ def geometry(cell_name, sizing, width, x_act):
     xs_c = [round(cc0 + 2 * GATE_TO_COL * k, 3) for k in range(ng + 1)]
     xs_g = [round(cc0 + GATE_TO_COL + 2 * GATE_TO_COL * k, 3) for k in range(ng)]
     for (net, nn, pn), gx in zip(gates, xs_g):
-        for name in (nn, pn):
-            y0, y1 = rng(name)
-            placements.append((name, gx, y0))
-            band = (0.0, 1.60) if sizing[name].type == "nmos" else (1.90, T.ROW_H)
-            kx0, kx1 = gx - HALF_GATE - T.ACTIV_JOG_GATE_SPACE, gx + HALF_GATE + T.ACTIV_JOG_GATE_SPACE
-            keepout += db.Region(box(kx0, band[0], kx1, y0)) + db.Region(box(kx0, y1, kx1, band[1]))
+        placements += gate_devices(gx, (nn, pn), rng, sizing, keepout)
         poly += db.Region(box(gx - HALF_GATE, rng(nn)[0] - T.POLY_ENDCAP, gx + HALF_GATE, rng(pn)[1] + T.POLY_ENDCAP))
     stubs = {}
     for row, cols in (("n", ncols), ("p", pcols)):
@@ -142,22 +138,9 @@ def build(cell_name: str, width_sites: int, out_gds: str) -> None:
     sizing = load_sizing(cell_name)
     width = width_sites * T.SITE_W
     span = geometry(cell_name, sizing, width, 0.0)[-1]
-    free = width - span - 2 * T.EDGE_ACTIV_MIN
-    if free < -1e-9:
-        raise ValueError(f"{cell_name}: the strip needs {span + 2 * T.EDGE_ACTIV_MIN:.3f} um, "
-                         f"more than {width_sites} sites")
-    steps = int(round(free / SHIFT_STEP))
-    last = None
-    for a in sorted(range(steps + 1), key=lambda k: abs(k - steps / 2)):
-        x_act = round(T.EDGE_ACTIV_MIN + a * SHIFT_STEP, 3)
-        activ, keepout, poly, conts, nets, pins, placements, _ = geometry(cell_name, sizing, width, x_act)
-        try:
-            nets = grow_access(nets, pins, width)
-            break
-        except RuntimeError as e:
-            last = e
-    else:
-        raise RuntimeError(f"{cell_name}: no position in {width_sites} sites gives every pin "
-                           f"router access: {last}")
+    x_act, laid, nets = accessible_start(cell_name, span, width_sites,
+                                         lambda x: geometry(cell_name, sizing, width, x),
+                                         lambda g: grow_access(g[4], g[5], width))
+    activ, keepout, poly, conts, _, pins, placements, _ = laid
     draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds)
     print(f"{cell_name}: strip at x = {x_act}")

@@ -65,6 +65,19 @@ class Stage:
         return 2 * COL_HALF + self.n_gates * 2 * GATE_TO_COL
 
 
+def gate_devices(gx, names, dev_range, sizing, keepout):
+    """PCell placements of the devices on the gate at gx; adds to `keepout` the Activ this
+    gate's poly must not cross outside its own channels (kept ACTIV_JOG_GATE_SPACE away)."""
+    out = []
+    for name in names:
+        y0, y1 = dev_range(name)
+        out.append((name, gx, y0))
+        band = (0.0, 1.60) if sizing[name].type == "nmos" else (1.90, T.ROW_H)
+        kx0, kx1 = gx - HALF_GATE - T.ACTIV_JOG_GATE_SPACE, gx + HALF_GATE + T.ACTIV_JOG_GATE_SPACE
+        keepout += db.Region(box(kx0, band[0], kx1, y0)) + db.Region(box(kx0, y1, kx1, band[1]))
+    return out
+
+
 def _contacts(y0, y1):
     """Contact y ranges filling an Activ span with the kit's enclosure and spacing."""
     h = y1 - y0 - 2 * T.CONT_ACTIV_ENC
@@ -102,13 +115,7 @@ def _geometry(cell_name, stages, sizing, width, x_starts):
         gcols = [st.inv] + list(st.gates)
         # devices
         for g, gx in zip(gcols, xs_g):
-            for name in (g.nmos, g.pmos):
-                y0, y1 = dev_range(name)
-                placements.append((name, gx, y0))
-                # keep other Activ away from this gate's poly outside its own channel
-                band = (0.0, 1.60) if sizing[name].type == "nmos" else (1.90, T.ROW_H)
-                kx0, kx1 = gx - HALF_GATE - T.ACTIV_JOG_GATE_SPACE, gx + HALF_GATE + T.ACTIV_JOG_GATE_SPACE
-                keepout += db.Region(box(kx0, band[0], kx1, y0)) + db.Region(box(kx0, y1, kx1, band[1]))
+            placements += gate_devices(gx, (g.nmos, g.pmos), dev_range, sizing, keepout)
             ny0 = dev_range(g.nmos)[0]
             py1 = dev_range(g.pmos)[1]
             poly += db.Region(box(gx - HALF_GATE, ny0 - T.POLY_ENDCAP, gx + HALF_GATE, py1 + T.POLY_ENDCAP))

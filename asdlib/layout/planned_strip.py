@@ -28,7 +28,8 @@ from asdlib.cells import CELLS
 from asdlib.sizing import load as load_sizing
 from asdlib.layout.frame import box
 from asdlib.layout.pins import grow_access
-from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL, HALF_GATE, _contacts, draw
+from asdlib.layout.placement import accessible_start
+from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL, HALF_GATE, _contacts, draw, gate_devices
 
 PAD_ENC = T.CONT_POLY_ENC
 VIA1 = 0.19
@@ -36,7 +37,6 @@ VIA1_M1 = (VIA1 / 2 + 0.05, VIA1 / 2 + 0.01)       # Metal1 landing half sizes (
 VIA1_M2 = (VIA1 / 2 + 0.005, VIA1 / 2 + 0.05)      # Metal2 landing half sizes: M2.c / M2.c1
 M2_W = 0.20
 JUMPER_M1_HALF = 0.20       # a jumper's Metal1 landing half width: with the contact it meets M1.d
-SHIFT_STEP = 0.005
 
 
 @dataclass(frozen=True)
@@ -163,12 +163,7 @@ def geometry(cell_name, plan, sizing, width, x_act):
             continue
         _, i, g = it
         gx = xs_g[i]
-        for name in (g.nmos, g.pmos):
-            y0, y1 = rng(name)
-            placements.append((name, gx, y0))
-            band = (0.0, 1.60) if sizing[name].type == "nmos" else (1.90, T.ROW_H)
-            kx0, kx1 = gx - HALF_GATE - T.ACTIV_JOG_GATE_SPACE, gx + HALF_GATE + T.ACTIV_JOG_GATE_SPACE
-            keepout += db.Region(box(kx0, band[0], kx1, y0)) + db.Region(box(kx0, y1, kx1, band[1]))
+        placements += gate_devices(gx, (g.nmos, g.pmos), rng, sizing, keepout)
         poly += db.Region(box(gx - HALF_GATE, rng(g.nmos)[0] - T.POLY_ENDCAP, gx + HALF_GATE, rng(g.pmos)[1] + T.POLY_ENDCAP))
     stub = {}
     for k, it in enumerate(seq):
@@ -265,23 +260,10 @@ def build(cell_name: str, plan, out_gds: str) -> None:
     sizing = load_sizing(cell_name)
     width = plan.WIDTH_SITES * T.SITE_W
     span = positions(plan.STRIP, 0.0)[2]
-    free = width - span - 2 * T.EDGE_ACTIV_MIN
-    if free < -1e-9:
-        raise ValueError(f"{cell_name}: the strip needs {span + 2 * T.EDGE_ACTIV_MIN:.3f} um, "
-                         f"more than {plan.WIDTH_SITES} sites")
-    steps = int(round(free / SHIFT_STEP))
-    last = None
-    for a in sorted(range(steps + 1), key=lambda k: abs(k - steps / 2)):
-        x_act = round(T.EDGE_ACTIV_MIN + a * SHIFT_STEP, 3)
-        activ, keepout, poly, conts, nets, pins, placements, m2, via1, _ = geometry(cell_name, plan, sizing, width, x_act)
-        try:
-            nets = grow_access(nets, pins, width, m2=m2)
-            break
-        except RuntimeError as e:
-            last = e
-    else:
-        raise RuntimeError(f"{cell_name}: no position in {plan.WIDTH_SITES} sites gives every pin "
-                           f"router access: {last}")
+    x_act, laid, nets = accessible_start(cell_name, span, plan.WIDTH_SITES,
+                                         lambda x: geometry(cell_name, plan, sizing, width, x),
+                                         lambda g: grow_access(g[4], g[5], width, m2=g[7]))
+    activ, keepout, poly, conts, _, pins, placements, m2, via1, _ = laid
     draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, placements, out_gds,
          extra={T.L_METAL2: m2, T.L_VIA1: via1})
     print(f"{cell_name}: strip at x = {x_act}")
