@@ -19,9 +19,8 @@ from asdlib.sizing import load as load_sizing
 from asdlib.layout.frame import box
 from asdlib.layout.pins import grow_access
 from asdlib.layout.placement import accessible_start
-from asdlib.layout.dualrail_static import (COL_HALF, GATE_TO_COL, HALF_GATE, IN_CONT_Y, N_BOTTOM,
-                                          N_W_MAX, P_TOP, P_W_MAX, PIN_Y, X_TRACK, _contacts, draw,
-                                          gate_devices)
+from asdlib.layout.dualrail_static import (COL_HALF, GATE_TO_COL, HALF_GATE, IN_CONT_Y, PIN_Y,
+                                          X_TRACK, _contacts, device_range, draw, gate_devices)
 
 PAD_ENC = T.CONT_POLY_ENC
 
@@ -61,11 +60,7 @@ def geometry(cell_name, sizing, width, x_act):
         nets[net] += db.Region(b)
 
     def rng(name):
-        d = sizing[name]
-        lim = N_W_MAX if d.type == "nmos" else P_W_MAX
-        if d.w > lim + 1e-9:
-            raise ValueError(f"{cell_name}/{name}: W {d.w} um exceeds this template's {lim} um")
-        return (N_BOTTOM, N_BOTTOM + d.w) if d.type == "nmos" else (P_TOP - d.w, P_TOP)
+        return device_range(cell_name, sizing, name)
 
     cc0 = x_act + COL_HALF
     ng = len(gates)

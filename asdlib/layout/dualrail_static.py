@@ -65,6 +65,15 @@ class Stage:
         return 2 * COL_HALF + self.n_gates * 2 * GATE_TO_COL
 
 
+def device_range(cell_name, sizing, name):
+    """(y0, y1) of a device's channel: NMOS up from N_BOTTOM, PMOS down from P_TOP."""
+    d = sizing[name]
+    lim = N_W_MAX if d.type == "nmos" else P_W_MAX
+    if d.w > lim + 1e-9:
+        raise ValueError(f"{cell_name}/{name}: W {d.w} um exceeds this template's {lim} um")
+    return (N_BOTTOM, N_BOTTOM + d.w) if d.type == "nmos" else (P_TOP - d.w, P_TOP)
+
+
 def gate_devices(gx, names, dev_range, sizing, keepout):
     """PCell placements of the devices on the gate at gx; adds to `keepout` the Activ this
     gate's poly must not cross outside its own channels (kept ACTIV_JOG_GATE_SPACE away)."""
@@ -99,11 +108,7 @@ def _geometry(cell_name, stages, sizing, width, x_starts):
         nets[net] += db.Region(b)
 
     def dev_range(name):
-        d = sizing[name]
-        lim = N_W_MAX if d.type == "nmos" else P_W_MAX
-        if d.w > lim + 1e-9:
-            raise ValueError(f"{cell_name}/{name}: W {d.w} um exceeds this template's {lim} um")
-        return (N_BOTTOM, N_BOTTOM + d.w) if d.type == "nmos" else (P_TOP - d.w, P_TOP)
+        return device_range(cell_name, sizing, name)
 
     for st, x_act in zip(stages, x_starts):
         cc0 = x_act + COL_HALF

@@ -29,7 +29,7 @@ from asdlib.sizing import load as load_sizing
 from asdlib.layout.frame import box
 from asdlib.layout.pins import grow_access
 from asdlib.layout.placement import accessible_start
-from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL, HALF_GATE, _contacts, draw, gate_devices
+from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL, HALF_GATE, _contacts, device_range, draw, gate_devices
 
 PAD_ENC = T.CONT_POLY_ENC
 VIA1 = 0.19
@@ -141,8 +141,7 @@ def geometry(cell_name, plan, sizing, width, x_act):
         nets[net] += db.Region(b)
 
     def rng(name):
-        d = sizing[name]
-        return (T.NMOS_Y_MIN, T.NMOS_Y_MIN + d.w) if d.type == "nmos" else (T.PMOS_Y_MAX - d.w, T.PMOS_Y_MAX)
+        return device_range(cell_name, sizing, name)
 
     def ax(a):
         return xs_c[a[1]] if a[0] == "c" else xs_g[a[1]] + (a[2] if len(a) > 2 else 0.0)
