@@ -70,4 +70,12 @@ CELLS = {
         ("sg13g2_a21o_1", "sg13g2_a21oi_1"),
         "ASD-CMOS dual-rail AND-OR21, Y = (A & B) | C (AOI21 with output rails swapped)",
         bdd_order=("C", "A", "B")),
+    "asdc_facarry_1": CellSpec(
+        "asdc_facarry_1", "asdc", ("A", "B", "C"), ("Y",),
+        lambda a, b, c: ((a & b) | (a & c) | (b & c),),
+        # what synthesis maps a carry and its complement to (yosys + abc on the kit's typ
+        # Liberty): carry = nand2, nand2, o21ai; !carry = a21o, o21ai
+        ("sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_a21o_1", "sg13g2_o21ai_1"),
+        "ASD-CMOS dual-rail full-adder carry, Y = majority(A, B, C) (each rail uses only its "
+        "own rail's inputs: majority is unate)"),
 }

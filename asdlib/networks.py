@@ -14,6 +14,10 @@ Reduction (valid for valid inputs, never wrong under partial null): when one edg
 reaches the 1 terminal directly, the other edge's transistor is redundant, e.g.
 x_F | (x_T & G) -> x_F | G. The rail may then evaluate before every input is valid, with the
 value those inputs already decide (asdlib.switchlevel.expected allows exactly that).
+Likewise where the function is unate in a node's variable (lo <= hi: x_T & hi | lo; hi <= lo:
+x_F & lo | hi): the other rail's transistor is dropped, so a monotone rail (majority, AO21)
+uses only its own rail's inputs; it conducts under partial null only where the inputs already
+valid decide the value (lo alone, or hi alone, implies the function).
 """
 from dataclasses import dataclass
 from functools import lru_cache
@@ -69,6 +73,13 @@ def bdd_network(f, names: tuple[str, ...]):
             return par(lit(f"{v}_T"), lo)
         if lo == ONE:                   # x_F | (x_T & hi)  ->  x_F | hi
             return par(lit(f"{v}_F"), hi)
+        rest = list(product((0, 1), repeat=n - i - 1))
+        f_lo = [f(*(fixed + (0,) + r)) for r in rest]
+        f_hi = [f(*(fixed + (1,) + r)) for r in rest]
+        if all(a <= b for a, b in zip(f_lo, f_hi)):    # positive unate in v: x_T & hi | lo
+            return par(ser(lit(f"{v}_T"), hi), lo)
+        if all(b <= a for a, b in zip(f_lo, f_hi)):    # negative unate in v: x_F & lo | hi
+            return par(ser(lit(f"{v}_F"), lo), hi)
         return par(ser(lit(f"{v}_T"), hi), ser(lit(f"{v}_F"), lo))
 
     return node(())

@@ -555,4 +555,174 @@ MACRO asdc_ao21_1
   END
 END asdc_ao21_1
 
+MACRO asdc_facarry_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_facarry_1 0 0 ;
+  SIZE 8.16 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.635 1.815 3.945 2.025 ;
+        RECT 3.735 2.025 3.945 2.245 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.215 1.815 4.425 2.245 ;
+        RECT 4.425 1.815 4.765 2.025 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.535 1.815 1.815 2.025 ;
+        RECT 1.815 1.815 2.025 2.29 ;
+        RECT 1.28 2.24 1.44 2.29 ;
+        RECT 3.235 2.24 3.395 2.5 ;
+        RECT 1.28 2.29 3.235 2.45 ;
+        RECT 1.28 2.45 1.44 2.5 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.135 1.815 6.445 2.025 ;
+        RECT 6.135 2.025 6.345 2.29 ;
+        RECT 4.765 2.24 4.925 2.29 ;
+        RECT 6.72 2.24 6.88 2.5 ;
+        RECT 4.765 2.29 6.72 2.45 ;
+        RECT 4.765 2.45 4.925 2.5 ;
+    END
+  END B_F
+  PIN C_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.215 1.53 2.375 1.79 ;
+        RECT 2.375 1.575 2.665 2.025 ;
+    END
+  END C_T
+  PIN C_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.785 1.53 5.945 2.065 ;
+        RECT 5.615 1.575 5.785 2.065 ;
+        RECT 5.355 1.775 5.615 2.065 ;
+    END
+  END C_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.43 0.55 0.59 3.15 ;
+        RECT 0.375 0.695 0.43 1.105 ;
+        RECT 0.315 0.815 0.375 1.105 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.57 0.55 7.73 3.15 ;
+        RECT 7.73 0.695 7.785 0.985 ;
+        RECT 7.415 2.295 7.57 2.505 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.94 3.02 1.1 3.56 ;
+        RECT 4 3.02 4.16 3.56 ;
+        RECT 7.06 3.02 7.22 3.56 ;
+        RECT 0 3.56 8.16 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+        RECT 0.94 0.22 1.1 0.76 ;
+        RECT 4 0.22 4.16 1.23 ;
+        RECT 7.06 0.22 7.22 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.47 0.5 2.63 0.55 ;
+      RECT 3.49 0.5 3.65 0.76 ;
+      RECT 4.51 0.5 4.67 0.55 ;
+      RECT 5.53 0.5 5.69 0.76 ;
+      RECT 2.47 0.55 3.49 0.71 ;
+      RECT 4.51 0.55 5.53 0.71 ;
+      RECT 2.47 0.71 2.63 0.76 ;
+      RECT 4.51 0.71 4.67 0.76 ;
+      RECT 0.94 1.06 2.98 1.22 ;
+      RECT 2.98 1.06 3.14 1.36 ;
+      RECT 5.02 1.06 7.06 1.22 ;
+      RECT 7.06 1.06 7.22 2.68 ;
+      RECT 0.94 1.22 1.1 2.84 ;
+      RECT 1.96 1.22 2.12 1.36 ;
+      RECT 5.02 1.22 5.18 1.36 ;
+      RECT 6.04 1.22 6.2 1.36 ;
+      RECT 0.77 1.47 0.94 1.73 ;
+      RECT 7.22 1.47 7.39 1.73 ;
+      RECT 1.1 2.68 2.98 2.84 ;
+      RECT 2.98 2.68 3.14 3.28 ;
+      RECT 5.02 2.68 5.18 3.28 ;
+      RECT 5.18 2.68 7.22 2.84 ;
+      RECT 1.96 3.02 2.12 3.28 ;
+      RECT 3.49 3.02 3.65 3.28 ;
+      RECT 4.51 3.02 4.67 3.28 ;
+      RECT 6.04 3.02 6.2 3.28 ;
+      RECT 1.84 3.045 1.96 3.255 ;
+      RECT 2.12 3.045 2.24 3.255 ;
+      RECT 3.37 3.045 3.49 3.255 ;
+      RECT 3.65 3.045 3.77 3.255 ;
+      RECT 4.39 3.045 4.51 3.255 ;
+      RECT 4.67 3.045 4.79 3.255 ;
+      RECT 5.92 3.045 6.04 3.255 ;
+      RECT 6.2 3.045 6.32 3.255 ;
+    LAYER Metal2 ;
+      RECT 1.895 3.05 3.715 3.25 ;
+      RECT 4.445 3.05 6.265 3.25 ;
+  END
+END asdc_facarry_1
+
 END LIBRARY

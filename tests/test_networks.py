@@ -60,3 +60,19 @@ def test_writer_check_catches_an_edited_schematic(tmp_path):
     bad = tmp_path / sch.name
     bad.write_text(sch.read_text().replace("w=0.90u", "w=0.80u", 1))
     assert schematic.stale(cell, sch=bad, sym=sym) == [str(bad)]
+
+
+def _rails_used(devs, rail):
+    """Input rails gating the logic network of output rail `rail` (T or F)."""
+    return {d.g.split("_")[1] for d in devs
+            if d.name[2] == rail and not d.name.startswith(("MNI", "MPI"))}
+
+
+def test_unate_rails_use_only_their_own_inputs(monkeypatch):
+    """Majority is unate in every input: each rail of the carry is gated only by inputs of its
+    own rail (no input crosses between the rails); XOR is not unate, and its rails use both."""
+    for name, own in (("facarry", True), ("xor2", False)):
+        monkeypatch.setitem(CELLS, name, NEXT[name])
+        devs = cell_devices(name)
+        for rail in "TF":
+            assert (_rails_used(devs, rail) == {rail}) is own, (name, rail)

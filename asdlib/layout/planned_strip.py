@@ -16,6 +16,8 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
                            along the gate (vertical); an input's is its pin
   Jumper(net, col, y0, y1)  Via1 at (col, y0) and (col, y1) joined by Metal2
   Strap(net, col0, col1, y) Via1 at (col0, y) and (col1, y) joined by horizontal Metal2
+  PolyBar(net, gate0, gate1, y)  a horizontal poly bar joining two gates of one input
+                           between the device bands (a GatePad on it makes its contact)
 Anchors: ("c", i) contact column i, ("g", i, dx) gate i shifted by dx.
 Supplies reach their rails; a column whose two nets are the same output becomes its pin strip.
 Input: the plan and sizing table; output: build/gds/<cell>.gds (inside `klayout -zz`)."""
@@ -95,6 +97,15 @@ class Strap:
     net: str
     col0: int
     col1: int
+    y: float
+
+
+@dataclass(frozen=True)
+class PolyBar:
+    """Gates gate0 and gate1 joined by a poly bar, pad-high (Cnt.d around a contact), at y."""
+    net: str
+    gate0: int
+    gate1: int
     y: float
 
 
@@ -245,6 +256,10 @@ def geometry(cell_name, plan, sizing, width, x_act):
                 via1 += db.Region(box(x - VIA1 / 2, w.y - VIA1 / 2, x + VIA1 / 2, w.y + VIA1 / 2))
                 m1(w.net, box(x - JUMPER_M1_HALF, w.y - VIA1_M1[1], x + JUMPER_M1_HALF, w.y + VIA1_M1[1]))
             m2 += db.Region(box(x0 - VIA1_M2[1], w.y - M2_W / 2, x1 + VIA1_M2[1], w.y + M2_W / 2))
+        elif isinstance(w, PolyBar):
+            x0, x1 = sorted((xs_g[w.gate0], xs_g[w.gate1]))
+            h = T.CONT / 2 + PAD_ENC
+            poly += db.Region(box(x0 - HALF_GATE, w.y - h, x1 + HALF_GATE, w.y + h))
         else:
             raise TypeError(f"{cell_name}: unknown wiring piece {w}")
     m1("VSS", box(0, T.VSS_Y[0], width, T.VSS_Y[1]))

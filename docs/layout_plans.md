@@ -3,7 +3,7 @@
 Worked out by hand from each rail's BDD-derived network (`asdlib/networks.py`) and the row
 template (`docs/template.md`). Columns read left to right; `|G|` is a gate on net G, the
 names between gates are the diffusion nets. NMOS over PMOS, one row each. The XOR2 plan is
-not built yet; the AO21 plan is.
+not built yet; the AO21 and full-adder carry plans are.
 
 ## What the built cells use
 - `dualrail_static` (asdc_and2_1, asdc_or2_1, asdc_buf_1): one strip per rail, Activ break
@@ -48,3 +48,24 @@ column where it has a PMOS contact (no input track crosses there: no input is sh
 passes over that column on a Metal2 strap at the PMOS contacts; the false rail's N2 runs
 low (y = 0.63) under X_F's NMOS contact. The strip fits 12 sites; the input contacts
 (staggered heights, off their gate lines away from X) reach both routing grids only in 13.
+
+## asdc_facarry_1 (17 sites built; kit carry + its complement = 25)
+Majority is unate in every input, so the BDD reduction of `asdlib/networks.py` keeps each
+rail on its own rail's inputs: X_T = NOT(A_T (B_T + C_T) + B_T C_T), five NMOS, and the
+dual (A_T + B_T C_T)(B_T + C_T), five PMOS (the false rail alike on A_F, B_F, C_F). The
+NMOS graph of one rail has two odd nodes (N1, X), the whole cell six, so one strip needs at
+least two breaks; the plan has exactly two, each in the NMOS row only (the PMOS row runs on
+through X or P). The rails mirror about the shared supply column c7:
+
+    N  Y_T |X_T| VSS |B_T| n2 |C_T| X_T |C_T| N1 ! X_T |B_T| N1 |A_T| VSS |A_F| N3 |B_F| X_F ! N3 |C_F| X_F |C_F| n4 |B_F| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD |B_T| p2 |C_T| P1  |C_T| X_T   X_T |B_T| P1 |A_T| VDD |A_F| P3 |B_F| X_F   X_F |C_F| P3  |C_F| p4 |B_F| VDD |X_F| Y_F
+
+(`!`: an Activ break in the NMOS row; n2 / p2 / n4 / p4 carry no contact.) Wiring, all
+Metal1 but P1 / P3: X runs over the NMOS diffusion at y = 1.14 (its NMOS contacts at the
+row top, N1 / N3 at the bottom, joined low at y = 0.63), climbs the channel on the
+inverter's supply column (whose contacts stay at the row ends) and runs at y = 2.76 under the
+PMOS contacts to its PMOS contact; P1 / P3 pass over that on a Metal2 strap. B's two gates
+are joined by a Metal1 run at y = 2.37; C's two gates, adjacent across the break, by a poly
+bar at y = 1.66 with its contact midway. The strip fits 16 sites; in 16 the output strips,
+pressed between the cell edge and X's climb, reach no Via1 point on both routing grids, so
+the cell takes 17.
