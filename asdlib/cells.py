@@ -20,6 +20,7 @@ class CellSpec:
     extra_inputs: tuple[str, ...] = field(default=())   # single-rail inputs (RESET, CLK)
     drive: int = 1                  # output inverter fingers per rail (drive strength)
     bdd_order: tuple[str, ...] = field(default=())   # BDD variable order (default: inputs)
+    reset: str = ""                 # "null": RESET = 1 forces every output null (R cell)
 
     @property
     def ports(self) -> list[str]:
@@ -78,4 +79,11 @@ CELLS = {
         ("sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_a21o_1", "sg13g2_o21ai_1"),
         "ASD-CMOS dual-rail full-adder carry, Y = majority(A, B, C) (each rail uses only its "
         "own rail's inputs: majority is unate)"),
+    "asdc_rcell_1": CellSpec(
+        "asdc_rcell_1", "asdc", ("A",), ("Y",), lambda a: (a,),
+        # both rails of Y = A & !RESET in kit cells: nor2b (Y = !A & B_N) per rail
+        ("sg13g2_nor2b_1", "sg13g2_nor2b_1"),
+        "ASD-CMOS R cell (null injector): Y = A while RESET = 0, Y = null while RESET = 1 "
+        "(each rail's output inverter is a NOR2 with RESET)",
+        extra_inputs=("RESET",), reset="null"),
 }

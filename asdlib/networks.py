@@ -158,16 +158,26 @@ def rail_networks(spec: CellSpec):
 def cell_devices(cell: str) -> list[Device]:
     """Every transistor of a two-stage ASD-CMOS cell: per output rail the BDD-derived NMOS
     network and its dual PMOS network on the logic node X_<rail>, and the output inverter
-    (`drive` parallel fingers: MNIT, MNIT2, ...)."""
+    (`drive` parallel fingers: MNIT, MNIT2, ...). An R cell's output stage is a NOR2 of X and
+    RESET instead (MNI/MNR in parallel to VSS, MPR from VDD in series with MPI): the paper's
+    R cell, its output inverter with RESET devices added."""
     spec = CELLS[cell]
-    if len(spec.outputs) != 1 or spec.extra_inputs:
-        raise ValueError(f"{cell}: only single-output combinational cells are derived here")
+    if len(spec.outputs) != 1 or (spec.extra_inputs and spec.reset != "null"):
+        raise ValueError(f"{cell}: only single-output combinational cells and R cells are derived here")
     devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
     for pin, (n, p) in rail_networks(spec).items():
         rail = pin.split("_")[1]
         x = f"X_{rail}"
         devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
         devs += _devices(p, "pmos", rail, "VDD", x, names, counter)
+        if spec.reset == "null":                    # output NOR2 with RESET: Y = !X & !RESET
+            counter["pmos"] += 1
+            q = f"P{counter['pmos']}"
+            devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"),
+                     Device(f"MNR{rail}", "nmos", "RESET", pin, "VSS"),
+                     Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
+                     Device(f"MPI{rail}", "pmos", x, pin, q)]
+            continue
         for k in range(1, spec.drive + 1):          # one pair per output-inverter finger
             sfx = "" if k == 1 else str(k)
             devs += [Device(f"MNI{rail}{sfx}", "nmos", x, pin, "VSS"),

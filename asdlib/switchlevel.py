@@ -6,7 +6,8 @@ resolved output rails for every dual-rail input state, and a list of mismatches.
 Model: nmos conducts when its gate is 1, pmos when its gate is 0; a gate at X may or may not
 conduct. Each node resolves to '1', '0', 'X' (unknown: reached by a possible but not certain
 path to the other supply), 'C' (conflict: certain paths to both supplies) or 'Z' (floating).
-Inputs: each logical input in {0, 1, null}; the illegal {1,1} rail state is not applied.
+Inputs: each logical input in {0, 1, null}; the illegal {1,1} rail state is not applied;
+RESET (single rail) 0 and 1 where the cell has it (RESET = 1 expects every output null).
 Expected: all inputs valid -> CellSpec.func on the rails ({1,0}=1, {0,1}=0);
 all inputs null -> every output null {0,0}; some inputs null -> null or the value the
 valid inputs already decide (see expected()).
@@ -72,9 +73,13 @@ def evaluate(devices, fixed: dict[str, str], vdd="VDD", vss="VSS") -> dict[str, 
 
 
 def input_states(spec: CellSpec):
-    """Every logical input state: each input in {0, 1, NULL}."""
-    for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
-        yield dict(zip(spec.inputs, vals))
+    """Every logical input state: each input in {0, 1, NULL}; RESET 0 and 1 where it exists."""
+    for r in ((0, 1) if spec.reset else (None,)):
+        for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
+            st = dict(zip(spec.inputs, vals))
+            if r is not None:
+                st["RESET"] = r
+            yield st
 
 
 def _rails(v):
@@ -89,6 +94,8 @@ def expected(spec: CellSpec, state: dict) -> dict:
     BDD, so a rail may evaluate early once the valid inputs decide it (AND2's false rail on
     A = 0); the output is then null or the decided value, never a wrong value, never {1,1}.
     """
+    if spec.reset == "null" and state.get("RESET"):
+        return {o: {NULL} for o in spec.outputs}          # RESET forces null
     nulls = [i for i in spec.inputs if state[i] == NULL]
     if not nulls:
         return {o: {v} for o, v in zip(spec.outputs, spec.func(*(state[i] for i in spec.inputs)))}
@@ -111,8 +118,10 @@ def truth_table(sub, spec: CellSpec):
     rows = []
     for st in input_states(spec):
         fixed = {}
-        for i, v in st.items():
-            fixed[f"{i}_T"], fixed[f"{i}_F"] = _rails(v)
+        for i in spec.inputs:
+            fixed[f"{i}_T"], fixed[f"{i}_F"] = _rails(st[i])
+        if "RESET" in st:
+            fixed["RESET"] = str(st["RESET"])
         val = evaluate(sub.devices, fixed)
         got = {o: decode(val.get(f"{o}_T", "Z"), val.get(f"{o}_F", "Z")) for o in spec.outputs}
         rows.append((st, expected(spec, st), got, val))

@@ -725,4 +725,109 @@ MACRO asdc_facarry_1
   END
 END asdc_facarry_1
 
+MACRO asdc_rcell_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_rcell_1 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.735 1.775 0.945 1.87 ;
+        RECT 0.615 1.87 0.945 1.995 ;
+        RECT 0.615 1.995 1.105 2.205 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.015 1.87 4.175 2.205 ;
+        RECT 3.675 1.995 3.885 2.545 ;
+        RECT 3.885 1.995 4.015 2.205 ;
+    END
+  END A_F
+  PIN RESET
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3380 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 1.295 2.625 1.585 ;
+        RECT 2.295 1.585 2.505 1.825 ;
+    END
+  END RESET
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4580 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.805 0.55 1.965 1.72 ;
+        RECT 1.965 0.695 2.025 0.985 ;
+        RECT 1.295 1.72 1.455 3.15 ;
+        RECT 1.455 1.72 1.965 1.88 ;
+        RECT 1.155 2.735 1.295 3.025 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4580 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.825 0.55 2.985 1.72 ;
+        RECT 2.775 0.695 2.825 0.985 ;
+        RECT 2.825 1.72 3.335 1.88 ;
+        RECT 3.335 1.72 3.495 3.15 ;
+        RECT 3.255 2.255 3.335 2.545 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.315 2.55 2.475 3.56 ;
+        RECT 0.785 3.02 0.945 3.56 ;
+        RECT 3.845 3.02 4.005 3.56 ;
+        RECT 0 3.56 4.8 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.785 0.22 0.945 0.76 ;
+        RECT 2.315 0.22 2.475 0.81 ;
+        RECT 3.845 0.22 4.005 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.275 0.63 0.435 1.06 ;
+      RECT 4.355 0.63 4.515 3.28 ;
+      RECT 1.465 1.01 1.625 1.27 ;
+      RECT 3.165 1.01 3.325 1.06 ;
+      RECT 0.275 1.06 1.465 1.22 ;
+      RECT 3.165 1.06 4.355 1.22 ;
+      RECT 0.275 1.22 0.435 3.28 ;
+      RECT 3.165 1.22 3.325 1.27 ;
+  END
+END asdc_rcell_1
+
 END LIBRARY

@@ -229,3 +229,33 @@ module asdc_or2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module asdc_rcell_1 (A_T, A_F, RESET, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input RESET;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  always @* begin
+    case ({A_T, A_F, RESET})
+      3'b010: y = 2'b01;   // A=0 RESET=0
+      3'b100: y = 2'b10;   // A=1 RESET=0
+      3'b000: y = 2'b00;   // A=N RESET=0
+      3'b011: y = 2'b00;   // A=0 RESET=1
+      3'b101: y = 2'b00;   // A=1 RESET=1
+      3'b001: y = 2'b00;   // A=N RESET=1
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1479, 0.1931);
+    (RESET => Y_T) = (0.1453, 0.1188);
+    (A_F => Y_F) = (0.1484, 0.1936);
+    (RESET => Y_F) = (0.1465, 0.1196);
+  endspecify
+endmodule
+`endcelldefine

@@ -50,8 +50,9 @@ def test_functional_fails_with_swapped_rails(netlist):
 
 def test_functional_cli_exit_code(netlist):
     bad = swap_input_rails(netlist, CELL, "A", WORK / "swapped_cli" / f"{CELL}.spice")
-    assert functional.main([CELL, "--netlist", str(netlist), "--corner", "tt"]) == 0
-    assert functional.main([CELL, "--netlist", str(bad), "--corner", "tt"]) != 0
+    js = ["--json", str(WORK / "cli.json")]       # not build/char/func: make's own results
+    assert functional.main([CELL, "--netlist", str(netlist), "--corner", "tt"] + js) == 0
+    assert functional.main([CELL, "--netlist", str(bad), "--corner", "tt"] + js) != 0
 
 
 def test_liberty_reads_clean_in_sta(tt_lib):

@@ -2,7 +2,8 @@
 per-state leakage of a cell at one corner, each as ONE ngspice run.
 
 Timing: one cell instance per (slew, load) point in the deck, each with its own linear-ramp
-input (null -> valid -> null on the arc's input rail, side inputs held valid) and load.
+input (null -> valid -> null on the arc's input rail, side inputs held valid) and load; a
+RESET arc (negative unate) pulses RESET high with the inputs held valid.
 """
 from pathlib import Path
 
@@ -47,6 +48,7 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     base = {n: v for n, v in arc["side"].items()}
     base[arc["pin"].rsplit("_", 1)[0]] = NULL
     static = _levels_nodes(spec, base)
+    neg = arc.get("sense") == "negative_unate"
     rmax = K.full_ramp(max(slews))
     t1 = 0.1
     t2 = t1 + rmax + K.SETTLE_NS
@@ -67,13 +69,19 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
             lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
                          f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
             lines += [f"c{k}_{p} {nodes[p]} 0 {c}p" for p in spec.output_pins]
+            # positive unate: the input's rise evaluates the output (rise at t1, fall at t2);
+            # negative unate (RESET): the input's rise clears it (fall at t1, rise at t2)
+            (er, tr_), (ef, tf_) = ((("RISE", 0.0), t1), (("FALL", t2), t2)) if not neg else \
+                ((("RISE", t2), t2), (("FALL", 0.0), t1))
             meas += [
-                f".meas tran cr{k} TRIG AT={t1 + ramp / 2:.6f}n TARG v({o}) VAL={mid} RISE=1",
-                f".meas tran rt{k} TRIG v({o}) VAL={lo} RISE=1 TARG v({o}) VAL={hi} RISE=1",
-                f".meas tran cf{k} TRIG AT={t2 + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-                f"TD={t2}n FALL=1",
-                f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={t2}n FALL=1 "
-                f"TARG v({o}) VAL={lo} TD={t2}n FALL=1",
+                f".meas tran cr{k} TRIG AT={tr_ + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+                f"TD={er[1]}n RISE=1",
+                f".meas tran rt{k} TRIG v({o}) VAL={lo} TD={er[1]}n RISE=1 "
+                f"TARG v({o}) VAL={hi} TD={er[1]}n RISE=1",
+                f".meas tran cf{k} TRIG AT={tf_ + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+                f"TD={ef[1]}n FALL=1",
+                f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={ef[1]}n FALL=1 "
+                f"TARG v({o}) VAL={lo} TD={ef[1]}n FALL=1",
                 f".meas tran vs{k} FIND v({o}) AT={t2}n",
                 f".meas tran ve{k} FIND v({o}) AT={tstop}n",
             ]
@@ -83,8 +91,10 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
             for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
     for i, j, k in pts:
         where = f"{cell} {corner} {name} slew {slews[i]} load {loads[j]}"
-        if ngspice.need(vals, f"vs{k}", where) < 0.98 * vdd or \
-                ngspice.need(vals, f"ve{k}", where) > 0.02 * vdd:
+        vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
+        if neg:
+            vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
+        if vs < 0.98 * vdd or ve > 0.02 * vdd:
             raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
         for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
                          ("cf", "cell_fall"), ("ft", "fall_transition")):

@@ -3,6 +3,9 @@ the monotone rail functions and the sensitised timing arcs.
 
 An output rail is high when the valid inputs alone force its value whatever the null inputs
 become (early evaluation, as the monotone rail networks do); null inputs leave it low.
+A cell with RESET (CellSpec.reset == "null", the R cell): a state may carry RESET (0 or 1,
+default 0); RESET = 1 forces every output null. Its timing arcs add RESET -> each output
+rail, negative unate (RESET rising clears the rail, falling lets it evaluate again).
 """
 from itertools import combinations, product
 
@@ -12,7 +15,9 @@ NULL = None
 
 
 def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
-    """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None}."""
+    """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None[, RESET: 0 | 1]}."""
+    if spec.reset == "null" and state.get("RESET"):
+        return {y: (0, 0) for y in spec.outputs}
     free = [n for n in spec.inputs if state[n] is NULL]
     vals = []
     for bits in product((0, 1), repeat=len(free)):
@@ -26,9 +31,14 @@ def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
 
 
 def all_states(spec: CellSpec):
-    """Every legal input state: each input 0, 1 or null."""
-    for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
-        yield dict(zip(spec.inputs, vals))
+    """Every legal input state: each input 0, 1 or null (and RESET 0 or 1 where it exists)."""
+    resets = (0, 1) if spec.reset else (None,)
+    for r in resets:
+        for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
+            st = dict(zip(spec.inputs, vals))
+            if r is not None:
+                st["RESET"] = r
+            yield st
 
 
 def rail_levels(spec: CellSpec, state: dict) -> dict[str, int]:
@@ -37,6 +47,8 @@ def rail_levels(spec: CellSpec, state: dict) -> dict[str, int]:
     for n in spec.inputs:
         t, f = (0, 0) if state[n] is NULL else spec.rails(state[n])
         lv[f"{n}_T"], lv[f"{n}_F"] = t, f
+    if spec.reset:
+        lv["RESET"] = int(bool(state.get("RESET", 0)))
     return lv
 
 
@@ -80,4 +92,17 @@ def arcs(spec: CellSpec) -> list[dict]:
                                 forced(spec, on_state)[y]["TF".index(r)]:
                             found.append(dict(out=f"{y}_{r}", pin=f"{n}_{s}", side=side))
                             break
+    if spec.reset == "null":
+        for y in spec.outputs:
+            for r in "TF":
+                k = "TF".index(r)
+                side = next(ins for ins, _ in spec.valid_vectors()
+                            if forced(spec, ins)[y][k])
+                found.append(dict(out=f"{y}_{r}", pin="RESET", side=side, sense="negative_unate"))
     return found
+
+
+def output_function(spec: CellSpec, pin: str) -> str:
+    """Liberty function of an output rail: its rail function, and !RESET where RESET clears."""
+    f = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))
+    return f"({f}) & !RESET" if spec.reset == "null" else f

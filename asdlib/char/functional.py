@@ -3,7 +3,9 @@
 For every valid input vector the inputs go null -> valid -> null (linear edges, fixed output
 load); the right output rail must rise above 0.9 VDD, the other stay below 0.1 VDD, both return
 below 0.1 VDD at null. Rise (evaluation) and fall (null) delays are measured 50 %-50 %; a corner
-passes only if its worst rise is shorter than its worst fall. One ngspice run per corner,
+passes only if its worst rise is shorter than its worst fall. A cell with RESET (R cell) is
+also driven through RESET for every valid vector: RESET rising with the inputs still valid must
+bring the output null within K.RESET_NULL_MAX_NS and keep it null. One ngspice run per corner,
 corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
@@ -42,6 +44,22 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                 if level:
                     waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
     tstop = len(sched) * period
+    resets = []
+    if spec.reset == "null":
+        # RESET check: valid inputs evaluate, RESET rises with them still valid (the rails must
+        # go null within RESET_NULL_MAX_NS and stay null), the inputs go null, RESET falls
+        rp = 3 * K.SETTLE_NS
+        for k, (ins, outs) in enumerate(spec.valid_vectors()):
+            tv = tstop + k * rp + 0.2
+            tr, tn = tv + K.SETTLE_NS, tv + 2 * K.SETTLE_NS
+            resets.append((ins, outs, tv, tr, tn, tv + rp - 0.2))
+            waves["RESET"] += [(tr, 0), (tr + ramp, vdd), (tn + K.SETTLE_NS / 2, vdd),
+                               (tn + K.SETTLE_NS / 2 + ramp, 0)]
+            for n, v in ins.items():
+                for rail, level in zip("TF", spec.rails(v)):
+                    if level:
+                        waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+        tstop += len(resets) * rp
     nodes = {p: f"in_{p}" for p in spec.input_pins}
     nodes.update({p: f"out_{p}" for p in spec.output_pins})
     nodes.update(VDD="vdd", VSS="0")
@@ -65,14 +83,24 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                 f".meas tran df_{k}_{hi} TRIG AT={tn + ramp / 2}n "
                 f"TARG v(out_{hi}) VAL={half} TD={tn}n FALL=1",
             ]
+    for k, (ins, outs, tv, tr, tn, tend) in enumerate(resets):
+        for y, val in outs.items():
+            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
+            lines += [
+                f".meas tran rvmax_{k}_{hi} MAX v(out_{hi}) FROM={tv}n TO={tr}n",
+                f".meas tran rdly_{k}_{hi} TRIG AT={tr + ramp / 2}n "
+                f"TARG v(out_{hi}) VAL={half} TD={tr}n FALL=1",
+                f".meas tran rvheld_{k}_{hi} MAX v(out_{hi}) FROM={tr + K.RESET_NULL_MAX_NS}n TO={tend}n",
+                f".meas tran rvheld_{k}_{lo} MAX v(out_{lo}) FROM={tr + K.RESET_NULL_MAX_NS}n TO={tend}n",
+            ]
     lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
-    return "\n".join(lines), sched
+    return "\n".join(lines), (sched, resets)
 
 
 def check_corner(cell: str, netlist: str, corner: str) -> dict:
     """Simulate one corner; return rows, worst delays, errors and ok."""
     work = BUILD / "char" / "functional" / cell / corner
-    deck, sched = build_deck(cell, Path(netlist), corner, work)
+    deck, (sched, resets) = build_deck(cell, Path(netlist), corner, work)
     vals = ngspice.run(deck, work, "functional")
     vdd = CORNERS[corner].vdd
     rows, errors = [], []
@@ -95,13 +123,32 @@ def check_corner(cell: str, netlist: str, corner: str) -> dict:
                     errors.append(f"{vec}: {r} does not return below {K.FUNC_LOW} VDD at null ({e})")
             if dr is None or df is None:
                 errors.append(f"{vec}: {hi} delay not measurable (rise {dr}, fall {df})")
+    reset_worst = None
+    for k, (ins, outs, *_t) in enumerate(resets):
+        vec = " ".join(f"{n}={v}" for n, v in ins.items())
+        for y, val in outs.items():
+            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
+            up = vals.get(f"rvmax_{k}_{hi}".lower())
+            d = vals.get(f"rdly_{k}_{hi}".lower())
+            if up is None or up < K.FUNC_HIGH * vdd:
+                errors.append(f"RESET check {vec}: {hi} does not evaluate before RESET ({up})")
+            if d is None or d > K.RESET_NULL_MAX_NS * 1e-9:
+                errors.append(f"RESET check {vec}: {hi} not null within {K.RESET_NULL_MAX_NS} ns "
+                              f"of RESET rising ({d})")
+            else:
+                reset_worst = max(reset_worst or 0.0, d)
+            for r in (hi, lo):
+                held = vals.get(f"rvheld_{k}_{r}".lower())
+                if held is None or held > K.FUNC_LOW * vdd:
+                    errors.append(f"RESET check {vec}: {r} rises above {K.FUNC_LOW} VDD while "
+                                  f"RESET is high or after ({held})")
     rises = [r["rise"] for r in rows if r["rise"] is not None]
     falls = [r["fall"] for r in rows if r["fall"] is not None]
     wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
     if wr is not None and wf is not None and not wr < wf:
         errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
-                ok=not errors)
+                reset_to_null=reset_worst, ok=not errors)
 
 
 def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS) -> dict[str, dict]:
@@ -127,6 +174,9 @@ def report(cell: str, results: dict[str, dict]) -> str:
             f = lambda v: "   -    " if v is None else f"{v:8.3f}"
             out.append(f"  {row['vector']:12s} {row['rail']:5s} {f(row['vhi'])} {f(row['vlo'])} "
                        f"{_ns(row['rise']):>8s} {_ns(row['fall']):>8s}")
+        if r.get("reset_to_null") is not None:
+            out.append(f"  RESET rising -> output null: worst {_ns(r['reset_to_null'])} ns "
+                       f"(stated limit {K.RESET_NULL_MAX_NS} ns)")
         out.append(f"  worst rise {_ns(r['worst_rise'])} ns, worst fall {_ns(r['worst_fall'])} ns: "
                    + ("PASS" if r["ok"] else "FAIL"))
         out += [f"  ERROR {e}" for e in r["errors"]]
@@ -145,7 +195,7 @@ def main(argv=None) -> int:
     print(report(a.cell, res))
     out = Path(a.json) if a.json else BUILD / "char" / "func" / f"{a.cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({c: {k: r[k] for k in ("worst_rise", "worst_fall", "ok", "errors")}
+    out.write_text(json.dumps({c: {k: r[k] for k in ("worst_rise", "worst_fall", "reset_to_null", "ok", "errors")}
                                for c, r in res.items()}, indent=1))
     return 0 if all(r["ok"] for r in res.values()) else 1
 

@@ -19,7 +19,7 @@ from asdlib.corners import CORNERS
 from asdlib.char import bench
 from asdlib.char import config as K
 from asdlib.char.area import GDS_DIR, AreaError, cell_area
-from asdlib.char.dualrail import arcs, rail_function, rail_levels
+from asdlib.char.dualrail import arcs, output_function, rail_levels
 from asdlib.char.netlist import PEX_DIR, NetlistError, subckt_ports
 from asdlib.char.sta import sta_reads_clean
 
@@ -28,9 +28,13 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 def leak_states(spec):
-    """Leakage states: every valid vector, then all-null."""
+    """Leakage states: every valid vector, then all-null (RESET low), then, where RESET
+    exists, every valid vector with RESET high."""
     states = [ins for ins, _ in spec.valid_vectors()]
-    return states + [{n: None for n in spec.inputs}]
+    states += [{n: None for n in spec.inputs}]
+    if spec.reset:
+        states += [dict(ins, RESET=1) for ins, _ in spec.valid_vectors()]
+    return states
 
 
 def when(spec, state) -> str:
@@ -163,7 +167,7 @@ def _cell(cell, d) -> list[str]:
                 f"      fall_capacitance : {_f(cf, 6)};",
                 f"      max_transition : {_f(max(K.SLEWS_NS))};", "    }"]
     for pin in spec.output_pins:
-        func = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))
+        func = output_function(spec, pin)
         out += [f"    pin ({pin}) {{", "      direction : output;",
                 '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                 f'      function : "{func}";',
@@ -173,7 +177,7 @@ def _cell(cell, d) -> list[str]:
             if arc["out"] != pin:
                 continue
             out += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                    "        timing_sense : positive_unate;",
+                    f"        timing_sense : {arc.get('sense', 'positive_unate')};",
                     "        timing_type : combinational;"]
             for kind in TABLES:
                 out += _table(kind, arc["tables"][kind])

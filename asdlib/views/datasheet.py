@@ -110,7 +110,7 @@ def summary(cell: str, corners=CI_CORNERS, func_dirs=(FUNC_DIR,)) -> dict:
             kit["caps"].update({f"{k}/{p}": v for p, v in kc.items()})
         out["corners"][c] = {
             "func_worst_rise": func[c]["worst_rise"], "func_worst_fall": func[c]["worst_fall"],
-            "func_ok": func[c]["ok"],
+            "func_ok": func[c]["ok"], "reset_to_null": func[c].get("reset_to_null"),
             "rise": max(a[2] for a in arcs), "fall": max(a[3] for a in arcs),
             "arcs": arcs, "leak": leak, "caps": caps, "area": area,
             "kit_worst": max(max(a[3], a[4]) for a in kit["arcs"]), "kit": kit}
@@ -130,7 +130,14 @@ def render(s: dict) -> str:
     for vin, vout in spec.valid_vectors():
         L.append("| " + " | ".join(str(vin[i]) for i in spec.inputs) + " | "
                  + " | ".join(str(vout[o]) for o in spec.outputs) + " |")
-    L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation.", "",
+    L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation."]
+    if spec.reset == "null":
+        L += ["RESET = 1 gives every output null whatever the inputs hold; RESET = 0 passes the "
+              "function. RESET rising (inputs valid) -> output null, measured on the extracted "
+              "layout (stated limit " f"{K.RESET_NULL_MAX_NS} ns): "
+              + ", ".join(f"{c} {d['reset_to_null'] * 1e9:.4f} ns" for c, d in s["corners"].items()
+                          if d.get("reset_to_null") is not None) + "."]
+    L += ["",
           "## Pins",
           f"inputs {', '.join(spec.input_pins)}; outputs {', '.join(spec.output_pins)}; supplies VDD, VSS.", "",
           "## Size",

@@ -1,0 +1,41 @@
+"""Damaged copies of the R cell (asdc_rcell_1), made at test time from the real views:
+- drop_reset_pulldowns: a netlist (CDL or extracted) without the NMOS devices gated by RESET,
+  so RESET can no longer pull the outputs null (switch-level and the functional RESET check
+  must fail);
+- ignore_reset_in_model: a Verilog library whose R-cell model reads RESET as constant 0
+  (the model testbench must fail).
+"""
+from pathlib import Path
+
+CELL = "asdc_rcell_1"
+
+
+def drop_reset_pulldowns(netlist: Path, out: Path) -> Path:
+    """Copy of the netlist without the device lines of NMOS transistors gated by RESET
+    (gate = second node of an M or X device line; extracted names carry a `.tN` suffix)."""
+    kept, dropped = [], 0
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "MmXx" and len(tok) > 5 and tok[2].split(".")[0] == "RESET" \
+                and "nmos" in line:
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise ValueError(f"recipe found no RESET pull-down in {netlist}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(kept) + "\n")
+    return out
+
+
+def ignore_reset_in_model(verilog: Path, out: Path) -> Path:
+    """Copy of the Verilog library whose R-cell case statement sees RESET as 1'b0."""
+    text = Path(verilog).read_text()
+    old = "case ({A_T, A_F, RESET})"
+    if old not in text:
+        raise ValueError("recipe did not find the R cell's case statement")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text.replace(old, "case ({A_T, A_F, 1'b0})"))
+    return out

@@ -1,0 +1,97 @@
+"""The R cell (asdc_rcell_1) through RESET: its committed CDL at switch level, its extracted
+layout in ngspice (RESET rising with the inputs valid forces null within the stated time and
+holds it) and its Verilog model in Icarus (RESET = 1 gives null for every input state), each
+also on a damaged copy without the RESET pull-downs (or a model blind to RESET) that must fail."""
+import subprocess
+from itertools import product
+
+import pytest
+
+from asdlib import BUILD, ROOT
+from asdlib import netlist, switchlevel
+from asdlib.cells import CELLS
+from asdlib.char import functional
+from asdlib.char.dualrail import forced
+from asdlib.char.netlist import PEX_DIR
+from conftest import make_target
+from cases.reset_damage import CELL, drop_reset_pulldowns, ignore_reset_in_model
+
+WORK = BUILD / "char" / "test_rcell"
+
+
+def test_switch_level_reset():
+    spec = CELLS[CELL]
+    assert switchlevel.check(netlist.read(netlist.committed_cdl(CELL)), spec) == []
+    bad = drop_reset_pulldowns(netlist.committed_cdl(CELL), WORK / "no_reset.cdl")
+    errs = switchlevel.check(netlist.read(bad), spec)
+    assert errs and all("RESET=1" in e for e in errs), errs
+
+
+@pytest.fixture(scope="module")
+def pex():
+    return make_target(PEX_DIR / f"{CELL}.spice")
+
+
+def test_functional_reset_passes(pex):
+    res = functional.check(CELL, pex)
+    print(functional.report(CELL, res))
+    assert all(r["ok"] for r in res.values())
+    assert all(r["reset_to_null"] is not None for r in res.values())
+
+
+def test_functional_reset_fails_without_pulldowns(pex):
+    bad = drop_reset_pulldowns(pex, WORK / "no_reset" / f"{CELL}.spice")
+    res = functional.check(CELL, bad, corners=("tt",))
+    print(functional.report(CELL, res))
+    assert not res["tt"]["ok"]
+    assert any(e.startswith("RESET check") for e in res["tt"]["errors"])
+
+
+def _testbench():
+    spec = CELLS[CELL]
+    ins, outs = spec.input_pins, spec.output_pins
+    L = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
+         f"  {CELL} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});",
+         "  integer errors = 0;", "  initial begin"]
+    for a_t, a_f, r in product((0, 1), repeat=3):
+        if a_t and a_f:
+            continue
+        st = {"A": None if not (a_t or a_f) else a_t, "RESET": r}
+        f = forced(spec, st)
+        L.append(f"    A_T = 1'b{a_t}; A_F = 1'b{a_f}; RESET = 1'b{r}; #5;")
+        for p, e in zip(outs, (f["Y"][0], f["Y"][1])):
+            L.append(f"    if ({p} !== 1'b{e}) begin errors = errors + 1; "
+                     f"$display(\"MISMATCH A_T={a_t} A_F={a_f} RESET={r}: {p}=%b\", {p}); end")
+    L += ["    if (errors == 0) $display(\"ALL_PASS\"); else $display(\"FAILED %0d\", errors);",
+          "    $finish;", "  end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def _run(model, tag):
+    WORK.mkdir(parents=True, exist_ok=True)
+    tb = WORK / f"tb_{tag}.v"
+    tb.write_text(_testbench())
+    exe = WORK / f"tb_{tag}.vvp"
+    subprocess.run(["iverilog", "-o", str(exe), str(model), str(tb)], check=True,
+                   capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+
+
+def test_verilog_model_reset():
+    model = ROOT / "lib" / "whetra_asd.v"
+    out = _run(model, "good")
+    assert "ALL_PASS" in out and "MISMATCH" not in out, out
+    bad = ignore_reset_in_model(model, WORK / "blind.v")
+    out = _run(bad, "bad")
+    assert "ALL_PASS" not in out and "MISMATCH" in out, out
+
+
+def test_liberty_reset_arcs():
+    text = (ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib").read_text()
+    cell = text[text.index(f"cell ({CELL})"):]
+    cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
+    for y in ("Y_T", "Y_F"):
+        pin = cell[cell.index(f"pin ({y})"):]
+        assert '& !RESET' in pin[:pin.index("timing")]
+        r = pin.index('related_pin : "RESET"')
+        assert "timing_sense : negative_unate" in pin[r:r + 120]

@@ -69,3 +69,20 @@ are joined by a Metal1 run at y = 2.37; C's two gates, adjacent across the break
 bar at y = 1.66 with its contact midway. The strip fits 16 sites; in 16 the output strips,
 pressed between the cell edge and X's climb, reach no Via1 point on both routing grids, so
 the cell takes 17.
+
+## asdc_rcell_1 (10 sites built; kit nor2b_1 x 2 = 10)
+The paper's R cell: each rail's output inverter becomes a NOR2 with RESET (two NMOS in
+parallel to VSS, two PMOS in series from VDD, RESET's at the supply end). Each rail's strip is
+`X |A| VSS/VDD |RESET| Y/p |X| VSS/Y`; the rails mirror so that their two RESET gates meet at
+one shared supply column and are joined there by a poly bar (the RESET pin's contact sits on
+it, on the column, where no Metal1 crosses the channel). The A inverters sit at the cell ends,
+each after a break in the PMOS row only (VDD beside Y's PMOS drain; the NMOS diffusion runs on
+through VSS):
+
+    N  X_T |A_T| VSS   VSS |X_T| Y_T |RST| VSS |RST| Y_F |X_F| VSS   VSS |A_F| X_F
+    P  X_T |A_T| VDD ! Y_T |X_T| p1  |RST| VDD |RST| p2  |X_F| Y_F ! VDD |A_F| X_F
+
+X joins its column through the channel and runs over the NMOS diffusion (y = 1.14) to the
+NOR's gate contact; Y jogs from its NMOS contact across its gate to its PMOS contact at
+y = 1.80. All Metal1, no Metal2. A 9-site form (one break) exists but needs RESET on Metal2
+across both Y jogs.

@@ -40,3 +40,9 @@ Extracted layout of every cell, simulated by ngspice at each corner of `asdlib/c
 | asdc_facarry_1 | tt15 (typ_1p50V_25C) | 1.50 | 25 | 0.1145 / 0.1980 | PASS | 0.1069 / 0.3381 | 0.1194 | 0.89 |
 | asdc_facarry_1 | ss15 (slow_1p35V_125C) | 1.35 | 125 | 0.1581 / 0.2883 | PASS | 0.1528 / 0.5046 | 0.1629 | 0.94 |
 | asdc_facarry_1 | ff15 (fast_1p65V_m40C) | 1.65 | -40 | 0.0857 / 0.1442 | PASS | 0.0771 / 0.2364 | 0.0894 | 0.86 |
+| asdc_rcell_1 | tt (typ_1p20V_25C) | 1.20 | 25 | 0.1442 / 0.1836 | PASS | 0.1484 / 0.1936 | 0.1648 | 0.90 |
+| asdc_rcell_1 | ss (slow_1p08V_125C) | 1.08 | 125 | 0.2156 / 0.2733 | PASS | 0.2225 / 0.2840 | 0.2415 | 0.92 |
+| asdc_rcell_1 | ff (fast_1p32V_m40C) | 1.32 | -40 | 0.0949 / 0.1313 | PASS | 0.1019 / 0.1397 | 0.1133 | 0.90 |
+| asdc_rcell_1 | tt15 (typ_1p50V_25C) | 1.50 | 25 | 0.0952 / 0.1355 | PASS | 0.1040 / 0.1435 | 0.1113 | 0.93 |
+| asdc_rcell_1 | ss15 (slow_1p35V_125C) | 1.35 | 125 | 0.1418 / 0.1896 | PASS | 0.1450 / 0.1989 | 0.1614 | 0.90 |
+| asdc_rcell_1 | ff15 (fast_1p65V_m40C) | 1.65 | -40 | 0.0625 / 0.1020 | PASS | 0.0728 / 0.1085 | 0.0786 | 0.93 |
