@@ -20,7 +20,9 @@ class CellSpec:
     extra_inputs: tuple[str, ...] = field(default=())   # single-rail inputs (RESET, CLK)
     drive: int = 1                  # output inverter fingers per rail (drive strength)
     bdd_order: tuple[str, ...] = field(default=())   # BDD variable order (default: inputs)
-    reset: str = ""                 # "null": RESET = 1 forces every output null (R cell)
+    reset: str = ""                 # "null": RESET = 1 forces every output null (R cell);
+                                    # "hold": also, with RESET = 0 the output keeps its valid
+                                    # value while the input returns to null (RREG)
 
     @property
     def ports(self) -> list[str]:
@@ -86,4 +88,12 @@ CELLS = {
         "ASD-CMOS R cell (null injector): Y = A while RESET = 0, Y = null while RESET = 1 "
         "(each rail's output inverter is a NOR2 with RESET)",
         extra_inputs=("RESET",), reset="null"),
+    "asdc_rreg_1": CellSpec(
+        "asdc_rreg_1", "asdc", ("A",), ("Y",), lambda a: (a,),
+        # both rails held in kit cells: a latch with reset per rail
+        ("sg13g2_dlhrq_1", "sg13g2_dlhrq_1"),
+        "ASD-CMOS RREG: RESET = 1 gives null; with RESET = 0, Y takes A's valid value and holds "
+        "it while A returns to null, until RESET rises (per rail an SR latch: X = NOR(A, Y), "
+        "Y = NOR(X, RESET))",
+        extra_inputs=("RESET",), reset="hold"),
 }

@@ -160,22 +160,51 @@ def cell_devices(cell: str) -> list[Device]:
     network and its dual PMOS network on the logic node X_<rail>, and the output inverter
     (`drive` parallel fingers: MNIT, MNIT2, ...). An R cell's output stage is a NOR2 of X and
     RESET instead (MNI/MNR in parallel to VSS, MPR from VDD in series with MPI): the paper's
-    R cell, its output inverter with RESET devices added."""
+    R cell, its output inverter with RESET devices added. An RREG's first stage is a NOR2 of
+    the input rail and its own output (X = NOR(A, Y)): with the output NOR2 an SR latch that A
+    sets and RESET clears."""
     spec = CELLS[cell]
-    if len(spec.outputs) != 1 or (spec.extra_inputs and spec.reset != "null"):
-        raise ValueError(f"{cell}: only single-output combinational cells and R cells are derived here")
+    if len(spec.outputs) != 1 or (spec.extra_inputs and spec.reset not in ("null", "hold")):
+        raise ValueError(f"{cell}: only single-output combinational cells, R cells and RREGs are derived here")
+    if spec.reset == "hold" and len(spec.inputs) != 1:
+        raise ValueError(f"{cell}: an RREG holds one dual-rail input")
     devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
     for pin, (n, p) in rail_networks(spec).items():
         rail = pin.split("_")[1]
         x = f"X_{rail}"
-        devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
-        devs += _devices(p, "pmos", rail, "VDD", x, names, counter)
+        if spec.reset == "hold":                    # X = NOR(A, Y): A sets, Y holds
+            a = f"{spec.inputs[0]}_{rail}"
+            counter["pmos"] += 1
+            q = f"P{counter['pmos']}"
+            # the input's PMOS at the supply end: while the latch holds (Y high) and the input
+            # returns to null, the node between the PMOS charges from VDD, not from X
+            devs += [Device(f"MN{rail}A", "nmos", a, x, "VSS"),
+                     Device(f"MN{rail}H", "nmos", pin, x, "VSS"),
+                     Device(f"MP{rail}A", "pmos", a, q, "VDD"),
+                     Device(f"MP{rail}H", "pmos", pin, x, q)]
+        else:
+            devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
+            devs += _devices(p, "pmos", rail, "VDD", x, names, counter)
         if spec.reset == "null":                    # output NOR2 with RESET: Y = !X & !RESET
             counter["pmos"] += 1
             q = f"P{counter['pmos']}"
             devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"),
                      Device(f"MNR{rail}", "nmos", "RESET", pin, "VSS"),
                      Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
+                     Device(f"MPI{rail}", "pmos", x, pin, q)]
+            continue
+        if spec.reset == "hold":
+            # the RREG's null edge is RESET's alone: its pull-down is two NMOS in series (slow,
+            # as an ASD null edge should be), its pull-up two PMOS in parallel (the RESET gates
+            # of the two come in pairs)
+            counter["pmos"] += 1
+            counter["nmos"] += 1
+            q, m = f"P{counter['pmos']}", f"N{counter['nmos']}"
+            devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"),
+                     Device(f"MNR{rail}", "nmos", "RESET", pin, m),
+                     Device(f"MNR{rail}2", "nmos", "RESET", m, "VSS"),
+                     Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
+                     Device(f"MPR{rail}2", "pmos", "RESET", q, "VDD"),
                      Device(f"MPI{rail}", "pmos", x, pin, q)]
             continue
         for k in range(1, spec.drive + 1):          # one pair per output-inverter finger

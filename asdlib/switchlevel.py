@@ -37,11 +37,13 @@ def _reach(start, edges):
     return seen
 
 
-def evaluate(devices, fixed: dict[str, str], vdd="VDD", vss="VSS") -> dict[str, str]:
-    """Resolve every node of the transistor list given fixed node levels ('0'/'1')."""
+def evaluate(devices, fixed: dict[str, str], vdd="VDD", vss="VSS", init=None) -> dict[str, str]:
+    """Resolve every node of the transistor list given fixed node levels ('0'/'1'); free
+    nodes start from `init` (a previous result: the state a latch holds), else unknown."""
     fixed = dict(fixed, **{vdd: "1", vss: "0"})
     nodes = {n for t in devices for n in (t.d, t.g, t.s)} | set(fixed)
-    val = {n: fixed.get(n, "X") for n in nodes}
+    init = init or {}
+    val = {n: fixed.get(n, init.get(n, "X")) for n in nodes}
     for _ in range(4 * len(nodes) + 4):
         sure, maybe = {}, {}
         for t in devices:
@@ -128,8 +130,38 @@ def truth_table(sub, spec: CellSpec):
     return rows
 
 
+def hold_sequence(v: int) -> list[tuple[dict, object]]:
+    """An RREG's check sequence for valid value v: [(state, expected Y)], each step starting
+    from the node values the step before left."""
+    n = NULL
+    return [({"A": n, "RESET": 1}, n), ({"A": n, "RESET": 0}, n), ({"A": v, "RESET": 0}, v),
+            ({"A": n, "RESET": 0}, v),            # holds while A returns to null
+            ({"A": n, "RESET": 1}, n), ({"A": v, "RESET": 1}, n),
+            ({"A": v, "RESET": 0}, v), ({"A": n, "RESET": 0}, v), ({"A": n, "RESET": 1}, n)]
+
+
+def check_hold(sub, spec: CellSpec) -> list[str]:
+    """Switch-level sequences of a holding cell (RREG); [] = pass."""
+    errs = []
+    for v in (0, 1):
+        val = None
+        for k, (st, want) in enumerate(hold_sequence(v)):
+            fixed = {"RESET": str(st["RESET"])}
+            fixed[f"{spec.inputs[0]}_T"], fixed[f"{spec.inputs[0]}_F"] = _rails(st["A"])
+            val = evaluate(sub.devices, fixed, init=val)
+            y = spec.outputs[0]
+            got = decode(val.get(f"{y}_T", "Z"), val.get(f"{y}_F", "Z"))
+            if got != want:
+                show = lambda x: "null" if x == NULL else x
+                errs.append(f"switch-level hold sequence {v} step {k} (A={show(st['A'])}, "
+                            f"RESET={st['RESET']}): expected {y}={show(want)}, got {show(got)}")
+    return errs
+
+
 def check(sub, spec: CellSpec) -> list[str]:
     """Mismatches between the netlist's switch-level behaviour and the spec; [] = pass."""
+    if spec.reset == "hold":
+        return check_hold(sub, spec)
     def show(d):
         return ",".join(f"{k}={'null' if v == NULL else v}" for k, v in d.items())
     def allowed(d):

@@ -830,4 +830,126 @@ MACRO asdc_rcell_1
   END
 END asdc_rcell_1
 
+MACRO asdc_rreg_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_rreg_1 0 0 ;
+  SIZE 7.2 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 1.575 1.215 1.785 ;
+        RECT 1.055 1.785 1.215 2.025 ;
+        RECT 1.215 1.815 1.405 2.025 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.985 1.575 6.145 1.815 ;
+        RECT 6.145 1.575 6.385 1.785 ;
+        RECT 5.735 1.815 6.145 2.025 ;
+    END
+  END A_F
+  PIN RESET
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7800 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.675 1.295 3.885 1.47 ;
+        RECT 3.52 1.47 3.885 1.575 ;
+        RECT 3.52 1.575 3.985 1.785 ;
+    END
+  END RESET
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4890 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.245 0.5 2.405 1.72 ;
+        RECT 2.405 0.695 2.505 0.985 ;
+        RECT 1.735 1.72 2.405 1.88 ;
+        RECT 1.735 1.88 1.895 3.15 ;
+        RECT 0.545 2.17 0.705 2.22 ;
+        RECT 0.545 2.22 1.735 2.38 ;
+        RECT 0.545 2.38 0.705 2.43 ;
+        RECT 1.155 2.38 1.365 2.545 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4890 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.795 0.5 4.955 1.72 ;
+        RECT 4.695 0.695 4.795 0.985 ;
+        RECT 4.795 1.72 5.305 1.88 ;
+        RECT 5.305 1.72 5.465 2.22 ;
+        RECT 6.495 2.17 6.655 2.43 ;
+        RECT 5.305 2.22 6.495 2.38 ;
+        RECT 5.305 2.38 5.465 3.15 ;
+        RECT 5.465 2.735 5.565 3.025 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.225 3.02 1.385 3.56 ;
+        RECT 2.755 3.02 2.915 3.56 ;
+        RECT 4.285 3.02 4.445 3.56 ;
+        RECT 5.815 3.02 5.975 3.56 ;
+        RECT 0 3.56 7.2 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0.205 0.22 0.365 0.76 ;
+        RECT 1.225 0.22 1.385 0.76 ;
+        RECT 3.265 0.22 3.425 0.91 ;
+        RECT 5.815 0.22 5.975 0.76 ;
+        RECT 6.835 0.22 6.995 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.715 0.5 0.875 1.06 ;
+      RECT 6.325 0.5 6.485 1.06 ;
+      RECT 1.905 1.01 2.065 1.27 ;
+      RECT 5.135 1.01 5.295 1.06 ;
+      RECT 0.205 1.06 1.905 1.22 ;
+      RECT 5.135 1.06 6.995 1.22 ;
+      RECT 0.205 1.22 0.365 3.28 ;
+      RECT 5.135 1.22 5.295 1.27 ;
+      RECT 6.835 1.22 6.995 3.28 ;
+      RECT 2.245 2.22 3.265 2.38 ;
+      RECT 3.265 2.22 3.425 3.15 ;
+      RECT 3.775 2.22 4.795 2.38 ;
+      RECT 4.795 2.22 4.955 3.15 ;
+      RECT 2.245 2.38 2.405 3.15 ;
+      RECT 3.775 2.38 3.935 3.15 ;
+  END
+END asdc_rreg_1
+
 END LIBRARY

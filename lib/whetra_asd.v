@@ -259,3 +259,33 @@ module asdc_rcell_1 (A_T, A_F, RESET, Y_T, Y_F);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module asdc_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input RESET;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = 2'bxx;
+  always @(A_T or A_F or RESET) begin
+    if (RESET === 1'b1) y = 2'b00;                      // RESET: null
+    else if (RESET !== 1'b0) y = 2'bxx;
+    else case ({A_T, A_F})
+      2'b10: y = 2'b10;                                  // set to 1
+      2'b01: y = 2'b01;                                  // set to 0
+      2'b00: y = y;                                      // null input: hold
+      default: y = 2'bxx;                                // {1,1} or unknown
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1377, 0.1377);
+    (RESET => Y_T) = (0.1573, 0.1573);
+    (A_F => Y_F) = (0.1377, 0.1377);
+    (RESET => Y_F) = (0.1575, 0.1575);
+  endspecify
+endmodule
+`endcelldefine

@@ -12,11 +12,16 @@ from asdlib.cells import CELLS
 from asdlib.corners import CORNERS
 from asdlib.char import config as K
 from asdlib.char import ngspice
-from asdlib.char.dualrail import NULL, rail_levels
+from asdlib.char.dualrail import NULL, forced, rail_levels
 from asdlib.char.netlist import instance, sim_copy, subckt_ports
 
 
 RUNS = BUILD / "char" / "runs"
+HOLD_INIT_NS = 0.5       # a holding cell's benches open with RESET high this long
+# the tables each kind of arc has: a latch's enable (set) only rises its output, a clear only falls it
+ARC_TABLES = {"combinational": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
+              "rising_edge": ("cell_rise", "rise_transition"),
+              "clear": ("cell_fall", "fall_transition")}
 
 
 def _workdir(root, cell, corner, name):
@@ -49,12 +54,18 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     base[arc["pin"].rsplit("_", 1)[0]] = NULL
     static = _levels_nodes(spec, base)
     neg = arc.get("sense") == "negative_unate"
+    kind = arc.get("kind", "combinational")
     rmax = K.full_ramp(max(slews))
-    t1 = 0.1
+    hold = spec.reset == "hold"
+    if hold and arc["pin"] != "RESET":
+        static["RESET"] = "rst"        # a latch starts from its reset state: RESET pulse first
+    t1 = 0.1 + (HOLD_INIT_NS if hold else 0.0)
     t2 = t1 + rmax + K.SETTLE_NS
     tstop = t2 + rmax + K.SETTLE_NS
     lines = [ngspice.header(corner, local, f"{cell} {corner} {name}"),
              f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
+    if hold:
+        lines.append(f"vrst rst 0 PWL(0 {vdd} {HOLD_INIT_NS / 2}n {vdd} {HOLD_INIT_NS * 0.7}n 0)")
     meas, pts = [], []
     lo, mid, hi = K.SLEW_LO * vdd, K.DELAY_TH * vdd, K.SLEW_HI * vdd
     for i, s in enumerate(slews):
@@ -94,12 +105,15 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
         vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
         if neg:
             vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
+        if kind == "rising_edge":
+            ve = vdd - ve                     # a latch holds its value after the input leaves
         if vs < 0.98 * vdd or ve > 0.02 * vdd:
             raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
         for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
                          ("cf", "cell_fall"), ("ft", "fall_transition")):
-            tabs[tab][i][j] = ngspice.need(vals, f"{key}{k}", where) * 1e9
-    return tabs
+            if tab in ARC_TABLES[kind]:
+                tabs[tab][i][j] = ngspice.need(vals, f"{key}{k}", where) * 1e9
+    return {t: v for t, v in tabs.items() if t in ARC_TABLES[kind]}
 
 
 def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=RUNS) -> dict:
@@ -143,8 +157,14 @@ def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS)
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, work / f"{cell}.spice")
     lines = [ngspice.header(corner, local, f"{cell} {corner} leakage"), f"vhi vhi 0 {vdd}"]
+    hold = spec.reset == "hold"
     for k, st in enumerate(states):
         nodes = _nodes(spec, k, _levels_nodes(spec, st))
+        if hold:      # a latch's DC state: guide the solver to the outputs the state forces
+            f = forced(spec, st)
+            lines.append(".nodeset " + " ".join(
+                f"v({nodes[f'{y}_{r}']})={vdd * f[y]['TF'.index(r)]:g}"
+                for y in spec.outputs for r in "TF"))
         nodes["VDD"] = f"vdd{k}"
         lines += [f"vdd{k} vdd{k} 0 {vdd}", instance(f"X{k}", cell, ports, nodes),
                   f".meas tran i{k} FIND i(vdd{k}) AT=2n"]

@@ -6,6 +6,9 @@ become (early evaluation, as the monotone rail networks do); null inputs leave i
 A cell with RESET (CellSpec.reset == "null", the R cell): a state may carry RESET (0 or 1,
 default 0); RESET = 1 forces every output null. Its timing arcs add RESET -> each output
 rail, negative unate (RESET rising clears the rail, falling lets it evaluate again).
+A holding cell (reset == "hold", the RREG) forces the same outputs from its reset state; its
+input arcs are latch enables (rising_edge, rise only: the output holds when the input
+returns to null) and its RESET arcs clears.
 """
 from itertools import combinations, product
 
@@ -16,7 +19,7 @@ NULL = None
 
 def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
     """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None[, RESET: 0 | 1]}."""
-    if spec.reset == "null" and state.get("RESET"):
+    if spec.reset and state.get("RESET"):
         return {y: (0, 0) for y in spec.outputs}
     free = [n for n in spec.inputs if state[n] is NULL]
     vals = []
@@ -92,17 +95,22 @@ def arcs(spec: CellSpec) -> list[dict]:
                                 forced(spec, on_state)[y]["TF".index(r)]:
                             found.append(dict(out=f"{y}_{r}", pin=f"{n}_{s}", side=side))
                             break
-    if spec.reset == "null":
+    if spec.reset == "hold":          # an RREG: its input sets the latch, RESET clears it
+        found = [dict(a, kind="rising_edge") for a in found]
+    if spec.reset:
         for y in spec.outputs:
             for r in "TF":
                 k = "TF".index(r)
                 side = next(ins for ins, _ in spec.valid_vectors()
                             if forced(spec, ins)[y][k])
-                found.append(dict(out=f"{y}_{r}", pin="RESET", side=side, sense="negative_unate"))
+                found.append(dict(out=f"{y}_{r}", pin="RESET", side=side, sense="negative_unate",
+                                  kind="clear" if spec.reset == "hold" else "combinational"))
     return found
 
 
 def output_function(spec: CellSpec, pin: str) -> str:
     """Liberty function of an output rail: its rail function, and !RESET where RESET clears."""
+    if spec.reset == "hold":
+        return f"IQ_{pin}"            # the latch state (asdlib.char.liberty writes its group)
     f = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))
     return f"({f}) & !RESET" if spec.reset == "null" else f

@@ -5,7 +5,9 @@ load); the right output rail must rise above 0.9 VDD, the other stay below 0.1 V
 below 0.1 VDD at null. Rise (evaluation) and fall (null) delays are measured 50 %-50 %; a corner
 passes only if its worst rise is shorter than its worst fall. A cell with RESET (R cell) is
 also driven through RESET for every valid vector: RESET rising with the inputs still valid must
-bring the output null within K.RESET_NULL_MAX_NS and keep it null. One ngspice run per corner,
+bring the output null within K.RESET_NULL_MAX_NS and keep it null. A holding cell (RREG)
+instead runs RESET low -> valid -> null (it must hold) -> RESET high (null within
+K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. One ngspice run per corner,
 corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
@@ -97,8 +99,94 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     return "\n".join(lines), (sched, resets)
 
 
+def build_hold_deck(cell: str, netlist: Path, corner: str, workdir: Path):
+    """Deck of a holding cell (RREG) and its schedule [(inputs, outputs, trf, tv, tn, tr, tend)]:
+    per valid vector RESET falls with the inputs null (outputs stay null), the inputs go
+    valid (the output evaluates), return to null (it must hold), then RESET rises (null)."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, workdir / f"{cell}.spice")
+    ramp = K.full_ramp(K.FUNC_SLEW_NS)
+    period = 3 * K.SETTLE_NS
+    sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
+    waves["RESET"] = [(0.0, vdd)]
+    for k, (ins, outs) in enumerate(spec.valid_vectors()):
+        t0 = k * period
+        trf, tv = t0 + 0.5, t0 + 0.5 + K.SETTLE_NS / 2
+        tn, tr = tv + K.SETTLE_NS / 2, tv + K.SETTLE_NS
+        sched.append((ins, outs, trf, tv, tn, tr, t0 + period))
+        waves["RESET"] += [(trf, vdd), (trf + ramp, 0), (tr, 0), (tr + ramp, vdd)]
+        for n, v in ins.items():
+            for rail, level in zip("TF", spec.rails(v)):
+                if level:
+                    waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+    tstop = len(sched) * period
+    nodes = {p: f"in_{p}" for p in spec.input_pins}
+    nodes.update({p: f"out_{p}" for p in spec.output_pins})
+    nodes.update(VDD="vdd", VSS="0")
+    lines = [ngspice.header(corner, local, f"functional (hold) {cell} {corner}"),
+             f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
+    lines += [f"v_{p} in_{p} 0 {_pwl(waves[p])}" for p in spec.input_pins]
+    lines += [f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p" for p in spec.output_pins]
+    half = vdd * K.DELAY_TH
+    for k, (ins, outs, trf, tv, tn, tr, tend) in enumerate(sched):
+        for y, val in outs.items():
+            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
+            lines += [
+                f".meas tran pre_{k}_{hi} MAX v(out_{hi}) FROM={trf}n TO={tv}n",
+                f".meas tran dr_{k}_{hi} TRIG AT={tv + ramp / 2}n TARG v(out_{hi}) VAL={half} TD={tv}n RISE=1",
+                f".meas tran held_{k}_{hi} MIN v(out_{hi}) FROM={tn}n TO={tr}n",
+                f".meas tran df_{k}_{hi} TRIG AT={tr + ramp / 2}n TARG v(out_{hi}) VAL={half} TD={tr}n FALL=1",
+                f".meas tran post_{k}_{hi} MAX v(out_{hi}) FROM={tr + K.RESET_NULL_MAX_NS}n TO={tend}n",
+                f".meas tran vlo_{k}_{lo} MAX v(out_{lo}) FROM={trf}n TO={tend}n",
+            ]
+    lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
+    return "\n".join(lines), sched
+
+
+def check_hold_corner(cell: str, netlist: str, corner: str) -> dict:
+    """One corner of a holding cell: evaluate, hold while the input is null, RESET -> null."""
+    work = BUILD / "char" / "functional" / cell / corner
+    deck, sched = build_hold_deck(cell, Path(netlist), corner, work)
+    vals = ngspice.run(deck, work, "functional")
+    vdd = CORNERS[corner].vdd
+    rows, errors = [], []
+    g = lambda key: vals.get(key.lower())
+    for k, (ins, outs, *_t) in enumerate(sched):
+        vec = " ".join(f"{n}={v}" for n, v in ins.items())
+        for y, val in outs.items():
+            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
+            pre, held, post = g(f"pre_{k}_{hi}"), g(f"held_{k}_{hi}"), g(f"post_{k}_{hi}")
+            dr, df, vlo = g(f"dr_{k}_{hi}"), g(f"df_{k}_{hi}"), g(f"vlo_{k}_{lo}")
+            dr, df = (d if d is not None and d < K.SETTLE_NS * 1e-9 else None for d in (dr, df))
+            rows.append(dict(vector=vec, rail=hi, vhi=held, vlo=vlo, rise=dr, fall=df))
+            if pre is None or pre > K.FUNC_LOW * vdd:
+                errors.append(f"{vec}: {hi} not null after RESET falls with the inputs null ({pre})")
+            if held is None or held < K.FUNC_HIGH * vdd:
+                errors.append(f"{vec}: {hi} does not evaluate and hold while the input is null ({held})")
+            if vlo is None or vlo > K.FUNC_LOW * vdd:
+                errors.append(f"{vec}: {lo} does not stay below {K.FUNC_LOW} VDD ({vlo})")
+            if df is None or df > K.RESET_NULL_MAX_NS * 1e-9:
+                errors.append(f"RESET check {vec}: {hi} not null within {K.RESET_NULL_MAX_NS} ns "
+                              f"of RESET rising ({df})")
+            if post is None or post > K.FUNC_LOW * vdd:
+                errors.append(f"RESET check {vec}: {hi} does not stay null after RESET ({post})")
+            if dr is None:
+                errors.append(f"{vec}: {hi} rise delay not measurable")
+    rises = [r["rise"] for r in rows if r["rise"] is not None]
+    falls = [r["fall"] for r in rows if r["fall"] is not None]
+    wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
+    if wr is not None and wf is not None and not wr < wf:
+        errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
+    return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
+                reset_to_null=wf, ok=not errors)
+
+
 def check_corner(cell: str, netlist: str, corner: str) -> dict:
     """Simulate one corner; return rows, worst delays, errors and ok."""
+    if CELLS[cell].reset == "hold":
+        return check_hold_corner(cell, netlist, corner)
     work = BUILD / "char" / "functional" / cell / corner
     deck, (sched, resets) = build_deck(cell, Path(netlist), corner, work)
     vals = ngspice.run(deck, work, "functional")

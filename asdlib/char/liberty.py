@@ -31,7 +31,8 @@ def leak_states(spec):
     """Leakage states: every valid vector, then all-null (RESET low), then, where RESET
     exists, every valid vector with RESET high."""
     states = [ins for ins, _ in spec.valid_vectors()]
-    states += [{n: None for n in spec.inputs}]
+    # all-null: RESET high for a holding cell (with RESET low it keeps whatever it held)
+    states += [dict({n: None for n in spec.inputs}, **({"RESET": 1} if spec.reset == "hold" else {}))]
     if spec.reset:
         states += [dict(ins, RESET=1) for ins, _ in spec.valid_vectors()]
     return states
@@ -155,6 +156,13 @@ def _cell(cell, d) -> list[str]:
     for st, lk in zip(leak_states(spec), leaks):
         out += ["    leakage_power () {", f"      value : {_f(lk, 3)};",
                 f'      when : "{when(spec, st)}";', '      related_pg_pin : "VDD";', "    }"]
+    if spec.reset == "hold":          # per output rail an SR latch: its input sets, RESET clears
+        for pin in spec.output_pins:
+            a = next(x["pin"] for x in d["arcs"] if x["out"] == pin and x["pin"] != "RESET")
+            # the input rail enables and sets it (data = the rail: it is high while enabling),
+            # RESET clears it: exactly the SR latch, in the form OpenROAD's power analysis takes
+            out += [f"    latch (IQ_{pin}, IQN_{pin}) {{", f'      enable : "{a}";',
+                    f'      data_in : "{a}";', '      clear : "RESET";', "    }"]
     out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;",
             "    }", "    pg_pin (VSS) {", "      voltage_name : VSS;",
             "      pg_type : primary_ground;", "    }"]
@@ -178,9 +186,10 @@ def _cell(cell, d) -> list[str]:
                 continue
             out += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                     f"        timing_sense : {arc.get('sense', 'positive_unate')};",
-                    "        timing_type : combinational;"]
+                    f"        timing_type : {arc.get('kind', 'combinational')};"]
             for kind in TABLES:
-                out += _table(kind, arc["tables"][kind])
+                if kind in arc["tables"]:
+                    out += _table(kind, arc["tables"][kind])
             out.append("      }")
         out.append("    }")
     out.append("  }")

@@ -59,10 +59,18 @@ def cell_arcs(lib, cell: str):
     for p in c.find("pin"):
         for t in p.find("timing"):
             rel = t.attrs["related_pin"]
-            r = lookup(libread.table(lib, cell, p.args[0], rel, "cell_rise"), SLEW, LOAD)
-            f = lookup(libread.table(lib, cell, p.args[0], rel, "cell_fall"), SLEW, LOAD)
-            arcs.append((rel, p.args[0], r, f))
+            # a latch's enable / clear arc has one edge only (None for the other); timing
+            # checks (setup, hold: no cell_rise / cell_fall) are not delay arcs
+            r, f = (lookup(libread.table(lib, cell, p.args[0], rel, k), SLEW, LOAD)
+                    if t.find(k) else None for k in ("cell_rise", "cell_fall"))
+            if r is not None or f is not None:
+                arcs.append((rel, p.args[0], r, f))
     return arcs
+
+
+def _worst(vals):
+    vals = [v for v in vals if v is not None]
+    return max(vals) if vals else None
 
 
 def cell_scalars(lib, cell: str):
@@ -111,9 +119,9 @@ def summary(cell: str, corners=CI_CORNERS, func_dirs=(FUNC_DIR,)) -> dict:
         out["corners"][c] = {
             "func_worst_rise": func[c]["worst_rise"], "func_worst_fall": func[c]["worst_fall"],
             "func_ok": func[c]["ok"], "reset_to_null": func[c].get("reset_to_null"),
-            "rise": max(a[2] for a in arcs), "fall": max(a[3] for a in arcs),
+            "rise": _worst(a[2] for a in arcs), "fall": _worst(a[3] for a in arcs),
             "arcs": arcs, "leak": leak, "caps": caps, "area": area,
-            "kit_worst": max(max(a[3], a[4]) for a in kit["arcs"]), "kit": kit}
+            "kit_worst": _worst(v for a in kit["arcs"] for v in (a[3], a[4])), "kit": kit}
     return out
 
 
@@ -130,7 +138,16 @@ def render(s: dict) -> str:
     for vin, vout in spec.valid_vectors():
         L.append("| " + " | ".join(str(vin[i]) for i in spec.inputs) + " | "
                  + " | ".join(str(vout[o]) for o in spec.outputs) + " |")
-    L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation."]
+    if spec.reset == "hold":
+        L += ["", f"The table is the value Y takes when {ins} turns valid with RESET = 0; Y then "
+              f"holds it while {ins} returns to null, until RESET rises. RESET = 1 gives null. "
+              "RESET rising -> output null, measured on the extracted layout (stated limit "
+              f"{K.RESET_NULL_MAX_NS} ns): "
+              + ", ".join(f"{c} {d['reset_to_null'] * 1e9:.4f} ns" for c, d in s["corners"].items()
+                          if d.get("reset_to_null") is not None)
+              + ". Worst fall = that RESET-driven null edge."]
+    else:
+        L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation."]
     if spec.reset == "null":
         L += ["RESET = 1 gives every output null whatever the inputs hold; RESET = 0 passes the "
               "function. RESET rising (inputs valid) -> output null, measured on the extracted "
@@ -160,7 +177,7 @@ def render(s: dict) -> str:
           "Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %.",
           "", "### Arcs (tt)", "| from | to | rise ns | fall ns |", "|---|---|---|---|"]
     for rel, out, r, f in s["corners"]["tt"]["arcs"]:
-        L.append(f"| {rel} | {out} | {r:.4f} | {f:.4f} |")
+        L.append(f"| {rel} | {out} | " + " | ".join("-" if v is None else f"{v:.4f}" for v in (r, f)) + " |")
     L += ["", "## Layout", f"`build/png/{s['cell']}.png` (made by `make datasheets`, not committed).", ""]
     return "\n".join(L)
 

@@ -3,7 +3,8 @@
 From asdlib.cells (function, pins) and the tt Liberty file (specify delays: the table value at
 the middle index, rise from cell_rise, fall from cell_fall). Model: null in -> null out,
 any {1,1} or unknown input -> x on both output rails, valid in -> the right rails (with the
-early evaluation of the monotone rail networks, see asdlib.char.dualrail).
+early evaluation of the monotone rail networks, see asdlib.char.dualrail); an RREG keeps its
+valid value while its input is null, until RESET.
 CLI: python -m asdlib.views.verilog [--lib PATH] [--out PATH]
 """
 import argparse
@@ -30,14 +31,44 @@ def specify_delays(lib, cell) -> list[tuple[str, str, float, float]]:
     for pin in c[0].find("pin"):
         for t in pin.find("timing"):
             rel = t.attrs["related_pin"]
-            r = libread.table(lib, cell, pin.args[0], rel, "cell_rise")[2][K.MID][K.MID]
-            f = libread.table(lib, cell, pin.args[0], rel, "cell_fall")[2][K.MID][K.MID]
+            kinds = [k for k in ("cell_rise", "cell_fall") if t.find(k)]
+            # a latch's enable arc has only a rise table, its clear arc only a fall table:
+            # the missing edge takes the one the arc has
+            r, f = (libread.table(lib, cell, pin.args[0], rel, kinds[0] if k not in kinds else k)
+                    [2][K.MID][K.MID] for k in ("cell_rise", "cell_fall"))
             out.append((rel, pin.args[0], r, f))
     return out
 
 
+def hold_module(cell: str, delays) -> str:
+    """A holding cell (RREG): RESET = 1 -> null; RESET = 0: a valid input sets the output
+    rails, a null input keeps them; {1,1} or an unknown input or RESET -> x."""
+    spec = CELLS[cell]
+    a, y = spec.inputs[0], spec.outputs[0]
+    ins, outs = spec.input_pins, spec.output_pins
+    lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
+    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines += [f"  reg [1:0] y;   // {{{y}_T, {y}_F}}", "  initial y = 2'bxx;",
+              f"  always @({a}_T or {a}_F or RESET) begin",
+              "    if (RESET === 1'b1) y = 2'b00;                      // RESET: null",
+              "    else if (RESET !== 1'b0) y = 2'bxx;",
+              f"    else case ({{{a}_T, {a}_F}})",
+              "      2'b10: y = 2'b10;                                  // set to 1",
+              "      2'b01: y = 2'b01;                                  // set to 0",
+              "      2'b00: y = y;                                      // null input: hold",
+              "      default: y = 2'bxx;                                // {1,1} or unknown",
+              "    endcase", "  end",
+              f"  assign {y}_T = y[1];", f"  assign {y}_F = y[0];", "  specify"]
+    for rel, out, r, f in delays:
+        lines.append(f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
 def module(cell: str, delays) -> str:
     spec = CELLS[cell]
+    if spec.reset == "hold":
+        return hold_module(cell, delays)
     ins, outs = spec.input_pins, spec.output_pins
     w_in = len(ins)
     lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]

@@ -1,13 +1,17 @@
-"""Damaged copies of the R cell (asdc_rcell_1), made at test time from the real views:
+"""Damaged copies of the R cell (asdc_rcell_1) and the RREG (asdc_rreg_1), made at test time
+from the real views:
 - drop_reset_pulldowns: a netlist (CDL or extracted) without the NMOS devices gated by RESET,
   so RESET can no longer pull the outputs null (switch-level and the functional RESET check
-  must fail);
+  must fail; for the RREG: null never appears at its output);
 - ignore_reset_in_model: a Verilog library whose R-cell model reads RESET as constant 0
-  (the model testbench must fail).
+  (the model testbench must fail);
+- forget_hold_in_model: a Verilog library whose RREG model follows a null input instead of
+  holding (the model testbench must fail).
 """
 from pathlib import Path
 
 CELL = "asdc_rcell_1"
+RREG = "asdc_rreg_1"
 
 
 def drop_reset_pulldowns(netlist: Path, out: Path) -> Path:
@@ -38,4 +42,16 @@ def ignore_reset_in_model(verilog: Path, out: Path) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text.replace(old, "case ({A_T, A_F, 1'b0})"))
+    return out
+
+
+def forget_hold_in_model(verilog: Path, out: Path) -> Path:
+    """Copy of the Verilog library whose RREG model outputs null on a null input."""
+    text = Path(verilog).read_text()
+    old = "2'b00: y = y;"
+    if old not in text:
+        raise ValueError("recipe did not find the RREG's hold")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text.replace(old, "2'b00: y = 2'b00;"))
     return out

@@ -1,0 +1,91 @@
+"""The RREG (asdc_rreg_1) through RESET and hold: its committed CDL at switch level (hold
+sequences), its extracted layout in ngspice (evaluates, holds while the input is null, RESET
+rising gives null within the stated time), its Verilog model in Icarus and its Liberty latch
+groups; the damaged copies (RESET pull-downs removed: null never appears at the output; a
+model that forgets its value) must fail."""
+import subprocess
+
+import pytest
+
+from asdlib import BUILD, ROOT
+from asdlib import netlist, switchlevel
+from asdlib.cells import CELLS
+from asdlib.char import functional
+from asdlib.char.netlist import PEX_DIR
+from conftest import make_target
+from cases.reset_damage import RREG, drop_reset_pulldowns, forget_hold_in_model
+
+WORK = BUILD / "char" / "test_rreg"
+
+
+def test_switch_level_hold():
+    spec = CELLS[RREG]
+    assert switchlevel.check(netlist.read(netlist.committed_cdl(RREG)), spec) == []
+    bad = drop_reset_pulldowns(netlist.committed_cdl(RREG), WORK / "no_reset.cdl")
+    errs = switchlevel.check(netlist.read(bad), spec)
+    assert errs and any("RESET=1" in e for e in errs), errs
+
+
+@pytest.fixture(scope="module")
+def pex():
+    return make_target(PEX_DIR / f"{RREG}.spice")
+
+
+def test_functional_hold_passes(pex):
+    res = functional.check(RREG, pex)
+    print(functional.report(RREG, res))
+    assert all(r["ok"] for r in res.values())
+
+
+def test_functional_fails_without_reset_pulldowns(pex):
+    """The RREG with its RESET devices removed: null never appears at its output."""
+    bad = drop_reset_pulldowns(pex, WORK / "no_reset" / f"{RREG}.spice")
+    res = functional.check(RREG, bad, corners=("tt",))
+    print(functional.report(RREG, res))
+    assert not res["tt"]["ok"]
+    assert any(e.startswith("RESET check") for e in res["tt"]["errors"])
+
+
+# (A_T, A_F, RESET) steps and the {Y_T, Y_F} expected after each
+SEQUENCE = [((0, 0, 1), "00"), ((0, 0, 0), "00"), ((1, 0, 0), "10"), ((0, 0, 0), "10"),
+            ((0, 0, 1), "00"), ((0, 1, 1), "00"), ((0, 1, 0), "01"), ((0, 0, 0), "01"),
+            ((1, 1, 0), "xx"), ((0, 0, 1), "00")]
+
+
+def _run(model, tag):
+    WORK.mkdir(parents=True, exist_ok=True)
+    L = ["`timescale 1ns/1ps", "module tb;", "  reg A_T, A_F, RESET;", "  wire Y_T, Y_F;",
+         f"  {RREG} dut (.A_T(A_T), .A_F(A_F), .RESET(RESET), .Y_T(Y_T), .Y_F(Y_F));",
+         "  integer errors = 0;", "  initial begin"]
+    for k, ((t, f, r), exp) in enumerate(SEQUENCE):
+        L.append(f"    A_T = 1'b{t}; A_F = 1'b{f}; RESET = 1'b{r}; #5;")
+        L.append(f"    if ({{Y_T, Y_F}} !== 2'b{exp}) begin errors = errors + 1; "
+                 f"$display(\"MISMATCH step {k}: %b%b expected {exp}\", Y_T, Y_F); end")
+    L += ["    if (errors == 0) $display(\"ALL_PASS\"); else $display(\"FAILED %0d\", errors);",
+          "    $finish;", "  end", "endmodule", ""]
+    tb = WORK / f"tb_{tag}.v"
+    tb.write_text("\n".join(L))
+    exe = WORK / f"tb_{tag}.vvp"
+    subprocess.run(["iverilog", "-o", str(exe), str(model), str(tb)], check=True,
+                   capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+
+
+def test_verilog_model_holds():
+    model = ROOT / "lib" / "whetra_asd.v"
+    out = _run(model, "good")
+    assert "ALL_PASS" in out and "MISMATCH" not in out, out
+    out = _run(forget_hold_in_model(model, WORK / "forgets.v"), "bad")
+    assert "ALL_PASS" not in out and "MISMATCH" in out, out
+
+
+def test_liberty_latch_groups():
+    text = (ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib").read_text()
+    cell = text[text.index(f"cell ({RREG})"):]
+    for y, a in (("Y_T", "A_T"), ("Y_F", "A_F")):
+        g = cell[cell.index(f"latch (IQ_{y}, IQN_{y})"):]
+        g = g[:g.index("}")]
+        assert f'enable : "{a}";' in g and f'data_in : "{a}";' in g and 'clear : "RESET";' in g
+        pin = cell[cell.index(f"pin ({y})"):]
+        assert f'function : "IQ_{y}";' in pin[:200]
+        assert "timing_type : rising_edge;" in pin and "timing_type : clear;" in pin

@@ -86,3 +86,19 @@ X joins its column through the channel and runs over the NMOS diffusion (y = 1.1
 NOR's gate contact; Y jogs from its NMOS contact across its gate to its PMOS contact at
 y = 1.80. All Metal1, no Metal2. A 9-site form (one break) exists but needs RESET on Metal2
 across both Y jogs.
+
+## asdc_rreg_1 (15 sites built; kit dlhrq_1 x 2 = 30)
+Per rail an SR latch: X = NOR(A, Y) (A sets it; the input's PMOS at the supply end, so no
+charge from between the PMOS reaches X while the latch holds and A returns to null), and
+Y = NOR(X, RESET) with RESET's pull-down as two NMOS in series and its pull-up as two PMOS
+in parallel. The series pair makes the RESET-driven null edge slower than the evaluation
+rise (with one RESET NMOS the null edge was the faster one); the parallel PMOS pair gives
+the four RESET gates of the two rails, side by side in the middle, joined by one poly bar:
+
+    N  VSS |Y_T| X_T |A_T| VSS   VSS |X_T| Y_T |RST| n1 |RST| VSS   VSS |RST| n2 |RST| Y_F |X_F| VSS   VSS |A_F| X_F |Y_F| VSS
+    P  X_T |Y_T| p1  |A_T| VDD ! Y_T |X_T| P2  |RST| VDD|RST| P2  ! P4  |RST| VDD|RST| P4  |X_F| Y_F ! VDD |A_F| p3  |Y_F| X_F
+
+X runs over the NMOS diffusion (y = 1.14) from its PMOS contact (down its column) through its
+NMOS contact to the output gate; Y jogs at y = 1.80 and returns at y = 2.30 to the hold gate;
+P2 / P4 join their two contacts at y = 2.30 under the VDD contact between them (one contact
+at the row top). RESET's contact sits on the bar in the middle break. All Metal1.
