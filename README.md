@@ -30,6 +30,13 @@ by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS),
 `docs/reports/corners.md`. CI checks the committed corner Liberty files (STA-clean, stated
 voltage and temperature) but does not re-characterise them.
 
+Cells with RESET (`CellSpec.reset` in `asdlib/cells.py`): the R cell (`"null"`: RESET = 1 forces
+null) and the RREG (`"hold"`: an SR latch per rail that the input sets and RESET clears).
+Their sign-off adds RESET: switch-level states (and hold sequences), a functional RESET
+check on the extracted layout (null within `RESET_NULL_MAX_NS` of `asdlib/char/config.py`,
+held), negative-unate RESET arcs in Liberty (the RREG as latch groups), and Verilog models
+with RESET (the RREG's holds).
+
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
 BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.

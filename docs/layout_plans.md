@@ -33,6 +33,22 @@ order of preference:
 A_F's pin then needs room of its own between P1 and P2 on the top row: about 0.27 um more
 break, i.e. 16 sites.
 
+Row budget, worked again after the facarry, R cell and RREG (not built yet). With the
+X-node pattern those cells use (X over the NMOS diffusion at y = 1.14, X's PMOS side under
+the PMOS contacts at y = 2.76, both down the inverter's supply column), the channel holds
+Metal1 from y = 1.40 to 2.50. Each rail's network is a 4-cycle, so the two rails can be
+nested about the middle (true rail `x y B_F A_T`, false rail `A_T B_F y x`): the innermost
+pair joins by a poly bar with its contact at the junction (y >= 1.60: Cnt.e to the 0.90 um
+NMOS), the other three inputs need one Metal1 run each across the middle, each 0.39 um above
+the last (a GatePad's Metal1 is 0.26 um tall), so the top run lands at 2.77, above 2.50.
+Found so far: (a) a gate contact with its Metal1 end caps left / right (0.16 um tall, as
+Metal1 runs are) brings the pitch to 0.34 and the rows to 1.60 / 1.94 / 2.28 / 2.62, which
+fits only if X's PMOS side leaves the channel (a Metal2 jumper on X's column, which must not
+cross an input's Metal2); (b) an input on Metal2 blocks pin access of the others within
+M2.b of its line. A 13-site single strip exists (8 network gates with NMOS and PMOS of
+different rails paired on one gate column, then one break and the two inverters) but puts
+X_T's inverter at the far end of the strip; its wiring is harder still.
+
 ## asdc_ao21_1 (13 sites built; kit a21o_1 + a21oi_1 = 12)
 With the BDD variable order C, A, B (not A, B, C) each rail uses only its own rail's inputs:
 X_T = NOT(C_T + A_T B_T), X_F = NOT(C_F (A_F + B_F)), so no input crosses between the
