@@ -1,50 +1,15 @@
-"""The R cell (asdc_rcell_1) through RESET: its committed CDL at switch level, its extracted
-layout in ngspice (RESET rising with the inputs valid forces null within the stated time and
-holds it) and its Verilog model in Icarus (RESET = 1 gives null for every input state), each
-also on a damaged copy without the RESET pull-downs (or a model blind to RESET) that must fail."""
+"""The R cell's (asdc_rcell_1) views through RESET: its Verilog model in Icarus (RESET = 1
+gives null for every input state; a model blind to RESET must fail) and its Liberty RESET
+arcs. Switch level and ngspice through RESET: tests/test_reset_cells.py."""
 import subprocess
 from itertools import product
 
-import pytest
-
 from asdlib import BUILD, ROOT
-from asdlib import netlist, switchlevel
 from asdlib.cells import CELLS
-from asdlib.char import functional
 from asdlib.char.dualrail import forced
-from asdlib.char.netlist import PEX_DIR
-from conftest import make_target
-from cases.reset_damage import CELL, drop_reset_pulldowns, ignore_reset_in_model
+from cases.reset_damage import CELL, ignore_reset_in_model
 
 WORK = BUILD / "char" / "test_rcell"
-
-
-def test_switch_level_reset():
-    spec = CELLS[CELL]
-    assert switchlevel.check(netlist.read(netlist.committed_cdl(CELL)), spec) == []
-    bad = drop_reset_pulldowns(netlist.committed_cdl(CELL), WORK / "no_reset.cdl")
-    errs = switchlevel.check(netlist.read(bad), spec)
-    assert errs and all("RESET=1" in e for e in errs), errs
-
-
-@pytest.fixture(scope="module")
-def pex():
-    return make_target(PEX_DIR / f"{CELL}.spice")
-
-
-def test_functional_reset_passes(pex):
-    res = functional.check(CELL, pex)
-    print(functional.report(CELL, res))
-    assert all(r["ok"] for r in res.values())
-    assert all(r["reset_to_null"] is not None for r in res.values())
-
-
-def test_functional_reset_fails_without_pulldowns(pex):
-    bad = drop_reset_pulldowns(pex, WORK / "no_reset" / f"{CELL}.spice")
-    res = functional.check(CELL, bad, corners=("tt",))
-    print(functional.report(CELL, res))
-    assert not res["tt"]["ok"]
-    assert any(e.startswith("RESET check") for e in res["tt"]["errors"])
 
 
 def _testbench():

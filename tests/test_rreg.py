@@ -1,49 +1,12 @@
-"""The RREG (asdc_rreg_1) through RESET and hold: its committed CDL at switch level (hold
-sequences), its extracted layout in ngspice (evaluates, holds while the input is null, RESET
-rising gives null within the stated time), its Verilog model in Icarus and its Liberty latch
-groups; the damaged copies (RESET pull-downs removed: null never appears at the output; a
-model that forgets its value) must fail."""
+"""The RREG's (asdc_rreg_1) views: its Verilog model in Icarus (holds while the input is null,
+RESET gives null; a model that forgets its value must fail) and its Liberty latch groups.
+Switch level and ngspice through RESET and hold: tests/test_reset_cells.py."""
 import subprocess
 
-import pytest
-
 from asdlib import BUILD, ROOT
-from asdlib import netlist, switchlevel
-from asdlib.cells import CELLS
-from asdlib.char import functional
-from asdlib.char.netlist import PEX_DIR
-from conftest import make_target
-from cases.reset_damage import RREG, drop_reset_pulldowns, forget_hold_in_model
+from cases.reset_damage import RREG, forget_hold_in_model
 
 WORK = BUILD / "char" / "test_rreg"
-
-
-def test_switch_level_hold():
-    spec = CELLS[RREG]
-    assert switchlevel.check(netlist.read(netlist.committed_cdl(RREG)), spec) == []
-    bad = drop_reset_pulldowns(netlist.committed_cdl(RREG), WORK / "no_reset.cdl")
-    errs = switchlevel.check(netlist.read(bad), spec)
-    assert errs and any("RESET=1" in e for e in errs), errs
-
-
-@pytest.fixture(scope="module")
-def pex():
-    return make_target(PEX_DIR / f"{RREG}.spice")
-
-
-def test_functional_hold_passes(pex):
-    res = functional.check(RREG, pex)
-    print(functional.report(RREG, res))
-    assert all(r["ok"] for r in res.values())
-
-
-def test_functional_fails_without_reset_pulldowns(pex):
-    """The RREG with its RESET devices removed: null never appears at its output."""
-    bad = drop_reset_pulldowns(pex, WORK / "no_reset" / f"{RREG}.spice")
-    res = functional.check(RREG, bad, corners=("tt",))
-    print(functional.report(RREG, res))
-    assert not res["tt"]["ok"]
-    assert any(e.startswith("RESET check") for e in res["tt"]["errors"])
 
 
 # (A_T, A_F, RESET) steps and the {Y_T, Y_F} expected after each

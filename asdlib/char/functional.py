@@ -28,6 +28,26 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
 
 
+def _pulse(spec, waves, ins, tv, tn, ramp, vdd):
+    """Add to the input waves: the valid rail of each input high from tv to tn."""
+    for n, v in ins.items():
+        for rail, level in zip("TF", spec.rails(v)):
+            if level:
+                waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+
+
+def _deck_head(cell, corner, local, ports, waves, title) -> list[str]:
+    """Deck lines up to the measurements: the cell instance, input sources, output loads."""
+    spec = CELLS[cell]
+    nodes = {p: f"in_{p}" for p in spec.input_pins}
+    nodes.update({p: f"out_{p}" for p in spec.output_pins})
+    nodes.update(VDD="vdd", VSS="0")
+    lines = [ngspice.header(corner, local, title),
+             f"vdd vdd 0 {CORNERS[corner].vdd}", instance("X1", cell, ports, nodes)]
+    lines += [f"v_{p} in_{p} 0 {_pwl(waves[p])}" for p in spec.input_pins]
+    return lines + [f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p" for p in spec.output_pins]
+
+
 def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     """Deck text and the per-vector schedule [(inputs, outputs, tv, tn, tend)]."""
     spec = CELLS[cell]
@@ -41,10 +61,7 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
         tv = k * period + 0.2
         tn = tv + K.SETTLE_NS
         sched.append((ins, outs, tv, tn, (k + 1) * period))
-        for n, v in ins.items():
-            for rail, level in zip("TF", spec.rails(v)):
-                if level:
-                    waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+        _pulse(spec, waves, ins, tv, tn, ramp, vdd)
     tstop = len(sched) * period
     resets = []
     if spec.reset == "null":
@@ -57,20 +74,9 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
             resets.append((ins, outs, tv, tr, tn, tv + rp - 0.2))
             waves["RESET"] += [(tr, 0), (tr + ramp, vdd), (tn + K.SETTLE_NS / 2, vdd),
                                (tn + K.SETTLE_NS / 2 + ramp, 0)]
-            for n, v in ins.items():
-                for rail, level in zip("TF", spec.rails(v)):
-                    if level:
-                        waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+            _pulse(spec, waves, ins, tv, tn, ramp, vdd)
         tstop += len(resets) * rp
-    nodes = {p: f"in_{p}" for p in spec.input_pins}
-    nodes.update({p: f"out_{p}" for p in spec.output_pins})
-    nodes.update(VDD="vdd", VSS="0")
-    lines = [ngspice.header(corner, local, f"functional {cell} {corner}"),
-             f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
-    for p in spec.input_pins:
-        lines.append(f"v_{p} in_{p} 0 {_pwl(waves[p])}")
-    for p in spec.output_pins:
-        lines.append(f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p")
+    lines = _deck_head(cell, corner, local, ports, waves, f"functional {cell} {corner}")
     half = vdd * K.DELAY_TH
     for k, (ins, outs, tv, tn, tend) in enumerate(sched):
         for y, val in outs.items():
@@ -117,18 +123,9 @@ def build_hold_deck(cell: str, netlist: Path, corner: str, workdir: Path):
         tn, tr = tv + K.SETTLE_NS / 2, tv + K.SETTLE_NS
         sched.append((ins, outs, trf, tv, tn, tr, t0 + period))
         waves["RESET"] += [(trf, vdd), (trf + ramp, 0), (tr, 0), (tr + ramp, vdd)]
-        for n, v in ins.items():
-            for rail, level in zip("TF", spec.rails(v)):
-                if level:
-                    waves[f"{n}_{rail}"] += [(tv, 0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+        _pulse(spec, waves, ins, tv, tn, ramp, vdd)
     tstop = len(sched) * period
-    nodes = {p: f"in_{p}" for p in spec.input_pins}
-    nodes.update({p: f"out_{p}" for p in spec.output_pins})
-    nodes.update(VDD="vdd", VSS="0")
-    lines = [ngspice.header(corner, local, f"functional (hold) {cell} {corner}"),
-             f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
-    lines += [f"v_{p} in_{p} 0 {_pwl(waves[p])}" for p in spec.input_pins]
-    lines += [f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p" for p in spec.output_pins]
+    lines = _deck_head(cell, corner, local, ports, waves, f"functional (hold) {cell} {corner}")
     half = vdd * K.DELAY_TH
     for k, (ins, outs, trf, tv, tn, tr, tend) in enumerate(sched):
         for y, val in outs.items():

@@ -1,0 +1,42 @@
+"""The cells with RESET (R cell asdc_rcell_1, RREG asdc_rreg_1), checked through RESET: the
+committed CDL at switch level (every state; the RREG's hold sequences) and the extracted
+layout in ngspice (RESET rising gives null within the stated time and keeps it; the RREG
+also evaluates and holds while its input is null), each also on a damaged copy without the
+RESET pull-downs (null never appears at the output) that must fail."""
+import pytest
+
+from asdlib import BUILD
+from asdlib import netlist, switchlevel
+from asdlib.cells import CELLS
+from asdlib.char import functional
+from asdlib.char.netlist import PEX_DIR
+from conftest import make_target
+from cases.reset_damage import CELL, RREG, drop_reset_pulldowns
+
+RESET_CELLS = [CELL, RREG]
+WORK = BUILD / "char" / "test_reset_cells"
+
+
+@pytest.mark.parametrize("cell", RESET_CELLS)
+def test_switch_level_through_reset(cell):
+    spec = CELLS[cell]
+    assert switchlevel.check(netlist.read(netlist.committed_cdl(cell)), spec) == []
+    bad = drop_reset_pulldowns(netlist.committed_cdl(cell), WORK / cell / "no_reset.cdl")
+    errs = switchlevel.check(netlist.read(bad), spec)
+    # the R cell fails exactly in the RESET = 1 states; the RREG, never reset, from there on
+    where = all if spec.reset == "null" else any
+    assert errs and where("RESET=1" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("cell", RESET_CELLS)
+def test_functional_through_reset(cell):
+    pex = make_target(PEX_DIR / f"{cell}.spice")
+    res = functional.check(cell, pex)
+    print(functional.report(cell, res))
+    assert all(r["ok"] for r in res.values())
+    assert all(r["reset_to_null"] is not None for r in res.values())
+    bad = drop_reset_pulldowns(pex, WORK / cell / "no_reset" / f"{cell}.spice")
+    res = functional.check(cell, bad, corners=("tt",))
+    print(functional.report(cell, res))
+    assert not res["tt"]["ok"]
+    assert any(e.startswith("RESET check") for e in res["tt"]["errors"])
