@@ -1,12 +1,12 @@
 """The R cell's (asdc_rcell_1) views through RESET: its Verilog model in Icarus (RESET = 1
 gives null for every input state; a model blind to RESET must fail) and its Liberty RESET
 arcs. Switch level and ngspice through RESET: tests/test_reset_cells.py."""
-import subprocess
 from itertools import product
 
 from asdlib import BUILD, ROOT
 from asdlib.cells import CELLS
 from asdlib.char.dualrail import forced
+from cases.icarus import run_bench
 from cases.reset_damage import CELL, ignore_reset_in_model
 
 WORK = BUILD / "char" / "test_rcell"
@@ -33,13 +33,7 @@ def _testbench():
 
 
 def _run(model, tag):
-    WORK.mkdir(parents=True, exist_ok=True)
-    tb = WORK / f"tb_{tag}.v"
-    tb.write_text(_testbench())
-    exe = WORK / f"tb_{tag}.vvp"
-    subprocess.run(["iverilog", "-o", str(exe), str(model), str(tb)], check=True,
-                   capture_output=True, text=True)
-    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    return run_bench(model, _testbench(), WORK, tag)
 
 
 def test_verilog_model_reset():

@@ -1,9 +1,9 @@
 """The RREG's (asdc_rreg_1) views: its Verilog model in Icarus (holds while the input is null,
 RESET gives null; a model that forgets its value must fail) and its Liberty latch groups.
 Switch level and ngspice through RESET and hold: tests/test_reset_cells.py."""
-import subprocess
 
 from asdlib import BUILD, ROOT
+from cases.icarus import run_bench
 from cases.reset_damage import RREG, forget_hold_in_model
 
 WORK = BUILD / "char" / "test_rreg"
@@ -16,7 +16,6 @@ SEQUENCE = [((0, 0, 1), "00"), ((0, 0, 0), "00"), ((1, 0, 0), "10"), ((0, 0, 0),
 
 
 def _run(model, tag):
-    WORK.mkdir(parents=True, exist_ok=True)
     L = ["`timescale 1ns/1ps", "module tb;", "  reg A_T, A_F, RESET;", "  wire Y_T, Y_F;",
          f"  {RREG} dut (.A_T(A_T), .A_F(A_F), .RESET(RESET), .Y_T(Y_T), .Y_F(Y_F));",
          "  integer errors = 0;", "  initial begin"]
@@ -26,12 +25,7 @@ def _run(model, tag):
                  f"$display(\"MISMATCH step {k}: %b%b expected {exp}\", Y_T, Y_F); end")
     L += ["    if (errors == 0) $display(\"ALL_PASS\"); else $display(\"FAILED %0d\", errors);",
           "    $finish;", "  end", "endmodule", ""]
-    tb = WORK / f"tb_{tag}.v"
-    tb.write_text("\n".join(L))
-    exe = WORK / f"tb_{tag}.vvp"
-    subprocess.run(["iverilog", "-o", str(exe), str(model), str(tb)], check=True,
-                   capture_output=True, text=True)
-    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    return run_bench(model, "\n".join(L), WORK, tag)
 
 
 def test_verilog_model_holds():

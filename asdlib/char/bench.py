@@ -80,19 +80,20 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
             lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
                          f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
             lines += [f"c{k}_{p} {nodes[p]} 0 {c}p" for p in spec.output_pins]
-            # positive unate: the input's rise evaluates the output (rise at t1, fall at t2);
-            # negative unate (RESET): the input's rise clears it (fall at t1, rise at t2)
-            (er, tr_), (ef, tf_) = ((("RISE", 0.0), t1), (("FALL", t2), t2)) if not neg else \
-                ((("RISE", t2), t2), (("FALL", 0.0), t1))
+            # positive unate: the input's rise at t1 evaluates the output, its fall at t2
+            # nulls it; negative unate (RESET): the rise at t1 clears it, the fall at t2 lets
+            # it rise again. Each output edge is searched from the window its input edge opens.
+            t_r, t_f = (t1, t2) if not neg else (t2, t1)
+            td_r, td_f = (0.0 if t_r == t1 else t2), (0.0 if t_f == t1 else t2)
             meas += [
-                f".meas tran cr{k} TRIG AT={tr_ + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-                f"TD={er[1]}n RISE=1",
-                f".meas tran rt{k} TRIG v({o}) VAL={lo} TD={er[1]}n RISE=1 "
-                f"TARG v({o}) VAL={hi} TD={er[1]}n RISE=1",
-                f".meas tran cf{k} TRIG AT={tf_ + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-                f"TD={ef[1]}n FALL=1",
-                f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={ef[1]}n FALL=1 "
-                f"TARG v({o}) VAL={lo} TD={ef[1]}n FALL=1",
+                f".meas tran cr{k} TRIG AT={t_r + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+                f"TD={td_r}n RISE=1",
+                f".meas tran rt{k} TRIG v({o}) VAL={lo} TD={td_r}n RISE=1 "
+                f"TARG v({o}) VAL={hi} TD={td_r}n RISE=1",
+                f".meas tran cf{k} TRIG AT={t_f + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+                f"TD={td_f}n FALL=1",
+                f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={td_f}n FALL=1 "
+                f"TARG v({o}) VAL={lo} TD={td_f}n FALL=1",
                 f".meas tran vs{k} FIND v({o}) AT={t2}n",
                 f".meas tran ve{k} FIND v({o}) AT={tstop}n",
             ]

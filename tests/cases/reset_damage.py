@@ -33,25 +33,22 @@ def drop_reset_pulldowns(netlist: Path, out: Path) -> Path:
     return out
 
 
-def ignore_reset_in_model(verilog: Path, out: Path) -> Path:
-    """Copy of the Verilog library whose R-cell case statement sees RESET as 1'b0."""
+def _replace_once(verilog: Path, out: Path, old: str, new: str, what: str) -> Path:
     text = Path(verilog).read_text()
-    old = "case ({A_T, A_F, RESET})"
     if old not in text:
-        raise ValueError("recipe did not find the R cell's case statement")
+        raise ValueError(f"recipe did not find {what}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text.replace(old, "case ({A_T, A_F, 1'b0})"))
+    out.write_text(text.replace(old, new))
     return out
+
+
+def ignore_reset_in_model(verilog: Path, out: Path) -> Path:
+    """Copy of the Verilog library whose R-cell case statement sees RESET as 1'b0."""
+    return _replace_once(verilog, out, "case ({A_T, A_F, RESET})", "case ({A_T, A_F, 1'b0})",
+                         "the R cell's case statement")
 
 
 def forget_hold_in_model(verilog: Path, out: Path) -> Path:
     """Copy of the Verilog library whose RREG model outputs null on a null input."""
-    text = Path(verilog).read_text()
-    old = "2'b00: y = y;"
-    if old not in text:
-        raise ValueError("recipe did not find the RREG's hold")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text.replace(old, "2'b00: y = 2'b00;"))
-    return out
+    return _replace_once(verilog, out, "2'b00: y = y;", "2'b00: y = 2'b00;", "the RREG's hold")
