@@ -23,22 +23,30 @@ class CellSpec:
     reset: str = ""                 # "null": RESET = 1 forces every output null (R cell);
                                     # "hold": also, with RESET = 0 the output keeps its valid
                                     # value while the input returns to null (RREG)
+    convert: str = ""               # a rail converter: "s2d" (its input on one single-rail
+                                    # pin), "d2s" (its outputs on single-rail pins)
+
+    @property
+    def single(self) -> tuple[str, ...]:
+        """Logical inputs / outputs on one single-rail pin of their own name (converters)."""
+        return {"s2d": self.inputs, "d2s": self.outputs}.get(self.convert, ())
+
+    def pins_of(self, name: str) -> list[str]:
+        """The pins of a logical input or output: <name>_T, <name>_F, or <name> if single-rail."""
+        return [name] if name in self.single else [f"{name}_{r}" for r in "TF"]
 
     @property
     def ports(self) -> list[str]:
         """Subcircuit port order: dual-rail inputs, extras, outputs, supplies."""
-        p = [f"{n}_{r}" for n in self.inputs for r in "TF"]
-        p += list(self.extra_inputs)
-        p += [f"{n}_{r}" for n in self.outputs for r in "TF"]
-        return p + ["VDD", "VSS"]
+        return self.input_pins + self.output_pins + ["VDD", "VSS"]
 
     @property
     def input_pins(self) -> list[str]:
-        return [f"{n}_{r}" for n in self.inputs for r in "TF"] + list(self.extra_inputs)
+        return [p for n in self.inputs for p in self.pins_of(n)] + list(self.extra_inputs)
 
     @property
     def output_pins(self) -> list[str]:
-        return [f"{n}_{r}" for n in self.outputs for r in "TF"]
+        return [p for n in self.outputs for p in self.pins_of(n)]
 
     def valid_vectors(self):
         """Every valid logical input combination with its logical outputs."""
@@ -96,4 +104,18 @@ CELLS = {
         "it while A returns to null, until RESET rises (per rail an SR latch: X = NOR(A, Y), "
         "Y = NOR(X, RESET))",
         extra_inputs=("RESET",), reset="hold"),
+    "asdc_s2d_1": CellSpec(
+        "asdc_s2d_1", "asdc", ("A",), ("Y",), lambda a: (a,),
+        # Y_T = A & !RESET: nor2b (Y = !A & B_N); Y_F = !(A | RESET): nor2
+        ("sg13g2_nor2b_1", "sg13g2_nor2_1"),
+        "ASD-CMOS single-rail to dual-rail converter: RESET = 1 gives null, RESET = 0 gives "
+        "Y = {A, !A} (an inverter and two NOR2 with RESET, as the R cell's output stage)",
+        extra_inputs=("RESET",), reset="null", convert="s2d"),
+    "asdc_d2s_1": CellSpec(
+        "asdc_d2s_1", "asdc", ("A",), ("Y", "V"), lambda a: (a, 1),
+        # Y = A_T: buf; V = A_T | A_F: or2
+        ("sg13g2_buf_1", "sg13g2_or2_1"),
+        "ASD-CMOS dual-rail to single-rail converter: Y = A_T (the value while V = 1), "
+        "V = A_T | A_F (valid / completion; 0 at null)",
+        convert="d2s"),
 }

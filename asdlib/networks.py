@@ -164,6 +164,8 @@ def cell_devices(cell: str) -> list[Device]:
     the input rail and its own output (X = NOR(A, Y)): with the output NOR2 an SR latch that A
     sets and RESET clears."""
     spec = CELLS[cell]
+    if spec.convert:
+        return converter_devices(spec)
     if len(spec.outputs) != 1 or (spec.extra_inputs and spec.reset not in ("null", "hold")):
         raise ValueError(f"{cell}: only single-output combinational cells, R cells and RREGs are derived here")
     if spec.reset == "hold" and len(spec.inputs) != 1:
@@ -212,3 +214,37 @@ def cell_devices(cell: str) -> list[Device]:
             devs += [Device(f"MNI{rail}{sfx}", "nmos", x, pin, "VSS"),
                      Device(f"MPI{rail}{sfx}", "pmos", x, pin, "VDD")]
     return devs
+
+
+def converter_devices(spec: CellSpec) -> list[Device]:
+    """The two rail converters (CellSpec.convert), drawn as the ASD stages they are built of.
+    s2d: an inverter makes XA = !A; each rail's output is a NOR2 with RESET, as the R cell's
+    (Y_T = NOR(XA, RESET), Y_F = NOR(A, RESET)). Both of a rail's edges are RESET's, so its
+    output stage is the RREG's: RESET's pull-down two NMOS in series (with one, the null edge
+    was the faster), its pull-up two PMOS in parallel at the supply end. d2s: Y = A_T through two inverters (XY = !A_T), V = A_T | A_F as a
+    NOR2 (wide parallel NMOS, series PMOS) and an inverter."""
+    if spec.convert == "s2d":
+        a = spec.inputs[0]
+        devs = [Device("MNA", "nmos", a, "XA", "VSS"), Device("MPA", "pmos", a, "XA", "VDD")]
+        for rail, x, q, m in (("T", "XA", "P1", "N1"), ("F", a, "P2", "N2")):
+            y = f"{spec.outputs[0]}_{rail}"
+            devs += [Device(f"MNI{rail}", "nmos", x, y, "VSS"),
+                     Device(f"MNR{rail}", "nmos", "RESET", y, m),
+                     Device(f"MNR{rail}2", "nmos", "RESET", m, "VSS"),
+                     Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
+                     Device(f"MPR{rail}2", "pmos", "RESET", q, "VDD"),
+                     Device(f"MPI{rail}", "pmos", x, y, q)]
+        return devs
+    if spec.convert == "d2s":
+        a, (y, v) = spec.inputs[0], spec.outputs
+        return [Device("MNY1", "nmos", f"{a}_T", "XY", "VSS"),
+                Device("MPY1", "pmos", f"{a}_T", "XY", "VDD"),
+                Device("MNY", "nmos", "XY", y, "VSS"),
+                Device("MPY", "pmos", "XY", y, "VDD"),
+                Device("MNVT", "nmos", f"{a}_T", "XV", "VSS"),
+                Device("MNVF", "nmos", f"{a}_F", "XV", "VSS"),
+                Device("MPVT", "pmos", f"{a}_T", "P1", "VDD"),
+                Device("MPVF", "pmos", f"{a}_F", "XV", "P1"),
+                Device("MNV", "nmos", "XV", v, "VSS"),
+                Device("MPV", "pmos", "XV", v, "VDD")]
+    raise ValueError(f"{spec.name}: unknown converter {spec.convert!r}")

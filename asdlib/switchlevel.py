@@ -11,6 +11,8 @@ RESET (single rail) 0 and 1 where the cell has it (RESET = 1 expects every outpu
 Expected: all inputs valid -> CellSpec.func on the rails ({1,0}=1, {0,1}=0);
 all inputs null -> every output null {0,0}; some inputs null -> null or the value the
 valid inputs already decide (see expected()).
+A converter (CellSpec.convert) is checked at pin level: every legal state's output pin levels
+exactly as asdlib.char.dualrail.out_levels gives them (check_pins).
 """
 from itertools import product
 
@@ -158,8 +160,24 @@ def check_hold(sub, spec: CellSpec) -> list[str]:
     return errs
 
 
+def check_pins(sub, spec: CellSpec) -> list[str]:
+    """Switch-level pin levels of a converter in every legal state; [] = pass."""
+    from asdlib.char.dualrail import all_states, out_levels, rail_levels
+    errs = []
+    for st in all_states(spec):
+        val = evaluate(sub.devices, {p: str(v) for p, v in rail_levels(spec, st).items()})
+        want = {p: str(v) for p, v in out_levels(spec, st).items()}
+        got = {p: val.get(p, "Z") for p in want}
+        if got != want:
+            show = ",".join(f"{k}={'null' if v is None else v}" for k, v in st.items())
+            errs.append(f"switch-level {show}: expected {want}, got {got}")
+    return errs
+
+
 def check(sub, spec: CellSpec) -> list[str]:
     """Mismatches between the netlist's switch-level behaviour and the spec; [] = pass."""
+    if spec.convert:
+        return check_pins(sub, spec)
     if spec.reset == "hold":
         return check_hold(sub, spec)
     def show(d):

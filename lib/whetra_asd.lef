@@ -952,4 +952,202 @@ MACRO asdc_rreg_1
   END
 END asdc_rreg_1
 
+MACRO asdc_s2d_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_s2d_1 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2990 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.675 1.775 3.885 2.06 ;
+        RECT 2.735 1.995 3.025 2.06 ;
+        RECT 0.605 2.01 0.765 2.06 ;
+        RECT 4.515 2.01 4.675 2.27 ;
+        RECT 0.605 2.06 4.515 2.22 ;
+        RECT 0.605 2.22 0.765 2.27 ;
+    END
+  END A
+  PIN RESET
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7020 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.795 1.335 3.085 1.47 ;
+        RECT 2.795 1.47 3.23 1.575 ;
+        RECT 2.735 1.575 3.23 1.785 ;
+    END
+  END RESET
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4695 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.795 0.55 1.955 0.695 ;
+        RECT 1.795 0.695 2.025 0.855 ;
+        RECT 1.795 0.855 2.245 1.065 ;
+        RECT 1.795 1.065 1.955 1.67 ;
+        RECT 1.165 1.645 1.565 1.67 ;
+        RECT 1.165 1.67 1.565 1.855 ;
+        RECT 1.565 1.67 1.955 1.83 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5950 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.855 0.55 5.015 3.15 ;
+        RECT 3.325 0.575 3.485 1.06 ;
+        RECT 3.325 1.06 4.855 1.22 ;
+        RECT 4.215 1.22 4.425 1.405 ;
+        RECT 5.015 1.815 5.185 2.025 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.775 2.87 0.935 3.56 ;
+        RECT 2.305 3.02 2.465 3.56 ;
+        RECT 3.835 3.02 3.995 3.56 ;
+        RECT 0 3.56 5.28 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0.775 0.22 0.935 0.76 ;
+        RECT 2.815 0.22 2.975 0.835 ;
+        RECT 4.345 0.22 4.505 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.265 0.55 0.425 1.06 ;
+      RECT 1.455 1.01 1.615 1.27 ;
+      RECT 0.265 1.06 1.455 1.22 ;
+      RECT 0.265 1.22 0.425 3.13 ;
+      RECT 1.285 2.55 1.445 2.745 ;
+      RECT 1.795 2.55 1.955 2.68 ;
+      RECT 2.815 2.55 2.975 3.15 ;
+      RECT 3.325 2.55 3.485 2.68 ;
+      RECT 4.345 2.55 4.505 3.15 ;
+      RECT 1.795 2.68 2.815 2.84 ;
+      RECT 3.325 2.68 4.345 2.84 ;
+      RECT 1.165 2.745 1.565 2.955 ;
+      RECT 1.795 2.84 1.955 3.15 ;
+      RECT 3.325 2.84 3.485 3.15 ;
+      RECT 1.285 2.955 1.445 3.15 ;
+    LAYER Metal2 ;
+      RECT 1.265 1.605 1.465 2.995 ;
+  END
+END asdc_s2d_1
+
+MACRO asdc_d2s_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_d2s_1 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 1.535 2.505 1.775 ;
+        RECT 2.295 1.775 2.625 2.065 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.635 2.07 1.795 2.415 ;
+        RECT 1.995 2.255 2.205 2.625 ;
+        RECT 1.635 2.415 1.995 2.625 ;
+    END
+  END A_F
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.845 0.55 4.005 3.15 ;
+        RECT 3.695 0.735 3.845 0.815 ;
+        RECT 3.675 0.815 3.845 1.105 ;
+    END
+  END Y
+  PIN V
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.275 0.55 0.435 3.15 ;
+        RECT 0.435 1.155 0.625 1.365 ;
+        RECT 0.435 2.255 0.525 2.545 ;
+    END
+  END V
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.785 2.55 0.945 3.56 ;
+        RECT 3.335 2.55 3.495 3.56 ;
+        RECT 2.315 3.02 2.475 3.56 ;
+        RECT 0 3.56 4.32 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0.785 0.22 0.945 0.76 ;
+        RECT 2.315 0.22 2.475 0.76 ;
+        RECT 3.335 0.22 3.495 0.81 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.805 0.63 1.965 1.88 ;
+      RECT 2.825 0.63 2.985 1.52 ;
+      RECT 3.505 1.47 3.665 1.73 ;
+      RECT 2.825 1.52 3.505 1.68 ;
+      RECT 0.615 1.67 0.775 1.72 ;
+      RECT 2.825 1.68 2.985 3.28 ;
+      RECT 0.615 1.72 1.805 1.88 ;
+      RECT 0.615 1.88 0.775 1.93 ;
+      RECT 1.295 1.88 1.455 3.28 ;
+  END
+END asdc_d2s_1
+
 END LIBRARY

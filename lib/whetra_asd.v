@@ -141,6 +141,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module asdc_d2s_1 (A_T, A_F, Y, V);
+  input A_T;
+  input A_F;
+  output Y;
+  output V;
+  reg [1:0] y;   // {Y, V}
+  always @* begin
+    case ({A_T, A_F})
+      2'b01: y = 2'b01;   // A=0
+      2'b10: y = 2'b11;   // A=1
+      2'b00: y = 2'b00;   // A=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y = y[1];
+  assign V = y[0];
+  specify
+    (A_T => Y) = (0.1000, 0.1910);
+    (A_T => V) = (0.1067, 0.2863);
+    (A_F => V) = (0.1043, 0.2822);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module asdc_facarry_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
   input A_T;
   input A_F;
@@ -286,6 +311,33 @@ module asdc_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
     (RESET => Y_T) = (0.1573, 0.1573);
     (A_F => Y_F) = (0.1377, 0.1377);
     (RESET => Y_F) = (0.1575, 0.1575);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module asdc_s2d_1 (A, RESET, Y_T, Y_F);
+  input A;
+  input RESET;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  always @* begin
+    case ({A, RESET})
+      2'b00: y = 2'b01;   // A=0 RESET=0
+      2'b10: y = 2'b10;   // A=1 RESET=0
+      2'b01: y = 2'b00;   // A=0 RESET=1
+      2'b11: y = 2'b00;   // A=1 RESET=1
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A => Y_T) = (0.1509, 0.1494);
+    (RESET => Y_T) = (0.1220, 0.1809);
+    (A => Y_F) = (0.1214, 0.1144);
+    (RESET => Y_F) = (0.1198, 0.1802);
   endspecify
 endmodule
 `endcelldefine

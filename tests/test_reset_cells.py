@@ -1,4 +1,4 @@
-"""The cells with RESET (R cell asdc_rcell_1, RREG asdc_rreg_1), checked through RESET: the
+"""The cells with RESET (R cell asdc_rcell_1, RREG asdc_rreg_1, the converter asdc_s2d_1), checked through RESET: the
 committed CDL at switch level (every state; the RREG's hold sequences) and the extracted
 layout in ngspice (RESET rising gives null within the stated time and keeps it; the RREG
 also evaluates and holds while its input is null), each also on a damaged copy without the
@@ -13,7 +13,7 @@ from asdlib.char.netlist import PEX_DIR
 from conftest import make_target
 from cases.reset_damage import CELL, RREG, drop_reset_pulldowns
 
-RESET_CELLS = [CELL, RREG]
+RESET_CELLS = [CELL, RREG, "asdc_s2d_1"]
 WORK = BUILD / "char" / "test_reset_cells"
 
 

@@ -16,6 +16,8 @@ FUNC_SLEW_NS = 0.1           # input 20-80 % transition
 FUNC_LOAD_PF = 0.01          # fixed load on every output rail
 FUNC_HIGH, FUNC_LOW = 0.9, 0.1   # output rail levels, fractions of VDD
 RESET_NULL_MAX_NS = 0.5      # stated: RESET rising forces an R cell's outputs null within this
+S2D_LEAD_NS = 0.5            # a single-rail input is set this long before RESET falls and
+                             # held this long after RESET rises (the converter's protocol)
 
 # transient settings
 TSTEP_NS = 0.002

@@ -20,7 +20,7 @@ NULL = None
 def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
     """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None[, RESET: 0 | 1]}."""
     if spec.reset and state.get("RESET"):
-        return {y: (0, 0) for y in spec.outputs}
+        return {y: (0,) if y in spec.single else (0, 0) for y in spec.outputs}
     free = [n for n in spec.inputs if state[n] is NULL]
     vals = []
     for bits in product((0, 1), repeat=len(free)):
@@ -29,15 +29,24 @@ def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
     out = {}
     for i, y in enumerate(spec.outputs):
         seen = {v[i] for v in vals}
-        out[y] = spec.rails(seen.pop()) if len(seen) == 1 else (0, 0)
+        if y in spec.single:              # a single-rail output: its value once all are valid
+            out[y] = (vals[0][i] if not free else 0,)
+        else:
+            out[y] = spec.rails(seen.pop()) if len(seen) == 1 else (0, 0)
     return out
+
+
+def out_levels(spec: CellSpec, state: dict) -> dict[str, int]:
+    """Output pin levels of a state: {Y_T: 1, Y_F: 0, ...} (a single-rail output: {V: 1})."""
+    f = forced(spec, state)
+    return {p: f[y][k] for y in spec.outputs for k, p in enumerate(spec.pins_of(y))}
 
 
 def all_states(spec: CellSpec):
     """Every legal input state: each input 0, 1 or null (and RESET 0 or 1 where it exists)."""
     resets = (0, 1) if spec.reset else (None,)
     for r in resets:
-        for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
+        for vals in product(*[(0, 1) if n in spec.single else (0, 1, NULL) for n in spec.inputs]):
             st = dict(zip(spec.inputs, vals))
             if r is not None:
                 st["RESET"] = r
@@ -48,6 +57,9 @@ def rail_levels(spec: CellSpec, state: dict) -> dict[str, int]:
     """Input pin levels of a state: {A_T: 1, A_F: 0, ...}."""
     lv = {}
     for n in spec.inputs:
+        if n in spec.single:              # a single-rail input: its level (never null)
+            lv[n] = int(bool(state[n]))
+            continue
         t, f = (0, 0) if state[n] is NULL else spec.rails(state[n])
         lv[f"{n}_T"], lv[f"{n}_F"] = t, f
     if spec.reset:
@@ -81,6 +93,8 @@ def rail_function(spec: CellSpec, pin: str) -> list[tuple[str, ...]]:
 def arcs(spec: CellSpec) -> list[dict]:
     """Sensitised arcs: input rail rising forces output rail rising (evaluation) and its
     falling returns the output to null. Each arc: out, pin, side (other inputs' values)."""
+    if spec.convert:
+        return pin_arcs(spec)
     found = []
     for y in spec.outputs:
         for r in "TF":
@@ -108,8 +122,69 @@ def arcs(spec: CellSpec) -> list[dict]:
     return found
 
 
+def _pin_of(spec: CellSpec, pin: str) -> tuple[str, int | None]:
+    """(state key, level that raises the pin) of an input pin: (A, 1) for A_T, (A, 0) for
+    A_F, (A, 1) for a single-rail A, (RESET, 1)."""
+    if pin in spec.single or pin in spec.extra_inputs:
+        return pin, 1
+    n, r = pin.rsplit("_", 1)
+    return n, 1 if r == "T" else 0
+
+
+def _pin_table(spec: CellSpec) -> list[tuple[dict, dict, dict]]:
+    """[(state, input pin levels, output pin levels)] over every legal state."""
+    return [(st, rail_levels(spec, st), out_levels(spec, st)) for st in all_states(spec)]
+
+
+def pin_arcs(spec: CellSpec) -> list[dict]:
+    """Arcs found at pin level (converters): input pin p -> output pin q wherever raising p
+    alone (the other pins held at a legal state) moves q; rising q: positive unate, falling:
+    negative. The side is the first such state in all_states order, p's input left out."""
+    table = _pin_table(spec)
+    found = []
+    for q in spec.output_pins:
+        for p in spec.input_pins:
+            key, _ = _pin_of(spec, p)
+            for st, lv, out in table:
+                if lv[p]:
+                    continue
+                up = next((o for s2, l2, o in table
+                           if l2[p] and all(l2[x] == lv[x] for x in lv if x != p)), None)
+                if up is None or up[q] == out[q]:
+                    continue
+                side = {k: v for k, v in st.items() if k != key}
+                arc = dict(out=q, pin=p, side=side)
+                if not up[q]:
+                    arc["sense"] = "negative_unate"
+                found.append(arc)
+                break
+    return found
+
+
+def pin_function(spec: CellSpec, pin: str) -> str:
+    """Liberty function of a converter's output pin: a sum of products over its input pins,
+    each pin in the polarity the output is unate in (a positive pin appears as itself, a
+    negative one complemented), from the minimal sets of pins at their active level that
+    force the output high over every legal state."""
+    table = _pin_table(spec)
+    pins = spec.input_pins
+    neg = {a["pin"] for a in pin_arcs(spec) if a["out"] == pin and a.get("sense") == "negative_unate"}
+    active = lambda lv, p: lv[p] if p not in neg else 1 - lv[p]
+    highs = [frozenset(p for p in pins if active(lv, p)) for _, lv, out in table if out[pin]]
+    terms = sorted({h for h in highs if not any(o < h for o in highs)},
+                   key=lambda t: [pins.index(p) for p in sorted(t, key=pins.index)])
+    for _, lv, out in table:           # the terms must reproduce the output exactly
+        on = any(all(active(lv, p) for p in t) for t in terms)
+        if on != bool(out[pin]):
+            raise ValueError(f"{spec.name} {pin}: not unate in its pins: no product form")
+    lit = lambda p: p if p not in neg else f"!{p}"
+    return " | ".join("(" + " & ".join(lit(p) for p in sorted(t, key=pins.index)) + ")" for t in terms)
+
+
 def output_function(spec: CellSpec, pin: str) -> str:
     """Liberty function of an output rail: its rail function, and !RESET where RESET clears."""
+    if spec.convert:
+        return pin_function(spec, pin)
     if spec.reset == "hold":
         return f"IQ_{pin}"            # the latch state (asdlib.char.liberty writes its group)
     f = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))

@@ -7,7 +7,11 @@ passes only if its worst rise is shorter than its worst fall. A cell with RESET 
 also driven through RESET for every valid vector: RESET rising with the inputs still valid must
 bring the output null within K.RESET_NULL_MAX_NS and keep it null. A holding cell (RREG)
 instead runs RESET low -> valid -> null (it must hold) -> RESET high (null within
-K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. One ngspice run per corner,
+K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. A converter (CellSpec.convert)
+keeps the same schedule at pin level: an s2d's single-rail input is set K.S2D_LEAD_NS before
+RESET falls (its evaluation edge) and held until after RESET rises (its null edge, also
+checked against K.RESET_NULL_MAX_NS); a d2s's single-rail outputs rise where their value is 1
+and stay low where it is 0. One ngspice run per corner,
 corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
@@ -28,8 +32,24 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
 
 
+def _hi_lo(spec, y, val):
+    """(pin that must rise, pin that must stay low) of output y for valid value val; a
+    single-rail output has only one of the two (the other None)."""
+    if y in spec.single:
+        return (y, None) if val else (None, y)
+    return tuple(f"{y}_{r}" for r in ("TF" if val else "FT"))
+
+
 def _pulse(spec, waves, ins, tv, tn, ramp, vdd):
-    """Add to the input waves: the valid rail of each input high from tv to tn."""
+    """Add to the input waves: the valid rail of each input high from tv to tn (an s2d: RESET
+    low from tv to tn, its single-rail input at its value around that window)."""
+    if spec.convert == "s2d":
+        waves["RESET"] += [(tv, vdd), (tv + ramp, 0), (tn, 0), (tn + ramp, vdd)]
+        for n, v in ins.items():
+            if v:
+                t0, t1 = tv - K.S2D_LEAD_NS, tn + K.S2D_LEAD_NS
+                waves[n] += [(t0, 0), (t0 + ramp, vdd), (t1, vdd), (t1 + ramp, 0)]
+        return
     for n, v in ins.items():
         for rail, level in zip("TF", spec.rails(v)):
             if level:
@@ -57,14 +77,18 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     ramp = K.full_ramp(K.FUNC_SLEW_NS)
     period = 2 * K.SETTLE_NS
     sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
+    lead = 0.0
+    if spec.convert == "s2d":          # null while RESET is high: the inputs are set within it
+        waves["RESET"] = [(0.0, vdd)]
+        lead = K.S2D_LEAD_NS
     for k, (ins, outs) in enumerate(spec.valid_vectors()):
-        tv = k * period + 0.2
+        tv = k * period + 0.2 + lead
         tn = tv + K.SETTLE_NS
         sched.append((ins, outs, tv, tn, (k + 1) * period))
         _pulse(spec, waves, ins, tv, tn, ramp, vdd)
     tstop = len(sched) * period
     resets = []
-    if spec.reset == "null":
+    if spec.reset == "null" and not spec.convert:
         # RESET check: valid inputs evaluate, RESET rises with them still valid (the rails must
         # go null within RESET_NULL_MAX_NS and stay null), the inputs go null, RESET falls
         rp = 3 * K.SETTLE_NS
@@ -80,17 +104,21 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     half = vdd * K.DELAY_TH
     for k, (ins, outs, tv, tn, tend) in enumerate(sched):
         for y, val in outs.items():
-            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
-            lines += [
-                f".meas tran vmax_{k}_{hi} MAX v(out_{hi}) FROM={tv}n TO={tn}n",
-                f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * 2 * K.SETTLE_NS}n TO={tend}n",
-                f".meas tran vend_{k}_{hi} FIND v(out_{hi}) AT={tend - 0.05}n",
-                f".meas tran vend_{k}_{lo} FIND v(out_{lo}) AT={tend - 0.05}n",
-                f".meas tran dr_{k}_{hi} TRIG AT={tv + ramp / 2}n "
-                f"TARG v(out_{hi}) VAL={half} TD={tv}n RISE=1",
-                f".meas tran df_{k}_{hi} TRIG AT={tn + ramp / 2}n "
-                f"TARG v(out_{hi}) VAL={half} TD={tn}n FALL=1",
-            ]
+            hi, lo = _hi_lo(spec, y, val)
+            if hi:
+                lines += [
+                    f".meas tran vmax_{k}_{hi} MAX v(out_{hi}) FROM={tv}n TO={tn}n",
+                    f".meas tran vend_{k}_{hi} FIND v(out_{hi}) AT={tend - 0.05}n",
+                    f".meas tran dr_{k}_{hi} TRIG AT={tv + ramp / 2}n "
+                    f"TARG v(out_{hi}) VAL={half} TD={tv}n RISE=1",
+                    f".meas tran df_{k}_{hi} TRIG AT={tn + ramp / 2}n "
+                    f"TARG v(out_{hi}) VAL={half} TD={tn}n FALL=1",
+                ]
+            if lo:
+                lines += [
+                    f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * 2 * K.SETTLE_NS}n TO={tend}n",
+                    f".meas tran vend_{k}_{lo} FIND v(out_{lo}) AT={tend - 0.05}n",
+                ]
     for k, (ins, outs, tv, tr, tn, tend) in enumerate(resets):
         for y, val in outs.items():
             hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
@@ -189,26 +217,34 @@ def check_corner(cell: str, netlist: str, corner: str) -> dict:
     vals = ngspice.run(deck, work, "functional")
     vdd = CORNERS[corner].vdd
     rows, errors = [], []
+    s2d = CELLS[cell].convert == "s2d"
+    reset_worst = None
     for k, (ins, outs, *_t) in enumerate(sched):
         vec = " ".join(f"{n}={v}" for n, v in ins.items())
         for y, val in outs.items():
-            hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
-            vhi, vlo = vals.get(f"vmax_{k}_{hi}".lower()), vals.get(f"vmax_{k}_{lo}".lower())
-            ehi, elo = vals.get(f"vend_{k}_{hi}".lower()), vals.get(f"vend_{k}_{lo}".lower())
+            hi, lo = _hi_lo(CELLS[cell], y, val)
+            g = lambda key, pin: vals.get(f"{key}_{k}_{pin}".lower()) if pin else 0.0
+            vhi, vlo, ehi, elo = g("vmax", hi), g("vmax", lo), g("vend", hi), g("vend", lo)
             dr, df = vals.get(f"dr_{k}_{hi}".lower()), vals.get(f"df_{k}_{hi}".lower())
             # a crossing later than the settle time belongs to another vector's window
             dr, df = (d if d is not None and d < K.SETTLE_NS * 1e-9 else None for d in (dr, df))
-            rows.append(dict(vector=vec, rail=hi, vhi=vhi, vlo=vlo, rise=dr, fall=df))
-            if vhi is None or vhi < K.FUNC_HIGH * vdd:
+            if hi:
+                rows.append(dict(vector=vec, rail=hi, vhi=vhi, vlo=vlo, rise=dr, fall=df))
+            if hi and (vhi is None or vhi < K.FUNC_HIGH * vdd):
                 errors.append(f"{vec}: {hi} does not rise above {K.FUNC_HIGH} VDD ({vhi})")
-            if vlo is None or vlo > K.FUNC_LOW * vdd:
+            if lo and (vlo is None or vlo > K.FUNC_LOW * vdd):
                 errors.append(f"{vec}: {lo} does not stay below {K.FUNC_LOW} VDD ({vlo})")
             for r, e in ((hi, ehi), (lo, elo)):
-                if e is None or e > K.FUNC_LOW * vdd:
+                if r and (e is None or e > K.FUNC_LOW * vdd):
                     errors.append(f"{vec}: {r} does not return below {K.FUNC_LOW} VDD at null ({e})")
-            if dr is None or df is None:
+            if hi and (dr is None or df is None):
                 errors.append(f"{vec}: {hi} delay not measurable (rise {dr}, fall {df})")
-    reset_worst = None
+            if hi and s2d:                         # its null edge is RESET's
+                if df is None or df > K.RESET_NULL_MAX_NS * 1e-9:
+                    errors.append(f"RESET check {vec}: {hi} not null within {K.RESET_NULL_MAX_NS} "
+                                  f"ns of RESET rising ({df})")
+                else:
+                    reset_worst = max(reset_worst or 0.0, df)
     for k, (ins, outs, *_t) in enumerate(resets):
         vec = " ".join(f"{n}={v}" for n, v in ins.items())
         for y, val in outs.items():

@@ -146,6 +146,14 @@ def render(s: dict) -> str:
               + ", ".join(f"{c} {d['reset_to_null'] * 1e9:.4f} ns" for c, d in s["corners"].items()
                           if d.get("reset_to_null") is not None)
               + ". Worst fall = that RESET-driven null edge."]
+    elif spec.convert == "s2d":
+        L += ["", f"{ins} is single-rail (never null): set it while RESET = 1 and hold it while "
+              "RESET = 0. RESET falling evaluates (the output rail the table gives rises), "
+              "RESET rising returns the output to null: both of its edges are RESET's."]
+    elif spec.convert == "d2s":
+        L += ["", f"{', '.join(spec.output_pins)} are single-rail: {ins} null gives "
+              + " = ".join(spec.output_pins) + " = 0; V = 1 marks a valid input (completion), "
+              "and Y is the value while V = 1. They rise only on evaluation."]
     else:
         L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation."]
     if spec.reset == "null":

@@ -4,7 +4,8 @@ From asdlib.cells (function, pins) and the tt Liberty file (specify delays: the 
 the middle index, rise from cell_rise, fall from cell_fall). Model: null in -> null out,
 any {1,1} or unknown input -> x on both output rails, valid in -> the right rails (with the
 early evaluation of the monotone rail networks, see asdlib.char.dualrail); an RREG keeps its
-valid value while its input is null, until RESET.
+valid value while its input is null, until RESET. A converter's single-rail pins carry plain
+levels (an s2d's input is never null; a d2s's outputs are 0 while its input is null).
 CLI: python -m asdlib.views.verilog [--lib PATH] [--out PATH]
 """
 import argparse
@@ -16,7 +17,7 @@ from asdlib.cells import CELLS
 from asdlib.corners import CORNERS, LIB_NAME
 from asdlib.char import config as K
 from asdlib.char import libread
-from asdlib.char.dualrail import all_states, forced, rail_levels
+from asdlib.char.dualrail import all_states, out_levels, rail_levels
 
 DEFAULT_LIB = ROOT / "lib" / f"{CORNERS['tt'].liberty_name}.lib"
 DEFAULT_OUT = ROOT / "lib" / f"{LIB_NAME}.v"
@@ -77,8 +78,8 @@ def module(cell: str, delays) -> str:
     lines += ["  always @* begin", f"    case ({{{', '.join(ins)}}})"]
     for st in all_states(spec):
         lv = rail_levels(spec, st)
-        val = forced(spec, st)
-        obits = "".join(str(val[y][k]) for y in spec.outputs for k in (0, 1))
+        val = out_levels(spec, st)
+        obits = "".join(str(val[p]) for p in outs)
         ibits = "".join(str(lv[p]) for p in ins)
         name = " ".join(f"{n}={'N' if v is None else v}" for n, v in st.items())
         lines.append(f"      {w_in}'b{ibits}: y = {len(outs)}'b{obits};   // {name}")

@@ -37,6 +37,8 @@ check on the extracted layout (null within `RESET_NULL_MAX_NS` of `asdlib/char/c
 held), negative-unate RESET arcs in Liberty (the RREG as latch groups), and Verilog models
 with RESET (the RREG's holds).
 
+Rail converters (`CellSpec.convert`): `asdc_s2d_1` (single-rail input A, RESET = 1 gives null, RESET = 0 gives Y = {A, !A}) and `asdc_d2s_1` (dual-rail input, single-rail outputs Y = A_T and V = A_T | A_F). Their sign-off runs at pin level: switch level over every legal state, the same functional schedule (the s2d's input set around RESET's low window, its null edge RESET's and checked against `RESET_NULL_MAX_NS`), arcs and Liberty functions found from the pin levels.
+
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
 BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.

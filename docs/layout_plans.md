@@ -118,3 +118,32 @@ X runs over the NMOS diffusion (y = 1.14) from its PMOS contact (down its column
 NMOS contact to the output gate; Y jogs at y = 1.80 and returns at y = 2.30 to the hold gate;
 P2 / P4 join their two contacts at y = 2.30 under the VDD contact between them (one contact
 at the row top). RESET's contact sits on the bar in the middle break. All Metal1.
+
+## asdc_s2d_1 (11 sites built; kit nor2b_1 + nor2_1 = 9)
+The single-rail to dual-rail converter: an inverter XA = !A, and per rail the RREG's output
+stage (Y_T = NOR(XA, RESET), Y_F = NOR(A, RESET); RESET's pull-down two NMOS in series, its
+pull-up two PMOS in parallel at the supply end). Both of a rail's edges are RESET's (A is set
+while RESET is high), so the series pull-down is what keeps the null edge the slower one:
+with a single RESET NMOS (0.40 or 0.30 um) the fall was faster than the rise.
+
+    N  XA |A| VSS   VSS |XA| Y_T |RST| N1  |RST| VSS ! Y_F |RST| N2  |RST| VSS |A| Y_F
+    P  XA |A| VDD ! Y_T |XA| P1  |RST| VDD |RST| P1  ! P2  |RST| VDD |RST| P2  |A| Y_F
+
+The inverter (XA), the two RESET pairs (one poly bar, its contact mid-break) and A's two
+gates make a cycle of adjacencies no single row closes: one net must cross the others.
+A crosses, in Metal1 at y = 2.14 from the inverter's gate to the false rail's A gate, with
+every PMOS contact it passes kept above it (the RESET pull-up nodes join at y = 2.76 under
+the VDD contacts) and Y_T's PMOS contact reaching its jog (y = 1.75) on a Metal2 jumper over
+A's run. 7 gates and 2 breaks need 5.10 um: 11 sites.
+
+## asdc_d2s_1 (9 sites built; kit buf_1 + or2_1 = 9)
+Y = A_T through two inverters (XY = !A_T: wide NMOS; Y's inverter: wide PMOS), V = A_T | A_F
+as a NOR2 (parallel 0.90 um NMOS, series 0.30 um PMOS) and an inverter:
+
+    N  V |XV| VSS   VSS |A_F| XV |A_T| VSS |A_T| XY ! VSS |XY| Y
+    P  V |XV| VDD ! XV  |A_F| P1 |A_T| VDD |A_T| XY ! VDD |XY| Y
+
+A_T's two gates meet across the supply column c4 and are joined by a poly bar, its contact on
+the column (the VSS contact there kept at the row bottom). XV jogs at y = 1.80 from its NMOS
+contact across A_F's gate to its PMOS contact and on to V's inverter; A_F's contact sits above
+the jog. All Metal1. 5 gates and 2 breaks need 4.08 um: 9 sites.
