@@ -135,35 +135,41 @@ $(foreach c,$(EXTRA_CORNERS),$(eval $(call CORNER_LIB_RULE,$(c))))
 docs/reports/corners.md: $(CORNER_FUNC) $(FUNOK) $(CORNER_LIBS:%=$(BLIB)/%) $(LIBFILES:lib/%=$(BLIB)/%) asdlib/views/corner_report.py asdlib/views/datasheet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.corner_report $(CELLS)
 
-# --- a routed block using every cell: ORFS place and route, kit DRC and LVS of the result ---
-BLK   := $(B)/block
-BLKRES := $(BLK)/results/ihp-sg13g2/allcells/base
+# --- routed blocks: ORFS place and route, kit DRC and LVS of the merged GDS ----------------
+# BLOCK_FLOW(name): demo/<name>/config.mk configures ORFS; $(B)/<name>/<name>.v is the block's
+# netlist (its own rule below); demo/common holds the Tcl every block shares.
 KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 NPROC := $(shell nproc)
-block: $(B)/ok/block_drc.ok $(B)/ok/block_lvs.ok
-$(BLK)/allcells.v: demo/allcells/gen_netlist.py asdlib/cells.py | $(VENV)/.stamp
+define BLOCK_FLOW
+$(1)_RES := $(B)/$(1)/results/ihp-sg13g2/$(1)/base
+$(B)/$(1)/whetra_asd.gds: $(GDS) asdlib/views/gdslib.py | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	$(PY) -m asdlib.views.gdslib $$@ $(CELLS)
+$$($(1)_RES)/6_final.gds: $(B)/$(1)/$(1).v $(B)/$(1)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/$(1)/*) $(wildcard demo/common/*)
+	rm -rf $(B)/$(1)/results $(B)/$(1)/logs $(B)/$(1)/objects $(B)/$(1)/reports
+	cd $(B)/$(1) && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(1)/config.mk \
+	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/$(1) NUM_CORES=$(NPROC) > flow.log 2>&1 || \
+	  { tail -30 $(B)/$(1)/flow.log; exit 1; }
+	@grep -E "^Total|6_report" $(B)/$(1)/flow.log | tail -2
+$(B)/$(1)/$(1)_lvs.cdl: $$($(1)_RES)/6_final.gds $(BLIB)/$(LIBNAME).cdl demo/common/write_cdl.tcl
+	ODB=$$($(1)_RES)/6_final.odb KIT_CDL=$(KIT_CDL) OUR_CDL=$(CURDIR)/$(BLIB)/$(LIBNAME).cdl OUT=$(B)/$(1)/$(1)_top.cdl \
+	  openroad -exit demo/common/write_cdl.tcl > $(B)/$(1)/write_cdl.log 2>&1
+	cat $(B)/$(1)/$(1)_top.cdl $(KIT_CDL) $(BLIB)/$(LIBNAME).cdl > $$@
+$(B)/ok/$(1)_drc.ok: $$($(1)_RES)/6_final.gds $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	$(PY) -m asdlib.signoff.drc $$< --top $(1) --name block_$(1)
+	touch $$@
+$(B)/ok/$(1)_lvs.ok: $$($(1)_RES)/6_final.gds $(B)/$(1)/$(1)_lvs.cdl $(SIGNOFF) | $(VENV)/.stamp
+	@mkdir -p $$(@D)
+	$(PY) -m asdlib.signoff.lvs $(1) --gds $$< --cdl $(B)/$(1)/$(1)_lvs.cdl --top $(1) --name block_$(1)
+	touch $$@
+endef
+
+# allcells: a small block using every cell, so every cell is proven routable
+block: $(B)/ok/allcells_drc.ok $(B)/ok/allcells_lvs.ok
+$(B)/allcells/allcells.v: demo/allcells/gen_netlist.py asdlib/cells.py | $(VENV)/.stamp
 	$(PY) demo/allcells/gen_netlist.py $@ $(CELLS)
-$(BLK)/whetra_asd.gds: $(GDS) asdlib/views/gdslib.py | $(VENV)/.stamp
-	@mkdir -p $(@D)
-	$(PY) -m asdlib.views.gdslib $@ $(CELLS)
-$(BLKRES)/6_final.gds: $(BLK)/allcells.v $(BLK)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/allcells/*)
-	rm -rf $(BLK)/results $(BLK)/logs $(BLK)/objects $(BLK)/reports
-	cd $(BLK) && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/allcells/config.mk \
-	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(BLK) NUM_CORES=$(NPROC) > flow.log 2>&1 || \
-	  { tail -30 $(BLK)/flow.log; exit 1; }
-	@grep -E "^Total|6_report" $(BLK)/flow.log | tail -2
-$(BLK)/allcells_lvs.cdl: $(BLKRES)/6_final.gds $(BLIB)/$(LIBNAME).cdl demo/allcells/write_cdl.tcl
-	ODB=$(BLKRES)/6_final.odb KIT_CDL=$(KIT_CDL) OUR_CDL=$(CURDIR)/$(BLIB)/$(LIBNAME).cdl OUT=$(BLK)/allcells_top.cdl \
-	  openroad -exit demo/allcells/write_cdl.tcl > $(BLK)/write_cdl.log 2>&1
-	cat $(BLK)/allcells_top.cdl $(KIT_CDL) $(BLIB)/$(LIBNAME).cdl > $@
-$(B)/ok/block_drc.ok: $(BLKRES)/6_final.gds $(SIGNOFF) | $(VENV)/.stamp
-	@mkdir -p $(@D)
-	$(PY) -m asdlib.signoff.drc $< --top allcells --name block_allcells
-	touch $@
-$(B)/ok/block_lvs.ok: $(BLKRES)/6_final.gds $(BLK)/allcells_lvs.cdl $(SIGNOFF) | $(VENV)/.stamp
-	@mkdir -p $(@D)
-	$(PY) -m asdlib.signoff.lvs allcells --gds $< --cdl $(BLK)/allcells_lvs.cdl --top allcells --name block_allcells
-	touch $@
+$(eval $(call BLOCK_FLOW,allcells))
 
 # --- reports ---------------------------------------------------------------------------
 reports: docs/reports/area.md
@@ -175,4 +181,4 @@ test: cells drc lvs xor pex char buildviews block | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/block $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png
+	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/allcells $(B)/mult4 $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png

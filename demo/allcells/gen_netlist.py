@@ -3,7 +3,7 @@ the library (asdlib.cells) so that place-and-route proves each one routable: a c
 kind fed by the block's dual-rail inputs, each stage's rails driving the next; single-rail
 inputs (RESET) come from a block input of that name, a converter's single-rail input from
 the block input S; a converter's copies each take the block's inputs (no chain).
-Output: the path given (build/block/allcells.v)."""
+Output: the path given (build/allcells/allcells.v)."""
 import sys
 from pathlib import Path
 
