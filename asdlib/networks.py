@@ -201,13 +201,7 @@ def cell_devices(cell: str) -> list[Device]:
             # of the two come in pairs)
             counter["pmos"] += 1
             counter["nmos"] += 1
-            q, m = f"P{counter['pmos']}", f"N{counter['nmos']}"
-            devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"),
-                     Device(f"MNR{rail}", "nmos", "RESET", pin, m),
-                     Device(f"MNR{rail}2", "nmos", "RESET", m, "VSS"),
-                     Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
-                     Device(f"MPR{rail}2", "pmos", "RESET", q, "VDD"),
-                     Device(f"MPI{rail}", "pmos", x, pin, q)]
+            devs += clearing_stage(rail, x, pin, f"P{counter['pmos']}", f"N{counter['nmos']}")
             continue
         for k in range(1, spec.drive + 1):          # one pair per output-inverter finger
             sfx = "" if k == 1 else str(k)
@@ -216,24 +210,31 @@ def cell_devices(cell: str) -> list[Device]:
     return devs
 
 
+def clearing_stage(rail: str, x: str, y: str, q: str, m: str) -> list[Device]:
+    """Output stage Y = NOR(X, RESET) whose null edge is RESET's alone (the RREG's and the
+    s2d's): RESET's pull-down two NMOS in series through m, its pull-up two PMOS in parallel
+    from VDD to q, X's PMOS from q to Y."""
+    return [Device(f"MNI{rail}", "nmos", x, y, "VSS"),
+            Device(f"MNR{rail}", "nmos", "RESET", y, m),
+            Device(f"MNR{rail}2", "nmos", "RESET", m, "VSS"),
+            Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
+            Device(f"MPR{rail}2", "pmos", "RESET", q, "VDD"),
+            Device(f"MPI{rail}", "pmos", x, y, q)]
+
+
 def converter_devices(spec: CellSpec) -> list[Device]:
     """The two rail converters (CellSpec.convert), drawn as the ASD stages they are built of.
     s2d: an inverter makes XA = !A; each rail's output is a NOR2 with RESET, as the R cell's
     (Y_T = NOR(XA, RESET), Y_F = NOR(A, RESET)). Both of a rail's edges are RESET's, so its
     output stage is the RREG's: RESET's pull-down two NMOS in series (with one, the null edge
-    was the faster), its pull-up two PMOS in parallel at the supply end. d2s: Y = A_T through two inverters (XY = !A_T), V = A_T | A_F as a
-    NOR2 (wide parallel NMOS, series PMOS) and an inverter."""
+    was the faster), its pull-up two PMOS in parallel at the supply end. d2s: Y = A_T through
+    two inverters (XY = !A_T), V = A_T | A_F as a NOR2 (wide parallel NMOS, series PMOS) and
+    an inverter."""
     if spec.convert == "s2d":
         a = spec.inputs[0]
         devs = [Device("MNA", "nmos", a, "XA", "VSS"), Device("MPA", "pmos", a, "XA", "VDD")]
         for rail, x, q, m in (("T", "XA", "P1", "N1"), ("F", a, "P2", "N2")):
-            y = f"{spec.outputs[0]}_{rail}"
-            devs += [Device(f"MNI{rail}", "nmos", x, y, "VSS"),
-                     Device(f"MNR{rail}", "nmos", "RESET", y, m),
-                     Device(f"MNR{rail}2", "nmos", "RESET", m, "VSS"),
-                     Device(f"MPR{rail}", "pmos", "RESET", q, "VDD"),
-                     Device(f"MPR{rail}2", "pmos", "RESET", q, "VDD"),
-                     Device(f"MPI{rail}", "pmos", x, y, q)]
+            devs += clearing_stage(rail, x, f"{spec.outputs[0]}_{rail}", q, m)
         return devs
     if spec.convert == "d2s":
         a, (y, v) = spec.inputs[0], spec.outputs

@@ -14,7 +14,8 @@ from asdlib.cells import CELLS
 from asdlib.char import functional
 from asdlib.char.dualrail import all_states, out_levels, rail_levels
 from asdlib.char.netlist import PEX_DIR
-from cases.converter_damage import D2S, S2D, drop_devices_gated_by, model_ignoring
+from cases.converter_damage import D2S, S2D, model_ignoring
+from cases.netlist_damage import drop_devices_gated_by
 from cases.icarus import run_bench
 from conftest import make_target
 

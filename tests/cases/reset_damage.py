@@ -10,27 +10,15 @@ from the real views:
 """
 from pathlib import Path
 
+from cases.netlist_damage import drop_devices_gated_by
+
 CELL = "asdc_rcell_1"
 RREG = "asdc_rreg_1"
 
 
 def drop_reset_pulldowns(netlist: Path, out: Path) -> Path:
-    """Copy of the netlist without the device lines of NMOS transistors gated by RESET
-    (gate = second node of an M or X device line; extracted names carry a `.tN` suffix)."""
-    kept, dropped = [], 0
-    for line in Path(netlist).read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0][0] in "MmXx" and len(tok) > 5 and tok[2].split(".")[0] == "RESET" \
-                and "nmos" in line:
-            dropped += 1
-            continue
-        kept.append(line)
-    if not dropped:
-        raise ValueError(f"recipe found no RESET pull-down in {netlist}")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(kept) + "\n")
-    return out
+    """Copy of the netlist without the NMOS transistors gated by RESET."""
+    return drop_devices_gated_by(netlist, out, "RESET", "nmos")
 
 
 def _replace_once(verilog: Path, out: Path, old: str, new: str, what: str) -> Path:
