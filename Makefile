@@ -32,7 +32,7 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs xor block pex char buildviews views datasheets reports corners test clean
+.PHONY: all venv cells drc lvs xor block mult4 pex char buildviews views datasheets reports corners test clean
 all: cells drc lvs xor pex char views block datasheets reports
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
@@ -136,7 +136,7 @@ docs/reports/corners.md: $(CORNER_FUNC) $(FUNOK) $(CORNER_LIBS:%=$(BLIB)/%) $(LI
 	$(PY) -m asdlib.views.corner_report $(CELLS)
 
 # --- routed blocks: ORFS place and route, kit DRC and LVS of the merged GDS ----------------
-# BLOCK_FLOW(name): demo/<name>/config.mk configures ORFS; $(B)/<name>/<name>.v is the block's
+# BLOCK_FLOW(name,dir): demo/<dir>/config.mk configures ORFS; $(B)/<name>/<name>.v is the block's
 # netlist (its own rule below); demo/common holds the Tcl every block shares.
 KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 NPROC := $(shell nproc)
@@ -145,9 +145,9 @@ $(1)_RES := $(B)/$(1)/results/ihp-sg13g2/$(1)/base
 $(B)/$(1)/whetra_asd.gds: $(GDS) asdlib/views/gdslib.py | $(VENV)/.stamp
 	@mkdir -p $$(@D)
 	$(PY) -m asdlib.views.gdslib $$@ $(CELLS)
-$$($(1)_RES)/6_final.gds: $(B)/$(1)/$(1).v $(B)/$(1)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/$(1)/*) $(wildcard demo/common/*)
+$$($(1)_RES)/6_final.gds: $(B)/$(1)/$(1).v $(B)/$(1)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/$(2)/*) $(wildcard demo/common/*)
 	rm -rf $(B)/$(1)/results $(B)/$(1)/logs $(B)/$(1)/objects $(B)/$(1)/reports
-	cd $(B)/$(1) && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(1)/config.mk \
+	cd $(B)/$(1) && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(2)/config.mk \
 	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/$(1) NUM_CORES=$(NPROC) > flow.log 2>&1 || \
 	  { tail -30 $(B)/$(1)/flow.log; exit 1; }
 	@grep -E "^Total|6_report" $(B)/$(1)/flow.log | tail -2
@@ -169,7 +169,36 @@ endef
 block: $(B)/ok/allcells_drc.ok $(B)/ok/allcells_lvs.ok
 $(B)/allcells/allcells.v: demo/allcells/gen_netlist.py asdlib/cells.py | $(VENV)/.stamp
 	$(PY) demo/allcells/gen_netlist.py $@ $(CELLS)
-$(eval $(call BLOCK_FLOW,allcells))
+$(eval $(call BLOCK_FLOW,allcells,allcells))
+
+# mult4: the signed 4x4 multiplier of our cells (docs/mult4.md), its kit-cell twin from RTL,
+# STA of both at tt and ss, and the comparison report
+MULT_W   := 4
+# the full adder's sum: asdc_fasum_1 once the library has it, else two asdc_xor2_1
+MULT_SUM := $(if $(filter asdc_fasum_1,$(CELLS)),fasum,xor2)
+KITLIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+mult4: $(B)/ok/mult4_asdc_drc.ok $(B)/ok/mult4_asdc_lvs.ok docs/reports/mult4.md
+$(B)/mult4_asdc/mult4_asdc.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
+	$(PY) demo/mult4/gen_netlist.py $@ --width $(MULT_W) --sum $(MULT_SUM)
+$(eval $(call BLOCK_FLOW,mult4_asdc,mult4))
+mult4_kit_RES := $(B)/mult4_kit/results/ihp-sg13g2/mult4_kit/base
+$(B)/mult4_kit/mult4_kit.v: demo/mult4/gen_kit_rtl.py | $(VENV)/.stamp
+	$(PY) demo/mult4/gen_kit_rtl.py $@ --width $(MULT_W)
+$(mult4_kit_RES)/6_final.odb: $(B)/mult4_kit/mult4_kit.v $(wildcard demo/mult4/kit/*)
+	rm -rf $(B)/mult4_kit/results $(B)/mult4_kit/logs $(B)/mult4_kit/objects $(B)/mult4_kit/reports
+	cd $(B)/mult4_kit && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/mult4/kit/config.mk \
+	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/mult4_kit NUM_CORES=$(NPROC) > flow.log 2>&1 || \
+	  { tail -30 $(B)/mult4_kit/flow.log; exit 1; }
+$(B)/mult4_asdc/sta_%.json: $$(mult4_asdc_RES)/6_final.gds asdlib/signoff/block_sta.py | $(VENV)/.stamp
+	$(PY) -m asdlib.signoff.block_sta $(mult4_asdc_RES)/6_final.odb $(mult4_asdc_RES)/6_final.spef --corner $* --kind dualrail --json $@
+$(B)/mult4_kit/sta_%.json: $(mult4_kit_RES)/6_final.odb asdlib/signoff/block_sta.py | $(VENV)/.stamp
+	$(PY) -m asdlib.signoff.block_sta $< $(mult4_kit_RES)/6_final.spef --corner $* --kind single --json $@
+$(B)/mult4_asdc/mult4_asdc_split.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
+	$(PY) demo/mult4/gen_netlist.py $@ --width $(MULT_W) --split --sum $(MULT_SUM)
+$(B)/mult4_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult4_asdc/mult4_asdc.v $(B)/mult4_asdc/mult4_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py | $(VENV)/.stamp
+	$(PY) demo/mult4/cycle.py $(wordlist 1,3,$^) --out $@ --width $(MULT_W)
+docs/reports/mult4.md: $(CORNERS:%=$(B)/mult4_asdc/sta_%.json) $(CORNERS:%=$(B)/mult4_kit/sta_%.json) $(B)/mult4_asdc/cycle.json demo/mult4/report.py | $(VENV)/.stamp
+	$(PY) demo/mult4/report.py --width $(MULT_W) --out $@
 
 # --- reports ---------------------------------------------------------------------------
 reports: docs/reports/area.md

@@ -1,0 +1,64 @@
+# mult4_asdc: the signed 4x4 multiplier of our cells
+
+`demo/mult4/gen_netlist.py` writes it (the width is a parameter: the same code makes mult8);
+`make mult4` places and routes it with ORFS, signs it off (kit DRC and LVS of the merged GDS),
+times it (OpenSTA, tt and ss), routes the same multiply from RTL in the kit's cells, measures
+the cycle time and writes `docs/reports/mult4.md`. The numbers live there.
+
+## Architecture
+```
+ A, B (dual-rail)                                                      P (dual-rail)
+   |                                                                       ^
+ [16 AND2 partial products]-[R layer]-[Wallace stage 1]-[RREG cut]-[Wallace stage 2]-[R layer]-[Kogge-Stone adder]
+   |<------------------ input half ------------------>|<------------------ output half ------------------>|
+```
+- Partial products a_i & b_j: asdc_and2_1. Baugh-Wooley: where exactly one of i, j is the
+  sign bit the term is complemented, which in dual rail is the same cell with its output
+  rails swapped. The constants 2^4 and 2^7 are folded into the logic: a dual-rail constant
+  would never go null, so every gate is built through a constant-propagating builder (an adder
+  fed a 1 becomes an XNOR2 and an OR2; an XOR with 1 a rail swap; AND with 0 vanishes).
+- Wallace tree: full adders (asdc_fasum_1 + asdc_facarry_1 on the same three inputs), half
+  adders (asdc_xor2_1 + asdc_and2_1), column by column until two rows remain.
+- Final adder: Kogge-Stone carry-lookahead: per bit generate (and2) and propagate (xor2), the
+  prefix of asdc_ao21_1 (G = P_hi & G_lo | G_hi) and asdc_and2_1 (P = P_hi & P_lo), sums xor2.
+- An RREG (asdc_rreg_1) on every live signal after the first Wallace stage splits the block
+  into an input half and an output half; a layer of R cells (asdc_rcell_1) sits mid-block in
+  each half (after the partial products; before the final adder). All on RESET.
+- asdc_buf_2 where a signal drives more than 4 input pins.
+- Ports `A_T[3:0] A_F[3:0] B_T[3:0] B_F[3:0] RESET P_T[7:0] P_F[7:0]`; VDD / VSS by the flow.
+
+## Protocol (one RESET)
+```
+           null phase           valid phase          null phase
+RESET    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____
+A, B     ====null============X===valid k==========X====null============X===valid k+1
+P        ==old==X===null==========X====P(k)=======X=====null===========X===
+                 <- null time ->    <- eval time ->
+```
+For each vector: RESET = 1 with the inputs null until every P rail is low; then RESET = 0
+and the inputs valid until P is the product. The R cells null their half as soon as RESET
+rises, without waiting for the null wave from the inputs; the RREGs null on RESET and, once
+RESET is low, take the first valid value that reaches them. Icarus checks exactly this
+(`demo/mult4/gen_bench.py`, `tests/test_mult4.py`): all 256 operand pairs, corner operands
+and random ones, null before each, P against Python's integer product, on the generated
+netlist and on the routed netlist, each with the models' specify delays and zero-delay.
+
+## Overlapped operation of the two halves (split RESETs)
+The RREG cut lets the halves work on different vectors. With one RESET per layer
+(`RESET_IN` for the input half's R cells, `RESET_CUT` for the RREGs, `RESET_OUT` for the
+output half's R cells; `gen_netlist.py --split`), a cycle has three phases:
+```
+phase        1 (t1)                      2 (capture)      3 (t3)
+RESET_IN   ____________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____
+RESET_CUT  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________________|‾‾‾‾
+RESET_OUT  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________________|‾‾‾‾
+A, B       ===valid k================================X===null=============X=valid k+1
+input half   evaluates k                                  nulls
+output half  nulls (P null at the end)    takes k         evaluates k (P(k) at the end)
+```
+Phase 1: the input half evaluates vector k while the RREGs and the output half null.
+Phase 2 (0.2 ns): the cut is released with the inputs still valid; the RREGs take the value.
+Phase 3: the input half nulls while the output half evaluates from the RREGs. The next
+vector's phase 1 again overlaps the output half's null. The cycle is t1 + 0.2 + t3 against the
+single-RESET cycle's null + valid time; `demo/mult4/cycle.py` measures both in Icarus with the
+models' tt delays (the report gives them).
