@@ -2,8 +2,12 @@
 
 Each row is one device of one cell: cell, device, type (nmos|pmos), w_um, l_um, nf, note.
 A malformed row stops the build with SizingError naming the file, line and field.
+The environment variable WHETRA_SIZING (a CSV path) replaces the committed tables: the sizing
+sweep (asdlib.sweep) points the layout generator at a temporary table under build/sweep; when
+it is unset (every normal build) the committed tables are read.
 """
 import csv
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +15,7 @@ from asdlib import ROOT
 from asdlib.template import GATE_L_MIN, ACTIV_W_MIN
 
 SIZING_DIR = ROOT / "sizing"
+OVERRIDE_ENV = "WHETRA_SIZING"
 FIELDS = ("cell", "device", "type", "w_um", "l_um", "nf")
 TYPES = ("nmos", "pmos")
 
@@ -85,9 +90,15 @@ def read_table(path: Path, cells: set[str] | None = None) -> list[Device]:
     return devices
 
 
+def default_tables() -> list[Path]:
+    """The table named by $WHETRA_SIZING if set, else every committed sizing/*.csv."""
+    override = os.environ.get(OVERRIDE_ENV)
+    return [Path(override)] if override else sorted(SIZING_DIR.glob("*.csv"))
+
+
 def load(cell: str, tables: list[Path] | None = None) -> dict[str, Device]:
     """All devices of one cell, by device name, from every sizing table."""
-    tables = tables if tables is not None else sorted(SIZING_DIR.glob("*.csv"))
+    tables = tables if tables is not None else default_tables()
     out = {}
     for t in tables:
         for d in read_table(t):

@@ -90,6 +90,8 @@ ACTIV_JOG_GATE_SPACE = 0.15   # Activ width step this far from a gate, as the ki
 # derived: contacted gate pitch (gate, contact-to-gate, contact, contact-to-gate)
 CONTACTED_PITCH = GATE_L_MIN + 2 * CONT_GATE_SPACE + CONT     # 0.51
 SD_EXT = CONT_ACTIV_ENC + CONT + CONT_GATE_SPACE              # Activ beyond a gate at a cell end
+CONT_COL_ACTIV_MIN = CONT + 2 * CONT_ACTIV_ENC                 # 0.30: Activ of a contacted column,
+                                                              # so the least W of a device beside one
 
 # --- cell edge ----------------------------------------------------------------------------
 EDGE_ACTIV_MIN = ACTIV_SPACE / 2   # device Activ from the cell edge, so any two cells abut

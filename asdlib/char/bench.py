@@ -1,5 +1,6 @@
-"""Characterisation benches: NLDM timing tables of one arc, input pin capacitances and
-per-state leakage of a cell at one corner, each as ONE ngspice run.
+"""Characterisation benches: NLDM timing tables of one arc, input pin capacitances,
+per-state leakage and the energy per evaluate + null cycle of a cell at one corner, each as
+ONE ngspice run.
 
 Timing: one cell instance per (slew, load) point in the deck, each with its own linear-ramp
 input (null -> valid -> null on the arc's input rail, side inputs held valid) and load; a
@@ -173,3 +174,41 @@ def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS)
     vals = ngspice.run("\n".join(lines), work, "leakage")
     return [-ngspice.need(vals, f"i{k}", f"{cell} {corner} leakage") * vdd * 1e12
             for k in range(len(states))]
+
+
+def energy_per_cycle(cell: str, netlist: str, corner: str, root=RUNS) -> float:
+    """Energy (fJ) the VDD supply delivers per cycle, averaged over one cycle per valid
+    vector: the inputs go valid at the cycle start and null at its half (K.ENERGY_FREQ_MHZ,
+    linear edges of K.FUNC_SLEW_NS), every output rail loaded with K.FUNC_LOAD_PF. The input
+    sources are ideal: their own charge is not counted. Cells without extra inputs only."""
+    spec = CELLS[cell]
+    if spec.extra_inputs or spec.convert:
+        raise ValueError(f"{cell}: the energy bench drives dual-rail inputs only")
+    vdd = CORNERS[corner].vdd
+    work = _workdir(root, cell, corner, "energy")
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, work / f"{cell}.spice")
+    period = 1e3 / K.ENERGY_FREQ_MHZ                  # ns
+    ramp = K.full_ramp(K.FUNC_SLEW_NS)
+    waves = {p: [(0.0, 0.0)] for p in spec.input_pins}
+    vectors = [ins for ins, _ in spec.valid_vectors()]
+    for k, ins in enumerate(vectors):
+        tv, tn = k * period, k * period + period / 2
+        for n, v in ins.items():
+            for rail, level in zip("TF", spec.rails(v)):
+                if level:
+                    waves[f"{n}_{rail}"] += [(tv, 0.0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0.0)]
+    tstop = len(vectors) * period
+    nodes = {p: f"in_{p}" for p in spec.input_pins}
+    nodes.update({p: f"out_{p}" for p in spec.output_pins}, VDD="vdd", VSS="0")
+    lines = [ngspice.header(corner, local, f"{cell} {corner} energy per cycle"),
+             f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
+    for p in spec.input_pins:
+        pts = sorted(set(waves[p]))
+        lines.append(f"v_{p} in_{p} 0 PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts) + ")")
+    lines += [f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p" for p in spec.output_pins]
+    lines += [f".meas tran q INTEG i(vdd) FROM=0 TO={tstop}n",
+              f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
+    vals = ngspice.run("\n".join(lines), work, "energy")
+    q = ngspice.need(vals, "q", f"{cell} {corner} energy")
+    return -q * vdd / len(vectors) * 1e15

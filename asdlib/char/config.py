@@ -19,6 +19,11 @@ RESET_NULL_MAX_NS = 0.5      # stated: RESET rising forces an R cell's outputs n
 S2D_LEAD_NS = 0.5            # a single-rail input is set this long before RESET falls and
                              # held this long after RESET rises (the converter's protocol)
 
+# energy-per-cycle bench (sizing sweep): each valid vector once, evaluate for half a cycle,
+# null for the other half, at this cycle rate; same input slew and output load as the
+# functional check
+ENERGY_FREQ_MHZ = 100.0
+
 # transient settings
 TSTEP_NS = 0.002
 TMAX_NS = 0.02               # largest step; edges are resolved by the truncation-error control (trtol=1)

@@ -27,6 +27,8 @@ from asdlib.char import config as K
 from asdlib.char import ngspice
 from asdlib.char.netlist import default_netlist, instance, sim_copy, subckt_ports
 
+RUNS = BUILD / "char" / "functional"      # decks and logs: RUNS/<cell>/<corner>/
+
 
 def _pwl(points):
     return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
@@ -170,9 +172,9 @@ def build_hold_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     return "\n".join(lines), sched
 
 
-def check_hold_corner(cell: str, netlist: str, corner: str) -> dict:
+def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
     """One corner of a holding cell: evaluate, hold while the input is null, RESET -> null."""
-    work = BUILD / "char" / "functional" / cell / corner
+    work = Path(root) / cell / corner
     deck, sched = build_hold_deck(cell, Path(netlist), corner, work)
     vals = ngspice.run(deck, work, "functional")
     vdd = CORNERS[corner].vdd
@@ -208,11 +210,12 @@ def check_hold_corner(cell: str, netlist: str, corner: str) -> dict:
                 reset_to_null=wf, ok=not errors)
 
 
-def check_corner(cell: str, netlist: str, corner: str) -> dict:
-    """Simulate one corner; return rows, worst delays, errors and ok."""
+def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
+    """Simulate one corner (decks under root/<cell>/<corner>); return rows, worst delays,
+    errors and ok."""
     if CELLS[cell].reset == "hold":
-        return check_hold_corner(cell, netlist, corner)
-    work = BUILD / "char" / "functional" / cell / corner
+        return check_hold_corner(cell, netlist, corner, root)
+    work = Path(root) / cell / corner
     deck, (sched, resets) = build_deck(cell, Path(netlist), corner, work)
     vals = ngspice.run(deck, work, "functional")
     vdd = CORNERS[corner].vdd
@@ -272,11 +275,11 @@ def check_corner(cell: str, netlist: str, corner: str) -> dict:
                 reset_to_null=reset_worst, ok=not errors)
 
 
-def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS) -> dict[str, dict]:
+def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS, root=RUNS) -> dict[str, dict]:
     """All corners in parallel processes: {corner: result}."""
     netlist = Path(netlist) if netlist else default_netlist(cell)
     with ProcessPoolExecutor(max_workers=len(corners)) as pool:
-        futs = {c: pool.submit(check_corner, cell, str(netlist), c) for c in corners}
+        futs = {c: pool.submit(check_corner, cell, str(netlist), c, root) for c in corners}
         return {c: f.result() for c, f in futs.items()}
 
 
