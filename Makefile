@@ -32,7 +32,7 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs xor block pex char buildviews views datasheets reports corners test clean
+.PHONY: all venv cells drc lvs xor block pex char buildviews views datasheets reports corners sweep test clean
 all: cells drc lvs xor pex char views block datasheets reports
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
@@ -134,6 +134,17 @@ endef
 $(foreach c,$(EXTRA_CORNERS),$(eval $(call CORNER_LIB_RULE,$(c))))
 docs/reports/corners.md: $(CORNER_FUNC) $(FUNOK) $(CORNER_LIBS:%=$(BLIB)/%) $(LIBFILES:lib/%=$(BLIB)/%) asdlib/views/corner_report.py asdlib/views/datasheet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.corner_report $(CELLS)
+
+# --- sizing sweep (`make sweep`, long: not part of `make test` or CI) -----------------------
+# every point laid, signed off, extracted and simulated under build/sweep (asdlib/sweep);
+# the cells it lists that are not yet in CELLS are skipped with a note. Plots under
+# build/sweep/png (matplotlib: the venv's `sweep` extra), numbers in docs/reports/sizing_sweep.md
+$(VENV)/.sweep-stamp: pyproject.toml | $(VENV)/.stamp
+	$(VENV)/bin/pip install -q -e '.[sweep]'
+	touch $@
+sweep: | $(VENV)/.sweep-stamp
+	$(PY) -m asdlib.sweep.run --built $(CELLS) -j $(JOBS)
+	$(PY) -m asdlib.sweep.report --built $(CELLS)
 
 # --- routed blocks: ORFS place and route, kit DRC and LVS of the merged GDS ----------------
 # BLOCK_FLOW(name): demo/<name>/config.mk configures ORFS; $(B)/<name>/<name>.v is the block's
