@@ -12,7 +12,7 @@ as the point "committed".
 SWEEP_CELLS = ("asdc_and2_1", "asdc_xor2_1", "asdc_fasum_1", "asdc_facarry_1",
                "asdd_and2_1", "asdd_xor2_1", "asdd_fasum_1", "asdd_facarry_1")
 
-WN_UM = (0.45, 0.60, 0.75, 0.90)          # network NMOS width
+WN_UM = (0.45, 0.60, 0.70, 0.80, 0.90)    # network NMOS width
 RATIOS = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 6.0)   # NMOS:PMOS width ratio k
 W_GRID_UM = 0.005                         # swept widths are rounded to the layout grid
 COMMITTED = "committed"

@@ -52,6 +52,17 @@ def layout(cell: str, table: Path, gds: Path, tmp: Path) -> str | None:
     return "layout generator: " + (errs[-1] if errs else f"rc {p.returncode}, no GDS")
 
 
+def _net_count(netlist: Path) -> int:
+    """Distinct nets on the MOSFET terminals of a SPICE / CDL netlist."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    nets = set()
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][:1] in "mM" and len(tok) > 5:
+            nets.update(tok[1:5])
+    return len(nets)
+
+
 def run_point(cell: str, point: Point, root: Path = SWEEP_DIR, signoff: bool = True) -> dict:
     """One point: {point, wn, k, widths, drawable, reason, sites, and per corner: ok, errors,
     rise_ns, fall_ns, ratio, energy_fj, leakage_pw}."""
@@ -72,7 +83,9 @@ def run_point(cell: str, point: Point, root: Path = SWEEP_DIR, signoff: bool = T
         r = run_lvs(gds, write_cdl(cell, point, d / f"{cell}.cdl"), cell, subckt=cell,
                     run_dir=d / "lvs")
         if not r.match:
-            why = f"kit LVS mismatch (report {r.report.relative_to(ROOT)})"
+            nl, nr = _net_count(r.extracted), _net_count(d / f"{cell}.cdl")
+            why = (f"kit LVS mismatch, {nl} nets in the layout vs {nr} in the reference"
+                   + (" (nets shorted)" if nl < nr else "") + f"; report {r.report.relative_to(ROOT)}")
     if why is not None:
         res["reason"] = why
         return res
