@@ -26,7 +26,13 @@ def passes(r: dict) -> bool:
 
 
 def score(r: dict) -> float:
-    """The choice criterion: (rise + fall at ss, ns) x (energy per cycle at tt, fJ)."""
+    """The choice criterion: (worst rise at ss, ns) x (energy per cycle at tt, fJ)."""
+    return r["ss"]["rise_ns"] * r["tt"]["energy_fj"]
+
+
+def cycle_score(r: dict) -> float:
+    """For comparison only: (rise + fall at ss) x (energy at tt), the figure of a cell whose
+    null must travel as far as its valid value (no R cells)."""
     return (r["ss"]["rise_ns"] + r["ss"]["fall_ns"]) * r["tt"]["energy_fj"]
 
 
@@ -104,9 +110,19 @@ def cell_section(cell: str, rows: list[dict]) -> list[str]:
                    f"{c['tt']['energy_fj']:.2f} fJ). Why: {ch['why']}.")
         if ch["best"] is not None and ch["best"] is not c:
             b = ch["best"]
+            diff = [f"{n} {c['widths'][n]:.2f} -> {b['widths'][n]:.2f}" for n in c["widths"]
+                    if abs(c["widths"][n] - b["widths"][n]) > 1e-9]
             out.append(f"Best by the criterion: {b['point']} ({score(b):.2f} ns fJ; ss rise "
                        f"{b['ss']['rise_ns']:.4f} ns, fall {b['ss']['fall_ns']:.4f} ns; tt energy "
-                       f"{b['tt']['energy_fj']:.2f} fJ).")
+                       f"{b['tt']['energy_fj']:.2f} fJ); it differs from the chosen point in "
+                       + (", ".join(diff) if len(diff) <= 6 else f"{len(diff)} device widths") + ".")
+        ok = [r for r in rows if passes(r)]
+        alt = min(ok, key=cycle_score)
+        out.append(f"For comparison, by (rise + fall at ss) x (energy at tt) the best would be "
+                   f"{alt['point']} ({cycle_score(alt):.2f} ns fJ against the committed "
+                   f"{cycle_score(ch['committed']):.2f}; ss rise / fall {alt['ss']['ratio']:.2f}): "
+                   f"a more symmetric cell, faster to null but slower to evaluate, which the "
+                   f"R-cell architecture does not need.")
     else:
         out.append(f"No point chosen: {ch['why']}.")
     out += ["", f"Plot (generated, not committed): `build/sweep/png/{cell}.png`.", ""]
@@ -170,11 +186,14 @@ def write(cells_built: list[str]) -> str:
            f"cycle = VDD charge x VDD over one evaluate + null cycle per valid vector at "
            f"{K.ENERGY_FREQ_MHZ:g} MHz, averaged (includes charging the output loads, not the "
            f"input sources); leakage = the Liberty leakage bench, mean over its states.", "",
-           "Choice: among points that are drawable and pass the functional check at every corner, "
-           "the least (rise + fall at ss) x (energy per cycle at tt): the time a dual-rail "
-           "evaluate + null pass through the cell takes at the slow corner, weighted by what it "
-           f"costs. The committed point is kept unless the best point improves this by more than "
-           f"{KEEP_MARGIN:.0%}: new sizing means rebuilding and re-signing off the whole library.", ""]
+           "Choice: among points that are drawable and pass the functional check at every corner "
+           "(worst rise below worst fall), the least (worst rise at ss) x (energy per cycle at "
+           "tt). The rise is the cell's delay: in the source paper's architecture the RREG and R "
+           "cells inject null inside each block, so the cycle is about the valid value's "
+           "propagation and a slow null edge is served by placing R cells (the paper sizes "
+           "NMOS wide for the rise and PMOS small for less capacitance). The committed point is "
+           f"kept unless the best point improves this by more than {KEEP_MARGIN:.0%}: new sizing "
+           "means rebuilding and re-signing off the whole library.", ""]
     if skipped:
         out += ["Not swept yet (not in the Makefile's CELLS): " + ", ".join(skipped) + ".", ""]
     out += ["## Chosen points", "", "| cell | chosen | sites | ss rise | ss fall | ss r/f | tt E fJ | "

@@ -22,7 +22,16 @@ xschem 3.4.7 (the brief says "xschem 3.4"; 3.4.7 is what the machine serves), ki
 `cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
 by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
-`reports`, `corners`, `test`.
+`reports`, `corners`, `sweep`, `test`.
+
+`make sweep` (long; not part of `make test` or CI) sweeps the sizing of the cells listed in
+`asdlib/sweep/__init__.py` (`SWEEP_CELLS`; those not yet in the Makefile's `CELLS` are skipped
+with a note): per point a temporary sizing table under `build/sweep/<cell>/<point>/` (read
+through `$WHETRA_SIZING`, which replaces `sizing/*.csv` only when set), the real layout
+generator, kit DRC and LVS, Magic extraction, the functional check, energy per cycle and
+leakage at tt and ss; cells in parallel (`JOBS`). It writes `docs/reports/sizing_sweep.md`
+(numbers and the chosen point per cell) and plots under `build/sweep/png/` (matplotlib, installed
+into the venv as the `sweep` extra of `pyproject.toml`).
 
 `make corners` signs off and characterises every cell at the corners CI does not run (ff
 1.32 V -40 C, and tt/ss/ff at the 1.5 V nominal: 1.50/1.35/1.65 V, all from
