@@ -96,4 +96,8 @@ CELLS = {
         "it while A returns to null, until RESET rises (per rail an SR latch: X = NOR(A, Y), "
         "Y = NOR(X, RESET))",
         extra_inputs=("RESET",), reset="hold"),
+    "asdc_xor2_1": CellSpec(
+        "asdc_xor2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a ^ b,),
+        ("sg13g2_xor2_1", "sg13g2_xnor2_1"),
+        "ASD-CMOS dual-rail XOR2, Y = A ^ B (each rail uses both rails of both inputs)"),
 }
