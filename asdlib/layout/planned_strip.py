@@ -12,12 +12,17 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
   Run(net, x0, x1, y)      Metal1 0.16 wide along y from anchor x0 to anchor x1
   VRun(net, x, y0, y1)     Metal1 0.16 wide at anchor x from y0 to y1
   Stub(net, col, row, y)   extends a contact column's Metal1 in row "n" / "p" to y
-  GatePad(net, gate, y, dx)  poly contact on a gate (dx off the gate line), Metal1 end caps
-                           along the gate (vertical); an input's is its pin
+  GatePad(net, gate, y, dx, flat)  poly contact on a gate (dx off the gate line), Metal1 end
+                           caps along the gate (vertical), or across it if flat; an input's
+                           is its pin
   Jumper(net, col, y0, y1)  Via1 at (col, y0) and (col, y1) joined by Metal2
-  Strap(net, col0, col1, y) Via1 at (col0, y) and (col1, y) joined by horizontal Metal2
+  Strap(net, col0, col1, y, narrow)  Via1 at (col0, y) and (col1, y) joined by horizontal
+                           Metal2 (narrow: upright Metal1 landings)
   PolyBar(net, gate0, gate1, y)  a horizontal poly bar joining two gates of one input
                            between the device bands (a GatePad on it makes its contact)
+  Bridge(net, x0, x1, y, y_m2)  Via1 at anchors x0 and x1 at height y (on the net's Metal1
+                           there), joined by Metal2 legs down (or up) to y_m2 and a Metal2 run
+                           along y_m2 (an input carried under the Metal1 of the others)
 Anchors: ("c", i) contact column i, ("g", i, dx) gate i shifted by dx.
 Supplies reach their rails; a column whose two nets are the same output becomes its pin strip.
 Input: the plan and sizing table; output: build/gds/<cell>.gds (inside `klayout -zz`)."""
@@ -89,15 +94,19 @@ class GatePad:
     gate: int
     y: float
     dx: float = 0.0
+    flat: bool = False      # Metal1 end caps left / right (0.16 tall, as a run) instead of up / down
 
 
 @dataclass(frozen=True)
 class Strap:
-    """Via1 on columns col0 and col1 at height y, joined by a horizontal Metal2 strap."""
+    """Via1 on columns col0 and col1 at height y, joined by a horizontal Metal2 strap. A
+    narrow strap lands its vias on upright Metal1 (0.21 wide, the via's 0.05 end caps up and
+    down): it fits between two contact columns one break apart."""
     net: str
     col0: int
     col1: int
     y: float
+    narrow: bool = False
 
 
 @dataclass(frozen=True)
@@ -107,6 +116,16 @@ class PolyBar:
     gate0: int
     gate1: int
     y: float
+
+
+@dataclass(frozen=True)
+class Bridge:
+    """Via1 at (x0, y) and (x1, y) joined by Metal2 through y_m2 (a U-shaped Metal2 path)."""
+    net: str
+    x0: tuple
+    x1: tuple
+    y: float
+    y_m2: float
 
 
 @dataclass(frozen=True)
@@ -242,7 +261,10 @@ def geometry(cell_name, plan, sizing, width, x_act):
             if w.dx:      # join the pad to the gate line
                 poly += db.Region(box(min(x, xs_g[w.gate]) - HALF_GATE, w.y - c - PAD_ENC,
                                       max(x, xs_g[w.gate]) + HALF_GATE, w.y + c + PAD_ENC))
-            m1(w.net, box(x - c, w.y - c - T.M1_CONT_ENDCAP, x + c, w.y + c + T.M1_CONT_ENDCAP))
+            if w.flat:
+                m1(w.net, box(x - c - T.M1_CONT_ENDCAP, w.y - c, x + c + T.M1_CONT_ENDCAP, w.y + c))
+            else:
+                m1(w.net, box(x - c, w.y - c - T.M1_CONT_ENDCAP, x + c, w.y + c + T.M1_CONT_ENDCAP))
         elif isinstance(w, Jumper):
             x = xs_c[w.col]
             for y in (w.y0, w.y1):
@@ -252,10 +274,19 @@ def geometry(cell_name, plan, sizing, width, x_act):
             m2 += db.Region(box(x - M2_W / 2, y0 - VIA1_M2[1], x + M2_W / 2, y1 + VIA1_M2[1]))
         elif isinstance(w, Strap):
             x0, x1 = sorted((xs_c[w.col0], xs_c[w.col1]))
+            hx, hy = (VIA1_M1[1], VIA1_M1[0]) if w.narrow else (JUMPER_M1_HALF, VIA1_M1[1])
             for x in (x0, x1):
                 via1 += db.Region(box(x - VIA1 / 2, w.y - VIA1 / 2, x + VIA1 / 2, w.y + VIA1 / 2))
-                m1(w.net, box(x - JUMPER_M1_HALF, w.y - VIA1_M1[1], x + JUMPER_M1_HALF, w.y + VIA1_M1[1]))
+                m1(w.net, box(x - hx, w.y - hy, x + hx, w.y + hy))
             m2 += db.Region(box(x0 - VIA1_M2[1], w.y - M2_W / 2, x1 + VIA1_M2[1], w.y + M2_W / 2))
+        elif isinstance(w, Bridge):
+            x0, x1 = sorted((ax(w.x0), ax(w.x1)))
+            for x in (x0, x1):
+                via1 += db.Region(box(x - VIA1 / 2, w.y - VIA1 / 2, x + VIA1 / 2, w.y + VIA1 / 2))
+                m1(w.net, box(x - VIA1_M1[0], w.y - VIA1_M1[1], x + VIA1_M1[0], w.y + VIA1_M1[1]))
+                m2 += db.Region(box(x - VIA1_M2[0], min(w.y - VIA1_M2[1], w.y_m2 - M2_W / 2),
+                                    x + VIA1_M2[0], max(w.y + VIA1_M2[1], w.y_m2 + M2_W / 2)))
+            m2 += db.Region(box(x0 - VIA1_M2[0], w.y_m2 - M2_W / 2, x1 + VIA1_M2[0], w.y_m2 + M2_W / 2))
         elif isinstance(w, PolyBar):
             x0, x1 = sorted((xs_g[w.gate0], xs_g[w.gate1]))
             h = T.CONT / 2 + PAD_ENC
