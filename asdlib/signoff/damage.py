@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from asdlib.template import L_CONT, L_GATPOLY, L_METAL1, L_METAL1_TEXT, M1_SPACE, M1_W, dbu
+from asdlib.template import L_CONT, L_GATPOLY, L_METAL1, L_METAL1_TEXT, L_VIA1, M1_SPACE, M1_W, dbu
 
 
 def _load(gds: Path, top: str | None):
@@ -120,6 +120,22 @@ def remove_node_contacts(gds, out, label: str, top: str | None = None,
         cell.shapes(lc).erase(s)
     _write(ly, out)
     return f"removed {len(doomed)} Cont from pin {label}'s Metal1 to layer {layer_under}"
+
+
+def remove_node_vias(gds, out, label: str, top: str | None = None) -> str:
+    """Remove every Via1 on the Metal1 island of pin `label`: a net that the cell joins
+    through Metal2 (a bridge to its other gate contact) splits."""
+    ly, cell = _load(gds, top)
+    cell.flatten(True)
+    island = _label_region(ly, cell, label)
+    lv = ly.layer(*L_VIA1)
+    doomed = [s for s in cell.shapes(lv).each() if not kdb.Region(s.polygon).interacting(island).is_empty()]
+    if not doomed:
+        raise RuntimeError(f"no Via1 on pin {label}'s Metal1 in {gds}")
+    for s in doomed:
+        cell.shapes(lv).erase(s)
+    _write(ly, out)
+    return f"removed {len(doomed)} Via1 from pin {label}'s Metal1"
 
 
 def metal1_edge_stub(gds, out, inset_um: float = 0.05, top: str | None = None) -> str:
