@@ -952,4 +952,154 @@ MACRO asdc_rreg_1
   END
 END asdc_rreg_1
 
+MACRO asdc_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdc_xor2_1 0 0 ;
+  SIZE 7.2 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.56 1.49 5.865 1.93 ;
+        RECT 5.495 1.515 5.56 1.725 ;
+        RECT 5.655 1.93 5.865 2.665 ;
+        RECT 5.865 2.295 6.025 2.505 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.635 2.295 3.925 2.415 ;
+        RECT 3.52 2.32 3.635 2.415 ;
+        RECT 3.52 2.415 3.985 2.625 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.935 1.775 5.145 1.93 ;
+        RECT 2.45 1.93 5.26 2.09 ;
+        RECT 4.695 2.09 4.905 2.245 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.255 1.115 3.465 1.59 ;
+        RECT 1.94 1.59 4.75 1.75 ;
+    END
+  END B_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.205 0.55 0.365 3.15 ;
+        RECT 0.365 1.575 0.625 1.785 ;
+        RECT 0.365 2.295 0.565 2.505 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.835 0.55 6.995 3.15 ;
+        RECT 6.575 1.575 6.835 1.785 ;
+        RECT 6.575 2.295 6.835 2.505 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.715 3.02 0.875 3.56 ;
+        RECT 1.735 3.02 1.895 3.56 ;
+        RECT 5.305 3.02 5.465 3.56 ;
+        RECT 6.325 3.02 6.485 3.56 ;
+        RECT 0 3.56 7.2 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0.715 0.22 0.875 0.76 ;
+        RECT 1.225 0.22 1.385 0.76 ;
+        RECT 3.265 0.22 3.425 0.76 ;
+        RECT 5.815 0.22 5.975 0.76 ;
+        RECT 6.325 0.22 6.485 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.545 1.01 0.705 1.06 ;
+      RECT 6.495 1.01 6.655 1.27 ;
+      RECT 2.635 1.035 3.035 1.245 ;
+      RECT 4.165 1.035 4.565 1.06 ;
+      RECT 0.545 1.06 2.635 1.22 ;
+      RECT 4.165 1.06 6.495 1.22 ;
+      RECT 0.545 1.22 0.705 1.27 ;
+      RECT 2.245 1.22 2.405 1.36 ;
+      RECT 4.165 1.22 4.565 1.245 ;
+      RECT 4.795 1.22 4.955 1.36 ;
+      RECT 1.48 1.49 1.64 1.515 ;
+      RECT 1.415 1.515 1.705 1.725 ;
+      RECT 1.48 1.725 1.64 1.93 ;
+      RECT 2.635 2.635 3.035 2.845 ;
+      RECT 4.165 2.635 4.565 2.845 ;
+      RECT 2.755 2.845 2.915 3.28 ;
+      RECT 4.285 2.845 4.445 3.28 ;
+      RECT 3.265 2.87 3.425 3.055 ;
+      RECT 3.775 2.87 3.935 3.055 ;
+      RECT 1.225 3.02 1.385 3.095 ;
+      RECT 2.245 3.02 2.405 3.055 ;
+      RECT 4.795 3.02 4.955 3.055 ;
+      RECT 5.815 3.02 5.975 3.095 ;
+      RECT 2.22 3.055 2.43 3.345 ;
+      RECT 3.24 3.055 3.45 3.345 ;
+      RECT 3.75 3.055 3.96 3.345 ;
+      RECT 4.77 3.055 4.98 3.345 ;
+      RECT 1.105 3.095 1.505 3.305 ;
+      RECT 2.125 3.095 2.22 3.305 ;
+      RECT 2.43 3.095 2.525 3.305 ;
+      RECT 4.675 3.095 4.77 3.305 ;
+      RECT 4.98 3.095 5.075 3.305 ;
+      RECT 5.695 3.095 6.095 3.305 ;
+    LAYER Metal2 ;
+      RECT 1.46 0.55 5.54 0.75 ;
+      RECT 5.54 0.55 5.74 1.765 ;
+      RECT 1.46 0.75 1.66 1.765 ;
+      RECT 2.735 0.995 2.935 2.885 ;
+      RECT 4.265 0.995 4.465 2.885 ;
+      RECT 1.16 3.1 3.49 3.3 ;
+      RECT 3.71 3.1 6.04 3.3 ;
+  END
+END asdc_xor2_1
+
 END LIBRARY

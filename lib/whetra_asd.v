@@ -289,3 +289,41 @@ module asdc_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module asdc_xor2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  always @* begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: y = 2'b01;   // A=0 B=0
+      4'b0110: y = 2'b10;   // A=0 B=1
+      4'b0100: y = 2'b00;   // A=0 B=N
+      4'b1001: y = 2'b10;   // A=1 B=0
+      4'b1010: y = 2'b01;   // A=1 B=1
+      4'b1000: y = 2'b00;   // A=1 B=N
+      4'b0001: y = 2'b00;   // A=N B=0
+      4'b0010: y = 2'b00;   // A=N B=1
+      4'b0000: y = 2'b00;   // A=N B=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1334, 0.3184);
+    (A_F => Y_T) = (0.1267, 0.2888);
+    (B_T => Y_T) = (0.1217, 0.2520);
+    (B_F => Y_T) = (0.1298, 0.2800);
+    (A_T => Y_F) = (0.1333, 0.3181);
+    (A_F => Y_F) = (0.1267, 0.2883);
+    (B_T => Y_F) = (0.1298, 0.2799);
+    (B_F => Y_F) = (0.1216, 0.2514);
+  endspecify
+endmodule
+`endcelldefine
