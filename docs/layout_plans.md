@@ -2,8 +2,7 @@
 
 Worked out by hand from each rail's BDD-derived network (`asdlib/networks.py`) and the row
 template (`docs/template.md`). Columns read left to right; `|G|` is a gate on net G, the
-names between gates are the diffusion nets. NMOS over PMOS, one row each. The XOR2 plan is
-not built yet; the AO21 and full-adder carry plans are.
+names between gates are the diffusion nets. NMOS over PMOS, one row each.
 
 ## What the built cells use
 - `dualrail_static` (asdc_and2_1, asdc_or2_1, asdc_buf_1): one strip per rail, Activ break
@@ -12,42 +11,40 @@ not built yet; the AO21 and full-adder carry plans are.
   rails share the middle supply column; the output inverter's fingers are joined by a poly
   bar across the output column, between the device bands (no Activ there).
 
-## asdc_xor2_1 (15 sites planned; kit xor2_1 + xnor2_1 = 16)
-Euler paths (gate order A_T, B_F, B_T, A_F for the true rail):
+## asdc_xor2_1 (15 sites built; kit xor2_1 + xnor2_1 = 16)
+Each rail's networks are 4-cycles (NMOS VSS -A_T- N1 -B_F- X_T -B_T- N2 -A_F- VSS, PMOS
+VDD -{A_T, B_F}- P1 -{A_F, B_T}- X_T; the false rail alike), so each rail lies in one strip
+with no break: gate order A_T, B_F, B_T, A_F for the true rail, A_F, B_F, B_T, A_T mirrored
+for the false rail, the inverters at the ends:
 
-    N  Y_T |X_T| VSS |A_T| n1 |B_F| X_T |B_T| n2 |A_F| VSS |A_F| m2 |B_F| X_F |B_T| m1 |A_T| VSS |X_F| Y_F
-    P  Y_T |X_T| VDD  ||  P1 |A_T| VDD |B_F| P1 |B_T| X_T |A_F| P1 || P2 |A_F| X_F |B_F| P2 |B_T| VDD |A_T| P2 || VDD |X_F| Y_F
+    N  Y_T |X_T| VSS   VSS |A_T| N1 |B_F| X_T |B_T| N2 |A_F| VSS   VSS |A_F| N4 |B_F| X_F |B_T| N3 |A_T| VSS   VSS |X_F| Y_F
+    P  Y_T |X_T| VDD ! P1  |A_T| VDD|B_F| P1  |B_T| X_T|A_F| P1  ! P2  |A_F| X_F|B_F| P2  |B_T| VDD|A_T| P2  ! VDD |X_F| Y_F
 
-(`||`: an Activ break in the PMOS row only; the NMOS row stays one strip.) Every input
-gates one device per rail, so all four inputs must cross from the true half to the false half:
-with NMOS at 0.90 um the channel between the bands holds four Metal1 rows (1.62 ... 2.64 at
-0.34 pitch), exactly the four crossings, with nothing left for X and P1/P2. Ways out, in
-order of preference:
-1. Join A_F's two gates (adjacent across the middle VSS column) by a poly bar, as buf_2
-   joins its fingers: three crossings remain.
-2. Run X_T's NMOS side along y = 1.10 over the NMOS diffusion (VSS contacts kept low,
-   n1/n2 have no contact), reach the inverter gate there, and join X_T's PMOS contact by a
-   Metal2 jumper (Via1 on the contact) instead of a Metal1 wall through the channel.
-3. P1 / P2 on the top channel row (2.64), passing under the VDD stubs and over X_T's
-   Metal2 jumper.
-A_F's pin then needs room of its own between P1 and P2 on the top row: about 0.27 um more
-break, i.e. 16 sites.
-
-Row budget, worked again after the facarry, R cell and RREG (not built yet). With the
-X-node pattern those cells use (X over the NMOS diffusion at y = 1.14, X's PMOS side under
-the PMOS contacts at y = 2.76, both down the inverter's supply column), the channel holds
-Metal1 from y = 1.40 to 2.50. Each rail's network is a 4-cycle, so the two rails can be
-nested about the middle (true rail `x y B_F A_T`, false rail `A_T B_F y x`): the innermost
-pair joins by a poly bar with its contact at the junction (y >= 1.60: Cnt.e to the 0.90 um
-NMOS), the other three inputs need one Metal1 run each across the middle, each 0.39 um above
-the last (a GatePad's Metal1 is 0.26 um tall), so the top run lands at 2.77, above 2.50.
-Found so far: (a) a gate contact with its Metal1 end caps left / right (0.16 um tall, as
-Metal1 runs are) brings the pitch to 0.34 and the rows to 1.60 / 1.94 / 2.28 / 2.62, which
-fits only if X's PMOS side leaves the channel (a Metal2 jumper on X's column, which must not
-cross an input's Metal2); (b) an input on Metal2 blocks pin access of the others within
-M2.b of its line. A 13-site single strip exists (8 network gates with NMOS and PMOS of
-different rails paired on one gate column, then one break and the two inverters) but puts
-X_T's inverter at the far end of the strip; its wiring is harder still.
+(`!`: an Activ break in the PMOS row only; the NMOS row is one diffusion, so N1..N4 need no
+wiring.) 10 gates and 3 breaks are 7.14 um of Activ and edge margins: 15 sites, and every
+pin reaches both routing grids there (strip at x = 0.135 of 0.06 um slack). Every input gates
+one device of each rail, so all four cross the middle; the nesting makes A_F's two gates meet
+there and puts A_T outermost. Wiring (`cells/asdc_xor2_1/layout.py`):
+- A_F: its two gates joined by a poly bar over the middle break (y = 2.45), the pin's contact
+  midway, above B_T's run (it reaches the 0.48 grid row at 2.40 with M1.b to that run).
+- B_F, B_T: Metal1 runs at y = 1.67 / 2.01 with flat gate contacts (Metal1 end caps left /
+  right, `GatePad(flat=True)`): 0.34 um pitch, where the upright 0.26 um pads need 0.39.
+- A_T: a Metal2 bridge (`Bridge`): Via1 on each gate contact (y = 1.62), Metal2 down and along
+  y = 0.65 under the NMOS row, where no pin's Via1 landing comes within M2.b.
+- X: over the NMOS diffusion at y = 1.14 from the inverter's gate contact through its top
+  NMOS contact to the next column (no NMOS contact there), up a Metal2 jumper to its PMOS
+  stub at y = 2.74 (X_T on c5, X_F on c8): X never enters the channel in Metal1.
+- P1 / P2 (three PMOS contacts each): Metal2 straps at y = 3.20, above X's jumpers by M2.b;
+  the two middle columns, one break apart, take upright Via1 landings (`Strap(narrow=True)`,
+  0.21 um wide) with their stubs reaching down to 2.95 for Metal1 area (M1.d).
+What limits it: the gate pitch and the three PMOS breaks (each rail's PMOS row ends on P1 /
+P2, not VDD, so both inverters and the middle need one). Tried first: the single-strip orders
+with one break (64, all with the two inverters side by side) put one X behind the other
+output's strip, and the ones worked through stack all four input spans over one point (four
+Metal1 rows, nothing left for X and P1 / P2); with the inverters at the ends, a strip with
+every input on a poly bar needs five breaks (17 sites) and leaves N1..N4 to wire, and the
+two-break strips (14 sites) leave at least three input spans over one point and no input
+pair adjacent. At 16 sites the same plan also closes (DRC, LVS).
 
 ## asdc_ao21_1 (13 sites built; kit a21o_1 + a21oi_1 = 12)
 With the BDD variable order C, A, B (not A, B, C) each rail uses only its own rail's inputs:
