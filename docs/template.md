@@ -61,6 +61,10 @@ a contacted column needs its Activ at least 0.30 um tall (Cnt.a + 2 Cnt.c), so a
 beside a contacted column is at least 0.30 wide (the RREG's RESET pull-downs); X runs over
 the NMOS diffusion at y = 1.14 with the other NMOS contacts kept at the row bottom; the
 channel between the 0.90 um NMOS and the PMOS contacts holds Metal1 from y 1.40 to 2.84.
+From the XOR2: gate contacts with flat Metal1 (end caps left / right, 0.16 um tall) stack
+input runs at 0.34 um pitch from y 1.67 (M1.b over a top NMOS contact); Metal2 along
+y = 0.65 under the NMOS row keeps M2.b from every pin's Via1 landing, so an input can cross
+there; Metal2 straps over the PMOS contacts at y = 3.20 clear a Metal2 jumper ending at 2.74.
 
 | cell | sites | width um | limited by |
 |---|---|---|---|
@@ -68,6 +72,7 @@ channel between the 0.90 um NMOS and the PMOS contacts holds Metal1 from y 1.40 
 | asdc_facarry_1 | 17 | 8.16 | 12 gates and 2 NMOS breaks (six odd nodes in the NMOS graph) fit 16; the output strips' pin access needs 17 |
 | asdc_rcell_1 | 10 | 4.80 | 6 gates and 2 PMOS breaks (the A inverter's VDD beside Y's PMOS drain) |
 | asdc_rreg_1 | 15 | 7.20 | 10 gates and 3 PMOS breaks (the series RESET pull-down adds a gate per rail) |
+| asdc_xor2_1 | 15 | 7.20 | 10 gates and 3 PMOS breaks (each rail's PMOS row ends on P1 / P2, not VDD); every input crosses between the rails: one poly bar, two Metal1 runs, one Metal2 bridge under the NMOS row |
 | asdc_s2d_1 | 11 | 5.28 | 7 gates and 2 breaks: 5.10 um (the series RESET pull-down; A crosses the cell) |
 | asdc_d2s_1 | 9 | 4.32 | 5 gates and 2 breaks: 4.08 um |
 
