@@ -32,7 +32,7 @@ LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
-.PHONY: all venv cells drc lvs xor block mult4 pex char buildviews views datasheets reports corners sweep test clean
+.PHONY: all venv cells drc lvs xor block mult4 mult4block pex char buildviews views datasheets reports corners sweep test clean
 all: cells drc lvs xor pex char views block datasheets reports
 
 # --- Python environment (pinned in pyproject.toml) ---------------------------------------
@@ -188,7 +188,8 @@ MULT_W   := 4
 # the full adder's sum: asdc_fasum_1 once the library has it, else two asdc_xor2_1
 MULT_SUM := $(if $(filter asdc_fasum_1,$(CELLS)),fasum,xor2)
 KITLIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-mult4: $(B)/ok/mult4_asdc_drc.ok $(B)/ok/mult4_asdc_lvs.ok docs/reports/mult4.md
+mult4: mult4block docs/reports/mult4.md
+mult4block: $(B)/ok/mult4_asdc_drc.ok $(B)/ok/mult4_asdc_lvs.ok
 $(B)/mult4_asdc/mult4_asdc.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
 	$(PY) demo/mult4/gen_netlist.py $@ --width $(MULT_W) --sum $(MULT_SUM)
 $(eval $(call BLOCK_FLOW,mult4_asdc,mult4))
@@ -208,7 +209,9 @@ $(B)/mult4_asdc/mult4_asdc_split.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
 	$(PY) demo/mult4/gen_netlist.py $@ --width $(MULT_W) --split --sum $(MULT_SUM)
 $(B)/mult4_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult4_asdc/mult4_asdc.v $(B)/mult4_asdc/mult4_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py | $(VENV)/.stamp
 	$(PY) demo/mult4/cycle.py $(wordlist 1,3,$^) --out $@ --width $(MULT_W)
-docs/reports/mult4.md: $(CORNERS:%=$(B)/mult4_asdc/sta_%.json) $(CORNERS:%=$(B)/mult4_kit/sta_%.json) $(B)/mult4_asdc/cycle.json demo/mult4/report.py | $(VENV)/.stamp
+$(B)/mult4_asdc/spice.json: $$(mult4_asdc_RES)/6_final.gds $(PEX) demo/mult4/spice.py | $(VENV)/.stamp
+	$(PY) demo/mult4/spice.py $(mult4_asdc_RES)/6_final.v $(mult4_asdc_RES)/6_final.spef --out $@ --width $(MULT_W)
+docs/reports/mult4.md: $(CORNERS:%=$(B)/mult4_asdc/sta_%.json) $(CORNERS:%=$(B)/mult4_kit/sta_%.json) $(B)/mult4_asdc/cycle.json $(B)/mult4_asdc/spice.json demo/mult4/report.py | $(VENV)/.stamp
 	$(PY) demo/mult4/report.py --width $(MULT_W) --out $@
 
 # --- reports ---------------------------------------------------------------------------
@@ -217,7 +220,7 @@ docs/reports/area.md: $(GDS) $(foreach c,$(CELLS),cells/$(c)/layout.py) asdlib/v
 	$(PY) -m asdlib.views.area_report $(CELLS)
 
 # --- the full sign-off suite ----------------------------------------------------------------
-test: cells drc lvs xor pex char buildviews block | $(VENV)/.stamp
+test: cells drc lvs xor pex char buildviews block mult4block | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:

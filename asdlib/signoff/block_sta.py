@@ -8,7 +8,11 @@ kit-cell block) and the block's kind:
   rail falling, the longest);
 - a single-rail block ("single"): the longest input -> output path, either edge;
 and for both: leakage (report_power, W), cell area and core area (report_design_area).
-Inputs are driven with a 0.1 ns transition and outputs loaded with 5 fF.
+Inputs are driven with a 0.1 ns transition and outputs loaded with 5 fF. For path analysis
+through an RREG cut the RREG is read as the transparent stage it is during evaluation
+(`transparent_rreg`: its latch groups dropped, its set arcs (input rail -> output rail, rise)
+and clear arcs (RESET -> output rail, fall) made combinational), so an evaluation path runs
+from the block's inputs to its outputs through the cut.
 CLI: python -m asdlib.signoff.block_sta ODB SPEF --corner tt|ss --kind dualrail|single [--json OUT]
 """
 import argparse
@@ -35,6 +39,30 @@ def liberty_files(corner: str, ours: bool) -> list[Path]:
     if ours:
         libs.append(ROOT / "build" / "lib" / f"{c.liberty_name}.lib")
     return libs
+
+
+RREG = "asdc_rreg_1"
+
+
+def transparent_rreg(lib_text: str) -> str:
+    """The Liberty text with the RREG cell read as a combinational stage (see the docstring);
+    every other cell unchanged. Raises if the RREG's latch form is not found."""
+    head = lib_text.find(f"  cell ({RREG}) {{")
+    if head < 0:
+        return lib_text
+    end = lib_text.find("\n  cell (", head + 1)
+    end = len(lib_text) if end < 0 else end
+    cell = lib_text[head:end]
+    n_latch = len(re.findall(r"\n    latch \(", cell))
+    if not n_latch:
+        raise ValueError(f"{RREG}: no latch group to make transparent")
+    cell = re.sub(r"\n    latch \([^)]*\) \{[^}]*\}", "", cell)
+    for pin in re.findall(r'function : "IQ_(\w+)";', cell):
+        m = re.search(rf'pin \({pin}\) \{{.*?related_pin : "(\w+)";\s*timing_sense : positive_unate;', cell, re.S)
+        cell = cell.replace(f'function : "IQ_{pin}";', f'function : "{m.group(1)} & !RESET";')
+    cell = cell.replace("timing_type : rising_edge;", "timing_type : combinational;")
+    cell = cell.replace("timing_type : clear;", "timing_type : combinational;")
+    return lib_text[:head] + cell + lib_text[end:]
 
 
 def script(odb: Path, spef: Path, libs, kind: str) -> str:
@@ -65,7 +93,7 @@ def parse(out: str) -> dict:
         sp = re.search(r"Startpoint: (\S+)", block)
         ep = re.search(r"Endpoint: (\S+)", block)
         res[name + "_path"] = f"{sp.group(1)} -> {ep.group(1)}" if sp and ep else None
-    m = re.search(r"^Total\s+([-0-9.eE]+)\s+([-0-9.eE]+)\s+([-0-9.eE]+)\s+([-0-9.eE]+)", out, re.M)
+    m = re.search(r"^Total\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)\s+([-0-9.eE+]+)", out, re.M)
     res["leakage_w"] = float(m.group(3)) if m else None
     m = re.search(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization", out)
     if m:
@@ -78,6 +106,10 @@ def run(odb, spef, corner: str, kind: str) -> dict:
     libs = liberty_files(corner, ours=(kind == "dualrail"))
     BUILD.mkdir(exist_ok=True)
     with tempfile.TemporaryDirectory(dir=BUILD) as d:
+        if kind == "dualrail":            # ours: the RREG read as a transparent stage
+            t = Path(d) / libs[-1].name
+            t.write_text(transparent_rreg(libs[-1].read_text()))
+            libs = libs[:-1] + [t]
         tcl = Path(d) / "sta.tcl"
         tcl.write_text(script(Path(odb).resolve(), Path(spef).resolve(), libs, kind))
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)],
@@ -103,7 +135,10 @@ def main(argv=None) -> int:
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
         Path(a.json).write_text(json.dumps(res, indent=1))
-    missing = [k for k in (("eval", "null_data") if a.kind == "dualrail" else ("max",)) if res.get(k) is None]
+    if a.kind == "dualrail":             # the null path: from a data input or from RESET
+        missing = res.get("eval") is None or (res.get("null_data") is None and res.get("null_reset") is None)
+    else:
+        missing = res.get("max") is None
     return 1 if missing else 0
 
 

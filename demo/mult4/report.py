@@ -69,6 +69,9 @@ def render(n: int, build: Path) -> str:
                                 for c in CI_CORNERS)
           + "; kit " + "; ".join(f"{c} {kit[c].get('max_path')}" for c in CI_CORNERS) + ".", "",
           "## Our block's cells", "| cell | count |", "|---|---|"]
+    if "asdc_fasum_1" not in counts:
+        L.insert(-3, "The full adders' sums are two asdc_xor2_1 each: the library has no asdc_fasum_1 "
+                     "yet (`make mult4` switches to it once the Makefile's CELLS lists it).\n")
     L += [f"| {c} | {m} |" for c, m in sorted(counts.items())]
     cy = build / f"mult{n}_asdc" / "cycle.json"
     if cy.is_file():
