@@ -1,14 +1,16 @@
-"""The committed views under lib/ (Liberty per corner, LEF, Verilog, CDL) are byte for byte
-what this run of `make` regenerated under build/lib from the sources: characterisation and
-view writing are deterministic, and nobody edits lib/ by hand. A damaged copy (one Liberty
-number changed) must be caught by the same comparison."""
+"""The committed views under lib/ (Liberty at CI's corners tt and ss, LEF, Verilog, CDL) are
+byte for byte what this run of `make` regenerated under build/lib from the sources:
+characterisation and view writing are deterministic, and nobody edits lib/ by hand. A damaged
+copy (one Liberty number changed) must be caught by the same comparison. The other corners'
+Liberty files are `make corners`' (issue: CI keeps tt and ss); CI checks them in
+tests/test_corners.py (STA-clean, their stated voltage and temperature)."""
 import pytest
 
 from asdlib import BUILD, ROOT
-from asdlib.corners import CORNERS, LIB_NAME
+from asdlib.corners import CI_CORNERS, CORNERS, LIB_NAME
 from conftest import make_target
 
-VIEWS = [f"{c.liberty_name}.lib" for c in CORNERS.values()] + \
+VIEWS = [f"{CORNERS[c].liberty_name}.lib" for c in CI_CORNERS] + \
         [f"{LIB_NAME}.lef", f"{LIB_NAME}.v", f"{LIB_NAME}.cdl"]
 
 
