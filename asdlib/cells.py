@@ -96,4 +96,9 @@ CELLS = {
         "it while A returns to null, until RESET rises (per rail an SR latch: X = NOR(A, Y), "
         "Y = NOR(X, RESET))",
         extra_inputs=("RESET",), reset="hold"),
+    "asdd_and2_1": CellSpec(
+        "asdd_and2_1", "asdd", ("A", "B"), ("Y",), lambda a, b: (a & b,),
+        ("sg13g2_and2_1", "sg13g2_or2_1"),
+        "ASDDL dual-rail AND2: per rail a dynamic node precharged by a series PMOS pair on one "
+        "input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network, an output inverter"),
 }

@@ -10,6 +10,23 @@ edges to the 0 terminal dropped), reduced under the dual-rail encoding, then:
   - the output inverter X -> Y completes the rail.
 Output: a list of Device records (name, type, gate, drain, source, bulk) per cell.
 
+ASDDL cells (CellSpec.style "asdd"): the same BDD-derived NMOS network, but each rail's PMOS
+side is a series pair on ONE input's true and false rails (the pair input), so X precharges
+exactly when that input is null. The pair input is the rail's BDD root (next to VSS), and the
+root node is kept whole (x_T & hi | x_F & lo, no reduction at the root): every pull-down path
+then passes through one of the pair input's rails, so with the pair input null the network
+is off and never fights the precharge (the reduced AND2 false rail A_F | B_F would conduct
+with A null and B = 0 against the pair on A). Below the root the reductions are as above.
+The pair inputs rotate over the inputs rail by rail (Y_T's pair on the first input, Y_F's on
+the second, ...): the paper found the pair inputs' extra wiring load limits the gain, so no
+input carries both pairs. With the pair input valid and the network off, X floats
+(precharged high, or low after evaluating): see asdlib.switchlevel for how that is checked.
+
+DCVS-domino cells (style "dcvs", the baseline the paper compares against): per rail the same
+BDD-derived NMOS network as ASD-CMOS, standing on a clocked NMOS foot (gate CLK, node K_<rail>
+to VSS), and one clocked precharge PMOS (gate CLK, VDD to X) instead of the dual network:
+CLK low precharges X (outputs null), CLK high evaluates.
+
 Reduction (valid for valid inputs, never wrong under partial null): when one edge of a node
 reaches the 1 terminal directly, the other edge's transistor is redundant, e.g.
 x_F | (x_T & G) -> x_F | G. The rail may then evaluate before every input is valid, with the
@@ -53,19 +70,23 @@ def par(*xs):
     return ZERO if not flat else flat[0] if len(flat) == 1 else ("par", flat)
 
 
-def bdd_network(f, names: tuple[str, ...]):
-    """Series-parallel NMOS network (from the VSS side) conducting where f(bits) = 1."""
+def bdd_network(f, names: tuple[str, ...], whole_root: bool = False):
+    """Series-parallel NMOS network (from the VSS side) conducting where f(bits) = 1.
+    whole_root (ASDDL): the root node unreduced, every path through one of its rails."""
     n = len(names)
 
     @lru_cache(maxsize=None)
     def node(fixed: tuple[int, ...]):
         i = len(fixed)
         vals = {f(*(fixed + rest)) for rest in product((0, 1), repeat=n - i)}
+        v = names[i] if i < n else None
+        if whole_root and i == 0:
+            lo, hi = node((0,)), node((1,))
+            return par(ser(lit(f"{v}_T"), hi), ser(lit(f"{v}_F"), lo))
         if vals == {1}:
             return ONE
         if vals == {0}:
             return ZERO
-        v = names[i]
         lo, hi = node(fixed + (0,)), node(fixed + (1,))
         if lo == hi:                    # the variable does not matter here
             return lo
@@ -141,6 +162,13 @@ def _devices(expr, typ, rail, supply, top, names, counter):
     return out
 
 
+def pair_input(spec: CellSpec, pin: str) -> str:
+    """The input whose two rails form the PMOS precharge pair of ASDDL output rail `pin`:
+    the inputs in turn over the output rails (Y_T: the first input, Y_F: the second, ...)."""
+    j = spec.output_pins.index(pin)
+    return spec.inputs[j % len(spec.inputs)]
+
+
 def rail_networks(spec: CellSpec):
     """{output rail pin: (nmos expression, pmos expression)} for every output rail."""
     nets = {}
@@ -148,10 +176,19 @@ def rail_networks(spec: CellSpec):
         for rail, want in (("T", 1), ("F", 0)):
             f = (lambda *b, k=k, want=want: int(spec.func(*b)[k] == want))
             order = spec.bdd_order or spec.inputs
+            if spec.style == "asdd":              # the pair input at the root, kept whole
+                p = pair_input(spec, f"{o}_{rail}")
+                order = (p,) + tuple(x for x in order if x != p)
             # f over the BDD order: each argument taken from its place in CellSpec order
             g = (lambda *b, f=f, order=order: f(*(b[order.index(x)] for x in spec.inputs)))
-            n = bdd_network(g, tuple(order))
-            nets[f"{o}_{rail}"] = (n, dual(n))
+            if spec.style == "asdd":
+                nets[f"{o}_{rail}"] = (bdd_network(g, tuple(order), whole_root=True),
+                                       ser(lit(f"{p}_T"), lit(f"{p}_F")))
+            elif spec.style == "dcvs":            # the clocked precharge instead of the dual
+                nets[f"{o}_{rail}"] = (bdd_network(g, tuple(order)), lit("CLK"))
+            else:
+                n = bdd_network(g, tuple(order))
+                nets[f"{o}_{rail}"] = (n, dual(n))
     return nets
 
 
@@ -164,7 +201,8 @@ def cell_devices(cell: str) -> list[Device]:
     the input rail and its own output (X = NOR(A, Y)): with the output NOR2 an SR latch that A
     sets and RESET clears."""
     spec = CELLS[cell]
-    if len(spec.outputs) != 1 or (spec.extra_inputs and spec.reset not in ("null", "hold")):
+    if len(spec.outputs) != 1 or (spec.extra_inputs and spec.reset not in ("null", "hold")
+                                  and spec.style != "dcvs"):
         raise ValueError(f"{cell}: only single-output combinational cells, R cells and RREGs are derived here")
     if spec.reset == "hold" and len(spec.inputs) != 1:
         raise ValueError(f"{cell}: an RREG holds one dual-rail input")
@@ -182,6 +220,11 @@ def cell_devices(cell: str) -> list[Device]:
                      Device(f"MN{rail}H", "nmos", pin, x, "VSS"),
                      Device(f"MP{rail}A", "pmos", a, q, "VDD"),
                      Device(f"MP{rail}H", "pmos", pin, x, q)]
+        elif spec.style == "dcvs":                  # network on the clocked foot, clocked precharge
+            foot = f"K_{rail}"
+            devs += _devices(n, "nmos", rail, foot, x, names, counter)
+            devs += [Device(f"MNK{rail}", "nmos", "CLK", foot, "VSS"),
+                     Device(f"MPC{rail}", "pmos", "CLK", x, "VDD")]
         else:
             devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
             devs += _devices(p, "pmos", rail, "VDD", x, names, counter)

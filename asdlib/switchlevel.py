@@ -11,8 +11,18 @@ RESET (single rail) 0 and 1 where the cell has it (RESET = 1 expects every outpu
 Expected: all inputs valid -> CellSpec.func on the rails ({1,0}=1, {0,1}=0);
 all inputs null -> every output null {0,0}; some inputs null -> null or the value the
 valid inputs already decide (see expected()).
+
+ASDDL cells (style "asdd") have dynamic nodes: with the pair input valid and the network off,
+X floats and keeps its charge. evaluate(..., keep=True) models that as MOSSIM does: a node
+with no possible path to a supply keeps the value the previous step left (`init`); nodes
+joined by conducting devices share charge, the larger nodes (those that gate a device or are
+ports) deciding the value, disagreeing larger nodes giving X. That the smaller internal
+nodes cannot flip X is a capacitance claim the functional check measures (the charge-sharing
+glitch limit). check_dynamic runs every ordered pair of valid vectors through null -> u ->
+null -> v -> null, inputs arriving and leaving one at a time in every order; for a clocked
+DCVS-domino cell (style "dcvs") with CLK low (precharge) around each evaluation.
 """
-from itertools import product
+from itertools import permutations, product
 
 from asdlib.cells import CellSpec
 
@@ -37,12 +47,21 @@ def _reach(start, edges):
     return seen
 
 
-def evaluate(devices, fixed: dict[str, str], vdd="VDD", vss="VSS", init=None) -> dict[str, str]:
+def _stored(group, init, large) -> str:
+    """The charge a floating group of nodes holds: its large nodes' common stored value."""
+    big = [init.get(k, "X") for k in group if k in large] or [init.get(k, "X") for k in group]
+    return big[0] if big and all(v == big[0] for v in big) and big[0] in "01" else "X"
+
+
+def evaluate(devices, fixed: dict[str, str], vdd="VDD", vss="VSS", init=None,
+             keep=False) -> dict[str, str]:
     """Resolve every node of the transistor list given fixed node levels ('0'/'1'); free
-    nodes start from `init` (a previous result: the state a latch holds), else unknown."""
+    nodes start from `init` (a previous result: the state a latch holds), else unknown.
+    keep: a floating node keeps its stored charge (dynamic nodes; see the module text)."""
     fixed = dict(fixed, **{vdd: "1", vss: "0"})
     nodes = {n for t in devices for n in (t.d, t.g, t.s)} | set(fixed)
     init = init or {}
+    large = {t.g for t in devices} | set(fixed)
     val = {n: fixed.get(n, init.get(n, "X")) for n in nodes}
     for _ in range(4 * len(nodes) + 4):
         sure, maybe = {}, {}
@@ -66,6 +85,9 @@ def evaluate(devices, fixed: dict[str, str], vdd="VDD", vss="VSS", init=None) ->
                 new[n] = "C"
             elif len(s_src) == 1:
                 new[n] = s_src.pop() if len(m_src) == 1 else "X"
+            elif keep and not m_src:
+                a, b = _stored(_reach(n, s_edges), init, large), _stored(_reach(n, m_edges), init, large)
+                new[n] = a if a == b else "X"
             else:
                 new[n] = "Z" if not m_src else "X"
         if new == val:
@@ -158,10 +180,78 @@ def check_hold(sub, spec: CellSpec) -> list[str]:
     return errs
 
 
+def _show(v):
+    return "null" if v == NULL else v
+
+
+def dynamic_sequences(spec: CellSpec):
+    """[(name, [(state, allowed outputs)])]: for every ordered pair (u, v) of valid vectors
+    and every arrival / departure order of the inputs: null, u arriving one input at a time,
+    leaving one at a time, then v likewise. While inputs arrive, each output is null or the
+    value the valid inputs decide (expected()); while they leave, the value held or null;
+    all null: null. A clocked (DCVS-domino) cell has CLK in every state: each vector is
+    evaluated with CLK high, the inputs arriving either after CLK rose or while it is still
+    low (precharge: null) and CLK rising after them; CLK falling gives null."""
+    vecs = [ins for ins, _ in spec.valid_vectors()]
+    null = {i: NULL for i in spec.inputs}
+    nothing = {o: {NULL} for o in spec.outputs}
+    clocked = "CLK" in spec.extra_inputs
+    out = []
+    for u, v in product(vecs, repeat=2):
+        for up, down in product(permutations(spec.inputs), repeat=2):
+            for clk_first in ((True, False) if clocked else (None,)):
+                steps = [(dict(null, **({"CLK": 0} if clocked else {})), nothing)]
+                for vec in (u, v):
+                    st = dict(null, **({"CLK": 1 if clk_first else 0} if clocked else {}))
+                    if clocked:
+                        steps.append((dict(st), nothing))
+                    for i in up:
+                        st[i] = vec[i]
+                        steps.append((dict(st), expected(spec, st) if st.get("CLK", 1) else nothing))
+                    if clocked and not clk_first:
+                        st["CLK"] = 1
+                        steps.append((dict(st), expected(spec, st)))
+                    done = expected(spec, st)
+                    for i in down:
+                        st[i] = NULL
+                        left = any(st[j] != NULL for j in spec.inputs)
+                        steps.append((dict(st), {o: done[o] | {NULL} if left or clocked else {NULL}
+                                                 for o in spec.outputs}))
+                    if clocked:
+                        st["CLK"] = 0
+                        steps.append((dict(st), nothing))
+                name = (f"u={','.join(str(u[i]) for i in spec.inputs)} v={','.join(str(v[i]) for i in spec.inputs)} "
+                        f"arrive {''.join(up)} leave {''.join(down)}"
+                        + ("" if clk_first is None else " CLK " + ("first" if clk_first else "last")))
+                out.append((name, steps))
+    return out
+
+
+def check_dynamic(sub, spec: CellSpec) -> list[str]:
+    """Switch-level sequences of a cell with dynamic nodes (ASDDL); [] = pass."""
+    errs = []
+    for name, steps in dynamic_sequences(spec):
+        val = None
+        for k, (st, allowed) in enumerate(steps):
+            fixed = {"CLK": str(st["CLK"])} if "CLK" in st else {}
+            for i in spec.inputs:
+                fixed[f"{i}_T"], fixed[f"{i}_F"] = _rails(st[i])
+            val = evaluate(sub.devices, fixed, init=val, keep=True)
+            for o in spec.outputs:
+                got = decode(val.get(f"{o}_T", "Z"), val.get(f"{o}_F", "Z"))
+                if got not in allowed[o]:
+                    ins = ",".join(f"{i}={_show(st[i])}" for i in st)
+                    errs.append(f"switch-level sequence {name} step {k} ({ins}): expected {o} in "
+                                f"{{{'|'.join(str(_show(x)) for x in sorted(allowed[o], key=str))}}}, got {_show(got)}")
+    return errs
+
+
 def check(sub, spec: CellSpec) -> list[str]:
     """Mismatches between the netlist's switch-level behaviour and the spec; [] = pass."""
     if spec.reset == "hold":
         return check_hold(sub, spec)
+    if spec.style in ("asdd", "dcvs"):
+        return check_dynamic(sub, spec)
     def show(d):
         return ",".join(f"{k}={'null' if v == NULL else v}" for k, v in d.items())
     def allowed(d):

@@ -952,4 +952,134 @@ MACRO asdc_rreg_1
   END
 END asdc_rreg_1
 
+MACRO asdd_and2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdd_and2_1 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 1.575 3.215 1.785 ;
+        RECT 2.795 1.785 3.215 1.93 ;
+        RECT 2.795 1.93 3.085 2.025 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.695 1.575 4.15 1.815 ;
+        RECT 3.635 1.815 4.15 2.025 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2730 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.5 1.87 4.66 2.58 ;
+        RECT 3.675 2.255 3.885 2.415 ;
+        RECT 2.545 2.37 2.705 2.42 ;
+        RECT 3.675 2.415 3.985 2.42 ;
+        RECT 2.545 2.42 4.5 2.58 ;
+        RECT 2.545 2.58 2.705 2.63 ;
+        RECT 3.675 2.58 3.985 2.625 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.61 2.17 1.77 2.415 ;
+        RECT 1.995 2.255 2.205 2.625 ;
+        RECT 1.61 2.415 1.995 2.625 ;
+    END
+  END B_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.35 0.55 5.51 3.15 ;
+        RECT 5.51 0.815 5.565 1.105 ;
+        RECT 5.135 1.995 5.35 2.205 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.25 0.55 0.41 3.15 ;
+        RECT 0.41 1.155 0.625 1.365 ;
+        RECT 0.41 2.295 0.565 2.505 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.76 2.55 0.92 3.56 ;
+        RECT 4.84 2.55 5 3.56 ;
+        RECT 2.8 3.02 2.96 3.56 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.76 0.22 0.92 0.81 ;
+        RECT 3.31 0.22 3.47 0.76 ;
+        RECT 4.84 0.22 5 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 3.82 0.5 3.98 0.76 ;
+      RECT 1.66 0.525 2.06 0.735 ;
+      RECT 3.7 0.525 3.82 0.735 ;
+      RECT 3.98 0.525 4.1 0.735 ;
+      RECT 2.29 0.63 2.45 1.06 ;
+      RECT 1.78 0.735 1.94 1.83 ;
+      RECT 4.21 1.035 4.61 1.06 ;
+      RECT 2.29 1.06 5.01 1.22 ;
+      RECT 5.01 1.06 5.17 1.73 ;
+      RECT 2.29 1.22 2.45 1.23 ;
+      RECT 4.21 1.22 4.61 1.245 ;
+      RECT 0.59 1.62 0.75 1.67 ;
+      RECT 0.59 1.67 1.78 1.83 ;
+      RECT 0.59 1.83 0.75 1.88 ;
+      RECT 1.27 1.83 1.43 3.28 ;
+      RECT 4.33 3.02 4.49 3.28 ;
+      RECT 4.21 3.045 4.33 3.255 ;
+      RECT 4.49 3.045 4.61 3.255 ;
+    LAYER Metal2 ;
+      RECT 1.715 0.53 4.045 0.73 ;
+      RECT 4.31 0.995 4.51 3.295 ;
+  END
+END asdd_and2_1
+
 END LIBRARY

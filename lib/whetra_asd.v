@@ -289,3 +289,39 @@ module asdc_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module asdd_and2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F) begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: y = {y[1], 1'b1};   // A=0 B=0
+      4'b0110: y = {y[1], 1'b1};   // A=0 B=1
+      4'b0100: y = {y[1], 1'b0};   // A=0 B=N
+      4'b1001: y = {y[1], 1'b1};   // A=1 B=0
+      4'b1010: y = {1'b1, y[0]};   // A=1 B=1
+      4'b1000: y = {y[1], 1'b0};   // A=1 B=N
+      4'b0001: y = {1'b0, 1'b1};   // A=N B=0
+      4'b0010: y = {1'b0, y[0]};   // A=N B=1
+      4'b0000: y = {1'b0, 1'b0};   // A=N B=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1231, 0.3300);
+    (B_T => Y_T) = (0.1209, 0.1209);
+    (A_F => Y_F) = (0.1259, 0.1259);
+    (B_T => Y_F) = (0.1275, 0.3529);
+    (B_F => Y_F) = (0.1068, 0.2951);
+  endspecify
+endmodule
+`endcelldefine

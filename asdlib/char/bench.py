@@ -3,7 +3,9 @@ per-state leakage of a cell at one corner, each as ONE ngspice run.
 
 Timing: one cell instance per (slew, load) point in the deck, each with its own linear-ramp
 input (null -> valid -> null on the arc's input rail, side inputs held valid) and load; a
-RESET arc (negative unate) pulses RESET high with the inputs held valid.
+RESET arc (negative unate) pulses RESET high with the inputs held valid. A dynamic (ASDDL)
+cell starts every bench with all inputs null (its nodes precharged: with its pair input valid
+a node floats, and a DC solution would set it anywhere), then raises the side inputs.
 """
 from pathlib import Path
 
@@ -17,11 +19,15 @@ from asdlib.char.netlist import instance, sim_copy, subckt_ports
 
 
 RUNS = BUILD / "char" / "runs"
-HOLD_INIT_NS = 0.5       # a holding cell's benches open with RESET high this long
+HOLD_INIT_NS = 0.5       # a holding cell's benches open with RESET high this long, a dynamic
+                         # cell's with every input null
 # the tables each kind of arc has: a latch's enable (set) only rises its output, a clear only falls it
 ARC_TABLES = {"combinational": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
               "rising_edge": ("cell_rise", "rise_transition"),
-              "clear": ("cell_fall", "fall_transition")}
+              "clear": ("cell_fall", "fall_transition"),
+              "combinational_rise": ("cell_rise", "rise_transition")}
+# arcs whose output keeps its value after the input returns to null
+HOLDING_KINDS = ("rising_edge", "combinational_rise")
 
 
 def _workdir(root, cell, corner, name):
@@ -36,9 +42,16 @@ def _nodes(spec, k, drive: dict[str, str]):
     return n
 
 
-def _levels_nodes(spec, state):
-    """Static input nodes for a state: 'vhi' (a source at VDD) or '0'."""
-    return {p: ("vhi" if v else "0") for p, v in rail_levels(spec, state).items()}
+def _levels_nodes(spec, state, hi=None):
+    """Static input nodes for a state: 'vhi' (a source at VDD) or '0'; in a dynamic cell's
+    timing benches 'vside' (a source rising to VDD after the precharge opening, _side_source)."""
+    hi = hi or ("vside" if spec.style == "asdd" else "vhi")
+    return {p: (hi if v else "0") for p, v in rail_levels(spec, state).items()}
+
+
+def _side_source(vdd) -> str:
+    """A dynamic cell's side inputs: null for the first part of HOLD_INIT_NS, then valid."""
+    return f"vside vside 0 PWL(0 0 {HOLD_INIT_NS / 2}n 0 {HOLD_INIT_NS * 0.7}n {vdd})"
 
 
 def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
@@ -59,13 +72,16 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     hold = spec.reset == "hold"
     if hold and arc["pin"] != "RESET":
         static["RESET"] = "rst"        # a latch starts from its reset state: RESET pulse first
-    t1 = 0.1 + (HOLD_INIT_NS if hold else 0.0)
+    dyn = spec.style == "asdd"
+    t1 = 0.1 + (HOLD_INIT_NS if hold or dyn else 0.0)
     t2 = t1 + rmax + K.SETTLE_NS
     tstop = t2 + rmax + K.SETTLE_NS
     lines = [ngspice.header(corner, local, f"{cell} {corner} {name}"),
              f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
     if hold:
         lines.append(f"vrst rst 0 PWL(0 {vdd} {HOLD_INIT_NS / 2}n {vdd} {HOLD_INIT_NS * 0.7}n 0)")
+    if dyn:
+        lines.append(_side_source(vdd))
     meas, pts = [], []
     lo, mid, hi = K.SLEW_LO * vdd, K.DELAY_TH * vdd, K.SLEW_HI * vdd
     for i, s in enumerate(slews):
@@ -106,8 +122,8 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
         vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
         if neg:
             vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
-        if kind == "rising_edge":
-            ve = vdd - ve                     # a latch holds its value after the input leaves
+        if kind in HOLDING_KINDS:
+            ve = vdd - ve                     # a latch (or a dynamic node) holds its value
         if vs < 0.98 * vdd or ve > 0.02 * vdd:
             raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
         for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
@@ -126,10 +142,15 @@ def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, work / f"{cell}.spice")
     ramp = K.full_ramp(K.CAP_SLEW_NS)
-    t1, t2 = 0.1, 0.1 + ramp + K.SETTLE_NS
+    dyn = spec.style == "asdd"
+    t1 = 0.1 + (HOLD_INIT_NS if dyn else 0.0)
+    t2 = t1 + ramp + K.SETTLE_NS
     tstop = t2 + ramp + K.SETTLE_NS
+    q0 = f"{t1 - 0.05:g}n" if dyn else "0"     # a dynamic cell's charge after its opening
     lines = [ngspice.header(corner, local, f"{cell} {corner} pin capacitance"),
              f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
+    if dyn:
+        lines.append(_side_source(vdd))
     pins = spec.input_pins
     for k, pin in enumerate(pins):
         state = dict(sides[pin], **{pin.rsplit("_", 1)[0]: NULL})
@@ -138,7 +159,7 @@ def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=
         lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
                      f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
         lines += [f"c{k}_{p} {nodes[p]} 0 {K.CAP_LOAD_PF}p" for p in spec.output_pins]
-        lines += [f".meas tran qr{k} INTEG i(vin{k}) FROM=0 TO={t2}n",
+        lines += [f".meas tran qr{k} INTEG i(vin{k}) FROM={q0} TO={t2}n",
                   f".meas tran qf{k} INTEG i(vin{k}) FROM={t2}n TO={tstop}n"]
     lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, "pincap")
@@ -159,6 +180,10 @@ def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS)
     local = sim_copy(netlist, work / f"{cell}.spice")
     lines = [ngspice.header(corner, local, f"{cell} {corner} leakage"), f"vhi vhi 0 {vdd}"]
     hold = spec.reset == "hold"
+    t_meas = 2
+    if spec.style == "asdd":      # precharged, then the state: nodes float as they do in use,
+        lines.append(_side_source(vdd))     # and settle by leakage over tens of ns: read at
+        t_meas = int(K.HOLD_MIN_NS)         # the hold time the cell is signed off for
     for k, st in enumerate(states):
         nodes = _nodes(spec, k, _levels_nodes(spec, st))
         if hold:      # a latch's DC state: guide the solver to the outputs the state forces
@@ -168,8 +193,8 @@ def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS)
                 for y in spec.outputs for r in "TF"))
         nodes["VDD"] = f"vdd{k}"
         lines += [f"vdd{k} vdd{k} 0 {vdd}", instance(f"X{k}", cell, ports, nodes),
-                  f".meas tran i{k} FIND i(vdd{k}) AT=2n"]
-    lines += [".tran 0.01n 2n", ".end", ""]
+                  f".meas tran i{k} FIND i(vdd{k}) AT={t_meas}n"]
+    lines += [f".tran 0.01n {t_meas}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, "leakage")
     return [-ngspice.need(vals, f"i{k}", f"{cell} {corner} leakage") * vdd * 1e12
             for k in range(len(states))]

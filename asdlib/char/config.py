@@ -16,6 +16,10 @@ FUNC_SLEW_NS = 0.1           # input 20-80 % transition
 FUNC_LOAD_PF = 0.01          # fixed load on every output rail
 FUNC_HIGH, FUNC_LOW = 0.9, 0.1   # output rail levels, fractions of VDD
 RESET_NULL_MAX_NS = 0.5      # stated: RESET rising forces an R cell's outputs null within this
+# dynamic (ASDDL) cells: each valid vector is held this long, its evaluated value must hold
+# at least HOLD_MIN_NS (the requirement at ss 1.08 V 125 C; checked at every corner)
+HOLD_WINDOW_NS = 150.0
+HOLD_MIN_NS = 100.0
 
 # transient settings
 TSTEP_NS = 0.002

@@ -9,10 +9,16 @@ rail, negative unate (RESET rising clears the rail, falling lets it evaluate aga
 A holding cell (reset == "hold", the RREG) forces the same outputs from its reset state; its
 input arcs are latch enables (rising_edge, rise only: the output holds when the input
 returns to null) and its RESET arcs clears.
+A dynamic (ASDDL) cell's rail is high only while its precharge pair input
+(asdlib.networks.pair_input) is valid: with that input null the rail is null whatever the
+others decide. Its arcs from the pair input evaluate and null the rail (combinational); its
+arcs from the other inputs only evaluate it (combinational_rise: when such an input returns to
+null the dynamic node keeps its charge and the rail holds until the pair input goes null).
 """
 from itertools import combinations, product
 
 from asdlib.cells import CellSpec
+from asdlib.networks import pair_input
 
 NULL = None
 
@@ -30,6 +36,9 @@ def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
     for i, y in enumerate(spec.outputs):
         seen = {v[i] for v in vals}
         out[y] = spec.rails(seen.pop()) if len(seen) == 1 else (0, 0)
+        if spec.style == "asdd":          # a rail whose pair input is null is precharged: null
+            out[y] = tuple(0 if state[pair_input(spec, f"{y}_{r}")] is NULL else lv
+                           for r, lv in zip("TF", out[y]))
     return out
 
 
@@ -97,6 +106,9 @@ def arcs(spec: CellSpec) -> list[dict]:
                             break
     if spec.reset == "hold":          # an RREG: its input sets the latch, RESET clears it
         found = [dict(a, kind="rising_edge") for a in found]
+    if spec.style == "asdd":          # only the pair input's rails null a dynamic rail
+        found = [a if a["pin"].rsplit("_", 1)[0] == pair_input(spec, a["out"])
+                 else dict(a, kind="combinational_rise") for a in found]
     if spec.reset:
         for y in spec.outputs:
             for r in "TF":

@@ -7,8 +7,13 @@ passes only if its worst rise is shorter than its worst fall. A cell with RESET 
 also driven through RESET for every valid vector: RESET rising with the inputs still valid must
 bring the output null within K.RESET_NULL_MAX_NS and keep it null. A holding cell (RREG)
 instead runs RESET low -> valid -> null (it must hold) -> RESET high (null within
-K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. One ngspice run per corner,
-corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
+K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. A dynamic (ASDDL) cell runs
+its valid vectors in an order that puts every ordered pair of vectors next to each other
+(internal nodes left charged or discharged by one vector meet the next: the charge-sharing
+glitch on a low rail must stay below K.FUNC_LOW VDD, the same limit), each held
+K.HOLD_WINDOW_NS: the evaluated value must hold (high rail above K.FUNC_HIGH VDD, low rail
+below K.FUNC_LOW VDD) at least K.HOLD_MIN_NS; the hold time measured is the first loss or,
+without one, the window. One ngspice run per corner, corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
 import json
@@ -48,6 +53,29 @@ def _deck_head(cell, corner, local, ports, waves, title) -> list[str]:
     return lines + [f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p" for p in spec.output_pins]
 
 
+def pair_order(n: int) -> list[int]:
+    """Indices 0..n-1 in an order holding every ordered pair (i, j), i = j too, as neighbours:
+    an Euler circuit of the complete digraph with loops (n * n + 1 entries)."""
+    left = {i: list(range(n)) for i in range(n)}
+    stack, out = [0], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            out.append(stack.pop())
+    return out[::-1]
+
+
+def vector_schedule(spec):
+    """[(inputs, outputs)] in the order the functional deck applies them, and the time each
+    is held valid: every valid vector once, or for a dynamic cell every ordered pair."""
+    vecs = list(spec.valid_vectors())
+    if spec.style != "asdd":
+        return vecs, K.SETTLE_NS
+    return [vecs[i] for i in pair_order(len(vecs))], K.HOLD_WINDOW_NS
+
+
 def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     """Deck text and the per-vector schedule [(inputs, outputs, tv, tn, tend)]."""
     spec = CELLS[cell]
@@ -55,11 +83,12 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, workdir / f"{cell}.spice")
     ramp = K.full_ramp(K.FUNC_SLEW_NS)
-    period = 2 * K.SETTLE_NS
+    vectors, held = vector_schedule(spec)
+    period = held + K.SETTLE_NS
     sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
-    for k, (ins, outs) in enumerate(spec.valid_vectors()):
+    for k, (ins, outs) in enumerate(vectors):
         tv = k * period + 0.2
-        tn = tv + K.SETTLE_NS
+        tn = tv + held
         sched.append((ins, outs, tv, tn, (k + 1) * period))
         _pulse(spec, waves, ins, tv, tn, ramp, vdd)
     tstop = len(sched) * period
@@ -83,7 +112,7 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
             hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
             lines += [
                 f".meas tran vmax_{k}_{hi} MAX v(out_{hi}) FROM={tv}n TO={tn}n",
-                f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * 2 * K.SETTLE_NS}n TO={tend}n",
+                f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * period}n TO={tend}n",
                 f".meas tran vend_{k}_{hi} FIND v(out_{hi}) AT={tend - 0.05}n",
                 f".meas tran vend_{k}_{lo} FIND v(out_{lo}) AT={tend - 0.05}n",
                 f".meas tran dr_{k}_{hi} TRIG AT={tv + ramp / 2}n "
@@ -91,6 +120,11 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                 f".meas tran df_{k}_{hi} TRIG AT={tn + ramp / 2}n "
                 f"TARG v(out_{hi}) VAL={half} TD={tn}n FALL=1",
             ]
+            if spec.style == "asdd":      # the evaluated value's hold: first loss after settling
+                lines += [
+                    f".meas tran lost_{k}_{hi} WHEN v(out_{hi})={K.FUNC_HIGH * vdd} FALL=1 TD={tv + K.SETTLE_NS}n",
+                    f".meas tran lost_{k}_{lo} WHEN v(out_{lo})={K.FUNC_LOW * vdd} RISE=1 TD={tv + K.SETTLE_NS}n",
+                ]
     for k, (ins, outs, tv, tr, tn, tend) in enumerate(resets):
         for y, val in outs.items():
             hi, lo = (f"{y}_{r}" for r in ("TF" if val else "FT"))
@@ -208,6 +242,13 @@ def check_corner(cell: str, netlist: str, corner: str) -> dict:
                     errors.append(f"{vec}: {r} does not return below {K.FUNC_LOW} VDD at null ({e})")
             if dr is None or df is None:
                 errors.append(f"{vec}: {hi} delay not measurable (rise {dr}, fall {df})")
+            if CELLS[cell].style == "asdd":
+                tv, tn = _t[0], _t[1]
+                losses = [vals.get(f"lost_{k}_{r}".lower()) for r in (hi, lo)]
+                losses = [t * 1e9 - tv for t in losses if t is not None and t * 1e9 < tn]
+                rows[-1]["hold"] = held = min(losses) if losses else tn - tv
+                if held < K.HOLD_MIN_NS:
+                    errors.append(f"{vec}: evaluated value held {held:.1f} ns, below {K.HOLD_MIN_NS} ns")
     reset_worst = None
     for k, (ins, outs, *_t) in enumerate(resets):
         vec = " ".join(f"{n}={v}" for n, v in ins.items())
@@ -232,8 +273,12 @@ def check_corner(cell: str, netlist: str, corner: str) -> dict:
     wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
     if wr is not None and wf is not None and not wr < wf:
         errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
+    holds = [r["hold"] for r in rows if "hold" in r]
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
-                reset_to_null=reset_worst, ok=not errors)
+                reset_to_null=reset_worst, ok=not errors,
+                hold_ns=min(holds) if holds else None,
+                glitch=max(r["vlo"] for r in rows if r["vlo"] is not None) / vdd
+                if holds else None)
 
 
 def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS) -> dict[str, dict]:
@@ -259,6 +304,10 @@ def report(cell: str, results: dict[str, dict]) -> str:
             f = lambda v: "   -    " if v is None else f"{v:8.3f}"
             out.append(f"  {row['vector']:12s} {row['rail']:5s} {f(row['vhi'])} {f(row['vlo'])} "
                        f"{_ns(row['rise']):>8s} {_ns(row['fall']):>8s}")
+        if r.get("hold_ns") is not None:
+            out.append(f"  evaluated value held: shortest {r['hold_ns']:.1f} ns (window "
+                       f"{K.HOLD_WINDOW_NS} ns, required {K.HOLD_MIN_NS} ns); worst low-rail "
+                       f"level (charge-sharing glitch) {r['glitch']:.4f} VDD (limit {K.FUNC_LOW} VDD)")
         if r.get("reset_to_null") is not None:
             out.append(f"  RESET rising -> output null: worst {_ns(r['reset_to_null'])} ns "
                        f"(stated limit {K.RESET_NULL_MAX_NS} ns)")
@@ -280,7 +329,10 @@ def main(argv=None) -> int:
     print(report(a.cell, res))
     out = Path(a.json) if a.json else BUILD / "char" / "func" / f"{a.cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({c: {k: r[k] for k in ("worst_rise", "worst_fall", "reset_to_null", "ok", "errors")}
+    keys = ("worst_rise", "worst_fall", "reset_to_null", "ok", "errors")
+    if CELLS[a.cell].style == "asdd":
+        keys += ("hold_ns", "glitch")
+    out.write_text(json.dumps({c: {k: r[k] for k in keys}
                                for c, r in res.items()}, indent=1))
     return 0 if all(r["ok"] for r in res.values()) else 1
 

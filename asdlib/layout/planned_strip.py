@@ -5,7 +5,9 @@ and the cell's wiring written as anchored pieces (docs/layout_plans.md gives the
 Plan vocabulary (asdlib.layout.planned_strip):
   Col(n, p, nc, pc)   a contact column: NMOS net n, PMOS net p; contacts "full" (fill the
                       Activ), "top" / "bottom" (one contact at that end) or None (no contact)
-  Gate(net, nmos, pmos)   a poly column gating the two sized devices
+  Gate(net, nmos, pmos)   a poly column gating the two sized devices (pmos None: an NMOS
+                      alone, the poly over the NMOS row only; the PMOS diffusion of the columns
+                      either side ends at their own edge, Act.b apart)
   BREAK               the next column stands one contacted pitch further on (an Activ break in
                       each row whose nets differ; a row whose nets agree stays one diffusion)
 Wiring, in um and column / gate indices (counted in plan order, from 0):
@@ -53,7 +55,7 @@ class Col:
 class Gate:
     net: str
     nmos: str
-    pmos: str
+    pmos: str | None
 
 
 BREAK = "break"
@@ -168,13 +170,16 @@ def geometry(cell_name, plan, sizing, width, x_act):
         else:
             seq.append(("g", gi, item))
             gi += 1
+    gate_top = {}
     for k, it in enumerate(seq):
         if it == BREAK or it[0] != "g":
             continue
         _, i, g = it
         gx = xs_g[i]
-        placements += gate_devices(gx, (g.nmos, g.pmos), rng, sizing, keepout)
-        poly += db.Region(box(gx - HALF_GATE, rng(g.nmos)[0] - T.POLY_ENDCAP, gx + HALF_GATE, rng(g.pmos)[1] + T.POLY_ENDCAP))
+        placements += gate_devices(gx, tuple(d for d in (g.nmos, g.pmos) if d), rng, sizing, keepout)
+        top = rng(g.pmos or g.nmos)[1] + T.POLY_ENDCAP
+        gate_top[i] = top
+        poly += db.Region(box(gx - HALF_GATE, rng(g.nmos)[0] - T.POLY_ENDCAP, gx + HALF_GATE, top))
     stub = {}
     for k, it in enumerate(seq):
         if it == BREAK or it[0] != "c":
@@ -184,10 +189,15 @@ def geometry(cell_name, plan, sizing, width, x_act):
         left = seq[k - 1] if k > 0 and seq[k - 1] != BREAK and seq[k - 1][0] == "g" else None
         right = seq[k + 1] if k + 1 < len(seq) and seq[k + 1] != BREAK and seq[k + 1][0] == "g" else None
         for row, net, how in (("n", c.n, c.nc), ("p", c.p, c.pc)):
-            adj = [g[2].nmos if row == "n" else g[2].pmos for g in (left, right) if g is not None]
+            dev = lambda g: None if g is None else (g[2].nmos if row == "n" else g[2].pmos)
+            adj = [dev(g) for g in (left, right) if dev(g)]
+            if not adj:
+                if how is not None:
+                    raise ValueError(f"{cell_name}: column c{i} has a {row} contact but no device beside it")
+                continue
             y0, y1 = max(rng(a)[0] for a in adj), min(rng(a)[1] for a in adj)
-            xl = xc - COL_HALF if left is None else xs_g[left[1]] + HALF_GATE
-            xr = xc + COL_HALF if right is None else xs_g[right[1]] - HALF_GATE
+            xl = xc - COL_HALF if not dev(left) else xs_g[left[1]] + HALF_GATE
+            xr = xc + COL_HALF if not dev(right) else xs_g[right[1]] - HALF_GATE
             activ += db.Region(box(xl, y0, xr, y1))
             if how is None:
                 continue
@@ -213,6 +223,7 @@ def geometry(cell_name, plan, sizing, width, x_act):
                     ga = seq[k - 1][2] if seq[k - 1] != BREAK and seq[k - 1][0] == "g" else None
                     gb = seq[k + 3][2] if k + 3 < len(seq) and seq[k + 3] != BREAK and seq[k + 3][0] == "g" else None
                     devs = [g.nmos if row == "n" else g.pmos for g in (ga, gb) if g is not None]
+                    devs = [d for d in devs if d]
                     y0, y1 = max(rng(d)[0] for d in devs), min(rng(d)[1] for d in devs)
                     activ += db.Region(box(xs_c[a[1]], y0, xs_c[b[1]], y1))
     # output strips: a column carrying the same output in both rows
@@ -239,6 +250,9 @@ def geometry(cell_name, plan, sizing, width, x_act):
             c = T.CONT / 2
             conts += db.Region(box(x - c, w.y - c, x + c, w.y + c))
             poly += db.Region(box(x - c - PAD_ENC, w.y - c - PAD_ENC, x + c + PAD_ENC, w.y + c + PAD_ENC))
+            if w.y > gate_top[w.gate]:    # an NMOS-alone gate: its line up to the pad
+                poly += db.Region(box(xs_g[w.gate] - HALF_GATE, gate_top[w.gate] - HALF_GATE,
+                                      xs_g[w.gate] + HALF_GATE, w.y))
             if w.dx:      # join the pad to the gate line
                 poly += db.Region(box(min(x, xs_g[w.gate]) - HALF_GATE, w.y - c - PAD_ENC,
                                       max(x, xs_g[w.gate]) + HALF_GATE, w.y + c + PAD_ENC))

@@ -17,6 +17,7 @@ from asdlib.corners import CI_CORNERS, CORNERS
 from asdlib.char import config as K
 from asdlib.char import libread
 from asdlib.char.area import cell_area
+from asdlib.networks import pair_input
 
 KIT_LIB_DIR = stdcell_ref() / "lib"
 FUNC_DIR = BUILD / "char" / "func"
@@ -119,6 +120,7 @@ def summary(cell: str, corners=CI_CORNERS, func_dirs=(FUNC_DIR,)) -> dict:
         out["corners"][c] = {
             "func_worst_rise": func[c]["worst_rise"], "func_worst_fall": func[c]["worst_fall"],
             "func_ok": func[c]["ok"], "reset_to_null": func[c].get("reset_to_null"),
+            "hold_ns": func[c].get("hold_ns"), "glitch": func[c].get("glitch"),
             "rise": _worst(a[2] for a in arcs), "fall": _worst(a[3] for a in arcs),
             "arcs": arcs, "leak": leak, "caps": caps, "area": area,
             "kit_worst": _worst(v for a in kit["arcs"] for v in (a[3], a[4])), "kit": kit}
@@ -146,6 +148,27 @@ def render(s: dict) -> str:
               + ", ".join(f"{c} {d['reset_to_null'] * 1e9:.4f} ns" for c, d in s["corners"].items()
                           if d.get("reset_to_null") is not None)
               + ". Worst fall = that RESET-driven null edge."]
+    elif spec.style == "asdd":
+        pairs = ", ".join(f"{p}: {pair_input(spec, p)}" for p in spec.output_pins)
+        L += ["", "Dynamic (ASDDL): each output rail's node X is precharged by a series PMOS pair "
+              f"on one input's two rails ({pairs}; the pairs rotate over the inputs so that no "
+              "input carries both: the paper notes the wiring load the pair inputs carry). A rail "
+              "returns to null when its pair input does; while that input is valid and the NMOS "
+              "network is off, X floats and keeps its charge, so a rail that evaluated holds "
+              "when the other inputs return to null first. The BDD root of each rail is its pair "
+              "input, kept unreduced, so the network is off whenever the pair input is null and "
+              "never fights the precharge.",
+              "No keeper. Evaluated value held (every valid vector, after every other vector, "
+              f"extracted layout; window {K.HOLD_WINDOW_NS:g} ns, required {K.HOLD_MIN_NS:g} ns): "
+              + ", ".join(f"{c} {d['hold_ns']:.1f} ns" for c, d in s["corners"].items()
+                          if d.get("hold_ns") is not None)
+              + (" (the window's length: no loss within it)" if all(
+                  d["hold_ns"] >= K.HOLD_WINDOW_NS for d in s["corners"].values()
+                  if d.get("hold_ns") is not None) else "")
+              + ". Worst low-rail level (charge "
+              f"sharing, limit {K.FUNC_LOW} VDD): "
+              + ", ".join(f"{c} {d['glitch']:.4f} VDD" for c, d in s["corners"].items()
+                          if d.get("glitch") is not None) + "."]
     else:
         L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation."]
     if spec.reset == "null":

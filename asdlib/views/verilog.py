@@ -4,7 +4,9 @@ From asdlib.cells (function, pins) and the tt Liberty file (specify delays: the 
 the middle index, rise from cell_rise, fall from cell_fall). Model: null in -> null out,
 any {1,1} or unknown input -> x on both output rails, valid in -> the right rails (with the
 early evaluation of the monotone rail networks, see asdlib.char.dualrail); an RREG keeps its
-valid value while its input is null, until RESET.
+valid value while its input is null, until RESET; a dynamic (ASDDL) cell's rail is null while
+its precharge pair input is null, rises where the valid inputs decide it, and otherwise keeps
+its value (the dynamic node holds its charge).
 CLI: python -m asdlib.views.verilog [--lib PATH] [--out PATH]
 """
 import argparse
@@ -17,6 +19,7 @@ from asdlib.corners import CORNERS, LIB_NAME
 from asdlib.char import config as K
 from asdlib.char import libread
 from asdlib.char.dualrail import all_states, forced, rail_levels
+from asdlib.networks import pair_input
 
 DEFAULT_LIB = ROOT / "lib" / f"{CORNERS['tt'].liberty_name}.lib"
 DEFAULT_OUT = ROOT / "lib" / f"{LIB_NAME}.v"
@@ -65,10 +68,48 @@ def hold_module(cell: str, delays) -> str:
     return "\n".join(lines)
 
 
+def dynamic_module(cell: str, delays) -> str:
+    """A dynamic (ASDDL) cell: per state and output rail 0 (its pair input null), 1 (the
+    valid inputs decide it) or its previous value (the dynamic node holds)."""
+    spec = CELLS[cell]
+    ins, outs = spec.input_pins, spec.output_pins
+    n = len(outs)
+    lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
+    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines += [f"  reg [{n - 1}:0] y;   // {{{', '.join(outs)}}}", f"  initial y = {{{n}{{1'bx}}}};",
+              f"  always @({' or '.join(ins)}) begin", f"    case ({{{', '.join(ins)}}})"]
+    for st in all_states(spec):
+        lv = rail_levels(spec, st)
+        val = forced(spec, st)
+        bits = []
+        for k, pin in enumerate(outs):
+            y, r = pin.rsplit("_", 1)
+            if st[pair_input(spec, pin)] is None:
+                bits.append("1'b0")
+            elif val[y]["TF".index(r)]:
+                bits.append("1'b1")
+            else:
+                bits.append(f"y[{n - 1 - k}]")          # holds
+        ibits = "".join(str(lv[p]) for p in ins)
+        name = " ".join(f"{m}={'N' if v is None else v}" for m, v in st.items())
+        lines.append(f"      {len(ins)}'b{ibits}: y = {{{', '.join(bits)}}};   // {name}")
+    lines += [f"      default: y = {{{n}{{1'bx}}}};   // a {{1,1}} or unknown input",
+              "    endcase", "  end"]
+    for k, p in enumerate(outs):
+        lines.append(f"  assign {p} = y[{n - 1 - k}];")
+    lines.append("  specify")
+    for rel, out, r, f in delays:
+        lines.append(f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
 def module(cell: str, delays) -> str:
     spec = CELLS[cell]
     if spec.reset == "hold":
         return hold_module(cell, delays)
+    if spec.style == "asdd":
+        return dynamic_module(cell, delays)
     ins, outs = spec.input_pins, spec.output_pins
     w_in = len(ins)
     lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]

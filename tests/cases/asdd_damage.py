@@ -1,0 +1,53 @@
+"""Damaged copies of the ASDDL cell (asdd_and2_1), made at test time from the real views:
+- cut_pair_drain: a netlist (CDL or extracted) in which the precharge pair of one output rail
+  no longer reaches its dynamic node: the drain of the pair's device on the node side (the
+  PMOS gated by the pair input's false rail, whose other diffusion terminal is the node X,
+  a net that also gates the output inverter) moves to a net of its own. X then never
+  precharges: once evaluated the rail never returns to null;
+- reduced_root_network: the ASD-CMOS reduction applied at the root (the false rail
+  A_F | B_F) under the same precharge pair on B: with B null and A = 0 the network fights
+  the precharge (switch level must see the conflict).
+"""
+from pathlib import Path
+
+from asdlib.networks import Device
+
+CELL = "asdd_and2_1"
+
+
+def _base(node: str) -> str:
+    return node.split(".")[0]
+
+
+def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F") -> Path:
+    """Copy of the netlist with the node-side drain of the pair gated by `pair_false_rail`
+    cut (device lines M... / X...: drain gate source bulk model)."""
+    lines = Path(netlist).read_text().splitlines()
+    devs = [l.split() for l in lines if l.split() and l.split()[0][0] in "MmXx" and len(l.split()) > 5]
+    gates = {_base(t[2]) for t in devs}
+    cut = 0
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if not (tok and tok[0][0] in "MmXx" and len(tok) > 5 and "pmos" in line):
+            continue
+        if _base(tok[2]) != pair_false_rail:
+            continue
+        for j in (1, 3):                       # the terminal on the node (a net gating devices)
+            if _base(tok[j]) in gates and _base(tok[j]) not in ("VDD", "VSS"):
+                tok[j] = "pair_drain_cut"
+                lines[k] = " ".join(tok)
+                cut += 1
+                break
+    if cut != 1:
+        raise ValueError(f"recipe found {cut} pair devices gated by {pair_false_rail} on a node in {netlist}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def reduced_root_network(devices):
+    """The derived devices with the false rail's network replaced by the ASD-CMOS reduced
+    one, A_F | B_F (two NMOS in parallel), its precharge pair unchanged."""
+    kept = [d for d in devices if not (d.type == "nmos" and d.drain in ("X_F", "N2") and d.name[2] == "F")]
+    return kept + [Device("MNFA", "nmos", "A_F", "X_F", "VSS"), Device("MNFB", "nmos", "B_F", "X_F", "VSS")]

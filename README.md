@@ -37,6 +37,17 @@ check on the extracted layout (null within `RESET_NULL_MAX_NS` of `asdlib/char/c
 held), negative-unate RESET arcs in Liberty (the RREG as latch groups), and Verilog models
 with RESET (the RREG's holds).
 
+ASDDL cells (`CellSpec.style == "asdd"`, prefix `asdd_`): per rail the same BDD network with
+the rail's precharge-pair input at its root (kept whole), a series PMOS pair on that input's
+two rails precharging the dynamic node while it is null, and the output inverter (the pairs
+rotate over the inputs: `asdlib.networks.pair_input`). Their sign-off adds: switch-level
+sequences over every ordered pair of valid vectors with the dynamic nodes keeping their charge
+(`asdlib.switchlevel.check_dynamic`), a functional check holding each vector
+`HOLD_WINDOW_NS` (the evaluated value must hold `HOLD_MIN_NS`, the charge-sharing glitch stay
+below 0.1 VDD; `asdlib/char/config.py`), Liberty arcs from the non-pair inputs as
+`combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
+No keeper: see the cell's datasheet for the hold measured.
+
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
 BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.

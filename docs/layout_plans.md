@@ -118,3 +118,27 @@ X runs over the NMOS diffusion (y = 1.14) from its PMOS contact (down its column
 NMOS contact to the output gate; Y jogs at y = 1.80 and returns at y = 2.30 to the hold gate;
 P2 / P4 join their two contacts at y = 2.30 under the VDD contact between them (one contact
 at the row top). RESET's contact sits on the bar in the middle break. All Metal1.
+
+## asdd_and2_1 (12 sites built; kit and2_1 + or2_1 = 10)
+ASDDL AND2 (`asdlib/networks.py`): per rail the BDD network with the rail's precharge-pair
+input at the root, unreduced, and the pair in series from VDD. Y_T's pair is on A, Y_F's on B
+(no input carries both pairs): X_T = NOT(A_T B_T), pair A_T, A_F; X_F = NOT(B_F + B_T A_F),
+pair B_T, B_F. Five NMOS and four PMOS in the networks, so one gate (the false rail's root
+B_T) has an NMOS alone: `Gate(net, nmos, None)`, its poly over the NMOS row only, the PMOS
+diffusion of the columns either side ending at their own edges (0.21 apart, Act.b). The
+series pairs' middle nodes P1 / P2 and the NMOS stacks' N1 / N2 need no contact; P1 and P2
+each run on through a break in the NMOS row:
+
+    N  Y_F |X_F| VSS   VSS |B_F| X_F ! X_T |B_T| N1  |A_T| VSS ! X_F |A_F| N2  |B_T| VSS |X_T| Y_T
+    P  Y_F |X_F| VDD ! X_F |B_F| P2    P2  |B_T| VDD |A_T| P1    P1  |A_F| X_T  | - |  VDD |X_T| Y_T
+
+(`!` a break in that row only; `| - |` the NMOS-alone gate.) Wiring: X_F from its inverter
+contact (y = 1.75) through the channel to its PMOS contact and its first NMOS contact; its
+second NMOS contact (after the A_T break) on a Metal2 strap low over the NMOS diffusion
+(y = 0.63, both contacts at the row bottom). X_T from its NMOS contact over the NMOS diffusion
+(y = 1.14) to its inverter (contact at 1.60, above B_T's 0.90 um device); its PMOS contact
+comes down a Metal2 jumper, so the channel is free for B_T's run (y = 2.50) joining the two
+B_T gates; the NMOS-alone gate's line is extended to its contact at 2.00, below the inverter's
+PMOS diffusion (Gat.d). A_T / A_F contacts at 1.80, B_F's at 2.30. 7 gates and 3 breaks:
+5.40 um of Activ, 12 sites; the whole root (three NMOS on the false rail where ASD-CMOS
+needs two) and the pairs make it larger than asdc_and2_1 (9).
