@@ -101,4 +101,11 @@ CELLS = {
         ("sg13g2_and2_1", "sg13g2_or2_1"),
         "ASDDL dual-rail AND2: per rail a dynamic node precharged by a series PMOS pair on one "
         "input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network, an output inverter"),
+    "dcvs_and2_1": CellSpec(
+        "dcvs_and2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a & b,),
+        ("sg13g2_and2_1", "sg13g2_or2_1"),
+        "DCVS-domino dual-rail AND2, the comparison baseline: per rail the BDD NMOS network on "
+        "a clocked NMOS foot, a clocked precharge PMOS, an output inverter (CLK low: precharge, "
+        "outputs null; CLK high: evaluate)",
+        extra_inputs=("CLK",)),
 }

@@ -9,7 +9,7 @@ from asdlib import netlist, schematic, switchlevel
 from asdlib.cells import CELLS, CellSpec
 from asdlib.networks import Device, cell_devices
 
-COMBINATIONAL = [c for c, s in CELLS.items() if s.style in ("asdc", "asdd")]   # R cell, RREG, ASDDL too
+COMBINATIONAL = list(CELLS)   # R cell, RREG, ASDDL and the DCVS-domino baseline too
 # functions the ASD-CMOS set needs next (issue: full cell set), checked before their cells exist
 NEXT = {
     "xor2": CellSpec("xor2", "asdc", ("A", "B"), ("Y",), lambda a, b: (a ^ b,), ()),

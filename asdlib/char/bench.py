@@ -5,7 +5,8 @@ Timing: one cell instance per (slew, load) point in the deck, each with its own 
 input (null -> valid -> null on the arc's input rail, side inputs held valid) and load; a
 RESET arc (negative unate) pulses RESET high with the inputs held valid. A dynamic (ASDDL)
 cell starts every bench with all inputs null (its nodes precharged: with its pair input valid
-a node floats, and a DC solution would set it anywhere), then raises the side inputs.
+a node floats, and a DC solution would set it anywhere), then raises the side inputs; a
+clocked (DCVS-domino) cell starts with CLK low (precharge) and raises it the same way.
 """
 from pathlib import Path
 
@@ -25,7 +26,9 @@ HOLD_INIT_NS = 0.5       # a holding cell's benches open with RESET high this lo
 ARC_TABLES = {"combinational": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
               "rising_edge": ("cell_rise", "rise_transition"),
               "clear": ("cell_fall", "fall_transition"),
-              "combinational_rise": ("cell_rise", "rise_transition")}
+              "combinational_rise": ("cell_rise", "rise_transition"),
+              # a domino's CLK: rising evaluates, falling nulls (Liberty splits the two edges)
+              "clock": ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 # arcs whose output keeps its value after the input returns to null
 HOLDING_KINDS = ("rising_edge", "combinational_rise")
 
@@ -46,7 +49,10 @@ def _levels_nodes(spec, state, hi=None):
     """Static input nodes for a state: 'vhi' (a source at VDD) or '0'; in a dynamic cell's
     timing benches 'vside' (a source rising to VDD after the precharge opening, _side_source)."""
     hi = hi or ("vside" if spec.style == "asdd" else "vhi")
-    return {p: (hi if v else "0") for p, v in rail_levels(spec, state).items()}
+    out = {p: (hi if v else "0") for p, v in rail_levels(spec, state).items()}
+    if spec.style == "dcvs" and out["CLK"] != "0":
+        out["CLK"] = "vside"          # evaluate after a precharge opening
+    return out
 
 
 def _side_source(vdd) -> str:
@@ -72,7 +78,7 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     hold = spec.reset == "hold"
     if hold and arc["pin"] != "RESET":
         static["RESET"] = "rst"        # a latch starts from its reset state: RESET pulse first
-    dyn = spec.style == "asdd"
+    dyn = spec.style in ("asdd", "dcvs")
     t1 = 0.1 + (HOLD_INIT_NS if hold or dyn else 0.0)
     t2 = t1 + rmax + K.SETTLE_NS
     tstop = t2 + rmax + K.SETTLE_NS
@@ -142,7 +148,7 @@ def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, work / f"{cell}.spice")
     ramp = K.full_ramp(K.CAP_SLEW_NS)
-    dyn = spec.style == "asdd"
+    dyn = spec.style in ("asdd", "dcvs")
     t1 = 0.1 + (HOLD_INIT_NS if dyn else 0.0)
     t2 = t1 + ramp + K.SETTLE_NS
     tstop = t2 + ramp + K.SETTLE_NS
@@ -181,7 +187,7 @@ def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS)
     lines = [ngspice.header(corner, local, f"{cell} {corner} leakage"), f"vhi vhi 0 {vdd}"]
     hold = spec.reset == "hold"
     t_meas = 2
-    if spec.style == "asdd":      # precharged, then the state: nodes float as they do in use,
+    if spec.style in ("asdd", "dcvs"):   # precharged, then the state: nodes float as in use,
         lines.append(_side_source(vdd))     # and settle by leakage over tens of ns: read at
         t_meas = int(K.HOLD_MIN_NS)         # the hold time the cell is signed off for
     for k, st in enumerate(states):

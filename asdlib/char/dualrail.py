@@ -14,6 +14,10 @@ A dynamic (ASDDL) cell's rail is high only while its precharge pair input
 others decide. Its arcs from the pair input evaluate and null the rail (combinational); its
 arcs from the other inputs only evaluate it (combinational_rise: when such an input returns to
 null the dynamic node keeps its charge and the rail holds until the pair input goes null).
+A clocked DCVS-domino cell (style "dcvs"): a state may carry CLK (default 1, evaluate);
+CLK = 0 precharges every rail null. Its input arcs only evaluate (combinational_rise: with CLK
+high a rail holds when its inputs return to null); its CLK arcs (kind "clock") evaluate on
+CLK rising and null on CLK falling (Liberty: a rising_edge and a falling_edge group).
 """
 from itertools import combinations, product
 
@@ -27,6 +31,8 @@ def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
     """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None[, RESET: 0 | 1]}."""
     if spec.reset and state.get("RESET"):
         return {y: (0, 0) for y in spec.outputs}
+    if spec.style == "dcvs" and not state.get("CLK", 1):
+        return {y: (0, 0) for y in spec.outputs}           # precharge
     free = [n for n in spec.inputs if state[n] is NULL]
     vals = []
     for bits in product((0, 1), repeat=len(free)):
@@ -45,12 +51,16 @@ def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
 def all_states(spec: CellSpec):
     """Every legal input state: each input 0, 1 or null (and RESET 0 or 1 where it exists)."""
     resets = (0, 1) if spec.reset else (None,)
+    clks = (1, 0) if spec.style == "dcvs" else (None,)
     for r in resets:
-        for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
-            st = dict(zip(spec.inputs, vals))
-            if r is not None:
-                st["RESET"] = r
-            yield st
+        for c in clks:
+            for vals in product((0, 1, NULL), repeat=len(spec.inputs)):
+                st = dict(zip(spec.inputs, vals))
+                if r is not None:
+                    st["RESET"] = r
+                if c is not None:
+                    st["CLK"] = c
+                yield st
 
 
 def rail_levels(spec: CellSpec, state: dict) -> dict[str, int]:
@@ -61,6 +71,8 @@ def rail_levels(spec: CellSpec, state: dict) -> dict[str, int]:
         lv[f"{n}_T"], lv[f"{n}_F"] = t, f
     if spec.reset:
         lv["RESET"] = int(bool(state.get("RESET", 0)))
+    if spec.style == "dcvs":
+        lv["CLK"] = int(bool(state.get("CLK", 1)))
     return lv
 
 
@@ -109,6 +121,13 @@ def arcs(spec: CellSpec) -> list[dict]:
     if spec.style == "asdd":          # only the pair input's rails null a dynamic rail
         found = [a if a["pin"].rsplit("_", 1)[0] == pair_input(spec, a["out"])
                  else dict(a, kind="combinational_rise") for a in found]
+    if spec.style == "dcvs":          # only CLK nulls a domino rail
+        found = [dict(a, kind="combinational_rise") for a in found]
+        for y in spec.outputs:
+            for r in "TF":
+                side = next(ins for ins, _ in spec.valid_vectors()
+                            if forced(spec, ins)[y]["TF".index(r)])
+                found.append(dict(out=f"{y}_{r}", pin="CLK", side=side, kind="clock"))
     if spec.reset:
         for y in spec.outputs:
             for r in "TF":
@@ -125,4 +144,6 @@ def output_function(spec: CellSpec, pin: str) -> str:
     if spec.reset == "hold":
         return f"IQ_{pin}"            # the latch state (asdlib.char.liberty writes its group)
     f = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))
+    if spec.style == "dcvs":
+        return f"({f}) & CLK"
     return f"({f}) & !RESET" if spec.reset == "null" else f

@@ -13,7 +13,10 @@ its valid vectors in an order that puts every ordered pair of vectors next to ea
 glitch on a low rail must stay below K.FUNC_LOW VDD, the same limit), each held
 K.HOLD_WINDOW_NS: the evaluated value must hold (high rail above K.FUNC_HIGH VDD, low rail
 below K.FUNC_LOW VDD) at least K.HOLD_MIN_NS; the hold time measured is the first loss or,
-without one, the window. One ngspice run per corner, corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
+without one, the window. A clocked (DCVS-domino) cell: CLK rises with the inputs null (outputs
+stay null), the inputs go valid (rise measured from them), CLK falls (precharge: the null
+edge, measured from CLK) and the inputs return to null after it. One ngspice run per corner,
+corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
 import json
@@ -27,6 +30,10 @@ from asdlib.corners import CI_CORNERS, CORNERS
 from asdlib.char import config as K
 from asdlib.char import ngspice
 from asdlib.char.netlist import default_netlist, instance, sim_copy, subckt_ports
+
+
+CLK_LEAD_NS = 0.5       # a domino's CLK rises this long before its inputs, falls this long
+                        # before they return to null
 
 
 def _pwl(points):
@@ -86,8 +93,16 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     vectors, held = vector_schedule(spec)
     period = held + K.SETTLE_NS
     sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
+    clocked = spec.style == "dcvs"
     for k, (ins, outs) in enumerate(vectors):
         tv = k * period + 0.2
+        if clocked:                   # CLK up first, the inputs after it, CLK down, inputs null
+            tc, tv = tv, tv + CLK_LEAD_NS
+            tn = tv + held - CLK_LEAD_NS
+            waves["CLK"] += [(tc, 0), (tc + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+            sched.append((ins, outs, tv, tn, (k + 1) * period))
+            _pulse(spec, waves, ins, tv, tn + CLK_LEAD_NS, ramp, vdd)
+            continue
         tn = tv + held
         sched.append((ins, outs, tv, tn, (k + 1) * period))
         _pulse(spec, waves, ins, tv, tn, ramp, vdd)

@@ -33,6 +33,8 @@ def leak_states(spec):
     states = [ins for ins, _ in spec.valid_vectors()]
     # all-null: RESET high for a holding cell (with RESET low it keeps whatever it held)
     states += [dict({n: None for n in spec.inputs}, **({"RESET": 1} if spec.reset == "hold" else {}))]
+    if spec.style == "dcvs":          # a domino cell idles precharging: all-null with CLK low
+        states[-1]["CLK"] = 0
     if spec.reset:
         states += [dict(ins, RESET=1) for ins, _ in spec.valid_vectors()]
     return states
@@ -173,7 +175,10 @@ def _cell(cell, d) -> list[str]:
                 f"      capacitance : {_f((cr + cf) / 2, 6)};",
                 f"      rise_capacitance : {_f(cr, 6)};",
                 f"      fall_capacitance : {_f(cf, 6)};",
-                f"      max_transition : {_f(max(K.SLEWS_NS))};", "    }"]
+                f"      max_transition : {_f(max(K.SLEWS_NS))};"]
+        if pin == "CLK":
+            out.insert(-6, "      clock : true;")       # after direction
+        out.append("    }")
     for pin in spec.output_pins:
         func = output_function(spec, pin)
         out += [f"    pin ({pin}) {{", "      direction : output;",
@@ -184,13 +189,17 @@ def _cell(cell, d) -> list[str]:
         for arc in d["arcs"]:
             if arc["out"] != pin:
                 continue
-            out += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                    f"        timing_sense : {arc.get('sense', 'positive_unate')};",
-                    f"        timing_type : {arc.get('kind', 'combinational')};"]
-            for kind in TABLES:
-                if kind in arc["tables"]:
-                    out += _table(kind, arc["tables"][kind])
-            out.append("      }")
+            # a domino's CLK arc: evaluation on CLK rising, precharge (null) on CLK falling
+            groups = ([("rising_edge", TABLES[:2]), ("falling_edge", TABLES[2:])]
+                      if arc.get("kind") == "clock" else [(arc.get("kind", "combinational"), TABLES)])
+            for ttype, tabs in groups:
+                out += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                        f"        timing_sense : {arc.get('sense', 'positive_unate')};",
+                        f"        timing_type : {ttype};"]
+                for kind in tabs:
+                    if kind in arc["tables"]:
+                        out += _table(kind, arc["tables"][kind])
+                out.append("      }")
         out.append("    }")
     out.append("  }")
     return out

@@ -73,7 +73,9 @@ def table(lib: Group, cell: str, out: str, related: str, kind: str):
     c = lib.find("cell", cell)[0]
     p = c.find("pin", out)[0]
     for t in p.find("timing"):
-        if t.attrs.get("related_pin") == related:
+        # the first group of the arc holding `kind` (a domino's CLK arc is two groups:
+        # rising_edge with the rise tables, falling_edge with the fall tables)
+        if t.attrs.get("related_pin") == related and t.find(kind):
             g = t.find(kind)[0]
             i1 = numbers(g.attrs["index_1"][0][0])
             i2 = numbers(g.attrs["index_2"][0][0])

@@ -224,6 +224,8 @@ def geometry(cell_name, plan, sizing, width, x_act):
                     gb = seq[k + 3][2] if k + 3 < len(seq) and seq[k + 3] != BREAK and seq[k + 3][0] == "g" else None
                     devs = [g.nmos if row == "n" else g.pmos for g in (ga, gb) if g is not None]
                     devs = [d for d in devs if d]
+                    if not devs:          # no device of this row on either side: no diffusion
+                        continue
                     y0, y1 = max(rng(d)[0] for d in devs), min(rng(d)[1] for d in devs)
                     activ += db.Region(box(xs_c[a[1]], y0, xs_c[b[1]], y1))
     # output strips: a column carrying the same output in both rows

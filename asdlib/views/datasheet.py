@@ -169,6 +169,16 @@ def render(s: dict) -> str:
               f"sharing, limit {K.FUNC_LOW} VDD): "
               + ", ".join(f"{c} {d['glitch']:.4f} VDD" for c, d in s["corners"].items()
                           if d.get("glitch") is not None) + "."]
+    elif spec.style == "dcvs":
+        L += ["", "DCVS-domino, the baseline the paper compares ASDDL / ASD-CMOS with (not meant "
+              "for ASD designs): CLK low precharges each rail's node X through a clocked PMOS "
+              "(every output null whatever the inputs hold); CLK high evaluates, the BDD NMOS "
+              "network standing on a clocked NMOS foot. With CLK high a rail that evaluated "
+              "holds when its inputs return to null; only CLK falling nulls it. Liberty: CLK is "
+              "a clock pin, its arcs rising_edge (evaluation) and falling_edge (null); the "
+              "input arcs evaluate only (combinational_rise). Functional: CLK rises with the "
+              "inputs null, they go valid (rise measured from them), CLK falls (fall measured "
+              "from CLK), they return to null."]
     else:
         L += ["", f"All of {ins} null gives every output null. The output rails rise only on evaluation."]
     if spec.reset == "null":

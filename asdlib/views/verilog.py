@@ -6,7 +6,8 @@ any {1,1} or unknown input -> x on both output rails, valid in -> the right rail
 early evaluation of the monotone rail networks, see asdlib.char.dualrail); an RREG keeps its
 valid value while its input is null, until RESET; a dynamic (ASDDL) cell's rail is null while
 its precharge pair input is null, rises where the valid inputs decide it, and otherwise keeps
-its value (the dynamic node holds its charge).
+its value (the dynamic node holds its charge); a DCVS-domino cell likewise, its rails null
+while CLK is low.
 CLI: python -m asdlib.views.verilog [--lib PATH] [--out PATH]
 """
 import argparse
@@ -40,7 +41,11 @@ def specify_delays(lib, cell) -> list[tuple[str, str, float, float]]:
             r, f = (libread.table(lib, cell, pin.args[0], rel, kinds[0] if k not in kinds else k)
                     [2][K.MID][K.MID] for k in ("cell_rise", "cell_fall"))
             out.append((rel, pin.args[0], r, f))
-    return out
+    # a domino's CLK arcs are two groups (rising_edge: rise, falling_edge: fall): one path
+    merged = {}
+    for rel, o, r, f in out:
+        merged[(rel, o)] = (merged[(rel, o)][0], f) if (rel, o) in merged else (r, f)
+    return [(rel, o, r, f) for (rel, o), (r, f) in merged.items()]
 
 
 def hold_module(cell: str, delays) -> str:
@@ -69,8 +74,9 @@ def hold_module(cell: str, delays) -> str:
 
 
 def dynamic_module(cell: str, delays) -> str:
-    """A dynamic (ASDDL) cell: per state and output rail 0 (its pair input null), 1 (the
-    valid inputs decide it) or its previous value (the dynamic node holds)."""
+    """A dynamic (ASDDL or DCVS-domino) cell: per state and output rail 0 (its pair input
+    null; a domino's CLK low), 1 (the valid inputs decide it) or its previous value (the
+    dynamic node holds)."""
     spec = CELLS[cell]
     ins, outs = spec.input_pins, spec.output_pins
     n = len(outs)
@@ -84,7 +90,7 @@ def dynamic_module(cell: str, delays) -> str:
         bits = []
         for k, pin in enumerate(outs):
             y, r = pin.rsplit("_", 1)
-            if st[pair_input(spec, pin)] is None:
+            if (st.get("CLK") == 0 if spec.style == "dcvs" else st[pair_input(spec, pin)] is None):
                 bits.append("1'b0")
             elif val[y]["TF".index(r)]:
                 bits.append("1'b1")
@@ -108,7 +114,7 @@ def module(cell: str, delays) -> str:
     spec = CELLS[cell]
     if spec.reset == "hold":
         return hold_module(cell, delays)
-    if spec.style == "asdd":
+    if spec.style in ("asdd", "dcvs"):
         return dynamic_module(cell, delays)
     ins, outs = spec.input_pins, spec.output_pins
     w_in = len(ins)

@@ -1,9 +1,11 @@
-"""Damaged copies of the ASDDL cell (asdd_and2_1), made at test time from the real views:
+"""Damaged copies of the ASDDL cell (asdd_and2_1) and the DCVS-domino baseline (dcvs_and2_1),
+made at test time from the real views:
 - cut_pair_drain: a netlist (CDL or extracted) in which the precharge pair of one output rail
   no longer reaches its dynamic node: the drain of the pair's device on the node side (the
   PMOS gated by the pair input's false rail, whose other diffusion terminal is the node X,
   a net that also gates the output inverter) moves to a net of its own. X then never
-  precharges: once evaluated the rail never returns to null;
+  precharges: once evaluated the rail never returns to null (for the domino: the first
+  clocked precharge PMOS, gated by CLK);
 - reduced_root_network: the ASD-CMOS reduction applied at the root (the false rail
   A_F | B_F) under the same precharge pair on B: with B null and A = 0 the network fights
   the precharge (switch level must see the conflict).
@@ -13,15 +15,17 @@ from pathlib import Path
 from asdlib.networks import Device
 
 CELL = "asdd_and2_1"
+DOMINO = "dcvs_and2_1"
 
 
 def _base(node: str) -> str:
     return node.split(".")[0]
 
 
-def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F") -> Path:
+def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F", first: bool = False) -> Path:
     """Copy of the netlist with the node-side drain of the pair gated by `pair_false_rail`
-    cut (device lines M... / X...: drain gate source bulk model)."""
+    cut (device lines M... / X...: drain gate source bulk model); first: the first such
+    device only (the domino's CLK gates one precharge PMOS per rail)."""
     lines = Path(netlist).read_text().splitlines()
     devs = [l.split() for l in lines if l.split() and l.split()[0][0] in "MmXx" and len(l.split()) > 5]
     gates = {_base(t[2]) for t in devs}
@@ -38,6 +42,8 @@ def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F") -> Pa
                 lines[k] = " ".join(tok)
                 cut += 1
                 break
+        if first and cut:
+            break
     if cut != 1:
         raise ValueError(f"recipe found {cut} pair devices gated by {pair_false_rail} on a node in {netlist}")
     out = Path(out)

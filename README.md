@@ -48,6 +48,11 @@ below 0.1 VDD; `asdlib/char/config.py`), Liberty arcs from the non-pair inputs a
 `combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
 No keeper: see the cell's datasheet for the hold measured.
 
+DCVS-domino baseline (`style == "dcvs"`, prefix `dcvs_`), only for comparison: per rail the
+ASD-CMOS BDD network on a clocked NMOS foot, a clocked precharge PMOS and the output inverter
+(CLK low: precharge, outputs null; CLK high: evaluate). CLK is a single-rail input like RESET;
+Liberty makes it a clock pin with rising_edge (evaluation) and falling_edge (null) arcs.
+
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
 BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.

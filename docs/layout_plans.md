@@ -142,3 +142,20 @@ B_T gates; the NMOS-alone gate's line is extended to its contact at 2.00, below 
 PMOS diffusion (Gat.d). A_T / A_F contacts at 1.80, B_F's at 2.30. 7 gates and 3 breaks:
 5.40 um of Activ, 12 sites; the whole root (three NMOS on the false rail where ASD-CMOS
 needs two) and the pairs make it larger than asdc_and2_1 (9).
+
+## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
+DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
+ASD-CMOS BDD network (X_T = NOT(A_T B_T), X_F = NOT(A_F + B_F)) on its own clocked NMOS foot
+(K_T / K_F to VSS), a clocked precharge PMOS and the output inverter. The network NMOS have
+no PMOS partner (four NMOS-alone gates); each CLK gate pairs a foot with a precharge PMOS.
+The rails mirror about one break; the inverters sit at the cell ends:
+
+    N  Y_T |X_T| VSS |CLK| K_T |A_T| N1 |B_T| X_T ! K_F |B_F| X_F |A_F| K_F |CLK| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD |CLK| X_T | - |    | - |     !     | - |     | - | X_F |CLK| VDD |X_F| Y_F
+
+X runs over the NMOS diffusion (y = 1.14) from its NMOS contact to its inverter (contact at
+1.60, above the foot's 0.90 um diffusion); X's PMOS contact comes down a Metal2 jumper, so the
+channel is free for CLK's run (y = 2.55) joining the two CLK gates; K_F's two contacts are
+joined low (0.63) under X_F's contact at the row top. 8 gates and 1 break: 4.89 um of Activ,
+11 sites. The clocked devices (two per rail) make it wider than the ASD-CMOS AND2 in the
+NMOS row, as the paper found for its DCVS-domino cells.
