@@ -11,7 +11,15 @@ K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. A converter (Cell
 keeps the same schedule at pin level: an s2d's single-rail input is set K.S2D_LEAD_NS before
 RESET falls (its evaluation edge) and held until after RESET rises (its null edge, also
 checked against K.RESET_NULL_MAX_NS); a d2s's single-rail outputs rise where their value is 1
-and stay low where it is 0. One ngspice run per corner,
+and stay low where it is 0. A dynamic (ASDDL) cell runs
+its valid vectors in an order that puts every ordered pair of vectors next to each other
+(internal nodes left charged or discharged by one vector meet the next: the charge-sharing
+glitch on a low rail must stay below K.FUNC_LOW VDD, the same limit), each held
+K.HOLD_WINDOW_NS: the evaluated value must hold (high rail above K.FUNC_HIGH VDD, low rail
+below K.FUNC_LOW VDD) at least K.HOLD_MIN_NS; the hold time measured is the first loss or,
+without one, the window. A clocked (DCVS-domino) cell: CLK rises with the inputs null (outputs
+stay null), the inputs go valid (rise measured from them), CLK falls (precharge: the null
+edge, measured from CLK) and the inputs return to null after it. One ngspice run per corner,
 corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
@@ -28,6 +36,10 @@ from asdlib.char import ngspice
 from asdlib.char.netlist import default_netlist, instance, sim_copy, subckt_ports
 
 RUNS = BUILD / "char" / "functional"      # decks and logs: RUNS/<cell>/<corner>/
+
+
+CLK_LEAD_NS = 0.5       # a domino's CLK rises this long before its inputs, falls this long
+                        # before they return to null
 
 
 def _pwl(points):
@@ -70,6 +82,29 @@ def _deck_head(cell, corner, local, ports, waves, title) -> list[str]:
     return lines + [f"c_{p} out_{p} 0 {K.FUNC_LOAD_PF}p" for p in spec.output_pins]
 
 
+def pair_order(n: int) -> list[int]:
+    """Indices 0..n-1 in an order holding every ordered pair (i, j), i = j too, as neighbours:
+    an Euler circuit of the complete digraph with loops (n * n + 1 entries)."""
+    left = {i: list(range(n)) for i in range(n)}
+    stack, out = [0], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            out.append(stack.pop())
+    return out[::-1]
+
+
+def vector_schedule(spec):
+    """[(inputs, outputs)] in the order the functional deck applies them, and the time each
+    is held valid: every valid vector once, or for a dynamic cell every ordered pair."""
+    vecs = list(spec.valid_vectors())
+    if spec.style != "asdd":
+        return vecs, K.SETTLE_NS
+    return [vecs[i] for i in pair_order(len(vecs))], K.HOLD_WINDOW_NS
+
+
 def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     """Deck text and the per-vector schedule [(inputs, outputs, tv, tn, tend)]."""
     spec = CELLS[cell]
@@ -77,15 +112,24 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, workdir / f"{cell}.spice")
     ramp = K.full_ramp(K.FUNC_SLEW_NS)
-    period = 2 * K.SETTLE_NS
+    vectors, held = vector_schedule(spec)
+    period = held + K.SETTLE_NS
     sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
     lead = 0.0
     if spec.convert == "s2d":          # null while RESET is high: the inputs are set within it
         waves["RESET"] = [(0.0, vdd)]
         lead = K.S2D_LEAD_NS
-    for k, (ins, outs) in enumerate(spec.valid_vectors()):
+    clocked = spec.style == "dcvs"
+    for k, (ins, outs) in enumerate(vectors):
         tv = k * period + 0.2 + lead
-        tn = tv + K.SETTLE_NS
+        if clocked:                   # CLK up first, the inputs after it, CLK down, inputs null
+            tc, tv = tv, tv + CLK_LEAD_NS
+            tn = tv + held - CLK_LEAD_NS
+            waves["CLK"] += [(tc, 0), (tc + ramp, vdd), (tn, vdd), (tn + ramp, 0)]
+            sched.append((ins, outs, tv, tn, (k + 1) * period))
+            _pulse(spec, waves, ins, tv, tn + CLK_LEAD_NS, ramp, vdd)
+            continue
+        tn = tv + held
         sched.append((ins, outs, tv, tn, (k + 1) * period))
         _pulse(spec, waves, ins, tv, tn, ramp, vdd)
     tstop = len(sched) * period
@@ -118,8 +162,13 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                 ]
             if lo:
                 lines += [
-                    f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * 2 * K.SETTLE_NS}n TO={tend}n",
+                    f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * period}n TO={tend}n",
                     f".meas tran vend_{k}_{lo} FIND v(out_{lo}) AT={tend - 0.05}n",
+                ]
+            if spec.style == "asdd":      # the evaluated value's hold: first loss after settling
+                lines += [
+                    f".meas tran lost_{k}_{hi} WHEN v(out_{hi})={K.FUNC_HIGH * vdd} FALL=1 TD={tv + K.SETTLE_NS}n",
+                    f".meas tran lost_{k}_{lo} WHEN v(out_{lo})={K.FUNC_LOW * vdd} RISE=1 TD={tv + K.SETTLE_NS}n",
                 ]
     for k, (ins, outs, tv, tr, tn, tend) in enumerate(resets):
         for y, val in outs.items():
@@ -248,6 +297,13 @@ def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                                   f"ns of RESET rising ({df})")
                 else:
                     reset_worst = max(reset_worst or 0.0, df)
+            if CELLS[cell].style == "asdd":
+                tv, tn = _t[0], _t[1]
+                losses = [vals.get(f"lost_{k}_{r}".lower()) for r in (hi, lo)]
+                losses = [t * 1e9 - tv for t in losses if t is not None and t * 1e9 < tn]
+                rows[-1]["hold"] = held = min(losses) if losses else tn - tv
+                if held < K.HOLD_MIN_NS:
+                    errors.append(f"{vec}: evaluated value held {held:.1f} ns, below {K.HOLD_MIN_NS} ns")
     for k, (ins, outs, *_t) in enumerate(resets):
         vec = " ".join(f"{n}={v}" for n, v in ins.items())
         for y, val in outs.items():
@@ -271,8 +327,12 @@ def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
     wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
     if wr is not None and wf is not None and not wr < wf:
         errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
+    holds = [r["hold"] for r in rows if "hold" in r]
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
-                reset_to_null=reset_worst, ok=not errors)
+                reset_to_null=reset_worst, ok=not errors,
+                hold_ns=min(holds) if holds else None,
+                glitch=max(r["vlo"] for r in rows if r["vlo"] is not None) / vdd
+                if holds else None)
 
 
 def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS, root=RUNS) -> dict[str, dict]:
@@ -298,6 +358,10 @@ def report(cell: str, results: dict[str, dict]) -> str:
             f = lambda v: "   -    " if v is None else f"{v:8.3f}"
             out.append(f"  {row['vector']:12s} {row['rail']:5s} {f(row['vhi'])} {f(row['vlo'])} "
                        f"{_ns(row['rise']):>8s} {_ns(row['fall']):>8s}")
+        if r.get("hold_ns") is not None:
+            out.append(f"  evaluated value held: shortest {r['hold_ns']:.1f} ns (window "
+                       f"{K.HOLD_WINDOW_NS} ns, required {K.HOLD_MIN_NS} ns); worst low-rail "
+                       f"level (charge-sharing glitch) {r['glitch']:.4f} VDD (limit {K.FUNC_LOW} VDD)")
         if r.get("reset_to_null") is not None:
             out.append(f"  RESET rising -> output null: worst {_ns(r['reset_to_null'])} ns "
                        f"(stated limit {K.RESET_NULL_MAX_NS} ns)")
@@ -319,7 +383,10 @@ def main(argv=None) -> int:
     print(report(a.cell, res))
     out = Path(a.json) if a.json else BUILD / "char" / "func" / f"{a.cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({c: {k: r[k] for k in ("worst_rise", "worst_fall", "reset_to_null", "ok", "errors")}
+    keys = ("worst_rise", "worst_fall", "reset_to_null", "ok", "errors")
+    if CELLS[a.cell].style == "asdd":
+        keys += ("hold_ns", "glitch")
+    out.write_text(json.dumps({c: {k: r[k] for k in keys}
                                for c, r in res.items()}, indent=1))
     return 0 if all(r["ok"] for r in res.values()) else 1
 

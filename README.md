@@ -55,6 +55,22 @@ with RESET (the RREG's holds).
 
 Rail converters (`CellSpec.convert`): `asdc_s2d_1` (single-rail input A, RESET = 1 gives null, RESET = 0 gives Y = {A, !A}) and `asdc_d2s_1` (dual-rail input, single-rail outputs Y = A_T and V = A_T | A_F). Their sign-off runs at pin level: switch level over every legal state, the same functional schedule (the s2d's input set around RESET's low window, its null edge RESET's and checked against `RESET_NULL_MAX_NS`), arcs and Liberty functions found from the pin levels.
 
+ASDDL cells (`CellSpec.style == "asdd"`, prefix `asdd_`): per rail the same BDD network with
+the rail's precharge-pair input at its root (kept whole), a series PMOS pair on that input's
+two rails precharging the dynamic node while it is null, and the output inverter (the pairs
+rotate over the inputs: `asdlib.networks.pair_input`). Their sign-off adds: switch-level
+sequences over every ordered pair of valid vectors with the dynamic nodes keeping their charge
+(`asdlib.switchlevel.check_dynamic`), a functional check holding each vector
+`HOLD_WINDOW_NS` (the evaluated value must hold `HOLD_MIN_NS`, the charge-sharing glitch stay
+below 0.1 VDD; `asdlib/char/config.py`), Liberty arcs from the non-pair inputs as
+`combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
+No keeper: see the cell's datasheet for the hold measured.
+
+DCVS-domino baseline (`style == "dcvs"`, prefix `dcvs_`), only for comparison: per rail the
+ASD-CMOS BDD network on a clocked NMOS foot, a clocked precharge PMOS and the output inverter
+(CLK low: precharge, outputs null; CLK high: evaluate). CLK is a single-rail input like RESET;
+Liberty makes it a clock pin with rising_edge (evaluation) and falling_edge (null) arcs.
+
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
 BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.
