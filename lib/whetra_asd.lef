@@ -1300,4 +1300,274 @@ MACRO asdc_d2s_1
   END
 END asdc_d2s_1
 
+MACRO asdd_and2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN asdd_and2_1 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 1.575 3.215 1.785 ;
+        RECT 2.795 1.785 3.215 1.93 ;
+        RECT 2.795 1.93 3.085 2.025 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.695 1.575 4.15 1.815 ;
+        RECT 3.635 1.815 4.15 2.025 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2730 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.5 1.87 4.66 2.58 ;
+        RECT 3.675 2.255 3.885 2.415 ;
+        RECT 2.545 2.37 2.705 2.42 ;
+        RECT 3.675 2.415 3.985 2.42 ;
+        RECT 2.545 2.42 4.5 2.58 ;
+        RECT 2.545 2.58 2.705 2.63 ;
+        RECT 3.675 2.58 3.985 2.625 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.61 2.17 1.77 2.415 ;
+        RECT 1.995 2.255 2.205 2.625 ;
+        RECT 1.61 2.415 1.995 2.625 ;
+    END
+  END B_F
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.35 0.55 5.51 3.15 ;
+        RECT 5.51 0.815 5.565 1.105 ;
+        RECT 5.135 1.995 5.35 2.205 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.25 0.55 0.41 3.15 ;
+        RECT 0.41 1.155 0.625 1.365 ;
+        RECT 0.41 2.295 0.565 2.505 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.76 2.55 0.92 3.56 ;
+        RECT 4.84 2.55 5 3.56 ;
+        RECT 2.8 3.02 2.96 3.56 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0.76 0.22 0.92 0.81 ;
+        RECT 3.31 0.22 3.47 0.76 ;
+        RECT 4.84 0.22 5 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 3.82 0.5 3.98 0.76 ;
+      RECT 1.66 0.525 2.06 0.735 ;
+      RECT 3.7 0.525 3.82 0.735 ;
+      RECT 3.98 0.525 4.1 0.735 ;
+      RECT 2.29 0.63 2.45 1.06 ;
+      RECT 1.78 0.735 1.94 1.83 ;
+      RECT 4.21 1.035 4.61 1.06 ;
+      RECT 2.29 1.06 5.01 1.22 ;
+      RECT 5.01 1.06 5.17 1.73 ;
+      RECT 2.29 1.22 2.45 1.23 ;
+      RECT 4.21 1.22 4.61 1.245 ;
+      RECT 0.59 1.62 0.75 1.67 ;
+      RECT 0.59 1.67 1.78 1.83 ;
+      RECT 0.59 1.83 0.75 1.88 ;
+      RECT 1.27 1.83 1.43 3.28 ;
+      RECT 4.33 3.02 4.49 3.28 ;
+      RECT 4.21 3.045 4.33 3.255 ;
+      RECT 4.49 3.045 4.61 3.255 ;
+    LAYER Metal2 ;
+      RECT 1.715 0.53 4.045 0.73 ;
+      RECT 4.31 0.995 4.51 3.295 ;
+  END
+END asdd_and2_1
+
+MACRO dcvs_and2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dcvs_and2_1 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.54 1.995 1.995 2.205 ;
+        RECT 1.995 1.995 2.205 2.545 ;
+        RECT 1.54 2.205 1.7 2.43 ;
+    END
+  END A_T
+  PIN A_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.215 1.995 3.74 2.505 ;
+    END
+  END A_F
+  PIN B_T
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.995 2.735 2.205 2.77 ;
+        RECT 1.995 2.77 2.21 3.045 ;
+        RECT 1.775 2.835 1.995 3.045 ;
+    END
+  END B_T
+  PIN B_F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.07 2.77 3.23 3.045 ;
+        RECT 3.23 2.775 3.505 3.045 ;
+    END
+  END B_F
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.835 1.295 3.045 1.575 ;
+        RECT 1.115 1.55 1.275 1.6 ;
+        RECT 4.005 1.55 4.165 1.81 ;
+        RECT 2.735 1.575 3.045 1.6 ;
+        RECT 1.115 1.6 4.005 1.76 ;
+        RECT 1.115 1.76 1.275 1.81 ;
+        RECT 2.735 1.76 3.045 1.785 ;
+    END
+  END CLK
+  PIN Y_T
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.265 0.55 0.425 3.15 ;
+        RECT 0.425 1.995 0.625 2.205 ;
+        RECT 0.425 2.735 0.525 3.025 ;
+    END
+  END Y_T
+  PIN Y_F
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.855 0.55 5.015 3.15 ;
+        RECT 5.015 0.855 5.185 1.065 ;
+        RECT 4.655 1.995 4.855 2.205 ;
+    END
+  END Y_F
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.775 3.02 0.935 3.56 ;
+        RECT 4.345 3.02 4.505 3.56 ;
+        RECT 0 3.56 5.28 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+        RECT 0.775 0.22 0.935 0.76 ;
+        RECT 4.345 0.22 4.505 0.76 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.815 0.5 2.975 0.55 ;
+      RECT 3.835 0.5 3.995 0.76 ;
+      RECT 2.815 0.55 3.835 0.71 ;
+      RECT 2.305 0.63 2.465 1.23 ;
+      RECT 2.815 0.71 2.975 0.76 ;
+      RECT 1.165 1.035 1.565 1.06 ;
+      RECT 3.715 1.035 4.115 1.06 ;
+      RECT 0.605 1.06 2.305 1.22 ;
+      RECT 3.325 1.06 4.515 1.22 ;
+      RECT 4.515 1.06 4.675 1.73 ;
+      RECT 0.605 1.22 0.765 1.73 ;
+      RECT 1.165 1.22 1.565 1.245 ;
+      RECT 3.325 1.22 3.485 1.36 ;
+      RECT 3.715 1.22 4.115 1.245 ;
+      RECT 1.285 3.02 1.445 3.28 ;
+      RECT 3.835 3.02 3.995 3.28 ;
+      RECT 1.165 3.045 1.285 3.255 ;
+      RECT 1.445 3.045 1.565 3.255 ;
+      RECT 3.715 3.045 3.835 3.255 ;
+      RECT 3.995 3.045 4.115 3.255 ;
+    LAYER Metal2 ;
+      RECT 1.265 0.995 1.465 3.295 ;
+      RECT 3.815 0.995 4.015 3.295 ;
+  END
+END dcvs_and2_1
+
 END LIBRARY

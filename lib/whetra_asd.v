@@ -379,3 +379,86 @@ module asdc_xor2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module asdd_and2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F) begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: y = {y[1], 1'b1};   // A=0 B=0
+      4'b0110: y = {y[1], 1'b1};   // A=0 B=1
+      4'b0100: y = {y[1], 1'b0};   // A=0 B=N
+      4'b1001: y = {y[1], 1'b1};   // A=1 B=0
+      4'b1010: y = {1'b1, y[0]};   // A=1 B=1
+      4'b1000: y = {y[1], 1'b0};   // A=1 B=N
+      4'b0001: y = {1'b0, 1'b1};   // A=N B=0
+      4'b0010: y = {1'b0, y[0]};   // A=N B=1
+      4'b0000: y = {1'b0, 1'b0};   // A=N B=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1231, 0.3300);
+    (B_T => Y_T) = (0.1209, 0.1209);
+    (A_F => Y_F) = (0.1259, 0.1259);
+    (B_T => Y_F) = (0.1275, 0.3529);
+    (B_F => Y_F) = (0.1068, 0.2951);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module dcvs_and2_1 (A_T, A_F, B_T, B_F, CLK, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  input CLK;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F or CLK) begin
+    case ({A_T, A_F, B_T, B_F, CLK})
+      5'b01011: y = {y[1], 1'b1};   // A=0 B=0 CLK=1
+      5'b01101: y = {y[1], 1'b1};   // A=0 B=1 CLK=1
+      5'b01001: y = {y[1], 1'b1};   // A=0 B=N CLK=1
+      5'b10011: y = {y[1], 1'b1};   // A=1 B=0 CLK=1
+      5'b10101: y = {1'b1, y[0]};   // A=1 B=1 CLK=1
+      5'b10001: y = {y[1], y[0]};   // A=1 B=N CLK=1
+      5'b00011: y = {y[1], 1'b1};   // A=N B=0 CLK=1
+      5'b00101: y = {y[1], y[0]};   // A=N B=1 CLK=1
+      5'b00001: y = {y[1], y[0]};   // A=N B=N CLK=1
+      5'b01010: y = {1'b0, 1'b0};   // A=0 B=0 CLK=0
+      5'b01100: y = {1'b0, 1'b0};   // A=0 B=1 CLK=0
+      5'b01000: y = {1'b0, 1'b0};   // A=0 B=N CLK=0
+      5'b10010: y = {1'b0, 1'b0};   // A=1 B=0 CLK=0
+      5'b10100: y = {1'b0, 1'b0};   // A=1 B=1 CLK=0
+      5'b10000: y = {1'b0, 1'b0};   // A=1 B=N CLK=0
+      5'b00010: y = {1'b0, 1'b0};   // A=N B=0 CLK=0
+      5'b00100: y = {1'b0, 1'b0};   // A=N B=1 CLK=0
+      5'b00000: y = {1'b0, 1'b0};   // A=N B=N CLK=0
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1385, 0.1385);
+    (B_T => Y_T) = (0.1287, 0.1287);
+    (CLK => Y_T) = (0.1415, 0.2410);
+    (A_F => Y_F) = (0.1207, 0.1207);
+    (B_F => Y_F) = (0.1213, 0.1213);
+    (CLK => Y_F) = (0.1274, 0.2501);
+  endspecify
+endmodule
+`endcelldefine
