@@ -91,7 +91,7 @@ def test_netlist_icarus(specify):
 @pytest.mark.parametrize("specify", [True, False], ids=["specify", "zero-delay"])
 def test_routed_icarus(specify):
     routed = make_target(RES / "6_final.v")
-    kit = [KIT_V / "sg13g2_stdcell.v"]
+    kit = [KIT_V / "sg13g2_udp.v", KIT_V / "sg13g2_stdcell.v"]   # the cells use the UDPs
     out = _run([MODELS, *kit, routed], f"routed_{'sdf' if specify else 'zero'}", specify)
     assert _ok(out), out[-2000:]
 
