@@ -24,6 +24,11 @@ S2D_LEAD_NS = 0.5            # a single-rail input is set this long before RESET
 # functional check
 ENERGY_FREQ_MHZ = 100.0
 
+# dynamic (ASDDL) cells: each valid vector is held this long, its evaluated value must hold
+# at least HOLD_MIN_NS (the requirement at ss 1.08 V 125 C; checked at every corner)
+HOLD_WINDOW_NS = 150.0
+HOLD_MIN_NS = 100.0
+
 # transient settings
 TSTEP_NS = 0.002
 TMAX_NS = 0.02               # largest step; edges are resolved by the truncation-error control (trtol=1)
