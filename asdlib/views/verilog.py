@@ -49,14 +49,31 @@ def specify_delays(lib, cell) -> list[tuple[str, str, float, float]]:
     return [(rel, o, r, f) for (rel, o), (r, f) in merged.items()]
 
 
+def _head(cell: str, ins, outs) -> list[str]:
+    """A model's opening lines: the module and its port directions."""
+    return (["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
+            + [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs])
+
+
+def _specify(delays) -> list[str]:
+    """The specify block of the Liberty arcs, and the module's end."""
+    return (["  specify"] + [f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});" for rel, out, r, f in delays]
+            + ["  endspecify", "endmodule", "`endcelldefine", ""])
+
+
+def _tail(outs, delays) -> list[str]:
+    """Each output pin assigned from the state vector y (first pin = top bit), then specify."""
+    n = len(outs)
+    return [f"  assign {p} = y[{n - 1 - k}];" for k, p in enumerate(outs)] + _specify(delays)
+
+
 def hold_module(cell: str, delays) -> str:
     """A holding cell (RREG): RESET = 1 -> null; RESET = 0: a valid input sets the output
     rails, a null input keeps them; {1,1} or an unknown input or RESET -> x."""
     spec = CELLS[cell]
     a, y = spec.inputs[0], spec.outputs[0]
     ins, outs = spec.input_pins, spec.output_pins
-    lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
-    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines = _head(cell, ins, outs)
     lines += [f"  reg [1:0] y;   // {{{y}_T, {y}_F}}", "  initial y = 2'bxx;",
               f"  always @({a}_T or {a}_F or RESET) begin",
               "    if (RESET === 1'b1) y = 2'b00;                      // RESET: null",
@@ -66,12 +83,8 @@ def hold_module(cell: str, delays) -> str:
               "      2'b01: y = 2'b01;                                  // set to 0",
               "      2'b00: y = y;                                      // null input: hold",
               "      default: y = 2'bxx;                                // {1,1} or unknown",
-              "    endcase", "  end",
-              f"  assign {y}_T = y[1];", f"  assign {y}_F = y[0];", "  specify"]
-    for rel, out, r, f in delays:
-        lines.append(f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});")
-    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
-    return "\n".join(lines)
+              "    endcase", "  end"]
+    return "\n".join(lines + _tail(outs, delays))
 
 
 def dynamic_module(cell: str, delays) -> str:
@@ -81,8 +94,7 @@ def dynamic_module(cell: str, delays) -> str:
     spec = CELLS[cell]
     ins, outs = spec.input_pins, spec.output_pins
     n = len(outs)
-    lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
-    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines = _head(cell, ins, outs)
     lines += [f"  reg [{n - 1}:0] y;   // {{{', '.join(outs)}}}", f"  initial y = {{{n}{{1'bx}}}};",
               f"  always @({' or '.join(ins)}) begin", f"    case ({{{', '.join(ins)}}})"]
     for st in all_states(spec):
@@ -102,13 +114,7 @@ def dynamic_module(cell: str, delays) -> str:
         lines.append(f"      {len(ins)}'b{ibits}: y = {{{', '.join(bits)}}};   // {name}")
     lines += [f"      default: y = {{{n}{{1'bx}}}};   // a {{1,1}} or unknown input",
               "    endcase", "  end"]
-    for k, p in enumerate(outs):
-        lines.append(f"  assign {p} = y[{n - 1 - k}];")
-    lines.append("  specify")
-    for rel, out, r, f in delays:
-        lines.append(f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});")
-    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _tail(outs, delays))
 
 
 def module(cell: str, delays) -> str:
@@ -119,8 +125,7 @@ def module(cell: str, delays) -> str:
         return dynamic_module(cell, delays)
     ins, outs = spec.input_pins, spec.output_pins
     w_in = len(ins)
-    lines = ["`celldefine", f"module {cell} ({', '.join(ins + outs)});"]
-    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines = _head(cell, ins, outs)
     lines.append(f"  reg [{len(outs) - 1}:0] y;   // {{{', '.join(outs)}}}")
     lines += ["  always @* begin", f"    case ({{{', '.join(ins)}}})"]
     for st in all_states(spec):
@@ -132,13 +137,7 @@ def module(cell: str, delays) -> str:
         lines.append(f"      {w_in}'b{ibits}: y = {len(outs)}'b{obits};   // {name}")
     lines += [f"      default: y = {{{len(outs)}{{1'bx}}}};   // a {{1,1}} or unknown input",
               "    endcase", "  end"]
-    for k, p in enumerate(outs):
-        lines.append(f"  assign {p} = y[{len(outs) - 1 - k}];")
-    lines.append("  specify")
-    for rel, out, r, f in delays:
-        lines.append(f"    ({rel} => {out}) = ({r:.4f}, {f:.4f});")
-    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _tail(outs, delays))
 
 
 def generate(lib_path: Path = DEFAULT_LIB, cells=None) -> str:
