@@ -215,9 +215,21 @@ docs/reports/mult4.md: $(CORNERS:%=$(B)/mult4_asdc/sta_%.json) $(CORNERS:%=$(B)/
 	$(PY) demo/mult4/report.py --width $(MULT_W) --out $@
 
 # --- reports ---------------------------------------------------------------------------
-reports: docs/reports/area.md
+reports: docs/reports/area.md docs/reports/styles.md
 docs/reports/area.md: $(GDS) $(foreach c,$(CELLS),cells/$(c)/layout.py) asdlib/views/area_report.py asdlib/views/datasheet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.area_report $(CELLS)
+# logic styles (AND2, XOR2: ASD-CMOS, ASDDL, DCVS-domino, the kit pair): the cells the report
+# compares come from asdlib/views/styles_report.py; those not in CELLS are "not built" rows
+STYLE_CELLS := $(filter $(shell python3 -m asdlib.views.styles_report --cells),$(CELLS))
+STYLE_FNS   := and2 xor2
+STYLESPY    := asdlib/views/styles_report.py asdlib/views/datasheet.py
+$(B)/char/energy/kit_%.json: $(CHARPY) $(STYLESPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.views.styles_report --kit-energy $(shell echo $* | tr a-z A-Z) --out $@
+$(B)/char/energy/%.json: $(B)/pex/%.spice $(CHARPY) $(STYLESPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.views.styles_report --energy $* --out $@
+docs/reports/styles.md: $(STYLE_CELLS:%=$(B)/ok/func/%.ok) $(STYLE_CELLS:%=$(B)/char/energy/%.json) \
+  $(STYLE_FNS:%=$(B)/char/energy/kit_%.json) $(LIBFILES:lib/%=$(BLIB)/%) $(STYLESPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.views.styles_report $(CELLS)
 
 # --- the full sign-off suite ----------------------------------------------------------------
 test: cells drc lvs xor pex char buildviews block mult4block | $(VENV)/.stamp

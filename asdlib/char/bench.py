@@ -1,6 +1,6 @@
 """Characterisation benches: NLDM timing tables of one arc, input pin capacitances,
-per-state leakage and the energy per evaluate + null cycle of a cell at one corner, each as
-ONE ngspice run.
+per-state leakage and the energy per evaluate + null cycle of a cell (or of the kit's
+single-rail cells standing in for it, on the kit's CDL) at one corner, each as ONE ngspice run.
 
 Timing: one cell instance per (slew, load) point in the deck, each with its own linear-ramp
 input (null -> valid -> null on the arc's input rail, side inputs held valid) and load; a
@@ -17,7 +17,9 @@ from asdlib.corners import CORNERS
 from asdlib.char import config as K
 from asdlib.char import ngspice
 from asdlib.char.dualrail import NULL, forced, rail_levels
+from asdlib.char.functional import CLK_LEAD_NS
 from asdlib.char.netlist import instance, sim_copy, subckt_ports
+from asdlib.kit import stdcell_ref
 
 
 RUNS = BUILD / "char" / "runs"
@@ -207,33 +209,37 @@ def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS)
             for k in range(len(states))]
 
 
-def energy_per_cycle(cell: str, netlist: str, corner: str, root=RUNS) -> float:
-    """Energy (fJ) the VDD supply delivers per cycle, averaged over one cycle per valid
-    vector: the inputs go valid at the cycle start and null at its half (K.ENERGY_FREQ_MHZ,
-    linear edges of K.FUNC_SLEW_NS), every output rail loaded with K.FUNC_LOAD_PF. The input
-    sources are ideal: their own charge is not counted. Cells without extra inputs only."""
-    spec = CELLS[cell]
-    if spec.extra_inputs or spec.convert:
-        raise ValueError(f"{cell}: the energy bench drives dual-rail inputs only")
-    vdd = CORNERS[corner].vdd
-    work = _workdir(root, cell, corner, "energy")
-    ports = subckt_ports(netlist, cell)
-    local = sim_copy(netlist, work / f"{cell}.spice")
+def cycle_waves(spec, vdd: float):
+    """Input waves of the energy bench: ({pin: [(t ns, V)]}, stop time ns, cycles). One cycle
+    per valid vector at K.ENERGY_FREQ_MHZ: the inputs go valid at the cycle start and null at
+    its half (linear edges of K.FUNC_SLEW_NS). A clocked (DCVS-domino) cell's CLK takes those
+    two edges instead and the inputs follow it by the functional check's CLK_LEAD_NS."""
+    if spec.convert or [p for p in spec.extra_inputs if not (spec.style == "dcvs" and p == "CLK")]:
+        raise ValueError(f"{spec.name}: the energy bench drives dual-rail inputs (and a domino's CLK) only")
     period = 1e3 / K.ENERGY_FREQ_MHZ                  # ns
     ramp = K.full_ramp(K.FUNC_SLEW_NS)
+    lead = CLK_LEAD_NS if spec.style == "dcvs" else 0.0
     waves = {p: [(0.0, 0.0)] for p in spec.input_pins}
     vectors = [ins for ins, _ in spec.valid_vectors()]
     for k, ins in enumerate(vectors):
         tv, tn = k * period, k * period + period / 2
+        if lead:
+            waves["CLK"] += [(tv, 0.0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0.0)]
         for n, v in ins.items():
             for rail, level in zip("TF", spec.rails(v)):
                 if level:
-                    waves[f"{n}_{rail}"] += [(tv, 0.0), (tv + ramp, vdd), (tn, vdd), (tn + ramp, 0.0)]
-    tstop = len(vectors) * period
-    nodes = {p: f"in_{p}" for p in spec.input_pins}
-    nodes.update({p: f"out_{p}" for p in spec.output_pins}, VDD="vdd", VSS="0")
-    lines = [ngspice.header(corner, local, f"{cell} {corner} energy per cycle"),
-             f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
+                    waves[f"{n}_{rail}"] += [(tv + lead, 0.0), (tv + lead + ramp, vdd),
+                                             (tn + lead, vdd), (tn + lead + ramp, 0.0)]
+    return waves, len(vectors) * period, len(vectors)
+
+
+def supply_energy(head: list[str], spec, vdd: float, work: Path, title: str) -> float:
+    """Energy (fJ) per cycle the source vdd delivers to the circuit of `head` (models,
+    netlist, `vdd` source, instances on nodes in_<pin> / out_<pin>) under cycle_waves, every
+    out_<pin> of the spec loaded with K.FUNC_LOAD_PF; the ideal input sources' charge is not
+    counted."""
+    waves, tstop, cycles = cycle_waves(spec, vdd)
+    lines = list(head)
     for p in spec.input_pins:
         pts = sorted(set(waves[p]))
         lines.append(f"v_{p} in_{p} 0 PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in pts) + ")")
@@ -241,5 +247,58 @@ def energy_per_cycle(cell: str, netlist: str, corner: str, root=RUNS) -> float:
     lines += [f".meas tran q INTEG i(vdd) FROM=0 TO={tstop}n",
               f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, "energy")
-    q = ngspice.need(vals, "q", f"{cell} {corner} energy")
-    return -q * vdd / len(vectors) * 1e15
+    q = ngspice.need(vals, "q", f"{title} energy")
+    return -q * vdd / cycles * 1e15
+
+
+def energy_per_cycle(cell: str, netlist: str, corner: str, root=RUNS) -> float:
+    """Energy (fJ) the VDD supply delivers per cycle, averaged over one cycle per valid
+    vector (cycle_waves), every output rail loaded with K.FUNC_LOAD_PF."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    work = _workdir(root, cell, corner, "energy")
+    ports = subckt_ports(netlist, cell)
+    local = sim_copy(netlist, work / f"{cell}.spice")
+    nodes = {p: f"in_{p}" for p in spec.input_pins}
+    nodes.update({p: f"out_{p}" for p in spec.output_pins}, VDD="vdd", VSS="0")
+    head = [ngspice.header(corner, local, f"{cell} {corner} energy per cycle"),
+            f"vdd vdd 0 {vdd}", instance("X1", cell, ports, nodes)]
+    return supply_energy(head, spec, vdd, work, f"{cell} {corner}")
+
+
+def kit_energy_per_cycle(cell: str, pair: tuple, corner: str, root=RUNS) -> float:
+    """Energy (fJ) per cycle of the kit's single-rail cells standing in for `cell`, under the
+    same dual-rail input waves and output loads as energy_per_cycle. pair = ((kit cell,
+    {kit pin: our pin}), ...): each kit cell's inputs on our input rails, its output as one of
+    our output rails. Simulated on the kit's CDL (its schematic netlist: no layout parasitics)."""
+    spec = CELLS[cell]
+    vdd = CORNERS[corner].vdd
+    work = _workdir(root, cell, corner, "kit_energy")
+    work.mkdir(parents=True, exist_ok=True)
+    subset = work / "kit_cells.cdl"
+    subset.write_text(_kit_subckts([k for k, _ in pair]))
+    local = sim_copy(subset, work / "kit_cells.spice")
+    head = [ngspice.header(corner, local, f"{cell} kit pair {corner} energy per cycle"),
+            f"vdd vdd 0 {vdd}"]
+    for i, (kit, pins) in enumerate(pair):
+        nodes = {kp: (f"in_{p}" if p in spec.input_pins else f"out_{p}") for kp, p in pins.items()}
+        nodes.update(VDD="vdd", VSS="0")
+        head.append(instance(f"XK{i}", kit, subckt_ports(local, kit), nodes))
+    return supply_energy(head, spec, vdd, work, f"{cell} kit pair {corner}")
+
+
+def _kit_subckts(names: list[str]) -> str:
+    """The .SUBCKT blocks of the named cells from the kit's CDL."""
+    out, keep = [], False
+    for line in (stdcell_ref() / "cdl" / "sg13g2_stdcell.cdl").read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].upper() == ".SUBCKT":
+            keep = tok[1] in names
+        if keep:
+            out.append(line)
+        if tok and tok[0].upper() == ".ENDS":
+            keep = False
+    found = {l.split()[1] for l in out if l.split()[0].upper() == ".SUBCKT"}
+    if found != set(names):
+        raise ValueError(f"kit CDL lacks {sorted(set(names) - found)}")
+    return "\n".join(out) + "\n"

@@ -53,8 +53,9 @@ def lookup(tab, slew: float, load: float) -> float:
     return top * (1 - wa) + bot * wa
 
 
-def cell_arcs(lib, cell: str):
-    """[(related, out, rise ns, fall ns)] of every timing arc of a cell at the point."""
+def cell_arcs(lib, cell: str, slew: float = SLEW, load: float = LOAD):
+    """[(related, out, rise ns, fall ns)] of every timing arc of a cell at (slew ns, load pF),
+    by default the comparison point."""
     c = lib.find("cell", cell)[0]
     arcs = []
     for p in c.find("pin"):
@@ -62,7 +63,7 @@ def cell_arcs(lib, cell: str):
             rel = t.attrs["related_pin"]
             # a latch's enable / clear arc has one edge only (None for the other); timing
             # checks (setup, hold: no cell_rise / cell_fall) are not delay arcs
-            r, f = (lookup(libread.table(lib, cell, p.args[0], rel, k), SLEW, LOAD)
+            r, f = (lookup(libread.table(lib, cell, p.args[0], rel, k), slew, load)
                     if t.find(k) else None for k in ("cell_rise", "cell_fall"))
             if r is not None or f is not None:
                 arcs.append((rel, p.args[0], r, f))
