@@ -40,6 +40,13 @@ leakage at tt and ss; cells in parallel (`JOBS`). It writes `docs/reports/sizing
 (numbers and the chosen point per cell) and plots under `build/sweep/png/` (matplotlib, installed
 into the venv as the `sweep` extra of `pyproject.toml`).
 
+`make reports` writes `docs/reports/area.md` and `docs/reports/styles.md`: AND2 and XOR2 in
+ASD-CMOS, ASDDL and DCVS-domino beside the kit's single-rail pair (width, functional worst
+rise / fall at tt and ss, leakage, input capacitance, energy per cycle at 100 MHz from the
+sweep's bench, the kit pair's on the kit's CDL) and the ratios to the domino against the
+source paper's; the compared cells are listed in `asdlib/views/styles_report.py` and join
+as soon as they are in the Makefile's `CELLS` (until then "not built" rows).
+
 `make corners` signs off and characterises every cell at the corners CI does not run (ff
 1.32 V -40 C, and tt/ss/ff at the 1.5 V nominal: 1.50/1.35/1.65 V, all from
 `asdlib/corners.py`), writes their Liberty files under `lib/` with the kit's corner names and
