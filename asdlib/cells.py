@@ -134,4 +134,11 @@ CELLS = {
         "a clocked NMOS foot, a clocked precharge PMOS, an output inverter (CLK low: precharge, "
         "outputs null; CLK high: evaluate)",
         extra_inputs=("CLK",)),
+    "dcvs_xor2_1": CellSpec(
+        "dcvs_xor2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a ^ b,),
+        ("sg13g2_xor2_1", "sg13g2_xnor2_1"),
+        "DCVS-domino dual-rail XOR2, the comparison baseline: per rail the BDD NMOS network of "
+        "asdc_xor2_1 (each rail uses both rails of both inputs) on a clocked NMOS foot, a clocked "
+        "precharge PMOS, an output inverter (CLK low: precharge, outputs null; CLK high: evaluate)",
+        extra_inputs=("CLK",)),
 }
