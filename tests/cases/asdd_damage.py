@@ -1,4 +1,4 @@
-"""Damaged copies of the ASDDL cell (asdd_and2_1) and the DCVS-domino baseline (dcvs_and2_1),
+"""Damaged copies of the ASDDL cell (asdd_and2_1) and the DCVS-domino baselines (DOMINOS),
 made at test time from the real views:
 - cut_pair_drain: a netlist (CDL or extracted) in which the precharge pair of one output rail
   no longer reaches its dynamic node: the drain of the pair's device on the node side (the
@@ -16,6 +16,7 @@ from asdlib.networks import Device
 
 CELL = "asdd_and2_1"
 DOMINO = "dcvs_and2_1"
+DOMINOS = ("dcvs_and2_1", "dcvs_xor2_1")
 
 
 def _base(node: str) -> str:
