@@ -185,3 +185,39 @@ channel is free for CLK's run (y = 2.55) joining the two CLK gates; K_F's two co
 joined low (0.63) under X_F's contact at the row top. 8 gates and 1 break: 4.89 um of Activ,
 11 sites. The clocked devices (two per rail) make it wider than the ASD-CMOS AND2 in the
 NMOS row, as the paper found for its DCVS-domino cells.
+
+## dcvs_xor2_1 (15 sites built; kit xor2_1 + xnor2_1 = 16; asdc_xor2_1 15)
+DCVS-domino XOR2 (`asdlib/networks.py`): per rail asdc_xor2_1's NMOS network (the 4-cycle
+K -A_T- N1 -B_F- X_T -B_T- N2 -A_F- K for the true rail, K -A_T- N3 -B_T- X_F -B_F- N4 -A_F- K
+for the false), standing on its clocked foot (K_T / K_F to VSS), a clocked precharge PMOS and
+the output inverter. The eight network NMOS have no PMOS partner (NMOS-alone gates); each CLK
+gate pairs a foot with a precharge PMOS, as in dcvs_and2_1. The rails mirror about one break,
+the networks nested as in asdc_xor2_1 (A_F's two gates meet in the middle):
+
+    N  Y_T |X_T| VSS |CLK| K_T |A_T| N1 |B_F| X_T |B_T| N2 |A_F| K_T ! K_F |A_F| N4 |B_F| X_F |B_T| N3 |A_T| K_F |CLK| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD |CLK| X_T | - |    | - |     | - |    | - |           | - |    | - |     | - |    | - | X_F |CLK| VDD |X_F| Y_F
+
+(`!` the one break; `| - |` an NMOS-alone gate, its line running up into the empty PMOS row to
+its contact.) Each foot node has three diffusion edges (the foot and two network branches), so
+it stands on two columns joined low (y = 0.63, c2-c6 and c7-c11) under X's top NMOS contact;
+X runs over the NMOS diffusion (y = 1.14) to its inverter's contact (1.60) and reaches its
+precharge PMOS up a Metal2 jumper on the foot's column, as in dcvs_and2_1. Every input and
+CLK cross the middle; with no PMOS network the height of the PMOS row is free over the eight
+network gates, so they stack there (`cells/dcvs_xor2_1/layout.py`):
+- B_F: gate contacts at y = 1.68 with a Via1 each, joined by a Metal2 bridge along y = 0.65
+  under the NMOS row (`Bridge`, as asdc_xor2_1's A_T; its gates are the ones far enough from
+  the X jumpers for M2.b). A Metal1 stub from each contact towards the middle gives its pin
+  a Via1 landing clear of its own bridge legs (and the second one M1.d's area).
+- A_F: its two gates joined by a poly bar at y = 1.68 across the middle break, its contact
+  midway (flat), beside B_F's stubs.
+- A_T, CLK, B_T: Metal1 runs at y = 2.10, 2.50 and 2.94 (the 0.42 routing rows, CLK 0.02
+  lower so B_T's access on the 0.48 row at 2.88 keeps M1.b to it); CLK's contacts sit
+  0.03 off their lines towards the network (Cnt.e / Gat.d to the inverters' 0.90 um PMOS),
+  between the X jumpers' Metal1 landings (1.14, 3.15).
+What limits it: the gate pitch and the one NMOS break: 12 gates and 1 break are 6.93 um of
+Activ, 7.14 with the edge margins, 15 sites (0.06 um slack; strip at x = 0.125). The NMOS graph
+has four odd nodes (Y_T, Y_F, K_T, K_F), so no single strip exists; the PMOS row needs no
+break (nothing between the precharge devices). The stack of five crossings over the middle
+(three runs, the bar's contact, B_F) fills the four routing rows 1.68 .. 2.94 between the
+NMOS contacts and VDD, which is why B_F goes on Metal2; the clocked devices (two per rail)
+make it the width of the ASD-CMOS XOR2, whose PMOS network costs three breaks instead.
