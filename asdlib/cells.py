@@ -127,6 +127,14 @@ CELLS = {
         ("sg13g2_and2_1", "sg13g2_or2_1"),
         "ASDDL dual-rail AND2: per rail a dynamic node precharged by a series PMOS pair on one "
         "input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network, an output inverter"),
+    "asdd_rcell_1": CellSpec(
+        "asdd_rcell_1", "asdd", ("A",), ("Y",), lambda a: (a,),
+        # both rails of Y = A & !RESET in kit cells: nor2b (Y = !A & B_N) per rail
+        ("sg13g2_nor2b_1", "sg13g2_nor2b_1"),
+        "ASDDL R cell (null injector): Y = A while RESET = 0, Y = null while RESET = 1 (per "
+        "rail a dynamic node precharged by a series PMOS pair on A's two rails, the A rail's "
+        "NMOS, and the output NOR2 with RESET)",
+        extra_inputs=("RESET",), reset="null"),
     "dcvs_and2_1": CellSpec(
         "dcvs_and2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),

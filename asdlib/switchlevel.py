@@ -22,7 +22,10 @@ ports) deciding the value, disagreeing larger nodes giving X. That the smaller i
 nodes cannot flip X is a capacitance claim the functional check measures (the charge-sharing
 glitch limit). check_dynamic runs every ordered pair of valid vectors through null -> u ->
 null -> v -> null, inputs arriving and leaving one at a time in every order; for a clocked
-DCVS-domino cell (style "dcvs") with CLK low (precharge) around each evaluation.
+DCVS-domino cell (style "dcvs") with CLK low (precharge) around each evaluation; for a dynamic
+cell with RESET (an ASDDL R cell) with RESET low, and again with a one-step RESET pulse before
+each step (outputs null during it). A dynamic RREG (style "asdd", reset "hold") runs the hold
+sequences with its floating nodes keeping their charge.
 """
 from itertools import permutations, product
 
@@ -172,7 +175,7 @@ def check_hold(sub, spec: CellSpec) -> list[str]:
         for k, (st, want) in enumerate(hold_sequence(v)):
             fixed = {"RESET": str(st["RESET"])}
             fixed[f"{spec.inputs[0]}_T"], fixed[f"{spec.inputs[0]}_F"] = _rails(st["A"])
-            val = evaluate(sub.devices, fixed, init=val)
+            val = evaluate(sub.devices, fixed, init=val, keep=spec.style == "asdd")
             y = spec.outputs[0]
             got = decode(val.get(f"{y}_T", "Z"), val.get(f"{y}_F", "Z"))
             if got != want:
@@ -240,6 +243,23 @@ def dynamic_sequences(spec: CellSpec):
                         f"arrive {''.join(up)} leave {''.join(down)}"
                         + ("" if clk_first is None else " CLK " + ("first" if clk_first else "last")))
                 out.append((name, steps))
+    if spec.reset == "null":
+        out = reset_pulses(spec, out)
+    return out
+
+
+def reset_pulses(spec: CellSpec, seqs):
+    """A dynamic cell with RESET (an ASDDL R cell): every state of every sequence with RESET
+    low, and for every step k a variant where RESET is high for one step just before step k,
+    in step k's input state (every output null, whatever the inputs hold), then falls."""
+    nothing = {o: {NULL} for o in spec.outputs}
+    out = []
+    for name, steps in seqs:
+        low = [(dict(st, RESET=0), allowed) for st, allowed in steps]
+        out.append((name, low))
+        for k, (st, _) in enumerate(low):
+            out.append((f"{name} RESET before step {k}",
+                        low[:k] + [(dict(st, RESET=1), nothing)] + low[k:]))
     return out
 
 
@@ -249,7 +269,7 @@ def check_dynamic(sub, spec: CellSpec) -> list[str]:
     for name, steps in dynamic_sequences(spec):
         val = None
         for k, (st, allowed) in enumerate(steps):
-            fixed = {"CLK": str(st["CLK"])} if "CLK" in st else {}
+            fixed = {p: str(st[p]) for p in ("CLK", "RESET") if p in st}
             for i in spec.inputs:
                 fixed[f"{i}_T"], fixed[f"{i}_F"] = _rails(st[i])
             val = evaluate(sub.devices, fixed, init=val, keep=True)

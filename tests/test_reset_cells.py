@@ -14,10 +14,13 @@ from conftest import make_target
 from cases.reset_damage import CELL, RREG, drop_reset_pulldowns
 
 RESET_CELLS = [CELL, RREG, "asdc_s2d_1"]
+# cells with RESET whose layout is not signed off yet: their committed CDL is checked here
+# at switch level (damaged copy too); they join RESET_CELLS with their layout
+SCHEMATIC_ONLY = ["asdd_rcell_1"]
 WORK = BUILD / "char" / "test_reset_cells"
 
 
-@pytest.mark.parametrize("cell", RESET_CELLS)
+@pytest.mark.parametrize("cell", RESET_CELLS + SCHEMATIC_ONLY)
 def test_switch_level_through_reset(cell):
     spec = CELLS[cell]
     assert switchlevel.check(netlist.read(netlist.committed_cdl(cell)), spec) == []

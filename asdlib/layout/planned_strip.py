@@ -7,7 +7,8 @@ Plan vocabulary (asdlib.layout.planned_strip):
                       Activ), "top" / "bottom" (one contact at that end) or None (no contact)
   Gate(net, nmos, pmos)   a poly column gating the two sized devices (pmos None: an NMOS
                       alone, the poly over the NMOS row only; the PMOS diffusion of the columns
-                      either side ends at their own edge, Act.b apart)
+                      either side ends at their own edge, Act.b apart; nmos None: a PMOS
+                      alone, likewise)
   BREAK               the next column stands one contacted pitch further on (an Activ break in
                       each row whose nets differ; a row whose nets agree stays one diffusion)
 Wiring, in um and column / gate indices (counted in plan order, from 0):
@@ -22,9 +23,10 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
                            Metal2 (narrow: upright Metal1 landings)
   PolyBar(net, gate0, gate1, y)  a horizontal poly bar joining two gates of one input
                            between the device bands (a GatePad on it makes its contact)
-  Bridge(net, x0, x1, y, y_m2)  Via1 at anchors x0 and x1 at height y (on the net's Metal1
-                           there), joined by Metal2 legs down (or up) to y_m2 and a Metal2 run
-                           along y_m2 (an input carried under the Metal1 of the others)
+  Bridge(net, x0, x1, y, y_m2, narrow)  Via1 at anchors x0 and x1 at height y (on the net's
+                           Metal1 there; narrow: upright landings), joined by Metal2 legs down
+                           (or up) to y_m2 and a Metal2 run along y_m2 (an input carried under
+                           the Metal1 of the others)
 Anchors: ("c", i) contact column i, ("g", i, dx) gate i shifted by dx.
 Supplies reach their rails; a column whose two nets are the same output becomes its pin strip.
 Input: the plan and sizing table; output: build/gds/<cell>.gds (inside `klayout -zz`)."""
@@ -122,12 +124,14 @@ class PolyBar:
 
 @dataclass(frozen=True)
 class Bridge:
-    """Via1 at (x0, y) and (x1, y) joined by Metal2 through y_m2 (a U-shaped Metal2 path)."""
+    """Via1 at (x0, y) and (x1, y) joined by Metal2 through y_m2 (a U-shaped Metal2 path).
+    narrow: the vias land on upright Metal1 (0.21 wide), as a narrow Strap's."""
     net: str
     x0: tuple
     x1: tuple
     y: float
     y_m2: float
+    narrow: bool = False
 
 
 @dataclass(frozen=True)
@@ -189,7 +193,7 @@ def geometry(cell_name, plan, sizing, width, x_act):
         else:
             seq.append(("g", gi, item))
             gi += 1
-    gate_top = {}
+    gate_top, gate_bot = {}, {}
     for k, it in enumerate(seq):
         if it == BREAK or it[0] != "g":
             continue
@@ -197,8 +201,8 @@ def geometry(cell_name, plan, sizing, width, x_act):
         gx = xs_g[i]
         placements += gate_devices(gx, tuple(d for d in (g.nmos, g.pmos) if d), rng, sizing, keepout)
         top = rng(g.pmos or g.nmos)[1] + T.POLY_ENDCAP
-        gate_top[i] = top
-        poly += db.Region(box(gx - HALF_GATE, rng(g.nmos)[0] - T.POLY_ENDCAP, gx + HALF_GATE, top))
+        gate_top[i], gate_bot[i] = top, rng(g.nmos or g.pmos)[0] - T.POLY_ENDCAP
+        poly += db.Region(box(gx - HALF_GATE, gate_bot[i], gx + HALF_GATE, top))
     stub = {}
     for k, it in enumerate(seq):
         if it == BREAK or it[0] != "c":
@@ -274,6 +278,9 @@ def geometry(cell_name, plan, sizing, width, x_act):
             if w.y > gate_top[w.gate]:    # an NMOS-alone gate: its line up to the pad
                 poly += db.Region(box(xs_g[w.gate] - HALF_GATE, gate_top[w.gate] - HALF_GATE,
                                       xs_g[w.gate] + HALF_GATE, w.y))
+            if w.y < gate_bot[w.gate]:    # a PMOS-alone gate: its line down to the pad
+                poly += db.Region(box(xs_g[w.gate] - HALF_GATE, w.y,
+                                      xs_g[w.gate] + HALF_GATE, gate_bot[w.gate] + HALF_GATE))
             if w.dx:      # join the pad to the gate line
                 poly += db.Region(box(min(x, xs_g[w.gate]) - HALF_GATE, w.y - c - PAD_ENC,
                                       max(x, xs_g[w.gate]) + HALF_GATE, w.y + c + PAD_ENC))
@@ -297,9 +304,10 @@ def geometry(cell_name, plan, sizing, width, x_act):
             m2 += db.Region(box(x0 - VIA1_M2[1], w.y - M2_W / 2, x1 + VIA1_M2[1], w.y + M2_W / 2))
         elif isinstance(w, Bridge):
             x0, x1 = sorted((ax(w.x0), ax(w.x1)))
+            hx, hy = (VIA1_M1[1], VIA1_M1[0]) if w.narrow else VIA1_M1
             for x in (x0, x1):
                 via1 += db.Region(box(x - VIA1 / 2, w.y - VIA1 / 2, x + VIA1 / 2, w.y + VIA1 / 2))
-                m1(w.net, box(x - VIA1_M1[0], w.y - VIA1_M1[1], x + VIA1_M1[0], w.y + VIA1_M1[1]))
+                m1(w.net, box(x - hx, w.y - hy, x + hx, w.y + hy))
                 m2 += db.Region(box(x - VIA1_M2[0], min(w.y - VIA1_M2[1], w.y_m2 - M2_W / 2),
                                     x + VIA1_M2[0], max(w.y + VIA1_M2[1], w.y_m2 + M2_W / 2)))
             m2 += db.Region(box(x0 - VIA1_M2[0], w.y_m2 - M2_W / 2, x1 + VIA1_M2[0], w.y_m2 + M2_W / 2))
