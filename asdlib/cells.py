@@ -135,6 +135,15 @@ CELLS = {
         "rail a dynamic node precharged by a series PMOS pair on A's two rails, the A rail's "
         "NMOS, and the output NOR2 with RESET)",
         extra_inputs=("RESET",), reset="null"),
+    "asdd_rreg_1": CellSpec(
+        "asdd_rreg_1", "asdd", ("A",), ("Y",), lambda a: (a,),
+        # both rails held in kit cells: a latch with reset per rail
+        ("sg13g2_dlhrq_1", "sg13g2_dlhrq_1"),
+        "ASDDL RREG: RESET = 1 gives null; with RESET = 0, Y takes A's valid value and holds "
+        "it while A returns to null, until RESET rises (per rail a dynamic latch: X precharged "
+        "by a series PMOS pair on A's rail and Y's, pulled down by A's rail, holding its low "
+        "on charge; Y = NOR(X, RESET))",
+        extra_inputs=("RESET",), reset="hold"),
     "dcvs_and2_1": CellSpec(
         "dcvs_and2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),

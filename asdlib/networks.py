@@ -199,7 +199,12 @@ def cell_devices(cell: str) -> list[Device]:
     RESET instead (MNI/MNR in parallel to VSS, MPR from VDD in series with MPI): the paper's
     R cell, its output inverter with RESET devices added. An RREG's first stage is a NOR2 of
     the input rail and its own output (X = NOR(A, Y)): with the output NOR2 an SR latch that A
-    sets and RESET clears."""
+    sets and RESET clears. An ASDDL RREG (style "asdd") drops the latch's hold NMOS (Y's
+    pull-down of X): X's pull-up is then a series PMOS pair on A's rail and Y's, which
+    precharges X exactly when the rail's input and output are both low (the latch cleared),
+    and while the latch holds (Y high, A back to null) X floats low and keeps its charge, as
+    every ASDDL dynamic node does. The ASDDL pair on A's two rails is not used there: it would
+    precharge X whenever A returns to null, exactly when the RREG must hold."""
     spec = CELLS[cell]
     if spec.convert:
         return converter_devices(spec)
@@ -218,9 +223,10 @@ def cell_devices(cell: str) -> list[Device]:
             q = f"P{counter['pmos']}"
             # the input's PMOS at the supply end: while the latch holds (Y high) and the input
             # returns to null, the node between the PMOS charges from VDD, not from X
-            devs += [Device(f"MN{rail}A", "nmos", a, x, "VSS"),
-                     Device(f"MN{rail}H", "nmos", pin, x, "VSS"),
-                     Device(f"MP{rail}A", "pmos", a, q, "VDD"),
+            devs += [Device(f"MN{rail}A", "nmos", a, x, "VSS")]
+            if spec.style != "asdd":                # an ASDDL RREG's X holds its low on charge
+                devs += [Device(f"MN{rail}H", "nmos", pin, x, "VSS")]
+            devs += [Device(f"MP{rail}A", "pmos", a, q, "VDD"),
                      Device(f"MP{rail}H", "pmos", pin, x, q)]
         elif spec.style == "dcvs":                  # network on the clocked foot, clocked precharge
             foot = f"K_{rail}"

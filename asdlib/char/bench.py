@@ -83,6 +83,8 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
         static["RESET"] = "rst"        # a latch starts from its reset state: RESET pulse first
     dyn = spec.style in ("asdd", "dcvs")
     t1 = 0.1 + (HOLD_INIT_NS if hold or dyn else 0.0)
+    if dyn and neg:       # a dynamic cell's RESET arc: the side state evaluates before RESET rises
+        t1 += K.SETTLE_NS
     t2 = t1 + rmax + K.SETTLE_NS
     tstop = t2 + rmax + K.SETTLE_NS
     lines = [ngspice.header(corner, local, f"{cell} {corner} {name}"),

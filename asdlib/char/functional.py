@@ -7,7 +7,9 @@ passes only if its worst rise is shorter than its worst fall. A cell with RESET 
 also driven through RESET for every valid vector: RESET rising with the inputs still valid must
 bring the output null within K.RESET_NULL_MAX_NS and keep it null. A holding cell (RREG)
 instead runs RESET low -> valid -> null (it must hold) -> RESET high (null within
-K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. A converter (CellSpec.convert)
+K.RESET_NULL_MAX_NS); its fall is that RESET-driven null edge. An ASDDL RREG (its X holds on
+charge) keeps its input null K.HOLD_WINDOW_NS before RESET rises: the value must hold at least
+K.HOLD_MIN_NS, the other rail stay below K.FUNC_LOW VDD (its glitch). A converter (CellSpec.convert)
 keeps the same schedule at pin level: an s2d's single-rail input is set K.S2D_LEAD_NS before
 RESET falls (its evaluation edge) and held until after RESET rises (its null edge, also
 checked against K.RESET_NULL_MAX_NS); a d2s's single-rail outputs rise where their value is 1
@@ -193,13 +195,14 @@ def build_hold_deck(cell: str, netlist: Path, corner: str, workdir: Path):
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, workdir / f"{cell}.spice")
     ramp = K.full_ramp(K.FUNC_SLEW_NS)
-    period = 3 * K.SETTLE_NS
+    held = hold_window(spec)
+    period = 2.5 * K.SETTLE_NS + held
     sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
     waves["RESET"] = [(0.0, vdd)]
     for k, (ins, outs) in enumerate(spec.valid_vectors()):
         t0 = k * period
         trf, tv = t0 + 0.5, t0 + 0.5 + K.SETTLE_NS / 2
-        tn, tr = tv + K.SETTLE_NS / 2, tv + K.SETTLE_NS
+        tn, tr = tv + K.SETTLE_NS / 2, tv + K.SETTLE_NS / 2 + held
         sched.append((ins, outs, trf, tv, tn, tr, t0 + period))
         waves["RESET"] += [(trf, vdd), (trf + ramp, 0), (tr, 0), (tr + ramp, vdd)]
         _pulse(spec, waves, ins, tv, tn, ramp, vdd)
@@ -212,13 +215,23 @@ def build_hold_deck(cell: str, netlist: Path, corner: str, workdir: Path):
             lines += [
                 f".meas tran pre_{k}_{hi} MAX v(out_{hi}) FROM={trf}n TO={tv}n",
                 f".meas tran dr_{k}_{hi} TRIG AT={tv + ramp / 2}n TARG v(out_{hi}) VAL={half} TD={tv}n RISE=1",
-                f".meas tran held_{k}_{hi} MIN v(out_{hi}) FROM={tn}n TO={tr}n",
+                f".meas tran held_{k}_{hi} MIN v(out_{hi}) FROM={tn}n "
+                f"TO={tn + K.HOLD_MIN_NS if spec.style == 'asdd' else tr}n",
                 f".meas tran df_{k}_{hi} TRIG AT={tr + ramp / 2}n TARG v(out_{hi}) VAL={half} TD={tr}n FALL=1",
                 f".meas tran post_{k}_{hi} MAX v(out_{hi}) FROM={tr + K.RESET_NULL_MAX_NS}n TO={tend}n",
                 f".meas tran vlo_{k}_{lo} MAX v(out_{lo}) FROM={trf}n TO={tend}n",
             ]
+            if spec.style == "asdd":      # the held value's first loss while the input is null
+                lines.append(f".meas tran lost_{k}_{hi} WHEN v(out_{hi})={K.FUNC_HIGH * vdd} "
+                             f"FALL=1 TD={tn}n")
     lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     return "\n".join(lines), sched
+
+
+def hold_window(spec) -> float:
+    """How long a holding cell's functional deck keeps its input null before RESET rises:
+    an ASDDL RREG (its X holds on charge) K.HOLD_WINDOW_NS, a static latch K.SETTLE_NS / 2."""
+    return K.HOLD_WINDOW_NS if spec.style == "asdd" else K.SETTLE_NS / 2
 
 
 def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
@@ -250,13 +263,23 @@ def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                 errors.append(f"RESET check {vec}: {hi} does not stay null after RESET ({post})")
             if dr is None:
                 errors.append(f"{vec}: {hi} rise delay not measurable")
+            if CELLS[cell].style == "asdd":
+                tn, tr = _t[2], _t[3]
+                lost = g(f"lost_{k}_{hi}")
+                rows[-1]["hold"] = h = lost * 1e9 - tn if lost is not None and lost * 1e9 < tr else tr - tn
+                if h < K.HOLD_MIN_NS:
+                    errors.append(f"{vec}: {hi} held {h:.1f} ns while the input is null, below "
+                                  f"{K.HOLD_MIN_NS} ns")
     rises = [r["rise"] for r in rows if r["rise"] is not None]
     falls = [r["fall"] for r in rows if r["fall"] is not None]
     wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
     if wr is not None and wf is not None and not wr < wf:
         errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
+    holds = [r["hold"] for r in rows if "hold" in r]
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
-                reset_to_null=wf, ok=not errors)
+                reset_to_null=wf, ok=not errors, hold_ns=min(holds) if holds else None,
+                glitch=max(r["vlo"] for r in rows if r["vlo"] is not None) / vdd
+                if holds else None)
 
 
 def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
