@@ -1,22 +1,25 @@
-"""The R cell's (asdc_rcell_1) views through RESET: its Verilog model in Icarus (RESET = 1
-gives null for every input state; a model blind to RESET must fail) and its Liberty RESET
-arcs. Switch level and ngspice through RESET: tests/test_reset_cells.py."""
+"""The R cells' (asdc_rcell_1, asdd_rcell_1) views through RESET: their Verilog models in
+Icarus (RESET = 1 gives null for every input state; a model blind to RESET must fail) and
+their Liberty RESET arcs; the RREGs' latch groups. Switch level and ngspice through RESET:
+tests/test_reset_cells.py."""
 from itertools import product
+
+import pytest
 
 from asdlib import BUILD, ROOT
 from asdlib.cells import CELLS
 from asdlib.char.dualrail import forced
 from cases.icarus import run_bench
-from cases.reset_damage import CELL, ignore_reset_in_model
+from cases.reset_damage import R_CELLS, RREGS, ignore_reset_in_model
 
 WORK = BUILD / "char" / "test_rcell"
 
 
-def _testbench():
-    spec = CELLS[CELL]
+def _testbench(cell):
+    spec = CELLS[cell]
     ins, outs = spec.input_pins, spec.output_pins
     L = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
-         f"  {CELL} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});",
+         f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});",
          "  integer errors = 0;", "  initial begin"]
     for a_t, a_f, r in product((0, 1), repeat=3):
         if a_t and a_f:
@@ -32,22 +35,24 @@ def _testbench():
     return "\n".join(L)
 
 
-def _run(model, tag):
-    return run_bench(model, _testbench(), WORK, tag)
+def _run(model, tag, cell):
+    return run_bench(model, _testbench(cell), WORK / cell, tag)
 
 
-def test_verilog_model_reset():
+@pytest.mark.parametrize("cell", R_CELLS)
+def test_verilog_model_reset(cell):
     model = ROOT / "lib" / "whetra_asd.v"
-    out = _run(model, "good")
+    out = _run(model, "good", cell)
     assert "ALL_PASS" in out and "MISMATCH" not in out, out
-    bad = ignore_reset_in_model(model, WORK / "blind.v")
-    out = _run(bad, "bad")
+    bad = ignore_reset_in_model(model, WORK / cell / "blind.v")
+    out = _run(bad, "bad", cell)
     assert "ALL_PASS" not in out and "MISMATCH" in out, out
 
 
-def test_liberty_reset_arcs():
+@pytest.mark.parametrize("cell, rreg", list(zip(R_CELLS, RREGS)))
+def test_liberty_reset_arcs(cell, rreg):
     text = (ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib").read_text()
-    cell = text[text.index(f"cell ({CELL})"):]
+    cell = text[text.index(f"cell ({cell})"):]
     cell = cell[:cell.index("\n  cell (") if "\n  cell (" in cell else len(cell)]
     for y in ("Y_T", "Y_F"):
         pin = cell[cell.index(f"pin ({y})"):]

@@ -1,4 +1,5 @@
-"""The cells with RESET (R cell asdc_rcell_1, RREG asdc_rreg_1, the converter asdc_s2d_1), checked through RESET: the
+"""The cells with RESET (R cells asdc_rcell_1 / asdd_rcell_1, RREGs asdc_rreg_1 / asdd_rreg_1,
+the converter asdc_s2d_1), checked through RESET: the
 committed CDL at switch level (every state; the RREG's hold sequences) and the extracted
 layout in ngspice (RESET rising gives null within the stated time and keeps it; the RREG
 also evaluates and holds while its input is null), each also on a damaged copy without the
@@ -11,16 +12,13 @@ from asdlib.cells import CELLS
 from asdlib.char import functional
 from asdlib.char.netlist import PEX_DIR
 from conftest import make_target
-from cases.reset_damage import CELL, RREG, drop_reset_pulldowns
+from cases.reset_damage import R_CELLS, RREGS, drop_reset_pulldowns
 
-RESET_CELLS = [CELL, RREG, "asdc_s2d_1"]
-# cells with RESET whose layout is not signed off yet: their committed CDL is checked here
-# at switch level (damaged copy too); they join RESET_CELLS with their layout
-SCHEMATIC_ONLY = ["asdd_rcell_1"]
+RESET_CELLS = R_CELLS + RREGS + ["asdc_s2d_1"]
 WORK = BUILD / "char" / "test_reset_cells"
 
 
-@pytest.mark.parametrize("cell", RESET_CELLS + SCHEMATIC_ONLY)
+@pytest.mark.parametrize("cell", RESET_CELLS)
 def test_switch_level_through_reset(cell):
     spec = CELLS[cell]
     assert switchlevel.check(netlist.read(netlist.committed_cdl(cell)), spec) == []

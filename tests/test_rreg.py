@@ -1,10 +1,12 @@
-"""The RREG's (asdc_rreg_1) views: its Verilog model in Icarus (holds while the input is null,
-RESET gives null; a model that forgets its value must fail) and its Liberty latch groups.
-Switch level and ngspice through RESET and hold: tests/test_reset_cells.py."""
+"""The RREGs' (asdc_rreg_1, asdd_rreg_1) views: their Verilog models in Icarus (hold while the
+input is null, RESET gives null; a model that forgets its value must fail) and their Liberty
+latch groups. Switch level and ngspice through RESET and hold: tests/test_reset_cells.py."""
+
+import pytest
 
 from asdlib import BUILD, ROOT
 from cases.icarus import run_bench
-from cases.reset_damage import RREG, forget_hold_in_model
+from cases.reset_damage import RREGS, forget_hold_in_model
 
 WORK = BUILD / "char" / "test_rreg"
 
@@ -15,9 +17,9 @@ SEQUENCE = [((0, 0, 1), "00"), ((0, 0, 0), "00"), ((1, 0, 0), "10"), ((0, 0, 0),
             ((1, 1, 0), "xx"), ((0, 0, 1), "00")]
 
 
-def _run(model, tag):
+def _run(model, tag, rreg):
     L = ["`timescale 1ns/1ps", "module tb;", "  reg A_T, A_F, RESET;", "  wire Y_T, Y_F;",
-         f"  {RREG} dut (.A_T(A_T), .A_F(A_F), .RESET(RESET), .Y_T(Y_T), .Y_F(Y_F));",
+         f"  {rreg} dut (.A_T(A_T), .A_F(A_F), .RESET(RESET), .Y_T(Y_T), .Y_F(Y_F));",
          "  integer errors = 0;", "  initial begin"]
     for k, ((t, f, r), exp) in enumerate(SEQUENCE):
         L.append(f"    A_T = 1'b{t}; A_F = 1'b{f}; RESET = 1'b{r}; #5;")
@@ -25,20 +27,22 @@ def _run(model, tag):
                  f"$display(\"MISMATCH step {k}: %b%b expected {exp}\", Y_T, Y_F); end")
     L += ["    if (errors == 0) $display(\"ALL_PASS\"); else $display(\"FAILED %0d\", errors);",
           "    $finish;", "  end", "endmodule", ""]
-    return run_bench(model, "\n".join(L), WORK, tag)
+    return run_bench(model, "\n".join(L), WORK / rreg, tag)
 
 
-def test_verilog_model_holds():
+@pytest.mark.parametrize("rreg", RREGS)
+def test_verilog_model_holds(rreg):
     model = ROOT / "lib" / "whetra_asd.v"
-    out = _run(model, "good")
+    out = _run(model, "good", rreg)
     assert "ALL_PASS" in out and "MISMATCH" not in out, out
-    out = _run(forget_hold_in_model(model, WORK / "forgets.v"), "bad")
+    out = _run(forget_hold_in_model(model, WORK / rreg / "forgets.v"), "bad", rreg)
     assert "ALL_PASS" not in out and "MISMATCH" in out, out
 
 
-def test_liberty_latch_groups():
+@pytest.mark.parametrize("rreg", RREGS)
+def test_liberty_latch_groups(rreg):
     text = (ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib").read_text()
-    cell = text[text.index(f"cell ({RREG})"):]
+    cell = text[text.index(f"cell ({rreg})"):]
     for y, a in (("Y_T", "A_T"), ("Y_F", "A_F")):
         g = cell[cell.index(f"latch (IQ_{y}, IQN_{y})"):]
         g = g[:g.index("}")]

@@ -89,8 +89,8 @@ def hold_module(cell: str, delays) -> str:
 
 def dynamic_module(cell: str, delays) -> str:
     """A dynamic (ASDDL or DCVS-domino) cell: per state and output rail 0 (its pair input
-    null; a domino's CLK low), 1 (the valid inputs decide it) or its previous value (the
-    dynamic node holds)."""
+    null; a domino's CLK low; RESET high in an ASDDL R cell), 1 (the valid inputs decide it)
+    or its previous value (the dynamic node holds)."""
     spec = CELLS[cell]
     ins, outs = spec.input_pins, spec.output_pins
     n = len(outs)
@@ -103,7 +103,8 @@ def dynamic_module(cell: str, delays) -> str:
         bits = []
         for k, pin in enumerate(outs):
             y, r = pin.rsplit("_", 1)
-            if (st.get("CLK") == 0 if spec.style == "dcvs" else st[pair_input(spec, pin)] is None):
+            if (st.get("CLK") == 0 if spec.style == "dcvs" else st[pair_input(spec, pin)] is None) \
+                    or st.get("RESET"):                 # an ASDDL R cell: RESET forces null
                 bits.append("1'b0")
             elif val[y]["TF".index(r)]:
                 bits.append("1'b1")

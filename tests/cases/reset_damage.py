@@ -1,5 +1,5 @@
-"""Damaged copies of the R cell (asdc_rcell_1) and the RREG (asdc_rreg_1), made at test time
-from the real views:
+"""Damaged copies of the R cells (asdc_rcell_1, asdd_rcell_1) and the RREGs (asdc_rreg_1,
+asdd_rreg_1), made at test time from the real views:
 - drop_reset_pulldowns: a netlist (CDL or extracted) without the NMOS devices gated by RESET,
   so RESET can no longer pull the outputs null (switch-level and the functional RESET check
   must fail; for the RREG: null never appears at its output);
@@ -14,6 +14,8 @@ from cases.netlist_damage import drop_devices_gated_by
 
 CELL = "asdc_rcell_1"
 RREG = "asdc_rreg_1"
+R_CELLS = [CELL, "asdd_rcell_1"]      # every R cell (ASD-CMOS, ASDDL)
+RREGS = [RREG, "asdd_rreg_1"]         # every RREG
 
 
 def drop_reset_pulldowns(netlist: Path, out: Path) -> Path:

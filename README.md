@@ -72,6 +72,13 @@ sequences over every ordered pair of valid vectors with the dynamic nodes keepin
 below 0.1 VDD; `asdlib/char/config.py`), Liberty arcs from the non-pair inputs as
 `combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
 No keeper: see the cell's datasheet for the hold measured.
+The ASDDL R cell `asdd_rcell_1` is that one-input cell (the pair on A's rails) with the R
+cell's output NOR2: its dynamic sequences also run with a one-step RESET pulse before every
+step (outputs null during it). The ASDDL RREG `asdd_rreg_1` is not the pair on A's rails (it
+would precharge the latch node whenever A returns to null, exactly when the RREG must hold):
+it is asdc_rreg_1's SR latch without its hold NMOS, so X's pull-up is a series PMOS pair on
+A's rail and Y's and X holds its low on charge while the latch holds (functional hold held
+`HOLD_WINDOW_NS` with the input null; `docs/layout_plans.md`).
 
 DCVS-domino baseline (`style == "dcvs"`, prefix `dcvs_`), only for comparison: per rail the
 ASD-CMOS BDD network on a clocked NMOS foot, a clocked precharge PMOS and the output inverter

@@ -169,6 +169,64 @@ PMOS diffusion (Gat.d). A_T / A_F contacts at 1.80, B_F's at 2.30. 7 gates and 3
 5.40 um of Activ, 12 sites; the whole root (three NMOS on the false rail where ASD-CMOS
 needs two) and the pairs make it larger than asdc_and2_1 (9).
 
+## asdd_rcell_1 (12 sites built; kit nor2b_1 x 2 = 10; asdc_rcell_1 10)
+ASDDL R cell: the paper's R cell (its Fig. 4(a): the logic cell's output inverter with RESET
+devices added) on the ASDDL one-input cell. Per rail what `asdlib/networks.py` derives for
+style "asdd" with reset "null", unchanged: X_T = the A_T NMOS under the precharge pair on A's
+two rails (A_T at VDD, A_F at X), X_F the same with A_F's NMOS, and the R cell's output NOR2
+with RESET. With one input both pairs are on A: X precharges exactly when A is null, and
+with A valid but the rail's NMOS off (A = 0 on the true rail) X floats high and keeps its
+charge (no keeper: held the whole 150 ns window at every corner, see the datasheet). For one
+input the pair is one PMOS more per rail than ASD-CMOS's single A PMOS: the ASDDL form is
+strictly larger here, as its AND2 is.
+
+    N  -   | - | X_T |A_T| VSS   VSS |X_T| Y_T |RST| VSS |RST| Y_F |X_F| VSS   -   | - | VSS |A_F| X_F
+    P  X_T |A_F| p1  |A_T| VDD ! Y_T |X_T| p2  |RST| VDD |RST| p4  |X_F| Y_F ! VDD |A_T| p3  |A_F| X_F
+
+The middle (VSS/VDD .. VSS/Y_F) is asdc_rcell_1's output stages with its RESET poly bar.
+Each rail's pair needs one PMOS whose gate is not its NMOS's: on the true rail MPTA2 (A_F), on
+the false rail MPFA (A_T); each stands on a PMOS-alone gate (`Gate(net, None, pmos)`, its
+poly over the PMOS row only, extended down to its contact at 2.00). X_T: PMOS contact at the
+left end, NMOS contact on the next column, joined over the NMOS diffusion (y = 1.14) to its
+NOR gate; X_F: both contacts on the right end column. The two A_T gates (g1, g6) and the two
+A_F gates (g0, g7) stand on either side of the output stages, whose Y stubs and the RESET
+contact leave no Metal1 track across: A_F is joined by a Metal2 bridge under the NMOS row
+(y = 0.65, upright Via1 landings on its contacts, which sit 0.115 off their lines: M1.b to
+X_T's stub, Gat.b to A_T's line); A_T by one over the PMOS row (y = 3.25), its vias on the
+supply columns c2 / c8 at 2.55, reached from flat contacts at 2.00. A_F's pin arm (up from
+its left contact to 2.52 and across over c1) gives it router access above its via (M2.b).
+8 gates and 2 breaks: 5.40 um of Activ, 12 sites. What limits it: the two extra PMOS-alone
+gates (the pairs) over asdc_rcell_1's 6 gates and 2 breaks. An 11-site order with the PMOS
+row unbroken within each rail (`X |A_F| p1 |A_T| VDD |RST| p2 |X| Y`, one break between the
+rails) exists on paper, but it puts the two RESET gates in the two halves, to be joined across
+both X gates and both Y columns by a third Metal2 bridge beside the two A bridges: not built.
+
+## asdd_rreg_1 (15 sites built; kit dlhrq_1 x 2 = 30; asdc_rreg_1 15)
+ASDDL RREG. The ASDDL rule (per rail a series PMOS pair on ONE input's two rails, so the node
+precharges exactly when that input is null) does not make a sensible latch: on the RREG's
+latch node X the pair on A_T / A_F would precharge X whenever A returns to null, which is
+exactly when the RREG must hold. Either it fights the latch's hold NMOS (Y high keeps X low:
+a ratioed fight between the pair and the hold NMOS, static current while holding) or, without
+that NMOS, it clears the latch (no hold at all). What is built instead keeps the ASDDL idea
+(a dynamic node precharged by a series PMOS pair, holding its evaluated value on charge, no
+keeper) on asdc_rreg_1's SR latch: `asdlib/networks.py` drops the latch's hold NMOS for style
+"asdd" with reset "hold". Per rail X's pull-up is then the pair MPTA (A_T, at VDD) and MPTH
+(Y_T, at X): it precharges X exactly when the rail's input and its output are both low
+(after RESET cleared Y, with A null); A_T's NMOS pulls X low (sets); while the latch holds
+(Y_T high, A back to null) MPTH is off and X floats low, keeping its charge until RESET
+clears Y and the pair recharges it. The hold still goes through the latch loop (Y high is
+what blocks the precharge). Measured on the extraction: held the whole 150 ns window at
+every corner (required 100 ns at ss), the other rail's glitch 0.02 VDD.
+
+    N  -   | - | X_T |A_T| VSS   VSS |X_T| Y_T |RST| N1  |RST| VSS   VSS |RST| N2  |RST| Y_F |X_F| VSS   VSS |A_F| X_F | - | -
+    P  X_T |Y_T| p1  |A_T| VDD ! Y_T |X_T| p2  |RST| VDD |RST| p2  ! p4  |RST| VDD |RST| p4  |X_F| Y_F ! VDD |A_F| p3  |Y_F| X_F
+
+asdc_rreg_1's plan with the two hold gates now PMOS alone (`Gate(Y, None, pmos)`) and the
+end columns X's PMOS contacts only; all wiring as there. 10 gates and 3 breaks: 15 sites, the
+same as asdc_rreg_1. What limits it: the NMOS row has a hole under each feedback gate, but
+each feedback PMOS still needs its own gate column between X's PMOS contact and the pair's
+middle node, so dropping the NMOS saves no width in this one-strip template.
+
 ## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
 DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
 ASD-CMOS BDD network (X_T = NOT(A_T B_T), X_F = NOT(A_F + B_F)) on its own clocked NMOS foot
