@@ -128,6 +128,20 @@ def summary(cell: str, corners=CI_CORNERS, func_dirs=(FUNC_DIR,)) -> dict:
     return out
 
 
+def _hold_text(s: dict) -> str:
+    """The hold and glitch numbers of a dynamic cell, per corner."""
+    return (f"window {K.HOLD_WINDOW_NS:g} ns, required {K.HOLD_MIN_NS:g} ns): "
+            + ", ".join(f"{c} {d['hold_ns']:.1f} ns" for c, d in s["corners"].items()
+                        if d.get("hold_ns") is not None)
+            + (" (the window's length: no loss within it)" if all(
+                d["hold_ns"] >= K.HOLD_WINDOW_NS for d in s["corners"].values()
+                if d.get("hold_ns") is not None) else "")
+            + ". Worst low-rail level (charge "
+            f"sharing, limit {K.FUNC_LOW} VDD): "
+            + ", ".join(f"{c} {d['glitch']:.4f} VDD" for c, d in s["corners"].items()
+                        if d.get("glitch") is not None) + ".")
+
+
 def render(s: dict) -> str:
     spec = CELLS[s["cell"]]
     kit_total = sum(n for _, n in s["kit_sites"])
@@ -149,6 +163,15 @@ def render(s: dict) -> str:
               + ", ".join(f"{c} {d['reset_to_null'] * 1e9:.4f} ns" for c, d in s["corners"].items()
                           if d.get("reset_to_null") is not None)
               + ". Worst fall = that RESET-driven null edge."]
+        if spec.style == "asdd":
+            L += ["Dynamic latch (ASDDL): per rail the latch node X is precharged by a series "
+                  "PMOS pair on the input's rail and the output's (it charges only once both are "
+                  "low, after RESET cleared the output), pulled down by the input's rail; there "
+                  "is no hold NMOS: while the output holds and the input is null, X floats low "
+                  "and keeps its charge. The ASDDL pair on the input's two rails is not used: it "
+                  "would precharge X whenever the input returns to null, exactly when the RREG "
+                  "must hold. No keeper. Value held while the input is null (extracted "
+                  "layout; " + _hold_text(s)]
     elif spec.convert == "s2d":
         L += ["", f"{ins} is single-rail (never null): set it while RESET = 1 and hold it while "
               "RESET = 0. RESET falling evaluates (the output rail the table gives rises), "
@@ -159,25 +182,18 @@ def render(s: dict) -> str:
               "and Y is the value while V = 1. They rise only on evaluation."]
     elif spec.style == "asdd":
         pairs = ", ".join(f"{p}: {pair_input(spec, p)}" for p in spec.output_pins)
+        rotate = ("the pairs rotate over the inputs so that no input carries both: the paper "
+                  "notes the wiring load the pair inputs carry" if len(spec.inputs) > 1 else
+                  "one input: it carries both pairs")
         L += ["", "Dynamic (ASDDL): each output rail's node X is precharged by a series PMOS pair "
-              f"on one input's two rails ({pairs}; the pairs rotate over the inputs so that no "
-              "input carries both: the paper notes the wiring load the pair inputs carry). A rail "
+              f"on one input's two rails ({pairs}; {rotate}). A rail "
               "returns to null when its pair input does; while that input is valid and the NMOS "
               "network is off, X floats and keeps its charge, so a rail that evaluated holds "
               "when the other inputs return to null first. The BDD root of each rail is its pair "
               "input, kept unreduced, so the network is off whenever the pair input is null and "
               "never fights the precharge.",
               "No keeper. Evaluated value held (every valid vector, after every other vector, "
-              f"extracted layout; window {K.HOLD_WINDOW_NS:g} ns, required {K.HOLD_MIN_NS:g} ns): "
-              + ", ".join(f"{c} {d['hold_ns']:.1f} ns" for c, d in s["corners"].items()
-                          if d.get("hold_ns") is not None)
-              + (" (the window's length: no loss within it)" if all(
-                  d["hold_ns"] >= K.HOLD_WINDOW_NS for d in s["corners"].values()
-                  if d.get("hold_ns") is not None) else "")
-              + ". Worst low-rail level (charge "
-              f"sharing, limit {K.FUNC_LOW} VDD): "
-              + ", ".join(f"{c} {d['glitch']:.4f} VDD" for c, d in s["corners"].items()
-                          if d.get("glitch") is not None) + "."]
+              "extracted layout; " + _hold_text(s)]
     elif spec.style == "dcvs":
         L += ["", "DCVS-domino, the baseline the paper compares ASDDL / ASD-CMOS with (not meant "
               "for ASD designs): CLK low precharges each rail's node X through a clocked PMOS "
