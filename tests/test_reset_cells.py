@@ -12,7 +12,7 @@ from asdlib.cells import CELLS
 from asdlib.char import functional
 from asdlib.char.netlist import PEX_DIR
 from conftest import make_target
-from cases.reset_damage import R_CELLS, RREGS, drop_reset_pulldowns
+from cases.reset_damage import R_CELLS, RREGS, drop_reset_pulldowns, pair_on_input
 
 RESET_CELLS = R_CELLS + RREGS + ["asdc_s2d_1"]
 WORK = BUILD / "char" / "test_reset_cells"
@@ -41,3 +41,20 @@ def test_functional_through_reset(cell):
     print(functional.report(cell, res))
     assert not res["tt"]["ok"]
     assert any(e.startswith("RESET check") for e in res["tt"]["errors"])
+
+
+def test_asdd_rreg_pair_on_input_loses_hold():
+    """The ASDDL RREG built with the literal ASDDL pair (on A's two rails) cannot hold: its
+    latch node precharges as soon as A returns to null. Switch level (the hold sequence's
+    step with A null and RESET low) and ngspice (the hold check) must both catch it."""
+    cell = "asdd_rreg_1"
+    spec = CELLS[cell]
+    bad = pair_on_input(netlist.committed_cdl(cell), WORK / cell / "pair_on_a.cdl")
+    errs = switchlevel.check(netlist.read(bad), spec)
+    assert any("A=null, RESET=0" in e for e in errs), errs
+    pex = make_target(PEX_DIR / f"{cell}.spice")
+    bad = pair_on_input(pex, WORK / cell / "pair_on_a" / f"{cell}.spice")
+    res = functional.check(cell, bad, corners=("tt",))
+    print(functional.report(cell, res))
+    assert not res["tt"]["ok"]
+    assert any("hold" in e for e in res["tt"]["errors"]), res["tt"]["errors"]
