@@ -188,8 +188,10 @@ def render(s: dict) -> str:
         L += ["", "Dynamic (ASDDL): each output rail's node X is precharged by a series PMOS pair "
               f"on one input's two rails ({pairs}; {rotate}). A rail "
               "returns to null when its pair input does; while that input is valid and the NMOS "
-              "network is off, X floats and keeps its charge, so a rail that evaluated holds "
-              "when the other inputs return to null first. The BDD root of each rail is its pair "
+              "network is off, X floats and keeps its charge, so "
+              + ("a rail that evaluated holds when the other inputs return to null first"
+                 if len(spec.inputs) > 1 else "the rail whose NMOS is off stays at its precharge")
+              + ". The BDD root of each rail is its pair "
               "input, kept unreduced, so the network is off whenever the pair input is null and "
               "never fights the precharge.",
               "No keeper. Evaluated value held (every valid vector, after every other vector, "
