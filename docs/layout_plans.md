@@ -197,9 +197,11 @@ supply columns c2 / c8 at 2.55, reached from flat contacts at 2.00. A_F's pin ar
 its left contact to 2.52 and across over c1) gives it router access above its via (M2.b).
 8 gates and 2 breaks: 5.40 um of Activ, 12 sites. What limits it: the two extra PMOS-alone
 gates (the pairs) over asdc_rcell_1's 6 gates and 2 breaks. An 11-site order with the PMOS
-row unbroken within each rail (`X |A_F| p1 |A_T| VDD |RST| p2 |X| Y`, one break between the
-rails) exists on paper, but it puts the two RESET gates in the two halves, to be joined across
-both X gates and both Y columns by a third Metal2 bridge beside the two A bridges: not built.
+row unbroken within each rail (`X |A_F| p1 |A_T| VDD |RST| p2 |X| Y`, 8 gates and one break
+between the rails: 4.89 um) exists on paper, but it puts the two RESET gates in the two halves,
+to be joined across both X gates and both Y columns by a third Metal2 bridge beside the two A
+bridges, and X's run to its NOR gate then crosses the column where Y rises from its NMOS
+contact to its PMOS contact (Y's jog would need Metal2 too): not built.
 
 ## asdd_rreg_1 (15 sites built; kit dlhrq_1 x 2 = 30; asdc_rreg_1 15)
 ASDDL RREG. The ASDDL rule (per rail a series PMOS pair on ONE input's two rails, so the node
