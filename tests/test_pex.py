@@ -75,7 +75,9 @@ def test_kit_and2_without_contacts_fails(kit_and2):
 
 
 def test_real_cell_extracts_and_works(real_cell):
-    net = extract(real_cell.name, real_cell.gds)
+    # its own folder: rewriting make's build/pex/<cell>.spice would make every view built
+    # from it (both Liberty files) stale, and the next make would characterise them again
+    net = extract(real_cell.name, real_cell.gds, BUILD / "pex" / "real")
     assert sorted(subckt_ports(net.read_text(), real_cell.name)) == \
         sorted(CELLS[real_cell.name].ports)
     assert dual_rail_ok(net, real_cell.name, BUILD / "pex" / "op")
