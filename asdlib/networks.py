@@ -18,7 +18,7 @@ then passes through one of the pair input's rails, so with the pair input null t
 is off and never fights the precharge (the reduced AND2 false rail A_F | B_F would conduct
 with A null and B = 0 against the pair on A). Below the root the reductions are as above.
 The pair inputs rotate over the inputs rail by rail (Y_T's pair on the first input, Y_F's on
-the second, ...): the paper found the pair inputs' extra wiring load limits the gain, so no
+the second, ..., in the BDD order when the cell sets one): the paper found the pair inputs' extra wiring load limits the gain, so no
 input carries both pairs. With the pair input valid and the network off, X floats
 (precharged high, or low after evaluating): see asdlib.switchlevel for how that is checked.
 
@@ -164,9 +164,12 @@ def _devices(expr, typ, rail, supply, top, names, counter):
 
 def pair_input(spec: CellSpec, pin: str) -> str:
     """The input whose two rails form the PMOS precharge pair of ASDDL output rail `pin`:
-    the inputs in turn over the output rails (Y_T: the first input, Y_F: the second, ...)."""
+    the inputs in turn over the output rails (Y_T: the first input, Y_F: the second, ...),
+    in CellSpec.bdd_order when the cell sets one (default: the input order). With more
+    inputs than output rails the last inputs carry no pair: the BDD order chooses which."""
     j = spec.output_pins.index(pin)
-    return spec.inputs[j % len(spec.inputs)]
+    order = spec.bdd_order or spec.inputs
+    return order[j % len(order)]
 
 
 def rail_networks(spec: CellSpec):
