@@ -1,4 +1,4 @@
-"""Damaged copies of the ASDDL cell (asdd_and2_1) and the DCVS-domino baseline (dcvs_and2_1),
+"""Damaged copies of the ASDDL cells (ASDD_CELLS) and the DCVS-domino baseline (dcvs_and2_1),
 made at test time from the real views:
 - cut_pair_drain: a netlist (CDL or extracted) in which the precharge pair of one output rail
   no longer reaches its dynamic node: the drain of the pair's device on the node side (the
@@ -6,15 +6,17 @@ made at test time from the real views:
   a net that also gates the output inverter) moves to a net of its own. X then never
   precharges: once evaluated the rail never returns to null (for the domino: the first
   clocked precharge PMOS, gated by CLK);
-- reduced_root_network: the ASD-CMOS reduction applied at the root (the false rail
-  A_F | B_F) under the same precharge pair on B: with B null and A = 0 the network fights
-  the precharge (switch level must see the conflict).
+- reduced_root_network: the ASD-CMOS reduction applied at the root (the derivation without
+  whole_root) under the same precharge pairs: the AND2's false rail A_F | B_F under its pair
+  on B (with B null and A = 0 it fights the precharge), the AO21's true rail
+  A_T (C_T + B_T) + C_T under its pair on A (with A null and C = 1); switch level must see
+  the conflict.
 """
 from pathlib import Path
 
-from asdlib.networks import Device
+from asdlib import networks
 
-CELL = "asdd_and2_1"
+ASDD_CELLS = ("asdd_and2_1", "asdd_ao21_1")     # every ASDDL cell the tests cover
 DOMINO = "dcvs_and2_1"
 
 
@@ -52,8 +54,12 @@ def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F", first
     return out
 
 
-def reduced_root_network(devices):
-    """The derived devices with the false rail's network replaced by the ASD-CMOS reduced
-    one, A_F | B_F (two NMOS in parallel), its precharge pair unchanged."""
-    kept = [d for d in devices if not (d.type == "nmos" and d.drain in ("X_F", "N2") and d.name[2] == "F")]
-    return kept + [Device("MNFA", "nmos", "A_F", "X_F", "VSS"), Device("MNFB", "nmos", "B_F", "X_F", "VSS")]
+def reduced_root_network(cell: str):
+    """The cell's derived devices with every rail's root reduced as ASD-CMOS reduces it (the
+    BDD order and the precharge pairs unchanged)."""
+    derive = networks.bdd_network
+    networks.bdd_network = lambda g, names, whole_root=False: derive(g, names)
+    try:
+        return networks.cell_devices(cell)
+    finally:
+        networks.bdd_network = derive

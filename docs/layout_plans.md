@@ -169,6 +169,41 @@ PMOS diffusion (Gat.d). A_T / A_F contacts at 1.80, B_F's at 2.30. 7 gates and 3
 5.40 um of Activ, 12 sites; the whole root (three NMOS on the false rail where ASD-CMOS
 needs two) and the pairs make it larger than asdc_and2_1 (9).
 
+## asdd_ao21_1 (14 sites built; kit a21o_1 + a21oi_1 = 12; asdc_ao21_1 13)
+ASDDL AND-OR21 (`asdlib/networks.py`). Two output rails and three inputs: two inputs carry a
+precharge pair, one carries none. The pairs rotate over `bdd_order` = (A, C, B): Y_T's on A,
+Y_F's on C, B none. Of the six choices this one (and its mirror B, C) gives the fewest NMOS
+(8; the pairs on A, B give 10) with the heaviest input rail at 2.1 um of gate (A_F: two NMOS
+and a pair PMOS; C_T likewise), as light as any choice: C first, as `asdc_ao21_1` orders it,
+puts 3.0 um on C_F. The paper (`000_9e0825e154f4d1fe.txt`, section 3) found the pair inputs'
+extra load limits the gain and asks for even loads: here B_T / B_F (0.9 um each) are the
+lightest and A_T / C_F (1.2) in between. X_T = NOT(A_T (C_T + B_T) + A_F C_T), pair A_T, A_F;
+X_F = NOT(C_F (A_F + B_F)), pair C_T, C_F (the root's C_T side is the 0 terminal).
+The NMOS graph has six odd nodes (VSS, N1, X_T, Y_T, Y_F, N3), so the NMOS row needs two
+breaks; four network gates have no PMOS partner (NMOS-alone gates: the PMOS diffusion ends
+at their neighbours' edges, a free PMOS break). Found by a search over every gate order and
+orientation with the inverters at the cell ends: two breaks is the least.
+
+    N  Y_T |X_T| VSS ! X_T |B_T| N1 |C_T| X_T |C_T| N2 |A_F| VSS |C_F| N3 |B_F| X_F |A_F| N3 ! N1 |A_T| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD !     | - |    | - |  VDD |C_T| P2 | - |  P2 |C_F| X_F | - |  X_T |A_F| P1   P1 |A_T| VDD |X_F| Y_F
+
+(`| - |` an NMOS-alone gate; P1 runs on through the second break in the PMOS row.) Wiring
+(`cells/asdd_ao21_1/layout.py`): X_T from its inverter contact over the NMOS diffusion
+(y = 1.14) through its NMOS contacts (c2, c4), up column c2 (no PMOS there) and along a
+Metal2 strap at the PMOS contacts (y = 3.15) to its PMOS contact (c8); X_F down from its
+PMOS contact (c7) to y = 1.14 and over the NMOS diffusion through its NMOS contact (c8, at
+the row top) to its inverter (contact at 1.60, above A_T's diffusion); N3 low (0.63) under
+X_F's contact; N1 (c3, c10) on a Metal2 strap at 0.63 under both X runs; P2 (c5, c6) by
+Metal1 over the NMOS-alone gate between them; C_T's two gates by a poly bar across c4 with
+the contact on the column; A_F's two gates (g4, g7) by a Metal2 bridge at 2.65 over X_F's
+climb, M2.b below X_T's strap. 10 gates and 2 breaks: 6.42 um of Activ, 14 sites (the strip
+at x = 0.145 gives every pin both routing grids). Dynamic nodes: the worst droop of a
+non-evaluating X in the functional schedule is 0.24 VDD at tt and 0.25 VDD at ss (X_T
+sharing with N1 after A = B = C = 1, null, A = 0 B = 1 C = 0; asdd_and2_1: 0.09 VDD at ss);
+the output it drives stays at 0.005 VDD (limit 0.1) and every evaluated value held the whole
+150 ns window: no keeper (one would fight the evaluating NMOS on the fast edge and add a
+PMOS-only gate per rail).
+
 ## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
 DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
 ASD-CMOS BDD network (X_T = NOT(A_T B_T), X_F = NOT(A_F + B_F)) on its own clocked NMOS foot
