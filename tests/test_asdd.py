@@ -46,7 +46,7 @@ CASES = {
                ("B_T", "Y_T"): "combinational_rise", ("C_T", "Y_T"): "combinational_rise",
                ("A_F", "Y_F"): "combinational_rise", ("B_F", "Y_F"): "combinational_rise",
                ("C_F", "Y_F"): "combinational"},
-        function="TBD",
+        function="(A_F & C_F) | (B_F & C_F)",
         sequence=[((0, 0, 0, 0, 0, 0), "00"), ((1, 0, 0, 0, 0, 0), "00"),
                   ((1, 0, 1, 0, 0, 0), "10"), ((1, 0, 0, 0, 0, 0), "10"),
                   ((0, 0, 0, 0, 0, 0), "00"), ((0, 0, 0, 0, 0, 1), "00"),
