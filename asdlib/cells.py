@@ -137,6 +137,17 @@ CELLS = {
         # give the fewest NMOS (8) with the heaviest input rail at 2.1 um of gate (A_F, C_T),
         # as light as any choice; C first (as asdc_ao21_1) would put 3.0 um on C_F
         bdd_order=("A", "C", "B")),
+    "asdd_facarry_1": CellSpec(
+        "asdd_facarry_1", "asdd", ("A", "B", "C"), ("Y",),
+        lambda a, b, c: ((a & b) | (a & c) | (b & c),),
+        ("sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_a21o_1", "sg13g2_o21ai_1"),
+        "ASDDL dual-rail full-adder carry, Y = majority(A, B, C): per rail a dynamic node "
+        "precharged by a series PMOS pair on one input's two rails (Y_T's on A, Y_F's on B; C "
+        "carries none), the BDD NMOS network, an output inverter",
+        # majority is symmetric: every choice of the two pair inputs (and every BDD order)
+        # gives 12 NMOS and rails loaded 1.2 to 3.0 um of gate (A_F, B_T heaviest), so the
+        # default rotation (A, B) stands
+    ),
     "dcvs_and2_1": CellSpec(
         "dcvs_and2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),
