@@ -204,6 +204,18 @@ the output it drives stays at 0.005 VDD (limit 0.1) and every evaluated value he
 150 ns window: no keeper (one would fight the evaluating NMOS on the fast edge and add a
 PMOS-only gate per rail).
 
+## asdd_facarry_1 (not built yet: schematic and CDL only; the least-break order found)
+X_T = NOT(A_T (B_T + C_T) + A_F B_T C_T), pair A_T, A_F; X_F = NOT(B_T A_F C_F + B_F (A_F +
+C_F)), pair B_T, B_F: 12 network NMOS, 4 pair PMOS. The same search as for asdd_ao21_1
+(every gate order and orientation, inverters at the ends) gives at least two breaks:
+
+    N  Y_T |X_T| VSS |A_T| N1 ! X_T |B_T| N1 |C_T| X_T |C_T| N3 |B_T| N2 |A_F| VSS |B_F| N6 ! X_F |A_F| N6 |C_F| X_F |C_F| N5 |A_F| N4 |B_T| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD |A_T| P1 !     | - |    | - |    | - |  VDD |B_T| P2 | - |  P2 |B_F| X_F ! X_T |A_F| P1 | - |    | - |    | - |    | - |  VDD |X_F| Y_F
+
+14 gates and 2 breaks: 8.46 um of Activ, 19 sites at the least (kit carry pair 25,
+asdc_facarry_1 17). Left to wire: B_T's three gates across the cell, A_F's three, P1 (c2 to
+c11), N6 across the second break, X_T and X_F each over four columns.
+
 ## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
 DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
 ASD-CMOS BDD network (X_T = NOT(A_T B_T), X_F = NOT(A_F + B_F)) on its own clocked NMOS foot
