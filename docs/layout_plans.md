@@ -214,7 +214,10 @@ C_F)), pair B_T, B_F: 12 network NMOS, 4 pair PMOS. The same search as for asdd_
 
 14 gates and 2 breaks: 8.46 um of Activ, 19 sites at the least (kit carry pair 25,
 asdc_facarry_1 17). Left to wire: B_T's three gates across the cell, A_F's three, P1 (c2 to
-c11), N6 across the second break, X_T and X_F each over four columns.
+c11), N6 across the second break, X_T and X_F each over four columns. A first wiring (X_T on
+a Metal2 strap at 3.15, P1 at 2.70, B_T's three contacts on Metal2 at 2.17, A_F's under the
+NMOS row and by Metal1) leaves B_F's contact (g7) with no Via1 access on the 0.42 / 0.48
+grid: B_T's Metal2 must leave g7's column, e.g. B_T's g12 contact reached another way.
 
 ## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
 DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
