@@ -147,8 +147,9 @@ sweep: | $(VENV)/.sweep-stamp
 	$(PY) -m asdlib.sweep.report --built $(CELLS)
 
 # --- routed blocks: ORFS place and route, kit DRC and LVS of the merged GDS ----------------
-# BLOCK_FLOW(name,dir): demo/<dir>/config.mk configures ORFS; $(B)/<name>/<name>.v is the block's
-# netlist (its own rule below); demo/common holds the Tcl every block shares.
+# BLOCK_FLOW(name,dir[,vars]): demo/<dir>/config.mk configures ORFS (vars: extra make variables
+# for it, e.g. MULT_W=8); $(B)/<name>/<name>.v is the block's netlist (its own rule below);
+# demo/common holds the Tcl every block shares.
 KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 NPROC := $(shell nproc)
 define BLOCK_FLOW
@@ -159,7 +160,7 @@ $(B)/$(1)/whetra_asd.gds: $(GDS) asdlib/views/gdslib.py | $(VENV)/.stamp
 $$($(1)_RES)/6_final.gds: $(B)/$(1)/$(1).v $(B)/$(1)/whetra_asd.gds $(BLIB)/$(LIBNAME).lef $(LIBFILES:lib/%=$(BLIB)/%) $(wildcard demo/$(2)/*) $(wildcard demo/common/*)
 	rm -rf $(B)/$(1)/results $(B)/$(1)/logs $(B)/$(1)/objects $(B)/$(1)/reports
 	cd $(B)/$(1) && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(2)/config.mk \
-	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/$(1) NUM_CORES=$(NPROC) > flow.log 2>&1 || \
+	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/$(1) NUM_CORES=$(NPROC) $(3) > flow.log 2>&1 || \
 	  { tail -30 $(B)/$(1)/flow.log; exit 1; }
 	@grep -E "^Total|6_report" $(B)/$(1)/flow.log | tail -2
 $(B)/$(1)/$(1)_lvs.cdl: $$($(1)_RES)/6_final.gds $(BLIB)/$(LIBNAME).cdl demo/common/write_cdl.tcl
@@ -182,37 +183,44 @@ $(B)/allcells/allcells.v: demo/allcells/gen_netlist.py asdlib/cells.py | $(VENV)
 	$(PY) demo/allcells/gen_netlist.py $@ $(CELLS)
 $(eval $(call BLOCK_FLOW,allcells,allcells))
 
-# mult4: the signed 4x4 multiplier of our cells (docs/mult4.md), its kit-cell twin from RTL,
-# STA of both at tt and ss, and the comparison report
-MULT_W   := 4
+# mult<N>: the signed NxN multiplier of our cells (docs/mult4.md), its kit-cell twin from RTL,
+# STA of both at tt and ss, and the comparison report; one set of rules for every width in
+# MULT_WIDTHS (`make mult4`, `make mult8`; `mult<N>block` is the routed block's DRC and LVS).
+# The generator, the ORFS configs (demo/mult4/config.mk, demo/mult4/kit/config.mk) and the
+# benches take the width (MULT_W) as a parameter.
+MULT_WIDTHS := 4 8
+.PHONY: $(MULT_WIDTHS:%=mult%) $(MULT_WIDTHS:%=mult%block)
 # the full adder's sum: asdc_fasum_1 once the library has it, else two asdc_xor2_1
 MULT_SUM := $(if $(filter asdc_fasum_1,$(CELLS)),fasum,xor2)
 KITLIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-mult4: mult4block docs/reports/mult4.md
-mult4block: $(B)/ok/mult4_asdc_drc.ok $(B)/ok/mult4_asdc_lvs.ok
-$(B)/mult4_asdc/mult4_asdc.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
-	$(PY) demo/mult4/gen_netlist.py $@ --width $(MULT_W) --sum $(MULT_SUM)
-$(eval $(call BLOCK_FLOW,mult4_asdc,mult4))
-mult4_kit_RES := $(B)/mult4_kit/results/ihp-sg13g2/mult4_kit/base
-$(B)/mult4_kit/mult4_kit.v: demo/mult4/gen_kit_rtl.py | $(VENV)/.stamp
-	$(PY) demo/mult4/gen_kit_rtl.py $@ --width $(MULT_W)
-$(mult4_kit_RES)/6_final.odb: $(B)/mult4_kit/mult4_kit.v $(wildcard demo/mult4/kit/*)
-	rm -rf $(B)/mult4_kit/results $(B)/mult4_kit/logs $(B)/mult4_kit/objects $(B)/mult4_kit/reports
-	cd $(B)/mult4_kit && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/mult4/kit/config.mk \
-	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/mult4_kit NUM_CORES=$(NPROC) > flow.log 2>&1 || \
-	  { tail -30 $(B)/mult4_kit/flow.log; exit 1; }
-$(B)/mult4_asdc/sta_%.json: $$(mult4_asdc_RES)/6_final.gds asdlib/signoff/block_sta.py | $(VENV)/.stamp
-	$(PY) -m asdlib.signoff.block_sta $(mult4_asdc_RES)/6_final.odb $(mult4_asdc_RES)/6_final.spef --corner $* --kind dualrail --json $@
-$(B)/mult4_kit/sta_%.json: $(mult4_kit_RES)/6_final.odb asdlib/signoff/block_sta.py | $(VENV)/.stamp
-	$(PY) -m asdlib.signoff.block_sta $< $(mult4_kit_RES)/6_final.spef --corner $* --kind single --json $@
-$(B)/mult4_asdc/mult4_asdc_split.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
-	$(PY) demo/mult4/gen_netlist.py $@ --width $(MULT_W) --split --sum $(MULT_SUM)
-$(B)/mult4_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult4_asdc/mult4_asdc.v $(B)/mult4_asdc/mult4_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py | $(VENV)/.stamp
-	$(PY) demo/mult4/cycle.py $(wordlist 1,3,$^) --out $@ --width $(MULT_W)
-$(B)/mult4_asdc/spice.json: $$(mult4_asdc_RES)/6_final.gds $(PEX) demo/mult4/spice.py | $(VENV)/.stamp
-	$(PY) demo/mult4/spice.py $(mult4_asdc_RES)/6_final.v $(mult4_asdc_RES)/6_final.spef --out $@ --width $(MULT_W)
-docs/reports/mult4.md: $(CORNERS:%=$(B)/mult4_asdc/sta_%.json) $(CORNERS:%=$(B)/mult4_kit/sta_%.json) $(B)/mult4_asdc/cycle.json $(B)/mult4_asdc/spice.json demo/mult4/report.py | $(VENV)/.stamp
-	$(PY) demo/mult4/report.py --width $(MULT_W) --out $@
+define MULT_RULES
+mult$(1): mult$(1)block docs/reports/mult$(1).md
+mult$(1)block: $(B)/ok/mult$(1)_asdc_drc.ok $(B)/ok/mult$(1)_asdc_lvs.ok
+$(B)/mult$(1)_asdc/mult$(1)_asdc.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
+	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1) --sum $(MULT_SUM)
+mult$(1)_kit_RES := $(B)/mult$(1)_kit/results/ihp-sg13g2/mult$(1)_kit/base
+$(B)/mult$(1)_kit/mult$(1)_kit.v: demo/mult4/gen_kit_rtl.py | $(VENV)/.stamp
+	$(PY) demo/mult4/gen_kit_rtl.py $$@ --width $(1)
+$$(mult$(1)_kit_RES)/6_final.odb: $(B)/mult$(1)_kit/mult$(1)_kit.v $(wildcard demo/mult4/kit/*)
+	rm -rf $(B)/mult$(1)_kit/results $(B)/mult$(1)_kit/logs $(B)/mult$(1)_kit/objects $(B)/mult$(1)_kit/reports
+	cd $(B)/mult$(1)_kit && MAKEFLAGS= $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/mult4/kit/config.mk \
+	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/mult$(1)_kit NUM_CORES=$(NPROC) MULT_W=$(1) > flow.log 2>&1 || \
+	  { tail -30 $(B)/mult$(1)_kit/flow.log; exit 1; }
+$(B)/mult$(1)_asdc/sta_%.json: $$(mult$(1)_asdc_RES)/6_final.gds asdlib/signoff/block_sta.py | $(VENV)/.stamp
+	$(PY) -m asdlib.signoff.block_sta $$(mult$(1)_asdc_RES)/6_final.odb $$(mult$(1)_asdc_RES)/6_final.spef --corner $$* --kind dualrail --json $$@
+$(B)/mult$(1)_kit/sta_%.json: $$(mult$(1)_kit_RES)/6_final.odb asdlib/signoff/block_sta.py | $(VENV)/.stamp
+	$(PY) -m asdlib.signoff.block_sta $$< $$(mult$(1)_kit_RES)/6_final.spef --corner $$* --kind single --json $$@
+$(B)/mult$(1)_asdc/mult$(1)_asdc_split.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
+	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1) --split --sum $(MULT_SUM)
+$(B)/mult$(1)_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult$(1)_asdc/mult$(1)_asdc.v $(B)/mult$(1)_asdc/mult$(1)_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py | $(VENV)/.stamp
+	$(PY) demo/mult4/cycle.py $$(wordlist 1,3,$$^) --out $$@ --width $(1)
+$(B)/mult$(1)_asdc/spice.json: $$(mult$(1)_asdc_RES)/6_final.gds $(PEX) demo/mult4/spice.py | $(VENV)/.stamp
+	$(PY) demo/mult4/spice.py $$(mult$(1)_asdc_RES)/6_final.v $$(mult$(1)_asdc_RES)/6_final.spef --out $$@ --width $(1)
+docs/reports/mult$(1).md: $(CORNERS:%=$(B)/mult$(1)_asdc/sta_%.json) $(CORNERS:%=$(B)/mult$(1)_kit/sta_%.json) $(B)/mult$(1)_asdc/cycle.json $(B)/mult$(1)_asdc/spice.json demo/mult4/report.py | $(VENV)/.stamp
+	$(PY) demo/mult4/report.py --width $(1) --out $$@
+endef
+$(foreach w,$(MULT_WIDTHS),$(eval $(call BLOCK_FLOW,mult$(w)_asdc,mult4,MULT_W=$(w))))
+$(foreach w,$(MULT_WIDTHS),$(eval $(call MULT_RULES,$(w))))
 
 # --- reports ---------------------------------------------------------------------------
 reports: docs/reports/area.md docs/reports/styles.md

@@ -6,26 +6,16 @@ null before each, P against Python's integer product. A damaged RREG model (RESE
 must make the bench fail. A generator-level check evaluates the netlist's logic for every
 operand pair, and the kit block's RTL is checked against the same products."""
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from asdlib import BUILD, ROOT
-from cases.icarus import run_bench
+from cases.mult import gen_bench, generated_logic, passed, run_icarus
 from cases.rreg_model_damage import rreg_without_reset
 from conftest import make_target
 
-sys.path.insert(0, str(ROOT / "demo" / "mult4"))
-import gen_bench  # noqa: E402
-import gen_netlist  # noqa: E402
-
 N = 4
-# the logic of cells the generator may use before the library has them (by function only)
-XOR_LIKE = {"asdc_xor2_1": type("S", (), {"inputs": ("A", "B"), "func": staticmethod(lambda a, b: (a ^ b,))}),
-            "asdc_fasum_1": type("S", (), {"inputs": ("A", "B", "C"),
-                                           "func": staticmethod(lambda a, b, c: (a ^ b ^ c,))})}
 TOP = f"mult{N}_asdc"
 WORK = BUILD / TOP / "icarus"
 MODELS = ROOT / "lib" / "whetra_asd.v"
@@ -39,45 +29,18 @@ def _bench():
 
 def _run(sources, tag, specify):
     """Compile sources + bench (with -gspecify when asked) and return what vvp printed."""
-    work = WORK / tag
-    work.mkdir(parents=True, exist_ok=True)
-    tb = work / "tb.v"
-    tb.write_text(_bench())
-    exe = work / "tb.vvp"
-    flags = ["-gspecify"] if specify else []
-    p = subprocess.run(["iverilog", *flags, "-o", str(exe), *map(str, sources), str(tb)],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    return run_icarus(WORK / tag, _bench(), sources, specify)
 
-
-def _ok(out):
-    return "ALL_PASS" in out and "MISMATCH" not in out
 
 
 @pytest.mark.parametrize("sum_cell", ["fasum", "xor2"])
 def test_generator_logic(sum_cell):
     """The netlist the generator builds computes the signed product for every operand pair
     (its cells evaluated by their logic functions; the R cells and RREGs pass values)."""
-    bld, prod = gen_netlist.build_with_cuts(N, sum_cell=sum_cell)
-    gen_netlist.buffer_fanout(bld)
-    from asdlib.cells import CELLS
+    logic = generated_logic(N, sum_cell)
     for a in range(1 << N):
         for b in range(1 << N):
-            val = {f"A{i}": (a >> i) & 1 for i in range(N)}
-            val.update({f"B{i}": (b >> i) & 1 for i in range(N)})
-            get = lambda s: s if isinstance(s, int) else val[s.net] ^ s.inv
-            todo = list(bld.cells)
-            while todo:
-                rest = [c for c in todo if any(not isinstance(x, int) and x.net not in val
-                                               for x in c[2].values())]
-                for cell, _, ins, outs, _ in (c for c in todo if c not in rest):
-                    spec = CELLS.get(cell) or XOR_LIKE[cell]
-                    (o,) = outs.values()
-                    val[o.net] = spec.func(*(get(ins[p]) for p in spec.inputs))[0]
-                assert len(rest) < len(todo)
-                todo = rest
-            got = sum(get(s) << i for i, s in enumerate(prod))
+            got = logic(a, b)
             assert got == gen_bench.product(a, b, N), (a, b, got)
 
 
@@ -85,7 +48,7 @@ def test_generator_logic(sum_cell):
 def test_netlist_icarus(specify):
     net = make_target(BUILD / TOP / f"{TOP}.v")
     out = _run([MODELS, net], f"netlist_{'sdf' if specify else 'zero'}", specify)
-    assert _ok(out), out[-2000:]
+    assert passed(out), out[-2000:]
 
 
 @pytest.mark.parametrize("specify", [True, False], ids=["specify", "zero-delay"])
@@ -93,7 +56,7 @@ def test_routed_icarus(specify):
     routed = make_target(RES / "6_final.v")
     kit = [KIT_V / "sg13g2_udp.v", KIT_V / "sg13g2_stdcell.v"]    # the kit's models (fill cells)
     out = _run([MODELS, *kit, routed], f"routed_{'sdf' if specify else 'zero'}", specify)
-    assert _ok(out), out[-2000:]
+    assert passed(out), out[-2000:]
 
 
 def test_damaged_rreg_fails():

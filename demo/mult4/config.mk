@@ -1,12 +1,13 @@
-# ORFS configuration of `mult4_asdc` (ihp-sg13g2): the signed 4x4 multiplier of our cells
-# (demo/mult4/gen_netlist.py), the kit's fill cells, the netlist kept as drawn. WHETRA_ROOT
-# and BLOCK_DIR come from the project Makefile.
-export DESIGN_NAME = mult4_asdc
-export DESIGN_NICKNAME = mult4_asdc
+# ORFS configuration of `mult<N>_asdc` (ihp-sg13g2): the signed NxN multiplier of our cells
+# (demo/mult4/gen_netlist.py), the kit's fill cells, the netlist kept as drawn. WHETRA_ROOT,
+# BLOCK_DIR and the width MULT_W come from the project Makefile.
+$(if $(MULT_W),,$(error MULT_W (the multiplier's width) is not set))
+export DESIGN_NAME = mult$(MULT_W)_asdc
+export DESIGN_NICKNAME = mult$(MULT_W)_asdc
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(BLOCK_DIR)/mult4_asdc.v
-export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/mult4_asdc.v
+export VERILOG_FILES = $(BLOCK_DIR)/mult$(MULT_W)_asdc.v
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/mult$(MULT_W)_asdc.v
 export SDC_FILE = $(WHETRA_ROOT)/demo/common/constraint.sdc
 
 export ADDITIONAL_LEFS = $(WHETRA_ROOT)/build/lib/whetra_asd.lef

@@ -143,9 +143,18 @@ def partial_products(bld, a, b, n):
     return cols
 
 
+def stage_target(h: int) -> int:
+    """The height a Wallace stage reduces h rows to (rows grouped in threes: each group of
+    three becomes two, the one or two rows left over pass): 8 -> 6 -> 4 -> 3 -> 2."""
+    return 2 * (h // 3) + h % 3
+
+
 def wallace_stage(bld, cols):
     """One Wallace stage: each column's bits in threes to full adders, a leftover pair to a
-    half adder (only where the column holds more than two), the rest passed on."""
+    half adder where the column holds more than two, the rest passed on; a column of two is
+    also half-added where the carries from its right neighbour would otherwise lift it over
+    the stage's target height (stage_target), so no carry ripples from stage to stage."""
+    target = stage_target(height(cols))
     out = [[] for _ in cols]
     for k, col in enumerate(cols):
         ints = sum(x for x in col if isinstance(x, int))
@@ -155,7 +164,13 @@ def wallace_stage(bld, cols):
             if ints >> 1 and k + 1 < len(cols):
                 out[k + 1].append(ONE)
         if len(bits) <= 2:
-            out[k] += bits
+            if len(bits) == 2 and len(out[k]) + 2 > target:
+                s, c = bld.half_add(*bits)
+                out[k].append(s)
+                if k + 1 < len(cols):
+                    out[k + 1].append(c)
+            else:
+                out[k] += bits
             continue
         while len(bits) >= 3:
             s, c = bld.full_add(*bits[:3])

@@ -12,6 +12,7 @@ import argparse
 import json
 import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,7 +29,15 @@ CORNER = "tt"
 PERIOD_NS = 10.0          # 100 MHz
 SLEW_NS = 0.1             # input and RESET edges, 20-80 %
 OUT_LOAD_PF = 0.005
-VECTORS = ((-8, -8), (7, -8), (5, 3), (-1, -1), (-8, 7), (6, -5))
+EXTRA_VECTORS = ((-93, 77), (85, -42))   # full-width operands, used where the width holds them
+
+
+def vectors(n: int) -> list[tuple[int, int]]:
+    """The signed operand pairs simulated: the most negative and most positive operands against
+    each other, -1 x -1 and small ones, then EXTRA_VECTORS that fit in n bits."""
+    mn, mx = -(1 << (n - 1)), (1 << (n - 1)) - 1
+    vs = [(mn, mn), (mx, mn), (5, 3), (-1, -1), (mn, mx), (6, -5)]
+    return vs + [(a, b) for a, b in EXTRA_VECTORS if mn <= min(a, b) and max(a, b) <= mx]
 
 
 def _node(name: str) -> str:
@@ -96,7 +105,7 @@ def deck(n: int, routed: Path, spef: Path, work: Path):
     waves = {f"{x}_{r}_{i}": [(0.0, 0.0)] for x in "AB" for r in "TF" for i in range(n)}
     waves["RESET"] = [(0.0, vdd)]
     sched = []
-    for k, (a, b) in enumerate(VECTORS):
+    for k, (a, b) in enumerate(vectors(n)):
         t0 = k * PERIOD_NS + 0.5          # RESET rises (null phase)
         tv = t0 + half                    # RESET falls, inputs valid
         au, bu = a % (1 << n), b % (1 << n)
@@ -134,7 +143,9 @@ def deck(n: int, routed: Path, spef: Path, work: Path):
 def run(n: int, routed: Path, spef: Path) -> dict:
     work = BUILD / f"mult{n}_asdc" / "spice"
     text, sched = deck(n, routed, spef, work)
+    t0 = time.monotonic()
     vals = ngspice.run(text, work, "mult", timeout=3600)
+    wall = time.monotonic() - t0
     vdd = CORNERS[CORNER].vdd
     m = 2 * n
     evals, nulls, energies, errors = [], [], [], []
@@ -158,7 +169,8 @@ def run(n: int, routed: Path, spef: Path) -> dict:
            "evaluation delay worst ns": round(max(evals) * 1e9, 4) if evals else None,
            "null delay worst ns": round(max(nulls) * 1e9, 4) if nulls else None,
            "energy per operation pJ (100 MHz, mean)": round(sum(energies) / len(energies) * 1e12, 3) if energies else None,
-           "errors": errors}
+           "errors": errors,
+           "ngspice wall time s": round(wall)}
     if evals and nulls:
         res["cycle time ns (worst null + worst evaluation)"] = round((max(evals) + max(nulls)) * 1e9, 4)
     return res

@@ -1,0 +1,66 @@
+"""Shared pieces of the multiplier tests (tests/test_mult4.py, tests/test_mult8.py): the logic
+of the generated netlist evaluated cell by cell (demo/mult4/gen_netlist.py, any width), and
+the Icarus runs of the protocol bench (demo/mult4/gen_bench.py) against a set of Verilog
+sources, with or without the models' specify delays."""
+import subprocess
+import sys
+from pathlib import Path
+
+from asdlib import ROOT
+
+sys.path.insert(0, str(ROOT / "demo" / "mult4"))
+import gen_bench  # noqa: E402
+import gen_netlist  # noqa: E402
+
+# the logic of cells the generator may use before the library has them (by function only)
+XOR_LIKE = {"asdc_xor2_1": type("S", (), {"inputs": ("A", "B"), "func": staticmethod(lambda a, b: (a ^ b,))}),
+            "asdc_fasum_1": type("S", (), {"inputs": ("A", "B", "C"),
+                                           "func": staticmethod(lambda a, b, c: (a ^ b ^ c,))})}
+
+
+def generated_logic(n: int, sum_cell: str):
+    """A function (a, b) -> the 2N-bit code the generated netlist computes for the operand
+    codes a, b: its cells evaluated by their logic functions in dependency order (the R cells
+    and RREGs pass values); the order is found once, failing on a loop or a dangling input."""
+    from asdlib.cells import CELLS
+    bld, prod = gen_netlist.build_with_cuts(n, sum_cell=sum_cell)
+    gen_netlist.buffer_fanout(bld)
+    known = {f"{x}{i}" for x in "AB" for i in range(n)}
+    order, todo = [], list(bld.cells)
+    while todo:
+        ready = [c for c in todo if all(isinstance(x, int) or x.net in known for x in c[2].values())]
+        assert ready, f"{len(todo)} cells never get their inputs"
+        for c in ready:
+            order.append(c)
+            known.update(s.net for s in c[3].values())
+        todo = [c for c in todo if c not in ready]
+    specs = [(CELLS.get(cell) or XOR_LIKE[cell], ins, outs) for cell, _, ins, outs, _ in order]
+
+    def logic(a: int, b: int) -> int:
+        val = {f"A{i}": (a >> i) & 1 for i in range(n)}
+        val.update({f"B{i}": (b >> i) & 1 for i in range(n)})
+        get = lambda s: s if isinstance(s, int) else val[s.net] ^ s.inv
+        for spec, ins, outs in specs:
+            (o,) = outs.values()
+            val[o.net] = spec.func(*(get(ins[p]) for p in spec.inputs))[0]
+        return sum(get(s) << i for i, s in enumerate(prod))
+    return logic
+
+
+def run_icarus(work: Path, bench: str, sources, specify: bool) -> str:
+    """Compile sources + bench (with -gspecify when asked) under work and return what vvp
+    printed; fails the caller if iverilog does not compile them."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / "tb.v"
+    tb.write_text(bench)
+    exe = work / "tb.vvp"
+    flags = ["-gspecify"] if specify else []
+    p = subprocess.run(["iverilog", *flags, "-o", str(exe), *map(str, sources), str(tb)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+
+
+def passed(out: str) -> bool:
+    return "ALL_PASS" in out and "MISMATCH" not in out

@@ -1,0 +1,90 @@
+"""The 8x8 signed multiplier of our cells (mult8_asdc, `make mult8`) in Icarus, from the same
+generator and bench as mult4 (demo/mult4/gen_netlist.py, demo/mult4/gen_bench.py, width 8):
+corner operands (-128, 127, 0, -1, 1 against each other) and random ones, null before each,
+P against Python's integer product, with the library's Verilog models built under build/lib
+(`make buildviews`) compiled with their specify delays and zero-delay; on the generated
+netlist (cheap: in `make test` and CI) and on the routed netlist. The routed 8x8 is not built
+by `make test` or CI (`make mult8` builds it): its tests skip when its routed netlist is
+absent. A damaged RREG model must make the bench fail; the generator's logic is checked on
+the same vectors, and its Wallace tree must take no more stages than the Wallace bound."""
+import os
+from pathlib import Path
+
+import pytest
+
+from asdlib import BUILD
+from cases.mult import gen_bench, gen_netlist, generated_logic, passed, run_icarus
+from cases.rreg_model_damage import rreg_without_reset
+from conftest import make_target
+
+N = 8
+TOP = f"mult{N}_asdc"
+WORK = BUILD / TOP / "icarus"
+MODELS = BUILD / "lib" / "whetra_asd.v"
+KIT_V = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+RES = BUILD / TOP / "results" / "ihp-sg13g2" / TOP / "base"
+N_RANDOM = 200
+
+
+def _vectors():
+    return gen_bench.vectors(N, N_RANDOM, False, seed=8)
+
+
+def _run(sources, tag, specify):
+    return run_icarus(WORK / tag, gen_bench.bench(N, _vectors()), sources, specify)
+
+
+def test_vectors_hold_the_corners():
+    """The bench's vectors include the corner operands the protocol asks for."""
+    vs = set(_vectors())
+    for a, b in ((0x80, 0x80), (0x80, 0x7F), (0, 0x80), (0xFF, 0xFF), (0xFF, 0x80), (0, 0)):
+        assert (a, b) in vs
+    assert gen_bench.product(0x80, 0x80, N) == 1 << 14
+    assert gen_bench.product(0x80, 0x7F, N) == (-128 * 127) % (1 << 16)
+
+
+@pytest.mark.parametrize("n", [4, 8, 16])
+def test_wallace_stages(n):
+    """The generator's tree reduces the partial products in as many stages as the Wallace
+    bound (rows in threes: 8 -> 6 -> 4 -> 3 -> 2), so no carry ripples stage after stage."""
+    _, stages = gen_netlist.build(n)
+    bound, h = 0, n
+    while h > 2:
+        h, bound = gen_netlist.stage_target(h), bound + 1
+    assert [gen_netlist.height(s) for s in stages][0] == n
+    assert len(stages) - 1 == bound, [gen_netlist.height(s) for s in stages]
+
+
+@pytest.mark.parametrize("sum_cell", ["fasum", "xor2"])
+def test_generator_logic(sum_cell):
+    logic = generated_logic(N, sum_cell)
+    for a, b in _vectors():
+        assert logic(a, b) == gen_bench.product(a, b, N), (a, b)
+
+
+@pytest.mark.parametrize("specify", [True, False], ids=["specify", "zero-delay"])
+def test_netlist_icarus(specify):
+    models = make_target(MODELS)
+    net = make_target(BUILD / TOP / f"{TOP}.v")
+    out = _run([models, net], f"netlist_{'sdf' if specify else 'zero'}", specify)
+    assert passed(out), out[-2000:]
+
+
+@pytest.mark.parametrize("specify", [True, False], ids=["specify", "zero-delay"])
+def test_routed_icarus(specify):
+    routed = RES / "6_final.v"
+    if not routed.is_file():
+        pytest.skip(f"{routed.relative_to(BUILD.parent)} absent: the routed 8x8 is built by "
+                    "`make mult8`, not by `make test` or CI")
+    models = make_target(MODELS)
+    kit = [KIT_V / "sg13g2_udp.v", KIT_V / "sg13g2_stdcell.v"]    # the kit's models (fill cells)
+    out = _run([models, *kit, routed], f"routed_{'sdf' if specify else 'zero'}", specify)
+    assert passed(out), out[-2000:]
+
+
+def test_damaged_rreg_fails():
+    """The RREG model with its RESET removed: the 8x8 bench must report the wrong outputs."""
+    net = make_target(BUILD / TOP / f"{TOP}.v")
+    bad = rreg_without_reset(make_target(MODELS), WORK / "no_reset" / "models.v")
+    out = _run([bad, net], "no_reset", False)
+    assert "MISMATCH" in out and "ALL_PASS" not in out, out[-2000:]
