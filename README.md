@@ -22,7 +22,7 @@ xschem 3.4.7 (the brief says "xschem 3.4"; 3.4.7 is what the machine serves), ki
 `cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
 by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
-`reports`, `corners`, `sweep`, `mult4`, `test`.
+`reports`, `corners`, `sweep`, `mult4`, `mult8`, `test`.
 
 `make mult4` builds the demonstrator (`docs/mult4.md`): the signed 4x4 multiplier of our cells
 (`demo/mult4/gen_netlist.py`), placed and routed by ORFS with the kit's fill cells, kit DRC and
@@ -30,6 +30,9 @@ LVS of the merged GDS (`mult4block`, also part of `make test`), the same multipl
 kit's cells by the same flow, STA of both at tt and ss, the cycle time in Icarus, ngspice on the
 extracted cells with the routed parasitics, and `docs/reports/mult4.md`. The Icarus benches on
 the generated and the routed netlists are in `make test` (`tests/test_mult4.py`).
+`make mult8` does the same for the signed 8x8 from the same generator and rules (width 8,
+`docs/reports/mult8.md`); it is not part of `make test` or CI: `tests/test_mult8.py` runs the
+bench on its generated netlist there, and on the routed one only after `make mult8`.
 
 `make sweep` (long; not part of `make test` or CI) sweeps the sizing of the cells listed in
 `asdlib/sweep/__init__.py` (`SWEEP_CELLS`; those not yet in the Makefile's `CELLS` are skipped

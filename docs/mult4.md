@@ -1,7 +1,7 @@
 # mult4_asdc: the signed 4x4 multiplier of our cells
 
-`demo/mult4/gen_netlist.py` writes it (the width is a parameter: the same code makes mult8);
-`make mult4` places and routes it with ORFS, signs it off (kit DRC and LVS of the merged GDS),
+`demo/mult4/gen_netlist.py` writes it (the width is a parameter: the same code makes
+`mult8_asdc`, see "The 8x8" below); `make mult4` places and routes it with ORFS, signs it off (kit DRC and LVS of the merged GDS),
 times it (OpenSTA, tt and ss), routes the same multiply from RTL in the kit's cells, measures
 the cycle time and writes `docs/reports/mult4.md`. The numbers live there.
 
@@ -18,7 +18,10 @@ the cycle time and writes `docs/reports/mult4.md`. The numbers live there.
   would never go null, so every gate is built through a constant-propagating builder (an adder
   fed a 1 becomes an XNOR2 and an OR2; an XOR with 1 a rail swap; AND with 0 vanishes).
 - Wallace tree: full adders (asdc_fasum_1 + asdc_facarry_1 on the same three inputs), half
-  adders (asdc_xor2_1 + asdc_and2_1), column by column until two rows remain.
+  adders (asdc_xor2_1 + asdc_and2_1), column by column until two rows remain. Each stage
+  meets the height of rows grouped in threes (`stage_target`: 4 -> 3 -> 2, 8 -> 6 -> 4 -> 3
+  -> 2): a column of two is half-added too where the carries from its right neighbour would
+  lift it over that height, so a carry never ripples from stage to stage.
 - Final adder: Kogge-Stone carry-lookahead: per bit generate (and2) and propagate (xor2), the
   prefix of asdc_ao21_1 (G = P_hi & G_lo | G_hi) and asdc_and2_1 (P = P_hi & P_lo), sums xor2.
 - An RREG (asdc_rreg_1) on every live signal after the first Wallace stage splits the block
@@ -62,3 +65,17 @@ Phase 3: the input half nulls while the output half evaluates from the RREGs. Th
 vector's phase 1 again overlaps the output half's null. The cycle is t1 + 0.2 + t3 against the
 single-RESET cycle's null + valid time; `demo/mult4/cycle.py` measures both in Icarus with the
 models' tt delays (the report gives them).
+
+## The 8x8 (`make mult8`)
+`mult8_asdc` is the same generator at width 8 (`--width 8`): 64 partial products, a Wallace
+tree of four stages (8 -> 6 -> 4 -> 3 -> 2, the RREG cut after the second), the 16-bit
+Kogge-Stone adder (four prefix levels), ports `A_T[7:0] A_F[7:0] B_T[7:0] B_F[7:0] RESET
+P_T[15:0] P_F[15:0]`. The Makefile makes both widths from one set of rules (`MULT_WIDTHS`,
+`MULT_RULES`, `BLOCK_FLOW` with `MULT_W` for the ORFS configs `demo/mult4/config.mk` and
+`demo/mult4/kit/config.mk`): `make mult8` routes it and its kit-cell twin (`mult8_kit`),
+signs it off (`mult8block`: kit DRC and LVS of the merged GDS), times both at tt and ss and
+writes `docs/reports/mult8.md` with `demo/mult4/report.py --width 8`. `tests/test_mult8.py`
+runs the protocol bench (corner operands -128, 127, 0, -1, 1 against each other and 200
+random pairs, null before each) on the generated netlist with the models built under
+`build/lib`, with and without their specify delays, in `make test`; the routed 8x8 is not
+built by `make test` or CI, and its routed-netlist tests skip until `make mult8` has run.
