@@ -217,7 +217,7 @@ $(B)/mult$(1)_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult$(1)_asdc/mult$(1)_
 $(B)/mult$(1)_asdc/spice.json: $$(mult$(1)_asdc_RES)/6_final.gds $(PEX) demo/mult4/spice.py | $(VENV)/.stamp
 	$(PY) demo/mult4/spice.py $$(mult$(1)_asdc_RES)/6_final.v $$(mult$(1)_asdc_RES)/6_final.spef --out $$@ --width $(1)
 docs/reports/mult$(1).md: $(CORNERS:%=$(B)/mult$(1)_asdc/sta_%.json) $(CORNERS:%=$(B)/mult$(1)_kit/sta_%.json) $(B)/mult$(1)_asdc/cycle.json $(B)/mult$(1)_asdc/spice.json demo/mult4/report.py | $(VENV)/.stamp
-	$(PY) demo/mult4/report.py --width $(1) --out $$@
+	$(PY) demo/mult4/report.py --width $(1) --cores $(NPROC) --out $$@
 endef
 $(foreach w,$(MULT_WIDTHS),$(eval $(call BLOCK_FLOW,mult$(w)_asdc,mult4,MULT_W=$(w))))
 $(foreach w,$(MULT_WIDTHS),$(eval $(call MULT_RULES,$(w))))

@@ -42,18 +42,16 @@ def routed_cells(netlist: Path) -> int | None:
     return sum(1 for c in insts if c not in ("module",) and not FILLERS.match(c))
 
 
-def flow_seconds(flow_log: Path) -> tuple[int, int] | None:
-    """(total elapsed s, threads) of an ORFS run from its flow.log (the elapsed-time table's
-    last Total line, the `-threads` openroad was started with), or None without a log."""
+def flow_seconds(flow_log: Path) -> int | None:
+    """Total elapsed s of an ORFS run from its flow.log (the elapsed-time table's last Total
+    line), or None without a log."""
     if not flow_log.is_file():
         return None
-    text = flow_log.read_text(errors="replace")
-    tot = re.findall(r"^Total\s+(\d+)", text, re.M)
-    thr = re.findall(r"-threads (\d+)", text)
-    return (int(tot[-1]), int(thr[-1]) if thr else None) if tot else None
+    tot = re.findall(r"^Total\s+(\d+)", flow_log.read_text(errors="replace"), re.M)
+    return int(tot[-1]) if tot else None
 
 
-def render(n: int, build: Path) -> str:
+def render(n: int, build: Path, cores: int | None = None) -> str:
     ours = {c: _load(build / f"mult{n}_asdc" / f"sta_{c}.json") for c in CI_CORNERS}
     kit = {c: _load(build / f"mult{n}_kit" / f"sta_{c}.json") for c in CI_CORNERS}
     net = (build / f"mult{n}_asdc" / f"mult{n}_asdc.v").read_text()
@@ -103,8 +101,10 @@ def render(n: int, build: Path) -> str:
     runs = {b: flow_seconds(build / b / "flow.log") for b in (f"mult{n}_asdc", f"mult{n}_kit")}
     if all(runs.values()):
         L += ["", "## ORFS run time (the last run of each block, synthesis to the final report)",
-              "| block | elapsed s | openroad threads |", "|---|---|---|"]
-        L += [f"| {b} | {sec} | {thr if thr else '-'} |" for b, (sec, thr) in runs.items()]
+              "Wall seconds from ORFS's elapsed-time table"
+              + (f", NUM_CORES = {cores} (the cores `make` saw)" if cores else "") + ".", "",
+              "| block | elapsed s |", "|---|---|"]
+        L += [f"| {b} | {sec} |" for b, sec in runs.items()]
     cy = build / f"mult{n}_asdc" / "cycle.json"
     if cy.is_file():
         c = json.loads(cy.read_text())
@@ -130,8 +130,9 @@ def main(argv=None) -> int:
     ap.add_argument("--width", type=int, default=4)
     ap.add_argument("--out", required=True)
     ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--cores", type=int, help="NUM_CORES the Makefile gives ORFS")
     a = ap.parse_args(argv)
-    Path(a.out).write_text(render(a.width, Path(a.build)))
+    Path(a.out).write_text(render(a.width, Path(a.build), a.cores))
     print(f"wrote {a.out}")
     return 0
 
