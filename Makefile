@@ -244,4 +244,4 @@ test: cells drc lvs xor pex char buildviews block mult4block | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/allcells $(B)/mult4 $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png
+	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/allcells $(B)/mult4 $(MULT_WIDTHS:%=$(B)/mult%_asdc) $(MULT_WIDTHS:%=$(B)/mult%_kit) $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png
