@@ -121,6 +121,10 @@ def render(n: int, build: Path, cores: int | None = None) -> str:
         s = json.loads(sp.read_text())
         L += ["", "## ngspice on the extracted routed block (tt)", "| quantity | value |", "|---|---|"]
         L += [f"| {k} | {v} |" for k, v in s.items()]
+    else:
+        L += ["", "## ngspice on the extracted routed block (tt)",
+              f"Not in this report: `build/mult{n}_asdc/spice.json` (`demo/mult4/spice.py`) was absent "
+              "when it was written."]
     L.append("")
     return "\n".join(L)
 

@@ -42,3 +42,6 @@ Each phase's shortest length at which all 57 vectors still pass (`demo/mult4/cyc
 |---|---|---|
 | one RESET (null, then valid) | 3.321 + 2.354 | 5.675 |
 | overlapped halves (split RESETs) | 0.782 + 0.200 + 1.426 | 2.408 |
+
+## ngspice on the extracted routed block (tt)
+Not in this report: `build/mult8_asdc/spice.json` (`demo/mult4/spice.py`) was absent when it was written.
