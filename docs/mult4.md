@@ -79,3 +79,7 @@ runs the protocol bench (corner operands -128, 127, 0, -1, 1 against each other 
 random pairs, null before each) on the generated netlist with the models built under
 `build/lib`, with and without their specify delays, in `make test`; the routed 8x8 is not
 built by `make test` or CI, and its routed-netlist tests skip until `make mult8` has run.
+ngspice on the extracted routed 8x8 (`build/mult8_asdc/spice.json`, 8 vectors at 100 MHz, 487
+extracted cells with the SPEF loads) is slow: on the first run it had not finished after 48
+minutes of wall time (41 CPU minutes, on a loaded machine) and was stopped, so the report says
+it is absent until that target has been run to the end.
