@@ -25,6 +25,8 @@ class CellSpec:
                                     # value while the input returns to null (RREG)
     convert: str = ""               # a rail converter: "s2d" (its input on one single-rail
                                     # pin), "d2s" (its outputs on single-rail pins)
+    bdd_graph: bool = False         # each rail's networks as the BDD's graph, its nodes shared
+                                    # (asdlib.networks.graph_devices), not a series-parallel tree
 
     @property
     def single(self) -> tuple[str, ...]:
@@ -108,6 +110,14 @@ CELLS = {
         "asdc_xor2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a ^ b,),
         ("sg13g2_xor2_1", "sg13g2_xnor2_1"),
         "ASD-CMOS dual-rail XOR2, Y = A ^ B (each rail uses both rails of both inputs)"),
+    "asdc_fasum_1": CellSpec(
+        "asdc_fasum_1", "asdc", ("A", "B", "C"), ("Y",), lambda a, b, c: (a ^ b ^ c,),
+        # what synthesis maps a sum and its complement to (yosys + abc on the kit's typ
+        # Liberty, each alone as for the carry): sum = xnor2, xnor2; !sum = xor2, xnor2
+        ("sg13g2_xnor2_1", "sg13g2_xnor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1"),
+        "ASD-CMOS dual-rail full-adder sum, Y = A ^ B ^ C (each rail's networks are the BDD's "
+        "graph: B's two nodes shared by A's four edges, 8 NMOS and 8 PMOS per rail)",
+        bdd_graph=True),
     "asdc_s2d_1": CellSpec(
         "asdc_s2d_1", "asdc", ("A",), ("Y",), lambda a: (a,),
         # Y_T = A & !RESET: nor2b (Y = !A & B_N); Y_F = !(A | RESET): nor2
