@@ -76,3 +76,38 @@ def test_unate_rails_use_only_their_own_inputs(monkeypatch):
         devs = cell_devices(name)
         for rail in "TF":
             assert (_rails_used(devs, rail) == {rail}) is own, (name, rail)
+
+
+def _count(devs, typ, rail):
+    return sum(1 for d in devs if d.type == typ and d.name[2] == rail
+               and not d.name.startswith(("MNI", "MPI")))
+
+
+def test_fasum_graph_shares_the_bdd_nodes(monkeypatch):
+    """The full-adder sum (CellSpec.bdd_graph): each rail's networks are the BDD's graph, 8 NMOS
+    and 8 PMOS (the tree copies the shared C-level nodes: 10 and 10); both evaluate at switch
+    level under every valid and partly null input state."""
+    graph = CELLS["asdc_fasum_1"]
+    assert graph.bdd_graph
+    devs = cell_devices("asdc_fasum_1")
+    monkeypatch.setitem(CELLS, "fasum", NEXT["fasum"])
+    tree = cell_devices("fasum")
+    for rail in "TF":
+        assert (_count(devs, "nmos", rail), _count(devs, "pmos", rail)) == (8, 8)
+        assert (_count(tree, "nmos", rail), _count(tree, "pmos", rail)) == (10, 10)
+    assert switchlevel.check(SimpleNamespace(devices=devs), graph) == []
+
+
+def test_graph_pmos_on_the_wrong_rails_is_caught():
+    """Damaged copy: each rail's PMOS graph of the complement with the NMOS graph's gate rails
+    (a 1-edge on the true rail) instead of the false rail: the switch-level check must fail."""
+    from asdlib.networks import bdd_graph, graph_devices, rail_functions
+    spec = CELLS["asdc_fasum_1"]
+    bad, names, counter = [], {}, {"nmos": 0, "pmos": 0}
+    for pin, (g, order) in rail_functions(spec).items():
+        rail, x = pin.split("_")[1], f"X_{pin.split('_')[1]}"
+        bad += graph_devices(bdd_graph(g, order), "nmos", rail, "VSS", x, names, counter)
+        bad += graph_devices(bdd_graph(lambda *b, g=g: 1 - g(*b), order), "pmos", rail, "VDD", x,
+                             names, counter)
+        bad += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"), Device(f"MPI{rail}", "pmos", x, pin, "VDD")]
+    assert switchlevel.check(SimpleNamespace(devices=bad), spec) != []
