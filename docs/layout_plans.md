@@ -185,3 +185,49 @@ channel is free for CLK's run (y = 2.55) joining the two CLK gates; K_F's two co
 joined low (0.63) under X_F's contact at the row top. 8 gates and 1 break: 4.89 um of Activ,
 11 sites. The clocked devices (two per rail) make it wider than the ASD-CMOS AND2 in the
 NMOS row, as the paper found for its DCVS-domino cells.
+
+## asdc_fasum_1 (not built yet: network, schematic and plan; the layout does not close)
+The sum Y = A ^ B ^ C is not unate, so every rail uses both rails of every input. The tree
+derivation copies the BDD's shared nodes (10 NMOS + 10 PMOS per rail); the cell instead takes
+the BDD's graph (`CellSpec.bdd_graph`, `asdlib.networks.bdd_graph`): per rail 8 NMOS (A at
+VSS, the two B-level nodes N3 / N4 "C must be 1 / 0" shared by the four B edges, C next to
+X) and, since that graph with the supply edge is K3,3 and has no dual, the PMOS network is
+the complement's BDD graph (8 PMOS, a 1-edge on the variable's false rail). Switch level
+passes over every valid and partly null state (`tests/test_networks.py`, damaged copy: the
+complement's graph on the wrong rails). Functional check on the schematic netlist (no
+parasitics, `build/spice`): tt rise 0.159 ns / fall 0.234 ns, ss 0.227 / 0.367 ns, PASS.
+
+Strip: with the paired gate columns the PMOS graph is the NMOS graph with the rails swapped
+(N1..N4 pair with P2, P1, P3, P4), so one gate order serves both rows. Each rail's NMOS graph
+has four nodes of degree 3 and the cell ten odd nodes with the two outputs, so at least five
+trails: 18 gates and 4 breaks, 11.73 um of Activ, 25 sites. Every degree-3 node takes two
+columns, so each rail has four node wires in each row. Searched exhaustively (all orders of
+one rail's trails, the other rail mirrored): the node wires over the NMOS diffusion fit the
+four tracks there (Metal1 at the contacts' bottom 0.63 / top 1.14, Metal2 on Via1 at each)
+and those over the PMOS contacts the three there (Metal1 2.76, Metal2 2.80 / 3.26) only for
+orders whose node wires never overlap four deep and never cross with both Metal1 tracks over
+a contact; with the middle a shared supply column (the A_T gates on one poly bar) the best
+take 6 breaks (27 sites):
+
+    N  Y_T |X_T| VSS ! N4 |C_F| X_T |C_T| N3 ! N2 |B_T| N4 |B_F| N1 ! VSS |A_F| N2 |B_F| N3 |B_T| N1 |A_T| VSS |A_T| N5 ... (false rail mirrored, C_T / C_F swapped)
+    P  Y_T |X_T| VDD ! P4 |C_F| X_T |C_T| P3 ! P1 |B_T| P4 |B_F| P2 ! VDD |A_F| P1 |B_F| P3 |B_T| P2 |A_T| VDD |A_T| P6 ...
+
+(N4 Metal1 low, N2 Metal1 high, N1 Metal2 low, N3 Metal2 high; P4 / P2 Metal2 at 3.26, P3
+Metal2 at 2.80, P1 Metal1 at 2.76; X crosses the channel on its own column.) The level-by-
+level order (both rails' A gates together, then the B cycles, then the C gates: every input
+on short poly bars) fails the band tracks in every variant tried (49,152): its node wires
+interleave four deep.
+
+What limits it (not the width): the channel between the device rows at the middle. Every
+input gates both rails, so with the rails side by side five inputs cross the middle (the
+sixth meets on the poly bar, whose contact needs Metal1 there too): six needs against three
+Metal1 tracks (0.34 um pitch between the NMOS top contacts at 1.36 and the PMOS-side Metal1
+at 2.68) and two Metal2 tracks (between the NMOS-side Metal2 at 1.24 and the PMOS-side at
+2.70). One input can cross on Metal1 over the NMOS diffusion at the middle (y 1.03, where only
+bottom contacts stand), which closes the count at five; what is left is pin access: each
+input pin needs a Via1 landing at y in {1.68, 2.10, 2.52} (tech LEF) and one in {1.44, 1.92,
+2.40} (ORFS), and with three input tracks stacked at the middle and the PMOS-side Metal1 at
+2.68 the landings of the middle track collide with its neighbours (M1.b) except at the
+inputs' outer ends. A wider cell does not help (the crossing count at the middle does not
+depend on width); what would: fewer node wires over the PMOS row (a third Metal2 track there)
+or a rail order that leaves one input off the middle.
