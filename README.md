@@ -79,7 +79,9 @@ ASD-CMOS BDD network on a clocked NMOS foot, a clocked precharge PMOS and the ou
 Liberty makes it a clock pin with rising_edge (evaluation) and falling_edge (null) arcs.
 
 New cells: `python -m asdlib.schematic write <cell>` draws the schematic from the cell's
-BDD-derived network (`asdlib/networks.py`) and the sizing table; `python -m asdlib.netlist
+BDD-derived network (`asdlib/networks.py`; a cell with `CellSpec.bdd_graph`, the full-adder
+sum, takes the BDD's graph with its nodes shared and the complement's graph as PMOS) and the
+sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.
 
 ## Layout of the repository

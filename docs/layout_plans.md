@@ -201,10 +201,11 @@ Strip: with the paired gate columns the PMOS graph is the NMOS graph with the ra
 (N1..N4 pair with P2, P1, P3, P4), so one gate order serves both rows. Each rail's NMOS graph
 has four nodes of degree 3 and the cell ten odd nodes with the two outputs, so at least five
 trails: 18 gates and 4 breaks, 11.73 um of Activ, 25 sites. Every degree-3 node takes two
-columns, so each rail has four node wires in each row. Searched exhaustively (all orders of
-one rail's trails, the other rail mirrored): the node wires over the NMOS diffusion fit the
+columns, so each rail has four node wires in each row. Searched exhaustively (every split of
+one rail's edges into at most four trails, in every order and direction, the other rail
+mirrored): the node wires over the NMOS diffusion fit the
 four tracks there (Metal1 at the contacts' bottom 0.63 / top 1.14, Metal2 on Via1 at each)
-and those over the PMOS contacts the three there (Metal1 2.76, Metal2 2.80 / 3.26) only for
+and those over the PMOS contacts the three there (Metal1 2.76, Metal2 2.76 / 3.22) only for
 orders whose node wires never overlap four deep and never cross with both Metal1 tracks over
 a contact; with the middle a shared supply column (the A_T gates on one poly bar) the best
 take 6 breaks (27 sites):
@@ -212,22 +213,34 @@ take 6 breaks (27 sites):
     N  Y_T |X_T| VSS ! N4 |C_F| X_T |C_T| N3 ! N2 |B_T| N4 |B_F| N1 ! VSS |A_F| N2 |B_F| N3 |B_T| N1 |A_T| VSS |A_T| N5 ... (false rail mirrored, C_T / C_F swapped)
     P  Y_T |X_T| VDD ! P4 |C_F| X_T |C_T| P3 ! P1 |B_T| P4 |B_F| P2 ! VDD |A_F| P1 |B_F| P3 |B_T| P2 |A_T| VDD |A_T| P6 ...
 
-(N4 Metal1 low, N2 Metal1 high, N1 Metal2 low, N3 Metal2 high; P4 / P2 Metal2 at 3.26, P3
-Metal2 at 2.80, P1 Metal1 at 2.76; X crosses the channel on its own column.) The level-by-
+(N4 Metal1 low, N2 Metal1 high, N1 Metal2 low, N3 Metal2 high; P4 / P2 Metal2 at 3.22, P3
+Metal2 at 2.76, P1 Metal1 at 2.76; X crosses the channel on its own column.) The level-by-
 level order (both rails' A gates together, then the B cycles, then the C gates: every input
 on short poly bars) fails the band tracks in every variant tried (49,152): its node wires
 interleave four deep.
 
-What limits it (not the width): the channel between the device rows at the middle. Every
-input gates both rails, so with the rails side by side five inputs cross the middle (the
-sixth meets on the poly bar, whose contact needs Metal1 there too): six needs against three
-Metal1 tracks (0.34 um pitch between the NMOS top contacts at 1.36 and the PMOS-side Metal1
-at 2.68) and two Metal2 tracks (between the NMOS-side Metal2 at 1.24 and the PMOS-side at
-2.70). One input can cross on Metal1 over the NMOS diffusion at the middle (y 1.03, where only
-bottom contacts stand), which closes the count at five; what is left is pin access: each
-input pin needs a Via1 landing at y in {1.68, 2.10, 2.52} (tech LEF) and one in {1.44, 1.92,
-2.40} (ORFS), and with three input tracks stacked at the middle and the PMOS-side Metal1 at
-2.68 the landings of the middle track collide with its neighbours (M1.b) except at the
-inputs' outer ends. A wider cell does not help (the crossing count at the middle does not
-depend on width); what would: fewer node wires over the PMOS row (a third Metal2 track there)
-or a rail order that leaves one input off the middle.
+What limits it (not the width), measured on that 27-site plan laid with planned_strip (the
+script did not close, so it is not committed): the routing room between the device rows.
+- Every input gates both rails, so with the rails side by side five inputs cross the middle
+  (the sixth meets on the poly bar, whose contact needs Metal1 there too), and between the B
+  and A gates of a half four inputs run beside six node wires (three per row).
+- Metal2 in the channel is no way out: a channel Metal2 run keeps the router's Via1 landing
+  (0.29 um of Metal2 about the via) M2.b away, which removes every channel point of both
+  routing grids (y 1.44 / 1.68 / 1.92 / 2.10 / 2.40 / 2.52) wherever it runs. With the two C
+  inputs on Metal2 across the channel (1.70, 2.20) no other input pin found a Via1 point
+  (`grow_access`: A_T first). So Metal2 stays where the xor2 keeps it, under the NMOS row
+  (0.65) and over the PMOS contacts (3.20), and over the NMOS row at 1.14 only where no pin
+  needs 1.44: there the node wires already use it.
+- Usable there: three Metal1 runs in the channel (0.34 um pitch between the NMOS top contacts
+  at 1.36 and the PMOS-side Metal1 at 2.68), four node tracks over the NMOS row (Metal1 at the
+  contacts' bottom 0.63 / top 1.14, Metal2 at 0.65 / 1.14, the Metal1 ones only over columns
+  whose contacts are at the other end) and three over the PMOS row (Metal1 2.76, Metal2 2.76 /
+  3.22): nine usable at the B / A boundary (the low Metal1 track is blocked there by the bottom
+  contacts of the N1 and VSS columns) against the ten runs that cross it.
+- Pin access: a middle channel run (B_F) reaches a point of one grid on its own run and needs
+  the neighbouring run's height for the other grid; that works only where a neighbour run
+  ends, and there the PMOS-side Metal1 at 2.68 leaves 0.175 um to a 2.40 landing (M1.b 0.18).
+A wider cell does not help: the count at the middle and at the B / A boundary does not depend
+on width. What could: the two XOR2 stages of the lost attempts (about 33 sites by their
+note, each stage's inputs crossing only its own middle), or a second Metal1-free crossing
+level (a taller template).
