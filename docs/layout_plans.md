@@ -237,6 +237,9 @@ script did not close, so it is not committed): the routing room between the devi
   whose contacts are at the other end) and three over the PMOS row (Metal1 2.76, Metal2 2.76 /
   3.22): nine usable at the B / A boundary (the low Metal1 track is blocked there by the bottom
   contacts of the N1 and VSS columns) against the ten runs that cross it.
+  Every other order of the search whose node wires fit the band tracks, with an A input on
+  the middle bar, also has a point crossed by at least ten runs (inputs, X, and each node
+  wire once per row).
 - Pin access: a middle channel run (B_F) reaches a point of one grid on its own run and needs
   the neighbouring run's height for the other grid; that works only where a neighbour run
   ends, and there the PMOS-side Metal1 at 2.68 leaves 0.175 um to a 2.40 landing (M1.b 0.18).
