@@ -116,7 +116,8 @@ CELLS = {
         # Liberty, each alone as for the carry): sum = xnor2, xnor2; !sum = xor2, xnor2
         ("sg13g2_xnor2_1", "sg13g2_xnor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1"),
         "ASD-CMOS dual-rail full-adder sum, Y = A ^ B ^ C (each rail's networks are the BDD's "
-        "graph: B's two nodes shared by A's four edges, 8 NMOS and 8 PMOS per rail)",
+        "graph: the two C-level nodes each reached by two of the four B edges, 8 NMOS and 8 "
+        "PMOS per rail)",
         bdd_graph=True),
     "asdc_s2d_1": CellSpec(
         "asdc_s2d_1", "asdc", ("A",), ("Y",), lambda a: (a,),

@@ -190,8 +190,8 @@ NMOS row, as the paper found for its DCVS-domino cells.
 The sum Y = A ^ B ^ C is not unate, so every rail uses both rails of every input. The tree
 derivation copies the BDD's shared nodes (10 NMOS + 10 PMOS per rail); the cell instead takes
 the BDD's graph (`CellSpec.bdd_graph`, `asdlib.networks.bdd_graph`): per rail 8 NMOS (A at
-VSS, the two B-level nodes N3 / N4 "C must be 1 / 0" shared by the four B edges, C next to
-X) and, since that graph with the supply edge is K3,3 and has no dual, the PMOS network is
+VSS, the two C-level nodes N3 / N4, "C must be 1 / 0", each reached by two of the four B
+edges, C next to X) and, since that graph with the supply edge is K3,3 and has no dual, the PMOS network is
 the complement's BDD graph (8 PMOS, a 1-edge on the variable's false rail). Switch level
 passes over every valid and partly null state (`tests/test_networks.py`, damaged copy: the
 complement's graph on the wrong rails). Functional check on the schematic netlist (no
