@@ -105,7 +105,7 @@ $(BLIB)/$(LIBNAME)_slow_1p08V_125C.lib: $(PEX) $(GDS) $(CHARPY) | $(VENV)/.stamp
 $(BLIB)/$(LIBNAME).lef: $(GDS) asdlib/views/lef.py asdlib/signoff/pex.py asdlib/cells.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.lef $(CELLS) --out $@
 $(BLIB)/$(LIBNAME).v: $(BLIB)/$(LIBNAME)_typ_1p20V_25C.lib asdlib/views/verilog.py asdlib/cells.py | $(VENV)/.stamp
-	$(PY) -m asdlib.views.verilog --lib $< --out $@
+	$(PY) -m asdlib.views.verilog $(CELLS) --lib $< --out $@
 $(BLIB)/$(LIBNAME).cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
 	@mkdir -p $(@D)
 	cat $^ > $@

@@ -9,7 +9,7 @@ its precharge pair input is null, rises where the valid inputs decide it, and ot
 its value (the dynamic node holds its charge); a DCVS-domino cell likewise, its rails null
 while CLK is low. A converter's single-rail pins carry plain levels (an s2d's input is never
 null; a d2s's outputs are 0 while its input is null).
-CLI: python -m asdlib.views.verilog [--lib PATH] [--out PATH]
+CLI: python -m asdlib.views.verilog [CELL ...] [--lib PATH] [--out PATH]   (CELLS: the Makefile's)
 """
 import argparse
 import sys
@@ -145,7 +145,7 @@ def generate(lib_path: Path = DEFAULT_LIB, cells=None) -> str:
     if not lib_path.is_file():
         raise FileNotFoundError(f"{lib_path}: write the tt Liberty first (asdlib.char.liberty)")
     lib = libread.read(lib_path)
-    cells = cells or sorted(CELLS)
+    cells = sorted(cells or CELLS)      # the cells built (the Makefile's CELLS), else the catalogue
     head = ["// Whetra dual-rail ASD cells: behavioural models (asdlib.views.verilog).",
             f"// Specify delays: {lib.args[0]} tables at slew {K.SLEWS_NS[K.MID]} ns, "
             f"load {K.LOADS_PF[K.MID]} pF.",
@@ -156,12 +156,14 @@ def generate(lib_path: Path = DEFAULT_LIB, cells=None) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="the cells to model (the Makefile's CELLS; "
+                    "default every catalogue cell)")
     ap.add_argument("--lib", default=str(DEFAULT_LIB))
     ap.add_argument("--out", default=str(DEFAULT_OUT))
     a = ap.parse_args(argv)
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(generate(Path(a.lib)))
+    out.write_text(generate(Path(a.lib), a.cells))
     print(f"wrote {out}")
     return 0
 
