@@ -127,6 +127,11 @@ CELLS = {
         ("sg13g2_and2_1", "sg13g2_or2_1"),
         "ASDDL dual-rail AND2: per rail a dynamic node precharged by a series PMOS pair on one "
         "input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network, an output inverter"),
+    "asdd_or2_1": CellSpec(
+        "asdd_or2_1", "asdd", ("A", "B"), ("Y",), lambda a, b: (a | b,),
+        ("sg13g2_or2_1", "sg13g2_and2_1"),
+        "ASDDL dual-rail OR2: per rail a dynamic node precharged by a series PMOS pair on one "
+        "input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network, an output inverter"),
     "dcvs_and2_1": CellSpec(
         "dcvs_and2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),
