@@ -1,4 +1,4 @@
-"""Damaged copies of the ASDDL cell (asdd_and2_1) and the DCVS-domino baseline (dcvs_and2_1),
+"""Damaged copies of the ASDDL cells (ASDD_CELLS) and the DCVS-domino baseline (dcvs_and2_1),
 made at test time from the real views:
 - cut_pair_drain: a netlist (CDL or extracted) in which the precharge pair of one output rail
   no longer reaches its dynamic node: the drain of the pair's device on the node side (the
@@ -6,15 +6,18 @@ made at test time from the real views:
   a net that also gates the output inverter) moves to a net of its own. X then never
   precharges: once evaluated the rail never returns to null (for the domino: the first
   clocked precharge PMOS, gated by CLK);
-- reduced_root_network: the ASD-CMOS reduction applied at the root (the false rail
-  A_F | B_F) under the same precharge pair on B: with B null and A = 0 the network fights
-  the precharge (switch level must see the conflict).
+- reduced_root_network: the ASD-CMOS reduction applied at the root of the one rail where it
+  changes the network (asdd_and2_1's false rail A_F | B_F under its pair on B, asdd_or2_1's
+  true rail A_T | B_T under its pair on A): with the pair input null and the other input
+  deciding the rail, the network fights the precharge (switch level must see the conflict).
 """
 from pathlib import Path
 
-from asdlib.networks import Device
+from asdlib.cells import CELLS
+from asdlib.networks import _devices, bdd_network, pair_input
 
 CELL = "asdd_and2_1"
+ASDD_CELLS = ("asdd_and2_1", "asdd_or2_1")     # every ASDDL cell the asdd tests cover
 DOMINO = "dcvs_and2_1"
 
 
@@ -52,8 +55,26 @@ def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F", first
     return out
 
 
-def reduced_root_network(devices):
-    """The derived devices with the false rail's network replaced by the ASD-CMOS reduced
-    one, A_F | B_F (two NMOS in parallel), its precharge pair unchanged."""
-    kept = [d for d in devices if not (d.type == "nmos" and d.drain in ("X_F", "N2") and d.name[2] == "F")]
-    return kept + [Device("MNFA", "nmos", "A_F", "X_F", "VSS"), Device("MNFB", "nmos", "B_F", "X_F", "VSS")]
+def reduced_root_network(cell: str, devices):
+    """(devices, pair input): the derived devices with the one rail whose root reduction
+    changes its network rebuilt from the ASD-CMOS (reduced) BDD network of the same order,
+    its precharge pair unchanged; the pair input of that rail."""
+    spec = CELLS[cell]
+    changed = []
+    for pin in spec.output_pins:
+        p = pair_input(spec, pin)
+        want = int(pin.endswith("_T"))
+        order = (p,) + tuple(x for x in spec.inputs if x != p)
+        g = (lambda *b, want=want, order=order:
+             int(spec.func(*(b[order.index(x)] for x in spec.inputs))[0] == want))
+        reduced = bdd_network(g, order)
+        if reduced != bdd_network(g, order, whole_root=True):
+            changed.append((pin, p, reduced))
+    if len(changed) != 1:
+        raise ValueError(f"{cell}: root reduction changes {len(changed)} rails, the recipe wants one")
+    pin, p, reduced = changed[0]
+    r = pin[-1]
+    kept = [d for d in devices if not (d.type == "nmos" and d.name[2] == r
+                                        and not d.name.startswith("MNI"))]
+    new = _devices(reduced, "nmos", r, "VSS", f"X_{r}", {}, {"nmos": 90, "pmos": 90})
+    return kept + new, p

@@ -169,6 +169,31 @@ PMOS diffusion (Gat.d). A_T / A_F contacts at 1.80, B_F's at 2.30. 7 gates and 3
 5.40 um of Activ, 12 sites; the whole root (three NMOS on the false rail where ASD-CMOS
 needs two) and the pairs make it larger than asdc_and2_1 (9).
 
+## asdd_or2_1 (12 sites built; kit or2_1 + and2_1 = 10; asdd_and2_1 12)
+ASDDL OR2 (`asdlib/networks.py`), pairs rotated as in the AND2 (Y_T's on A, Y_F's on B):
+X_T = NOT(A_T + A_F B_T) with the pair A_T (VDD side), A_F (X side); X_F = NOT(B_F A_F) with
+the pair B_T, B_F. A dual-rail OR2 is an AND2 with every rail swapped, but the rotation does
+not follow the swap: here the three-NMOS root sits on the pair-A rail (the AND2's on pair B)
+and each series pair runs VDD - p_T - p_F - X, so the AND2's strip with its rails renamed
+puts both pairs the wrong way round. Five NMOS and four PMOS again: one A_F gate (the false
+rail's MNFA) has an NMOS alone. Worked out by enumerating every gate order and orientation
+with the output strips at the ends: no order needs fewer than 3 breaks, and of those this one
+leaves only N1 (two NMOS contacts) to wire among the internal nodes (P1 one column, P2 and
+N2 one diffusion each) with three spans (X_T, X_F, A_F) where the others need four:
+
+    N  Y_T |X_T| VSS ! N1  |A_F| VSS |A_T| X_T |B_T| N1 ! VSS |B_F| N2  |A_F| X_F ! VSS |X_F| Y_F
+    P  Y_T |X_T| VDD ! X_T |A_F| P1  |A_T| VDD |B_T| P2   P2  |B_F| X_F | - |     ! VDD |X_F| Y_F
+
+(`!` a break; where a row's nets agree across it (P2) that row stays one diffusion; `| - |`
+the NMOS-alone gate, c8 with no PMOS diffusion.) Wiring (`cells/asdd_or2_1/layout.py`): each
+X runs over the NMOS diffusion at y = 1.14 from its inverter's gate contact (offset 0.085 away
+from the output strip) to its NMOS contact, and its PMOS contact comes down a Metal2 jumper
+(X_T at c2, X_F at c7, neither with an NMOS contact under the run); the other NMOS contacts
+under the runs sit at the row bottom. N1 (c2, c5) on a Metal2 strap at y = 0.63 under X_T's
+run. A_F's two gates joined by a Metal1 run at y = 2.50 (the NMOS-alone gate's line extended
+up to its contact); A_T / B_T / B_F contacts at 1.80. All pins reach both routing grids with
+the strip centred (x = 0.18). 7 gates and 3 breaks: 5.40 um of Activ, 12 sites, as the AND2.
+
 ## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
 DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
 ASD-CMOS BDD network (X_T = NOT(A_T B_T), X_F = NOT(A_F + B_F)) on its own clocked NMOS foot
