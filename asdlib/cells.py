@@ -132,6 +132,12 @@ CELLS = {
         ("sg13g2_or2_1", "sg13g2_and2_1"),
         "ASDDL dual-rail OR2: per rail a dynamic node precharged by a series PMOS pair on one "
         "input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network, an output inverter"),
+    "asdd_xor2_1": CellSpec(
+        "asdd_xor2_1", "asdd", ("A", "B"), ("Y",), lambda a, b: (a ^ b,),
+        ("sg13g2_xor2_1", "sg13g2_xnor2_1"),
+        "ASDDL dual-rail XOR2, Y = A ^ B: per rail a dynamic node precharged by a series PMOS "
+        "pair on one input's two rails (Y_T's on A, Y_F's on B), the BDD NMOS network (both "
+        "rails of both inputs), an output inverter"),
     "dcvs_and2_1": CellSpec(
         "dcvs_and2_1", "dcvs", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),

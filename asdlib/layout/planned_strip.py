@@ -17,7 +17,8 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
   GatePad(net, gate, y, dx, flat)  poly contact on a gate (dx off the gate line), Metal1 end
                            caps along the gate (vertical), or across it if flat; an input's
                            is its pin
-  Jumper(net, col, y0, y1)  Via1 at (col, y0) and (col, y1) joined by Metal2
+  Jumper(net, col, y0, y1, narrow)  Via1 at (col, y0) and (col, y1) joined by Metal2
+                           (narrow: upright Metal1 landings, as a narrow Strap's)
   Strap(net, col0, col1, y, narrow)  Via1 at (col0, y) and (col1, y) joined by horizontal
                            Metal2 (narrow: upright Metal1 landings)
   PolyBar(net, gate0, gate1, y)  a horizontal poly bar joining two gates of one input
@@ -132,10 +133,13 @@ class Bridge:
 
 @dataclass(frozen=True)
 class Jumper:
+    """Via1 at (col, y0) and (col, y1) joined by vertical Metal2. A narrow jumper lands its
+    vias on upright Metal1 (0.21 wide): two jumpers one break apart keep M1.b."""
     net: str
     col: int
     y0: float
     y1: float
+    narrow: bool = False
 
 
 def positions(strip, x_act):
@@ -283,9 +287,10 @@ def geometry(cell_name, plan, sizing, width, x_act):
                 m1(w.net, box(x - c, w.y - c - T.M1_CONT_ENDCAP, x + c, w.y + c + T.M1_CONT_ENDCAP))
         elif isinstance(w, Jumper):
             x = xs_c[w.col]
+            hx, hy = (VIA1_M1[1], VIA1_M1[0]) if w.narrow else (JUMPER_M1_HALF, VIA1_M1[1])
             for y in (w.y0, w.y1):
                 via1 += db.Region(box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
-                m1(w.net, box(x - JUMPER_M1_HALF, y - VIA1_M1[1], x + JUMPER_M1_HALF, y + VIA1_M1[1]))
+                m1(w.net, box(x - hx, y - hy, x + hx, y + hy))
             y0, y1 = sorted((w.y0, w.y1))
             m2 += db.Region(box(x - M2_W / 2, y0 - VIA1_M2[1], x + M2_W / 2, y1 + VIA1_M2[1]))
         elif isinstance(w, Strap):
