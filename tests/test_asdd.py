@@ -1,4 +1,4 @@
-"""The ASDDL cells (ASDD_CELLS: asdd_and2_1, asdd_or2_1), each: its derived network and committed CDL at switch level (every
+"""The ASDDL cells (ASDD_CELLS: asdd_and2_1, asdd_or2_1, asdd_xor2_1), each: its derived network and committed CDL at switch level (every
 ordered pair of valid vectors through null, inputs arriving and leaving in every order, the
 dynamic nodes holding their charge), the extracted layout in ngspice (evaluate, hold at least
 the required time, charge-sharing glitch below the limit, return to null), its Verilog model
@@ -18,7 +18,8 @@ from asdlib.char.dualrail import arcs
 from asdlib.char.netlist import PEX_DIR
 from asdlib.networks import cell_devices, pair_input
 from conftest import make_target
-from cases.asdd_damage import ASDD_CELLS, cut_pair_drain, reduced_root_network
+from cases.asdd_damage import (ASDD_CELLS, ROOT_REDUCIBLE, cut_pair_drain, reduced_root_network,
+                               root_reductions)
 from cases.icarus import run_bench
 
 WORK = BUILD / "char" / "test_asdd"
@@ -50,7 +51,11 @@ def test_switch_level_sequences(cell):
     assert any("(A=null,B=null)" in e for e in errs), errs      # it never returns to null
 
 
-@cells
+def test_root_reduction_changes_only_the_unate_cells():
+    assert [c for c in ASDD_CELLS if root_reductions(c)] == list(ROOT_REDUCIBLE)
+
+
+@pytest.mark.parametrize("cell", ROOT_REDUCIBLE)
 def test_switch_level_catches_a_network_fighting_the_precharge(cell):
     spec = CELLS[cell]
     devs, p = reduced_root_network(cell, cell_devices(cell))
@@ -82,6 +87,11 @@ ARCS = {
     "asdd_or2_1": ({("A_T", "Y_T"): "combinational", ("A_F", "Y_T"): "combinational",
                     ("B_T", "Y_T"): "combinational_rise", ("A_F", "Y_F"): "combinational_rise",
                     ("B_F", "Y_F"): "combinational"}, "(A_T) | (A_F & B_T)"),
+    "asdd_xor2_1": ({("A_T", "Y_T"): "combinational", ("A_F", "Y_T"): "combinational",
+                     ("B_T", "Y_T"): "combinational_rise", ("B_F", "Y_T"): "combinational_rise",
+                     ("A_T", "Y_F"): "combinational_rise", ("A_F", "Y_F"): "combinational_rise",
+                     ("B_T", "Y_F"): "combinational", ("B_F", "Y_F"): "combinational"},
+                    "(A_T & B_F) | (A_F & B_T)"),
 }
 
 
@@ -93,7 +103,7 @@ def test_liberty_arcs_from_the_pair_inputs_only_null_a_rail(cell):
     text = (ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib").read_text()
     body = text[text.index(f"cell ({cell})"):]
     body = body[:body.index("\n  cell (") if "\n  cell (" in body else len(body)]
-    assert body.count("timing_type : combinational_rise;") == 2
+    assert body.count("timing_type : combinational_rise;") == list(want.values()).count("combinational_rise")
     assert f'function : "{func}";' in body
 
 
@@ -111,6 +121,14 @@ SEQUENCES = {
                    ((0, 1, 0, 1), "01"), ((0, 0, 0, 1), "01"), ((0, 0, 0, 0), "00"),
                    ((0, 0, 1, 0), "00"), ((0, 1, 1, 0), "10"), ((0, 1, 0, 0), "10"),
                    ((0, 0, 0, 0), "00"), ((1, 1, 0, 1), "xx")],
+    # nothing decides Y before both are valid; each rail holds while the other's pair input
+    # (the non-pair input) leaves and nulls when its own pair input leaves
+    "asdd_xor2_1": [((0, 0, 0, 0), "00"), ((1, 0, 0, 0), "00"), ((1, 0, 1, 0), "01"),
+                    ((1, 0, 0, 0), "00"), ((0, 0, 0, 0), "00"), ((0, 0, 0, 1), "00"),
+                    ((1, 0, 0, 1), "10"), ((0, 0, 0, 1), "00"), ((0, 0, 0, 0), "00"),
+                    ((0, 1, 0, 0), "00"), ((0, 1, 1, 0), "10"), ((0, 1, 0, 0), "10"),
+                    ((0, 0, 0, 0), "00"), ((0, 0, 1, 0), "00"), ((1, 0, 1, 0), "01"),
+                    ((0, 0, 1, 0), "01"), ((0, 0, 0, 0), "00"), ((1, 1, 0, 1), "xx")],
 }
 
 

@@ -17,7 +17,10 @@ from asdlib.cells import CELLS
 from asdlib.networks import _devices, bdd_network, pair_input
 
 CELL = "asdd_and2_1"
-ASDD_CELLS = ("asdd_and2_1", "asdd_or2_1")     # every ASDDL cell the asdd tests cover
+ASDD_CELLS = ("asdd_and2_1", "asdd_or2_1", "asdd_xor2_1")   # every ASDDL cell the asdd tests cover
+# the cells whose root reduction changes one rail (XOR is unate in no input: its whole root
+# is already the reduced one, nothing to damage)
+ROOT_REDUCIBLE = ("asdd_and2_1", "asdd_or2_1")
 DOMINO = "dcvs_and2_1"
 
 
@@ -55,10 +58,9 @@ def cut_pair_drain(netlist: Path, out: Path, pair_false_rail: str = "A_F", first
     return out
 
 
-def reduced_root_network(cell: str, devices):
-    """(devices, pair input): the derived devices with the one rail whose root reduction
-    changes its network rebuilt from the ASD-CMOS (reduced) BDD network of the same order,
-    its precharge pair unchanged; the pair input of that rail."""
+def root_reductions(cell: str) -> list[tuple]:
+    """[(output rail, pair input, reduced network)] for every rail whose ASD-CMOS reduction at
+    the root (same variable order) differs from the whole root the cell is built with."""
     spec = CELLS[cell]
     changed = []
     for pin in spec.output_pins:
@@ -70,6 +72,14 @@ def reduced_root_network(cell: str, devices):
         reduced = bdd_network(g, order)
         if reduced != bdd_network(g, order, whole_root=True):
             changed.append((pin, p, reduced))
+    return changed
+
+
+def reduced_root_network(cell: str, devices):
+    """(devices, pair input): the derived devices with the one rail whose root reduction
+    changes its network rebuilt from the ASD-CMOS (reduced) BDD network of the same order,
+    its precharge pair unchanged; the pair input of that rail."""
+    changed = root_reductions(cell)
     if len(changed) != 1:
         raise ValueError(f"{cell}: root reduction changes {len(changed)} rails, the recipe wants one")
     pin, p, reduced = changed[0]

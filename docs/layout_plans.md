@@ -194,6 +194,41 @@ run. A_F's two gates joined by a Metal1 run at y = 2.50 (the NMOS-alone gate's l
 up to its contact); A_T / B_T / B_F contacts at 1.80. All pins reach both routing grids with
 the strip centred (x = 0.18). 7 gates and 3 breaks: 5.40 um of Activ, 12 sites, as the AND2.
 
+## asdd_xor2_1 (13 sites built; kit xor2_1 + xnor2_1 = 16; asdc_xor2_1 15)
+ASDDL XOR2 (`asdlib/networks.py`): XOR is unate in no input, so the whole root is the ASD-CMOS
+network itself: X_T = NOT(A_T B_F + A_F B_T) with the pair A_T (VDD side), A_F (X side),
+X_F = NOT(B_T A_T + B_F A_F) with the pair B_T, B_F. Eight NMOS and four PMOS in the
+networks: each rail's NMOS is a 4-cycle through VSS, laid in one diffusion with its pair gates
+at the two supply ends (the roots), so the four inner gates gate an NMOS alone and leave no
+PMOS diffusion under them. The true rail's PMOS pair then runs VDD (shared with its inverter)
+- A_T - P1 ... P1 - A_F - X_T; the false rail's, mirrored, X_F - B_F - P2 ... P2 - B_T - VDD:
+
+    N  Y_T |X_T| VSS |A_T| N1 |B_F| X_T |B_T| N2 |A_F| VSS   VSS |B_F| N4 |A_F| X_F |A_T| N3 |B_T| VSS |X_F| Y_F
+    P  Y_T |X_T| VDD |A_T| P1 | - |     | - | P1 |A_F| X_T ! X_F |B_F| P2 | - |     | - | P2 |B_T| VDD |X_F| Y_F
+
+(`!` a break in the PMOS row only: the NMOS row is one diffusion through the middle VSS.)
+10 gates and 1 break: 5.91 um of Activ, 13 sites. Wiring (`cells/asdd_xor2_1/layout.py`):
+- X: from its inverter's gate contact (y = 1.60, above the 0.90 um NMOS the pair gate brings
+  to the shared supply column: Cnt.e, Act.c) down to y = 1.14, over the NMOS diffusion through
+  its NMOS contact (c3 / c8) to the middle column (c5 / c6, VSS contacts at the row bottom),
+  up a Metal2 jumper to its PMOS contact. The two jumpers stand one break apart: their Via1
+  landings are upright (`Jumper(narrow=True)`, 0.21 um wide, M1.b 0.30), the PMOS stubs
+  reaching down to 2.80 for Metal1 area.
+- P1 / P2: Metal1 at y = 3.15 over the two NMOS-alone columns (no PMOS contact between).
+- Inputs, each gating one device of each rail, all cross the middle: A_T (g1 .. g7, the
+  widest) on a Metal2 bridge under the NMOS row (y = 0.65; vias at 1.62 on each contact's
+  Metal1); B_F (1.67), A_F (2.01), B_T (2.35) on Metal1 runs with flat gate contacts
+  (0.34 um pitch as in asdc_xor2_1). A_T's g1 poly contact sits at 2.14 (the inverter's and
+  B_F's poly contacts either side are too near at 1.60 / 1.67: Gat.b) with its Metal1 down to
+  the bridge via and up to 2.52 (its pin access, M2.b above the bridge's leg); B_F's g5 and
+  A_T's g7 contacts stand 0.085 off their gates away from g6, where A_F's pin finds its access
+  (B_F below and B_T above leave it nowhere else); B_T's g8 contact 0.085 off towards g7
+  (the inverter's PMOS diffusion).
+What limits it: the 10 gates at the contacted pitch and the one PMOS break (the true rail's
+PMOS row ends on X_T, the false rail's starts on X_F); at 13 sites all pins reach both routing
+grids (strip centred, x = 0.18). Smaller than asdc_xor2_1 (15): the precharge pairs replace
+the four-PMOS networks, so the PMOS rows no longer end on P1 / P2 beside the inverters.
+
 ## dcvs_and2_1 (11 sites built; kit and2_1 + or2_1 = 10; asdc_and2_1 9, asdd_and2_1 12)
 DCVS-domino AND2, the baseline the paper compares with (`asdlib/networks.py`): per rail the
 ASD-CMOS BDD network (X_T = NOT(A_T B_T), X_F = NOT(A_F + B_F)) on its own clocked NMOS foot
