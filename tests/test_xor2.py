@@ -1,7 +1,8 @@
 """The XOR2 (asdc_xor2_1) layout and the planned-strip pieces it brought: the Metal2 bridge
 that carries A_T under the NMOS row (LVS matches; with the bridge's vias on one gate contact
 removed, A_T splits and LVS must fail), and the shapes of Bridge, the narrow Strap and the
-flat GatePad, each against the default piece it varies."""
+flat GatePad, and the narrow Jumper asdd_xor2_1 brought, each against the default piece it
+varies."""
 import importlib.util
 from types import SimpleNamespace
 
@@ -85,3 +86,16 @@ def test_strap_landing_shape(narrow, size):
 def test_gatepad_metal1_orientation(flat, size):
     nets, _, _, _, _ = _geometry([ps.GatePad("B_F", 2, 1.67, flat=flat)])
     assert _um(nets["B_F"]) == pytest.approx(size, abs=1e-3)
+
+
+@pytest.mark.parametrize("narrow, size", [(False, (2 * ps.JUMPER_M1_HALF, 2 * ps.VIA1_M1[1])),
+                                          (True, (2 * ps.VIA1_M1[1], 2 * ps.VIA1_M1[0]))])
+def test_jumper_landing_shape(narrow, size):
+    """A jumper's lower Via1 landing (on a column with no NMOS contact, so the landing stands
+    alone): 0.40 x 0.21 by default, upright 0.21 x 0.29 when narrow (asdd_xor2_1's two jumpers
+    one break apart)."""
+    nets, m2, via1, _, cols = _geometry([ps.Jumper("X_T", 5, 1.14, 2.74, narrow=narrow)])
+    probe = db.Region(db.Box(T.dbu(cols[5] - 0.01), T.dbu(1.13), T.dbu(cols[5] + 0.01), T.dbu(1.15)))
+    landing = db.Region([p for p in nets["X_T"].merged().each() if not db.Region(p).interacting(probe).is_empty()])
+    assert _um(landing) == pytest.approx(size, abs=1e-3)
+    assert len(list(via1.merged().each())) == 2 and len(list(m2.merged().each())) == 1
