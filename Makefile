@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export TMPDIR := /tmp
 
-CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 asdd_or2_1 dcvs_and2_1
+CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 asdd_or2_1 asdd_xor2_1 dcvs_and2_1
 CORNERS := tt ss
 LIBNAME := whetra_asd
 B       := build

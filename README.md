@@ -71,6 +71,7 @@ sequences over every ordered pair of valid vectors with the dynamic nodes keepin
 `HOLD_WINDOW_NS` (the evaluated value must hold `HOLD_MIN_NS`, the charge-sharing glitch stay
 below 0.1 VDD; `asdlib/char/config.py`), Liberty arcs from the non-pair inputs as
 `combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
+Built: `asdd_and2_1`, `asdd_or2_1`, `asdd_xor2_1` (plans in `docs/layout_plans.md`).
 No keeper: see the cell's datasheet for the hold measured.
 
 DCVS-domino baseline (`style == "dcvs"`, prefix `dcvs_`), only for comparison: per rail the
