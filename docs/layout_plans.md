@@ -176,10 +176,11 @@ the pair B_T, B_F. A dual-rail OR2 is an AND2 with every rail swapped, but the r
 not follow the swap: here the three-NMOS root sits on the pair-A rail (the AND2's on pair B)
 and each series pair runs VDD - p_T - p_F - X, so the AND2's strip with its rails renamed
 puts both pairs the wrong way round. Five NMOS and four PMOS again: one A_F gate (the false
-rail's MNFA) has an NMOS alone. Worked out by enumerating every gate order and orientation
-with the output strips at the ends: no order needs fewer than 3 breaks, and of those this one
+rail's MNFA) has an NMOS alone. Worked out by enumerating gate orders and orientations with
+the inverters at the ends: with this NMOS-alone choice no order needs fewer than 3 breaks
+(the search with the other A_F gate alone was not finished); of the 3-break orders this one
 leaves only N1 (two NMOS contacts) to wire among the internal nodes (P1 one column, P2 and
-N2 one diffusion each) with three spans (X_T, X_F, A_F) where the others need four:
+N2 one diffusion each), with at most three spans (X_T, X_F, A_F) over any point:
 
     N  Y_T |X_T| VSS ! N1  |A_F| VSS |A_T| X_T |B_T| N1 ! VSS |B_F| N2  |A_F| X_F ! VSS |X_F| Y_F
     P  Y_T |X_T| VDD ! X_T |A_F| P1  |A_T| VDD |B_T| P2   P2  |B_F| X_F | - |     ! VDD |X_F| Y_F
