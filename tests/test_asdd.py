@@ -1,4 +1,4 @@
-"""The ASDDL cells (asdd_and2_1, asdd_ao21_1; cases.asdd_damage.ASDD_CELLS): each one's derived network and committed CDL at switch level (every
+"""The ASDDL cells (cases.asdd_damage.ASDD_CELLS): each one's derived network and committed CDL at switch level (every
 ordered pair of valid vectors through null, inputs arriving and leaving in every order, the
 dynamic nodes holding their charge), the extracted layout in ngspice (evaluate, hold at least
 the required time, charge-sharing glitch below the limit, return to null), its Verilog model
@@ -54,6 +54,34 @@ CASES = {
                   ((0, 0, 0, 0, 0, 0), "00"), ((0, 0, 0, 0, 1, 0), "00"),
                   ((0, 1, 0, 0, 1, 0), "10"), ((0, 1, 0, 0, 0, 0), "10"),
                   ((0, 0, 0, 0, 0, 0), "00"), ((1, 1, 0, 0, 0, 0), "xx")]),
+    "asdd_or2_1": dict(
+        pairs=["A", "B"], fights="A",
+        kinds={("A_T", "Y_T"): "combinational", ("A_F", "Y_T"): "combinational",
+               ("B_T", "Y_T"): "combinational_rise", ("A_F", "Y_F"): "combinational_rise",
+               ("B_F", "Y_F"): "combinational"},
+        function="(A_T) | (A_F & B_T)",
+        # A = 1 alone decides Y_T (its pair valid); B = 0 then A = 0 gives Y_F, which holds
+        # while A leaves; B = 1 then A = 0 gives Y_T, which holds while B leaves
+        sequence=[((0, 0, 0, 0), "00"), ((1, 0, 0, 0), "10"), ((1, 0, 0, 1), "10"),
+                  ((0, 0, 0, 1), "00"), ((0, 0, 0, 0), "00"), ((0, 1, 0, 0), "00"),
+                  ((0, 1, 0, 1), "01"), ((0, 0, 0, 1), "01"), ((0, 0, 0, 0), "00"),
+                  ((0, 0, 1, 0), "00"), ((0, 1, 1, 0), "10"), ((0, 1, 0, 0), "10"),
+                  ((0, 0, 0, 0), "00"), ((1, 1, 0, 1), "xx")]),
+    "asdd_xor2_1": dict(
+        pairs=["A", "B"], fights=None,       # unate in no input: the whole root is the reduced one
+        kinds={("A_T", "Y_T"): "combinational", ("A_F", "Y_T"): "combinational",
+               ("B_T", "Y_T"): "combinational_rise", ("B_F", "Y_T"): "combinational_rise",
+               ("A_T", "Y_F"): "combinational_rise", ("A_F", "Y_F"): "combinational_rise",
+               ("B_T", "Y_F"): "combinational", ("B_F", "Y_F"): "combinational"},
+        function="(A_T & B_F) | (A_F & B_T)",
+        # nothing decides Y before both are valid; each rail holds while its non-pair input
+        # leaves and nulls when its own pair input leaves
+        sequence=[((0, 0, 0, 0), "00"), ((1, 0, 0, 0), "00"), ((1, 0, 1, 0), "01"),
+                  ((1, 0, 0, 0), "00"), ((0, 0, 0, 0), "00"), ((0, 0, 0, 1), "00"),
+                  ((1, 0, 0, 1), "10"), ((0, 0, 0, 1), "00"), ((0, 0, 0, 0), "00"),
+                  ((0, 1, 0, 0), "00"), ((0, 1, 1, 0), "10"), ((0, 1, 0, 0), "10"),
+                  ((0, 0, 0, 0), "00"), ((0, 0, 1, 0), "00"), ((1, 0, 1, 0), "01"),
+                  ((0, 0, 1, 0), "01"), ((0, 0, 0, 0), "00"), ((1, 1, 0, 1), "xx")]),
 }
 assert set(CASES) == set(ASDD_CELLS)
 cells = pytest.mark.parametrize("cell", ASDD_CELLS)
@@ -86,7 +114,18 @@ def test_switch_level_sequences(cell):
     assert any(null in e for e in errs), errs      # it never returns to null
 
 
-@cells
+FIGHTING = [c for c in ASDD_CELLS if CASES[c]["fights"]]
+
+
+def test_root_reduction_changes_exactly_the_unate_cells():
+    """The damaged copy below exists for every cell whose root reduction changes a network,
+    and only for those (XOR2's whole root is already the reduced one)."""
+    changed = [c for c in ASDD_CELLS
+               if sorted(map(str, reduced_root_network(c))) != sorted(map(str, cell_devices(c)))]
+    assert changed == FIGHTING
+
+
+@pytest.mark.parametrize("cell", FIGHTING)
 def test_switch_level_catches_a_network_fighting_the_precharge(cell):
     errs = switchlevel.check(SimpleNamespace(devices=reduced_root_network(cell)), CELLS[cell])
     assert any(f"{CASES[cell]['fights']}=null" in e.split("(")[1] for e in errs), errs

@@ -74,6 +74,7 @@ sequences over every ordered pair of valid vectors with the dynamic nodes keepin
 `HOLD_WINDOW_NS` (the evaluated value must hold `HOLD_MIN_NS`, the charge-sharing glitch stay
 below 0.1 VDD; `asdlib/char/config.py`), Liberty arcs from the non-pair inputs as
 `combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
+Built: `asdd_and2_1`, `asdd_or2_1`, `asdd_xor2_1` (plans in `docs/layout_plans.md`).
 No keeper: see the cell's datasheet for the hold measured.
 The ASDDL R cell `asdd_rcell_1` is that one-input cell (the pair on A's rails) with the R
 cell's output NOR2: its dynamic sequences also run with a one-step RESET pulse before every
