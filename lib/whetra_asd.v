@@ -417,6 +417,200 @@ endmodule
 `endcelldefine
 
 `celldefine
+module asdd_ao21_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  input C_T;
+  input C_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F or C_T or C_F) begin
+    case ({A_T, A_F, B_T, B_F, C_T, C_F})
+      6'b010101: y = {y[1], 1'b1};   // A=0 B=0 C=0
+      6'b010110: y = {1'b1, y[0]};   // A=0 B=0 C=1
+      6'b010100: y = {y[1], 1'b0};   // A=0 B=0 C=N
+      6'b011001: y = {y[1], 1'b1};   // A=0 B=1 C=0
+      6'b011010: y = {1'b1, y[0]};   // A=0 B=1 C=1
+      6'b011000: y = {y[1], 1'b0};   // A=0 B=1 C=N
+      6'b010001: y = {y[1], 1'b1};   // A=0 B=N C=0
+      6'b010010: y = {1'b1, y[0]};   // A=0 B=N C=1
+      6'b010000: y = {y[1], 1'b0};   // A=0 B=N C=N
+      6'b100101: y = {y[1], 1'b1};   // A=1 B=0 C=0
+      6'b100110: y = {1'b1, y[0]};   // A=1 B=0 C=1
+      6'b100100: y = {y[1], 1'b0};   // A=1 B=0 C=N
+      6'b101001: y = {1'b1, y[0]};   // A=1 B=1 C=0
+      6'b101010: y = {1'b1, y[0]};   // A=1 B=1 C=1
+      6'b101000: y = {1'b1, 1'b0};   // A=1 B=1 C=N
+      6'b100001: y = {y[1], y[0]};   // A=1 B=N C=0
+      6'b100010: y = {1'b1, y[0]};   // A=1 B=N C=1
+      6'b100000: y = {y[1], 1'b0};   // A=1 B=N C=N
+      6'b000101: y = {1'b0, 1'b1};   // A=N B=0 C=0
+      6'b000110: y = {1'b0, y[0]};   // A=N B=0 C=1
+      6'b000100: y = {1'b0, 1'b0};   // A=N B=0 C=N
+      6'b001001: y = {1'b0, y[0]};   // A=N B=1 C=0
+      6'b001010: y = {1'b0, y[0]};   // A=N B=1 C=1
+      6'b001000: y = {1'b0, 1'b0};   // A=N B=1 C=N
+      6'b000001: y = {1'b0, y[0]};   // A=N B=N C=0
+      6'b000010: y = {1'b0, y[0]};   // A=N B=N C=1
+      6'b000000: y = {1'b0, 1'b0};   // A=N B=N C=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1398, 0.4855);
+    (A_F => Y_T) = (0.1442, 0.4778);
+    (B_T => Y_T) = (0.1345, 0.1345);
+    (C_T => Y_T) = (0.1430, 0.1430);
+    (A_F => Y_F) = (0.1247, 0.1247);
+    (B_F => Y_F) = (0.1240, 0.1240);
+    (C_F => Y_F) = (0.1293, 0.3727);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module asdd_or2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F) begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: y = {y[1], 1'b1};   // A=0 B=0
+      4'b0110: y = {1'b1, y[0]};   // A=0 B=1
+      4'b0100: y = {y[1], 1'b0};   // A=0 B=N
+      4'b1001: y = {1'b1, y[0]};   // A=1 B=0
+      4'b1010: y = {1'b1, y[0]};   // A=1 B=1
+      4'b1000: y = {1'b1, 1'b0};   // A=1 B=N
+      4'b0001: y = {1'b0, y[0]};   // A=N B=0
+      4'b0010: y = {1'b0, y[0]};   // A=N B=1
+      4'b0000: y = {1'b0, 1'b0};   // A=N B=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1132, 0.3478);
+    (A_F => Y_T) = (0.1240, 0.3429);
+    (B_T => Y_T) = (0.1205, 0.1205);
+    (A_F => Y_F) = (0.1139, 0.1139);
+    (B_F => Y_F) = (0.1170, 0.3087);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module asdd_rcell_1 (A_T, A_F, RESET, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input RESET;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or RESET) begin
+    case ({A_T, A_F, RESET})
+      3'b010: y = {y[1], 1'b1};   // A=0 RESET=0
+      3'b100: y = {1'b1, y[0]};   // A=1 RESET=0
+      3'b000: y = {1'b0, 1'b0};   // A=N RESET=0
+      3'b011: y = {1'b0, 1'b0};   // A=0 RESET=1
+      3'b101: y = {1'b0, 1'b0};   // A=1 RESET=1
+      3'b001: y = {1'b0, 1'b0};   // A=N RESET=1
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1524, 0.2710);
+    (RESET => Y_T) = (0.1467, 0.1197);
+    (A_F => Y_F) = (0.1506, 0.2673);
+    (RESET => Y_F) = (0.1461, 0.1194);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module asdd_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input RESET;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = 2'bxx;
+  always @(A_T or A_F or RESET) begin
+    if (RESET === 1'b1) y = 2'b00;                      // RESET: null
+    else if (RESET !== 1'b0) y = 2'bxx;
+    else case ({A_T, A_F})
+      2'b10: y = 2'b10;                                  // set to 1
+      2'b01: y = 2'b01;                                  // set to 0
+      2'b00: y = y;                                      // null input: hold
+      default: y = 2'bxx;                                // {1,1} or unknown
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1314, 0.1314);
+    (RESET => Y_T) = (0.1524, 0.1524);
+    (A_F => Y_F) = (0.1314, 0.1314);
+    (RESET => Y_F) = (0.1526, 0.1526);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module asdd_xor2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F) begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: y = {y[1], 1'b1};   // A=0 B=0
+      4'b0110: y = {1'b1, y[0]};   // A=0 B=1
+      4'b0100: y = {y[1], 1'b0};   // A=0 B=N
+      4'b1001: y = {1'b1, y[0]};   // A=1 B=0
+      4'b1010: y = {y[1], 1'b1};   // A=1 B=1
+      4'b1000: y = {y[1], 1'b0};   // A=1 B=N
+      4'b0001: y = {1'b0, y[0]};   // A=N B=0
+      4'b0010: y = {1'b0, y[0]};   // A=N B=1
+      4'b0000: y = {1'b0, 1'b0};   // A=N B=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1301, 0.3658);
+    (A_F => Y_T) = (0.1270, 0.3549);
+    (B_T => Y_T) = (0.1253, 0.1253);
+    (B_F => Y_T) = (0.1290, 0.1290);
+    (A_T => Y_F) = (0.1285, 0.1285);
+    (A_F => Y_F) = (0.1247, 0.1247);
+    (B_T => Y_F) = (0.1297, 0.3638);
+    (B_F => Y_F) = (0.1264, 0.3527);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module dcvs_and2_1 (A_T, A_F, B_T, B_F, CLK, Y_T, Y_F);
   input A_T;
   input A_F;
@@ -459,6 +653,57 @@ module dcvs_and2_1 (A_T, A_F, B_T, B_F, CLK, Y_T, Y_F);
     (A_F => Y_F) = (0.1207, 0.1207);
     (B_F => Y_F) = (0.1213, 0.1213);
     (CLK => Y_F) = (0.1274, 0.2501);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module dcvs_xor2_1 (A_T, A_F, B_T, B_F, CLK, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  input CLK;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F or CLK) begin
+    case ({A_T, A_F, B_T, B_F, CLK})
+      5'b01011: y = {y[1], 1'b1};   // A=0 B=0 CLK=1
+      5'b01101: y = {1'b1, y[0]};   // A=0 B=1 CLK=1
+      5'b01001: y = {y[1], y[0]};   // A=0 B=N CLK=1
+      5'b10011: y = {1'b1, y[0]};   // A=1 B=0 CLK=1
+      5'b10101: y = {y[1], 1'b1};   // A=1 B=1 CLK=1
+      5'b10001: y = {y[1], y[0]};   // A=1 B=N CLK=1
+      5'b00011: y = {y[1], y[0]};   // A=N B=0 CLK=1
+      5'b00101: y = {y[1], y[0]};   // A=N B=1 CLK=1
+      5'b00001: y = {y[1], y[0]};   // A=N B=N CLK=1
+      5'b01010: y = {1'b0, 1'b0};   // A=0 B=0 CLK=0
+      5'b01100: y = {1'b0, 1'b0};   // A=0 B=1 CLK=0
+      5'b01000: y = {1'b0, 1'b0};   // A=0 B=N CLK=0
+      5'b10010: y = {1'b0, 1'b0};   // A=1 B=0 CLK=0
+      5'b10100: y = {1'b0, 1'b0};   // A=1 B=1 CLK=0
+      5'b10000: y = {1'b0, 1'b0};   // A=1 B=N CLK=0
+      5'b00010: y = {1'b0, 1'b0};   // A=N B=0 CLK=0
+      5'b00100: y = {1'b0, 1'b0};   // A=N B=1 CLK=0
+      5'b00000: y = {1'b0, 1'b0};   // A=N B=N CLK=0
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1445, 0.1445);
+    (A_F => Y_T) = (0.1453, 0.1453);
+    (B_T => Y_T) = (0.1360, 0.1360);
+    (B_F => Y_T) = (0.1354, 0.1354);
+    (CLK => Y_T) = (0.1535, 0.2636);
+    (A_T => Y_F) = (0.1439, 0.1439);
+    (A_F => Y_F) = (0.1447, 0.1447);
+    (B_T => Y_F) = (0.1347, 0.1347);
+    (B_F => Y_F) = (0.1353, 0.1353);
+    (CLK => Y_F) = (0.1529, 0.2624);
   endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ Energy per cycle (`asdlib.char.bench`, the sizing sweep's bench): one evaluate +
 | AND2 | DCVS-domino | dcvs_and2_1 | 11 | 0.1373 / 0.2399 | 0.1938 / 0.3626 | functional | 63.8 | 454.8 | 2.57 (6.26) | 29.74 | 23.92 |
 | AND2 | kit pair | sg13g2_and2_1 + sg13g2_or2_1 | 10 | 0.1307 / 0.1493 | 0.1916 / 0.2188 | kit Liberty | 252.5 | 1158.1 | 2.54 | 27.23 | 22.12 |
 | XOR2 | ASD-CMOS | asdc_xor2_1 | 15 | 0.1382 / 0.2150 | 0.1936 / 0.3339 | functional | 170.9 | 994.7 | 6.57 | 28.11 | 22.91 |
-| XOR2 | ASDDL | asdd_xor2_1 | not built | - | - | - | - | - | - | - | - |
-| XOR2 | DCVS-domino | dcvs_xor2_1 | not built | - | - | - | - | - | - | - | - |
+| XOR2 | ASDDL | asdd_xor2_1 | 13 | 0.1370 / 0.3205 | 0.1920 / 0.5102 | functional | 183.9 | 743.2 | 6.03 | 28.11 | 22.90 |
+| XOR2 | DCVS-domino | dcvs_xor2_1 | 15 | 0.1466 / 0.2534 | 0.2091 / 0.3849 | functional | 67.1 | 477.0 | 6.23 (8.02) | 32.37 | 25.91 |
 | XOR2 | kit pair | sg13g2_xor2_1 + sg13g2_xnor2_1 | 16 | 0.1633 / 0.1467 | 0.2384 / 0.2125 | kit Liberty | 379.6 | 1718.9 | 5.75 | 32.58 | 26.31 |
 
 Input capacitance at tt.
@@ -27,7 +27,7 @@ Ratios to the domino cell of the same function (sites; worst rise and fall; ener
 |---|---|---|---|---|---|---|---|---|
 | AND2 | ASD-CMOS | 82% | 91% | 124% | 89% | 127% | 88% | 67% |
 | AND2 | ASDDL | 109% | 96% | 128% | 95% | 135% | 89% | 68% |
-| XOR2 | ASD-CMOS | not built: dcvs_xor2_1 | - | - | - | - | - | - |
-| XOR2 | ASDDL | not built: asdd_xor2_1, dcvs_xor2_1 | - | - | - | - | - | - |
+| XOR2 | ASD-CMOS | 100% | 94% | 85% | 93% | 87% | 87% | 64% |
+| XOR2 | ASDDL | 87% | 93% | 126% | 92% | 133% | 87% | 64% |
 
-The paper (`../shared/seeds/000_9e0825e154f4d1fe.txt`) reports, for a signed 16-bit multiplier in 0.18 um, ASDDL at 92% and ASD-CMOS at 97% of DCVS-domino's area, 96% / 94% of its delay and 80% / 98% of its power; those are whole-block numbers (wiring, and the domino's clock tree, included), ours are single cells. Measured here: ASD-CMOS AND2: area 82% (below the paper's 97%), evaluation delay 91% at tt, 89% at ss (below the paper's 94% at tt), energy per cycle 88% at tt, 67% with the domino's CLK load counted (paper's power 98%); ASDDL AND2: area 109% (above the paper's 92%), evaluation delay 96% at tt, 95% at ss (at the paper's 96% at tt), energy per cycle 89% at tt, 68% with the domino's CLK load counted (paper's power 80%). The CLK load is C_CLK x VDD^2 per cycle from the domino's Liberty CLK capacitance (the clock driver's energy, which the bench's ideal sources do not count). Functions whose ASDDL or domino cell is not built yet have no ratio.
+The paper (`../shared/seeds/000_9e0825e154f4d1fe.txt`) reports, for a signed 16-bit multiplier in 0.18 um, ASDDL at 92% and ASD-CMOS at 97% of DCVS-domino's area, 96% / 94% of its delay and 80% / 98% of its power; those are whole-block numbers (wiring, and the domino's clock tree, included), ours are single cells. Measured here: ASD-CMOS AND2: area 82% (below the paper's 97%), evaluation delay 91% at tt, 89% at ss (below the paper's 94% at tt), energy per cycle 88% at tt, 67% with the domino's CLK load counted (paper's power 98%); ASD-CMOS XOR2: area 100% (above the paper's 97%), evaluation delay 94% at tt, 93% at ss (at the paper's 94% at tt), energy per cycle 87% at tt, 64% with the domino's CLK load counted (paper's power 98%); ASDDL AND2: area 109% (above the paper's 92%), evaluation delay 96% at tt, 95% at ss (at the paper's 96% at tt), energy per cycle 89% at tt, 68% with the domino's CLK load counted (paper's power 80%); ASDDL XOR2: area 87% (below the paper's 92%), evaluation delay 93% at tt, 92% at ss (below the paper's 96% at tt), energy per cycle 87% at tt, 64% with the domino's CLK load counted (paper's power 80%). The CLK load is C_CLK x VDD^2 per cycle from the domino's Liberty CLK capacitance (the clock driver's energy, which the bench's ideal sources do not count). Functions whose ASDDL or domino cell is not built yet have no ratio.
