@@ -18,3 +18,14 @@ def make_target(target: Path) -> Path:
     if p.returncode != 0 or not Path(target).exists():
         pytest.fail(f"`make {rel}` did not produce it:\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
     return Path(target)
+
+
+def signed_off(cell: str) -> dict:
+    """{corner: result} of the cell's functional sign-off at CI's corners, as `make char` ran
+    it on the extracted layout (build/ok/func/<cell>.ok, results in build/char/func/<cell>.json):
+    the tests read it instead of simulating the same netlist again, and simulate only their
+    damaged copies."""
+    import json
+    from asdlib import BUILD
+    make_target(BUILD / "ok" / "func" / f"{cell}.ok")
+    return json.loads((BUILD / "char" / "func" / f"{cell}.json").read_text())
