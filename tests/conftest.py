@@ -27,5 +27,6 @@ def signed_off(cell: str) -> dict:
     damaged copies."""
     import json
     from asdlib import BUILD
+    from asdlib.char.functional import RESULTS_DIR
     make_target(BUILD / "ok" / "func" / f"{cell}.ok")
-    return json.loads((BUILD / "char" / "func" / f"{cell}.json").read_text())
+    return json.loads((RESULTS_DIR / f"{cell}.json").read_text())

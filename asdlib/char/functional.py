@@ -358,6 +358,10 @@ def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                 if holds else None)
 
 
+# where `make char` keeps each cell's sign-off result (<cell>.json; the CLI's default --json)
+RESULTS_DIR = BUILD / "char" / "func"
+
+
 def check(cell: str, netlist: Path | None = None, corners=CI_CORNERS, root=RUNS) -> dict[str, dict]:
     """All corners in parallel processes: {corner: result}."""
     netlist = Path(netlist) if netlist else default_netlist(cell)
@@ -404,7 +408,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     res = check(a.cell, a.netlist, tuple(a.corner) if a.corner else CI_CORNERS)
     print(report(a.cell, res))
-    out = Path(a.json) if a.json else BUILD / "char" / "func" / f"{a.cell}.json"
+    out = Path(a.json) if a.json else RESULTS_DIR / f"{a.cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     keys = ("worst_rise", "worst_fall", "reset_to_null", "ok", "errors")
     if CELLS[a.cell].style == "asdd":

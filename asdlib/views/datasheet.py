@@ -15,12 +15,13 @@ from asdlib.kit import stdcell_ref
 from asdlib.cells import CELLS
 from asdlib.corners import CI_CORNERS, CORNERS
 from asdlib.char import config as K
+from asdlib.char import functional
 from asdlib.char import libread
 from asdlib.char.area import cell_area
 from asdlib.networks import pair_input
 
 KIT_LIB_DIR = stdcell_ref() / "lib"
-FUNC_DIR = BUILD / "char" / "func"
+FUNC_DIR = functional.RESULTS_DIR
 OUT_DIR = ROOT / "docs" / "datasheets"
 SLEW, LOAD = K.SLEWS_NS[K.MID], K.LOADS_PF[K.MID]      # the comparison point
 
