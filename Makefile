@@ -8,7 +8,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 dcvs_and2_1 dcvs_xor2_1 asdd_rcell_1 asdd_rreg_1 asdd_ao21_1 asdd_or2_1 asdd_xor2_1
+CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_fasum_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 dcvs_and2_1 dcvs_xor2_1 asdd_rcell_1 asdd_rreg_1 asdd_ao21_1 asdd_or2_1 asdd_xor2_1
 CORNERS := tt ss
 LIBNAME := whetra_asd
 B       := build
@@ -53,6 +53,8 @@ $(B)/gds/%.gds: cells/$$*/layout.py $(LAYOUTPY) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	@mkdir -p $(B)/tmp/$*
 	KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$(CURDIR)/$(B)/tmp/$* klayout -zz -r asdlib/layout/run.py -rd cell=$* -rd out=$@ < /dev/null
+# a cell laying another cell's plan as a stage (planned_strip.stage) depends on that plan too
+$(B)/gds/asdc_fasum_1.gds: cells/asdc_xor2_1/layout.py
 $(B)/ok/cdl/%.ok: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$*.cdl asdlib/netlist.py asdlib/schematic.py asdlib/networks.py $(wildcard sizing/*.csv) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m asdlib.schematic check $*
@@ -64,6 +66,7 @@ drc: $(DRCOK) $(B)/ok/drc/abut.ok
 $(B)/ok/drc/%.ok: $(B)/gds/%.gds $(SIGNOFF) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m asdlib.signoff.drc $< --top $*
+	$(PY) -m asdlib.signoff.rails $< --top $*
 	touch $@
 $(B)/ok/drc/abut.ok: $(GDS) $(SIGNOFF) | $(VENV)/.stamp
 	@mkdir -p $(@D)
@@ -203,16 +206,12 @@ MULT_WIDTHS := 4 8
 # docs/unmet.md and its report says so (demo/mult4/report.py refuses an absent run not listed)
 MULT_SPICE_WIDTHS := 4
 .PHONY: $(MULT_WIDTHS:%=mult%) $(MULT_WIDTHS:%=mult%block)
-# the full adder's sum: two asdc_xor2_1 (xor2), because asdc_fasum_1 is not signed off (it is
-# listed in asdlib/unmet_cells.py); the generator states it and refuses a choice that
-# contradicts that list (fasum while it is listed, xor2 once it is signed off)
-MULT_SUM := xor2
 KITLIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 define MULT_RULES
 mult$(1): mult$(1)block docs/reports/mult$(1).md $(B)/mult$(1)_asdc/routed_icarus.json
 mult$(1)block: $(B)/ok/mult$(1)_asdc_drc.ok $(B)/ok/mult$(1)_asdc_lvs.ok
 $(B)/mult$(1)_asdc/mult$(1)_asdc.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
-	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1) --sum $(MULT_SUM)
+	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1)
 mult$(1)_kit_RES := $(B)/mult$(1)_kit/results/ihp-sg13g2/mult$(1)_kit/base
 $(B)/mult$(1)_kit/mult$(1)_kit.v: demo/mult4/gen_kit_rtl.py | $(VENV)/.stamp
 	$(PY) demo/mult4/gen_kit_rtl.py $$@ --width $(1)
@@ -226,7 +225,7 @@ $(B)/mult$(1)_asdc/sta_%.json: $$(mult$(1)_asdc_RES)/6_final.gds asdlib/signoff/
 $(B)/mult$(1)_kit/sta_%.json: $$(mult$(1)_kit_RES)/6_final.odb asdlib/signoff/block_sta.py $(SPECFILES) | $(VENV)/.stamp
 	$(PY) -m asdlib.signoff.block_sta $$< $$(mult$(1)_kit_RES)/6_final.spef --corner $$* --kind single --json $$@
 $(B)/mult$(1)_asdc/mult$(1)_asdc_split.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
-	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1) --split --sum $(MULT_SUM)
+	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1) --split
 $(B)/mult$(1)_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult$(1)_asdc/mult$(1)_asdc.v $(B)/mult$(1)_asdc/mult$(1)_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py | $(VENV)/.stamp
 	$(PY) demo/mult4/cycle.py $$(wordlist 1,3,$$^) --out $$@ --width $(1)
 # the sign-off protocol bench on the routed netlist (with the kit's fill cells' models), with the

@@ -25,8 +25,10 @@ class CellSpec:
                                     # value while the input returns to null (RREG)
     convert: str = ""               # a rail converter: "s2d" (its input on one single-rail
                                     # pin), "d2s" (its outputs on single-rail pins)
-    bdd_graph: bool = False         # each rail's networks as the BDD's graph, its nodes shared
-                                    # (asdlib.networks.graph_devices), not a series-parallel tree
+    stages: tuple = field(default=())   # ASD stages in series inside the cell, each
+                                    # (catalogue cell whose networks it takes, its inputs, its
+                                    # output); an inner stage's output (e.g. W) is a dual-rail
+                                    # node pair W_T / W_F inside the cell
 
     @property
     def single(self) -> tuple[str, ...]:
@@ -115,10 +117,11 @@ CELLS = {
         # what synthesis maps a sum and its complement to (yosys + abc on the kit's typ
         # Liberty, each alone as for the carry): sum = xnor2, xnor2; !sum = xor2, xnor2
         ("sg13g2_xnor2_1", "sg13g2_xnor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1"),
-        "ASD-CMOS dual-rail full-adder sum, Y = A ^ B ^ C (each rail's networks are the BDD's "
-        "graph: the two C-level nodes each reached by two of the four B edges, 8 NMOS and 8 "
-        "PMOS per rail)",
-        bdd_graph=True),
+        "ASD-CMOS dual-rail full-adder sum, Y = A ^ B ^ C: two XOR2 stages in one cell "
+        "(W = A ^ B inside, then Y = W ^ C), each asdc_xor2_1's networks and output inverters",
+        # the single-stage BDD graph (8 + 8 devices per rail) did not close in the one-row
+        # template (docs/layout_plans.md); the two stages do
+        stages=(("asdc_xor2_1", ("A", "B"), "W"), ("asdc_xor2_1", ("W", "C"), "Y"))),
     "asdc_s2d_1": CellSpec(
         "asdc_s2d_1", "asdc", ("A",), ("Y",), lambda a: (a,),
         # Y_T = A & !RESET: nor2b (Y = !A & B_N); Y_F = !(A | RESET): nor2

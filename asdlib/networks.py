@@ -27,21 +27,12 @@ BDD-derived NMOS network as ASD-CMOS, standing on a clocked NMOS foot (gate CLK,
 to VSS), and one clocked precharge PMOS (gate CLK, VDD to X) instead of the dual network:
 CLK low precharges X (outputs null), CLK high evaluates.
 
-BDD-graph cells (CellSpec.bdd_graph, the full-adder sum): the tree above copies every shared
-BDD node (XOR3: the B-level nodes "C must be 1" / "C must be 0" are reached from both A-level
-nodes, so the tree has 10 NMOS per rail). Instead each rail's NMOS network is the BDD's graph
-itself (bdd_graph): one node per distinct subfunction, the root at VSS, the 1 terminal at X,
-a 1-edge an NMOS on the variable's true rail, a 0-edge one on its false rail, edges into 0
-dropped: XOR3 takes 8 NMOS per rail. The graph is not series-parallel (with the supply edge
-it is K3,3), so the PMOS network is not its dual but the BDD graph of the complement !f from
-VDD, a 1-edge a PMOS on the false rail (it conducts when the variable is 1), a 0-edge one on
-the true rail: 8 PMOS. Under the dual-rail encoding the two never fight: the NMOS graph
-conducts only along a path whose every tested input is valid (a null input turns both its
-NMOS off), so f is then 1 whatever the null inputs are; the PMOS graph conducts where some
-completion of the null inputs (both their PMOS on) gives f = 0. Where neither holds (f
-decided 1 by the valid inputs, yet every path tests a null one) X would float: no XOR3
-state does that (with any input null XOR3 is undecided), and asdlib.switchlevel checks
-every state. No unate / terminal reductions are applied in the graph.
+Cells of stages in series (CellSpec.stages, the full-adder sum): each stage is the named
+catalogue cell's networks and output inverters with its inputs renamed (asdc_xor2_1 on A, B
+making W; again on W, C making Y). The last stage's devices and nodes keep the plain names
+(MNTA..., X_T, N1...); an inner stage's carry its output rail as their rail tag (MNWTA for
+W_T's A_T pull-down, X_WT its logic node, MNIWT its inverter), so every name is unique and
+says which stage it belongs to. Node numbers (N1, P1 ...) run on through the stages.
 
 Reduction (valid for valid inputs, never wrong under partial null): when one edge of a node
 reaches the 1 terminal directly, the other edge's transistor is redundant, e.g.
@@ -120,78 +111,6 @@ def bdd_network(f, names: tuple[str, ...], whole_root: bool = False):
         return par(ser(lit(f"{v}_T"), hi), ser(lit(f"{v}_F"), lo))
 
     return node(())
-
-
-def bdd_graph(f, names: tuple[str, ...], one_rail: str = "T", zero_rail: str = "F"):
-    """Edges (lower node, gate literal, upper node) of the reduced ordered BDD of f with its
-    nodes shared, from the root "S" (the supply side) to the 1 terminal "X", in breadth-first
-    order (a node's 1-edge first); other nodes are ("node", level, subfunction table). A
-    1-edge is gated by the variable's `one_rail`, a 0-edge by its `zero_rail` (PMOS of the
-    complement: one_rail "F", zero_rail "T"); edges into the 0 terminal are dropped."""
-    n = len(names)
-    kids = {}
-
-    @lru_cache(maxsize=None)
-    def key(fixed: tuple[int, ...]):
-        i = len(fixed)
-        vals = tuple(f(*(fixed + rest)) for rest in product((0, 1), repeat=n - i))
-        if set(vals) == {1}:
-            return ONE
-        if set(vals) == {0}:
-            return ZERO
-        lo, hi = key(fixed + (0,)), key(fixed + (1,))
-        if lo == hi:                    # the variable does not matter here
-            return lo
-        k = ("node", i, vals)
-        kids[k] = (names[i], lo, hi)
-        return k
-
-    root = key(())
-    if root in (ONE, ZERO):
-        raise ValueError(f"rail network is constant: {root}")
-    label = lambda k: "S" if k == root else "X" if k == ONE else k
-    edges, todo, seen = [], [root], {root}
-    while todo:
-        k = todo.pop(0)
-        v, lo, hi = kids[k]
-        for child, rail in ((hi, one_rail), (lo, zero_rail)):
-            if child == ZERO:
-                continue
-            edges.append((label(k), f"{v}_{rail}", label(child)))
-            if child != ONE and child not in seen:
-                seen.add(child)
-                todo.append(child)
-    return edges
-
-
-def graph_devices(edges, typ, rail, supply, top, names, counter):
-    """Devices of a BDD graph (bdd_graph's edges) between `supply` (its root) and `top` (its
-    1 terminal); its inner nodes N1, N2 ... (nmos) / P1, P2 ... (pmos) numbered per cell, and
-    device names as _devices gives them."""
-    node, out = {"S": supply, "X": top}, []
-    for lo, g, hi in edges:
-        for k in (lo, hi):
-            if k not in node:
-                counter[typ] += 1
-                node[k] = f"{'N' if typ == 'nmos' else 'P'}{counter[typ]}"
-        base = f"M{'N' if typ == 'nmos' else 'P'}{rail}{g.split('_')[0]}"
-        j = names.get(base, 0) + 1
-        names[base] = j
-        out.append(Device(base if j == 1 else f"{base}{j}", typ, g, node[hi], node[lo]))
-    return out
-
-
-def rail_functions(spec: CellSpec):
-    """{output rail pin: (f over the BDD order, the order)}: the condition under which each
-    rail of a single-output ASD-CMOS cell is high."""
-    out = {}
-    for k, o in enumerate(spec.outputs):
-        for rail, want in (("T", 1), ("F", 0)):
-            f = (lambda *b, k=k, want=want: int(spec.func(*b)[k] == want))
-            order = tuple(spec.bdd_order or spec.inputs)
-            out[f"{o}_{rail}"] = ((lambda *b, f=f, order=order: f(*(b[order.index(x)] for x in spec.inputs))),
-                                  order)
-    return out
 
 
 def dual(e):
@@ -305,17 +224,8 @@ def cell_devices(cell: str) -> list[Device]:
     if spec.reset == "hold" and len(spec.inputs) != 1:
         raise ValueError(f"{cell}: an RREG holds one dual-rail input")
     devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
-    if spec.bdd_graph:
-        if spec.style != "asdc" or spec.reset or spec.drive != 1:
-            raise ValueError(f"{cell}: BDD-graph networks are derived for plain ASD-CMOS cells only")
-        for pin, (g, order) in rail_functions(spec).items():
-            rail, x = pin.split("_")[1], f"X_{pin.split('_')[1]}"
-            devs += graph_devices(bdd_graph(g, order), "nmos", rail, "VSS", x, names, counter)
-            devs += graph_devices(bdd_graph(lambda *b, g=g: 1 - g(*b), order, "F", "T"),
-                                  "pmos", rail, "VDD", x, names, counter)
-            devs += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"),
-                     Device(f"MPI{rail}", "pmos", x, pin, "VDD")]
-        return devs
+    if spec.stages:
+        return stage_devices(spec)
     for pin, (n, p) in rail_networks(spec).items():
         rail = pin.split("_")[1]
         x = f"X_{rail}"
@@ -358,6 +268,39 @@ def cell_devices(cell: str) -> list[Device]:
             sfx = "" if k == 1 else str(k)
             devs += [Device(f"MNI{rail}{sfx}", "nmos", x, pin, "VSS"),
                      Device(f"MPI{rail}{sfx}", "pmos", x, pin, "VDD")]
+    return devs
+
+
+def stage_devices(spec: CellSpec) -> list[Device]:
+    """Every transistor of a cell of ASD-CMOS stages in series (CellSpec.stages): per stage the
+    named cell's networks on its renamed inputs, each rail's output inverter driving the
+    stage's output rail (an inner stage's: a node pair inside the cell)."""
+    if spec.style != "asdc" or spec.reset or spec.drive != 1 or len(spec.outputs) != 1:
+        raise ValueError(f"{spec.name}: stages in series are derived for plain ASD-CMOS cells only")
+    if spec.stages[-1][2] != spec.outputs[0]:
+        raise ValueError(f"{spec.name}: the last stage must make the cell's output {spec.outputs[0]}")
+    devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
+    made = set(spec.inputs)
+    for k, (fn, ins, out) in enumerate(spec.stages):
+        sub = CELLS[fn]
+        if sub.style != "asdc" or sub.stages or sub.reset or len(ins) != len(sub.inputs):
+            raise ValueError(f"{spec.name}: stage {k + 1} ({fn}) is not a plain ASD-CMOS cell of "
+                             f"{len(ins)} inputs")
+        if not set(ins) <= made:
+            raise ValueError(f"{spec.name}: stage {k + 1} reads {sorted(set(ins) - made)}, "
+                             "made by no input or earlier stage")
+        made.add(out)
+        ren = dict(zip(sub.inputs, ins))
+        st = CellSpec(f"{spec.name}.{k + 1}", "asdc", tuple(ins), (out,), sub.func, (),
+                      bdd_order=tuple(ren[x] for x in sub.bdd_order))
+        last = k == len(spec.stages) - 1
+        for pin, (n, p) in rail_networks(st).items():
+            tag = pin.split("_")[1] if last else pin.replace("_", "")
+            x = f"X_{tag}"
+            devs += _devices(n, "nmos", tag, "VSS", x, names, counter)
+            devs += _devices(p, "pmos", tag, "VDD", x, names, counter)
+            devs += [Device(f"MNI{tag}", "nmos", x, pin, "VSS"),
+                     Device(f"MPI{tag}", "pmos", x, pin, "VDD")]
     return devs
 
 

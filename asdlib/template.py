@@ -85,6 +85,7 @@ M1_W = 0.16               # M1.a
 M1_SPACE = 0.18           # M1.b
 M1_SPACE_WIDE = 0.22      # M1.e: beside a line wider than 0.30 over a run longer than 1.0
 M1_CONT_ENDCAP = 0.05     # M1.c1
+M2_SPACE = 0.21           # M2.b
 ACTIV_JOG_GATE_SPACE = 0.15   # Activ width step this far from a gate, as the kit's cells do
 
 # derived: contacted gate pitch (gate, contact-to-gate, contact, contact-to-gate)
@@ -92,6 +93,13 @@ CONTACTED_PITCH = GATE_L_MIN + 2 * CONT_GATE_SPACE + CONT     # 0.51
 SD_EXT = CONT_ACTIV_ENC + CONT + CONT_GATE_SPACE              # Activ beyond a gate at a cell end
 CONT_COL_ACTIV_MIN = CONT + 2 * CONT_ACTIV_ENC                 # 0.30: Activ of a contacted column,
                                                               # so the least W of a device beside one
+
+# --- the flow's power grid over the rails -----------------------------------------------
+# ORFS ihp-sg13g2 pdn.tcl joins the Metal1 rails to TopMetal1 stripes (add_pdn_connect): a via
+# stack on a rail, at any x, whose Via1 has a Metal2 landing 0.29 tall centred on the rail
+GRID_VIA_M2_HALF = 0.145
+# so a cell's own Metal2 stays within this band (M2.b from the landing on either rail)
+M2_BAND = (GRID_VIA_M2_HALF + M2_SPACE, ROW_H - GRID_VIA_M2_HALF - M2_SPACE)   # 0.355 .. 3.425
 
 # --- cell edge ----------------------------------------------------------------------------
 EDGE_ACTIV_MIN = ACTIV_SPACE / 2   # device Activ from the cell edge, so any two cells abut

@@ -3,7 +3,7 @@
 our Liberty (build/lib) and the functional sign-off results (build/char/func), the logic styles'
 ratios to DCVS-domino (asdlib.views.styles_report), pin access from the LEF (build/lib), the
 multipliers' STA figures from docs/reports/mult<N>.json (demo/mult4/report.py), the Makefile's
-CELLS and MULT_SUM, and the CI run time .ci/run measures.
+CELLS, and the CI run time .ci/run measures.
 
     python -m asdlib.unmet print                      # the committed list (reads only the file)
     python -m asdlib.unmet check [--ci-seconds N]     # every target check against the list
@@ -304,10 +304,6 @@ def check_cells(ctx) -> list[Item]:
                                       "not in the Makefile's CELLS") if x)
         out.append(Item(c, SIGNED_OFF_FIGURE, "signed off", value, False,
                         "asdlib.unmet.not_signed_off"))
-    s = ctx["make"]["MULT_SUM"]
-    out.append(Item("mult<N> full adders", "sum cell", "one asdc_fasum_1 per sum",
-                    "two asdc_xor2_1 per sum (MULT_SUM = xor2)" if s == "xor2" else f"MULT_SUM = {s}",
-                    s == "fasum", "the Makefile's MULT_SUM"))
     return out
 
 
@@ -325,7 +321,7 @@ CHECKS = {"width": check_width, "delay": check_delay, "multipliers": check_mult,
 
 def measure(cells=None, ci_seconds: int | None = None, checks=None, **ctx) -> list[Item]:
     """Every target check's items (cells: the Makefile's CELLS unless given)."""
-    make = makefile_vars("CELLS", "MULT_WIDTHS", "MULT_SPICE_WIDTHS", "MULT_SUM")
+    make = makefile_vars("CELLS", "MULT_WIDTHS", "MULT_SPICE_WIDTHS")
     ctx.update(cells=list(cells) if cells is not None else make["CELLS"].split(),
                make=make, ci_seconds=ci_seconds)
     items = []

@@ -222,6 +222,68 @@ endmodule
 `endcelldefine
 
 `celldefine
+module asdc_fasum_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  input C_T;
+  input C_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  always @* begin
+    case ({A_T, A_F, B_T, B_F, C_T, C_F})
+      6'b010101: y = 2'b01;   // A=0 B=0 C=0
+      6'b010110: y = 2'b10;   // A=0 B=0 C=1
+      6'b010100: y = 2'b00;   // A=0 B=0 C=N
+      6'b011001: y = 2'b10;   // A=0 B=1 C=0
+      6'b011010: y = 2'b01;   // A=0 B=1 C=1
+      6'b011000: y = 2'b00;   // A=0 B=1 C=N
+      6'b010001: y = 2'b00;   // A=0 B=N C=0
+      6'b010010: y = 2'b00;   // A=0 B=N C=1
+      6'b010000: y = 2'b00;   // A=0 B=N C=N
+      6'b100101: y = 2'b10;   // A=1 B=0 C=0
+      6'b100110: y = 2'b01;   // A=1 B=0 C=1
+      6'b100100: y = 2'b00;   // A=1 B=0 C=N
+      6'b101001: y = 2'b01;   // A=1 B=1 C=0
+      6'b101010: y = 2'b10;   // A=1 B=1 C=1
+      6'b101000: y = 2'b00;   // A=1 B=1 C=N
+      6'b100001: y = 2'b00;   // A=1 B=N C=0
+      6'b100010: y = 2'b00;   // A=1 B=N C=1
+      6'b100000: y = 2'b00;   // A=1 B=N C=N
+      6'b000101: y = 2'b00;   // A=N B=0 C=0
+      6'b000110: y = 2'b00;   // A=N B=0 C=1
+      6'b000100: y = 2'b00;   // A=N B=0 C=N
+      6'b001001: y = 2'b00;   // A=N B=1 C=0
+      6'b001010: y = 2'b00;   // A=N B=1 C=1
+      6'b001000: y = 2'b00;   // A=N B=1 C=N
+      6'b000001: y = 2'b00;   // A=N B=N C=0
+      6'b000010: y = 2'b00;   // A=N B=N C=1
+      6'b000000: y = 2'b00;   // A=N B=N C=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.2212, 0.5680);
+    (A_F => Y_T) = (0.2233, 0.5727);
+    (B_T => Y_T) = (0.2177, 0.5294);
+    (B_F => Y_T) = (0.2266, 0.5641);
+    (C_T => Y_T) = (0.1232, 0.2551);
+    (C_F => Y_T) = (0.1314, 0.2839);
+    (A_T => Y_F) = (0.2193, 0.5627);
+    (A_F => Y_F) = (0.2213, 0.5667);
+    (B_T => Y_F) = (0.2158, 0.5240);
+    (B_F => Y_F) = (0.2246, 0.5582);
+    (C_T => Y_F) = (0.1292, 0.2780);
+    (C_F => Y_F) = (0.1211, 0.2499);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module asdc_or2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
   input A_T;
   input A_F;

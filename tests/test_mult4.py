@@ -36,11 +36,10 @@ def _run(sources, tag, specify):
 
 
 
-@pytest.mark.parametrize("sum_cell", ["fasum", "xor2"])
-def test_generator_logic(sum_cell):
+def test_generator_logic():
     """The netlist the generator builds computes the signed product for every operand pair
     (its cells evaluated by their logic functions; the R cells and RREGs pass values)."""
-    logic = generated_logic(N, sum_cell)
+    logic = generated_logic(N)
     for a in range(1 << N):
         for b in range(1 << N):
             got = logic(a, b)
@@ -71,15 +70,15 @@ def test_damaged_rreg_fails():
     assert "MISMATCH" in out and "ALL_PASS" not in out, out[-2000:]
 
 
-def test_sum_choice_follows_the_unsigned_list():
-    assert "two asdc_xor2_1 each, because asdc_fasum_1 is not signed off" in gen_netlist.sum_choice("xor2")
-    with pytest.raises(ValueError, match="--sum fasum: asdc_fasum_1 is not signed off"):
-        gen_netlist.sum_choice("fasum")
-    with pytest.raises(ValueError, match="--sum xor2: asdc_fasum_1 is signed off"):
-        gen_netlist.sum_choice("xor2", listed=())
-    assert gen_netlist.sum_choice("fasum", listed=()) == "The full adders' sums are asdc_fasum_1."
+def test_full_adder_sums_are_the_sum_cell():
+    """Every full adder's sum is one asdc_fasum_1 (no two-XOR2 sums): each fasum instance sits
+    beside a carry on the same three inputs, and there are as many as carries."""
+    bld, _ = gen_netlist.build_with_cuts(N)
+    sums = [ins for cell, _, ins, _, _ in bld.cells if cell == gen_netlist.FASUM]
+    carries = [ins for cell, _, ins, _, _ in bld.cells if cell == gen_netlist.FACARRY]
+    assert sums and sums == carries
     net = make_target(BUILD / TOP / f"{TOP}.v").read_text()
-    assert " asdc_fasum_1 " not in net and " asdc_xor2_1 " in net
+    assert net.count(" asdc_fasum_1 ") == len(sums)
 
 
 def test_report_stops_on_an_absent_input(tmp_path):

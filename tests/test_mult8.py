@@ -53,9 +53,8 @@ def test_wallace_stages(n):
     assert len(stages) - 1 == bound, [gen_netlist.height(s) for s in stages]
 
 
-@pytest.mark.parametrize("sum_cell", ["fasum", "xor2"])
-def test_generator_logic(sum_cell):
-    logic = generated_logic(N, sum_cell)
+def test_generator_logic():
+    logic = generated_logic(N)
     for a, b in _vectors():
         assert logic(a, b) == gen_bench.product(a, b, N), (a, b)
 

@@ -1,6 +1,7 @@
 """BDD-derived networks (asdlib/networks.py): every committed ASD-CMOS schematic is exactly
 the derived network (names, gates, drains, sources); the derived networks of the functions
 the library needs next evaluate correctly at switch level; a damaged derivation is caught."""
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -80,37 +81,43 @@ def test_unate_rails_use_only_their_own_inputs(monkeypatch):
             assert (_rails_used(devs, rail) == {rail}) is own, (name, rail)
 
 
-def _count(devs, typ, rail):
-    return sum(1 for d in devs if d.type == typ and d.name[2] == rail
-               and not d.name.startswith(("MNI", "MPI")))
-
-
-def test_fasum_graph_shares_the_bdd_nodes(monkeypatch):
-    """The full-adder sum (CellSpec.bdd_graph): each rail's networks are the BDD's graph, 8 NMOS
-    and 8 PMOS (the tree copies the shared C-level nodes: 10 and 10); both evaluate at switch
-    level under every valid and partly null input state."""
-    graph = CELLS["asdc_fasum_1"]
-    assert graph.bdd_graph
-    devs = cell_devices("asdc_fasum_1")
-    monkeypatch.setitem(CELLS, "fasum", NEXT["fasum"])
-    tree = cell_devices("fasum")
-    for rail in "TF":
-        assert (_count(devs, "nmos", rail), _count(devs, "pmos", rail)) == (8, 8)
-        assert (_count(tree, "nmos", rail), _count(tree, "pmos", rail)) == (10, 10)
-    assert switchlevel.check(SimpleNamespace(devices=devs), graph) == []
-
-
-def test_graph_pmos_on_the_wrong_rails_is_caught():
-    """Damaged copy: each rail's PMOS graph of the complement with the NMOS graph's gate rails
-    (a 1-edge on the true rail) instead of the false rail: the switch-level check must fail."""
-    from asdlib.networks import bdd_graph, graph_devices, rail_functions
+def test_fasum_is_two_xor2_stages():
+    """The full-adder sum (CellSpec.stages): stage W is asdc_xor2_1's network on A, B making the
+    node pair W_T / W_F, stage Y the same network on W, C; every device of the XOR2 appears once
+    per stage under its stage's name, and the cell evaluates at switch level under every valid
+    and partly null input state."""
     spec = CELLS["asdc_fasum_1"]
-    bad, names, counter = [], {}, {"nmos": 0, "pmos": 0}
-    for pin, (g, order) in rail_functions(spec).items():
-        rail, x = pin.split("_")[1], f"X_{pin.split('_')[1]}"
-        bad += graph_devices(bdd_graph(g, order), "nmos", rail, "VSS", x, names, counter)
-        bad += graph_devices(bdd_graph(lambda *b, g=g: 1 - g(*b), order), "pmos", rail, "VDD", x,
-                             names, counter)
-        bad += [Device(f"MNI{rail}", "nmos", x, pin, "VSS"), Device(f"MPI{rail}", "pmos", x, pin, "VDD")]
+    devs = cell_devices("asdc_fasum_1")
+    xor = cell_devices("asdc_xor2_1")
+    assert len(devs) == 2 * len(xor) == 40
+    assert len({d.name for d in devs}) == 40
+    inner = [d for d in devs if d.name[2:4] in ("WT", "WF", "IW")]      # stage W
+    assert {d.drain for d in inner if d.name.startswith(("MNI", "MPI"))} == {"W_T", "W_F"}
+    # stage Y reads W exactly where the XOR2 reads A, and C where it reads B
+    rename = {"A_T": "W_T", "A_F": "W_F", "B_T": "C_T", "B_F": "C_F"}
+    last = sorted((d.type, rename.get(d.g, d.g)) for d in xor)
+    assert sorted((d.type, d.g) for d in devs if d not in inner) == last
+    assert switchlevel.check(SimpleNamespace(devices=devs), spec) == []
+
+
+def test_fasum_with_the_stages_joined_wrong_is_caught():
+    """Damaged copy: stage Y reading W's rails swapped (W_T where W_F belongs): the switch-level
+    check must find a valid state evaluating wrong."""
+    spec = CELLS["asdc_fasum_1"]
+    devs = cell_devices("asdc_fasum_1")
+    swap = {"W_T": "W_F", "W_F": "W_T"}
+    bad = [Device(d.name, d.type, swap.get(d.g, d.g), d.drain, d.source) for d in devs]
     errs = switchlevel.check(SimpleNamespace(devices=bad), spec)
-    assert any(e.startswith("switch-level ") and "expected" in e for e in errs), errs
+    assert any(e.startswith("switch-level A=") and "expected" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("stages, why", [
+    ((("asdc_xor2_1", ("A", "B"), "W"), ("asdc_xor2_1", ("W", "C"), "Z")), "must make the cell's output Y"),
+    ((("asdc_xor2_1", ("A", "V"), "W"), ("asdc_xor2_1", ("W", "C"), "Y")), "reads ['V']"),
+    ((("asdc_rreg_1", ("A",), "W"), ("asdc_xor2_1", ("W", "C"), "Y")), "not a plain ASD-CMOS cell"),
+])
+def test_bad_stages_stop_with_a_reason(stages, why, monkeypatch):
+    from dataclasses import replace
+    monkeypatch.setitem(CELLS, "bad", replace(CELLS["asdc_fasum_1"], name="bad", stages=stages))
+    with pytest.raises(ValueError, match=re.escape(why)):
+        cell_devices("bad")

@@ -11,7 +11,7 @@ from asdlib.template import dbu
 VIA1 = 0.19
 VIA1_M1_ENC = (0.01, 0.05)
 VIA1_M2_ENC = (0.005, 0.05)   # Metal2 enclosure of Via1 (M2.c / M2.c1), landing 0.20 x 0.29
-M2_SPACE = 0.21               # M2.b
+M2_SPACE = T.M2_SPACE         # M2.b
 M1_WIDE_LINE = 0.30        # M1.e applies beside Metal1 wider than this ...
 M1_WIDE_RUN = 1.0          # ... over a parallel run longer than this
 

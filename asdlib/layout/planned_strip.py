@@ -24,17 +24,22 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
                            Metal2 (narrow: upright Metal1 landings)
   PolyBar(net, gate0, gate1, y)  a horizontal poly bar joining two gates of one input
                            between the device bands (a GatePad on it makes its contact)
-  Bridge(net, x0, x1, y, y_m2, narrow)  Via1 at anchors x0 and x1 at height y (on the net's
-                           Metal1 there; narrow: upright landings), joined by Metal2 legs down
-                           (or up) to y_m2 and a Metal2 run along y_m2 (an input carried under
-                           the Metal1 of the others)
+  Bridge(net, x0, x1, y, y_m2, narrow, y1)  Via1 at anchors x0 and x1 at height y (x1's at
+                           y1 when given; on the net's Metal1 there; narrow: upright landings),
+                           joined by Metal2 legs down (or up) to y_m2 and a Metal2 run along
+                           y_m2 (an input carried under the Metal1 of the others)
 Anchors: ("c", i) contact column i, ("g", i, dx) gate i shifted by dx.
+A cell of stages in series may lay another cell's plan as one of its stages: `stage` returns
+that plan's strip and wiring with its nets and devices renamed and its column / gate indices
+shifted (`plan_of` loads a cell's plan).
 Supplies reach their rails; a column whose two nets are the same output becomes its pin strip.
 Input: the plan and sizing table; output: build/gds/<cell>.gds (inside `klayout -zz`)."""
-from dataclasses import dataclass
+import importlib.util
+from dataclasses import dataclass, fields, replace
 
 import klayout.db as db
 
+from asdlib import ROOT
 from asdlib import template as T
 from asdlib.cells import CELLS
 from asdlib.sizing import load as load_sizing
@@ -125,25 +130,68 @@ class PolyBar:
 
 @dataclass(frozen=True)
 class Bridge:
-    """Via1 at (x0, y) and (x1, y) joined by Metal2 through y_m2 (a U-shaped Metal2 path).
-    narrow: the vias land on upright Metal1 (0.21 wide), as a narrow Strap's."""
+    """Via1 at (x0, y) and (x1, y1) (y1 = y unless given) joined by Metal2 through y_m2 (a
+    U-shaped Metal2 path). narrow: the vias land on upright Metal1 (0.21 wide), as a narrow
+    Strap's."""
     net: str
     x0: tuple
     x1: tuple
     y: float
     y_m2: float
     narrow: bool = False
+    y1: float | None = None
 
 
 @dataclass(frozen=True)
 class Jumper:
     """Via1 at (col, y0) and (col, y1) joined by vertical Metal2. A narrow jumper lands its
-    vias on upright Metal1 (0.21 wide): two jumpers one break apart keep M1.b."""
+    vias on upright Metal1 (0.21 wide): two jumpers one break apart keep M1.b. side0: the
+    Metal2 at y0 encloses its via sideways (the 0.05 end caps left and right, 0.005 beyond it
+    along the jumper), so the jumper ends 0.045 nearer its via than an end cap would."""
     net: str
     col: int
     y0: float
     y1: float
     narrow: bool = False
+    side0: bool = False
+
+
+def plan_of(cell: str):
+    """The plan module cells/<cell>/layout.py."""
+    spec = importlib.util.spec_from_file_location(f"{cell}_plan", ROOT / "cells" / cell / "layout.py")
+    plan = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plan)
+    return plan
+
+
+def stage(plan, nets: dict, devices, dc: int, dg: int, drop=lambda w: False):
+    """(strip, wiring) of `plan` laid as a stage of another cell: nets renamed by `nets`
+    (others kept), devices by the function `devices`, columns shifted by dc and gates by dg;
+    wiring pieces for which `drop` holds are left out (the caller lays its own there)."""
+    def anchor(a):
+        return (("c", a[1] + dc) if a[0] == "c" else ("g", a[1] + dg) + tuple(a[2:]))
+    shift = {"col": dc, "col0": dc, "col1": dc, "gate": dg, "gate0": dg, "gate1": dg}
+    strip = []
+    for it in plan.STRIP:
+        if isinstance(it, Col):
+            it = replace(it, n=nets.get(it.n, it.n), p=nets.get(it.p, it.p))
+        elif isinstance(it, Gate):
+            it = Gate(nets.get(it.net, it.net), devices(it.nmos) if it.nmos else None,
+                      devices(it.pmos) if it.pmos else None)
+        strip.append(it)
+    wiring = []
+    for w in plan.WIRING:
+        if drop(w):
+            continue
+        ch = {"net": nets.get(w.net, w.net)}
+        for f in fields(w):
+            v = getattr(w, f.name)
+            if f.name in shift:
+                ch[f.name] = v + shift[f.name]
+            elif f.name in ("x", "x0", "x1"):
+                ch[f.name] = anchor(v)
+        wiring.append(replace(w, **ch))
+    return strip, wiring
 
 
 def positions(strip, x_act):
@@ -298,8 +346,12 @@ def geometry(cell_name, plan, sizing, width, x_act):
             for y in (w.y0, w.y1):
                 via1 += db.Region(box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
                 m1(w.net, box(x - hx, y - hy, x + hx, y + hy))
-            y0, y1 = sorted((w.y0, w.y1))
-            m2 += db.Region(box(x - M2_W / 2, y0 - VIA1_M2[1], x + M2_W / 2, y1 + VIA1_M2[1]))
+            ends = {y: VIA1_M2[1] for y in (w.y0, w.y1)}
+            if w.side0:       # 0.005 along the jumper, the 0.05 end caps across it
+                ends[w.y0] = VIA1_M2[0]
+                m2 += db.Region(box(x - VIA1_M2[1], w.y0 - VIA1_M2[0], x + VIA1_M2[1], w.y0 + VIA1_M2[0]))
+            (y0, e0), (y1, e1) = sorted(ends.items())
+            m2 += db.Region(box(x - M2_W / 2, y0 - e0, x + M2_W / 2, y1 + e1))
         elif isinstance(w, Strap):
             x0, x1 = sorted((xs_c[w.col0], xs_c[w.col1]))
             hx, hy = (VIA1_M1[1], VIA1_M1[0]) if w.narrow else (JUMPER_M1_HALF, VIA1_M1[1])
@@ -308,13 +360,14 @@ def geometry(cell_name, plan, sizing, width, x_act):
                 m1(w.net, box(x - hx, w.y - hy, x + hx, w.y + hy))
             m2 += db.Region(box(x0 - VIA1_M2[1], w.y - M2_W / 2, x1 + VIA1_M2[1], w.y + M2_W / 2))
         elif isinstance(w, Bridge):
-            x0, x1 = sorted((ax(w.x0), ax(w.x1)))
+            ends = sorted({(ax(w.x0), w.y), (ax(w.x1), w.y if w.y1 is None else w.y1)})
             hx, hy = (VIA1_M1[1], VIA1_M1[0]) if w.narrow else VIA1_M1
-            for x in (x0, x1):
-                via1 += db.Region(box(x - VIA1 / 2, w.y - VIA1 / 2, x + VIA1 / 2, w.y + VIA1 / 2))
-                m1(w.net, box(x - hx, w.y - hy, x + hx, w.y + hy))
-                m2 += db.Region(box(x - VIA1_M2[0], min(w.y - VIA1_M2[1], w.y_m2 - M2_W / 2),
-                                    x + VIA1_M2[0], max(w.y + VIA1_M2[1], w.y_m2 + M2_W / 2)))
+            for x, y in ends:
+                via1 += db.Region(box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
+                m1(w.net, box(x - hx, y - hy, x + hx, y + hy))
+                m2 += db.Region(box(x - VIA1_M2[0], min(y - VIA1_M2[1], w.y_m2 - M2_W / 2),
+                                    x + VIA1_M2[0], max(y + VIA1_M2[1], w.y_m2 + M2_W / 2)))
+            x0, x1 = ends[0][0], ends[-1][0]
             m2 += db.Region(box(x0 - VIA1_M2[0], w.y_m2 - M2_W / 2, x1 + VIA1_M2[0], w.y_m2 + M2_W / 2))
         elif isinstance(w, PolyBar):
             x0, x1 = sorted((xs_g[w.gate0], xs_g[w.gate1]))

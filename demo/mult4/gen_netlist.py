@@ -15,19 +15,12 @@ Architecture (docs/mult4.md):
   and a layer of R cells (asdc_rcell_1) mid-block in each half; all on the block's RESET;
 - asdc_buf_2 where a signal drives more than MAX_FANOUT input pins.
 Ports: A_T[N-1:0] A_F[N-1:0] B_T[N-1:0] B_F[N-1:0] RESET P_T[2N-1:0] P_F[2N-1:0].
-The full adders' sum cell is chosen explicitly (--sum, the Makefile's MULT_SUM): asdc_fasum_1
-("fasum") or two asdc_xor2_1 ("xor2"). The choice must agree with the cells not signed off
-(the rows of docs/unmet.md): xor2 while asdc_fasum_1 is listed there, fasum once it is not; the CLI
-states the choice and why, and refuses one that contradicts the list.
-CLI: python demo/mult4/gen_netlist.py OUT.v [--width N] [--split] --sum fasum|xor2
+CLI: python demo/mult4/gen_netlist.py OUT.v [--width N] [--split]
 """
 import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from asdlib.unmet_cells import not_signed_off  # noqa: E402
 
 MAX_FANOUT = 4          # input pins one cell output drives before a buffer is inserted
 
@@ -58,14 +51,11 @@ def _inv(x):
 
 
 class Builder:
-    """Cell instances and nets, with constants propagated through every gate. sum_cell: the
-    full adder's sum as asdc_fasum_1 ("fasum"), or as two asdc_xor2_1 ("xor2") where the
-    library has no full-adder sum cell yet."""
+    """Cell instances and nets, with constants propagated through every gate."""
 
-    def __init__(self, sum_cell: str = "fasum"):
+    def __init__(self):
         self.cells = []            # (cell, name, {pin: Sig | str})
         self.n = 0
-        self.sum_cell = sum_cell
 
     def net(self, hint="n"):
         self.n += 1
@@ -117,9 +107,8 @@ class Builder:
         k = sum(x for x in (a, b, c) if isinstance(x, int))
         sigs = [x for x in (a, b, c) if not isinstance(x, int)]
         if len(sigs) == 3:
-            s = (self.cell(FASUM, {"A": a, "B": b, "C": c}, ("Y",)) if self.sum_cell == "fasum"
-                 else self.xor2(self.xor2(a, b), c))
-            return s, self.cell(FACARRY, {"A": a, "B": b, "C": c}, ("Y",))
+            return (self.cell(FASUM, {"A": a, "B": b, "C": c}, ("Y",)),
+                    self.cell(FACARRY, {"A": a, "B": b, "C": c}, ("Y",)))
         if len(sigs) == 2:
             x, y = sigs
             return self.half_add(x, y) if k == 0 else (_inv(self.xor2(x, y)), self.or2(x, y))
@@ -234,11 +223,11 @@ RESETS = ("RESET", "RESET", "RESET")                  # one RESET: the block's p
 SPLIT_RESETS = ("RESET_IN", "RESET_CUT", "RESET_OUT")   # the overlapped (two-half) operation
 
 
-def build_with_cuts(n: int, resets=RESETS, sum_cell: str = "fasum"):
+def build_with_cuts(n: int, resets=RESETS):
     """The multiplier with its R-cell and RREG layers: R cells after the partial products,
     the RREG cut after the middle Wallace stage, R cells before the final adder; their RESET
     pins on resets = (input half's R cells, the RREG cut, output half's R cells)."""
-    bld = Builder(sum_cell)
+    bld = Builder()
     a = [Sig(f"A{i}") for i in range(n)]
     b = [Sig(f"B{i}") for i in range(n)]
     cols = partial_products(bld, a, b, n)
@@ -277,11 +266,11 @@ def buffer_fanout(bld):
             users = new_users
 
 
-def verilog(n: int, top: str | None = None, split: bool = False, sum_cell: str = "fasum") -> str:
+def verilog(n: int, top: str | None = None, split: bool = False) -> str:
     """The block's structural Verilog; split: one RESET per layer (RESET_IN, RESET_CUT,
     RESET_OUT) for the overlapped operation of the two halves (docs/mult4.md)."""
     resets = SPLIT_RESETS if split else RESETS
-    bld, prod = build_with_cuts(n, resets, sum_cell)
+    bld, prod = build_with_cuts(n, resets)
     buffer_fanout(bld)
     top = top or f"mult{n}_asdc" + ("_split" if split else "")
     rs = sorted(set(resets))
@@ -320,37 +309,15 @@ def verilog(n: int, top: str | None = None, split: bool = False, sum_cell: str =
     return "\n".join(L) + "\n"
 
 
-def sum_choice(sum_cell: str, listed=None) -> str:
-    """The sentence stating how the full adders' sums are built and why; ValueError when the
-    choice contradicts the cells not signed off (listed, default: the rows of docs/unmet.md)."""
-    pending = FASUM in (not_signed_off() if listed is None else listed)
-    if sum_cell == "fasum" and pending:
-        raise ValueError(f"--sum fasum: {FASUM} is not signed off (docs/unmet.md): "
-                         f"build the sums from two {XOR2} (--sum xor2)")
-    if sum_cell == "xor2" and not pending:
-        raise ValueError(f"--sum xor2: {FASUM} is signed off (not in docs/unmet.md): "
-                         "build the sums from it (--sum fasum, the Makefile's MULT_SUM)")
-    if sum_cell == "xor2":
-        return (f"The full adders' sums are two {XOR2} each, because {FASUM} is not signed off "
-                "(a row of docs/unmet.md).")
-    return f"The full adders' sums are {FASUM}."
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("out")
     ap.add_argument("--width", type=int, default=4)
     ap.add_argument("--split", action="store_true", help="one RESET per layer (overlapped operation)")
-    ap.add_argument("--sum", choices=("fasum", "xor2"), required=True,
-                    help="the full adder's sum cell: asdc_fasum_1, or two asdc_xor2_1")
     a = ap.parse_args(argv)
-    try:
-        print(sum_choice(a.sum))
-    except ValueError as e:
-        ap.error(str(e))
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(verilog(a.width, split=a.split, sum_cell=a.sum))
+    out.write_text(verilog(a.width, split=a.split))
     print(f"wrote {out}")
     return 0
 

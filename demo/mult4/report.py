@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from asdlib.corners import CI_CORNERS, CORNERS  # noqa: E402
-from gen_netlist import FASUM, sum_choice  # noqa: E402
+from gen_netlist import FASUM  # noqa: E402
 from asdlib.spec import sdc  # noqa: E402
 from asdlib.unmet import (KIT_MULT_NS, MULT_DELAY_MAX, SPICE_FIGURE, listed,  # noqa: E402
                           mult_what)
@@ -123,9 +123,7 @@ def render(n: int, build: Path, cores: int | None = None) -> str:
                                 for c in CI_CORNERS)
           + "; kit " + "; ".join(f"{c} {kit[c].get('max_path')}" for c in CI_CORNERS) + ".", "",
           "## Our block's cells", "| cell | count |", "|---|---|"]
-    # the sum cell the netlist was built with, stated with its reason (gen_netlist.sum_choice
-    # refuses a choice that contradicts docs/unmet.md)
-    L.insert(-3, sum_choice("fasum" if FASUM in counts else "xor2") + "\n")
+    L.insert(-3, f"The full adders' sums are {FASUM} ({counts.get(FASUM, 0)} cells).\n")
     L += [f"| {c} | {m} |" for c, m in sorted(counts.items())]
     runs = {b: flow_seconds(build / b / "flow.log") for b in (f"mult{n}_asdc", f"mult{n}_kit")}
     L += ["", "## ORFS run time (the last run of each block, synthesis to the final report)",

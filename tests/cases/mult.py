@@ -14,18 +14,12 @@ import gen_netlist  # noqa: E402
 import icarus_bench  # noqa: E402
 import report as mult_report  # noqa: E402
 
-# the logic of cells the generator may use before the library has them (by function only)
-XOR_LIKE = {"asdc_xor2_1": type("S", (), {"inputs": ("A", "B"), "func": staticmethod(lambda a, b: (a ^ b,))}),
-            "asdc_fasum_1": type("S", (), {"inputs": ("A", "B", "C"),
-                                           "func": staticmethod(lambda a, b, c: (a ^ b ^ c,))})}
-
-
-def generated_logic(n: int, sum_cell: str):
+def generated_logic(n: int):
     """A function (a, b) -> the 2N-bit code the generated netlist computes for the operand
     codes a, b: its cells evaluated by their logic functions in dependency order (the R cells
     and RREGs pass values); the order is found once, failing on a loop or a dangling input."""
     from asdlib.cells import CELLS
-    bld, prod = gen_netlist.build_with_cuts(n, sum_cell=sum_cell)
+    bld, prod = gen_netlist.build_with_cuts(n)
     gen_netlist.buffer_fanout(bld)
     known = {f"{x}{i}" for x in "AB" for i in range(n)}
     order, todo = [], list(bld.cells)
@@ -36,7 +30,7 @@ def generated_logic(n: int, sum_cell: str):
             order.append(c)
             known.update(s.net for s in c[3].values())
         todo = [c for c in todo if c not in ready]
-    specs = [(CELLS.get(cell) or XOR_LIKE[cell], ins, outs) for cell, _, ins, outs, _ in order]
+    specs = [(CELLS[cell], ins, outs) for cell, _, ins, outs, _ in order]
 
     def logic(a: int, b: int) -> int:
         val = {f"A{i}": (a >> i) & 1 for i in range(n)}

@@ -103,6 +103,12 @@ check on the extracted layout (null within `RESET_NULL_MAX_NS` of `asdlib/char/c
 held), negative-unate RESET arcs in Liberty (the RREG as latch groups), and Verilog models
 with RESET (the RREG's holds).
 
+Cells of stages in series (`CellSpec.stages`): the full-adder sum `asdc_fasum_1` is two
+asdc_xor2_1 stages in one cell (W = A ^ B on a node pair W_T / W_F inside it, then Y = W ^ C),
+its schematic derived from the XOR2's networks (`asdlib.networks.stage_devices`) and its layout
+the XOR2's plan laid twice (`asdlib.layout.planned_strip.stage`, `docs/layout_plans.md`). The
+multipliers build every full adder's sum from it.
+
 Rail converters (`CellSpec.convert`): `asdc_s2d_1` (single-rail input A, RESET = 1 gives null, RESET = 0 gives Y = {A, !A}) and `asdc_d2s_1` (dual-rail input, single-rail outputs Y = A_T and V = A_T | A_F). Their sign-off runs at pin level: switch level over every legal state, the same functional schedule (the s2d's input set around RESET's low window, its null edge RESET's and checked against `RESET_NULL_MAX_NS`), arcs and Liberty functions found from the pin levels.
 
 ASDDL cells (`CellSpec.style == "asdd"`, prefix `asdd_`): per rail the same BDD network with

@@ -390,64 +390,53 @@ break (nothing between the precharge devices). The stack of five crossings over 
 (three runs, the bar's contact, B_F) fills the four routing rows 1.68 .. 2.94 between the
 NMOS contacts and VDD, which is why B_F goes on Metal2; the clocked devices (two per rail)
 make it the width of the ASD-CMOS XOR2, whose PMOS network costs three breaks instead.
-## asdc_fasum_1 (not built yet: network, schematic and plan; the layout does not close)
-The sum Y = A ^ B ^ C is not unate, so every rail uses both rails of every input. The tree
-derivation copies the BDD's shared nodes (10 NMOS + 10 PMOS per rail); the cell instead takes
-the BDD's graph (`CellSpec.bdd_graph`, `asdlib.networks.bdd_graph`): per rail 8 NMOS (A at
-VSS, the two C-level nodes N3 / N4, "C must be 1 / 0", each reached by two of the four B
-edges, C next to X) and, since that graph with the supply edge is K3,3 and has no dual, the PMOS network is
-the complement's BDD graph (8 PMOS, a 1-edge on the variable's false rail). Switch level
-passes over every valid and partly null state (`tests/test_networks.py`, damaged copy: the
-complement's graph on the wrong rails). Functional check on the schematic netlist (no
-parasitics, `build/spice`): tt rise 0.159 ns / fall 0.234 ns, ss 0.227 / 0.367 ns, PASS.
+## asdc_fasum_1 (31 sites built; kit xnor2_1 x 3 + xor2_1 = 32; two asdc_xor2_1 = 30)
+Two XOR2 stages in one cell (`CellSpec.stages`): stage W is asdc_xor2_1's networks and output
+inverters on A, B, its outputs W_T / W_F a node pair inside the cell; stage Y the same on W
+(in A's place) and C (in B's place). The strip is asdc_xor2_1's plan twice, side by side, one
+break between (`cells/asdc_fasum_1/layout.py` lays it with `planned_strip.stage`, which renames
+the XOR2 plan's nets and devices and shifts its columns):
 
-Strip: with the paired gate columns the PMOS graph is the NMOS graph with the rails swapped
-(N1..N4 pair with P2, P1, P3, P4), so one gate order serves both rows. Each rail's NMOS graph
-has four nodes of degree 3 and the cell ten odd nodes with the two outputs, so at least five
-trails: 18 gates and 4 breaks, 11.73 um of Activ, 25 sites. Every degree-3 node takes two
-columns, so each rail has four node wires in each row. Searched exhaustively (every split of
-one rail's edges into at most four trails, in every order and direction, the other rail
-mirrored): the node wires over the NMOS diffusion fit the
-four tracks there (Metal1 at the contacts' bottom 0.63 / top 1.14, Metal2 on Via1 at each)
-and those over the PMOS contacts the three there (Metal1 2.76, Metal2 2.76 / 3.22) only for
-orders whose node wires never overlap four deep and never cross with both Metal1 tracks over
-a contact; with the middle a shared supply column (the A_T gates on one poly bar) the best
-take 6 breaks (27 sites):
+    N  W_T |X_WT| ... stage W as asdc_xor2_1 (A, B) ... |X_WF| W_F ! Y_T |X_T| ... stage Y as asdc_xor2_1 (W, C) ... |X_F| Y_F
 
-    N  Y_T |X_T| VSS ! N4 |C_F| X_T |C_T| N3 ! N2 |B_T| N4 |B_F| N1 ! VSS |A_F| N2 |B_F| N3 |B_T| N1 |A_T| VSS |A_T| N5 ... (false rail mirrored, C_T / C_F swapped)
-    P  Y_T |X_T| VDD ! P4 |C_F| X_T |C_T| P3 ! P1 |B_T| P4 |B_F| P2 ! VDD |A_F| P1 |B_F| P3 |B_T| P2 |A_T| VDD |A_T| P6 ...
+Stage W's wiring is the XOR2's (B_F / B_T runs, A_F's poly bar and pin contact) but for A_T's
+bridge and the X jumpers, raised to make room for W_T under them. W is the new wiring, with no
+Metal1 crossing of the channel:
+- W_T: Via1 on stage W's left output column (c0, y = 0.70, above its NMOS contact), Metal2
+  along y = 0.47 under both stages, up to stage Y's outer gates (g11, g18: the A_T bridge's
+  place, vias on their gate contacts at 1.62). Under the NMOS row two Metal2 lines fit only
+  between the flow's power-grid Via1 landing on the VSS rail (0.29 tall, centred on the rail,
+  at any x under a TopMetal1 stripe: M2.b puts the lowest Metal2 at 0.355, `asdlib.signoff.rails`)
+  and the X jumpers' lower vias: stage W's A_T bridge runs at 0.88 and its X jumpers start at
+  1.305 on a Metal1 stub up from X's run (1.14), their Metal2 turned sideways at the via (0.005
+  below it, the 0.05 end caps left and right; M1.b under B_F's run at 1.67). A first plan with
+  W_T at 0.215 under the XOR2's bridge (0.65) was DRC and LVS clean alone and shorted W_T to VSS
+  under a power stripe in the routed allcells block (M2.e there, an LVS mismatch in the 4x4).
+- W_F: stage W's right output column (c13) is beside stage Y's Y_T column (c14): a Metal2 hop
+  at y = 2.35 over c14 to c15 (stage Y's inverter supply column, free between its contacts),
+  then Metal1 at 2.35 to the poly bar joining stage Y's middle gates (A_F's place), its contact
+  flat at 2.35 (M1.b 0.18 over C_T's run at 2.01; the X jumpers' landings at 2.74 above).
+- The inner output columns W_T / W_F are strips as an output's (NMOS contact joined to the
+  PMOS contacts); stage Y's pins (C_T, C_F, Y_T, Y_F) and stage W's (A, B) sit as in the XOR2.
+What limits it: two XOR2 strips (20 gates, 7 breaks) fit 30 sites, where B_F's pin has no
+Via1 point on the tech-LEF grid: the raised A_T bridge takes its 1.26 row, and its 1.68 row is
+free only near its left gate (g2), which falls on the 0.48 x pitch with the strip at x = 0.405;
+31 sites give every pin both grids. Measured on the extraction: worst rise 0.230 ns / fall
+0.273 ns at tt, 0.340 / 0.425 ns at ss.
 
-(N4 Metal1 low, N2 Metal1 high, N1 Metal2 low, N3 Metal2 high; P4 / P2 Metal2 at 3.22, P3
-Metal2 at 2.76, P1 Metal1 at 2.76; X crosses the channel on its own column.) The level-by-
-level order (both rails' A gates together, then the B cycles, then the C gates: every input
-on short poly bars) fails the band tracks in every variant tried (49,152): its node wires
-interleave four deep.
-
-What limits it (not the width), measured on that 27-site plan laid with planned_strip (the
-script did not close, so it is not committed): the routing room between the device rows.
-- Every input gates both rails, so with the rails side by side five inputs cross the middle
-  (the sixth meets on the poly bar, whose contact needs Metal1 there too), and between the B
-  and A gates of a half four inputs run beside six node wires (three per row).
-- Metal2 in the channel is no way out: a channel Metal2 run keeps the router's Via1 landing
-  (0.29 um of Metal2 about the via) M2.b away, which removes every channel point of both
-  routing grids (y 1.44 / 1.68 / 1.92 / 2.10 / 2.40 / 2.52) wherever it runs. With the two C
-  inputs on Metal2 across the channel (1.70, 2.20) no other input pin found a Via1 point
-  (`grow_access`: A_T first). So Metal2 stays where the xor2 keeps it, under the NMOS row
-  (0.65) and over the PMOS contacts (3.20), and over the NMOS row at 1.14 only where no pin
-  needs 1.44: there the node wires already use it.
-- Usable there: three Metal1 runs in the channel (0.34 um pitch between the NMOS top contacts
-  at 1.36 and the PMOS-side Metal1 at 2.68), four node tracks over the NMOS row (Metal1 at the
-  contacts' bottom 0.63 / top 1.14, Metal2 at 0.65 / 1.14, the Metal1 ones only over columns
-  whose contacts are at the other end) and three over the PMOS row (Metal1 2.76, Metal2 2.76 /
-  3.22): nine usable at the B / A boundary (the low Metal1 track is blocked there by the bottom
-  contacts of the N1 and VSS columns) against the ten runs that cross it.
-  Every other order of the search whose node wires fit the band tracks, with an A input on
-  the middle bar, also has a point crossed by at least ten runs (inputs, X, and each node
-  wire once per row).
-- Pin access: a middle channel run (B_F) reaches a point of one grid on its own run and needs
-  the neighbouring run's height for the other grid; that works only where a neighbour run
-  ends, and there the PMOS-side Metal1 at 2.68 leaves 0.175 um to a 2.40 landing (M1.b 0.18).
-A wider cell does not help: the count at the middle and at the B / A boundary does not depend
-on width. What could: the two XOR2 stages of the lost attempts (about 33 sites by their
-note, each stage's inputs crossing only its own middle), or a second Metal1-free crossing
-level (a taller template).
+### What did not close: the single stage (the BDD's graph)
+Per rail 8 NMOS (A at VSS, the two C-level nodes "C must be 1 / 0" each reached by two of the
+four B edges, C next to X) and, since that graph with the supply edge is K3,3 and has no dual,
+the complement's BDD graph as the PMOS network (8 PMOS). Functional check on its schematic
+netlist (no parasitics): tt rise 0.159 ns / fall 0.234 ns, ss 0.227 / 0.367 ns. Its layout
+did not close in the one-row template: with the paired gate columns the cell has ten odd
+nodes, so at least five trails (18 gates and 4 breaks, 25 sites); every degree-3 node takes two
+columns; an exhaustive search of the gate orders whose node wires fit the band tracks (Metal1
+at the NMOS contacts' bottom 0.63 / top 1.14 and Metal2 on Via1 there; Metal1 2.76 and Metal2
+2.76 / 3.22 over the PMOS contacts) gave at best 27 sites, and there at least ten runs cross the
+boundary between the B and A gates (five inputs cross the middle, each node wire once per row)
+against nine usable tracks; Metal2 in the channel removes the router's Via1 points of every
+pin it passes (M2.b to the landing). A wider cell does not change the count; what could is a
+second Metal1-free crossing level (a taller template). The two-stage cell costs the second
+inverter on the evaluation path (0.230 ns worst rise at tt against the graph's 0.159 ns on the
+schematic) and 4 sites more than the graph's 27-site plan.

@@ -84,7 +84,5 @@ ngspice on the extracted routed 8x8 (`build/mult8_asdc/spice.json`, 8 vectors at
 extracted cells with the SPEF loads) is slow: on the first run it had not finished after 48
 minutes of wall time (41 CPU minutes, on a loaded machine) and was stopped; the report needs
 it and stops, naming it, until that target has been run to the end.
-The full adders' sums are two asdc_xor2_1 each (the Makefile's `MULT_SUM := xor2`) because
-asdc_fasum_1 is not signed off (a row of `docs/unmet.md`); the generator and the report state
-it, and the generator refuses `--sum fasum` while asdc_fasum_1 is listed there and `--sum xor2`
-once it is not.
+Every full adder's sum is one asdc_fasum_1 (two XOR2 stages in one cell, `docs/layout_plans.md`);
+the half adders' and the final adder's sums are asdc_xor2_1.

@@ -65,6 +65,10 @@ From the XOR2: gate contacts with flat Metal1 (end caps left / right, 0.16 um ta
 input runs at 0.34 um pitch from y 1.67 (M1.b over a top NMOS contact); Metal2 along
 y = 0.65 under the NMOS row keeps M2.b from every pin's Via1 landing, so an input can cross
 there; Metal2 straps over the PMOS contacts at y = 3.20 clear a Metal2 jumper ending at 2.74.
+A cell's Metal2 stays within y 0.355 .. 3.425 (`M2_BAND`, checked by `asdlib.signoff.rails` in
+`make drc`): the flow's power grid lands Via1 on the rails under every TopMetal1 stripe with
+Metal2 0.29 tall centred on the rail, at any x, so Metal2 nearer than M2.b shorts to a supply
+in a block while the cell alone is DRC clean.
 
 | cell | sites | width um | limited by |
 |---|---|---|---|
@@ -73,6 +77,7 @@ there; Metal2 straps over the PMOS contacts at y = 3.20 clear a Metal2 jumper en
 | asdc_rcell_1 | 10 | 4.80 | 6 gates and 2 PMOS breaks (the A inverter's VDD beside Y's PMOS drain) |
 | asdc_rreg_1 | 15 | 7.20 | 10 gates and 3 PMOS breaks (the series RESET pull-down adds a gate per rail) |
 | asdc_xor2_1 | 15 | 7.20 | 10 gates and 3 PMOS breaks (each rail's PMOS row ends on P1 / P2, not VDD); every input crosses between the rails: one poly bar, two Metal1 runs, one Metal2 bridge under the NMOS row |
+| asdc_fasum_1 | 31 | 14.88 | two asdc_xor2_1 plans side by side (20 gates, 7 breaks) fit 30; B_F's access on the tech-LEF grid needs 31. W_T crosses stage W on Metal2 at y = 0.47 under its raised A_T bridge (0.88), W_F hops stage Y's Y_T column on Metal2 at 2.35 |
 | asdc_s2d_1 | 11 | 5.28 | 7 gates and 2 breaks: 5.10 um (the series RESET pull-down; A crosses the cell) |
 | asdc_d2s_1 | 9 | 4.32 | 5 gates and 2 breaks: 4.08 um |
 | dcvs_and2_1 | 11 | 5.28 | 8 gates (four NMOS-alone network gates, two CLK gates each pairing a foot with a precharge PMOS) and 1 break: 4.89 um |

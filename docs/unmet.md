@@ -59,10 +59,8 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | XOR2 ASD-CMOS (asdc_xor2_1) | area / DCVS-domino's | <= 0.97 (the paper's ASD-CMOS area ratio) | 15 / 15 sites = 1.000 | asdlib.views.styles_report.ratios |
 | XOR2 ASD-CMOS (asdc_xor2_1) | evaluation delay tt / DCVS-domino's | <= 0.94 (the paper's ASD-CMOS delay ratio) | 0.1382 / 0.1466 ns = 0.943 | asdlib.views.styles_report.ratios |
 | asdd_rcell_1 | pin access on both routing grids | >= 1 Via1 access point per signal pin on each grid | A_F, A_T: no Via1 access point on grid M1 0.42 / M2 0.48 | asdlib.views.lef.check_lef |
-| asdc_fasum_1 | signed off (in the Makefile's CELLS) | signed off | schematic, CDL, sizing; no layout plan | asdlib.unmet.not_signed_off |
 | asdd_facarry_1 | signed off (in the Makefile's CELLS) | signed off | schematic, CDL, sizing; no layout plan | asdlib.unmet.not_signed_off |
 | asdd_fasum_1 | signed off (in the Makefile's CELLS) | signed off | not in asdlib/cells.py; no schematic, no CDL, no sizing, no layout plan | asdlib.unmet.not_signed_off |
-| mult<N> full adders | sum cell | one asdc_fasum_1 per sum | two asdc_xor2_1 per sum (MULT_SUM = xor2) | the Makefile's MULT_SUM |
 | asdc_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_and2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |

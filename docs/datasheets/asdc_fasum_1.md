@@ -1,0 +1,51 @@
+# asdc_fasum_1
+
+ASD-CMOS dual-rail full-adder sum, Y = A ^ B ^ C: two XOR2 stages in one cell (W = A ^ B inside, then Y = W ^ C), each asdc_xor2_1's networks and output inverters. Style `asdc` (paper: `../shared/seeds/000_9e0825e154f4d1fe.txt`).
+Encoding: logic 0 = {T,F} = {0,1}, logic 1 = {1,0}, null = {0,0}; {1,1} is illegal.
+
+## Function
+| A | B | C | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 1 |
+| 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 1 |
+
+All of A, B, C null gives every output null. The output rails rise only on evaluation.
+
+## Pins
+inputs A_T, A_F, B_T, B_F, C_T, C_F; outputs Y_T, Y_F; supplies VDD, VSS.
+
+## Size
+31 sites (14.88 x 3.78 um); kit cells giving both rails: sg13g2_xnor2_1 (8) + sg13g2_xnor2_1 (8) + sg13g2_xor2_1 (8) + sg13g2_xnor2_1 (8) = 32 sites; ratio 0.97 (target <= 0.80).
+
+## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
+| corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 25 C | 0.2266 | 0.5727 | 0.40 | 0.1696 | 1.34 | 397.2 (769.1) | 7.36 (5.75) | 0.2304 / 0.2725 |
+| ss 1.08 V 125 C | 0.3361 | 0.9020 | 0.37 | 0.2470 | 1.36 | 2012.6 (3433.3) | 7.11 (5.31) | 0.3401 / 0.4249 |
+
+Kit pair worst = the slowest edge of any arc of sg13g2_xnor2_1 + sg13g2_xnor2_1 + sg13g2_xor2_1 + sg13g2_xnor2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %.
+
+### Arcs (tt)
+| from | to | rise ns | fall ns |
+|---|---|---|---|
+| A_T | Y_T | 0.2212 | 0.5680 |
+| A_F | Y_T | 0.2233 | 0.5727 |
+| B_T | Y_T | 0.2177 | 0.5294 |
+| B_F | Y_T | 0.2266 | 0.5641 |
+| C_T | Y_T | 0.1232 | 0.2551 |
+| C_F | Y_T | 0.1314 | 0.2839 |
+| A_T | Y_F | 0.2193 | 0.5627 |
+| A_F | Y_F | 0.2213 | 0.5667 |
+| B_T | Y_F | 0.2158 | 0.5240 |
+| B_F | Y_F | 0.2246 | 0.5582 |
+| C_T | Y_F | 0.1292 | 0.2780 |
+| C_F | Y_F | 0.1211 | 0.2499 |
+
+## Layout
+`build/png/asdc_fasum_1.png` (made by `make datasheets`, not committed).
