@@ -12,6 +12,7 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdc_ao21_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 13 / 12 sites = 1.083 | asdlib.views.area_report.rows |
 | asdc_rcell_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 10 / 10 sites = 1.000 | asdlib.views.area_report.rows |
 | asdc_xor2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 15 / 16 sites = 0.938 | asdlib.views.area_report.rows |
+| asdc_fasum_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 31 / 32 sites = 0.969 | asdlib.views.area_report.rows |
 | asdc_s2d_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 11 / 9 sites = 1.222 | asdlib.views.area_report.rows |
 | asdc_d2s_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 9 / 9 sites = 1.000 | asdlib.views.area_report.rows |
 | asdd_and2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 12 / 10 sites = 1.200 | asdlib.views.area_report.rows |
@@ -35,6 +36,8 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdc_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2225 / 0.2415 ns = 0.921 | asdlib.views.datasheet.summary |
 | asdc_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1334 / 0.1696 ns = 0.786 | asdlib.views.datasheet.summary |
 | asdc_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1910 / 0.2470 ns = 0.773 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2266 / 0.1696 ns = 1.335 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3361 / 0.2470 ns = 1.361 | asdlib.views.datasheet.summary |
 | asdc_s2d_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1509 / 0.1648 ns = 0.916 | asdlib.views.datasheet.summary |
 | asdc_s2d_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2167 / 0.2415 ns = 0.898 | asdlib.views.datasheet.summary |
 | asdd_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1275 / 0.1548 ns = 0.824 | asdlib.views.datasheet.summary |
@@ -47,9 +50,9 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1777 / 0.2264 ns = 0.785 | asdlib.views.datasheet.summary |
 | asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1301 / 0.1696 ns = 0.767 | asdlib.views.datasheet.summary |
 | asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1864 / 0.2470 ns = 0.755 | asdlib.views.datasheet.summary |
-| mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.506 / 1.407 ns = 1.070 | demo/mult4/report.py -> docs/reports/mult4.json |
+| mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.504 / 1.407 ns = 1.069 | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult8 (8x8 multiplier) | ngspice on the extracted routed block (tt) | run, every vector right | not measured (not in MULT_SPICE_WIDTHS: 4) | demo/mult4/report.py -> docs/reports/mult8.json |
-| mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.394 / 2.329 ns = 1.028 | demo/mult4/report.py -> docs/reports/mult8.json |
+| mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.355 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit's 16x16 4.44 ns = 2.220 ns | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA) | <= 1.57 ns (the paper's 0.13 um silicon, 1.2 V) | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | logic-level chain bench | evaluation delay per logic level, ours / the kit cell's | <= 0.70 | not measured (no chain bench yet) | none yet |
@@ -62,5 +65,6 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdd_facarry_1 | signed off (in the Makefile's CELLS) | signed off | schematic, CDL, sizing; no layout plan | asdlib.unmet.not_signed_off |
 | asdd_fasum_1 | signed off (in the Makefile's CELLS) | signed off | not in asdlib/cells.py; no schematic, no CDL, no sizing, no layout plan | asdlib.unmet.not_signed_off |
 | asdc_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
+| asdc_fasum_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_and2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
