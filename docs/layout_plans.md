@@ -438,5 +438,7 @@ boundary between the B and A gates (five inputs cross the middle, each node wire
 against nine usable tracks; Metal2 in the channel removes the router's Via1 points of every
 pin it passes (M2.b to the landing). A wider cell does not change the count; what could is a
 second Metal1-free crossing level (a taller template). The two-stage cell costs the second
-inverter on the evaluation path (0.230 ns worst rise at tt against the graph's 0.159 ns on the
-schematic) and 4 sites more than the graph's 27-site plan.
+inverter on the evaluation path: on the schematic netlists (no parasitics, the same functional
+check) its worst rise / fall are 0.202 / 0.242 ns at tt and 0.297 / 0.378 ns at ss against the
+graph's 0.159 / 0.234 and 0.227 / 0.367 (evaluation 27 % slower at tt); extracted, 0.230 /
+0.273 ns at tt. It is 4 sites wider than the graph's 27-site plan.
