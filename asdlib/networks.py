@@ -264,10 +264,18 @@ def cell_devices(cell: str) -> list[Device]:
             counter["nmos"] += 1
             devs += clearing_stage(rail, x, pin, f"P{counter['pmos']}", f"N{counter['nmos']}")
             continue
-        for k in range(1, spec.drive + 1):          # one pair per output-inverter finger
-            sfx = "" if k == 1 else str(k)
-            devs += [Device(f"MNI{rail}{sfx}", "nmos", x, pin, "VSS"),
-                     Device(f"MPI{rail}{sfx}", "pmos", x, pin, "VDD")]
+        devs += inverter(rail, x, pin, spec.drive)
+    return devs
+
+
+def inverter(tag: str, x: str, y: str, drive: int = 1) -> list[Device]:
+    """The output inverter x -> y of the rail tagged `tag`: one NMOS / PMOS pair per finger
+    (MNI<tag>, MPI<tag>, then MNI<tag>2, ...)."""
+    devs = []
+    for k in range(1, drive + 1):
+        sfx = "" if k == 1 else str(k)
+        devs += [Device(f"MNI{tag}{sfx}", "nmos", x, y, "VSS"),
+                 Device(f"MPI{tag}{sfx}", "pmos", x, y, "VDD")]
     return devs
 
 
@@ -299,8 +307,7 @@ def stage_devices(spec: CellSpec) -> list[Device]:
             x = f"X_{tag}"
             devs += _devices(n, "nmos", tag, "VSS", x, names, counter)
             devs += _devices(p, "pmos", tag, "VDD", x, names, counter)
-            devs += [Device(f"MNI{tag}", "nmos", x, pin, "VSS"),
-                     Device(f"MPI{tag}", "pmos", x, pin, "VDD")]
+            devs += inverter(tag, x, pin)
     return devs
 
 

@@ -3,15 +3,13 @@ that carries A_T under the NMOS row (LVS matches; with the bridge's vias on one 
 removed, A_T splits and LVS must fail), and the shapes of Bridge, the narrow Strap and the
 flat GatePad, and the narrow Jumper asdd_xor2_1 brought, each against the default piece it
 varies."""
-import importlib.util
 from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from asdlib import ROOT
 from asdlib import template as T
-from asdlib.layout import planned_strip as ps
+from asdlib.layout import planned_strip as ps, plan_of
 from asdlib.signoff import damage
 from asdlib.signoff.lvs import format_result, run_lvs
 from asdlib.sizing import load as load_sizing
@@ -20,9 +18,7 @@ from conftest import WORK_ROOT
 
 CELL = "asdc_xor2_1"
 WORK = WORK_ROOT / "test_xor2"     # the LVS runs' folders (not make's build/lvs/<cell>)
-_spec = importlib.util.spec_from_file_location(f"{CELL}_layout", ROOT / "cells" / CELL / "layout.py")
-PLAN = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(PLAN)
+PLAN = plan_of(CELL)
 
 
 def _geometry(wiring):

@@ -31,15 +31,13 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
 Anchors: ("c", i) contact column i, ("g", i, dx) gate i shifted by dx.
 A cell of stages in series may lay another cell's plan as one of its stages: `stage` returns
 that plan's strip and wiring with its nets and devices renamed and its column / gate indices
-shifted (`plan_of` loads a cell's plan).
+shifted (`asdlib.layout.plan_of` loads a cell's plan).
 Supplies reach their rails; a column whose two nets are the same output becomes its pin strip.
 Input: the plan and sizing table; output: build/gds/<cell>.gds (inside `klayout -zz`)."""
-import importlib.util
 from dataclasses import dataclass, fields, replace
 
 import klayout.db as db
 
-from asdlib import ROOT
 from asdlib import template as T
 from asdlib.cells import CELLS
 from asdlib.sizing import load as load_sizing
@@ -154,14 +152,6 @@ class Jumper:
     y1: float
     narrow: bool = False
     side0: bool = False
-
-
-def plan_of(cell: str):
-    """The plan module cells/<cell>/layout.py."""
-    spec = importlib.util.spec_from_file_location(f"{cell}_plan", ROOT / "cells" / cell / "layout.py")
-    plan = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(plan)
-    return plan
 
 
 def stage(plan, nets: dict, devices, dc: int, dg: int, drop=lambda w: False):

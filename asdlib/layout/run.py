@@ -1,20 +1,17 @@
 """Entry point run by `klayout -zz -r asdlib/layout/run.py -rd cell=NAME -rd out=GDS`:
 loads cells/<cell>/layout.py (the cell's plan) and calls its family generator (FAMILY,
 default the two-stage strip generator dualrail_static)."""
-import importlib.util
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from asdlib.layout import buffer_strip, dualrail_static, planned_strip  # noqa: E402
+from asdlib.layout import buffer_strip, dualrail_static, planned_strip, plan_of  # noqa: E402
 
 
 def main(cell_name: str, out: str) -> None:
-    spec = importlib.util.spec_from_file_location(f"{cell_name}_layout", ROOT / "cells" / cell_name / "layout.py")
-    plan = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(plan)
+    plan = plan_of(cell_name)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     family = getattr(plan, "FAMILY", "dualrail_static")
     if family == "dualrail_static":

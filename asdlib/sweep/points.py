@@ -7,7 +7,6 @@ the cell's layout plan) must be at least T.CONT_COL_ACTIV_MIN wide; wider-than-t
 devices are left to the layout generator, which refuses them itself.
 """
 import csv
-import importlib.util
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 from asdlib import ROOT
 from asdlib import template as T
 from asdlib.cells import CELLS
+from asdlib.layout import plan_of
 from asdlib.sizing import load as load_sizing
 from asdlib.sweep import COMMITTED, RATIOS, W_GRID_UM, WN_UM
 
@@ -115,17 +115,10 @@ def write_cdl(cell: str, point: Point, path: Path) -> Path:
     return path
 
 
-def _plan(cell: str):
-    spec = importlib.util.spec_from_file_location(f"{cell}_plan", ROOT / "cells" / cell / "layout.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 def beside_contact(cell: str) -> set[str]:
     """Devices the cell's plan puts beside a contacted diffusion column (every device, for a
     family whose plan this does not read)."""
-    plan = _plan(cell)
+    plan = plan_of(cell)
     family = getattr(plan, "FAMILY", "dualrail_static")
     out = set()
     if family == "planned_strip":

@@ -3,7 +3,6 @@ rails, the ratio, the totals, and what limits each cell's width. Made from the b
 (prBoundary), the cells' layout plans (the least width their diffusion strips allow under
 the template's rules) and the kit's typ Liberty (kit cell areas)."""
 import argparse
-import importlib.util
 import math
 import sys
 
@@ -11,6 +10,7 @@ from asdlib import ROOT
 from asdlib import template as T
 from asdlib.cells import CELLS
 from asdlib.corners import CORNERS
+from asdlib.layout import plan_of
 from asdlib.unmet import WIDTH_MAX
 from asdlib.views.datasheet import KIT_LIB_DIR, _lib, _width_sites, cell_scalars
 
@@ -22,9 +22,7 @@ def least_sites(cell: str) -> int:
     """Fewest sites the cell's diffusion strips fit in: every gate at the contacted gate
     pitch, one Act.b break between stages (none in a one-strip buffer), half an Act.b to each
     cell edge."""
-    spec = importlib.util.spec_from_file_location(f"{cell}_plan", ROOT / "cells" / cell / "layout.py")
-    plan = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(plan)
+    plan = plan_of(cell)
     family = getattr(plan, "FAMILY", "dualrail_static")
     if family == "planned_strip":
         from asdlib.layout.planned_strip import positions

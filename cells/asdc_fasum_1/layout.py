@@ -13,7 +13,8 @@ What the second stage changes of the XOR2's wiring, so that W reaches it:
 Writes build/gds/asdc_fasum_1.gds."""
 import re
 
-from asdlib.layout.planned_strip import BREAK, Bridge, GatePad, Jumper, PolyBar, Run, Strap, Stub, plan_of, stage
+from asdlib.layout import plan_of
+from asdlib.layout.planned_strip import BREAK, Bridge, GatePad, Jumper, PolyBar, Run, Strap, Stub, stage
 
 FAMILY = "planned_strip"
 WIDTH_SITES = 31      # two XOR2 plans (10 gates and 3 PMOS breaks each) and one break between
