@@ -22,6 +22,13 @@ from asdlib import BUILD
 from asdlib.signoff import kit_env, kit_python, run_drc_py
 
 
+# KLayout threads per deck. The runner passes its --density_thr to every deck as `threads`
+# (default: every core); the maximal deck in deep mode with several threads dies now and then
+# on a thread collision (KLayout issue 1907; one CI run lost its block DRC so), and a run is
+# one process on one core here anyway (the build runs the DRCs in parallel)
+THREADS = 1
+
+
 @dataclass
 class DrcResult:
     gds: Path
@@ -72,24 +79,26 @@ def run_drc(gds, top: str | None = None, name: str | None = None, mp: int = 1,
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [kit_python(), str(run_drc_py()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", f"--mp={mp}"]
+           f"--run_dir={run_dir}", "--run_mode=deep", "--no_density", f"--mp={mp}",
+           f"--density_thr={THREADS}"]
     t0 = time.monotonic()
     proc = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     secs = time.monotonic() - t0
     (run_dir / "run_drc.stdout").write_text(proc.stdout + proc.stderr)
+    # the runner merges its decks' reports into one <gds>_<top>_full.lyrdb; a deck that
+    # stops (a crash, a kill) leaves only the reports of the decks before it, which must not
+    # read as a clean run
     report = run_dir / f"{gds.stem}_{top}_full.lyrdb"
+    tail = (proc.stdout + proc.stderr)[-3000:]
     if not report.exists():
-        # a single rule deck writes no merged report
-        cands = sorted(run_dir.glob(f"{gds.stem}_{top}_*.lyrdb"))
-        if len(cands) != 1:
-            raise RuntimeError(f"kit DRC wrote no report in {run_dir} (rc {proc.returncode}):\n"
-                               + (proc.stdout + proc.stderr)[-3000:])
-        report = cands[0]
+        raise RuntimeError(f"kit DRC of {gds.name} did not finish every deck (rc {proc.returncode}, "
+                           f"no merged report in {run_dir}); the runner's last output:\n{tail}")
     counts = parse_lyrdb(report)
     # the runner's own verdict must agree with ours (guards the parser)
     if (proc.returncode != 0) != bool(counts):
-        raise RuntimeError(f"kit DRC rc {proc.returncode} disagrees with report {report}: {counts}")
+        raise RuntimeError(f"kit DRC rc {proc.returncode} disagrees with report {report}: "
+                           f"{counts}; the runner's last output:\n{tail}")
     return DrcResult(gds, top, run_dir, report, counts, secs)
 
 
