@@ -24,7 +24,7 @@ from asdlib.signoff import kit_env, kit_python, run_drc_py
 
 # KLayout threads per deck. The runner passes its --density_thr to every deck as `threads`
 # (default: every core); the maximal deck in deep mode with several threads dies now and then
-# on a thread collision (KLayout issue 1907; one CI run lost its block DRC so), and a run is
+# on a thread collision (KLayout bug report 1907; one CI run lost its block DRC so), and a run is
 # one process on one core here anyway (the build runs the DRCs in parallel)
 THREADS = 1
 
