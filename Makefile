@@ -24,7 +24,10 @@ LAYOUTPY := asdlib/template.py asdlib/sizing.py $(wildcard asdlib/layout/*.py) $
 SIGNOFF  := $(wildcard asdlib/signoff/*.py)
 # spec.toml: the values the project fixes (corners, SDC, Liberty header, sign-off limits)
 SPECFILES := spec.toml asdlib/spec.py
-CHARPY   := $(wildcard asdlib/char/*.py) asdlib/corners.py asdlib/cells.py $(SPECFILES)
+# the characterisation's modules; the checks that read its results (the re-simulation, the
+# host-spread measure) are not among them: editing a check does not re-characterise
+CHARPY   := $(filter-out asdlib/char/recheck.py asdlib/char/hostspread.py,$(wildcard asdlib/char/*.py)) \
+            asdlib/corners.py asdlib/cells.py $(SPECFILES)
 
 GDS   := $(CELLS:%=$(B)/gds/%.gds)
 CDLOK := $(CELLS:%=$(B)/ok/cdl/%.ok)

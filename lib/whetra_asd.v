@@ -84,10 +84,10 @@ module asdc_ao21_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
   specify
     (A_T => Y_T) = (0.1265, 0.3439);
     (B_T => Y_T) = (0.1217, 0.2939);
-    (C_T => Y_T) = (0.1102, 0.3071);
+    (C_T => Y_T) = (0.1169, 0.3590);
     (A_F => Y_F) = (0.1248, 0.2998);
     (B_F => Y_F) = (0.1218, 0.2960);
-    (C_F => Y_F) = (0.1310, 0.2450);
+    (C_F => Y_F) = (0.1337, 0.2547);
   endspecify
 endmodule
 `endcelldefine
@@ -211,12 +211,12 @@ module asdc_facarry_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
   assign Y_T = y[1];
   assign Y_F = y[0];
   specify
-    (A_T => Y_T) = (0.1453, 0.4380);
-    (B_T => Y_T) = (0.1406, 0.4430);
-    (C_T => Y_T) = (0.1480, 0.4650);
+    (A_T => Y_T) = (0.1528, 0.4805);
+    (B_T => Y_T) = (0.1560, 0.4955);
+    (C_T => Y_T) = (0.1536, 0.4650);
     (A_F => Y_F) = (0.1531, 0.4813);
-    (B_F => Y_F) = (0.1563, 0.4958);
-    (C_F => Y_F) = (0.1539, 0.4489);
+    (B_F => Y_F) = (0.1563, 0.4963);
+    (C_F => Y_F) = (0.1539, 0.4659);
   endspecify
 endmodule
 `endcelldefine
@@ -267,15 +267,15 @@ module asdc_fasum_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
   assign Y_T = y[1];
   assign Y_F = y[0];
   specify
-    (A_T => Y_T) = (0.2212, 0.5680);
+    (A_T => Y_T) = (0.2300, 0.6028);
     (A_F => Y_T) = (0.2233, 0.5727);
-    (B_T => Y_T) = (0.2177, 0.5294);
+    (B_T => Y_T) = (0.2184, 0.5359);
     (B_F => Y_T) = (0.2266, 0.5641);
     (C_T => Y_T) = (0.1232, 0.2551);
     (C_F => Y_T) = (0.1314, 0.2839);
-    (A_T => Y_F) = (0.2193, 0.5627);
+    (A_T => Y_F) = (0.2280, 0.5969);
     (A_F => Y_F) = (0.2213, 0.5667);
-    (B_T => Y_F) = (0.2158, 0.5240);
+    (B_T => Y_F) = (0.2165, 0.5300);
     (B_F => Y_F) = (0.2246, 0.5582);
     (C_T => Y_F) = (0.1292, 0.2780);
     (C_F => Y_F) = (0.1211, 0.2499);
@@ -370,9 +370,9 @@ module asdc_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
   assign Y_F = y[0];
   specify
     (A_T => Y_T) = (0.1377, 0.1377);
-    (RESET => Y_T) = (0.1573, 0.1573);
+    (RESET => Y_T) = (0.1285, 0.1573);
     (A_F => Y_F) = (0.1377, 0.1377);
-    (RESET => Y_F) = (0.1575, 0.1575);
+    (RESET => Y_F) = (0.1288, 0.1575);
   endspecify
 endmodule
 `endcelldefine
@@ -473,7 +473,7 @@ module asdd_and2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
     (B_T => Y_T) = (0.1209, 0.1209);
     (A_F => Y_F) = (0.1259, 0.1259);
     (B_T => Y_F) = (0.1275, 0.3529);
-    (B_F => Y_F) = (0.1068, 0.2951);
+    (B_F => Y_F) = (0.1125, 0.3456);
   endspecify
 endmodule
 `endcelldefine
@@ -525,13 +525,13 @@ module asdd_ao21_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
   assign Y_T = y[1];
   assign Y_F = y[0];
   specify
-    (A_T => Y_T) = (0.1398, 0.4855);
+    (A_T => Y_T) = (0.1453, 0.4856);
     (A_F => Y_T) = (0.1442, 0.4778);
     (B_T => Y_T) = (0.1345, 0.1345);
-    (C_T => Y_T) = (0.1430, 0.1430);
+    (C_T => Y_T) = (0.1461, 0.1461);
     (A_F => Y_F) = (0.1247, 0.1247);
     (B_F => Y_F) = (0.1240, 0.1240);
-    (C_F => Y_F) = (0.1293, 0.3727);
+    (C_F => Y_F) = (0.1296, 0.3921);
   endspecify
 endmodule
 `endcelldefine
@@ -626,9 +626,9 @@ module asdd_rreg_1 (A_T, A_F, RESET, Y_T, Y_F);
   assign Y_F = y[0];
   specify
     (A_T => Y_T) = (0.1314, 0.1314);
-    (RESET => Y_T) = (0.1524, 0.1524);
+    (RESET => Y_T) = (0.1248, 0.1524);
     (A_F => Y_F) = (0.1314, 0.1314);
-    (RESET => Y_F) = (0.1526, 0.1526);
+    (RESET => Y_F) = (0.1250, 0.1526);
   endspecify
 endmodule
 `endcelldefine
@@ -714,7 +714,7 @@ module dcvs_and2_1 (A_T, A_F, B_T, B_F, CLK, Y_T, Y_F);
     (CLK => Y_T) = (0.1415, 0.2410);
     (A_F => Y_F) = (0.1207, 0.1207);
     (B_F => Y_F) = (0.1213, 0.1213);
-    (CLK => Y_F) = (0.1274, 0.2501);
+    (CLK => Y_F) = (0.1301, 0.2501);
   endspecify
 endmodule
 `endcelldefine

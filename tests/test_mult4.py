@@ -84,3 +84,15 @@ def test_full_adder_sums_are_the_sum_cell():
 def test_report_stops_on_an_absent_input(tmp_path):
     with pytest.raises(mult_report.MissingInput, match=f"mult{N}_asdc/sta_tt.json: missing"):
         mult_report.render(N, tmp_path)
+
+
+def test_orfs_finish_report_times_through_the_rregs():
+    """The flow's own finish report, made with the committed Liberty as any user's block is:
+    its worst path is timed (no 'No paths found', no unclocked latch pins) and runs through an
+    RREG of the block (the RREG is no latch in the Liberty: a stage while evaluating)."""
+    make_target(RES / "6_final.gds")
+    rpt = (BUILD / TOP / "reports" / "ihp-sg13g2" / TOP / "base" / "6_finish.rpt").read_text()
+    assert "No paths found" not in rpt and "unclocked" not in rpt
+    paths = rpt.split("Startpoint:")[1:]
+    assert paths, "no path in the finish report"
+    assert any("(asdc_rreg_1)" in p and "data arrival time" in p for p in paths), paths[0][:2000]

@@ -1,6 +1,9 @@
 """The RREGs' (asdc_rreg_1, asdd_rreg_1) views: their Verilog models in Icarus (hold while the
 input is null, RESET gives null; a model that forgets its value must fail) and their Liberty
-latch groups. Switch level and ngspice through RESET and hold: tests/test_reset_cells.py."""
+form: the stage they are while evaluating (no latch group; input rail -> output rail rise only,
+RESET -> output rail negative unate with both edges). Plain OpenSTA through them:
+tests/test_rreg_sta.py. Switch level and ngspice through RESET and hold:
+tests/test_reset_cells.py."""
 
 import pytest
 
@@ -41,13 +44,19 @@ def test_verilog_model_holds(rreg):
 
 
 @pytest.mark.parametrize("rreg", RREGS)
-def test_liberty_latch_groups(rreg):
-    text = (ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib").read_text()
-    cell = text[text.index(f"cell ({rreg})"):]
+def test_liberty_evaluating_stage(rreg):
+    from asdlib.char import libread
+    lib = libread.read(ROOT / "lib" / "whetra_asd_typ_1p20V_25C.lib")
+    cell = lib.find("cell", rreg)[0]
+    assert not cell.find("latch")
     for y, a in (("Y_T", "A_T"), ("Y_F", "A_F")):
-        g = cell[cell.index(f"latch (IQ_{y}, IQN_{y})"):]
-        g = g[:g.index("}")]
-        assert f'enable : "{a}";' in g and f'data_in : "{a}";' in g and 'clear : "RESET";' in g
-        pin = cell[cell.index(f"pin ({y})"):]
-        assert f'function : "IQ_{y}";' in pin[:200]
-        assert "timing_type : rising_edge;" in pin and "timing_type : clear;" in pin
+        pin = cell.find("pin", y)[0]
+        assert pin.attrs["function"] == f"(({a})) & !RESET"
+        timing = {t.attrs["related_pin"]: t for t in pin.find("timing")}
+        assert sorted(timing) == sorted([a, "RESET"])
+        ta, tr = timing[a], timing["RESET"]
+        assert (ta.attrs["timing_type"], ta.attrs["timing_sense"]) == ("combinational_rise", "positive_unate")
+        assert ta.find("cell_rise") and not ta.find("cell_fall")
+        # RESET rising nulls the rail (fall), falling with A valid re-evaluates it (rise)
+        assert (tr.attrs["timing_type"], tr.attrs["timing_sense"]) == ("combinational", "negative_unate")
+        assert tr.find("cell_rise") and tr.find("cell_fall")

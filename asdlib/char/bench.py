@@ -1,10 +1,13 @@
-"""Characterisation benches: NLDM timing tables of one arc, input pin capacitances,
-per-state leakage and the energy per evaluate + null cycle of a cell (or of the kit's
+"""Characterisation benches: NLDM timing tables of one arc, input pin capacitances and the
+energy per evaluate + null cycle of a cell (or of the kit's
 single-rail cells standing in for it, on the kit's CDL) at one corner, each as ONE ngspice run.
 
-Timing: one cell instance per (slew, load) point in the deck, each with its own linear-ramp
-input (null -> valid -> null on the arc's input rail, side inputs held valid) and load; a
-RESET arc (negative unate) pulses RESET high with the inputs held valid. A dynamic (ASDDL)
+Timing: one cell instance per (side state, slew, load) point in the deck, each with its own
+linear-ramp input (null -> valid -> null on the arc's input rail, the other inputs held at the
+side state) and load; a RESET arc (negative unate) pulses RESET high with the inputs held
+valid. Every table entry is the worst over the arc's sensitising side states (the other
+inputs valid, or some still or already null: every arrival and null order the protocol
+allows), the states screened at three table points first (arc_tables). A dynamic (ASDDL)
 cell starts every bench with all inputs null (its nodes precharged: with its pair input valid
 a node floats, and a DC solution would set it anywhere), then raises the side inputs; a
 clocked (DCVS-domino) cell starts with CLK low (precharge) and raises it the same way.
@@ -16,7 +19,7 @@ from asdlib.cells import CELLS
 from asdlib.corners import CORNERS
 from asdlib.char import config as K
 from asdlib.char import ngspice
-from asdlib.char.dualrail import NULL, forced, rail_levels
+from asdlib.char.dualrail import NULL, pin_key, rail_levels
 from asdlib.char.functional import CLK_LEAD_NS
 from asdlib.char.netlist import instance, sim_copy, subckt_ports
 from asdlib.kit import stdcell_ref
@@ -25,15 +28,14 @@ from asdlib.kit import stdcell_ref
 RUNS = BUILD / "char" / "runs"
 HOLD_INIT_NS = 0.5       # a holding cell's benches open with RESET high this long, a dynamic
                          # cell's with every input null
-# the tables each kind of arc has: a latch's enable (set) only rises its output, a clear only falls it
+# the tables each kind of arc has: an arc that only evaluates its output (a dynamic node's
+# non-precharging input, a domino's input, an RREG's input) has the rise tables only
 ARC_TABLES = {"combinational": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
-              "rising_edge": ("cell_rise", "rise_transition"),
-              "clear": ("cell_fall", "fall_transition"),
               "combinational_rise": ("cell_rise", "rise_transition"),
               # a domino's CLK: rising evaluates, falling nulls (Liberty splits the two edges)
               "clock": ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 # arcs whose output keeps its value after the input returns to null
-HOLDING_KINDS = ("rising_edge", "combinational_rise")
+HOLDING_KINDS = ("combinational_rise",)
 
 
 def _workdir(root, cell, corner, name):
@@ -63,24 +65,78 @@ def _side_source(vdd) -> str:
     return f"vside vside 0 PWL(0 0 {HOLD_INIT_NS / 2}n 0 {HOLD_INIT_NS * 0.7}n {vdd})"
 
 
+# the points at which an arc's sensitising states are screened (table index pairs): the
+# table's two diagonal corners and its middle; the full table is then simulated for every
+# state that is the slowest of any edge at any of them
+SCREEN_POINTS = ((0, 0), (K.MID, K.MID), (len(K.SLEWS_NS) - 1, len(K.LOADS_PF) - 1))
+# states within this fraction of the slowest at a screening point count as the slowest there
+# (near-ties, e.g. a side input valid or null through an off branch, would otherwise double
+# the table runs for a difference below the re-simulation's own agreement)
+SCREEN_TIE = 0.01
+
+
 def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
                slews=K.SLEWS_NS, loads=K.LOADS_PF, root=RUNS) -> dict[str, list[list[float]]]:
-    """cell_rise, rise_transition, cell_fall, fall_transition tables (ns) of one arc."""
+    """cell_rise, rise_transition, cell_fall, fall_transition tables (ns) of one arc, each
+    entry the worst (largest) over the arc's sensitising states (arc["sides"]: the other
+    inputs valid, or some of them still or already null, as the protocol allows).
+
+    One state: its table. Several: each state is simulated at SCREEN_POINTS (one deck), the
+    table (a second deck) for every state that is the slowest of some table at some screening
+    point, and each entry is the largest over those. The arc gets "worst": {table: the side
+    state whose value stands at the middle entry}."""
+    sides = arc.get("sides") or [arc["side"]]
+    kind = arc.get("kind", "combinational")
+    name = f"arc_{arc['pin']}_{arc['out']}"
+    chosen = list(range(len(sides)))
+    if len(sides) > 1:
+        pts = [(k, slews[i], loads[j]) for k in chosen for i, j in SCREEN_POINTS]
+        got = arc_points(cell, netlist, corner, arc, [(sides[k], sl, ld) for k, sl, ld in pts],
+                         f"screen_{arc['pin']}_{arc['out']}", root)
+        chosen = slowest_states({(sl, ld, tab): {k: got[n][tab] for n, (k, sl2, ld2) in enumerate(pts)
+                                                  if (sl2, ld2) == (sl, ld)}
+                                 for _, sl, ld in pts for tab in ARC_TABLES[kind]})
+    grid = [(k, i, j) for k in chosen for i in range(len(slews)) for j in range(len(loads))]
+    got = arc_points(cell, netlist, corner, arc, [(sides[k], slews[i], loads[j]) for k, i, j in grid],
+                     name, root)
+    tabs = {t: [[0.0] * len(loads) for _ in slews] for t in ARC_TABLES[kind]}
+    worst = {}
+    for n, (k, i, j) in enumerate(grid):
+        for t in tabs:
+            if got[n][t] > tabs[t][i][j]:      # a tie keeps the first (valid) state
+                tabs[t][i][j] = got[n][t]
+                if (i, j) == (K.MID, K.MID):
+                    worst[t] = sides[k]
+    arc["worst"] = worst
+    return tabs
+
+
+def slowest_states(screen: dict) -> list[int]:
+    """The states to simulate the full table for, from screen = {(point, table): {state:
+    value}}: for each, the slowest state unless one already kept is within SCREEN_TIE of it."""
+    keep = []
+    for vals in screen.values():
+        top = max(vals.values())
+        near = [k for k, v in vals.items() if v >= top * (1 - SCREEN_TIE)]
+        if not set(near) & set(keep):       # a state kept already is as slow
+            keep.append(max(near, key=vals.get))
+    return sorted(keep)
+
+
+def arc_points(cell: str, netlist: str, corner: str, arc: dict, points: list, name: str,
+               root=RUNS) -> list[dict[str, float]]:
+    """One deck, one cell instance per point (side state, input slew ns, load pF), each with
+    its own linear-ramp input (null -> valid -> null on the arc's input rail, the side inputs
+    held at the state) and load; returns per point {table: ns} for the arc kind's tables."""
     spec = CELLS[cell]
     vdd = CORNERS[corner].vdd
-    name = f"arc_{arc['pin']}_{arc['out']}"
     work = _workdir(root, cell, corner, name)
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, work / f"{cell}.spice")
-    base = {n: v for n, v in arc["side"].items()}
-    base[arc["pin"].rsplit("_", 1)[0]] = NULL
-    static = _levels_nodes(spec, base)
     neg = arc.get("sense") == "negative_unate"
     kind = arc.get("kind", "combinational")
-    rmax = K.full_ramp(max(slews))
+    rmax = K.full_ramp(max(sl for _, sl, _ in points))
     hold = spec.reset == "hold"
-    if hold and arc["pin"] != "RESET":
-        static["RESET"] = "rst"        # a latch starts from its reset state: RESET pulse first
     dyn = spec.style in ("asdd", "dcvs")
     t1 = 0.1 + (HOLD_INIT_NS if hold or dyn else 0.0)
     if dyn and neg:       # a dynamic cell's RESET arc: the side state evaluates before RESET rises
@@ -93,43 +149,43 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
         lines.append(f"vrst rst 0 PWL(0 {vdd} {HOLD_INIT_NS / 2}n {vdd} {HOLD_INIT_NS * 0.7}n 0)")
     if dyn:
         lines.append(_side_source(vdd))
-    meas, pts = [], []
+    meas = []
     lo, mid, hi = K.SLEW_LO * vdd, K.DELAY_TH * vdd, K.SLEW_HI * vdd
-    for i, s in enumerate(slews):
+    for k, (side, s, c) in enumerate(points):
         ramp = K.full_ramp(s)
-        for j, c in enumerate(loads):
-            k = i * len(loads) + j
-            pts.append((i, j, k))
-            drive = dict(static, **{arc["pin"]: f"in{k}"})
-            nodes = _nodes(spec, k, drive)
-            o = nodes[arc["out"]]
-            lines.append(instance(f"X{k}", cell, ports, nodes))
-            lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
-                         f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
-            lines += [f"c{k}_{p} {nodes[p]} 0 {c}p" for p in spec.output_pins]
-            # positive unate: the input's rise at t1 evaluates the output, its fall at t2
-            # nulls it; negative unate (RESET): the rise at t1 clears it, the fall at t2 lets
-            # it rise again. Each output edge is searched from the window its input edge opens.
-            t_r, t_f = (t1, t2) if not neg else (t2, t1)
-            td_r, td_f = (0.0 if t_r == t1 else t2), (0.0 if t_f == t1 else t2)
-            meas += [
-                f".meas tran cr{k} TRIG AT={t_r + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-                f"TD={td_r}n RISE=1",
-                f".meas tran rt{k} TRIG v({o}) VAL={lo} TD={td_r}n RISE=1 "
-                f"TARG v({o}) VAL={hi} TD={td_r}n RISE=1",
-                f".meas tran cf{k} TRIG AT={t_f + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-                f"TD={td_f}n FALL=1",
-                f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={td_f}n FALL=1 "
-                f"TARG v({o}) VAL={lo} TD={td_f}n FALL=1",
-                f".meas tran vs{k} FIND v({o}) AT={t2}n",
-                f".meas tran ve{k} FIND v({o}) AT={tstop}n",
-            ]
+        base = dict(side, **{pin_key(spec, arc["pin"]): NULL})   # the arc's input null
+        static = _levels_nodes(spec, base)
+        if hold and arc["pin"] != "RESET":
+            static["RESET"] = "rst"    # a latch starts from its reset state: RESET pulse first
+        drive = dict(static, **{arc["pin"]: f"in{k}"})
+        nodes = _nodes(spec, k, drive)
+        o = nodes[arc["out"]]
+        lines.append(instance(f"X{k}", cell, ports, nodes))
+        lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
+                     f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
+        lines += [f"c{k}_{p} {nodes[p]} 0 {c}p" for p in spec.output_pins]
+        # positive unate: the input's rise at t1 evaluates the output, its fall at t2
+        # nulls it; negative unate (RESET): the rise at t1 clears it, the fall at t2 lets
+        # it rise again. Each output edge is searched from the window its input edge opens.
+        t_r, t_f = (t1, t2) if not neg else (t2, t1)
+        td_r, td_f = (0.0 if t_r == t1 else t2), (0.0 if t_f == t1 else t2)
+        meas += [
+            f".meas tran cr{k} TRIG AT={t_r + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+            f"TD={td_r}n RISE=1",
+            f".meas tran rt{k} TRIG v({o}) VAL={lo} TD={td_r}n RISE=1 "
+            f"TARG v({o}) VAL={hi} TD={td_r}n RISE=1",
+            f".meas tran cf{k} TRIG AT={t_f + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
+            f"TD={td_f}n FALL=1",
+            f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={td_f}n FALL=1 "
+            f"TARG v({o}) VAL={lo} TD={td_f}n FALL=1",
+            f".meas tran vs{k} FIND v({o}) AT={t2}n",
+            f".meas tran ve{k} FIND v({o}) AT={tstop}n",
+        ]
     lines += meas + [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, name)
-    tabs = {t: [[0.0] * len(loads) for _ in slews]
-            for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    for i, j, k in pts:
-        where = f"{cell} {corner} {name} slew {slews[i]} load {loads[j]}"
+    out = []
+    for k, (side, s, c) in enumerate(points):
+        where = f"{cell} {corner} {name} side {side} slew {s} load {c}"
         vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
         if neg:
             vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
@@ -137,88 +193,77 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
             ve = vdd - ve                     # a latch (or a dynamic node) holds its value
         if vs < 0.98 * vdd or ve > 0.02 * vdd:
             raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
-        for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
-                         ("cf", "cell_fall"), ("ft", "fall_transition")):
-            if tab in ARC_TABLES[kind]:
-                tabs[tab][i][j] = ngspice.need(vals, f"{key}{k}", where) * 1e9
-    return {t: v for t, v in tabs.items() if t in ARC_TABLES[kind]}
+        out.append({tab: ngspice.need(vals, f"{key}{k}", where) * 1e9
+                    for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
+                                     ("cf", "cell_fall"), ("ft", "fall_transition"))
+                    if tab in ARC_TABLES[kind]})
+    return out
 
 
-def pin_caps(cell: str, netlist: str, corner: str, sides: dict[str, dict], root=RUNS) -> dict:
-    """{pin: (rise_cap, fall_cap)} in pF, from the charge each input source delivers over
-    its rising and falling edge, side inputs as in `sides[pin]` (the arc's sensitising state)."""
+def pin_caps(cell: str, netlist: str, corner: str, states: dict[str, list[dict]],
+             root=RUNS) -> dict:
+    """{pin: (rise_cap, fall_cap)} in pF: the charge the pin's source delivers over its own
+    rising (falling) edge, 0-100 % of a linear ramp of K.CAP_SLEW_NS (20-80 %), divided by
+    VDD; the largest over the states in `states[pin]` (the side states of the pin's arcs: the
+    other inputs as each arc sensitises it, so the output switches during the edge and its
+    coupling back through the input devices is counted), every output rail loaded with
+    K.CAP_LOAD_PF. One definition for every pin kind (data rails, RESET, CLK). The charge
+    drawn after the edge has ended (an output still settling) is not the driver's load
+    while it switches, and is not counted."""
     spec = CELLS[cell]
     vdd = CORNERS[corner].vdd
     work = _workdir(root, cell, corner, "pincap")
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, work / f"{cell}.spice")
     ramp = K.full_ramp(K.CAP_SLEW_NS)
+    hold = spec.reset == "hold"
     dyn = spec.style in ("asdd", "dcvs")
-    t1 = 0.1 + (HOLD_INIT_NS if dyn else 0.0)
+    t1 = 0.1 + (HOLD_INIT_NS if hold or dyn else 0.0)
     t2 = t1 + ramp + K.SETTLE_NS
     tstop = t2 + ramp + K.SETTLE_NS
-    q0 = f"{t1 - 0.05:g}n" if dyn else "0"     # a dynamic cell's charge after its opening
     lines = [ngspice.header(corner, local, f"{cell} {corner} pin capacitance"),
              f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
+    if hold:
+        lines.append(f"vrst rst 0 PWL(0 {vdd} {HOLD_INIT_NS / 2}n {vdd} {HOLD_INIT_NS * 0.7}n 0)")
     if dyn:
         lines.append(_side_source(vdd))
-    pins = spec.input_pins
-    for k, pin in enumerate(pins):
-        state = dict(sides[pin], **{pin.rsplit("_", 1)[0]: NULL})
-        nodes = _nodes(spec, k, dict(_levels_nodes(spec, state), **{pin: f"in{k}"}))
+    missing = [p for p in spec.input_pins if not states.get(p)]
+    if missing:
+        raise ValueError(f"{cell}: no state for the pin capacitance of {missing}")
+    runs = [(pin, st) for pin in spec.input_pins for st in states[pin]]
+    for k, (pin, st) in enumerate(runs):
+        static = _levels_nodes(spec, dict(st, **{pin_key(spec, pin): NULL}))
+        if hold and pin != "RESET":
+            static["RESET"] = "rst"    # a latch starts from its reset state
+        nodes = _nodes(spec, k, dict(static, **{pin: f"in{k}"}))
         lines.append(instance(f"X{k}", cell, ports, nodes))
         lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
                      f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
         lines += [f"c{k}_{p} {nodes[p]} 0 {K.CAP_LOAD_PF}p" for p in spec.output_pins]
-        lines += [f".meas tran qr{k} INTEG i(vin{k}) FROM={q0} TO={t2}n",
-                  f".meas tran qf{k} INTEG i(vin{k}) FROM={t2}n TO={tstop}n"]
+        lines += [f".meas tran qr{k} INTEG i(vin{k}) FROM={t1}n TO={t1 + ramp:.5f}n",
+                  f".meas tran qf{k} INTEG i(vin{k}) FROM={t2}n TO={t2 + ramp:.5f}n"]
     lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, "pincap")
     out = {}
-    for k, pin in enumerate(pins):
-        where = f"{cell} {corner} pin cap {pin}"
+    for k, (pin, st) in enumerate(runs):
+        where = f"{cell} {corner} pin cap {pin} side {st}"
         qr, qf = ngspice.need(vals, f"qr{k}", where), ngspice.need(vals, f"qf{k}", where)
-        out[pin] = (-qr / vdd * 1e12, qf / vdd * 1e12)
+        cr, cf = -qr / vdd * 1e12, qf / vdd * 1e12
+        if cr <= 0 or cf <= 0:
+            raise ngspice.SimError(f"{where}: charge of the wrong sign ({cr:.5g} / {cf:.5g} pF)")
+        r0, f0 = out.get(pin, (0.0, 0.0))
+        out[pin] = (max(r0, cr), max(f0, cf))
     return out
 
 
-def leakage(cell: str, netlist: str, corner: str, states: list[dict], root=RUNS) -> list[float]:
-    """Static VDD power (pW) of the cell in each input state (one instance per state): the
-    supply's mean current over the second half of the run (t_meas / 2 .. t_meas) times VDD.
-
-    A static cell's state is a DC solution: the mean equals the current at any instant. A
-    dynamic (ASDDL, domino) cell's floating nodes are precharged, then left to the state and
-    drift by leakage (one is even lifted above VDD by its gate's coupling and discharges into
-    the well): the supply current still moves at the read time. Read at one instant, it is the
-    derivative the integrator happened to take there, and two hosts' runs (their C library's
-    FMA / AVX paths) differ in the fifth digit; the charge over a window is what the
-    integrator conserves, and it agrees to the seventh."""
-    spec = CELLS[cell]
-    vdd = CORNERS[corner].vdd
-    work = _workdir(root, cell, corner, "leakage")
-    ports = subckt_ports(netlist, cell)
-    local = sim_copy(netlist, work / f"{cell}.spice")
-    lines = [ngspice.header(corner, local, f"{cell} {corner} leakage"), f"vhi vhi 0 {vdd}"]
-    hold = spec.reset == "hold"
-    t_meas = 2
-    if spec.style in ("asdd", "dcvs"):   # precharged, then the state: nodes float as in use,
-        lines.append(_side_source(vdd))     # and settle by leakage over tens of ns: read up to
-        t_meas = int(K.HOLD_MIN_NS)         # the hold time the cell is signed off for
-    t0 = t_meas / 2
-    for k, st in enumerate(states):
-        nodes = _nodes(spec, k, _levels_nodes(spec, st))
-        if hold:      # a latch's DC state: steer the solver to the outputs the state forces
-            f = forced(spec, st)
-            lines.append(".nodeset " + " ".join(
-                f"v({nodes[f'{y}_{r}']})={vdd * f[y]['TF'.index(r)]:g}"
-                for y in spec.outputs for r in "TF"))
-        nodes["VDD"] = f"vdd{k}"
-        lines += [f"vdd{k} vdd{k} 0 {vdd}", instance(f"X{k}", cell, ports, nodes),
-                  f".meas tran q{k} INTEG i(vdd{k}) FROM={t0:g}n TO={t_meas}n"]
-    lines += [f".tran 0.01n {t_meas}n", ".end", ""]
-    vals = ngspice.run("\n".join(lines), work, "leakage")
-    return [-ngspice.need(vals, f"q{k}", f"{cell} {corner} leakage") / ((t_meas - t0) * 1e-9)
-            * vdd * 1e12 for k in range(len(states))]
+def pin_states(arcs_of_cell: list[dict]) -> dict[str, list[dict]]:
+    """{input pin: the distinct side states of its arcs} (pin_caps' states)."""
+    out = {}
+    for a in arcs_of_cell:
+        for st in a.get("sides") or [a["side"]]:
+            if st not in out.setdefault(a["pin"], []):
+                out[a["pin"]].append(st)
+    return out
 
 
 def cycle_waves(spec, vdd: float):

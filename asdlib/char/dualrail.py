@@ -6,9 +6,12 @@ become (early evaluation, as the monotone rail networks do); null inputs leave i
 A cell with RESET (CellSpec.reset == "null", the R cell): a state may carry RESET (0 or 1,
 default 0); RESET = 1 forces every output null. Its timing arcs add RESET -> each output
 rail, negative unate (RESET rising clears the rail, falling lets it evaluate again).
-A holding cell (reset == "hold", the RREG) forces the same outputs from its reset state; its
-input arcs are latch enables (rising_edge, rise only: the output holds when the input
-returns to null) and its RESET arcs clears.
+A holding cell (reset == "hold", the RREG) forces the same outputs from its reset state and,
+with RESET = 0, keeps its valid output while its input returns to null. For timing it is the
+stage it is while evaluating (no latch: plain STA times paths through it): its input arcs only
+evaluate (combinational_rise, rise only: the output holds when the input returns to null); its
+RESET arcs are negative unate with both edges, as the R cell's (combinational: RESET rising
+clears the rail, cell_fall; RESET falling with the input still valid re-evaluates it, cell_rise).
 A dynamic (ASDDL) cell's rail is high only while its precharge pair input
 (asdlib.networks.pair_input) is valid: with that input null the rail is null whatever the
 others decide. Its arcs from the pair input evaluate and null the rail (combinational); its
@@ -112,6 +115,17 @@ def rail_function(spec: CellSpec, pin: str) -> list[tuple[str, ...]]:
     return terms
 
 
+def raising_states(spec: CellSpec, pin: str) -> list[dict]:
+    """Input states (each input 0, 1 or null; RESET low, CLK high) that force output rail
+    `pin` high: the sensitising states of a RESET or CLK arc. Valid vectors first."""
+    y, r = pin.rsplit("_", 1)
+    k = "TF".index(r)
+    states = [dict(zip(spec.inputs, v)) for v in
+              sorted(product((0, 1, NULL), repeat=len(spec.inputs)),
+                     key=lambda v: sum(x is NULL for x in v))]
+    return [st for st in states if forced(spec, st)[y][k]]
+
+
 def arcs(spec: CellSpec) -> list[dict]:
     """Sensitised arcs: input rail rising forces output rail rising (evaluation) and its
     falling returns the output to null. Each arc: out, pin, side (other inputs' values)."""
@@ -122,17 +136,23 @@ def arcs(spec: CellSpec) -> list[dict]:
         for r in "TF":
             for n in spec.inputs:
                 for s in "TF":
-                    for side_vals in product((1, 0), repeat=len(spec.inputs) - 1):
-                        others = [m for m in spec.inputs if m != n]
+                    others = [m for m in spec.inputs if m != n]
+                    sides = []
+                    # valid side states first (the first is the arc's `side`), then the
+                    # states with some side inputs still (or already) null
+                    for side_vals in sorted(product((1, 0, NULL), repeat=len(others)),
+                                            key=lambda v: sum(x is NULL for x in v)):
                         side = dict(zip(others, side_vals))
                         null_state = dict(side, **{n: NULL})
                         on_state = dict(side, **{n: 1 if s == "T" else 0})
                         if forced(spec, null_state)[y] == (0, 0) and \
                                 forced(spec, on_state)[y]["TF".index(r)]:
-                            found.append(dict(out=f"{y}_{r}", pin=f"{n}_{s}", side=side))
-                            break
-    if spec.reset == "hold":          # an RREG: its input sets the latch, RESET clears it
-        found = [dict(a, kind="rising_edge") for a in found]
+                            sides.append(side)
+                    if sides:
+                        found.append(dict(out=f"{y}_{r}", pin=f"{n}_{s}", side=sides[0],
+                                          sides=sides))
+    if spec.reset == "hold":          # an RREG: its input evaluates it, and it holds at null
+        found = [dict(a, kind="combinational_rise") for a in found]
     if spec.style == "asdd":          # only the pair input's rails null a dynamic rail
         found = [a if a["pin"].rsplit("_", 1)[0] == pair_input(spec, a["out"])
                  else dict(a, kind="combinational_rise") for a in found]
@@ -140,18 +160,23 @@ def arcs(spec: CellSpec) -> list[dict]:
         found = [dict(a, kind="combinational_rise") for a in found]
         for y in spec.outputs:
             for r in "TF":
-                side = next(ins for ins, _ in spec.valid_vectors()
-                            if forced(spec, ins)[y]["TF".index(r)])
-                found.append(dict(out=f"{y}_{r}", pin="CLK", side=side, kind="clock"))
+                sides = raising_states(spec, f"{y}_{r}")
+                found.append(dict(out=f"{y}_{r}", pin="CLK", side=sides[0], sides=sides,
+                                  kind="clock"))
     if spec.reset:
         for y in spec.outputs:
             for r in "TF":
-                k = "TF".index(r)
-                side = next(ins for ins, _ in spec.valid_vectors()
-                            if forced(spec, ins)[y][k])
-                found.append(dict(out=f"{y}_{r}", pin="RESET", side=side, sense="negative_unate",
-                                  kind="clear" if spec.reset == "hold" else "combinational"))
+                sides = raising_states(spec, f"{y}_{r}")
+                found.append(dict(out=f"{y}_{r}", pin="RESET", side=sides[0], sides=sides,
+                                  sense="negative_unate",
+                                  kind="combinational"))   # RREG too: clears, re-evaluates
     return found
+
+
+def pin_key(spec: CellSpec, pin: str) -> str:
+    """The state key of an input pin: A for A_T / A_F, the pin itself if single-rail, RESET
+    or CLK."""
+    return _pin_of(spec, pin)[0]
 
 
 def _pin_of(spec: CellSpec, pin: str) -> tuple[str, int | None]:
@@ -177,6 +202,7 @@ def pin_arcs(spec: CellSpec) -> list[dict]:
     for q in spec.output_pins:
         for p in spec.input_pins:
             key, _ = _pin_of(spec, p)
+            arc = None
             for st, lv, out in table:
                 if lv[p]:
                     continue
@@ -185,11 +211,15 @@ def pin_arcs(spec: CellSpec) -> list[dict]:
                 if up is None or up[q] == out[q]:
                     continue
                 side = {k: v for k, v in st.items() if k != key}
-                arc = dict(out=q, pin=p, side=side)
-                if not up[q]:
-                    arc["sense"] = "negative_unate"
+                if arc is None:
+                    arc = dict(out=q, pin=p, side=side, sides=[])
+                    if not up[q]:
+                        arc["sense"] = "negative_unate"
+                if bool(up[q]) == (arc.get("sense") != "negative_unate") \
+                        and side not in arc["sides"]:
+                    arc["sides"].append(side)     # every state moving q the same way
+            if arc:
                 found.append(arc)
-                break
     return found
 
 
@@ -217,9 +247,9 @@ def output_function(spec: CellSpec, pin: str) -> str:
     """Liberty function of an output rail: its rail function, and !RESET where RESET clears."""
     if spec.convert:
         return pin_function(spec, pin)
-    if spec.reset == "hold":
-        return f"IQ_{pin}"            # the latch state (asdlib.char.liberty writes its group)
     f = " | ".join("(" + " & ".join(t) + ")" for t in rail_function(spec, pin))
     if spec.style == "dcvs":
         return f"({f}) & CLK"
-    return f"({f}) & !RESET" if spec.reset == "null" else f
+    # an RREG (reset "hold") is written as its evaluation-phase function, as the R cell: the
+    # hold while its input is null is no Liberty function (its Verilog model has it)
+    return f"({f}) & !RESET" if spec.reset else f

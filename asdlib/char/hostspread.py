@@ -15,7 +15,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from asdlib import BUILD
 from asdlib.cells import CELLS
-from asdlib.char import bench, liberty
+from asdlib.char import leakage, liberty
 from asdlib.char.netlist import PEX_DIR
 
 RUNS = BUILD / "char" / "hostspread"
@@ -27,7 +27,7 @@ def _numbers(cell, corner, leakage_only, root):
     net = str(PEX_DIR / f"{cell}.spice")
     spec = CELLS[cell]
     out = {f"leakage {k}": v for k, v in
-           enumerate(bench.leakage(cell, net, corner, liberty.leak_states(spec), root=root))}
+           enumerate(leakage.leakage(cell, net, corner, liberty.leak_states(spec), root=root))}
     if leakage_only:
         return out
     data = liberty.characterise([cell], corner, {cell: net}, workers=1, root=root)[cell]

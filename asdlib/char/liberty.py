@@ -3,7 +3,8 @@
 Inputs: each cell's netlist (build/pex/<cell>.spice, or --netlist-dir), its layout for the area
 (build/gds/<cell>.gds prBoundary, or --gds-dir), the corner from asdlib.corners and the table
 indexes from asdlib.char.config. Timing arcs, pin capacitances and leakage are simulated in
-parallel (one ngspice run per arc / bench); the header's defaults, limits and thresholds come
+parallel (per arc a screening run of its side states and a table run, per cell one pin
+capacitance run and the two leakage runs of asdlib.char.leakage); the header's defaults, limits and thresholds come
 from spec.toml ([liberty]); the output is deterministic (fixed formatting, no dates).
 CLI: python -m asdlib.char.liberty <cells> --corner tt|ss --out lib/<name>.lib
 """
@@ -19,6 +20,7 @@ from asdlib.cells import CELLS
 from asdlib.corners import CORNERS
 from asdlib.spec import SPEC
 from asdlib.char import bench
+from asdlib.char import leakage
 from asdlib.char import config as K
 from asdlib.char.area import GDS_DIR, AreaError, cell_area
 from asdlib.char.dualrail import arcs, output_function, rail_levels
@@ -42,7 +44,14 @@ def leak_states(spec):
         states[-1]["CLK"] = 0
     if spec.reset:
         states += [dict(ins, RESET=1) for ins, _ in spec.valid_vectors()]
-    return states
+    # one group per input condition (a single-rail input has no null: its all-null state is
+    # a valid vector's)
+    seen, out = set(), []
+    for st in states:
+        if when(spec, st) not in seen:
+            seen.add(when(spec, st))
+            out.append(st)
+    return out
 
 
 def when(spec, state) -> str:
@@ -65,11 +74,9 @@ def characterise(cells: list[str], corner: str, netlists: dict[str, Path],
             spec, net = CELLS[cell], str(netlists[cell])
             for k, arc in enumerate(data[cell]["arcs"]):
                 futs[(cell, "arc", k)] = pool.submit(bench.arc_tables, cell, net, corner, arc, root=root)
-            sides = {}
-            for arc in data[cell]["arcs"]:
-                sides.setdefault(arc["pin"], arc["side"])
-            futs[(cell, "caps")] = pool.submit(bench.pin_caps, cell, net, corner, sides, root=root)
-            futs[(cell, "leak")] = pool.submit(bench.leakage, cell, net, corner,
+            futs[(cell, "caps")] = pool.submit(bench.pin_caps, cell, net, corner,
+                                               bench.pin_states(data[cell]["arcs"]), root=root)
+            futs[(cell, "leak")] = pool.submit(leakage.leakage, cell, net, corner,
                                                leak_states(spec), root=root)
         for key, f in futs.items():
             cell = key[0]
@@ -97,7 +104,13 @@ def _header(corner) -> list[str]:
     return [
         f"library ({c.liberty_name}) {{",
         '  comment : "Whetra dual-rail ASD standard cells, IHP SG13G2; ngspice NLDM '
-        'characterisation (asdlib.char)";',
+        'characterisation (asdlib.char) on the extracted cells. Each timing entry is the worst '
+        'over the sensitising states of the other inputs (valid, or still or already null: every '
+        'arrival and null order of the dual-rail protocol). Pin capacitance: the charge the pin '
+        'draws over its own edge (0-100 %) / VDD, rise and fall apart (capacitance: the larger), the largest over the '
+        'states of its arcs, the same for data, RESET and CLK pins. Leakage of a state: VDD power in '
+        'the DC state the transition into it reaches, each storage node (a floating net that gates '
+        'a device) held at the rail it holds; cell_leakage_power is the mean over the states.";',
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
         '  current_unit : "1mA";',
@@ -163,13 +176,12 @@ def _cell(cell, d) -> list[str]:
     for st, lk in zip(leak_states(spec), leaks):
         out += ["    leakage_power () {", f"      value : {_f(lk, 3)};",
                 f'      when : "{when(spec, st)}";', '      related_pg_pin : "VDD";', "    }"]
-    if spec.reset == "hold":          # per output rail an SR latch: its input sets, RESET clears
-        for pin in spec.output_pins:
-            a = next(x["pin"] for x in d["arcs"] if x["out"] == pin and x["pin"] != "RESET")
-            # the input rail enables and sets it (data = the rail: it is high while enabling),
-            # RESET clears it: exactly the SR latch, in the form OpenROAD's power analysis takes
-            out += [f"    latch (IQ_{pin}, IQN_{pin}) {{", f'      enable : "{a}";',
-                    f'      data_in : "{a}";', '      clear : "RESET";', "    }"]
+    if spec.reset == "hold":          # no latch group: plain STA times paths through it
+        out += ["    /* RREG: described for timing as the stage it is while evaluating (input",
+                "       rail -> output rail, rise only; RESET -> output rail, negative unate: its",
+                "       rise clears, its fall with the input valid re-evaluates). It holds its",
+                "       value while its input is null (its Verilog model does); that hold is no",
+                "       timing arc. */"]
     out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;",
             "    }", "    pg_pin (VSS) {", "      voltage_name : VSS;",
             "      pg_type : primary_ground;", "    }"]
@@ -177,7 +189,7 @@ def _cell(cell, d) -> list[str]:
         cr, cf = d["caps"][pin]
         out += [f"    pin ({pin}) {{", "      direction : input;",
                 '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
-                f"      capacitance : {_f((cr + cf) / 2, 6)};",
+                f"      capacitance : {_f(max(cr, cf), 6)};",     # the worst edge's
                 f"      rise_capacitance : {_f(cr, 6)};",
                 f"      fall_capacitance : {_f(cf, 6)};",
                 f"      max_transition : {_f(MAX_TRAN_NS)};"]

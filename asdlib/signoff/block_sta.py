@@ -11,11 +11,11 @@ and for both: leakage (report_power, W), cell area and core area (report_design_
 The constraints are the block's own SDC file, the one ORFS placed and routed it with (spec.toml
 [sdc]: virtual clock, I/O delays, input transition, output load; no derate): the script reads it
 and sets none of its own. The parasitics are ORFS's 6_final.spef, extracted with the platform's
-one typical RC set (spec.toml [rc]) at every Liberty corner. For path analysis
-through an RREG cut the RREG is read as the transparent stage it is during evaluation
-(`transparent_rreg`: its latch groups dropped, its set arcs (input rail -> output rail, rise)
-and clear arcs (RESET -> output rail, fall) made combinational), so an evaluation path runs
-from the block's inputs to its outputs through the cut.
+one typical RC set (spec.toml [rc]) at every Liberty corner. The Liberty files are read as
+they are, as any user reads them: the RREG is described there as the stage it is while
+evaluating (input rail -> output rail, rise; RESET -> output rail, negative unate: rising
+clears, falling re-evaluates; no latch group), so an evaluation path runs from the block's
+inputs to its outputs through an RREG cut, and RESET's paths through it for both its edges.
 CLI: python -m asdlib.signoff.block_sta ODB SPEF --corner tt|ss --kind dualrail|single [--json OUT]
 """
 import argparse
@@ -47,30 +47,6 @@ def liberty_files(corner: str, ours: bool) -> list[Path]:
     if ours:
         libs.append(ROOT / "build" / "lib" / f"{c.liberty_name}.lib")
     return libs
-
-
-RREG = "asdc_rreg_1"
-
-
-def transparent_rreg(lib_text: str) -> str:
-    """The Liberty text with the RREG cell read as a combinational stage (see the docstring);
-    every other cell unchanged. Raises if the RREG's latch form is not found."""
-    head = lib_text.find(f"  cell ({RREG}) {{")
-    if head < 0:
-        return lib_text
-    end = lib_text.find("\n  cell (", head + 1)
-    end = len(lib_text) if end < 0 else end
-    cell = lib_text[head:end]
-    n_latch = len(re.findall(r"\n    latch \(", cell))
-    if not n_latch:
-        raise ValueError(f"{RREG}: no latch group to make transparent")
-    cell = re.sub(r"\n    latch \([^)]*\) \{[^}]*\}", "", cell)
-    for pin in re.findall(r'function : "IQ_(\w+)";', cell):
-        m = re.search(rf'pin \({pin}\) \{{.*?related_pin : "(\w+)";\s*timing_sense : positive_unate;', cell, re.S)
-        cell = cell.replace(f'function : "IQ_{pin}";', f'function : "{m.group(1)} & !RESET";')
-    cell = cell.replace("timing_type : rising_edge;", "timing_type : combinational;")
-    cell = cell.replace("timing_type : clear;", "timing_type : combinational;")
-    return lib_text[:head] + cell + lib_text[end:]
 
 
 def script(odb: Path, spef: Path, libs, kind: str) -> str:
@@ -109,10 +85,6 @@ def run(odb, spef, corner: str, kind: str) -> dict:
     libs = liberty_files(corner, ours=(kind == "dualrail"))
     BUILD.mkdir(exist_ok=True)
     with tempfile.TemporaryDirectory(dir=BUILD) as d:
-        if kind == "dualrail":            # ours: the RREG read as a transparent stage
-            t = Path(d) / libs[-1].name
-            t.write_text(transparent_rreg(libs[-1].read_text()))
-            libs = libs[:-1] + [t]
         tcl = Path(d) / "sta.tcl"
         tcl.write_text(script(Path(odb).resolve(), Path(spef).resolve(), libs, kind))
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)],

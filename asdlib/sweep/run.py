@@ -22,7 +22,7 @@ from statistics import mean
 
 from asdlib import BUILD, ROOT
 from asdlib.cells import CELLS
-from asdlib.char import bench, functional
+from asdlib.char import bench, functional, leakage
 from asdlib.char.area import cell_area
 from asdlib.char.liberty import leak_states
 from asdlib.kit import libs_tech
@@ -105,7 +105,7 @@ def run_point(cell: str, point: Point, root: Path = SWEEP_DIR, signoff: bool = T
                       rise_ns=rise * 1e9 if rise else None, fall_ns=fall * 1e9 if fall else None,
                       ratio=rise / fall if rise and fall else None,
                       energy_fj=bench.energy_per_cycle(cell, str(net), c, root=d / "bench"),
-                      leakage_pw=mean(bench.leakage(cell, str(net), c, states, root=d / "bench")))
+                      leakage_pw=mean(leakage.leakage(cell, str(net), c, states, root=d / "bench")))
     return res
 
 

@@ -65,8 +65,10 @@ def cell_arcs(lib, cell: str, slew: float = SLEW, load: float = LOAD):
     for p in c.find("pin"):
         for t in p.find("timing"):
             rel = t.attrs["related_pin"]
-            # a latch's enable / clear arc has one edge only (None for the other); timing
-            # checks (setup, hold: no cell_rise / cell_fall) are not delay arcs
+            # an arc that only evaluates (combinational_rise: a dynamic cell's, a domino's
+            # inputs', an RREG's input rail's) has a rise only (None for the fall); an RREG's
+            # RESET arc has both (rising nulls, falling re-evaluates); timing checks (setup,
+            # hold: no cell_rise / cell_fall) are not delay arcs
             r, f = (lookup(libread.table(lib, cell, p.args[0], rel, k), slew, load)
                     if t.find(k) else None for k in ("cell_rise", "cell_fall"))
             if r is not None or f is not None:
@@ -177,7 +179,12 @@ def render(s: dict) -> str:
               "RESET rising -> output null, measured on the extracted layout (stated limit "
               f"{K.RESET_NULL_MAX_NS} ns): "
               + ", ".join(f"{c} {v * 1e9:.4f} ns" for c, v in _per_corner(s, "reset_to_null").items())
-              + ". Worst fall = that RESET-driven null edge."]
+              + ". Worst fall = that RESET-driven null edge. RESET falling while "
+              f"{ins} is still valid re-evaluates: the output rail the table gives rises again "
+              "(the RESET row's rise in the arcs table below). Liberty times the RREG as the "
+              f"stage it is while evaluating ({ins} -> Y: rise only; RESET -> Y: negative unate, "
+              "both edges; no latch group), so plain STA runs paths through it; its hold while "
+              f"{ins} is null is in the Verilog model."]
         if spec.style == "asdd":
             L += ["Dynamic latch (ASDDL): per rail the latch node X is precharged by a series "
                   "PMOS pair on the input's rail and the output's (it charges only once both are "
@@ -249,7 +256,13 @@ def render(s: dict) -> str:
                  f"{d['func_worst_rise'] * 1e9:.4f} / {d['func_worst_fall'] * 1e9:.4f} |")
     L += ["", "Kit pair worst = the slowest edge of any arc of " + " + ".join(spec.kit_equiv)
           + " (single-rail cells evaluate on both edges). "
-          "Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %.",
+          "Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. "
+          "Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising "
+          "states of the other inputs (valid, or still or already null). Input cap = Liberty's "
+          "`capacitance`: the charge a pin draws over its own edge / VDD, the larger of its "
+          "rise and fall, the largest over its arcs' states. Leakage = the mean "
+          "over the input states of the VDD power in the DC state each transition reaches, "
+          "storage nodes held at the rail they hold.",
           "", "### Arcs (tt)", "| from | to | rise ns | fall ns |", "|---|---|---|---|"]
     for rel, out, r, f in s["corners"]["tt"]["arcs"]:
         L.append(f"| {rel} | {out} | " + " | ".join("-" if v is None else f"{v:.4f}" for v in (r, f)) + " |")

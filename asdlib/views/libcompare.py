@@ -12,7 +12,7 @@ with the C library's FMA / AVX2 / AVX-512 code paths turned off (GLIBC_TUNABLES
 glibc.cpu.hwcaps=-AVX512F,-AVX2,-FMA: what a host without them runs) differs, before rounding,
 by at most 7.8e-7 relative in a timing table value, not at all in a pin capacitance, and by
 at most SPREAD_SEEN in a leakage (after the dynamic cells' leakage read was made
-well-conditioned, asdlib.char.bench.leakage; before, 7.8e-5). RTOL is well over ten times
+well-conditioned, asdlib.char.leakage; before, 7.8e-5). RTOL is well over ten times
 SPREAD_SEEN and ten times below a 1 % change. Every simulated number the writer prints
 resolves finer than that (`resolution_problems`), so a 1 % change is always caught.
 CLI: python -m asdlib.views.libcompare FRESH COMMITTED

@@ -4,7 +4,8 @@ From asdlib.cells (function, pins) and the tt Liberty file (specify delays: the 
 the middle index, rise from cell_rise, fall from cell_fall). Model: null in -> null out,
 any {1,1} or unknown input -> x on both output rails, valid in -> the right rails (with the
 early evaluation of the monotone rail networks, see asdlib.char.dualrail); an RREG keeps its
-valid value while its input is null, until RESET; a dynamic (ASDDL) cell's rail is null while
+valid value while its input is null, until RESET (Liberty times it as the stage it is while
+evaluating: this model is where the hold is); a dynamic (ASDDL) cell's rail is null while
 its precharge pair input is null, rises where the valid inputs decide it, and otherwise keeps
 its value (the dynamic node holds its charge); a DCVS-domino cell likewise, its rails null
 while CLK is low. A converter's single-rail pins carry plain levels (an s2d's input is never
@@ -37,8 +38,10 @@ def specify_delays(lib, cell) -> list[tuple[str, str, float, float]]:
         for t in pin.find("timing"):
             rel = t.attrs["related_pin"]
             kinds = [k for k in ("cell_rise", "cell_fall") if t.find(k)]
-            # a latch's enable arc has only a rise table, its clear arc only a fall table:
-            # the missing edge takes the one the arc has
+            # an arc that only evaluates (combinational_rise: a dynamic cell's, a domino's
+            # inputs', an RREG's input rail's) has only a rise table: the missing edge takes
+            # the one the arc has (an RREG's RESET arc has both: rising nulls, falling
+            # re-evaluates with the input valid)
             r, f = (libread.table(lib, cell, pin.args[0], rel, kinds[0] if k not in kinds else k)
                     [2][K.MID][K.MID] for k in ("cell_rise", "cell_fall"))
             out.append((rel, pin.args[0], r, f))

@@ -4,6 +4,9 @@ Each recipe writes a broken copy of a real input to a new path:
 - swap_input_rails: a cell netlist with one input's true and false rails swapped inside
   the subcircuit (the functional check must fail on it);
 - halve_delay: a Liberty file with one arc's delay table halved (the recheck must fail);
+- set_pin_attr: a Liberty file with one pin attribute (a capacitance) set to a given value;
+- set_entry: a Liberty file with one table entry set to a given value (a best case written
+  where the worst belongs, or a value just past the recheck's tolerance);
 - drop_table_values: a Liberty file whose first table lacks its values (sta must warn);
 - swap_model_outputs: a Verilog model with its output rails swapped (the testbench must fail).
 """
@@ -52,6 +55,44 @@ def halve_delay(lib: Path, out: Path, cell: str, out_pin: str, related: str,
     s, e = _table_span(text, cell, out_pin, related, kind)
     body = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group()) / 2:.5f}", text[s:e])
     Path(out).write_text(text[:s] + body + text[e:])
+    return Path(out)
+
+
+def set_entry(lib: Path, out: Path, cell: str, out_pin: str, related: str, kind: str,
+              i: int, j: int, value: float) -> Path:
+    """Copy of the Liberty file (or of `out` where it exists already, so several entries can
+    be set in turn) with entry [i][j] of one table set to `value` (ns)."""
+    src = Path(out) if Path(out).exists() else Path(lib)
+    text = src.read_text()
+    s, e = _table_span(text, cell, out_pin, related, kind)
+    rows = re.findall(r'"([^"]*)"', text[s:e])
+    vals = [r.split(", ") for r in rows]
+    vals[i][j] = f"{value:.5f}"
+    body = text[s:e]
+    pos = 0
+    for r, new in zip(rows, vals):
+        a = body.index(f'"{r}"', pos)
+        body = body[:a] + '"' + ", ".join(new) + '"' + body[a + len(r) + 2:]
+        pos = a + 1
+    if body == text[s:e]:
+        raise ValueError("recipe did not change the table")
+    Path(out).write_text(text[:s] + body + text[e:])
+    return Path(out)
+
+
+def set_pin_attr(lib: Path, out: Path, cell: str, pin: str, attr: str, value: float) -> Path:
+    """Copy of the Liberty file (or of `out` where it exists) with one pin's attribute (e.g.
+    rise_capacitance) set to `value` (pF)."""
+    src = Path(out) if Path(out).exists() else Path(lib)
+    text = src.read_text()
+    c = text.index(f"cell ({cell})")
+    p = text.index(f"pin ({pin})", c)
+    a = text.index(f"      {attr} : ", p)
+    e = text.index(";", a)
+    new = text[:a] + f"      {attr} : {value:.6f}" + text[e:]
+    if new == text:
+        raise ValueError("recipe did not change the pin")
+    Path(out).write_text(new)
     return Path(out)
 
 

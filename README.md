@@ -100,8 +100,10 @@ Cells with RESET (`CellSpec.reset` in `asdlib/cells.py`): the R cell (`"null"`: 
 null) and the RREG (`"hold"`: an SR latch per rail that the input sets and RESET clears).
 Their sign-off adds RESET: switch-level states (and hold sequences), a functional RESET
 check on the extracted layout (null within `RESET_NULL_MAX_NS` of `asdlib/char/config.py`, from `spec.toml`,
-held), negative-unate RESET arcs in Liberty (the RREG as latch groups), and Verilog models
-with RESET (the RREG's holds).
+held), negative-unate RESET arcs in Liberty (both edges: RESET rising nulls, RESET falling
+with the input valid re-evaluates), and Verilog models with RESET (the RREG's holds). Liberty
+describes the RREG for timing as the stage it is while evaluating (input rail -> output rail,
+rise only; no latch group), so plain OpenSTA and the flow's reports time paths through it.
 
 Cells of stages in series (`CellSpec.stages`): the full-adder sum `asdc_fasum_1` is two
 asdc_xor2_1 stages in one cell (W = A ^ B on a node pair W_T / W_F inside it, then Y = W ^ C),
@@ -140,6 +142,21 @@ BDD-derived network (`asdlib/networks.py`; a cell with `CellSpec.bdd_graph`, the
 sum, takes the BDD's graph with its nodes shared and the complement's graph as PMOS) and the
 sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.
+
+## What the Liberty holds
+Each timing entry is the worst over the arc's sensitising states: the other inputs valid, or
+some still or already null, every arrival and null order the dual-rail protocol allows
+(`asdlib.char.dualrail.arcs` lists them per arc; `asdlib.char.bench.arc_tables` screens them
+at three table points and simulates the full table for each state that is the slowest there).
+Pin capacitance is the charge a pin draws over its own edge (0-100 % of the ramp) / VDD, rise
+and fall apart, the largest over the states of the pin's arcs, one definition for data, RESET
+and CLK pins. Leakage of a state is the VDD power in the DC state the transition into it
+reaches, each storage node (a floating net that gates a device: a precharged dynamic node)
+held at the rail it holds (`asdlib.char.leakage`); a static cell's is its plain DC state, and
+no state's is negative. The RREG is described as the stage it is while evaluating (above).
+`asdlib.char.recheck` re-simulates entries on a bench of its own, in every side state, and
+fails a value off the worst by more than the tolerance or nearer a faster state than the
+worst (`tests/test_recheck.py`: the entries once written with the fast state, at tt and ss).
 
 ## Committed views and CI
 `make test` checks that the committed `lib/` is what the sources make: LEF, Verilog and CDL
