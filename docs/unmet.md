@@ -28,31 +28,31 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdc_buf_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1448 / 0.1654 ns = 0.875 | asdlib.views.datasheet.summary |
 | asdc_buf_2 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.0936 / 0.1170 ns = 0.800 | asdlib.views.datasheet.summary |
 | asdc_buf_2 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1288 / 0.1615 ns = 0.798 | asdlib.views.datasheet.summary |
-| asdc_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1310 / 0.1647 ns = 0.795 | asdlib.views.datasheet.summary |
-| asdc_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1880 / 0.2399 ns = 0.784 | asdlib.views.datasheet.summary |
+| asdc_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1337 / 0.1647 ns = 0.811 | asdlib.views.datasheet.summary |
+| asdc_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1917 / 0.2399 ns = 0.799 | asdlib.views.datasheet.summary |
 | asdc_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1563 / 0.1666 ns = 0.938 | asdlib.views.datasheet.summary |
-| asdc_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2289 / 0.2399 ns = 0.955 | asdlib.views.datasheet.summary |
+| asdc_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2290 / 0.2399 ns = 0.955 | asdlib.views.datasheet.summary |
 | asdc_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1484 / 0.1648 ns = 0.901 | asdlib.views.datasheet.summary |
 | asdc_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2225 / 0.2415 ns = 0.921 | asdlib.views.datasheet.summary |
 | asdc_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1334 / 0.1696 ns = 0.786 | asdlib.views.datasheet.summary |
 | asdc_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1910 / 0.2470 ns = 0.773 | asdlib.views.datasheet.summary |
-| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2266 / 0.1696 ns = 1.335 | asdlib.views.datasheet.summary |
-| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3361 / 0.2470 ns = 1.361 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2300 / 0.1696 ns = 1.356 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3437 / 0.2470 ns = 1.391 | asdlib.views.datasheet.summary |
 | asdc_s2d_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1509 / 0.1648 ns = 0.916 | asdlib.views.datasheet.summary |
 | asdc_s2d_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2167 / 0.2415 ns = 0.898 | asdlib.views.datasheet.summary |
 | asdd_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1275 / 0.1548 ns = 0.824 | asdlib.views.datasheet.summary |
 | asdd_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1830 / 0.2264 ns = 0.808 | asdlib.views.datasheet.summary |
 | asdd_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1524 / 0.1648 ns = 0.925 | asdlib.views.datasheet.summary |
 | asdd_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2268 / 0.2415 ns = 0.939 | asdlib.views.datasheet.summary |
-| asdd_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1442 / 0.1647 ns = 0.876 | asdlib.views.datasheet.summary |
-| asdd_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2089 / 0.2399 ns = 0.871 | asdlib.views.datasheet.summary |
+| asdd_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1461 / 0.1647 ns = 0.887 | asdlib.views.datasheet.summary |
+| asdd_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2096 / 0.2399 ns = 0.874 | asdlib.views.datasheet.summary |
 | asdd_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1240 / 0.1548 ns = 0.801 | asdlib.views.datasheet.summary |
 | asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1777 / 0.2264 ns = 0.785 | asdlib.views.datasheet.summary |
 | asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1301 / 0.1696 ns = 0.767 | asdlib.views.datasheet.summary |
 | asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1864 / 0.2470 ns = 0.755 | asdlib.views.datasheet.summary |
-| mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.504 / 1.407 ns = 1.069 | demo/mult4/report.py -> docs/reports/mult4.json |
+| mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.503 / 1.407 ns = 1.068 | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult8 (8x8 multiplier) | ngspice on the extracted routed block (tt) | run, every vector right | not measured (not in MULT_SPICE_WIDTHS: 4) | demo/mult4/report.py -> docs/reports/mult8.json |
-| mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.355 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
+| mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.354 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit's 16x16 4.44 ns = 2.220 ns | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA) | <= 1.57 ns (the paper's 0.13 um silicon, 1.2 V) | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | logic-level chain bench | evaluation delay per logic level, ours / the kit cell's | <= 0.70 | not measured (no chain bench yet) | none yet |

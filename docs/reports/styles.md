@@ -8,13 +8,13 @@ Energy per cycle (`asdlib.char.bench`, the sizing sweep's bench): one evaluate +
 
 | function | style | cell | sites | tt rise / fall ns | ss rise / fall ns | timing from | tt leakage pW | ss leakage pW | input cap fF (CLK) | tt energy fJ | ss energy fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| AND2 | ASD-CMOS | asdc_and2_1 | 9 | 0.1244 / 0.2975 | 0.1731 / 0.4613 | functional | 142.4 | 823.2 | 3.62 | 26.08 | 21.15 |
-| AND2 | ASDDL | asdd_and2_1 | 12 | 0.1318 / 0.3072 | 0.1846 / 0.4912 | functional | 154.9 | 627.0 | 5.18 | 26.41 | 21.51 |
-| AND2 | DCVS-domino | dcvs_and2_1 | 11 | 0.1373 / 0.2399 | 0.1938 / 0.3626 | functional | 63.6 | 449.6 | 2.57 (6.26) | 29.74 | 23.92 |
+| AND2 | ASD-CMOS | asdc_and2_1 | 9 | 0.1244 / 0.2975 | 0.1731 / 0.4613 | functional | 142.4 | 823.2 | 3.57 | 26.08 | 21.15 |
+| AND2 | ASDDL | asdd_and2_1 | 12 | 0.1318 / 0.3072 | 0.1846 / 0.4912 | functional | 105.2 | 655.3 | 5.40 | 26.41 | 21.51 |
+| AND2 | DCVS-domino | dcvs_and2_1 | 11 | 0.1373 / 0.2399 | 0.1938 / 0.3626 | functional | 96.0 | 602.9 | 2.70 (6.34) | 29.74 | 23.92 |
 | AND2 | kit pair | sg13g2_and2_1 + sg13g2_or2_1 | 10 | 0.1307 / 0.1493 | 0.1916 / 0.2188 | kit Liberty | 252.5 | 1158.1 | 2.54 | 27.23 | 22.12 |
-| XOR2 | ASD-CMOS | asdc_xor2_1 | 15 | 0.1382 / 0.2150 | 0.1936 / 0.3339 | functional | 170.9 | 994.7 | 6.57 | 28.11 | 22.91 |
-| XOR2 | ASDDL | asdd_xor2_1 | 13 | 0.1370 / 0.3205 | 0.1920 / 0.5102 | functional | 218.2 | 764.5 | 6.03 | 28.11 | 22.90 |
-| XOR2 | DCVS-domino | dcvs_xor2_1 | 15 | 0.1466 / 0.2534 | 0.2091 / 0.3849 | functional | 66.9 | 471.4 | 6.23 (8.02) | 32.37 | 25.91 |
+| XOR2 | ASD-CMOS | asdc_xor2_1 | 15 | 0.1382 / 0.2150 | 0.1936 / 0.3339 | functional | 170.9 | 994.7 | 6.44 | 28.11 | 22.91 |
+| XOR2 | ASDDL | asdd_xor2_1 | 13 | 0.1370 / 0.3205 | 0.1920 / 0.5102 | functional | 102.6 | 638.3 | 6.35 | 28.11 | 22.90 |
+| XOR2 | DCVS-domino | dcvs_xor2_1 | 15 | 0.1466 / 0.2534 | 0.2091 / 0.3849 | functional | 96.1 | 602.0 | 6.22 (7.94) | 32.37 | 25.91 |
 | XOR2 | kit pair | sg13g2_xor2_1 + sg13g2_xnor2_1 | 16 | 0.1633 / 0.1467 | 0.2384 / 0.2125 | kit Liberty | 379.6 | 1718.9 | 5.75 | 32.58 | 26.31 |
 
 Input capacitance at tt.
