@@ -70,3 +70,28 @@ def test_pin_states_are_the_sides_of_the_pins_arcs():
     st = bench.pin_states(arcs(CELLS["asdc_and2_1"]))
     assert st["A_F"] == [{"B": 1}, {"B": NULL}] and st["A_T"] == [{"B": 1}]
     assert set(st) == set(CELLS["asdc_and2_1"].input_pins)
+
+
+# --- the re-simulation's verdict (asdlib.char.recheck.judge), on synthetic numbers ----------
+def test_judge_value_nearer_the_worst_passes_just_inside():
+    from asdlib.char.recheck import judge
+    sims = [("slow", 1.0), ("fast", 0.9)]
+    assert judge(0.951, sims)["ok"]           # 0.049 from the worst, 0.051 from the faster
+
+
+def test_judge_value_nearer_a_faster_state_fails_just_past():
+    from asdlib.char.recheck import judge
+    v = judge(0.949, [("slow", 1.0), ("fast", 0.9)])
+    assert not v["is_worst"] and not v["ok"] and v["rel_error"] < 0.1
+
+
+def test_judge_states_just_inside_the_gap_count_as_one():
+    from asdlib.char.recheck import WORST_GAP, judge
+    fast = 1.0 * (1 - 0.99 * WORST_GAP)
+    assert judge(fast, [("slow", 1.0), ("fast", fast)])["ok"]
+
+
+def test_judge_states_just_past_the_gap_are_told_apart():
+    from asdlib.char.recheck import WORST_GAP, judge
+    fast = 1.0 * (1 - 1.01 * WORST_GAP)
+    assert not judge(fast, [("slow", 1.0), ("fast", fast)])["ok"]
