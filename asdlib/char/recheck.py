@@ -29,6 +29,9 @@ RECHECK_DIR = BUILD / "char" / "recheck"
 OPEN_NS = 0.2         # RESET falls / CLK rises here (the opening), the side rails rise at 2x
 PULSE_NS = 1.5        # the arc's input pulse starts here and lasts WIDTH_NS
 WIDTH_NS = 3.0
+# the largest time step (ns): a quarter of the characteriser's (K.TMAX_NS), edges resolved by
+# the truncation-error control; a 1 ps step everywhere took ~5x longer for the same delays
+TMAX_NS = K.TMAX_NS / 4
 # a state counts as faster than the worst when its delay is this far below it; the entry must
 # then lie nearer the worst than the fastest such state (the bench and the characteriser agree
 # within ~2 %, so a best case written for the worst fails even where the tolerance would pass)
@@ -89,7 +92,7 @@ def pin_cap(cell, netlist, corner, pin, side, edge, window="edge", slew=K.CAP_SL
     lines += [f"VDRV drv 0 PULSE(0 {vdd} {PULSE_NS}n {tr:.6f}n {tr:.6f}n {WIDTH_NS}n 20n)"]
     lines += [f"CL_{p} {n} 0 {load}p" for p, n in outs.items()]
     lines += [f".meas tran q INTEG i(VDRV) FROM={t0:.6f}n TO={t1:.6f}n",
-              f".tran 1p {PULSE_NS + 2 * WIDTH_NS + 2 * tr}n", ".end", ""]
+              f".tran 1p {PULSE_NS + 2 * WIDTH_NS + 2 * tr}n 0 {TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, f"cap_{pin}_{edge}")
     q = ngspice.need(vals, "q", f"recheck {cell} {pin} cap {edge} side {side}")
     return (-q if edge == "rise" else q) / vdd * 1e12
@@ -116,7 +119,7 @@ def simulate(cell, netlist, corner, pin, out, kind, slew, load, side=None,
     deck += [f"CL_{p} {n} 0 {load}p" for p, n in outs.items()]
     deck += [f".meas tran dly TRIG v(drv) VAL={vdd / 2} TD={td}n {edge_in}=1 "
              f"TARG v({outs[out]}) VAL={vdd / 2} TD={td}n {edge_out}=1",
-             f".tran 1p {PULSE_NS + 2 * WIDTH_NS + 2 * tr}n", ".end", ""]
+             f".tran 1p {PULSE_NS + 2 * WIDTH_NS + 2 * tr}n 0 {TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(deck), work, f"{pin}_{out}_{kind}")
     return ngspice.need(vals, "dly", f"recheck {cell} {pin}->{out} {kind} side {side}") * 1e9
 

@@ -60,10 +60,8 @@ def halve_delay(lib: Path, out: Path, cell: str, out_pin: str, related: str,
 
 def set_entry(lib: Path, out: Path, cell: str, out_pin: str, related: str, kind: str,
               i: int, j: int, value: float) -> Path:
-    """Copy of the Liberty file (or of `out` where it exists already, so several entries can
-    be set in turn) with entry [i][j] of one table set to `value` (ns)."""
-    src = Path(out) if Path(out).exists() else Path(lib)
-    text = src.read_text()
+    """Copy of the Liberty file with entry [i][j] of one table set to `value` (ns)."""
+    text = Path(lib).read_text()
     s, e = _table_span(text, cell, out_pin, related, kind)
     rows = re.findall(r'"([^"]*)"', text[s:e])
     vals = [r.split(", ") for r in rows]
@@ -81,10 +79,9 @@ def set_entry(lib: Path, out: Path, cell: str, out_pin: str, related: str, kind:
 
 
 def set_pin_attr(lib: Path, out: Path, cell: str, pin: str, attr: str, value: float) -> Path:
-    """Copy of the Liberty file (or of `out` where it exists) with one pin's attribute (e.g.
-    rise_capacitance) set to `value` (pF)."""
-    src = Path(out) if Path(out).exists() else Path(lib)
-    text = src.read_text()
+    """Copy of the Liberty file with one pin's attribute (e.g. rise_capacitance) set to
+    `value` (pF)."""
+    text = Path(lib).read_text()
     c = text.index(f"cell ({cell})")
     p = text.index(f"pin ({pin})", c)
     a = text.index(f"      {attr} : ", p)
