@@ -2,8 +2,8 @@
 energy per evaluate + null cycle of a cell (or of the kit's
 single-rail cells standing in for it, on the kit's CDL) at one corner, each as ONE ngspice run.
 
-Timing: one deck per input slew (arc_rows), one cell instance per (side state, load) point in
-it, each with its own linear-ramp input (null -> valid -> null on the arc's input rail, the other inputs held at the
+Timing: one cell instance per (side state, slew, load) point in the deck, each with its own
+linear-ramp input (null -> valid -> null on the arc's input rail, the other inputs held at the
 side state) and load; a RESET arc (negative unate) pulses RESET high with the inputs held
 valid. Every table entry is the worst over the arc's sensitising side states (the other
 inputs valid, or some still or already null: every arrival and null order the protocol
@@ -81,8 +81,8 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     entry the worst (largest) over the arc's sensitising states (arc["sides"]: the other
     inputs valid, or some of them still or already null, as the protocol allows).
 
-    One state: its table. Several: each state is simulated at SCREEN_POINTS, the table for
-    every state that is the slowest of some table at some screening
+    One state: its table. Several: each state is simulated at SCREEN_POINTS (one deck), the
+    table (a second deck) for every state that is the slowest of some table at some screening
     point, and each entry is the largest over those. The arc gets "worst": {table: the side
     state whose value stands at the middle entry}."""
     sides = arc.get("sides") or [arc["side"]]
@@ -91,14 +91,14 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     chosen = list(range(len(sides)))
     if len(sides) > 1:
         pts = [(k, slews[i], loads[j]) for k in chosen for i, j in SCREEN_POINTS]
-        got = arc_rows(cell, netlist, corner, arc, [(sides[k], sl, ld) for k, sl, ld in pts],
-                       f"screen_{arc['pin']}_{arc['out']}", root)
+        got = arc_points(cell, netlist, corner, arc, [(sides[k], sl, ld) for k, sl, ld in pts],
+                         f"screen_{arc['pin']}_{arc['out']}", root)
         chosen = slowest_states({(sl, ld, tab): {k: got[n][tab] for n, (k, sl2, ld2) in enumerate(pts)
                                                   if (sl2, ld2) == (sl, ld)}
                                  for _, sl, ld in pts for tab in ARC_TABLES[kind]})
     grid = [(k, i, j) for k in chosen for i in range(len(slews)) for j in range(len(loads))]
-    got = arc_rows(cell, netlist, corner, arc, [(sides[k], slews[i], loads[j]) for k, i, j in grid],
-                   name, root)
+    got = arc_points(cell, netlist, corner, arc, [(sides[k], slews[i], loads[j]) for k, i, j in grid],
+                     name, root)
     tabs = {t: [[0.0] * len(loads) for _ in slews] for t in ARC_TABLES[kind]}
     worst = {}
     for n, (k, i, j) in enumerate(grid):
@@ -121,23 +121,6 @@ def slowest_states(screen: dict) -> list[int]:
         if not set(near) & set(keep):       # a state kept already is as slow
             keep.append(max(near, key=vals.get))
     return sorted(keep)
-
-
-def arc_rows(cell: str, netlist: str, corner: str, arc: dict, points: list, name: str,
-             root=RUNS) -> list[dict[str, float]]:
-    """arc_points over `points`, one deck per input slew (<name>_slew<i>): the instances of a
-    deck then share their input edges, and the simulator's time steps with them. One deck of
-    every slew costs more than the decks of each (its steps are the union of all the edges,
-    each step solving every instance): a 5 x 5 table ran 1.5-1.9x faster in rows."""
-    out = [None] * len(points)
-    rows = {}
-    for n, (_, s, _) in enumerate(points):
-        rows.setdefault(s, []).append(n)
-    for i, (s, idx) in enumerate(sorted(rows.items())):
-        got = arc_points(cell, netlist, corner, arc, [points[n] for n in idx], f"{name}_slew{i}", root)
-        for n, v in zip(idx, got):
-            out[n] = v
-    return out
 
 
 def arc_points(cell: str, netlist: str, corner: str, arc: dict, points: list, name: str,
@@ -196,7 +179,7 @@ def arc_points(cell: str, netlist: str, corner: str, arc: dict, points: list, na
             f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={td_f}n FALL=1 "
             f"TARG v({o}) VAL={lo} TD={td_f}n FALL=1",
             f".meas tran vs{k} FIND v({o}) AT={t2}n",
-            f".meas tran ve{k} FIND v({o}) AT={tstop - K.TMAX_NS:.6f}n",   # before the last step
+            f".meas tran ve{k} FIND v({o}) AT={tstop}n",
         ]
     lines += meas + [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     vals = ngspice.run("\n".join(lines), work, name)

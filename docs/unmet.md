@@ -20,39 +20,39 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdd_ao21_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 14 / 12 sites = 1.167 | asdlib.views.area_report.rows |
 | asdd_or2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 12 / 10 sites = 1.200 | asdlib.views.area_report.rows |
 | asdd_xor2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 13 / 16 sites = 0.812 | asdlib.views.area_report.rows |
-| asdc_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1219 / 0.1548 ns = 0.787 | asdlib.views.datasheet.summary |
-| asdc_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1748 / 0.2264 ns = 0.772 | asdlib.views.datasheet.summary |
-| asdc_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1216 / 0.1548 ns = 0.786 | asdlib.views.datasheet.summary |
-| asdc_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1744 / 0.2264 ns = 0.770 | asdlib.views.datasheet.summary |
-| asdc_buf_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1001 / 0.1160 ns = 0.863 | asdlib.views.datasheet.summary |
-| asdc_buf_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1439 / 0.1654 ns = 0.870 | asdlib.views.datasheet.summary |
-| asdc_buf_2 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.0927 / 0.1170 ns = 0.792 | asdlib.views.datasheet.summary |
-| asdc_buf_2 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1279 / 0.1615 ns = 0.792 | asdlib.views.datasheet.summary |
-| asdc_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1331 / 0.1647 ns = 0.808 | asdlib.views.datasheet.summary |
-| asdc_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1908 / 0.2399 ns = 0.796 | asdlib.views.datasheet.summary |
-| asdc_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1560 / 0.1666 ns = 0.936 | asdlib.views.datasheet.summary |
-| asdc_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2286 / 0.2399 ns = 0.953 | asdlib.views.datasheet.summary |
-| asdc_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1479 / 0.1648 ns = 0.897 | asdlib.views.datasheet.summary |
-| asdc_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2213 / 0.2415 ns = 0.917 | asdlib.views.datasheet.summary |
-| asdc_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1330 / 0.1696 ns = 0.784 | asdlib.views.datasheet.summary |
-| asdc_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1906 / 0.2470 ns = 0.772 | asdlib.views.datasheet.summary |
-| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2298 / 0.1696 ns = 1.354 | asdlib.views.datasheet.summary |
-| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3437 / 0.2470 ns = 1.392 | asdlib.views.datasheet.summary |
-| asdc_s2d_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1505 / 0.1648 ns = 0.913 | asdlib.views.datasheet.summary |
-| asdc_s2d_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2161 / 0.2415 ns = 0.895 | asdlib.views.datasheet.summary |
-| asdd_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1269 / 0.1548 ns = 0.820 | asdlib.views.datasheet.summary |
-| asdd_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1823 / 0.2264 ns = 0.805 | asdlib.views.datasheet.summary |
-| asdd_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1517 / 0.1648 ns = 0.920 | asdlib.views.datasheet.summary |
-| asdd_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2253 / 0.2415 ns = 0.933 | asdlib.views.datasheet.summary |
-| asdd_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1449 / 0.1647 ns = 0.880 | asdlib.views.datasheet.summary |
-| asdd_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2085 / 0.2399 ns = 0.869 | asdlib.views.datasheet.summary |
-| asdd_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1234 / 0.1548 ns = 0.797 | asdlib.views.datasheet.summary |
-| asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1768 / 0.2264 ns = 0.781 | asdlib.views.datasheet.summary |
-| asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1295 / 0.1696 ns = 0.763 | asdlib.views.datasheet.summary |
-| asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1857 / 0.2470 ns = 0.752 | asdlib.views.datasheet.summary |
-| mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.498 / 1.407 ns = 1.065 | demo/mult4/report.py -> docs/reports/mult4.json |
+| asdc_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1223 / 0.1548 ns = 0.790 | asdlib.views.datasheet.summary |
+| asdc_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1753 / 0.2264 ns = 0.774 | asdlib.views.datasheet.summary |
+| asdc_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1220 / 0.1548 ns = 0.788 | asdlib.views.datasheet.summary |
+| asdc_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1750 / 0.2264 ns = 0.773 | asdlib.views.datasheet.summary |
+| asdc_buf_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1008 / 0.1160 ns = 0.869 | asdlib.views.datasheet.summary |
+| asdc_buf_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1448 / 0.1654 ns = 0.875 | asdlib.views.datasheet.summary |
+| asdc_buf_2 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.0936 / 0.1170 ns = 0.800 | asdlib.views.datasheet.summary |
+| asdc_buf_2 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1288 / 0.1615 ns = 0.798 | asdlib.views.datasheet.summary |
+| asdc_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1337 / 0.1647 ns = 0.811 | asdlib.views.datasheet.summary |
+| asdc_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1917 / 0.2399 ns = 0.799 | asdlib.views.datasheet.summary |
+| asdc_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1563 / 0.1666 ns = 0.938 | asdlib.views.datasheet.summary |
+| asdc_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2290 / 0.2399 ns = 0.955 | asdlib.views.datasheet.summary |
+| asdc_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1484 / 0.1648 ns = 0.901 | asdlib.views.datasheet.summary |
+| asdc_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2225 / 0.2415 ns = 0.921 | asdlib.views.datasheet.summary |
+| asdc_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1334 / 0.1696 ns = 0.786 | asdlib.views.datasheet.summary |
+| asdc_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1910 / 0.2470 ns = 0.773 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2300 / 0.1696 ns = 1.356 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3437 / 0.2470 ns = 1.391 | asdlib.views.datasheet.summary |
+| asdc_s2d_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1509 / 0.1648 ns = 0.916 | asdlib.views.datasheet.summary |
+| asdc_s2d_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2167 / 0.2415 ns = 0.898 | asdlib.views.datasheet.summary |
+| asdd_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1275 / 0.1548 ns = 0.824 | asdlib.views.datasheet.summary |
+| asdd_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1830 / 0.2264 ns = 0.808 | asdlib.views.datasheet.summary |
+| asdd_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1524 / 0.1648 ns = 0.925 | asdlib.views.datasheet.summary |
+| asdd_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2268 / 0.2415 ns = 0.939 | asdlib.views.datasheet.summary |
+| asdd_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1461 / 0.1647 ns = 0.887 | asdlib.views.datasheet.summary |
+| asdd_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2096 / 0.2399 ns = 0.874 | asdlib.views.datasheet.summary |
+| asdd_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1240 / 0.1548 ns = 0.801 | asdlib.views.datasheet.summary |
+| asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1777 / 0.2264 ns = 0.785 | asdlib.views.datasheet.summary |
+| asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1301 / 0.1696 ns = 0.767 | asdlib.views.datasheet.summary |
+| asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1864 / 0.2470 ns = 0.755 | asdlib.views.datasheet.summary |
+| mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.503 / 1.407 ns = 1.068 | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult8 (8x8 multiplier) | ngspice on the extracted routed block (tt) | run, every vector right | not measured (not in MULT_SPICE_WIDTHS: 4) | demo/mult4/report.py -> docs/reports/mult8.json |
-| mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.346 / 2.329 ns = 1.007 | demo/mult4/report.py -> docs/reports/mult8.json |
+| mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.354 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit's 16x16 4.44 ns = 2.220 ns | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA) | <= 1.57 ns (the paper's 0.13 um silicon, 1.2 V) | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | logic-level chain bench | evaluation delay per logic level, ours / the kit cell's | <= 0.70 | not measured (no chain bench yet) | none yet |
