@@ -6,8 +6,9 @@ multipliers' STA figures from docs/reports/mult<N>.json (demo/mult4/report.py), 
 CELLS, and the CI run time .ci/run measures.
 
     python -m asdlib.unmet print                      # the committed list (reads only the file)
-    python -m asdlib.unmet check [--ci-seconds N]     # every target check against the list
-    python -m asdlib.unmet write [--ci-seconds N]     # regenerate the list from the checks
+    python -m asdlib.unmet check                      # every target check against the list
+    python -m asdlib.unmet write                      # regenerate the list from the checks
+    python -m asdlib.unmet ci --ci-seconds N          # write the measured CI time into the list
 
 `check` fails where a figure is unmet and has no row, where a row's value differs from the
 measured one beyond its check's precision, where a row's figure is met now, and on a row no
@@ -48,7 +49,6 @@ BASELINE_STYLE = "dcvs"   # DCVS-domino: the comparison baseline, not library ce
 # --- precision of each compared number (None: printed for context, not compared) -----------
 RATIO_PRECISION = 0.01    # delay and energy ratios, absolute
 STA_PRECISION_NS = 0.01   # a block's STA delay, ns
-CI_PRECISION_MIN = 5      # CI wall time, minutes (one run to the next)
 
 LIST = ROOT / "docs" / "unmet.md"
 CI_TIMES = BUILD / "ci_times.txt"      # .ci/run's timing summary: a line "total <seconds>"
@@ -240,15 +240,31 @@ def check_paper(ctx) -> list[Item]:
     return out
 
 
+ACCESS_ERROR = re.compile(r"^pin \S+: no Via1 access point on grid ")   # check_lef's access figure
+
+
+class LefError(RuntimeError):
+    """The LEF check found a fault that is not a pin-access count (SIZE, pins, Metal1), or could
+    not run: never an unmet figure, an error."""
+
+
 def check_pins(ctx) -> list[Item]:
-    """Every signal pin's Via1 access points on each routing grid (the LEF check's count)."""
+    """Every signal pin's Via1 access points on each routing grid (the LEF check's count), for
+    every cell of the library's LEF (ctx "lef", default build/lib, which tests/test_views_committed
+    holds equal to lib/). Any other fault check_lef finds in any cell (SIZE against the
+    prBoundary, a label without a LEF pin, a LEF pin off its label's Metal1, no MACRO) is a
+    LefError naming the cells, not a row of the list."""
     from asdlib.char.area import GDS_DIR
     from asdlib.template import M1_TRACK_PITCHES, M2_TRACK_PITCHES
     from asdlib.views.lef import check_lef
-    lef = BUILD / "lib" / "whetra_asd.lef"
-    out = []
+    lef = Path(ctx.get("lef", BUILD / "lib" / "whetra_asd.lef"))
+    gds_dir = Path(ctx.get("gds_dir", GDS_DIR))
+    if not lef.is_file():
+        raise LefError(f"no LEF at {lef}: the pin-access check cannot run")
+    out, faults = [], []
     for c in ctx["cells"]:
-        r = check_lef(lef, GDS_DIR / f"{c}.gds", c)
+        r = check_lef(lef, gds_dir / f"{c}.gds", c)
+        faults += [f"{c}: {e}" for e in r.errors if not ACCESS_ERROR.match(e)]
         counts = [n for per_grid in r.access.values() for n in per_grid]
         blocked = []            # per grid: the pins with no access point on it
         for k, (m1, m2) in enumerate(zip(M1_TRACK_PITCHES, M2_TRACK_PITCHES)):
@@ -256,12 +272,14 @@ def check_pins(ctx) -> list[Item]:
             if pins:
                 blocked.append(f"{', '.join(pins)}: no Via1 access point on grid M1 {m1} / M2 {m2}")
         if not counts:
-            value = f"{NOT_MEASURED} ({'; '.join(r.errors) or 'no signal pin'})"
-        else:
-            value = "; ".join(blocked) or f"{min(counts)} (the fewest of any signal pin on either grid)"
+            faults.append(f"{c}: no signal pin with access counts in {lef.name}")
+            continue
+        value = "; ".join(blocked) or f"{min(counts)} (the fewest of any signal pin on either grid)"
         out.append(Item(c, "pin access on both routing grids",
                         ">= 1 Via1 access point per signal pin on each grid", value,
-                        bool(counts) and min(counts) >= 1, "asdlib.views.lef.check_lef"))
+                        min(counts) >= 1, "asdlib.views.lef.check_lef"))
+    if faults:
+        raise LefError(f"LEF check of {lef.name} failed:\n  " + "\n  ".join(faults))
     return out
 
 
@@ -276,15 +294,53 @@ def ci_seconds_measured(given: int | None = None, times: Path = CI_TIMES) -> int
     return None
 
 
+CI_WHAT = ".ci/run"
+CI_FIGURE = f"wall time on {CI_CORES} cores"
+CI_CHECK = ".ci/run -> python -m asdlib.unmet ci --ci-seconds N"
+
+
+def ci_item(seconds: int | None) -> Item:
+    """The CI wall time as measured (None: not measured here). Never judged (met None): the
+    time depends on the host as well as on the library, so it is printed and written to its row
+    (`python -m asdlib.unmet ci`), and no check passes or fails on it."""
+    item = dict(what=CI_WHAT, figure=CI_FIGURE, target=f"<= {CI_MINUTES_MAX} min", check=CI_CHECK,
+                met=None)
+    if seconds is None:
+        return Item(**item, value=f"{NOT_MEASURED} here (measured by .ci/run)")
+    return Item(**item, value=f"{seconds / 60:.0f} min ({seconds} s, the last .ci/run)")
+
+
 def check_ci(ctx) -> list[Item]:
-    s = ci_seconds_measured(ctx.get("ci_seconds"), ctx.get("ci_times", CI_TIMES))
-    item = dict(what=".ci/run",
-                figure=f"wall time on {CI_CORES} cores", target=f"<= {CI_MINUTES_MAX} min",
-                check=".ci/run -> python -m asdlib.unmet check --ci-seconds N")
-    if s is None:
-        return [Item(**item, value=f"{NOT_MEASURED} here (measured by .ci/run)", met=None)]
-    return [Item(**item, value=f"{s / 60:.0f} min", met=s <= CI_MINUTES_MAX * 60,
-                 tols=(CI_PRECISION_MIN,))]
+    return [ci_item(ci_seconds_measured(ctx.get("ci_seconds"), ctx.get("ci_times", CI_TIMES)))]
+
+
+def ci_row(seconds: int, path: Path = LIST) -> str:
+    """Write the measured CI time into the list at path: its row holds the time when it is over
+    the target and is removed when it is within it; every other row is kept as it is. Returns
+    what was done (a line to print)."""
+    head, rows = read_list(path)
+    rows = [r for r in rows if r[:2] != (CI_WHAT, CI_FIGURE)]
+    i = ci_item(seconds)
+    over = seconds > CI_MINUTES_MAX * 60
+    if over:
+        rows.append(i.row())
+    Path(path).write_text(render([Item(*r[:4], None, r[4]) for r in rows]))
+    return (f"CI wall time {i.value}: {'over' if over else 'within'} the target {i.target}; "
+            f"{'row written' if over else 'no row'} (not a pass/fail condition)")
+
+
+def check_corners(ctx) -> list[Item]:
+    """Each corner of spec.toml that CI does not re-characterise (not in [corners] ci): its
+    committed Liberty is checked by CI (STA-clean, stated voltage and temperature:
+    asdlib.signoff.spec_check) but not re-made and compared; `make corners` re-makes it."""
+    from asdlib.corners import CI_CORNERS, CORNERS, EXTRA_CORNERS
+    return [Item(f"corner {c} ({CORNERS[c].liberty_name}.lib)",
+                 "re-characterised and compared with the committed Liberty in CI",
+                 "every corner re-characterised by .ci/run",
+                 f"not re-made in CI (only {' '.join(CI_CORNERS)} are): CI reads the committed "
+                 "file (STA-clean, its voltage and temperature); make corners re-makes it",
+                 False, "asdlib.unmet.check_corners")
+            for c in EXTRA_CORNERS]
 
 
 def check_cells(ctx) -> list[Item]:
@@ -316,7 +372,8 @@ def _sized(sizing, cell: str) -> bool:
 
 
 CHECKS = {"width": check_width, "delay": check_delay, "multipliers": check_mult,
-          "paper": check_paper, "pins": check_pins, "ci": check_ci, "cells": check_cells, "sweep": check_sweep}
+          "paper": check_paper, "pins": check_pins, "ci": check_ci, "cells": check_cells, "sweep": check_sweep,
+          "corners": check_corners}
 
 
 def measure(cells=None, ci_seconds: int | None = None, checks=None, **ctx) -> list[Item]:
@@ -348,8 +405,9 @@ HEADER = [
     "Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper measures "
     "ASDDL and ASD-CMOS against, not library cells: the width and evaluation-delay targets "
     "cover every other cell of the Makefile's CELLS; pin access covers every cell. The CI "
-    "wall time is judged where it is measured (`check --ci-seconds N`, or a `total <seconds>` "
-    "line in build/ci_times.txt); elsewhere its row stands as last recorded.",
+    "wall time is printed and written here as measured (`python -m asdlib.unmet ci "
+    "--ci-seconds N`, which .ci/run calls: a row while it is over the target, none within "
+    "it); it depends on the host, so no check passes or fails on it.",
     "",
 ]
 
@@ -399,14 +457,6 @@ def same_value(listed: str, item: Item) -> bool:
                for x, y, t in zip(a, b, item.tols))
 
 
-def _ci_row_unmet(row) -> bool:
-    """The CI time's row, not measured here: does it record an unmet value?"""
-    if row[3].startswith(NOT_MEASURED):
-        return True
-    m = NUM.search(row[3])
-    return bool(m) and float(m.group()) > CI_MINUTES_MAX
-
-
 def compare(items, path: Path = LIST) -> list[str]:
     """What differs between the measured items and the list at path (empty: they agree)."""
     head, rows = read_list(path)
@@ -423,9 +473,7 @@ def compare(items, path: Path = LIST) -> list[str]:
     for i in items:
         r = by_key.pop(i.key, None)
         name = f"{i.what}, {i.figure}"
-        if i.met is None:
-            if r is not None and not _ci_row_unmet(r):
-                errs.append(f"{name}: the row records a met value ({r[3]}): remove it")
+        if i.met is None:             # not judged (the CI time): its row, if any, stands
             continue
         if i.met:
             if r is not None:
@@ -476,7 +524,7 @@ def print_list(path: Path = LIST) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("action", choices=("print", "check", "write"))
+    ap.add_argument("action", choices=("print", "check", "write", "ci"))
     ap.add_argument("--list", default=str(LIST), help="the list file (default docs/unmet.md)")
     ap.add_argument("--ci-seconds", type=int, help="the CI run's total wall seconds")
     ap.add_argument("--cells", nargs="+", help="the cells (default: the Makefile's CELLS)")
@@ -487,6 +535,11 @@ def main(argv=None) -> int:
             print(f"no list at {path}")
             return 1
         print(print_list(path))
+        return 0
+    if a.action == "ci":
+        if a.ci_seconds is None:
+            ap.error("ci needs --ci-seconds N")
+        print(ci_row(a.ci_seconds, path))
         return 0
     items = measure(a.cells, a.ci_seconds)
     if a.action == "write":

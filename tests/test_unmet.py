@@ -3,7 +3,8 @@ made through the Makefile) the committed list agrees with every target check, fr
 too; damaged copies of the list fail the check (a met figure listed, an unmet row removed, a
 value just past its precision, an unknown row, a changed target), one just inside the
 precision passes; a damaged measurement (a tighter target, a faster multiplier) fails against
-the committed list; the CI time is judged only where measured."""
+the committed list; the CI time is never judged, only written as measured; a fault of the
+LEF check in any one cell of the library's LEF is an error."""
 import json
 import subprocess
 import sys
@@ -180,26 +181,48 @@ def test_faster_multiplier_fails(items, tmp_path, ratio, met):
     assert any(e.startswith("mult4 (4x4 multiplier)") and why in e for e in errs), errs
 
 
-def _ci(seconds, listed_value, tmp_path):
-    """The CI time check against a list holding only its row with listed_value (None: no row)."""
-    ci = U.check_ci(dict(ci_seconds=seconds, ci_times=tmp_path / "absent.txt"))
-    rows = [] if listed_value is None else [(*ci[0].row()[:3], listed_value, ci[0].check)]
-    return U.compare(ci, _list(tmp_path, rows))
-
-
-@pytest.mark.parametrize("seconds, listed, fails", [
-    (None, "not measured here (measured by .ci/run)", False),   # not measured: the row stands
-    (None, None, False),                                        # or its absence
-    (None, "45 min", True),                                     # a recorded met value: stale
-    (U.CI_MINUTES_MAX * 60, "not measured here (measured by .ci/run)", True),   # met: stale
-    (U.CI_MINUTES_MAX * 60 + 60, None, True),                   # unmet, no row
-    (80 * 60, "80 min", False),
-    (80 * 60, f"{80 + U.CI_PRECISION_MIN} min", False),         # just inside the precision
-    (80 * 60, f"{80 + U.CI_PRECISION_MIN + 1} min", True),      # just past it
+@pytest.mark.parametrize("seconds, listed", [
+    (None, "not measured here (measured by .ci/run)"), (None, None), (None, "45 min"),
+    (U.CI_MINUTES_MAX * 60, None), (U.CI_MINUTES_MAX * 60, "80 min"),
+    (U.CI_MINUTES_MAX * 60 + 1, None), (80 * 60, "45 min"), (80 * 60, "80 min"),
 ])
-def test_ci_time(tmp_path, seconds, listed, fails):
-    errs = _ci(seconds, listed, tmp_path)
-    assert bool(errs) == fails, errs
+def test_ci_time_is_never_judged(tmp_path, seconds, listed):
+    """The CI wall time passes or fails nothing (it depends on the host): the check finds no
+    difference whatever its row holds, met or not, listed or not."""
+    ci = U.check_ci(dict(ci_seconds=seconds, ci_times=tmp_path / "absent.txt"))
+    assert [i.met for i in ci] == [None]
+    rows = [] if listed is None else [(*ci[0].row()[:3], listed, ci[0].check)]
+    assert U.compare(ci, _list(tmp_path, rows)) == []
+
+
+@pytest.mark.parametrize("seconds, row", [(U.CI_MINUTES_MAX * 60, False),       # at the target
+                                          (U.CI_MINUTES_MAX * 60 + 1, True),    # a second past
+                                          (U.CI_MINUTES_MAX * 60 - 1, False)])
+def test_ci_row_written_as_measured(tmp_path, seconds, row):
+    """`unmet ci --ci-seconds N` writes the measured time into the list: a row when over the
+    target (holding the minutes and seconds), none within it (an old row is removed); every
+    other row is kept as it was; the CLI exits 0 either way."""
+    old = U.ci_item(80 * 60).row()
+    path = _copy(tmp_path, lambda rows: rows + [old])
+    before = [r for r in U.read_list(path)[1] if r[0] != U.CI_WHAT]
+    p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "ci", "--ci-seconds", str(seconds),
+                        "--list", str(path)], cwd=ROOT, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, p.stderr
+    rows = U.read_list(path)[1]
+    assert [r for r in rows if r[0] != U.CI_WHAT] == before
+    ci = [r for r in rows if r[0] == U.CI_WHAT]
+    assert ci == ([U.ci_item(seconds).row()] if row else [])
+    if row:
+        assert f"({seconds} s," in ci[0][3]
+    assert ("over" if row else "within") in p.stdout
+
+
+def test_ci_row_needs_the_seconds(tmp_path):
+    path = _copy(tmp_path)
+    p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "ci", "--list", str(path)], cwd=ROOT,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode != 0 and "--ci-seconds" in p.stderr
 
 
 def test_ci_time_from_the_timing_file(tmp_path):
@@ -261,3 +284,16 @@ def test_report_refuses_an_unlisted_absent_spice_run(tmp_path):
     for w in U.MULT_WIDTHS_REQUIRED:
         if U.mult_what(w) in listed:
             assert report.spice(w, tmp_path) is None
+
+
+def test_every_corner_outside_ci_is_a_row(items, tmp_path):
+    """Each corner of spec.toml that CI does not re-characterise is an unmet row; the list with
+    one of them dropped fails naming it, the others still agree."""
+    from asdlib.corners import CI_CORNERS, EXTRA_CORNERS
+    corners = [i for i in items if i.check == "asdlib.unmet.check_corners"]
+    assert EXTRA_CORNERS and [i.what.split()[1] for i in corners] == list(EXTRA_CORNERS)
+    assert not set(CI_CORNERS) & set(EXTRA_CORNERS) and all(i.met is False for i in corners)
+    gone = corners[-1]
+    bad = _copy(tmp_path, lambda rows: [r for r in rows if r[:2] != gone.key])
+    assert U.compare(items, bad) == [f"{gone.what}, {gone.figure}: unmet ({gone.value}, target "
+                                     f"{gone.target}) and not listed"]

@@ -85,8 +85,13 @@ targets are the constants at the top of `asdlib/unmet.py`; `make unmet-check` (a
 `tests/test_unmet.py` in `make test`) measures each on the built views and fails where an
 unmet figure has no row, a row's value differs from the measured one beyond its precision, a
 row's figure is met now, or a row has no check. `python -m asdlib.unmet write` regenerates
-the list. The CI wall time is judged where it is measured: `python -m asdlib.unmet check
---ci-seconds N`, or a `total <seconds>` line in `build/ci_times.txt`.
+the list. The CI wall time is never a pass/fail condition (it depends on the host as much as on
+the library): `.ci/run` prints it and writes it, as measured, into the list with `python -m
+asdlib.unmet ci --ci-seconds N` (a row while it is over the target, none within it). The
+corners CI does not re-characterise are each a row (`check_corners`). The LEF check behind the
+pin-access rows runs on every cell of the library's LEF; any other fault it finds there (SIZE
+against the prBoundary, a label without a LEF pin, a pin off its Metal1, a macro missing) is an
+error of `check`, not a row.
 The multipliers' figures come from `docs/reports/mult<N>.json`, which `make mult<N>` writes
 beside its report.
 
@@ -168,8 +173,8 @@ runs it and again with the C library's FMA / AVX paths off, as a host without th
 compares the raw numbers (tables 7.8e-7, capacitances 0, leakage 1.4e-5). `.ci/run` checks each
 tool it calls (installing from Debian's packages those Debian has, where missing) and the
 settings above, builds the stages with their times, runs `make test`, fails on any skipped or
-xfailed test, judges its own wall time against `docs/unmet.md` and prints that list last,
-also when a stage failed.
+xfailed test, checks the targets against `docs/unmet.md`, writes its own wall time into that
+list as measured (never failing on it) and prints the list last, also when a stage failed.
 
 ## The specification: `spec.toml`
 `spec.toml` (repository root, read through `asdlib/spec.py`) holds the values the project
