@@ -182,9 +182,10 @@ $(B)/$(1)/$(1)_lvs.cdl: $$($(1)_RES)/6_final.gds $(BLIB)/$(LIBNAME).cdl demo/com
 	ODB=$$($(1)_RES)/6_final.odb KIT_CDL=$(KIT_CDL) OUR_CDL=$(CURDIR)/$(BLIB)/$(LIBNAME).cdl OUT=$(B)/$(1)/$(1)_top.cdl \
 	  openroad -exit demo/common/write_cdl.tcl > $(B)/$(1)/write_cdl.log 2>&1 < /dev/null
 	cat $(B)/$(1)/$(1)_top.cdl $(KIT_CDL) $(BLIB)/$(LIBNAME).cdl > $$@
+# kit DRC of the routed block with the kit's antenna deck too (asdlib/signoff/drc.py: --antenna)
 $(B)/ok/$(1)_drc.ok: $$($(1)_RES)/6_final.gds $(SIGNOFF) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
-	$(PY) -m asdlib.signoff.drc $$< --top $(1) --name block_$(1)
+	$(PY) -m asdlib.signoff.drc $$< --top $(1) --name block_$(1) --antenna
 	touch $$@
 $(B)/ok/$(1)_lvs.ok: $$($(1)_RES)/6_final.gds $(B)/$(1)/$(1)_lvs.cdl $(SIGNOFF) | $(VENV)/.stamp
 	@mkdir -p $$(@D)
@@ -211,7 +212,7 @@ MULT_SPICE_WIDTHS := 4
 .PHONY: $(MULT_WIDTHS:%=mult%) $(MULT_WIDTHS:%=mult%block)
 KITLIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 define MULT_RULES
-mult$(1): mult$(1)block docs/reports/mult$(1).md $(B)/mult$(1)_asdc/routed_icarus.json
+mult$(1): mult$(1)block docs/reports/mult$(1).md $(B)/mult$(1)_asdc/routed_icarus.json $(B)/mult$(1)_kit/kit_icarus.json
 mult$(1)block: $(B)/ok/mult$(1)_asdc_drc.ok $(B)/ok/mult$(1)_asdc_lvs.ok
 $(B)/mult$(1)_asdc/mult$(1)_asdc.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
 	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1)
@@ -223,20 +224,27 @@ $$(mult$(1)_kit_RES)/6_final.odb: $(B)/mult$(1)_kit/mult$(1)_kit.v $(wildcard de
 	cd $(B)/mult$(1)_kit && MAKEFLAGS= $(FLOW_MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/mult4/kit/config.mk \
 	  WHETRA_ROOT=$(CURDIR) BLOCK_DIR=$(CURDIR)/$(B)/mult$(1)_kit NUM_CORES=$(NPROC) MULT_W=$(1) > flow.log 2>&1 < /dev/null || \
 	  { tail -30 $(B)/mult$(1)_kit/flow.log; exit 1; }
-$(B)/mult$(1)_asdc/sta_%.json: $$(mult$(1)_asdc_RES)/6_final.gds asdlib/signoff/block_sta.py $(SPECFILES) | $(VENV)/.stamp
+# ours: eval, null_data (to where the data's null wave ends: an output or an RREG data pin) and
+# null_reset, each required; the RREGs and ports come from the routed netlist beside the ODB
+$(B)/mult$(1)_asdc/sta_%.json: $$(mult$(1)_asdc_RES)/6_final.gds asdlib/signoff/block_sta.py asdlib/cells.py $(SPECFILES) | $(VENV)/.stamp
 	$(PY) -m asdlib.signoff.block_sta $$(mult$(1)_asdc_RES)/6_final.odb $$(mult$(1)_asdc_RES)/6_final.spef --corner $$* --kind dualrail --json $$@
 $(B)/mult$(1)_kit/sta_%.json: $$(mult$(1)_kit_RES)/6_final.odb asdlib/signoff/block_sta.py $(SPECFILES) | $(VENV)/.stamp
 	$(PY) -m asdlib.signoff.block_sta $$< $$(mult$(1)_kit_RES)/6_final.spef --corner $$* --kind single --json $$@
 $(B)/mult$(1)_asdc/mult$(1)_asdc_split.v: demo/mult4/gen_netlist.py | $(VENV)/.stamp
 	$(PY) demo/mult4/gen_netlist.py $$@ --width $(1) --split
-$(B)/mult$(1)_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult$(1)_asdc/mult$(1)_asdc.v $(B)/mult$(1)_asdc/mult$(1)_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py | $(VENV)/.stamp
+$(B)/mult$(1)_asdc/cycle.json: $(BLIB)/$(LIBNAME).v $(B)/mult$(1)_asdc/mult$(1)_asdc.v $(B)/mult$(1)_asdc/mult$(1)_asdc_split.v demo/mult4/cycle.py demo/mult4/gen_bench.py demo/mult4/icarus_bench.py | $(VENV)/.stamp
 	$(PY) demo/mult4/cycle.py $$(wordlist 1,3,$$^) --out $$@ --width $(1)
 # the sign-off protocol bench on the routed netlist (with the kit's fill cells' models), with the
 # models' specify delays and zero-delay: fails make on any mismatch
 $(B)/mult$(1)_asdc/routed_icarus.json: $$(mult$(1)_asdc_RES)/6_final.gds $(BLIB)/$(LIBNAME).v demo/mult4/icarus_bench.py demo/mult4/gen_bench.py | $(VENV)/.stamp
 	$(PY) demo/mult4/icarus_bench.py $(BLIB)/$(LIBNAME).v $(KITLIB)/verilog/sg13g2_udp.v $(KITLIB)/verilog/sg13g2_stdcell.v \
 	  $$(mult$(1)_asdc_RES)/6_final.v --width $(1) --out $$@
-$(B)/mult$(1)_asdc/spice.json: $$(mult$(1)_asdc_RES)/6_final.gds $(PEX) demo/mult4/spice.py | $(VENV)/.stamp
+# the kit twin's routed netlist zero-delay: the kit's models copied without their specify blocks
+# (build/mult<N>_kit/sg13g2_stdcell_nodelay.v) and the same vectors; fails make on a mismatch
+$(B)/mult$(1)_kit/kit_icarus.json: $$(mult$(1)_kit_RES)/6_final.odb demo/mult4/kit_icarus.py demo/mult4/icarus_bench.py demo/mult4/gen_bench.py | $(VENV)/.stamp
+	$(PY) demo/mult4/kit_icarus.py $(KITLIB)/verilog/sg13g2_stdcell.v $(KITLIB)/verilog/sg13g2_udp.v $$(mult$(1)_kit_RES)/6_final.v \
+	  --width $(1) --models-out $(B)/mult$(1)_kit/sg13g2_stdcell_nodelay.v --out $$@
+$(B)/mult$(1)_asdc/spice.json: $$(mult$(1)_asdc_RES)/6_final.gds $(PEX) demo/mult4/spice.py asdlib/char/config.py $(SPECFILES) | $(VENV)/.stamp
 	$(PY) demo/mult4/spice.py $$(mult$(1)_asdc_RES)/6_final.v $$(mult$(1)_asdc_RES)/6_final.spef --out $$@ --width $(1)
 docs/reports/mult$(1).md docs/reports/mult$(1).json &: $(CORNERS:%=$(B)/mult$(1)_asdc/sta_%.json) $(CORNERS:%=$(B)/mult$(1)_kit/sta_%.json) $(B)/mult$(1)_asdc/cycle.json $(if $(filter $(1),$(MULT_SPICE_WIDTHS)),$(B)/mult$(1)_asdc/spice.json) demo/mult4/report.py asdlib/unmet.py | $(VENV)/.stamp
 	$(PY) demo/mult4/report.py --width $(1) --cores $(NPROC) --out $$@

@@ -37,14 +37,22 @@ def pytest_configure(config):
     tempfile.tempdir = None           # re-read TMPDIR
 
 
+def make_targets(*targets: Path) -> list[Path]:
+    """`make <targets>` from the repository root in one make run (the Makefile takes ~2 s to
+    read); fail the test if any is not produced."""
+    rel = [str(Path(t).resolve().relative_to(ROOT)) for t in targets]
+    p = subprocess.run(["make", "-C", str(ROOT), *rel], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    missing = [r for r, t in zip(rel, targets) if not Path(t).exists()]
+    if p.returncode != 0 or missing:
+        pytest.fail(f"`make {' '.join(rel)}` did not produce {' '.join(missing) or 'them'}:\n"
+                    f"{p.stdout[-3000:]}{p.stderr[-3000:]}")
+    return [Path(t) for t in targets]
+
+
 def make_target(target: Path) -> Path:
     """`make <target>` from the repository root; fail the test if it is not produced."""
-    rel = Path(target).resolve().relative_to(ROOT)
-    p = subprocess.run(["make", "-C", str(ROOT), str(rel)], capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    if p.returncode != 0 or not Path(target).exists():
-        pytest.fail(f"`make {rel}` did not produce it:\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
-    return Path(target)
+    return make_targets(target)[0]
 
 
 def signed_off(cell: str) -> dict:

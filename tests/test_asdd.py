@@ -6,7 +6,13 @@ the required time, charge-sharing glitch below the limit, return to null), its V
 drain cut (the node never precharges: the return-to-null check fails), a network reduced at
 its root (it fights the precharge), a model that never holds. Per cell the expectations are
 written out in CASES (pairs, the pair input a reduced root fights, Liberty arc kinds and
-function, a Verilog sequence)."""
+function, a Verilog sequence). The hold is read from the measurements of `make char`'s own
+run, printed again by a stand-in ngspice with one measurement removed or moved
+(tests/cases/log_damage.py): a hold measurement removed fails, a loss its crossing does not
+time fails, a crossing the extremes deny fails, a hold just past K.HOLD_MIN_NS fails and one
+just inside passes (the ASDDL AND2 and the ASDDL RREG)."""
+import functools
+import os
 from types import SimpleNamespace
 
 import pytest
@@ -15,13 +21,15 @@ from asdlib import ROOT
 from asdlib import netlist, switchlevel
 from asdlib.cells import CELLS
 from asdlib.char import config as K
-from asdlib.char import functional
+from asdlib.char import functional, ngspice
 from asdlib.char.dualrail import arcs
+from asdlib.corners import CORNERS
 from asdlib.char.netlist import PEX_DIR
 from asdlib.networks import cell_devices, pair_input
 from conftest import WORK_ROOT, make_target, signed_off
 from cases.asdd_damage import ASDD_CELLS, cut_pair_drain, reduced_root_network
 from cases.icarus import run_bench
+from cases.log_damage import drop_measurement, fail_measurement, set_measurement, stand_in_ngspice
 
 WORK = WORK_ROOT / "test_asdd"
 
@@ -184,3 +192,118 @@ def test_verilog_model_holds_and_nulls(cell):
     bad.write_text(text.replace(body, body.replace("y[1]}", "1'b0}").replace("{y[1],", "{1'b0,")))
     out = _run(cell, bad, "bad")
     assert "ALL_PASS" not in out and "MISMATCH" in out, out
+
+
+# --- the hold from the measurements (make char's run, printed by a stand-in ngspice) ------------
+HOLD_CELL, RREG = "asdd_and2_1", "asdd_rreg_1"
+VDD = CORNERS["tt"].vdd
+
+
+@functools.lru_cache(maxsize=None)
+def make_run(cell: str) -> tuple[str, dict]:
+    """(the tt log of `make char`'s functional run of the cell, its result at tt), its .ok
+    target made once per session."""
+    res = signed_off(cell)["tt"]
+    return (functional.RUNS / cell / "tt" / "functional.log").read_text(), res
+
+
+def make_log(cell: str) -> str:
+    return make_run(cell)[0]
+
+
+def first_vector(cell: str):
+    """(rail that must rise, rail that must stay low, start of the hold window in ns, its end)
+    of vector 0 in the cell's functional deck: from tv to tn (a holding cell: from the input
+    going null to RESET rising)."""
+    spec = CELLS[cell]
+    work = WORK / "schedule" / cell
+    if spec.reset == "hold":
+        _, sched = functional.build_hold_deck(cell, PEX_DIR / f"{cell}.spice", "tt", work)
+        ins, outs, trf, tv, tn, tr, tend = sched[0]
+        (y, val), = outs.items()
+        return (f"{y}_{'T' if val else 'F'}", f"{y}_{'F' if val else 'T'}", tn, tr)
+    _, (sched, _) = functional.build_deck(cell, PEX_DIR / f"{cell}.spice", "tt", work)
+    ins, outs, tv, tn, tend = sched[0]
+    (y, val), = outs.items()
+    hi, lo = functional._hi_lo(spec, y, val)
+    return hi, lo, tv, tn
+
+
+def stand_in_check(monkeypatch, cell: str, log: str, tag: str) -> dict:
+    """check_corner at tt on the cell's extracted netlist, ngspice replaced by a stand-in
+    printing `log`."""
+    folder = stand_in_ngspice(WORK / "stand_in" / tag / "bin", log)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return functional.check_corner(cell, str(PEX_DIR / f"{cell}.spice"), "tt",
+                                   WORK / "stand_in" / tag / "runs")
+
+
+@pytest.mark.parametrize("cell", [HOLD_CELL, RREG])
+def test_hold_from_make_s_log_as_it_is(monkeypatch, cell):
+    """The stand-in run of make's log reads the same hold as make's run."""
+    r = stand_in_check(monkeypatch, cell, make_log(cell), f"same_{cell}")
+    assert r["ok"], r["errors"]
+    assert r["hold_ns"] == pytest.approx(make_run(cell)[1]["hold_ns"], abs=1e-9)
+
+
+@pytest.mark.parametrize("cell,which", [(HOLD_CELL, "hmin_0_{hi}"), (HOLD_CELL, "lmax_0_{lo}"),
+                                        (HOLD_CELL, "lost_0_{hi}"), (HOLD_CELL, "lost_0_{lo}"),
+                                        (RREG, "hmin_0_{hi}"), (RREG, "lost_0_{hi}")])
+def test_hold_measurement_removed_fails(monkeypatch, cell, which):
+    """Before: a loss measurement missing counted as a value held the whole window."""
+    hi, lo, *_ = first_vector(cell)
+    name = which.format(hi=hi, lo=lo)
+    with pytest.raises(ngspice.SimError, match=f"{name.lower()}: neither a value nor a failure"):
+        stand_in_check(monkeypatch, cell, drop_measurement(make_log(cell), name), f"drop_{cell}")
+
+
+def test_hold_measurement_missing_from_the_results_fails():
+    """hold_time itself, given results without the measurements: an error, no hold figure."""
+    vals = ngspice.Measurements({"hmin_0_y_t": VDD}, failed={"lost_0_y_t"})
+    held, errs = functional.hold_time(vals, [("hmin_0_Y_T", K.FUNC_HIGH * VDD, "min"),
+                                             ("lmax_0_Y_F", K.FUNC_LOW * VDD, "max")],
+                                      ["lost_0_Y_T", "lost_0_Y_F"], 0.0, K.HOLD_WINDOW_NS)
+    assert errs == ["hold not measured: lmax_0_Y_F is missing from the results",
+                    "hold not measured: lost_0_Y_F is missing from the results"], errs
+    held, errs = functional.hold_time(vals, [("hmin_0_Y_T", K.FUNC_HIGH * VDD, "min")],
+                                      ["lost_0_Y_T"], 0.0, K.HOLD_WINDOW_NS)
+    assert (held, errs) == (K.HOLD_WINDOW_NS, [])
+
+
+@pytest.mark.parametrize("cell", [HOLD_CELL, RREG])
+@pytest.mark.parametrize("crossing", ["none", "after"])
+def test_hold_loss_without_its_crossing_fails(monkeypatch, cell, crossing):
+    """The high rail's minimum below K.FUNC_HIGH VDD, its crossing not found (or found only
+    after the window): an error and no hold figure, never the whole window."""
+    hi, lo, t0, t1 = first_vector(cell)
+    log = set_measurement(make_log(cell), f"hmin_0_{hi}", K.FUNC_HIGH * VDD - 0.01)
+    log = set_measurement(log, f"lost_0_{hi}", (t1 + 1.0) * 1e-9)
+    if crossing == "none":
+        log = fail_measurement(log, f"lost_0_{hi}")
+    r = stand_in_check(monkeypatch, cell, log, f"loss_{cell}_{crossing}")
+    assert not r["ok"] and r["hold_ns"] is None
+    assert any(f"hmin_0_{hi} = " in e and "shows a loss" in e for e in r["errors"]), r["errors"]
+
+
+def test_hold_crossing_the_extremes_deny_fails(monkeypatch):
+    """A crossing inside the window while the extremes show the value held: measurements that
+    disagree are an error, not a hold."""
+    hi, lo, t0, t1 = first_vector(HOLD_CELL)
+    log = set_measurement(make_log(HOLD_CELL), f"lost_0_{lo}", (t1 - 1.0) * 1e-9)
+    r = stand_in_check(monkeypatch, HOLD_CELL, log, "deny")
+    assert any("shows no loss" in e and f"lost_0_{lo} crosses" in e for e in r["errors"]), r["errors"]
+
+
+@pytest.mark.parametrize("cell", [HOLD_CELL, RREG])
+@pytest.mark.parametrize("past", [False, True])
+def test_hold_limit(monkeypatch, cell, past):
+    """The high rail lost K.HOLD_MIN_NS - 0.1 ns after the window opens: fails; 0.1 ns more
+    than K.HOLD_MIN_NS: passes, the hold read as that."""
+    hi, lo, t0, t1 = first_vector(cell)
+    held = K.HOLD_MIN_NS + (-0.1 if past else 0.1)
+    log = set_measurement(make_log(cell), f"hmin_0_{hi}", K.FUNC_HIGH * VDD - 0.01)
+    log = set_measurement(log, f"lost_0_{hi}", (t0 + held) * 1e-9)
+    r = stand_in_check(monkeypatch, cell, log, f"limit_{cell}_{past}")
+    assert r["hold_ns"] == pytest.approx(held, abs=1e-6)
+    below = [e for e in r["errors"] if "below" in e and f"{K.HOLD_MIN_NS} ns" in e]
+    assert bool(below) == past and r["ok"] != past, r["errors"]

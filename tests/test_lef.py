@@ -1,8 +1,12 @@
 """LEF view (asdlib.views.lef): writer and the LEF-vs-GDS / pin-access check.
 
 The real cell's LEF must pass check_lef; a copy with one pin's RECTs moved 0.5 um
-(tests/cases/lef_damage.py) must fail it. The writer must reproduce the kit's own pin and
-OBS geometry and antenna areas for the kit and2_1, and write the same text twice.
+(tests/cases/lef_damage.py) must fail it, and so must the file cut off before its END LIBRARY,
+before its MACRO's END or inside a PIN. The writer must reproduce the kit's own pin and
+OBS geometry and antenna areas for the kit and2_1, and write the same text twice; given the
+real antenna extraction with a device parameter (w, l, ad, as) removed or a device line cut,
+it must fail naming it, and with an input pin that gates no device it writes that pin
+without an antenna area.
 """
 import os
 from pathlib import Path
@@ -10,9 +14,10 @@ from pathlib import Path
 import pytest
 
 from asdlib.cells import CELLS
-from asdlib.signoff import extract_cell, kit_gds
+from asdlib.signoff import extract_cell, kit_gds, pex
 from asdlib.views.lef import check_lef, macro, parse_lef, write_library
-from cases.lef_damage import damaged_lef
+from cases.lef_damage import (cut_device_line, cut_lef, damaged_lef, drop_device_param,
+                              ungate)
 from cases.physical_damage import real_cell  # noqa: F401  (fixture)
 from conftest import WORK_ROOT
 
@@ -52,7 +57,8 @@ def test_writer_reproduces_kit_and2():
     gds = extract_cell(kit_gds(), "sg13g2_and2_1", OUT / "dev" / "sg13g2_and2_1.gds")
     ours = OUT / "dev" / "sg13g2_and2_1.lef"
     ours.parent.mkdir(parents=True, exist_ok=True)
-    ours.write_text(macro(gds, "sg13g2_and2_1", roles=KIT_ROLES, work=OUT / "dev"))
+    ours.write_text(macro(gds, "sg13g2_and2_1", roles=KIT_ROLES, work=OUT / "dev")
+                    + "END LIBRARY\n")
     kit_lef = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
     kit = parse_lef(kit_lef.read_text())["sg13g2_and2_1"]
     mine = parse_lef(ours.read_text())["sg13g2_and2_1"]
@@ -65,3 +71,60 @@ def test_writer_reproduces_kit_and2():
     errs = check_lef(ours, gds, "sg13g2_and2_1").errors
     assert [e for e in errs if "access point" not in e] == [], errs
 
+
+
+@pytest.mark.parametrize("before", ["END LIBRARY", "END {cell}", "END {pin}"])
+def test_lef_cut_off_fails(real_cell, real_lef, before):
+    """Cut before END LIBRARY or before the MACRO's END: every pin is whole (before, such a
+    file passed); cut inside the last signal pin."""
+    pin = CELLS[real_cell.name].output_pins[-1]
+    line = before.format(cell=real_cell.name, pin=pin)
+    bad = OUT / "cut" / f"{line.replace(' ', '_')}.lef"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(cut_lef(real_lef.read_text(), line))
+    r = check_lef(bad, real_cell.gds, real_cell.name)
+    assert any("cut off" in e for e in r.errors), r.errors
+
+
+def _antenna_netlist(real_cell, real_lef) -> str:
+    """The C-only extraction the real_lef fixture's writer read."""
+    return (OUT / "work" / "antenna" / f"{real_cell.name}.spice").read_text()
+
+
+def _macro_on(monkeypatch, real_cell, net_text: str, tag: str) -> str:
+    """macro() of the real cell, its antenna extraction replaced by `net_text`."""
+    net = OUT / "garbled" / tag / f"{real_cell.name}.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(net_text)
+    monkeypatch.setattr(pex, "extract", lambda *a, **k: net)
+    return macro(real_cell.gds, real_cell.name, work=OUT / "garbled" / tag)
+
+
+@pytest.mark.parametrize("key,pin", [("w", "in"), ("l", "in"), ("ad", "out"), ("as", "out")])
+def test_antenna_device_parameter_missing_fails(monkeypatch, real_cell, real_lef, key, pin):
+    """Before: a missing parameter counted as 0 and the pin's ANTENNA line was dropped."""
+    spec = CELLS[real_cell.name]
+    net = spec.input_pins[0] if pin == "in" else spec.output_pins[0]
+    text = drop_device_param(_antenna_netlist(real_cell, real_lef), net, key)
+    with pytest.raises(ValueError, match=f"device line without {key}="):
+        _macro_on(monkeypatch, real_cell, text, f"no_{key}")
+
+
+def test_antenna_device_line_cut_fails(monkeypatch, real_cell, real_lef):
+    """Before: a line the device pattern did not match was skipped."""
+    net = CELLS[real_cell.name].input_pins[0]
+    text = cut_device_line(_antenna_netlist(real_cell, real_lef), net)
+    with pytest.raises(ValueError, match="device line that does not parse"):
+        _macro_on(monkeypatch, real_cell, text, "cut_line")
+
+
+def test_antenna_pin_gating_nothing_has_no_gate_area(monkeypatch, real_cell, real_lef):
+    """By connectivity an input that gates no device has no ANTENNAGATEAREA: no error, and
+    the other inputs keep theirs."""
+    spec = CELLS[real_cell.name]
+    net = spec.input_pins[0]
+    text = _macro_on(monkeypatch, real_cell, ungate(_antenna_netlist(real_cell, real_lef), net),
+                     "ungated")
+    pins = {p: text.split(f"  PIN {p}\n")[1].split(f"  END {p}\n")[0] for p in spec.input_pins}
+    assert "ANTENNAGATEAREA" not in pins[net]
+    assert all("ANTENNAGATEAREA" in pins[p] for p in spec.input_pins if p != net), text

@@ -4,10 +4,10 @@ twice (with their specify delays, and zero-delay), run the protocol bench of
 demo/mult4/gen_bench.py: every one of the 256 operand pairs, corner operands and random ones,
 null before each, P against Python's integer product. A damaged RREG model (RESET ignored)
 must make the bench fail. A generator-level check evaluates the netlist's logic for every
-operand pair, and the kit block's RTL is checked against the same products. The full adders'
-sum cell follows the list of cells not signed off (docs/unmet.md, read by asdlib/unmet_cells.py): the generator states
-its choice and refuses one that contradicts the list, and the block report stops, naming the
-file, when one of its inputs is absent."""
+operand pair. The full adders' sums are asdc_fasum_1, and the block report stops, naming the
+file, when one of its inputs is absent. The gates on removed or garbled inputs (block STA,
+ngspice log, Icarus, cycle time) and the kit twin's zero-delay bench are in
+tests/test_mult_gates.py."""
 import os
 from pathlib import Path
 

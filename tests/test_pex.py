@@ -5,13 +5,15 @@ netlists must compute the logic function at DC. A copy without contacts (tests/c
 pex_damage.py) must fail the same check for the reason it names: ngspice gives an operating
 point, and an output that must be high is not (a simulator crash fails the test). The
 canonical form of Magic's netlist gives every element its own name, a floating node's too.
+Missing inputs fail with an error naming what is missing: a GDS without the cell, our cell
+with a pin label removed, and a netlist from Magic with a port left off its `.subckt` line.
 """
 import pytest
 
 from asdlib.cells import CELLS
-from asdlib.signoff import extract_cell, kit_gds
+from asdlib.signoff import extract_cell, kit_gds, pex
 from asdlib.signoff.pex import canonical, extract, op_points, subckt_ports
-from cases.pex_damage import remove_contacts
+from cases.pex_damage import drop_port, remove_contacts, remove_label
 from cases.physical_damage import real_cell  # noqa: F401  (fixture)
 from conftest import WORK_ROOT
 
@@ -105,3 +107,35 @@ def test_canonical_renumbers_a_floating_capacitor():
     assert sorted(names) == ["C0", "C1", "C2", "R0"], text
     assert "C1 0 n 3f $ **FLOATING" in text.splitlines(), text      # sorted by its nodes
     assert canonical(text) == text
+
+
+def test_gds_without_the_cell_fails(real_cell):
+    with pytest.raises(ValueError, match="no cell asdc_nocell"):
+        extract("asdc_nocell", real_cell.gds, WORK / "nocell")
+
+
+def test_cell_with_a_pin_label_removed_fails(real_cell):
+    """Before: Magic made ports of the labels left and the netlist lacked the pin."""
+    pin = CELLS[real_cell.name].input_pins[0]
+    gds = remove_label(real_cell.gds, WORK / "nolabel" / f"{real_cell.name}.gds", real_cell.name, pin)
+    with pytest.raises(ValueError, match=rf"labels of {real_cell.name} are not its ports: "
+                                         rf"missing \['{pin}'\]"):
+        extract(real_cell.name, gds, WORK / "nolabel")
+
+
+def test_netlist_with_a_port_missing_fails(monkeypatch, real_cell):
+    """Magic's netlist (a stand-in: the real extraction with one port left off) must have
+    every label as a port."""
+    pin = CELLS[real_cell.name].output_pins[0]
+    real = (WORK / "real" / f"{real_cell.name}.spice")
+    if not real.exists():
+        extract(real_cell.name, real_cell.gds, WORK / "real")
+    text = drop_port(real.read_text(), real_cell.name, pin)
+
+    def magic(cell, gds, labels, work, rc):
+        spice = work / f"{cell}.spice"
+        spice.write_text(text)
+        return spice, "stand-in: no Magic run"
+    monkeypatch.setattr(pex, "_run_magic", magic)
+    with pytest.raises(RuntimeError, match=rf"ports .* != labels .*'{pin}'"):
+        extract(real_cell.name, real_cell.gds, WORK / "noport")

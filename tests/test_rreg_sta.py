@@ -167,7 +167,7 @@ def run_sta(lib_text: str, tag: str) -> tuple[str, dict[str, str]]:
     L += ['puts "QUERY end"', "exit"]
     tcl = work / "sta.tcl"
     tcl.write_text("\n".join(L) + "\n")
-    p = subprocess.run(["taskset", "-c", "2-7", "sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=work)
     out = p.stdout + p.stderr
     (work / "sta.log").write_text(out)

@@ -4,10 +4,11 @@ Liberty files, the Makefile's CI corners and Liberty names, the block STA script
 asdlib/signoff/block_sta.py writes, the ORFS platform's RC rules, the committed Liberty files of
 every corner, asdlib.corners and the characterisation config.
 Damaged copies, each made in tmp_path from the real file, must fail: a clock period 1 % off and
-one off by 1e-6 (the stated values are exact), a timing derate of 1.01, the platform's other RC
-rules file, a Liberty limit 1 % off, a corner's voltage 1 % off in a Liberty header, an STA
-script with a clock of its own, a config threshold moved; the same copy left undamaged passes,
-so each failure is the damage's."""
+one off by 1e-6 (the stated values are exact), a timing derate of 1.01, an SDC or STA script
+with a command the check does not read (set_clock_latency) or a line cut short, the platform's
+other RC rules file, a Liberty limit 1 % off, a corner's voltage 1 % off in a Liberty header,
+an STA script with a clock of its own, a config threshold moved; the same copy left undamaged
+passes, so each failure is the damage's."""
 import importlib.util
 import re
 import shutil
@@ -137,6 +138,33 @@ def test_sdc_derate_fails_unless_one(kind, tmp_path):
     assert errs and all("derate" in e for e in errs), errs
 
 
+@pytest.mark.parametrize("kind", KINDS)
+def test_sdc_with_a_command_the_check_does_not_read_fails(kind, tmp_path):
+    """set_clock_latency moves every path's timing: an SDC holding it (or any command the
+    check does not read) fails, the error naming the command."""
+    real = ROOT / sdc(kind)["file"]
+    bad = copy(real, tmp_path)
+    bad.write_text(bad.read_text() + "set_clock_latency 0.2 [get_clocks vclk]\n")
+    errs = S.check_sdc(bad, kind)
+    assert errs and all("'set_clock_latency' is not a command" in e for e in errs), errs
+
+
+def test_sdc_with_a_constraint_inside_brackets_fails(tmp_path):
+    """A command substitution runs its command: a load set inside one is not a query."""
+    bad = copy(ROOT / sdc("dualrail")["file"], tmp_path)
+    bad.write_text(bad.read_text() + "puts [set_load 0.5 [all_outputs]]\n")
+    errs = S.check_sdc(bad, "dualrail")
+    assert any("'[set_load' is not a query" in e for e in errs), errs
+
+
+def test_sdc_with_a_cut_line_fails(tmp_path):
+    """A line cut after its first letters is a command the check does not know."""
+    bad = copy(ROOT / sdc("dualrail")["file"], tmp_path)
+    bad.write_text(bad.read_text() + "set_inp\n")
+    errs = S.check_sdc(bad, "dualrail")
+    assert errs and all("'set_inp' is not a command" in e for e in errs), errs
+
+
 def test_an_sdc_the_spec_does_not_name_fails(tmp_path):
     (tmp_path / "demo" / "x").mkdir(parents=True)
     for k in KINDS:
@@ -173,6 +201,14 @@ def test_block_sta_with_its_own_clock_fails(kind, tmp_path):
     f = sta_script(kind, tmp_path)
     edit(f, r"^(read_sdc .*)$", r"\1\ncreate_clock -name vclk -period 10.0")
     assert any("create_clock" in e for e in S.check_sta_script(f.read_text(), kind))
+
+
+@pytest.mark.parametrize("cmd", ["set_clock_latency 0.2 [all_clocks]", "source extra.tcl"])
+def test_block_sta_running_a_command_the_check_does_not_know_fails(cmd, tmp_path):
+    f = sta_script("dualrail", tmp_path)
+    edit(f, r"^(read_sdc .*)$", rf"\1\n{cmd}")
+    errs = S.check_sta_script(f.read_text(), "dualrail")
+    assert errs and all(f"'{cmd.split()[0]}' is not a command" in e for e in errs), errs
 
 
 def test_block_sta_reading_another_sdc_fails(tmp_path):

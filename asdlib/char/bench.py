@@ -12,6 +12,7 @@ cell starts every bench with all inputs null (its nodes precharged: with its pai
 a node floats, and a DC solution would set it anywhere), then raises the side inputs; a
 clocked (DCVS-domino) cell starts with CLK low (precharge) and raises it the same way.
 """
+import math
 from pathlib import Path
 
 from asdlib import BUILD
@@ -78,8 +79,8 @@ SCREEN_TIE = 0.01
 def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
                slews=K.SLEWS_NS, loads=K.LOADS_PF, root=RUNS) -> dict[str, list[list[float]]]:
     """cell_rise, rise_transition, cell_fall, fall_transition tables (ns) of one arc, each
-    entry the worst (largest) over the arc's sensitising states (arc["sides"]: the other
-    inputs valid, or some of them still or already null, as the protocol allows).
+    entry the worst (largest, worst_tables) over the arc's sensitising states (arc["sides"]:
+    the other inputs valid, or some of them still or already null, as the protocol allows).
 
     One state: its table. Several: each state is simulated at SCREEN_POINTS (one deck), the
     table (a second deck) for every state that is the slowest of some table at some screening
@@ -91,22 +92,56 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     chosen = list(range(len(sides)))
     if len(sides) > 1:
         pts = [(k, slews[i], loads[j]) for k in chosen for i, j in SCREEN_POINTS]
-        got = arc_points(cell, netlist, corner, arc, [(sides[k], sl, ld) for k, sl, ld in pts],
-                         f"screen_{arc['pin']}_{arc['out']}", root)
+        screen = [(sides[k], sl, ld) for k, sl, ld in pts]
+        sname = f"screen_{arc['pin']}_{arc['out']}"
+        got = checked(arc_points(cell, netlist, corner, arc, screen, sname, root), screen, kind,
+                      f"{cell} {corner} {sname}")
         chosen = slowest_states({(sl, ld, tab): {k: got[n][tab] for n, (k, sl2, ld2) in enumerate(pts)
                                                   if (sl2, ld2) == (sl, ld)}
                                  for _, sl, ld in pts for tab in ARC_TABLES[kind]})
     grid = [(k, i, j) for k in chosen for i in range(len(slews)) for j in range(len(loads))]
-    got = arc_points(cell, netlist, corner, arc, [(sides[k], slews[i], loads[j]) for k, i, j in grid],
-                     name, root)
-    tabs = {t: [[0.0] * len(loads) for _ in slews] for t in ARC_TABLES[kind]}
+    pts = [(sides[k], slews[i], loads[j]) for k, i, j in grid]
+    got = checked(arc_points(cell, netlist, corner, arc, pts, name, root), pts, kind,
+                  f"{cell} {corner} {name}")
+    return worst_tables(got, grid, sides, kind, len(slews), len(loads), arc,
+                        f"{cell} {corner} {name}")
+
+
+def checked(got: list[dict], points: list, kind: str, where: str) -> list[dict]:
+    """got, the simulated points ({table: ns}) of `points` (side state, slew, load), if there
+    is one for each point and each holds every table of the arc kind as a finite number;
+    else a SimError naming the point."""
+    if len(got) != len(points):
+        raise ngspice.SimError(f"{where}: {len(got)} simulated points for {len(points)} points")
+    for vals, (side, s, c) in zip(got, points):
+        for t in ARC_TABLES[kind]:
+            v = vals.get(t)
+            if not isinstance(v, float) or not math.isfinite(v):
+                raise ngspice.SimError(f"{where}: {t} at slew {s} ns, load {c} pF, side "
+                                       f"{side} is {v}, not a number")
+    return got
+
+
+def worst_tables(got: list[dict], grid: list[tuple], sides: list, kind: str, n_slews: int,
+                 n_loads: int, arc: dict, where: str) -> dict[str, list[list[float]]]:
+    """The tables of the arc kind from the simulated points got[n] ({table: ns}, checked) at
+    grid[n] = (state, slew index, load index): each entry the largest over the states,
+    whatever its sign (a slow input's delay can be negative); arc["worst"] = {table: the side
+    state of the middle entry}. An entry no state filled is a SimError naming it."""
+    tabs = {t: [[None] * n_loads for _ in range(n_slews)] for t in ARC_TABLES[kind]}
     worst = {}
     for n, (k, i, j) in enumerate(grid):
         for t in tabs:
-            if got[n][t] > tabs[t][i][j]:      # a tie keeps the first (valid) state
-                tabs[t][i][j] = got[n][t]
+            v = got[n][t]
+            if tabs[t][i][j] is None or v > tabs[t][i][j]:   # a tie keeps the first (valid) state
+                tabs[t][i][j] = v
                 if (i, j) == (K.MID, K.MID):
                     worst[t] = sides[k]
+    empty = [f"{t}[{i}][{j}]" for t, rows in tabs.items() for i, row in enumerate(rows)
+             for j, v in enumerate(row) if v is None]
+    if empty:
+        raise ngspice.SimError(f"{where}: no state filled {', '.join(empty[:6])}"
+                               + (f" and {len(empty) - 6} more" if len(empty) > 6 else ""))
     arc["worst"] = worst
     return tabs
 
@@ -117,7 +152,7 @@ def slowest_states(screen: dict) -> list[int]:
     keep = []
     for vals in screen.values():
         top = max(vals.values())
-        near = [k for k, v in vals.items() if v >= top * (1 - SCREEN_TIE)]
+        near = [k for k, v in vals.items() if v >= top - abs(top) * SCREEN_TIE]
         if not set(near) & set(keep):       # a state kept already is as slow
             keep.append(max(near, key=vals.get))
     return sorted(keep)

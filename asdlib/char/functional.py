@@ -18,11 +18,15 @@ its valid vectors in an order that puts every ordered pair of vectors next to ea
 (internal nodes left charged or discharged by one vector meet the next: the charge-sharing
 glitch on a low rail must stay below K.FUNC_LOW VDD, the same limit), each held
 K.HOLD_WINDOW_NS: the evaluated value must hold (high rail above K.FUNC_HIGH VDD, low rail
-below K.FUNC_LOW VDD) at least K.HOLD_MIN_NS; the hold time measured is the first loss or,
-without one, the window. A clocked (DCVS-domino) cell: CLK rises with the inputs null (outputs
-stay null), the inputs go valid (rise measured from them), CLK falls (precharge: the null
-edge, measured from CLK) and the inputs return to null after it. One ngspice run per corner,
-corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
+below K.FUNC_LOW VDD) at least K.HOLD_MIN_NS. The hold is measured, never assumed: the high
+rail's minimum and the low rail's maximum over the window after settling show whether the value
+held; where one shows a loss, the hold time is its first crossing (a WHEN measurement, which
+finds no crossing where the value held); a held value measures the whole window. A
+measurement absent from the results, or a loss shown without its crossing, is an error (the
+ASDDL RREG's hold likewise, from the high rail's minimum while the input is null). A clocked
+(DCVS-domino) cell: CLK rises with the inputs null (outputs stay null), the inputs go valid
+(rise measured from them), CLK falls (precharge: the null edge, measured from CLK) and the
+inputs return to null after it. One ngspice run per corner, corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
 import json
@@ -167,8 +171,11 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                     f".meas tran vmax_{k}_{lo} MAX v(out_{lo}) FROM={k * period}n TO={tend}n",
                     f".meas tran vend_{k}_{lo} FIND v(out_{lo}) AT={tend - 0.05}n",
                 ]
-            if spec.style == "asdd":      # the evaluated value's hold: first loss after settling
+            if spec.style == "asdd":      # the evaluated value's hold after settling: the
+                # extremes over the window show a loss, the first crossing times it
                 lines += [
+                    f".meas tran hmin_{k}_{hi} MIN v(out_{hi}) FROM={tv + K.SETTLE_NS}n TO={tn}n",
+                    f".meas tran lmax_{k}_{lo} MAX v(out_{lo}) FROM={tv + K.SETTLE_NS}n TO={tn}n",
                     f".meas tran lost_{k}_{hi} WHEN v(out_{hi})={K.FUNC_HIGH * vdd} FALL=1 TD={tv + K.SETTLE_NS}n",
                     f".meas tran lost_{k}_{lo} WHEN v(out_{lo})={K.FUNC_LOW * vdd} RISE=1 TD={tv + K.SETTLE_NS}n",
                 ]
@@ -221,9 +228,11 @@ def build_hold_deck(cell: str, netlist: Path, corner: str, workdir: Path):
                 f".meas tran post_{k}_{hi} MAX v(out_{hi}) FROM={tr + K.RESET_NULL_MAX_NS}n TO={tend}n",
                 f".meas tran vlo_{k}_{lo} MAX v(out_{lo}) FROM={trf}n TO={tend}n",
             ]
-            if spec.style == "asdd":      # the held value's first loss while the input is null
-                lines.append(f".meas tran lost_{k}_{hi} WHEN v(out_{hi})={K.FUNC_HIGH * vdd} "
-                             f"FALL=1 TD={tn}n")
+            if spec.style == "asdd":      # the held value while the input is null: the high
+                # rail's minimum shows a loss, its first crossing times it
+                lines += [f".meas tran hmin_{k}_{hi} MIN v(out_{hi}) FROM={tn}n TO={tr}n",
+                          f".meas tran lost_{k}_{hi} WHEN v(out_{hi})={K.FUNC_HIGH * vdd} "
+                          f"FALL=1 TD={tn}n"]
     lines += [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
     return "\n".join(lines), sched
 
@@ -232,6 +241,47 @@ def hold_window(spec) -> float:
     """How long a holding cell's functional deck keeps its input null before RESET rises:
     an ASDDL RREG (its X holds on charge) K.HOLD_WINDOW_NS, a static latch K.SETTLE_NS / 2."""
     return K.HOLD_WINDOW_NS if spec.style == "asdd" else K.SETTLE_NS / 2
+
+
+def _measured(vals, key: str):
+    """(value, None) of a measurement, or (None, "failed") where it found no crossing in its
+    window, or (None, "missing") where the results do not hold it at all."""
+    key = key.lower()
+    if key in vals:
+        return vals[key], None
+    return None, "failed" if key in getattr(vals, "failed", ()) else "missing"
+
+
+def hold_time(vals, extremes, losses, t0: float, t1: float):
+    """(ns the value held from t0 within the window t0..t1 ns, errors) from the measurements:
+    extremes = [(key, limit V, 'min' or 'max')], each rail's extreme over the window after
+    settling, which shows whether it held; losses = [key], each rail's first crossing of its
+    limit (s; a WHEN, which finds no crossing where the value held). A rail that held must
+    have no crossing inside the window; a rail that lost must have one there, and the hold
+    ends at the first. A measurement missing, or one contradicting the other, is an error
+    (and no hold figure), never the whole window."""
+    errors, ends = [], []
+    for (ext, limit, kind), lost in zip(extremes, losses):
+        v, vstate = _measured(vals, ext)
+        t, tstate = _measured(vals, lost)
+        if v is None or tstate == "missing":
+            errors += [f"hold not measured: {k} " + ("is missing from the results"
+                                                       if s == "missing" else
+                                                       "found no value in its window")
+                       for k, s in ((ext, vstate), (lost, tstate)) if s]
+            continue
+        inside = t is not None and t * 1e9 < t1
+        if (v < limit) if kind == "min" else (v > limit):     # the rail lost its level
+            if not inside:
+                errors.append(f"{ext} = {v:.4f} V shows a loss, but {lost} has no crossing "
+                              f"before {t1:.2f} ns ("
+                              + ("none found" if t is None else f"at {t * 1e9:.2f} ns") + ")")
+                continue
+            ends.append(t * 1e9)
+        elif inside:
+            errors.append(f"{ext} = {v:.4f} V shows no loss, but {lost} crosses at "
+                          f"{t * 1e9:.2f} ns, inside the window")
+    return (min(ends) if ends else t1) - t0, errors
 
 
 def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
@@ -265,9 +315,11 @@ def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                 errors.append(f"{vec}: {hi} rise delay not measurable")
             if CELLS[cell].style == "asdd":
                 tn, tr = _t[2], _t[3]
-                lost = g(f"lost_{k}_{hi}")
-                rows[-1]["hold"] = h = lost * 1e9 - tn if lost is not None and lost * 1e9 < tr else tr - tn
-                if h < K.HOLD_MIN_NS:
+                h, errs = hold_time(vals, [(f"hmin_{k}_{hi}", K.FUNC_HIGH * vdd, "min")],
+                                    [f"lost_{k}_{hi}"], tn, tr)
+                errors += [f"{vec}: {hi} {e}" for e in errs]
+                rows[-1]["hold"] = None if errs else h
+                if not errs and h < K.HOLD_MIN_NS:
                     errors.append(f"{vec}: {hi} held {h:.1f} ns while the input is null, below "
                                   f"{K.HOLD_MIN_NS} ns")
     rises = [r["rise"] for r in rows if r["rise"] is not None]
@@ -277,7 +329,8 @@ def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
         errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
     holds = [r["hold"] for r in rows if "hold" in r]
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
-                reset_to_null=wf, ok=not errors, hold_ns=min(holds) if holds else None,
+                reset_to_null=wf, ok=not errors,
+                hold_ns=min(holds) if holds and None not in holds else None,
                 glitch=max(r["vlo"] for r in rows if r["vlo"] is not None) / vdd
                 if holds else None)
 
@@ -322,10 +375,12 @@ def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                     reset_worst = max(reset_worst or 0.0, df)
             if CELLS[cell].style == "asdd":
                 tv, tn = _t[0], _t[1]
-                losses = [vals.get(f"lost_{k}_{r}".lower()) for r in (hi, lo)]
-                losses = [t * 1e9 - tv for t in losses if t is not None and t * 1e9 < tn]
-                rows[-1]["hold"] = held = min(losses) if losses else tn - tv
-                if held < K.HOLD_MIN_NS:
+                held, errs = hold_time(vals, [(f"hmin_{k}_{hi}", K.FUNC_HIGH * vdd, "min"),
+                                              (f"lmax_{k}_{lo}", K.FUNC_LOW * vdd, "max")],
+                                       [f"lost_{k}_{hi}", f"lost_{k}_{lo}"], tv, tn)
+                errors += [f"{vec}: evaluated value {e}" for e in errs]
+                rows[-1]["hold"] = None if errs else held
+                if not errs and held < K.HOLD_MIN_NS:
                     errors.append(f"{vec}: evaluated value held {held:.1f} ns, below {K.HOLD_MIN_NS} ns")
     for k, (ins, outs, *_t) in enumerate(resets):
         vec = " ".join(f"{n}={v}" for n, v in ins.items())
@@ -353,7 +408,7 @@ def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
     holds = [r["hold"] for r in rows if "hold" in r]
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
                 reset_to_null=reset_worst, ok=not errors,
-                hold_ns=min(holds) if holds else None,
+                hold_ns=min(holds) if holds and None not in holds else None,
                 glitch=max(r["vlo"] for r in rows if r["vlo"] is not None) / vdd
                 if holds else None)
 

@@ -58,8 +58,11 @@ def build_array(ours: list[str], name: str = "abut_array",
     """Write the abutment array of our cells `ours` to build/abut/<name>.gds.
 
     `gds` maps a cell to its layout (default build/gds/<cell>.gds); each file's top cell must
-    be named as the cell.
+    be named as the cell. No cell of ours, a layout without its cell, a cell (ours or a kit
+    neighbour) missing or without a prBoundary of a whole row: an error.
     """
+    if not ours:
+        raise ValueError("no cell of ours to place: an array of kit cells alone checks nothing")
     gds = gds or {}
     ly = kdb.Layout()
     ly.read(str(kit_gds()))
@@ -81,6 +84,8 @@ def build_array(ours: list[str], name: str = "abut_array",
         x = 0
         for cname, orient in order:
             cell = ly.cell(cname)
+            if cell is None:
+                raise KeyError(f"kit neighbour {cname} not in {kit_gds()}")
             b = boundary(cell, ly)
             if b.height() != row_h or b.width() % site:
                 raise ValueError(f"{cname}: prBoundary {b} is not {ROW_H} high x whole sites")

@@ -4,7 +4,9 @@ Makes build/lvs/<name>/ (the kit runner's run dir: .lvsdb report, log, and the n
 extracted from the layout, <gds>_extracted.cir) from build/gds/<cell>.gds and the LVS
 reference cells/<cell>/<cell>.cdl. The kit wants the reference subckt named as the layout
 top cell; if the CDL names it otherwise (or holds other subckts) a copy with only that
-subckt, renamed, is written to the run dir.
+subckt, renamed, is written to the run dir; a CDL without the subckt asked for is an error
+(no other subckt stands in). The verdict (`verdict`) is a match only with the log's match line
+alone, exit 0 and the .lvsdb report; a run that decides nothing raises.
 
     python -m asdlib.signoff.lvs <cell> [--gds GDS] [--cdl CDL] [--top TOP] [--name NAME]
 
@@ -43,14 +45,16 @@ def _subckts(cdl: Path) -> list[str]:
 
 def reference_for(cdl: Path, top: str, run_dir: Path, subckt: str | None = None) -> Path:
     """The CDL to compare against: `cdl` itself if it defines `top` (with any subcircuits it
-    instantiates, as a block's netlist does), else a copy of one subckt renamed to `top`."""
+    instantiates, as a block's netlist does), else a copy of the subckt `subckt` renamed to
+    `top`. A CDL that defines neither (`subckt` given but absent, or no `subckt` and no `top`)
+    is an error naming the subckt looked for: no other subckt stands in for it."""
     names = _subckts(cdl)
     if top in names and subckt in (None, top):
         return Path(cdl)
-    src = subckt or (top if top in names else (names[-1] if names else None))
-    if src is None:
-        raise ValueError(f"no .SUBCKT in {cdl}")
-    return extract_subckt(cdl, src, run_dir / f"{top}_ref.cdl", rename=top)
+    want = subckt or top
+    if want not in names:
+        raise ValueError(f"no .SUBCKT {want} in {cdl} (it defines {names or 'none'})")
+    return extract_subckt(cdl, want, run_dir / f"{top}_ref.cdl", rename=top)
 
 
 def run_lvs(gds, cdl, top: str, name: str | None = None, subckt: str | None = None,
@@ -75,14 +79,30 @@ def run_lvs(gds, cdl, top: str, name: str | None = None, subckt: str | None = No
     secs = time.monotonic() - t0
     (run_dir / "run_lvs.stdout").write_text(proc.stdout + proc.stderr)
     text = log.read_text() if log.exists() else ""
-    if MATCH_TEXT in text:
-        match = True
-    elif MISMATCH_TEXT in text:
-        match = False
-    else:
-        raise RuntimeError(f"kit LVS gave no verdict (rc {proc.returncode}), see {run_dir}:\n"
-                           + (proc.stdout + proc.stderr)[-3000:])
+    try:
+        match = verdict(text, proc.returncode, report)
+    except RuntimeError as e:
+        raise RuntimeError(f"{e}, see {run_dir}:\n" + (proc.stdout + proc.stderr)[-3000:])
     return LvsResult(top, match, run_dir, report, extracted, log, secs)
+
+
+def verdict(log_text: str, returncode: int, report: Path) -> bool:
+    """The kit LVS verdict of one run: True (match) only when its log holds the match line and
+    not the mismatch line, the runner exited 0 and left its .lvsdb report; False when the log
+    holds the mismatch line alone; anything else (no verdict, both lines, a match with a
+    nonzero exit or without its report) raises: a run that did not decide is never a match."""
+    says_match, says_mismatch = MATCH_TEXT in log_text, MISMATCH_TEXT in log_text
+    if says_match and says_mismatch:
+        raise RuntimeError("kit LVS log holds both the match and the mismatch line")
+    if says_mismatch:
+        return False
+    if not says_match:
+        raise RuntimeError(f"kit LVS gave no verdict (rc {returncode})")
+    if returncode != 0:
+        raise RuntimeError(f"kit LVS log says match but the runner exited {returncode}")
+    if not Path(report).is_file():
+        raise RuntimeError(f"kit LVS log says match but left no report {Path(report).name}")
+    return True
 
 
 def format_result(r: LvsResult) -> str:

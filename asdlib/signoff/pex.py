@@ -5,6 +5,10 @@ port, extracts devices with parasitic capacitance and (with extresist) resistanc
 `.subckt <cell> <ports>` for ngspice with the kit models (devices `X... sg13_lv_nmos/pmos`, used
 with `.lib cornerMOSlv.lib mos_tt`). Magic's port order differs from the schematic's: map ports
 by name. The Magic Tcl script is generated here and written to build/pex/work/<cell>/.
+The ports are checked both ways: a cell of ours (asdlib.cells) must carry a label for each of
+its CellSpec ports and no other, and the netlist's `.subckt` must have every label as a port
+(a GDS without the cell, a label missing, a netlist without the subcircuit or with a port
+missing: an error naming it).
 
     python -m asdlib.signoff.pex asdc_and2_1 [more cells] [--gds FILE] [--out DIR] [--no-r]
 """
@@ -19,6 +23,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from asdlib import BUILD
+from asdlib.cells import CELLS
 from asdlib.kit import libs_tech
 from asdlib.char.ngspice import write_spiceinit
 from asdlib.template import L_METAL1_TEXT, PDK
@@ -130,6 +135,10 @@ def extract(cell: str, gds: Path | None = None, out_dir: Path | None = None,
     labels = gds_labels(gds, cell)
     if not labels:
         raise ValueError(f"{gds}: no Metal1.text labels in {cell}")
+    if cell in CELLS and labels != sorted(CELLS[cell].ports):
+        want = set(CELLS[cell].ports)
+        raise ValueError(f"{gds}: the labels of {cell} are not its ports: missing "
+                         f"{sorted(want - set(labels))}, not ports {sorted(set(labels) - want)}")
     spice, log = _run_magic(cell, gds, labels, work, rc)
     kind = "RC (extresist)" if rc else "C only"
     if not spice.exists():

@@ -3,7 +3,9 @@ rails under each TopMetal1 stripe, at any x, its Via1 with a Metal2 landing cent
 (asdlib.template.GRID_VIA_M2_HALF). A cell whose own Metal2 comes within M2.b of that landing
 is shorted to a supply wherever a stripe crosses it in a block, which the kit DRC of the cell
 alone cannot see. Input: a cell GDS; output: each piece of Metal2 outside the band
-asdlib.template.M2_BAND (empty: clean).
+asdlib.template.M2_BAND (empty: clean). The band is measured from the rails, so the cell must
+have its prBoundary from y = 0 to the row height (asdlib.template.ROW_H): a GDS without the
+cell, or a cell without that boundary (an empty layout), is an error, never clean.
 
     python -m asdlib.signoff.rails <gds> [--top CELL]"""
 import argparse
@@ -23,6 +25,14 @@ def outside_band(gds, top: str | None = None) -> list[str]:
     cell = ly.cell(top) if top else ly.top_cell()
     if cell is None:
         raise KeyError(f"{top} not in {gds}")
+    bnd = kdb.Region(cell.begin_shapes_rec(ly.layer(*T.L_BOUNDARY))).bbox()
+    if bnd.empty():
+        raise ValueError(f"{cell.name} in {gds}: no prBoundary {T.L_BOUNDARY}: no rails to "
+                         f"measure the band from")
+    if (bnd.bottom, bnd.top) != (0, dbu(T.ROW_H)):
+        raise ValueError(f"{cell.name} in {gds}: prBoundary spans y {bnd.bottom * ly.dbu:.3f}.."
+                         f"{bnd.top * ly.dbu:.3f}, not 0..{T.ROW_H} (the rails the band is "
+                         f"measured from)")
     m2 = kdb.Region(cell.begin_shapes_rec(ly.layer(*T.L_METAL2))).merged()
     lo, hi = (dbu(v) for v in T.M2_BAND)
     big = dbu(1000.0)

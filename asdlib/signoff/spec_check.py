@@ -6,7 +6,10 @@ and the ORFS configs and Makefile variables naming SDC and Liberty files, the ST
 constraint of its own), the ORFS platform's RC rules (config.mk's RCX_RULES) and the ORFS
 configs that might override them, the Liberty files' headers and pin limits, the corners of
 asdlib/corners.py, and the characterisation config (asdlib/char/config.py, recheck tolerance).
-Each check returns a list of errors (empty: matches). Numbers are parsed and compared with
+Each check returns a list of errors (empty: matches). An SDC file holds only commands this check
+reads (SDC_CMDS, and object queries in brackets, SDC_QUERIES), an STA script only those and the
+ones it may run besides (STA_CMDS, STA_QUERIES); any other command, or a line that starts with
+no known command (a garbled or cut line), is an error naming it. Numbers are parsed and compared with
 the spec at a relative tolerance of REL_TOL: the stated values are exact, so any edit that
 changes a number fails, while the same number in another notation (5 for 5.0) passes.
 CLI: python -m asdlib.signoff.spec_check   (runs every check on the repository's files)
@@ -27,6 +30,18 @@ CONSTRAINT_CMDS = ("create_clock", "create_generated_clock", "set_input_delay", 
                    "set_input_transition", "set_load", "set_driving_cell", "set_timing_derate",
                    "set_max_delay", "set_min_delay", "set_false_path", "set_multicycle_path",
                    "set_clock_uncertainty", "set_max_transition", "set_max_capacitance")
+# the commands an SDC file may hold: the constraint commands above, each of which parse_sdc
+# reads with its value; and inside brackets (Tcl command substitution) the object queries
+SDC_CMDS = CONSTRAINT_CMDS
+SDC_QUERIES = ("all_inputs", "all_outputs", "all_clocks", "get_ports", "get_clocks", "get_pins",
+               "get_cells", "get_nets")
+# the commands a block STA script may run besides those: read the design, its parasitics and
+# its SDC, and report (they set no constraint); inside brackets also list access and OpenSTA's
+# path queries (asdlib/signoff/block_sta.py's script)
+STA_CMDS = ("read_liberty", "read_db", "read_spef", "read_sdc", "puts", "report_checks",
+            "report_power", "report_design_area", "exit", "sta::report_path_cmd")
+STA_QUERIES = SDC_QUERIES + ("llength", "lindex", "sta::vertex_worst_arrival_path_rf",
+                             "sta::Pin_vertices")
 
 
 def same(a: float, b: float) -> bool:
@@ -85,14 +100,15 @@ def _value(toks: list[str]):
 
 
 def parse_sdc(text: str) -> dict:
-    """{command: [(value, tokens), ...]} of the constraint commands in an SDC text; a
-    create_clock's value is its -period, with its -name kept in the tokens."""
+    """{command: [(value, tokens), ...]} of every command in an SDC (or Tcl) text: a
+    constraint command's value is its numeric argument (a create_clock's its -period, with its
+    -name kept in the tokens), any other command's None (unknown_commands names those)."""
     out = {}
     for toks in _commands(text):
         cmd = toks[0]
         if cmd not in CONSTRAINT_CMDS:
-            continue
-        if cmd == "create_clock":
+            val = None
+        elif cmd == "create_clock":
             opt = dict(zip(toks[1:], toks[2:]))
             val = _num(opt.get("-period", ""))
             val = opt.get("-period") if val is None else val
@@ -100,6 +116,26 @@ def parse_sdc(text: str) -> dict:
             val = _value(toks)
         out.setdefault(cmd, []).append((val, toks))
     return out
+
+
+def unknown_commands(parsed: dict, where: str, known=SDC_CMDS) -> list[str]:
+    """An error for each command of a parsed text that is not one of `known` (a command this
+    check does not read, or the first word of a garbled line)."""
+    return [f"{where}: {cmd!r} is not a command the spec check reads ({len(got)} line(s))"
+            for cmd, got in parsed.items() if cmd not in known]
+
+
+def unknown_queries(text: str, where: str, known=SDC_QUERIES) -> list[str]:
+    """An error for each command inside brackets ([cmd ...], nested too, comments dropped)
+    that is not one of `known` (a constraint set inside a substitution would escape
+    parse_sdc)."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip().startswith("#"):
+            for cmd in re.findall(r"\[\s*([^\s\[\]]+)", line):
+                found[cmd] = found.get(cmd, 0) + 1
+    return [f"{where}: '[{cmd}' is not a query the spec check reads ({n} time(s))"
+            for cmd, n in found.items() if cmd not in known]
 
 
 def check_derate(parsed: dict, where: str, spec: dict = SPEC) -> list[str]:
@@ -115,7 +151,8 @@ def check_sdc(path: Path, kind: str, spec: dict = SPEC) -> list[str]:
     name and period, every I/O delay, input transition and load at its value, no derate
     other than the spec's, nothing the spec does not state."""
     want = sdc(kind, spec)
-    p = parse_sdc(Path(path).read_text())
+    text = Path(path).read_text()
+    p = parse_sdc(text)
     name = f"{Path(path).name} ({kind})"
     errs = []
     clocks = p.get("create_clock", [])
@@ -140,7 +177,9 @@ def check_sdc(path: Path, kind: str, spec: dict = SPEC) -> list[str]:
     errs += check_derate(p, name, spec)
     stated = {"create_clock", "set_input_delay", "set_output_delay", "set_input_transition",
               "set_load", "set_timing_derate"}
-    errs += [f"{name}: {cmd} is not in the spec" for cmd in p if cmd not in stated]
+    errs += unknown_commands(p, name) + unknown_queries(text, name)
+    errs += [f"{name}: {cmd} is not in the spec" for cmd in p
+             if cmd in SDC_CMDS and cmd not in stated]
     return errs
 
 
@@ -203,8 +242,9 @@ def check_block_libs(root: Path = ROOT, spec: dict = SPEC) -> list[str]:
 
 # --- the block STA script ---------------------------------------------------------------------
 def check_sta_script(text: str, kind: str, root: Path = ROOT, spec: dict = SPEC) -> list[str]:
-    """A generated block STA script reads exactly the spec's SDC of its kind and sets no
-    constraint (clock, delays, transition, load, derate, ...) of its own."""
+    """A generated block STA script reads exactly the spec's SDC of its kind, sets no
+    constraint (clock, delays, transition, load, derate, ...) of its own and runs no command
+    but STA_CMDS."""
     want = (Path(root) / sdc(kind, spec)["file"]).resolve()
     errs = []
     reads = [toks for toks in _commands(text) if toks[0] == "read_sdc"]
@@ -212,7 +252,9 @@ def check_sta_script(text: str, kind: str, root: Path = ROOT, spec: dict = SPEC)
     if paths != [want]:
         errs.append(f"STA script ({kind}) reads SDC {[str(p) for p in paths]}, spec [{want}]")
     own = parse_sdc(text)
-    errs += [f"STA script ({kind}): sets {cmd} itself" for cmd in own]
+    errs += [f"STA script ({kind}): sets {cmd} itself" for cmd in own if cmd in CONSTRAINT_CMDS]
+    errs += unknown_commands(own, f"STA script ({kind})", CONSTRAINT_CMDS + STA_CMDS)
+    errs += unknown_queries(text, f"STA script ({kind})", STA_QUERIES)
     errs += check_derate(own, f"STA script ({kind})", spec)
     return errs
 

@@ -5,7 +5,10 @@ Reads our cell's GDS (build/gds/<cell>.gds) and every cell of the kit's sg13g2_s
 lower-left corner, and XORs ours (as drawn, mirrored left-right, mirrored about x, and
 rotated 180 degrees, each re-aligned to its boundary) against every kit cell. A kit cell is
 "equal" if all three XORs are empty in some orientation; the check passes if no kit cell is
-equal. Writes build/xor/<cell>.txt (the nearest kit cells by XOR area).
+equal. Writes build/xor/<cell>.txt (the nearest kit cells by XOR area). A kit GDS without
+cells, a kit cell without a prBoundary (it could not be aligned, so not compared), a GDS
+without our cell, and our cell without a prBoundary or without shapes on one of the three
+layers (nothing to compare) are errors, never a pass.
 
     python -m asdlib.signoff.xor_kit <cell> [--gds GDS]
 """
@@ -61,19 +64,27 @@ def _oriented(regs: dict, orient: str) -> dict:
     return out
 
 
-def kit_regions() -> dict[str, dict]:
+def kit_regions(kit=None) -> dict[str, dict]:
+    """{kit cell: (its regions, dbu)} of every cell of the kit GDS (default the kit's
+    sg13g2_stdcell GDS); a cell without a prBoundary, or no cell at all, is an error."""
+    kit = kit or kit_gds()
     ly = kdb.Layout()
-    ly.read(str(kit_gds()))
+    ly.read(str(kit))
     regs = {}
     for c in ly.each_cell():
         r = _cell_regions(ly, c)
-        if r is not None:
-            regs[c.name] = (r, ly.dbu)
+        if r is None:
+            raise ValueError(f"kit cell {c.name} in {kit} has no prBoundary {L_BOUNDARY}: "
+                             f"it cannot be aligned and compared")
+        regs[c.name] = (r, ly.dbu)
+    if not regs:
+        raise ValueError(f"{kit} holds no cell: nothing to compare against")
     return regs
 
 
-def xor_against_kit(gds, cell: str | None = None, keep: int = 5) -> XorResult:
-    """XOR `cell` of `gds` against every kit cell (see module doc)."""
+def xor_against_kit(gds, cell: str | None = None, keep: int = 5, kit=None) -> XorResult:
+    """XOR `cell` of `gds` against every cell of the kit GDS `kit` (default the kit's; see
+    module doc)."""
     t0 = time.monotonic()
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -83,7 +94,10 @@ def xor_against_kit(gds, cell: str | None = None, keep: int = 5) -> XorResult:
     ours = _cell_regions(ly, top)
     if ours is None:
         raise ValueError(f"{top.name} has no prBoundary {L_BOUNDARY}")
-    kit = kit_regions()
+    empty = [name for name in LAYERS if ours[name].is_empty()]
+    if empty:
+        raise ValueError(f"{top.name} in {gds} has no {', '.join(empty)} shapes: nothing to compare")
+    kit = kit_regions(kit)
     res = XorResult(top.name, n_kit=len(kit))
     scores = []
     for orient in ORIENTS:

@@ -6,7 +6,10 @@ touched by the pin's Metal1.text (8/25) label, cut into RECTs; all other Metal1 
 is every Metal2 (10/0) shape (a cell's internal jumpers).
 Directions/uses come from asdlib.cells (input_pins, output_pins; VDD power, VSS ground).
 ANTENNAGATEAREA (inputs) and ANTENNADIFFAREA (outputs) come from a capacitance-only Magic
-extraction of the same GDS (sum of W*L on the gate net, of AS/AD on the output net).
+extraction of the same GDS (sum of W*L on the gate net, of AS/AD on the output net). Every
+device line of the extracted subcircuit must parse and carry w, l, ad and as (else an error
+naming the line and the parameter); a pin without the line is one the netlist connects to no
+gate (input) or no diffusion (output), never one whose numbers are missing.
 Output is deterministic (shapes sorted, fixed number format).
 
     python -m asdlib.views.lef asdc_and2_1 [...] [--out lib/whetra_asd.lef] [--no-antenna]
@@ -93,29 +96,66 @@ def rects(region: db.Region) -> list[db.Box]:
 
 
 # --- antenna areas from a C-only Magic extraction ----------------------------------------
-_DEV = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_\S+\s+(.*)$", re.M)
+_DEV = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_\S+\s+(.*)$")
+_SCALE = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def _val(params: str, key: str) -> float:
-    m = re.search(rf"\b{key}=([0-9.eE+-]+)([a-zA-Z]?)", params)
+def _val(params: str, key: str, line: str = "") -> float:
+    """The SI value of `key=` in a device line's parameters; missing, not a number or of an
+    unknown scale: a ValueError naming the parameter and the line."""
+    m = re.search(rf"(?:^|\s){key}=(\S+)", params)
     if not m:
-        return 0.0
-    scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m.group(2).lower()]
-    return float(m.group(1)) * scale
+        raise ValueError(f"device line without {key}=: {line or params}")
+    n = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]?)", m.group(1))
+    if not n or n.group(2).lower() not in _SCALE:
+        raise ValueError(f"device line with {key}={m.group(1)}, not a number: {line or params}")
+    return float(n.group(1)) * _SCALE[n.group(2).lower()]
+
+
+def device_areas(net: str, cell: str) -> tuple[dict[str, float], dict[str, float]]:
+    """(gate area per net, diffusion area per net) in um^2 of the MOS devices of `.subckt
+    cell` in an extracted netlist text: a net is a key only if it gates a device (drains or
+    sources one). Every line but parasitics (C..., R...) and comments must be a device `X d g s
+    b sg13_<model> ...` with w, l, ad and as (w and l above zero); a netlist without the
+    subcircuit, without devices, or with a line that does not parse is a ValueError naming it."""
+    body, inside, found = [], False, False
+    for line in net.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+            found = found or inside
+        elif tok and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok:
+            body.append(line)
+    if not found:
+        raise ValueError(f"extracted netlist has no .subckt {cell}")
+    gate, diff = {}, {}
+    for line in body:
+        if line.startswith("+"):
+            raise ValueError(f"{cell}: continuation line in the extracted netlist: {line}")
+        if line[0] in "CcRr*":                      # parasitics and comments
+            continue
+        m = _DEV.match(line)
+        if not m:
+            raise ValueError(f"{cell}: device line that does not parse: {line}")
+        d, g, s, params = m.groups()
+        w, l, ad, as_ = (_val(params, k, line) for k in ("w", "l", "ad", "as"))
+        if w * l <= 0:
+            raise ValueError(f"{cell}: device line with no gate area: {line}")
+        gate[g] = gate.get(g, 0.0) + w * l * 1e12
+        diff[d] = diff.get(d, 0.0) + ad * 1e12
+        diff[s] = diff.get(s, 0.0) + as_ * 1e12
+    if not gate:
+        raise ValueError(f"{cell}: no device in the extracted netlist")
+    return gate, diff
 
 
 def antenna_areas(gds: Path, cell: str, work: Path = LEF_WORK) -> tuple[dict[str, float], dict[str, float]]:
     """(gate area per net, diffusion area per net) in um^2, from Magic devices (extracted
-    under work/antenna/)."""
+    under work/antenna/; device_areas)."""
     from asdlib.signoff.pex import extract
-    net = extract(cell, gds, Path(work) / "antenna", rc=False).read_text()
-    gate, diff = {}, {}
-    for d, g, s, params in _DEV.findall(net):
-        w, l = _val(params, "w"), _val(params, "l")
-        gate[g] = gate.get(g, 0.0) + w * l * 1e12
-        diff[d] = diff.get(d, 0.0) + _val(params, "ad") * 1e12
-        diff[s] = diff.get(s, 0.0) + _val(params, "as") * 1e12
-    return gate, diff
+    return device_areas(extract(cell, gds, Path(work) / "antenna", rc=False).read_text(), cell)
 
 
 # --- writer --------------------------------------------------------------------------------
@@ -157,10 +197,10 @@ def macro(gds: Path, cell: str, roles: dict | None = None, antenna: bool = True,
         L += [f"  PIN {p}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             L += ["    SHAPE ABUTMENT ;"]
-        elif direction == "INPUT" and gate.get(p):
+        elif direction == "INPUT" and p in gate:        # a pin gating no device has none
             L += ["    ANTENNAMODEL OXIDE1 ;",
                   f"      ANTENNAGATEAREA {gate[p]:.4f} LAYER {M1_LEF} ;"]
-        elif direction == "OUTPUT" and diff.get(p):
+        elif direction == "OUTPUT" and p in diff:       # a pin on no diffusion has none
             L += [f"    ANTENNADIFFAREA {diff[p]:.4f} LAYER {M1_LEF} ;"]
         L += ["    PORT", f"      LAYER {M1_LEF} ;"]
         L += [f"        RECT {fmt(b.left)} {fmt(b.bottom)} {fmt(b.right)} {fmt(b.top)} ;"
@@ -204,6 +244,7 @@ class LefMacro:
     size: tuple[int, int] = (0, 0)
     pins: dict[str, db.Region] = field(default_factory=dict)
     uses: dict[str, str] = field(default_factory=dict)
+    ended: bool = False                   # its `END <name>` was read
 
 
 def _um(t: str) -> int:
@@ -254,7 +295,7 @@ def parse_lef(text: str) -> dict[str, LefMacro]:
             if pin and name == pin:
                 m.pins[pin] = m.pins[pin].merged(); pin = None; i += 2; continue
             if name == m.name:
-                m = None; i += 2; continue
+                m.ended = True; m = None; i += 2; continue
         i += 1
     return macros
 
@@ -305,16 +346,22 @@ class LefCheck:
 
 
 def check_lef(lef: Path, gds: Path, cell: str | None = None) -> LefCheck:
-    """LEF vs GDS: SIZE = prBoundary, pins = labels, each LEF pin shape covered by its label's
+    """LEF vs GDS: a whole file (END LIBRARY, the MACRO's END), SIZE = prBoundary, pins =
+    labels, each LEF pin shape covered by its label's
     Metal1, and each signal pin reachable on both routing grids (template M1/M2 pitches) by a
     Via1 whose Metal2 landing keeps M2.b from the cell's own Metal2."""
     from asdlib.template import M1_TRACK_PITCHES, M2_TRACK_PITCHES
-    macros = parse_lef(Path(lef).read_text())
+    text = Path(lef).read_text()
+    macros = parse_lef(text)
     cell = cell or Path(gds).stem
     errors, access = [], {}
+    if not re.search(r"^\s*END\s+LIBRARY\b", text, re.M):
+        errors.append("LEF has no END LIBRARY (a file cut off?)")
     if cell not in macros:
-        return LefCheck([f"LEF has no MACRO {cell}"], access)
+        return LefCheck(errors + [f"LEF has no MACRO {cell}"], access)
     m = macros[cell]
+    if not m.ended:
+        errors.append(f"MACRO {cell} has no END {cell} (a file cut off?)")
     g = read_geom(Path(gds), cell)
     if g.origin != (0, 0):
         errors.append(f"prBoundary starts at {g.origin}, not 0,0")

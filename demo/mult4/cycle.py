@@ -5,18 +5,21 @@ phase) and the overlapped operation of the two halves the RREG cut allows (the s
 netlist: three phases, the middle one a fixed CAPTURE_NS). Each searched phase's shortest
 length at which every vector still passes is found by bisection (to RESOLUTION_NS) with the
 other phase held long; the cycle is their sum, checked again with all phases at their found
-lengths (and lengthened together by RESOLUTION_NS steps until that passes).
+lengths (and lengthened together by RESOLUTION_NS steps until that passes). Each run is
+demo/mult4/icarus_bench.py's: a source that does not compile (CompileError) or a run without
+the bench's verdict (BenchError) stops the measurement, never reads as a phase too short; a
+bench that fails even with every phase LONG_NS is an error too.
 Output: a JSON file. CLI: python demo/mult4/cycle.py MODELS.v NETLIST.v SPLIT.v --out J [--width N]
 """
 import argparse
 import json
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gen_bench  # noqa: E402
+import icarus_bench  # noqa: E402
 from asdlib import TMP  # noqa: E402
 
 RESOLUTION_NS = 0.01
@@ -26,15 +29,11 @@ CAPTURE_NS = 0.2        # overlapped operation: the inputs stay valid this long 
                         # half's null wave reaches them (longer than an RREG's set delay)
 
 
-def passes(models: Path, netlist: Path, bench: str, work: Path) -> bool:
-    tb = work / "tb.v"
-    tb.write_text(bench)
-    exe = work / "tb.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(models), str(netlist), str(tb)],
-                   check=True, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout
-    return "ALL_PASS" in out and "MISMATCH" not in out
+def passes(models: Path, netlist: Path, bench: str, work: Path, vectors: int) -> bool:
+    """The bench on models + netlist with the models' specify delays: its verdict
+    (icarus_bench.passed: CompileError / BenchError where there is none)."""
+    out = icarus_bench.run_icarus(work, bench, [models, netlist], specify=True)
+    return icarus_bench.passed(out, vectors)
 
 
 def shortest(ok, hi: float = LONG_NS) -> float:
@@ -53,10 +52,12 @@ def measure(models: Path, netlist: Path, split: Path, n: int) -> dict:
     TMP.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=TMP) as d:
         w = Path(d)
-        single = lambda tn, tv: passes(models, netlist, gen_bench.bench(n, vecs, step=tv, t_null=tn), w)
+        single = lambda tn, tv: passes(models, netlist, gen_bench.bench(n, vecs, step=tv, t_null=tn),
+                                       w, len(vecs))
         t_null = shortest(lambda t: single(t, LONG_NS))
         t_valid = shortest(lambda t: single(LONG_NS, t))
-        pipe = lambda a, b, c: passes(models, split, gen_bench.pipeline_bench(n, vecs, a, b, c), w)
+        pipe = lambda a, b, c: passes(models, split, gen_bench.pipeline_bench(n, vecs, a, b, c), w,
+                                      len(vecs))
         t1 = shortest(lambda t: pipe(t, CAPTURE_NS, LONG_NS))
         t3 = shortest(lambda t: pipe(LONG_NS, CAPTURE_NS, t))
         extra = 0.0

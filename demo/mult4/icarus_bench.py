@@ -2,8 +2,10 @@
 gen_bench.protocol_vectors(N)) in Icarus on a netlist of the block with the given Verilog
 sources (the library's models; for a routed netlist also the kit's models of its fill cells),
 twice: with the models' specify delays (-gspecify) and zero-delay. Writes a JSON result and
-exits 1 unless both runs print ALL_PASS and no MISMATCH; a source that does not compile is an
-error naming iverilog's output.
+exits 1 unless both runs print ALL_PASS (for every vector) and no MISMATCH; a source that does
+not compile is a CompileError naming iverilog's output, and a run that ends without the bench's
+one verdict line (vvp failing, or the run cut short) or with one that contradicts itself is a
+BenchError: neither ever reads as a pass.
 CLI: python demo/mult4/icarus_bench.py SOURCE.v [SOURCE.v ...] --width N --out J [--work DIR]
 """
 import argparse
@@ -22,6 +24,10 @@ class CompileError(RuntimeError):
     """iverilog did not compile the sources and the bench."""
 
 
+class BenchError(RuntimeError):
+    """vvp failed, or its output holds no verdict of the bench, or one that contradicts itself."""
+
+
 def run_icarus(work: Path, bench: str, sources, specify: bool) -> str:
     """Compile sources + bench (with -gspecify when asked) under work and return what vvp
     printed."""
@@ -35,12 +41,30 @@ def run_icarus(work: Path, bench: str, sources, specify: bool) -> str:
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode != 0:
         raise CompileError(f"iverilog failed on {[str(s) for s in sources]}:\n{p.stderr[-3000:]}")
-    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL).stdout
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise BenchError(f"vvp failed (rc {r.returncode}) on {exe}:\n{(r.stdout + r.stderr)[-3000:]}")
+    return r.stdout
 
 
-def passed(out: str) -> bool:
-    return "ALL_PASS" in out and "MISMATCH" not in out
+def passed(out: str, vectors: int | None = None) -> bool:
+    """The bench's verdict from what vvp printed: True for its one ALL_PASS line (for `vectors`
+    vectors, where given) with no MISMATCH, False for its one FAILED line; anything else (no
+    verdict, two, ALL_PASS beside a MISMATCH or for another vector count) is a BenchError."""
+    lines = out.splitlines()
+    verdicts = [l for l in lines if l.startswith(("ALL_PASS", "FAILED"))]
+    mismatch = any("MISMATCH" in l for l in lines)
+    if len(verdicts) != 1:
+        raise BenchError(f"the bench printed {len(verdicts)} verdict lines (one expected): "
+                         f"{verdicts[:3] or (lines[-3:] if lines else 'nothing')}")
+    if verdicts[0].startswith("FAILED"):
+        return False
+    if mismatch:
+        raise BenchError(f"the bench printed {verdicts[0]!r} beside a MISMATCH line")
+    if vectors is not None and verdicts[0].split()[:3] != ["ALL_PASS", str(vectors), "vectors"]:
+        raise BenchError(f"the bench printed {verdicts[0]!r}, for {vectors} vectors")
+    return True
 
 
 def run(n: int, sources, work: Path) -> dict:
@@ -53,7 +77,8 @@ def run(n: int, sources, work: Path) -> dict:
         out = run_icarus(Path(work) / mode, bench, sources, specify)
         lines = out.splitlines()
         verdict = [l for l in lines if l.startswith(("ALL_PASS", "FAILED"))]
-        runs[mode] = dict(passed=passed(out), mismatches=[l for l in lines if "MISMATCH" in l][:10],
+        runs[mode] = dict(passed=passed(out, len(vecs)),
+                          mismatches=[l for l in lines if "MISMATCH" in l][:10],
                           last=(verdict or lines or [""])[-1])
     return dict(width=n, vectors=len(vecs), sources=[str(s) for s in sources], runs=runs)
 

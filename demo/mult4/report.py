@@ -6,8 +6,11 @@ it was built with, stated with its reason), both blocks' ORFS run times (flow.lo
 time (build/mult<N>_asdc/cycle.json) and the SPICE results of the extracted block
 (build/mult<N>_asdc/spice.json). Every one of these is required: an absent one stops the
 report with an error naming the file, but for the ngspice run where docs/unmet.md lists it
-(the widths the Makefile's MULT_SPICE_WIDTHS leaves out). Beside it, docs/reports/mult<N>.json: the STA figures
-per corner (ours: evaluation, null; the kit block's), read by asdlib.unmet.
+(the widths the Makefile's MULT_SPICE_WIDTHS leaves out). Our block's STA result must hold both
+null figures (asdlib.signoff.block_sta: the data's, to where its null wave ends, and RESET's),
+or say the block has no RESET port; one missing is a MissingInput naming it. Beside it,
+docs/reports/mult<N>.json: the STA figures per corner (ours: evaluation_ns, null_data_ns,
+null_reset_ns and null_ns, the longer of the two; the kit block's kit_ns), read by asdlib.unmet.
 CLI: python demo/mult4/report.py --width N --out docs/reports/mult<N>.md
 """
 import argparse
@@ -46,10 +49,28 @@ def _ns(v):
     return "-" if v is None else f"{v:.3f}"
 
 
-def _null(d: dict):
-    """The longest null path (a data input falling or RESET rising), ns."""
-    vals = [x for x in (d["null_data"], d.get("null_reset")) if x is not None]
-    return max(vals) if vals else None
+def _nulls(d: dict) -> tuple[float, float | None]:
+    """(data, RESET) null figures of our block's STA result, ns: both required, but RESET's
+    where the result says the block has no RESET port (None)."""
+    where = f"STA result ({d.get('corner')})"
+    if d.get("null_data") is None:
+        raise MissingInput(f"{where}: no null_data figure (a data input falling to where its "
+                           "null wave ends)")
+    if "reset_port" not in d:
+        raise MissingInput(f"{where}: does not say whether the block has a RESET port")
+    if d["reset_port"] and d.get("null_reset") is None:
+        raise MissingInput(f"{where}: no null_reset figure (RESET rising to a product rail falling)")
+    return d["null_data"], d["null_reset"] if d["reset_port"] else None
+
+
+def _null(d: dict) -> float:
+    """The null figure the null phase must cover: the longer of data's and RESET's, ns."""
+    return max(x for x in _nulls(d) if x is not None)
+
+
+def _null_text(d: dict) -> str:
+    data, reset = _nulls(d)
+    return f"null data {_ns(data)} / RESET {'no port' if reset is None else _ns(reset)}"
 
 
 FILLERS = re.compile(r"sg13g2_(fill|decap|antennanp|tiehi|tielo)\w*$")
@@ -100,15 +121,21 @@ def render(n: int, build: Path, cores: int | None = None) -> str:
          "|---|---|---|---|" + "---|" * len(CI_CORNERS) + "---|",
          f"| mult{n}_asdc (ours) | {sum(counts.values())} | {t['cell_area_um2']:.0f} | "
          f"{t['core_area_um2']:.0f} | "
-         + " | ".join(f"evaluation {_ns(ours[c]['eval'])}, null {_ns(_null(ours[c]))}"
+         + " | ".join(f"evaluation {_ns(ours[c]['eval'])}, {_null_text(ours[c])}"
                       for c in CI_CORNERS)
          + f" | {t['leakage_w'] * 1e9:.2f} |",
          f"| mult{n}_kit (kit cells) | {kit_cells} | {k['cell_area_um2']:.0f} | {k['core_area_um2']:.0f} | "
          + " | ".join(f"{_ns(kit[c]['max'])}" for c in CI_CORNERS)
          + f" | {k['leakage_w'] * 1e9:.2f} |", "",
-         "Evaluation = the longest path from a data input rail rising to a product rail rising; "
-         "null = the longest to a product rail falling (a data input falling or RESET rising). "
-         "The kit block's figure is its longest input -> output path, either edge. Cells: ours as "
+         "Evaluation = the longest path from a data input rail rising to a product rail rising. "
+         "Null, two figures, each the longest path: data = from a data input rail falling to "
+         "where its null wave ends, a product rail or an RREG's data pin"
+         + (" (in the STA no data input's fall reaches P at any corner: every path from A, B to "
+            "P runs through the RREG cut, which keeps its value while its input returns to null "
+            "until RESET clears it; the cut must be null before RESET falls)"
+            if all(ours[c]["null_data_to_output"] is None for c in CI_CORNERS) else "")
+         + "; RESET = from RESET rising to a product rail falling. The null phase must cover "
+         "both. The kit block's figure is its longest input -> output path, either edge. Cells: ours as "
          "generated (the routed block adds only the kit's fill cells), the kit block's as routed "
          "(fill, decap, antenna and tie cells left out).", ""]
     tt = ours["tt"]["eval"] if "tt" in ours else None
@@ -118,8 +145,10 @@ def render(n: int, build: Path, cores: int | None = None) -> str:
               f"(ratio {ratio:.2f}; the target is at most {MULT_DELAY_MAX:.2f}"
               + (f"; the kit-cell {n}x{n} evaluation figure stated for the project is {KIT_MULT_NS[n]} ns"
                  if n in KIT_MULT_NS else "") + ").", ""]
-    L += ["Paths: " + "; ".join(f"{c} evaluation {ours[c].get('eval_path')}, null "
-                                f"{ours[c].get('null_data_path')} / {ours[c].get('null_reset_path')}"
+    end = {"cut": "an RREG data pin", "output": "an output"}
+    L += ["Paths: " + "; ".join(f"{c} evaluation {ours[c]['eval_path']}, null: data "
+                                f"{ours[c]['null_data_path']} ({end[ours[c]['null_data_end']]}), "
+                                f"{ours[c]['null_reset_path']}"
                                 for c in CI_CORNERS)
           + "; kit " + "; ".join(f"{c} {kit[c].get('max_path')}" for c in CI_CORNERS) + ".", "",
           "## Our block's cells", "| cell | count |", "|---|---|"]
@@ -128,7 +157,7 @@ def render(n: int, build: Path, cores: int | None = None) -> str:
     runs = {b: flow_seconds(build / b / "flow.log") for b in (f"mult{n}_asdc", f"mult{n}_kit")}
     L += ["", "## ORFS run time (the last run of each block, synthesis to the final report)",
           "Wall seconds from ORFS's elapsed-time table"
-          + (f", NUM_CORES = {cores} (the cores `make` saw)" if cores else "") + ".", "",
+          + (f", NUM_CORES = {cores} (the Makefile's NPROC, `nproc` unless given)" if cores else "") + ".", "",
           "| block | elapsed s |", "|---|---|"]
     L += [f"| {b} | {sec} |" for b, sec in runs.items()]
     c = _load(build / f"mult{n}_asdc" / "cycle.json")
@@ -167,7 +196,10 @@ def figures(n: int, build: Path) -> dict:
     """The STA figures per corner, ns: ours (evaluation, null) and the kit block's."""
     ours, kit = sta(n, build)
     sp = spice(n, build)
-    return {"width": n, "corners": {c: {"evaluation_ns": ours[c]["eval"], "null_ns": _null(ours[c]),
+    return {"width": n, "corners": {c: {"evaluation_ns": ours[c]["eval"],
+                                        "null_data_ns": _nulls(ours[c])[0],
+                                        "null_reset_ns": _nulls(ours[c])[1],
+                                        "null_ns": _null(ours[c]),
                                         "kit_ns": kit[c]["max"]} for c in CI_CORNERS},
             "spice_tt": None if sp is None else {
                 "evaluation_ns": sp["evaluation delay worst ns"],

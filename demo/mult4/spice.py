@@ -6,7 +6,13 @@ cycle: RESET = 1 with the inputs null for the first half, RESET = 0 with the inp
 the second); measured per vector: evaluation delay (inputs valid, 50 %, to the last product
 rail that rises crossing 50 %), null delay (RESET rising to the last product rail falling),
 energy per operation (VDD current integrated over the cycle). P is checked against the
-product. Output: a JSON file. CLI: python demo/mult4/spice.py ROUTED.v SPEF --out J [--width N]
+product: each rail that should be high above FUNC_HIGH VDD, each that should be low below
+FUNC_LOW VDD (asdlib/char/config.py, from spec.toml). The measurements are read from the ngspice
+log (`measurements`): every one the deck asks for must be there, a value or a failure that
+ngspice reports; one absent or garbled is a SimError naming it, as is a failed level or energy
+measurement (those fail only on a run cut short), so none drops out of a worst case or the mean.
+A delay measurement that failed (a rail that never crossed 50 %) is a wrong vector.
+Output: a JSON file. CLI: python demo/mult4/spice.py ROUTED.v SPEF --out J [--width N]
 """
 import argparse
 import json
@@ -21,6 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from asdlib import BUILD  # noqa: E402
 from asdlib.cells import CELLS  # noqa: E402
 from asdlib.char import ngspice  # noqa: E402
+from asdlib.char.config import FUNC_HIGH, FUNC_LOW  # noqa: E402
 from asdlib.char.netlist import PEX_DIR, sim_copy, subckt_ports  # noqa: E402
 from asdlib.corners import CORNERS  # noqa: E402
 import gen_bench  # noqa: E402
@@ -77,6 +84,92 @@ def read_spef_caps(path: Path) -> dict[str, float]:
     return caps
 
 
+def schedule(n: int) -> list[tuple]:
+    """[(a, b, product code, RESET rise ns, inputs valid ns)] per simulated vector."""
+    sched = []
+    for k, (a, b) in enumerate(vectors(n)):
+        t0 = k * PERIOD_NS + 0.5          # RESET rises (null phase)
+        tv = t0 + PERIOD_NS / 2           # RESET falls, inputs valid
+        sched.append((a, b, gen_bench.product(a % (1 << n), b % (1 << n), n), t0, tv))
+    return sched
+
+
+def measure_names(n: int, sched) -> dict[str, list[str]]:
+    """The deck's measurements by kind: evaluation delay (e<k>_<bit>), high level (h), low
+    rail's maximum (l), null delay (n, from the second vector on), energy (q<k>)."""
+    m, ks = 2 * n, range(len(sched))
+    return {"e": [f"e{k}_{i}" for k in ks for i in range(m)],
+            "h": [f"h{k}_{i}" for k in ks for i in range(m)],
+            "l": [f"l{k}_{i}" for k in ks for i in range(m)],
+            "n": [f"n{k}_{i}" for k in ks if k > 0 for i in range(m)],
+            "q": [f"q{k}" for k in ks]}
+
+
+_MEAS = re.compile(r"^\s*([a-z]\d+(?:_\d+)?)\s*=\s*(\S+)", re.I)
+_FAILED = re.compile(r"^\s*\.meas\w*\s+\w+\s+([a-z]\d+(?:_\d+)?)\s.*\bfailed!", re.I)
+
+
+def measurements(log: str, names) -> tuple[dict[str, float], set[str]]:
+    """({name: value}, {names ngspice reports failed}) of the measurements `names` in an ngspice
+    log; a name with neither, or with a value that is no number, is a SimError naming it."""
+    want = set(names)
+    vals, failed, garbled = {}, set(), []
+    for line in log.splitlines():
+        m = _MEAS.match(line)
+        if m and m.group(1).lower() in want:
+            try:
+                vals[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                garbled.append(line.strip())
+            continue
+        m = _FAILED.match(line)
+        if m and m.group(1).lower() in want:
+            failed.add(m.group(1).lower())
+    missing = sorted(want - set(vals) - failed)
+    if garbled or missing:
+        raise ngspice.SimError("ngspice log: " + "; ".join(
+            ([f"measurement(s) missing: {', '.join(missing[:12])}"
+              + (f" and {len(missing) - 12} more" if len(missing) > 12 else "")] if missing else [])
+            + [f"garbled: {g}" for g in garbled[:5]]))
+    return vals, failed
+
+
+def results(n: int, sched, log: str, wall: float) -> dict:
+    """The JSON result from an ngspice log of the deck (see the module doc)."""
+    names = measure_names(n, sched)
+    vals, failed = measurements(log, [x for v in names.values() for x in v])
+    broken = sorted(x for kind in "hlq" for x in names[kind] if x in failed)
+    if broken:
+        raise ngspice.SimError(f"ngspice log: level / energy measurement(s) failed (a run cut "
+                               f"short?): {', '.join(broken[:12])}")
+    vdd = CORNERS[CORNER].vdd
+    m = 2 * n
+    evals, nulls, energies, errors = [], [], [], []
+    for k, (a, b, p, t0, tv) in enumerate(sched):
+        e = [vals.get(f"e{k}_{i}") for i in range(m)]
+        if any(x is None for x in e) or any(vals[f"h{k}_{i}"] < FUNC_HIGH * vdd for i in range(m)) \
+                or any(vals[f"l{k}_{i}"] > FUNC_LOW * vdd for i in range(m)):
+            errors.append(f"{a} x {b}: P is not {p} (rails did not evaluate cleanly)")
+        else:
+            evals.append(max(e))
+        if k > 0:
+            nd = [vals.get(f"n{k}_{i}") for i in range(m)]
+            if any(x is None for x in nd):
+                errors.append(f"before {a} x {b}: P did not return to null")
+            else:
+                nulls.append(max(nd))
+            energies.append(-vals[f"q{k}"] * vdd)    # the first cycle holds the start-up
+    res = {"vectors": [f"{a} x {b}" for a, b, *_ in sched],
+           "evaluation delay worst ns": round(max(evals) * 1e9, 4) if evals else None,
+           "null delay worst ns": round(max(nulls) * 1e9, 4) if nulls else None,
+           "energy per operation pJ (100 MHz, mean)": round(sum(energies) / len(energies) * 1e12, 3),
+           "errors": errors,
+           "ngspice wall time s": round(wall)}
+    if evals and nulls:
+        res["cycle time ns (worst null + worst evaluation)"] = round((max(evals) + max(nulls)) * 1e9, 4)
+    return res
+
+
 def deck(n: int, routed: Path, spef: Path, work: Path):
     insts, alias = read_routed(routed)
     if not insts:
@@ -104,13 +197,9 @@ def deck(n: int, routed: Path, spef: Path, work: Path):
     half = PERIOD_NS / 2
     waves = {f"{x}_{r}_{i}": [(0.0, 0.0)] for x in "AB" for r in "TF" for i in range(n)}
     waves["RESET"] = [(0.0, vdd)]
-    sched = []
-    for k, (a, b) in enumerate(vectors(n)):
-        t0 = k * PERIOD_NS + 0.5          # RESET rises (null phase)
-        tv = t0 + half                    # RESET falls, inputs valid
+    sched = schedule(n)
+    for a, b, p, t0, tv in sched:
         au, bu = a % (1 << n), b % (1 << n)
-        p = gen_bench.product(au, bu, n)
-        sched.append((a, b, p, t0, tv))
         waves["RESET"] += [(t0, 0.0), (t0 + ramp, vdd), (tv, vdd), (tv + ramp, 0.0)]
         for x, v in (("A", au), ("B", bu)):
             for i in range(n):
@@ -144,36 +233,9 @@ def run(n: int, routed: Path, spef: Path) -> dict:
     work = BUILD / f"mult{n}_asdc" / "spice"
     text, sched = deck(n, routed, spef, work)
     t0 = time.monotonic()
-    vals = ngspice.run(text, work, "mult")
+    ngspice.run(text, work, "mult")
     wall = time.monotonic() - t0
-    vdd = CORNERS[CORNER].vdd
-    m = 2 * n
-    evals, nulls, energies, errors = [], [], [], []
-    for k, (a, b, p, t0, tv) in enumerate(sched):
-        e = [vals.get(f"e{k}_{i}") for i in range(m)]
-        if any(x is None for x in e) or any(vals.get(f"h{k}_{i}", 0) < 0.9 * vdd for i in range(m)) \
-                or any(vals.get(f"l{k}_{i}", vdd) > 0.1 * vdd for i in range(m)):
-            errors.append(f"{a} x {b}: P is not {p} (rails did not evaluate cleanly)")
-        else:
-            evals.append(max(e))
-        if k > 0:
-            nd = [vals.get(f"n{k}_{i}") for i in range(m)]
-            if any(x is None for x in nd):
-                errors.append(f"before {a} x {b}: P did not return to null")
-            else:
-                nulls.append(max(nd))
-        q = vals.get(f"q{k}")
-        if q is not None and k > 0:
-            energies.append(-q * vdd)
-    res = {"vectors": [f"{a} x {b}" for a, b, *_ in sched],
-           "evaluation delay worst ns": round(max(evals) * 1e9, 4) if evals else None,
-           "null delay worst ns": round(max(nulls) * 1e9, 4) if nulls else None,
-           "energy per operation pJ (100 MHz, mean)": round(sum(energies) / len(energies) * 1e12, 3) if energies else None,
-           "errors": errors,
-           "ngspice wall time s": round(wall)}
-    if evals and nulls:
-        res["cycle time ns (worst null + worst evaluation)"] = round((max(evals) + max(nulls)) * 1e9, 4)
-    return res
+    return results(n, sched, (work / "mult.log").read_text(), wall)
 
 
 def main(argv=None) -> int:

@@ -49,12 +49,36 @@ Set by the project itself (nothing to do):
 by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
 `reports`, `corners`, `sweep`, `mult4`, `mult8`, `test`.
 
+What the sign-off runs, and what it leaves out:
+- Kit DRC (`asdlib/signoff/drc.py`) runs every rule deck the kit runs by default, on the cells
+  and the routed blocks alike, except density (`--no_density`): the kit's density rules are
+  coverage limits per layer over the whole chip and over every 800 um x 800 um window of it,
+  met by the chip's fill shapes, and a cell or a routed block is not a chip and carries none.
+  The routed blocks' DRC (allcells, mult<N>) adds the kit's antenna deck (`--antenna`). A
+  report that does not parse, names no rule or has no item list is an error, never clean.
+- Kit LVS (`asdlib/signoff/lvs.py`) decides MATCH only from the runner's match line with exit 0
+  and its report; anything else is an error. The deck compares MOS W and L with KLayout's
+  default relative tolerance of 1e-6 (it states a tolerance only for its custom devices),
+  measured in `tests/cases/lvs_damage.py`; `tests/test_lvs_damage.py` shows, for every cell of
+  `CELLS`, that LVS alone rejects the CDL with one device's W one 5 nm grid step larger and the
+  cell's first two `.SUBCKT` ports swapped under a wrapper that instantiates it by position
+  (the kit matches a top cell's pins by name), while the undamaged wrapper matches; the band
+  (+/- 5e-7 match, +/- 2e-6 mismatch, W and L) runs on asdc_and2_1.
+- ngspice (`asdlib/char/ngspice.py`): every measurement a deck names comes back as a value or
+  as ngspice's own no-crossing failure; any other error line, a missing measurement or a window
+  past the run's stop time is an error. Table entries no side state filled are errors.
+
 `make mult4` builds the demonstrator (`docs/mult4.md`): the signed 4x4 multiplier of our cells
 (`demo/mult4/gen_netlist.py`), placed and routed by ORFS with the kit's fill cells, kit DRC and
 LVS of the merged GDS (`mult4block`, also part of `make test`), the same multiply from RTL in the
 kit's cells by the same flow, STA of both at tt and ss, the cycle time in Icarus, ngspice on the
 extracted cells with the routed parasitics, and `docs/reports/mult4.md`. The Icarus benches on
 the generated and the routed netlists are in `make test` (`tests/test_mult4.py`).
+The block STA gives both null figures of a dual-rail block: from a data input falling (the
+wave ends at an output rail or, in the multipliers, at the RREGs' data pins, which hold) and
+from RESET rising; a block without RESET says so. `make mult<N>` also runs the kit-cell twin's
+routed netlist in Icarus with zero-delay copies of the kit's Verilog models (their specify
+blocks removed, written under `build/`: `demo/mult4/kit_icarus.py`).
 `make mult8` does the same for the signed 8x8 from the same generator and rules (width 8,
 `docs/reports/mult8.md`), and runs the bench on its routed netlist (`routed_icarus.json`,
 failing on a mismatch); it is not part of `make test` or CI: `tests/test_mult8.py` runs the

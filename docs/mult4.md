@@ -46,6 +46,31 @@ RESET is low, take the first valid value that reaches them. Icarus checks exactl
 and random ones, null before each, P against Python's integer product, on the generated
 netlist and on the routed netlist, each with the models' specify delays and zero-delay.
 
+## What the STA times (`asdlib/signoff/block_sta.py`)
+Three figures per corner, each required (a missing one stops `make mult<N>` with an error naming
+it):
+- evaluation: the longest path from a data input rail rising to a product rail rising;
+- null, data: the longest path from a data input rail falling to where its null wave ends. The
+  RREG keeps its value while its input returns to null, until RESET clears it (its Liberty has
+  the input -> output arc for the rise only), and every path from A, B to P runs through the
+  RREG cut, so no data input's fall reaches P: the wave ends at the RREGs' data pins, which
+  must be null before RESET falls and the RREGs take the next value. OpenSTA ends a path only
+  at a checked pin, which an RREG data pin is not, so the STA reports each of those pins'
+  worst falling arrival with its path (an error if that path starts at RESET and is later
+  than every data input's: the data figure would be undecided);
+- null, RESET: the longest path from RESET rising to a product rail falling.
+The null phase must cover both null figures; the report gives both, and `mult<N>.json` both
+(`null_data_ns`, `null_reset_ns`) and the longer (`null_ns`).
+
+## The kit twin in Icarus
+`make mult<N>` also runs the kit twin's routed netlist (`mult<N>_kit`) zero-delay with the
+same vectors (`demo/mult4/kit_icarus.py`): a copy of the kit's cell models with their
+`specify` blocks removed is written to `build/mult<N>_kit/sg13g2_stdcell_nodelay.v`, and the
+bench (single-rail: A, B applied, P checked against Python's product) must print ALL_PASS
+(`build/mult<N>_kit/kit_icarus.json`). `make test` runs the same bench on the twin's RTL
+synthesised by yosys into the kit's cells (`tests/test_mult_gates.py`), not on the routed twin,
+whose ORFS run is not part of `make test`.
+
 ## Overlapped operation of the two halves (split RESETs)
 The RREG cut lets the halves work on different vectors. With one RESET per layer
 (`RESET_IN` for the input half's R cells, `RESET_CUT` for the RREGs, `RESET_OUT` for the
@@ -82,7 +107,8 @@ built by `make test` or CI: `make mult8` runs the same bench on its routed netli
 (`demo/mult4/icarus_bench.py`, `build/mult8_asdc/routed_icarus.json`) and fails on a mismatch.
 ngspice on the extracted routed 8x8 (`build/mult8_asdc/spice.json`, 8 vectors at 100 MHz, 487
 extracted cells with the SPEF loads) is slow: on the first run it had not finished after 48
-minutes of wall time (41 CPU minutes, on a loaded machine) and was stopped; the report needs
-it and stops, naming it, until that target has been run to the end.
+minutes of wall time (41 CPU minutes, on a loaded machine) and was stopped; `make mult8` does
+not run it (the Makefile's MULT_SPICE_WIDTHS), its report says so and the figure is a row of
+`docs/unmet.md`.
 Every full adder's sum is one asdc_fasum_1 (two XOR2 stages in one cell, `docs/layout_plans.md`);
 the half adders' and the final adder's sums are asdc_xor2_1.
