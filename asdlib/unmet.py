@@ -371,9 +371,10 @@ def _sized(sizing, cell: str) -> bool:
         return False
 
 
+# in the list's row order; the CI time last, where `ci` (ci_row) appends its row
 CHECKS = {"width": check_width, "delay": check_delay, "multipliers": check_mult,
-          "paper": check_paper, "pins": check_pins, "ci": check_ci, "cells": check_cells, "sweep": check_sweep,
-          "corners": check_corners}
+          "paper": check_paper, "pins": check_pins, "cells": check_cells, "sweep": check_sweep,
+          "corners": check_corners, "ci": check_ci}
 
 
 def measure(cells=None, ci_seconds: int | None = None, checks=None, **ctx) -> list[Item]:
