@@ -255,8 +255,7 @@ def parse(out: str, kind: str, facts: dict | None = None) -> dict:
         res["reset_port"] = RESET in facts["inputs"]
         if res["reset_port"]:
             longest("null_reset")
-        else:
-            need("NO_RESET_PORT")
+        else:                               # its NO_RESET_PORT line is required above
             res["null_reset"], res["null_reset_path"] = None, f"no {RESET} port"
         data = set(p for p in facts["inputs"] if p != RESET)
         ends = [(t, p, "output") for t, p in longest("null_data", required=False)]

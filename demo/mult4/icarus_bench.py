@@ -67,19 +67,21 @@ def passed(out: str, vectors: int | None = None) -> bool:
     return True
 
 
+def summary(out: str, vectors: int) -> dict:
+    """{passed (the verdict, `passed`), mismatches (the first 10 MISMATCH lines), last: the
+    bench's one ALL_PASS / FAILED line} of what vvp printed."""
+    ok = passed(out, vectors)
+    lines = out.splitlines()
+    return dict(passed=ok, mismatches=[l for l in lines if "MISMATCH" in l][:10],
+                last=next(l for l in lines if l.startswith(("ALL_PASS", "FAILED"))))
+
+
 def run(n: int, sources, work: Path) -> dict:
-    """{width, vectors, sources, runs: {mode: {passed, mismatches (first 10), last: the bench's
-    ALL_PASS / FAILED line, else vvp's last line}}}."""
+    """{width, vectors, sources, runs: {mode: summary(...)}}."""
     vecs = gen_bench.protocol_vectors(n)
     bench = gen_bench.bench(n, vecs)
-    runs = {}
-    for mode, specify in MODES.items():
-        out = run_icarus(Path(work) / mode, bench, sources, specify)
-        lines = out.splitlines()
-        verdict = [l for l in lines if l.startswith(("ALL_PASS", "FAILED"))]
-        runs[mode] = dict(passed=passed(out, len(vecs)),
-                          mismatches=[l for l in lines if "MISMATCH" in l][:10],
-                          last=(verdict or lines or [""])[-1])
+    runs = {mode: summary(run_icarus(Path(work) / mode, bench, sources, specify), len(vecs))
+            for mode, specify in MODES.items()}
     return dict(width=n, vectors=len(vecs), sources=[str(s) for s in sources], runs=runs)
 
 

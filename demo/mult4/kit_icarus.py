@@ -70,11 +70,8 @@ def run(n: int, sources, work: Path) -> dict:
     {width, vectors, sources, passed, mismatches (first 10), last: the verdict line}."""
     vecs = gen_bench.protocol_vectors(n)
     out = icarus_bench.run_icarus(work, bench(n, vecs), sources, specify=False)
-    ok = icarus_bench.passed(out, len(vecs))
-    lines = out.splitlines()
-    return dict(width=n, vectors=len(vecs), sources=[str(s) for s in sources], passed=ok,
-                mismatches=[l for l in lines if "MISMATCH" in l][:10],
-                last=[l for l in lines if l.startswith(("ALL_PASS", "FAILED"))][-1])
+    return dict(width=n, vectors=len(vecs), sources=[str(s) for s in sources],
+                **icarus_bench.summary(out, len(vecs)))
 
 
 def main(argv=None) -> int:
