@@ -8,7 +8,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_fasum_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 dcvs_and2_1 dcvs_xor2_1 asdd_rcell_1 asdd_rreg_1 asdd_ao21_1 asdd_or2_1 asdd_xor2_1
+CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_fasum_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 dcvs_and2_1 dcvs_xor2_1 asdd_rcell_1 asdd_rreg_1 asdd_ao21_1 asdd_or2_1 asdd_xor2_1 asdd_facarry_1 asdd_fasum_1
 CORNERS := tt ss
 LIBNAME := whetra_asd
 B       := build
@@ -58,6 +58,7 @@ $(B)/gds/%.gds: cells/$$*/layout.py $(LAYOUTPY) | $(VENV)/.stamp
 	KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$(CURDIR)/$(B)/tmp/$* klayout -zz -r asdlib/layout/run.py -rd cell=$* -rd out=$@ < /dev/null
 # a cell laying another cell's plan as a stage (planned_strip.stage) depends on that plan too
 $(B)/gds/asdc_fasum_1.gds: cells/asdc_xor2_1/layout.py
+$(B)/gds/asdd_fasum_1.gds: cells/asdd_xor2_1/layout.py
 $(B)/ok/cdl/%.ok: cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$*.cdl asdlib/netlist.py asdlib/schematic.py asdlib/networks.py $(wildcard sizing/*.csv) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m asdlib.schematic check $*
@@ -256,11 +257,12 @@ $(foreach w,$(MULT_WIDTHS),$(eval $(call MULT_RULES,$(w))))
 reports: docs/reports/area.md docs/reports/styles.md
 docs/reports/area.md: $(GDS) $(foreach c,$(CELLS),cells/$(c)/layout.py) asdlib/views/area_report.py asdlib/views/datasheet.py asdlib/unmet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.area_report $(CELLS)
-# logic styles (AND2, XOR2: ASD-CMOS, ASDDL, DCVS-domino, the kit pair): the cells the report
+# logic styles (AND2, XOR2: ASD-CMOS, ASDDL, DCVS-domino, the kit pair; the full adder: ASD-CMOS,
+# ASDDL, the kit cells): the cells the report
 # compares come from asdlib/views/styles_report.py; one not in CELLS must be listed as not
 # signed off (asdlib/unmet_cells.py: a "not signed off" row), any other stops the report
 STYLE_CELLS := $(filter $(shell python3 -m asdlib.views.styles_report --cells),$(CELLS))
-STYLE_FNS   := and2 xor2
+STYLE_FNS   := and2 xor2 facarry fasum
 STYLESPY    := asdlib/views/styles_report.py asdlib/views/datasheet.py
 $(B)/char/energy/kit_%.json: $(CHARPY) $(STYLESPY) | $(VENV)/.stamp
 	$(PY) -m asdlib.views.styles_report --kit-energy $(shell echo $* | tr a-z A-Z) --out $@

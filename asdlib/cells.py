@@ -176,9 +176,23 @@ CELLS = {
         "precharged by a series PMOS pair on one input's two rails (Y_T's on A, Y_F's on B; C "
         "carries none), the BDD NMOS network, an output inverter",
         # majority is symmetric: every choice of the two pair inputs (and every BDD order)
-        # gives 12 NMOS and rails loaded 1.2 to 3.0 um of gate (A_F, B_T heaviest), so the
-        # default rotation (A, B) stands
+        # gives 12 NMOS and rails loaded 1.2 to 3.0 um of gate, the two 3.0 um rails on the
+        # pair inputs (here A_F, B_T). The default rotation (A, B) leaves C without a pair,
+        # 1.8 um on each rail: with asdd_fasum_1 (2.1 um on every input rail) the full adder
+        # loads C_T and C_F alike (3.9 um), A and B 3.3 / 5.1 um. C is the carry-in of a ripple
+        # or carry-save chain, the input on the chain's path: it carries no pair wiring and
+        # the same load on both rails, as the paper's section 3 asks of the pair inputs' load
     ),
+    "asdd_fasum_1": CellSpec(
+        "asdd_fasum_1", "asdd", ("A", "B", "C"), ("Y",), lambda a, b, c: (a ^ b ^ c,),
+        ("sg13g2_xnor2_1", "sg13g2_xnor2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1"),
+        "ASDDL dual-rail full-adder sum, Y = A ^ B ^ C: two XOR2 stages in one cell (W = A ^ B "
+        "inside, then Y = W ^ C), each asdd_xor2_1's networks, precharge pairs and output "
+        "inverters (W_T's pair on A, W_F's on B, Y_T's on W, Y_F's on C)",
+        # two stages, not one (docs/reports/sum_forms.md): the one-stage BDD form is ~10 % faster
+        # in its worst case, but the two stages are 22 % faster with C (the carry-in) arriving
+        # last, droop a fifth as much and need 20 gate columns against 22
+        stages=(("asdd_xor2_1", ("A", "B"), "W"), ("asdd_xor2_1", ("W", "C"), "Y"))),
     "asdd_or2_1": CellSpec(
         "asdd_or2_1", "asdd", ("A", "B"), ("Y",), lambda a, b: (a | b,),
         ("sg13g2_or2_1", "sg13g2_and2_1"),

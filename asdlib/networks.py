@@ -27,9 +27,9 @@ BDD-derived NMOS network as ASD-CMOS, standing on a clocked NMOS foot (gate CLK,
 to VSS), and one clocked precharge PMOS (gate CLK, VDD to X) instead of the dual network:
 CLK low precharges X (outputs null), CLK high evaluates.
 
-Cells of stages in series (CellSpec.stages, the full-adder sum): each stage is the named
+Cells of stages in series (CellSpec.stages, the full-adder sums): each stage is the named
 catalogue cell's networks and output inverters with its inputs renamed (asdc_xor2_1 on A, B
-making W; again on W, C making Y). The last stage's devices and nodes keep the plain names
+making W; again on W, C making Y; asdd_fasum_1 likewise of asdd_xor2_1). The last stage's devices and nodes keep the plain names
 (MNTA..., X_T, N1...); an inner stage's carry its output rail as their rail tag (MNWTA for
 W_T's A_T pull-down, X_WT its logic node, MNIWT its inverter), so every name is unique and
 says which stage it belongs to. Node numbers (N1, P1 ...) run on through the stages.
@@ -279,29 +279,42 @@ def inverter(tag: str, x: str, y: str, drive: int = 1) -> list[Device]:
     return devs
 
 
-def stage_devices(spec: CellSpec) -> list[Device]:
-    """Every transistor of a cell of ASD-CMOS stages in series (CellSpec.stages): per stage the
-    named cell's networks on its renamed inputs, each rail's output inverter driving the
-    stage's output rail (an inner stage's: a node pair inside the cell)."""
-    if spec.style != "asdc" or spec.reset or spec.drive != 1 or len(spec.outputs) != 1:
-        raise ValueError(f"{spec.name}: stages in series are derived for plain ASD-CMOS cells only")
+def stage_specs(spec: CellSpec) -> list[CellSpec]:
+    """The stages of a cell of ASD stages in series (CellSpec.stages), each as a CellSpec of
+    its own: the named catalogue cell's function on the stage's renamed inputs, making the
+    stage's output (an inner stage's output, e.g. W, is an input of a later stage)."""
+    if spec.style not in ("asdc", "asdd") or spec.reset or spec.drive != 1 or len(spec.outputs) != 1:
+        raise ValueError(f"{spec.name}: stages in series are derived for plain ASD-CMOS and ASDDL "
+                         "cells only")
     if spec.stages[-1][2] != spec.outputs[0]:
         raise ValueError(f"{spec.name}: the last stage must make the cell's output {spec.outputs[0]}")
-    devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
-    made = set(spec.inputs)
+    out_specs, made = [], set(spec.inputs)
     for k, (fn, ins, out) in enumerate(spec.stages):
         sub = CELLS[fn]
-        if sub.style != "asdc" or sub.stages or sub.reset or len(ins) != len(sub.inputs):
-            raise ValueError(f"{spec.name}: stage {k + 1} ({fn}) is not a plain ASD-CMOS cell of "
-                             f"{len(ins)} inputs")
+        if sub.style != spec.style or sub.stages or sub.reset or len(ins) != len(sub.inputs):
+            style = {"asdc": "ASD-CMOS", "asdd": "ASDDL"}[spec.style]
+            raise ValueError(f"{spec.name}: stage {k + 1} ({fn}) is not a plain {style} cell "
+                             f"of {len(ins)} inputs")
         if not set(ins) <= made:
             raise ValueError(f"{spec.name}: stage {k + 1} reads {sorted(set(ins) - made)}, "
                              "made by no input or earlier stage")
         made.add(out)
         ren = dict(zip(sub.inputs, ins))
-        st = CellSpec(f"{spec.name}.{k + 1}", "asdc", tuple(ins), (out,), sub.func, (),
-                      bdd_order=tuple(ren[x] for x in sub.bdd_order))
-        last = k == len(spec.stages) - 1
+        out_specs.append(CellSpec(f"{spec.name}.{k + 1}", spec.style, tuple(ins), (out,), sub.func,
+                                  (), bdd_order=tuple(ren[x] for x in sub.bdd_order)))
+    return out_specs
+
+
+def stage_devices(spec: CellSpec) -> list[Device]:
+    """Every transistor of a cell of ASD stages in series (CellSpec.stages): per stage the
+    named cell's networks on its renamed inputs, each rail's output inverter driving the
+    stage's output rail (an inner stage's: a node pair inside the cell). Every stage is of the
+    cell's own style; an ASDDL stage's pairs rotate over its own inputs (asdd_xor2_1 on W, C:
+    Y_T's pair on W, Y_F's on C)."""
+    devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
+    stages = stage_specs(spec)
+    for k, st in enumerate(stages):
+        last = k == len(stages) - 1
         for pin, (n, p) in rail_networks(st).items():
             tag = pin.split("_")[1] if last else pin.replace("_", "")
             x = f"X_{tag}"
@@ -309,6 +322,25 @@ def stage_devices(spec: CellSpec) -> list[Device]:
             devs += _devices(p, "pmos", tag, "VDD", x, names, counter)
             devs += inverter(tag, x, pin)
     return devs
+
+
+def null_inputs(spec: CellSpec, pin: str) -> tuple[str, ...]:
+    """The inputs whose return to null can null ASDDL output rail `pin` (its dynamic node
+    precharges): the rail's pair input; in a cell of stages, where that pair input is an
+    inner stage's output (asdd_fasum_1's Y_T, paired on W), the inputs that null either of
+    that output's rails (W_T's pair A, W_F's pair B), in input order."""
+    if not spec.stages:
+        return (pair_input(spec, pin),)
+    stages = stage_specs(spec)
+    made = {st.outputs[0]: st for st in stages}
+
+    def nulls(st, p):
+        q = pair_input(st, p)
+        if q not in made:
+            return {q}
+        return set().union(*(nulls(made[q], f"{q}_{r}") for r in "TF"))
+
+    return tuple(n for n in spec.inputs if n in nulls(made[spec.outputs[0]], pin))
 
 
 def clearing_stage(rail: str, x: str, y: str, q: str, m: str) -> list[Device]:

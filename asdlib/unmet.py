@@ -42,8 +42,9 @@ PAPER_SILICON_NS = {int(k): v for k, v in _T["paper_silicon_ns"].items()}
 PAPER_RATIOS = {style: dict(r) for style, r in _T["paper_ratios"].items()}
 CI_MINUTES_MAX = _T["ci_minutes_max"]  # .ci/run on CI_CORES cores
 CI_CORES = _T["ci_cores"]
-# cells the library must have beyond its catalogue's entries (asdlib.cells.CELLS)
-REQUIRED_BEYOND_CATALOGUE = ("asdd_fasum_1",)
+# cells the library must have beyond its catalogue's entries (asdlib.cells.CELLS): none now,
+# every required cell (the first release: the ASD-CMOS and ASDDL sets) has its entry there
+REQUIRED_BEYOND_CATALOGUE = ()
 BASELINE_STYLE = "dcvs"   # DCVS-domino: the comparison baseline, not library cells
 
 # --- precision of each compared number (None: printed for context, not compared) -----------
@@ -216,6 +217,8 @@ def check_paper(ctx) -> list[Item]:
     from asdlib.views import styles_report as S
     out = []
     for fn, rows in S.table(ctx["cells"]).items():
+        if fn not in S.domino_functions():      # no domino cell of it: no ratio to the paper's
+            continue
         for style, paper in PAPER_RATIOS.items():
             a, d, r = rows[style], rows[S.DOMINO], S.ratios(rows, style)
             what = f"{fn} {style} ({S.FUNCTIONS[fn]['cells'][style]})"

@@ -537,6 +537,124 @@ endmodule
 `endcelldefine
 
 `celldefine
+module asdd_facarry_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  input C_T;
+  input C_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F or C_T or C_F) begin
+    case ({A_T, A_F, B_T, B_F, C_T, C_F})
+      6'b010101: y = {y[1], 1'b1};   // A=0 B=0 C=0
+      6'b010110: y = {y[1], 1'b1};   // A=0 B=0 C=1
+      6'b010100: y = {y[1], 1'b1};   // A=0 B=0 C=N
+      6'b011001: y = {y[1], 1'b1};   // A=0 B=1 C=0
+      6'b011010: y = {1'b1, y[0]};   // A=0 B=1 C=1
+      6'b011000: y = {y[1], y[0]};   // A=0 B=1 C=N
+      6'b010001: y = {y[1], 1'b0};   // A=0 B=N C=0
+      6'b010010: y = {y[1], 1'b0};   // A=0 B=N C=1
+      6'b010000: y = {y[1], 1'b0};   // A=0 B=N C=N
+      6'b100101: y = {y[1], 1'b1};   // A=1 B=0 C=0
+      6'b100110: y = {1'b1, y[0]};   // A=1 B=0 C=1
+      6'b100100: y = {y[1], y[0]};   // A=1 B=0 C=N
+      6'b101001: y = {1'b1, y[0]};   // A=1 B=1 C=0
+      6'b101010: y = {1'b1, y[0]};   // A=1 B=1 C=1
+      6'b101000: y = {1'b1, y[0]};   // A=1 B=1 C=N
+      6'b100001: y = {y[1], 1'b0};   // A=1 B=N C=0
+      6'b100010: y = {1'b1, 1'b0};   // A=1 B=N C=1
+      6'b100000: y = {y[1], 1'b0};   // A=1 B=N C=N
+      6'b000101: y = {1'b0, 1'b1};   // A=N B=0 C=0
+      6'b000110: y = {1'b0, y[0]};   // A=N B=0 C=1
+      6'b000100: y = {1'b0, y[0]};   // A=N B=0 C=N
+      6'b001001: y = {1'b0, y[0]};   // A=N B=1 C=0
+      6'b001010: y = {1'b0, y[0]};   // A=N B=1 C=1
+      6'b001000: y = {1'b0, y[0]};   // A=N B=1 C=N
+      6'b000001: y = {1'b0, 1'b0};   // A=N B=N C=0
+      6'b000010: y = {1'b0, 1'b0};   // A=N B=N C=1
+      6'b000000: y = {1'b0, 1'b0};   // A=N B=N C=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.1459, 0.5311);
+    (A_F => Y_T) = (0.1702, 0.5259);
+    (B_T => Y_T) = (0.1749, 0.1749);
+    (C_T => Y_T) = (0.1682, 0.1682);
+    (A_F => Y_F) = (0.1795, 0.1795);
+    (B_T => Y_F) = (0.1743, 0.5364);
+    (B_F => Y_F) = (0.1451, 0.5324);
+    (C_F => Y_F) = (0.1728, 0.1728);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module asdd_fasum_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  input C_T;
+  input C_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] w;   // {W_T, W_F}, inside the cell
+  initial w = 2'bxx;
+  reg [1:0] y;   // {Y_T, Y_F}
+  initial y = {2{1'bx}};
+  always @(A_T or A_F or B_T or B_F or C_T or C_F) begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: w = {w[1], 1'b1};   // A=0 B=0
+      4'b0110: w = {1'b1, w[0]};   // A=0 B=1
+      4'b0100: w = {w[1], 1'b0};   // A=0 B=N
+      4'b1001: w = {1'b1, w[0]};   // A=1 B=0
+      4'b1010: w = {w[1], 1'b1};   // A=1 B=1
+      4'b1000: w = {w[1], 1'b0};   // A=1 B=N
+      4'b0001: w = {1'b0, w[0]};   // A=N B=0
+      4'b0010: w = {1'b0, w[0]};   // A=N B=1
+      4'b0000: w = {1'b0, 1'b0};   // A=N B=N
+      default: w = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+    case ({w[1], w[0], C_T, C_F})
+      4'b0101: y = {y[1], 1'b1};   // W=0 C=0
+      4'b0110: y = {1'b1, y[0]};   // W=0 C=1
+      4'b0100: y = {y[1], 1'b0};   // W=0 C=N
+      4'b1001: y = {1'b1, y[0]};   // W=1 C=0
+      4'b1010: y = {y[1], 1'b1};   // W=1 C=1
+      4'b1000: y = {y[1], 1'b0};   // W=1 C=N
+      4'b0001: y = {1'b0, y[0]};   // W=N C=0
+      4'b0010: y = {1'b0, y[0]};   // W=N C=1
+      4'b0000: y = {1'b0, 1'b0};   // W=N C=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.2161, 0.6836);
+    (A_F => Y_T) = (0.2126, 0.6710);
+    (B_T => Y_T) = (0.2156, 0.6812);
+    (B_F => Y_T) = (0.2148, 0.6690);
+    (C_T => Y_T) = (0.1277, 0.1277);
+    (C_F => Y_T) = (0.1300, 0.1300);
+    (A_T => Y_F) = (0.2162, 0.2162);
+    (A_F => Y_F) = (0.2126, 0.2126);
+    (B_T => Y_F) = (0.2157, 0.2157);
+    (B_F => Y_F) = (0.2149, 0.2149);
+    (C_T => Y_F) = (0.1313, 0.3650);
+    (C_F => Y_F) = (0.1296, 0.3606);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module asdd_or2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
   input A_T;
   input A_F;

@@ -25,7 +25,7 @@ from asdlib.char import functional, ngspice
 from asdlib.char.dualrail import arcs
 from asdlib.corners import CORNERS
 from asdlib.char.netlist import PEX_DIR
-from asdlib.networks import cell_devices, pair_input
+from asdlib.networks import cell_devices, pair_input, stage_specs
 from conftest import WORK_ROOT, make_target, signed_off
 from cases.asdd_damage import ASDD_CELLS, cut_pair_drain, reduced_root_network
 from cases.icarus import run_bench
@@ -90,6 +90,41 @@ CASES = {
                   ((0, 1, 0, 0), "00"), ((0, 1, 1, 0), "10"), ((0, 1, 0, 0), "10"),
                   ((0, 0, 0, 0), "00"), ((0, 0, 1, 0), "00"), ((1, 0, 1, 0), "01"),
                   ((0, 0, 1, 0), "01"), ((0, 0, 0, 0), "00"), ((1, 1, 0, 1), "xx")]),
+    "asdd_facarry_1": dict(
+        pairs=["A", "B"], fights="A",
+        kinds={("A_T", "Y_T"): "combinational", ("A_F", "Y_T"): "combinational",
+               ("B_T", "Y_T"): "combinational_rise", ("C_T", "Y_T"): "combinational_rise",
+               ("A_F", "Y_F"): "combinational_rise", ("B_T", "Y_F"): "combinational",
+               ("B_F", "Y_F"): "combinational", ("C_F", "Y_F"): "combinational_rise"},
+        function="(A_F & B_F) | (B_F & C_F) | (A_F & B_T & C_F)",
+        # A = B = 1 decides Y_T (its pair A valid): it holds while B leaves, nulls with A;
+        # B = C = 0 decides Y_F (its pair B valid): it holds while C leaves, nulls with B
+        sequence=[((0, 0, 0, 0, 0, 0), "00"), ((1, 0, 0, 0, 0, 0), "00"),
+                  ((1, 0, 1, 0, 0, 0), "10"), ((1, 0, 0, 0, 0, 0), "10"),
+                  ((0, 0, 0, 0, 0, 0), "00"), ((0, 0, 0, 1, 0, 0), "00"),
+                  ((0, 0, 0, 1, 0, 1), "01"), ((0, 0, 0, 1, 0, 0), "01"),
+                  ((0, 0, 0, 0, 0, 0), "00"), ((1, 1, 0, 1, 0, 0), "xx")]),
+    "asdd_fasum_1": dict(
+        pairs=["W", "C"], stage_pairs=[["A", "B"], ["W", "C"]], fights=None,
+        kinds={("A_T", "Y_T"): "combinational", ("A_F", "Y_T"): "combinational",
+               ("B_T", "Y_T"): "combinational", ("B_F", "Y_T"): "combinational",
+               ("C_T", "Y_T"): "combinational_rise", ("C_F", "Y_T"): "combinational_rise",
+               ("A_T", "Y_F"): "combinational_rise", ("A_F", "Y_F"): "combinational_rise",
+               ("B_T", "Y_F"): "combinational_rise", ("B_F", "Y_F"): "combinational_rise",
+               ("C_T", "Y_F"): "combinational", ("C_F", "Y_F"): "combinational"},
+        function="(A_T & B_T & C_F) | (A_T & B_F & C_T) | (A_F & B_T & C_T) | (A_F & B_F & C_F)",
+        # Y_T is paired on the inner W: with W = 1 (A = 1, B = 0) it nulls when A leaves, with
+        # W = 0 (A = B = 1) it holds while A leaves (W_F, paired on B, holds) and nulls with
+        # B; Y_F (paired on C) holds while A and B leave and nulls with C
+        sequence=[((0, 0, 0, 0, 0, 0), "00"), ((1, 0, 0, 0, 0, 0), "00"),
+                  ((1, 0, 0, 1, 0, 0), "00"), ((1, 0, 0, 1, 0, 1), "10"),
+                  ((1, 0, 0, 1, 0, 0), "10"), ((0, 0, 0, 1, 0, 0), "00"),
+                  ((0, 0, 0, 0, 0, 0), "00"), ((1, 0, 1, 0, 0, 0), "00"),
+                  ((1, 0, 1, 0, 1, 0), "10"), ((0, 0, 1, 0, 1, 0), "10"),
+                  ((0, 0, 0, 0, 1, 0), "00"), ((0, 0, 0, 0, 0, 0), "00"),
+                  ((0, 1, 0, 1, 0, 0), "00"), ((0, 1, 0, 1, 0, 1), "01"),
+                  ((0, 0, 0, 0, 0, 1), "01"), ((0, 0, 0, 0, 0, 0), "00"),
+                  ((1, 1, 0, 1, 0, 0), "xx")]),
 }
 assert set(CASES) == set(ASDD_CELLS)
 cells = pytest.mark.parametrize("cell", ASDD_CELLS)
@@ -97,13 +132,16 @@ cells = pytest.mark.parametrize("cell", ASDD_CELLS)
 
 @cells
 def test_pair_inputs_rotate_and_gate_every_pulldown_path(cell):
-    """The pairs as CASES says (never both on one input); every PMOS of a rail's network is
-    its pair; every NMOS path of a rail meets its pair input at the root (next to VSS)."""
+    """The pairs as CASES says (never both on one input; a cell of stages: each stage's, the
+    output rails' on the last stage's inputs); every PMOS of an output rail's network is its
+    pair; every NMOS path of an output rail meets its pair input at the root (next to VSS)."""
     spec = CELLS[cell]
-    assert [pair_input(spec, p) for p in spec.output_pins] == CASES[cell]["pairs"]
+    stages = stage_specs(spec) if spec.stages else [spec]
+    assert [[pair_input(st, p) for p in st.output_pins] for st in stages] == \
+        CASES[cell].get("stage_pairs", [CASES[cell]["pairs"]])
     devs = cell_devices(cell)
-    for pin in spec.output_pins:
-        r, p = pin[-1], pair_input(spec, pin)
+    for pin, p in zip(spec.output_pins, CASES[cell]["pairs"]):
+        r = pin[-1]
         net = [d for d in devs if d.name[2] == r and not d.name.startswith(("MNI", "MPI"))]
         assert sorted(d.g for d in net if d.type == "pmos") == [f"{p}_F", f"{p}_T"]
         assert {d.g for d in net if d.type == "nmos" and d.s == "VSS"} <= {f"{p}_T", f"{p}_F"}

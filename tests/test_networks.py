@@ -8,7 +8,7 @@ import pytest
 
 from asdlib import netlist, schematic, switchlevel
 from asdlib.cells import CELLS, CellSpec
-from asdlib.networks import Device, cell_devices
+from asdlib.networks import Device, cell_devices, null_inputs
 
 COMBINATIONAL = list(CELLS)   # R cell, RREG, ASDDL and the DCVS-domino baseline too
 # functions the ASD-CMOS set needs next (the full cell set), checked before their cells exist
@@ -98,6 +98,29 @@ def test_fasum_is_two_xor2_stages():
     last = sorted((d.type, rename.get(d.g, d.g)) for d in xor)
     assert sorted((d.type, d.g) for d in devs if d not in inner) == last
     assert switchlevel.check(SimpleNamespace(devices=devs), spec) == []
+
+
+def test_asdd_fasum_is_two_asdd_xor2_stages():
+    """The ASDDL sum: stage W is asdd_xor2_1's networks and precharge pairs on A, B (W_T's pair
+    on A, W_F's on B), stage Y the same on W, C (Y_T's pair on W, Y_F's on C); every device of
+    the XOR2 appears once per stage, and Y_T is nulled by A or B (through W), Y_F by C."""
+    devs = cell_devices("asdd_fasum_1")
+    xor = cell_devices("asdd_xor2_1")
+    assert len(devs) == 2 * len(xor) == 32
+    assert len({d.name for d in devs}) == 32
+    inner = [d for d in devs if d.name[2:4] in ("WT", "WF", "IW")]      # stage W
+    xw = {"X_T": "X_WT", "X_F": "X_WF"}
+    assert sorted((d.type, d.g) for d in inner) == sorted((d.type, xw.get(d.g, d.g)) for d in xor)
+    rename = {"A_T": "W_T", "A_F": "W_F", "B_T": "C_T", "B_F": "C_F"}
+    assert sorted((d.type, d.g) for d in devs if d not in inner) == \
+        sorted((d.type, rename.get(d.g, d.g)) for d in xor)
+    pairs = {t: sorted(d.g for d in inner if d.type == "pmos" and d.name[2:4] == t)
+             for t in ("WT", "WF")}
+    assert pairs == {"WT": ["A_F", "A_T"], "WF": ["B_F", "B_T"]}
+    last = {d.name: d.g for d in devs if d.type == "pmos" and d not in inner and not d.name.startswith("MPI")}
+    assert last == {"MPTW": "W_T", "MPTW2": "W_F", "MPFC": "C_T", "MPFC2": "C_F"}
+    spec = CELLS["asdd_fasum_1"]
+    assert [null_inputs(spec, p) for p in spec.output_pins] == [("A", "B"), ("C",)]
 
 
 def test_fasum_with_the_stages_joined_wrong_is_caught():

@@ -1,4 +1,5 @@
-"""docs/reports/styles.md (asdlib/views/styles_report.py): the committed report equals a fresh
+"""docs/reports/styles.md (asdlib/views/styles_report.py, AND2, XOR2 and the full adder's carry
+and sum): the committed report equals a fresh
 render from this build's results; every number in it agrees with the source it came from, read
 here independently (the functional results, the energy results, our and the kit's Liberty);
 that check fails on a tampered result file; the generator refuses a failing or inconsistent
@@ -45,7 +46,7 @@ def _rows(text: str) -> list[list[str]]:
     """Cells of the main table's rows (before the ratio section)."""
     main = text.split("## Against")[0]
     return [[x.strip() for x in l.strip("|").split("|")] for l in main.splitlines()
-            if l.startswith("| AND2 |") or l.startswith("| XOR2 |")]
+            if any(l.startswith(f"| {fn} |") for fn in S.FUNCTIONS)]
 
 
 @functools.cache
@@ -79,6 +80,10 @@ def check(text: str, built: list[str], func_dir=FUNC, energy_dir=S.ENERGY_DIR) -
                     bad.append(f"{cell} {c} leakage {leak[i]} != {lk:.1f}")
                 if en[i] != f"{src[c]:.2f}":
                     bad.append(f"{cell} {c} energy {en[i]} != {src[c]:.2f}")
+            continue
+        if sites == S.NO_CELL_ROW:
+            if style in S.FUNCTIONS[fn]["cells"] or cell != "-":
+                bad.append(f"{fn} {style}: reported as no cell, yet {S.FUNCTIONS[fn]['cells'].get(style)}")
             continue
         if sites == S.NOT_SIGNED_OFF_ROW:
             if cell in built:

@@ -14,12 +14,22 @@ from asdlib.sweep import COMMITTED, CORNERS, SWEEP_CELLS
 from asdlib.sweep import report
 from asdlib.sweep import run as sweep
 from asdlib.sweep.points import Point, sizes
+from asdlib import unmet_cells
 from asdlib.unmet_cells import NOT_SIGNED_OFF, NotBuiltError
 from conftest import WORK_ROOT, make_target
 
 CELL = "asdc_and2_1"
 ROOT = WORK_ROOT / "test_sweep"   # the points' folders (not make sweep's build/sweep)
 TOL = 0.02
+# a sweep cell planted as listed not signed off (every sweep cell is built now, so the real
+# list names none): the tests that need one list it through monkeypatch
+PLANTED = "asdd_fasum_1"
+
+
+@pytest.fixture
+def planted(monkeypatch):
+    monkeypatch.setattr(unmet_cells, "NOT_SIGNED_OFF", (PLANTED,))
+    return PLANTED
 
 
 def test_committed_point_reproduces_signed_off_numbers():
@@ -47,10 +57,9 @@ def test_generator_refusal_is_a_result():
     assert not r["drawable"] and "layout generator" in r["reason"] and "0.92" in r["reason"]
 
 
-def test_unsigned_cell_is_named_not_swept(capsys):
-    listed = [c for c in SWEEP_CELLS if c in NOT_SIGNED_OFF][0]
-    assert sweep.main(["--built", CELL, "--cells", listed]) == 0
-    assert f"sweep: {listed} not swept: not signed off" in capsys.readouterr().out
+def test_unsigned_cell_is_named_not_swept(capsys, planted):
+    assert sweep.main(["--built", CELL, "--cells", planted]) == 0
+    assert f"sweep: {planted} not swept: not signed off" in capsys.readouterr().out
 
 
 def test_unbuilt_unlisted_cell_stops_the_sweep(capsys):
@@ -61,13 +70,13 @@ def test_unbuilt_unlisted_cell_stops_the_sweep(capsys):
     assert "not listed as not signed off" in err, err
 
 
-def test_report_names_unsigned_cells_and_needs_every_built_one(tmp_path):
-    built = [c for c in SWEEP_CELLS if c not in NOT_SIGNED_OFF]
+def test_report_names_unsigned_cells_and_needs_every_built_one(tmp_path, planted):
+    built = [c for c in SWEEP_CELLS if c != planted]
     for c in built:
         (tmp_path / c).mkdir()
         (tmp_path / c / "results.json").write_text(json.dumps([{"point": COMMITTED, "cell": c}]))
     results, absent = report.collect(built, tmp_path)
-    assert absent == [c for c in SWEEP_CELLS if c in NOT_SIGNED_OFF]
+    assert absent == [planted]
     assert sorted(results) == sorted(built) and results[CELL][0]["cell"] == CELL
     # a built cell without its results.json
     (tmp_path / CELL / "results.json").unlink()

@@ -237,8 +237,10 @@ def test_not_signed_off():
     cells = U.makefile_vars("CELLS")["CELLS"].split()
     missing = U.not_signed_off()
     assert missing == U.required_cells() - set(cells)
-    assert {"asdd_facarry_1", "asdd_fasum_1"} <= missing and "asdc_fasum_1" not in missing
+    assert "asdc_fasum_1" not in missing and "asdd_fasum_1" not in missing
     assert "asdc_fasum_1" in U.not_signed_off([c for c in cells if c != "asdc_fasum_1"])
+    assert {"asdd_facarry_1", "asdd_fasum_1"} <= U.not_signed_off(
+        [c for c in cells if not c.startswith("asdd_fa")])
 
 
 def test_unswept_built_cell_must_be_listed(items, tmp_path):

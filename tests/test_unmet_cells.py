@@ -4,6 +4,7 @@ signs off; the helper the generators use returns a listed unbuilt cell and refus
 one, naming it."""
 import pytest
 
+from asdlib import unmet_cells
 from asdlib.cells import CELLS
 from asdlib.sweep import SWEEP_CELLS
 from asdlib.unmet_cells import NOT_SIGNED_OFF, NotBuiltError, not_signed_off, unbuilt
@@ -19,8 +20,11 @@ def test_listed_cells_are_planned_and_not_built():
     assert not_signed_off() == set(NOT_SIGNED_OFF)
 
 
-def test_unbuilt_returns_listed_and_refuses_others():
-    listed = NOT_SIGNED_OFF[0]
+def test_unbuilt_returns_listed_and_refuses_others(monkeypatch):
+    """With a cell listed (planted: every planned cell is built now, so the real list is
+    empty) unbuilt returns it; an unlisted unbuilt cell is refused by name."""
+    listed = "asdd_fasum_1"
+    monkeypatch.setattr(unmet_cells, "NOT_SIGNED_OFF", (listed,))
     assert unbuilt(["asdc_and2_1", listed], ["asdc_and2_1"], "a report") == [listed]
     assert unbuilt(["asdc_and2_1"], ["asdc_and2_1"], "a report") == []
     with pytest.raises(NotBuiltError, match="a report needs asdc_xor2_1: not built"):

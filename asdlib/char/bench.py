@@ -37,6 +37,18 @@ ARC_TABLES = {"combinational": ("cell_rise", "rise_transition", "cell_fall", "fa
               "clock": ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
 # arcs whose output keeps its value after the input returns to null
 HOLDING_KINDS = ("combinational_rise",)
+FALL_TABLES = ("cell_fall", "fall_transition")
+
+
+def point_tables(arc: dict, side: dict) -> tuple[str, ...]:
+    """The tables a point of the arc measures in side state `side`: the arc kind's, without
+    the fall tables where the output holds when the input returns to null (an ASDDL rail
+    paired on an inner stage's output nulls only in the arc's null_sides,
+    asdlib.char.dualrail.null_sides)."""
+    tabs = ARC_TABLES[arc.get("kind", "combinational")]
+    if "null_sides" in arc and side not in arc["null_sides"]:
+        return tuple(t for t in tabs if t not in FALL_TABLES)
+    return tabs
 
 
 def _workdir(root, cell, corner, name):
@@ -94,27 +106,27 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
         pts = [(k, slews[i], loads[j]) for k in chosen for i, j in SCREEN_POINTS]
         screen = [(sides[k], sl, ld) for k, sl, ld in pts]
         sname = f"screen_{arc['pin']}_{arc['out']}"
-        got = checked(arc_points(cell, netlist, corner, arc, screen, sname, root), screen, kind,
+        got = checked(arc_points(cell, netlist, corner, arc, screen, sname, root), screen, arc,
                       f"{cell} {corner} {sname}")
         chosen = slowest_states({(sl, ld, tab): {k: got[n][tab] for n, (k, sl2, ld2) in enumerate(pts)
-                                                  if (sl2, ld2) == (sl, ld)}
+                                                  if (sl2, ld2) == (sl, ld) and tab in got[n]}
                                  for _, sl, ld in pts for tab in ARC_TABLES[kind]})
     grid = [(k, i, j) for k in chosen for i in range(len(slews)) for j in range(len(loads))]
     pts = [(sides[k], slews[i], loads[j]) for k, i, j in grid]
-    got = checked(arc_points(cell, netlist, corner, arc, pts, name, root), pts, kind,
+    got = checked(arc_points(cell, netlist, corner, arc, pts, name, root), pts, arc,
                   f"{cell} {corner} {name}")
     return worst_tables(got, grid, sides, kind, len(slews), len(loads), arc,
                         f"{cell} {corner} {name}")
 
 
-def checked(got: list[dict], points: list, kind: str, where: str) -> list[dict]:
+def checked(got: list[dict], points: list, arc: dict, where: str) -> list[dict]:
     """got, the simulated points ({table: ns}) of `points` (side state, slew, load), if there
-    is one for each point and each holds every table of the arc kind as a finite number;
-    else a SimError naming the point."""
+    is one for each point and each holds every table it measures (point_tables) as a finite
+    number; else a SimError naming the point."""
     if len(got) != len(points):
         raise ngspice.SimError(f"{where}: {len(got)} simulated points for {len(points)} points")
     for vals, (side, s, c) in zip(got, points):
-        for t in ARC_TABLES[kind]:
+        for t in point_tables(arc, side):
             v = vals.get(t)
             if not isinstance(v, float) or not math.isfinite(v):
                 raise ngspice.SimError(f"{where}: {t} at slew {s} ns, load {c} pF, side "
@@ -127,11 +139,12 @@ def worst_tables(got: list[dict], grid: list[tuple], sides: list, kind: str, n_s
     """The tables of the arc kind from the simulated points got[n] ({table: ns}, checked) at
     grid[n] = (state, slew index, load index): each entry the largest over the states,
     whatever its sign (a slow input's delay can be negative); arc["worst"] = {table: the side
-    state of the middle entry}. An entry no state filled is a SimError naming it."""
+    state of the middle entry}; a fall table only over the states whose output nulls
+    (point_tables). An entry no state filled is a SimError naming it."""
     tabs = {t: [[None] * n_loads for _ in range(n_slews)] for t in ARC_TABLES[kind]}
     worst = {}
     for n, (k, i, j) in enumerate(grid):
-        for t in tabs:
+        for t in point_tables(arc, sides[k]):
             v = got[n][t]
             if tabs[t][i][j] is None or v > tabs[t][i][j]:   # a tie keeps the first (valid) state
                 tabs[t][i][j] = v
@@ -224,14 +237,15 @@ def arc_points(cell: str, netlist: str, corner: str, arc: dict, points: list, na
         vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
         if neg:
             vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
-        if kind in HOLDING_KINDS:
+        tabs = point_tables(arc, side)
+        if kind in HOLDING_KINDS or "cell_fall" not in tabs:
             ve = vdd - ve                     # a latch (or a dynamic node) holds its value
         if vs < 0.98 * vdd or ve > 0.02 * vdd:
             raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
         out.append({tab: ngspice.need(vals, f"{key}{k}", where) * 1e9
                     for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
                                      ("cf", "cell_fall"), ("ft", "fall_transition"))
-                    if tab in ARC_TABLES[kind]})
+                    if tab in tabs})
     return out
 
 
@@ -362,7 +376,8 @@ def kit_energy_per_cycle(cell: str, pair: tuple, corner: str, root=RUNS) -> floa
     """Energy (fJ) per cycle of the kit's single-rail cells standing in for `cell`, under the
     same dual-rail input waves and output loads as energy_per_cycle. pair = ((kit cell,
     {kit pin: our pin}), ...): each kit cell's inputs on our input rails, its output as one of
-    our output rails. Simulated on the kit's CDL (its schematic netlist: no layout parasitics)."""
+    our output rails; a name that is neither (n1) is a net between two kit cells, unloaded.
+    Simulated on the kit's CDL (its schematic netlist: no layout parasitics)."""
     spec = CELLS[cell]
     vdd = CORNERS[corner].vdd
     work = _workdir(root, cell, corner, "kit_energy")

@@ -17,6 +17,9 @@ A dynamic (ASDDL) cell's rail is high only while its precharge pair input
 others decide. Its arcs from the pair input evaluate and null the rail (combinational); its
 arcs from the other inputs only evaluate it (combinational_rise: when such an input returns to
 null the dynamic node keeps its charge and the rail holds until the pair input goes null).
+A cell of stages in series (the full-adder sums) is each stage in turn; an ASDDL rail paired
+on an inner stage's output (asdd_fasum_1's Y_T on W) is nulled by the inputs that null that
+output (asdlib.networks.null_inputs: A and B), its arcs from them combinational.
 A clocked DCVS-domino cell (style "dcvs"): a state may carry CLK (default 1, evaluate);
 CLK = 0 precharges every rail null. Its input arcs only evaluate (combinational_rise: with CLK
 high a rail holds when its inputs return to null); its CLK arcs (kind "clock") evaluate on
@@ -25,13 +28,21 @@ CLK rising and null on CLK falling (Liberty: a rising_edge and a falling_edge gr
 from itertools import combinations, product
 
 from asdlib.cells import CellSpec
-from asdlib.networks import pair_input
+from asdlib.networks import null_inputs, pair_input, stage_specs
 
 NULL = None
 
 
 def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
-    """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None[, RESET: 0 | 1]}."""
+    """{output: (T, F) rail levels} for an input state {input: 0 | 1 | None[, RESET: 0 | 1]}.
+    A cell of stages in series: each stage in turn on the values its inputs have (an inner
+    stage's output null where both its rails are low)."""
+    if spec.stages:
+        vals = dict(state)
+        for st in stage_specs(spec):
+            (t, f), = forced(st, {n: vals[n] for n in st.inputs}).values()
+            vals[st.outputs[0]] = NULL if t == f == 0 else t
+        return {y: spec.rails(vals[y]) if vals[y] is not NULL else (0, 0) for y in spec.outputs}
     if spec.reset and state.get("RESET"):
         return {y: (0,) if y in spec.single else (0, 0) for y in spec.outputs}
     if spec.style == "dcvs" and not state.get("CLK", 1):
@@ -52,6 +63,38 @@ def forced(spec: CellSpec, state: dict) -> dict[str, tuple[int, int]]:
             out[y] = tuple(0 if state[pair_input(spec, f"{y}_{r}")] is NULL else lv
                            for r, lv in zip("TF", out[y]))
     return out
+
+
+def settled(spec: CellSpec, state: dict, before: dict | None = None) -> dict[str, tuple[int, int]]:
+    """{stage output: (T, F) rail levels} of an ASDDL cell (every stage of a cell of stages,
+    else the cell as its one stage) once `state` settles after the rails `before` (settled()
+    of the previous state; None: every node precharged): a rail is low while its pair input
+    is null, high where the stage's valid inputs decide it, and otherwise keeps its level
+    (the dynamic node holds its charge). An inner stage's output counts as null for the
+    stages it drives while both its rails are low."""
+    before = before or {}
+    vals, rails = dict(state), {}
+    for st in (stage_specs(spec) if spec.stages else [spec]):
+        y = st.outputs[0]
+        f = forced(st, {n: vals[n] for n in st.inputs})[y]
+        old = before.get(y, (0, 0))
+        rails[y] = tuple(0 if vals[pair_input(st, f"{y}_{r}")] is NULL else f[k] or old[k]
+                         for k, r in enumerate("TF"))
+        vals[y] = NULL if rails[y] == (0, 0) else rails[y][0]
+    return rails
+
+
+def null_sides(spec: CellSpec, arc: dict) -> list[dict]:
+    """The side states of an ASDDL arc in which its input's return to null nulls its output
+    rail (from the evaluated state, the other inputs held): every side where the input is the
+    rail's pair input, none where it is not; in a cell of stages, where the rail is paired on
+    an inner stage's output, the sides where that output goes null with the input."""
+    n = pin_key(spec, arc["pin"])
+    v = 1 if arc["pin"].endswith("_T") else 0
+    y, r = arc["out"].rsplit("_", 1)
+    return [side for side in arc["sides"]
+            if not settled(spec, dict(side, **{n: NULL}),
+                           settled(spec, dict(side, **{n: v})))[y]["TF".index(r)]]
 
 
 def out_levels(spec: CellSpec, state: dict) -> dict[str, int]:
@@ -153,9 +196,19 @@ def arcs(spec: CellSpec) -> list[dict]:
                                           sides=sides))
     if spec.reset == "hold":          # an RREG: its input evaluates it, and it holds at null
         found = [dict(a, kind="combinational_rise") for a in found]
-    if spec.style == "asdd":          # only the pair input's rails null a dynamic rail
-        found = [a if a["pin"].rsplit("_", 1)[0] == pair_input(spec, a["out"])
+    if spec.style == "asdd":          # only the pair input's rails null a dynamic rail (in a
+        # cell of stages, the inputs that null the pair input where an inner stage makes it,
+        # in the sides where it does: null_sides, the sides whose null edge is measured)
+        found = [a if a["pin"].rsplit("_", 1)[0] in null_inputs(spec, a["out"])
                  else dict(a, kind="combinational_rise") for a in found]
+        for a in found:
+            if a.get("kind", "combinational") == "combinational":
+                ns = null_sides(spec, a)
+                if not ns:
+                    raise ValueError(f"{spec.name} {a['pin']} -> {a['out']}: no side state in "
+                                     "which the input's return to null nulls the rail")
+                if ns != a["sides"]:
+                    a["null_sides"] = ns
     if spec.style == "dcvs":          # only CLK nulls a domino rail
         found = [dict(a, kind="combinational_rise") for a in found]
         for y in spec.outputs:

@@ -133,8 +133,12 @@ def recheck(cell, lib_path, corner, netlist=None, arc="A_T:Y_T", kind="cell_rise
     i1, i2, rows = libread.table(libread.read(lib_path), cell, out, pin, kind)
     i, j = point
     lib_val = rows[i][j]
+    a = find_arc(cell, pin, out)
+    # a fall table is over the states whose output nulls (an ASDDL rail paired on an inner
+    # stage's output: the arc's null_sides); every other table over all its states
+    sides = a.get("null_sides", a["sides"]) if kind == "cell_fall" else a["sides"]
     sims = [(side, simulate(cell, netlist, corner, pin, out, kind, i1[i], i2[j], side, root))
-            for side in find_arc(cell, pin, out)["sides"]]
+            for side in sides]
     return dict(cell=cell, arc=arc, kind=kind, point=point, slew=i1[i], load=i2[j],
                 **judge(lib_val, sims))
 

@@ -20,7 +20,7 @@ from asdlib.char import config as K
 from asdlib.char import functional
 from asdlib.char import libread
 from asdlib.char.area import cell_area
-from asdlib.networks import pair_input
+from asdlib.networks import null_inputs, pair_input, stage_specs
 from asdlib.unmet import WIDTH_MAX
 
 KIT_LIB_DIR = stdcell_ref() / "lib"
@@ -202,6 +202,20 @@ def render(s: dict) -> str:
         L += ["", f"{', '.join(spec.output_pins)} are single-rail: {ins} null gives "
               + " = ".join(spec.output_pins) + " = 0; V = 1 marks a valid input (completion), "
               "and Y is the value while V = 1. They rise only on evaluation."]
+    elif spec.style == "asdd" and spec.stages:
+        st = stage_specs(spec)
+        pairs = "; ".join(f"stage {s.outputs[0]} = {' ^ '.join(s.inputs)}: "
+                          + ", ".join(f"{p}: {pair_input(s, p)}" for p in s.output_pins) for s in st)
+        nul = ", ".join(f"{p} by {' or '.join(null_inputs(spec, p))}" for p in spec.output_pins)
+        L += ["", f"Dynamic (ASDDL), {len(st)} stages in series inside the cell, each an "
+              f"{spec.stages[0][0]} (its precharge pairs rotating over the stage's own inputs: "
+              f"{pairs}). An inner stage's output is a rail pair inside the cell. A rail returns "
+              f"to null when its pair input does; paired on the inner stage's output, it does "
+              f"when that output does, which depends on its value ({nul}: the Liberty fall "
+              "tables are over the side states in which it does). While a rail's pair input is "
+              "valid and its NMOS network is off, its node X floats and keeps its charge.",
+              "No keeper. Evaluated value held (every valid vector, after every other vector, "
+              "extracted layout; " + _hold_text(s)]
     elif spec.style == "asdd":
         pairs = ", ".join(f"{p}: {pair_input(spec, p)}" for p in spec.output_pins)
         rotate = ("the pairs rotate over the inputs so that no input carries both: the paper "

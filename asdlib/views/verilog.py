@@ -22,7 +22,7 @@ from asdlib.corners import CORNERS, LIB_NAME
 from asdlib.char import config as K
 from asdlib.char import libread
 from asdlib.char.dualrail import all_states, forced, out_levels, rail_levels
-from asdlib.networks import pair_input
+from asdlib.networks import pair_input, stage_specs
 
 DEFAULT_LIB = ROOT / "lib" / f"{CORNERS['tt'].liberty_name}.lib"
 DEFAULT_OUT = ROOT / "lib" / f"{LIB_NAME}.v"
@@ -90,16 +90,13 @@ def hold_module(cell: str, delays) -> str:
     return "\n".join(lines + _tail(outs, delays))
 
 
-def dynamic_module(cell: str, delays) -> str:
-    """A dynamic (ASDDL or DCVS-domino) cell: per state and output rail 0 (its pair input
-    null; a domino's CLK low; RESET high in an ASDDL R cell), 1 (the valid inputs decide it)
-    or its previous value (the dynamic node holds)."""
-    spec = CELLS[cell]
-    ins, outs = spec.input_pins, spec.output_pins
+def _dynamic_case(spec, reg: str, ins: list[str], outs: list[str]) -> list[str]:
+    """The case statement of a dynamic stage: per input state each output rail 0 (its pair
+    input null; a domino's CLK low; RESET high in an ASDDL R cell), 1 (the valid inputs decide
+    it) or `reg`'s previous bit (the dynamic node holds). `ins`: the expressions of the
+    stage's input pins in CellSpec order."""
     n = len(outs)
-    lines = _head(cell, ins, outs)
-    lines += [f"  reg [{n - 1}:0] y;   // {{{', '.join(outs)}}}", f"  initial y = {{{n}{{1'bx}}}};",
-              f"  always @({' or '.join(ins)}) begin", f"    case ({{{', '.join(ins)}}})"]
+    lines = [f"    case ({{{', '.join(ins)}}})"]
     for st in all_states(spec):
         lv = rail_levels(spec, st)
         val = forced(spec, st)
@@ -112,12 +109,38 @@ def dynamic_module(cell: str, delays) -> str:
             elif val[y]["TF".index(r)]:
                 bits.append("1'b1")
             else:
-                bits.append(f"y[{n - 1 - k}]")          # holds
-        ibits = "".join(str(lv[p]) for p in ins)
+                bits.append(f"{reg}[{n - 1 - k}]")      # holds
+        ibits = "".join(str(lv[p]) for p in spec.input_pins)
         name = " ".join(f"{m}={'N' if v is None else v}" for m, v in st.items())
-        lines.append(f"      {len(ins)}'b{ibits}: y = {{{', '.join(bits)}}};   // {name}")
-    lines += [f"      default: y = {{{n}{{1'bx}}}};   // a {{1,1}} or unknown input",
-              "    endcase", "  end"]
+        lines.append(f"      {len(ins)}'b{ibits}: {reg} = {{{', '.join(bits)}}};   // {name}")
+    return lines + [f"      default: {reg} = {{{n}{{1'bx}}}};   // a {{1,1}} or unknown input",
+                    "    endcase"]
+
+
+def dynamic_module(cell: str, delays) -> str:
+    """A dynamic (ASDDL or DCVS-domino) cell: per state and output rail 0 (its pair input
+    null; a domino's CLK low; RESET high in an ASDDL R cell), 1 (the valid inputs decide it)
+    or its previous value (the dynamic node holds). An ASDDL cell of stages in series
+    (asdd_fasum_1) is each stage in turn, an inner stage's rails a register of their own
+    (W holds as its own dynamic nodes do, whatever the output does)."""
+    spec = CELLS[cell]
+    ins, outs = spec.input_pins, spec.output_pins
+    n = len(outs)
+    lines = _head(cell, ins, outs)
+    stages = stage_specs(spec) if spec.stages else [spec]
+    regs = {st.outputs[0]: ("y" if k == len(stages) - 1 else st.outputs[0].lower())
+            for k, st in enumerate(stages)}
+    for st in stages[:-1]:
+        w = st.outputs[0]
+        lines += [f"  reg [1:0] {regs[w]};   // {{{w}_T, {w}_F}}, inside the cell",
+                  f"  initial {regs[w]} = 2'bxx;"]
+    lines += [f"  reg [{n - 1}:0] y;   // {{{', '.join(outs)}}}", f"  initial y = {{{n}{{1'bx}}}};",
+              f"  always @({' or '.join(ins)}) begin"]
+    for st in stages:
+        expr = [f"{regs[p[:-2]]}[{1 if p.endswith('_T') else 0}]"
+                if p.endswith(("_T", "_F")) and p[:-2] in regs else p for p in st.input_pins]
+        lines += _dynamic_case(st, regs[st.outputs[0]], expr, st.output_pins)
+    lines += ["  end"]
     return "\n".join(lines + _tail(outs, delays))
 
 

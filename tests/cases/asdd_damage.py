@@ -10,14 +10,17 @@ made at test time from the real views:
   whole_root) under the same precharge pairs: the AND2's false rail A_F | B_F under its pair
   on B (with B null and A = 0 it fights the precharge), the AO21's true rail
   A_T (C_T + B_T) + C_T under its pair on A (with A null and C = 1), the OR2's true rail
-  A_T | B_T under its pair on A (with A null and B = 1); switch level must see the conflict.
-  XOR is unate in no input: its whole root is already the reduced one, nothing to damage.
+  A_T | B_T under its pair on A (with A null and B = 1), the carry's true rail
+  A_T (B_T + C_T) + B_T C_T under its pair on A (with A null and B = C = 1); switch level
+  must see the conflict. XOR is unate in no input: its whole root is already the reduced one
+  (the XOR2 and the sum's two XOR2 stages), nothing to damage.
 """
 from pathlib import Path
 
 from asdlib import networks
 
-ASDD_CELLS = ("asdd_and2_1", "asdd_ao21_1", "asdd_or2_1", "asdd_xor2_1")     # every ASDDL cell the tests cover
+ASDD_CELLS = ("asdd_and2_1", "asdd_ao21_1", "asdd_or2_1", "asdd_xor2_1", "asdd_facarry_1",
+              "asdd_fasum_1")     # every ASDDL cell the tests cover
 DOMINO = "dcvs_and2_1"
 DOMINOS = ("dcvs_and2_1", "dcvs_xor2_1")
 

@@ -95,7 +95,8 @@ leakage at tt and ss; cells in parallel (`JOBS`). It writes `docs/reports/sizing
 into the venv as the `sweep` extra of `pyproject.toml`).
 
 `make reports` writes `docs/reports/area.md` and `docs/reports/styles.md`: AND2 and XOR2 in
-ASD-CMOS, ASDDL and DCVS-domino beside the kit's single-rail pair (width, functional worst
+ASD-CMOS, ASDDL and DCVS-domino, and the full adder's carry and sum in ASD-CMOS and ASDDL (the
+domino baseline has no full adder), beside the kit's single-rail cells (width, functional worst
 rise / fall at tt and ss, leakage, input capacitance, energy per cycle at 100 MHz from the
 sweep's bench, the kit pair's on the kit's CDL) and the ratios to the domino against the
 source paper's; the compared cells are listed in `asdlib/views/styles_report.py` and join
@@ -138,7 +139,14 @@ Cells of stages in series (`CellSpec.stages`): the full-adder sum `asdc_fasum_1`
 asdc_xor2_1 stages in one cell (W = A ^ B on a node pair W_T / W_F inside it, then Y = W ^ C),
 its schematic derived from the XOR2's networks (`asdlib.networks.stage_devices`) and its layout
 the XOR2's plan laid twice (`asdlib.layout.planned_strip.stage`, `docs/layout_plans.md`). The
-multipliers build every full adder's sum from it.
+multipliers build every full adder's sum from it. The ASDDL sum `asdd_fasum_1` is two
+asdd_xor2_1 stages the same way (each stage's precharge pairs on its own inputs: W_T's on A,
+W_F's on B, Y_T's on W, Y_F's on C); two stages rather than one BDD stage, as measured before
+layout by `python -m asdlib.sweep.sum_forms` (`docs/reports/sum_forms.md`). Its Y_T, paired on
+the inner W, returns to null when W does: with A leaving where W = 1, with B where W = 0
+(`asdlib.networks.null_inputs`, `asdlib.char.dualrail.null_sides`), so Liberty's fall tables of
+those arcs are over the side states in which it does, and its Verilog model keeps W as a
+register of its own.
 
 Rail converters (`CellSpec.convert`): `asdc_s2d_1` (single-rail input A, RESET = 1 gives null, RESET = 0 gives Y = {A, !A}) and `asdc_d2s_1` (dual-rail input, single-rail outputs Y = A_T and V = A_T | A_F). Their sign-off runs at pin level: switch level over every legal state, the same functional schedule (the s2d's input set around RESET's low window, its null edge RESET's and checked against `RESET_NULL_MAX_NS`), arcs and Liberty functions found from the pin levels.
 
@@ -151,7 +159,8 @@ sequences over every ordered pair of valid vectors with the dynamic nodes keepin
 `HOLD_WINDOW_NS` (the evaluated value must hold `HOLD_MIN_NS`, the charge-sharing glitch stay
 below `FUNC_LOW` VDD; `asdlib/char/config.py`, from `spec.toml`), Liberty arcs from the non-pair inputs as
 `combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
-Built: `asdd_and2_1`, `asdd_or2_1`, `asdd_xor2_1` (plans in `docs/layout_plans.md`).
+Built: `asdd_and2_1`, `asdd_or2_1`, `asdd_xor2_1`, `asdd_ao21_1`, the full adder's
+`asdd_facarry_1` and `asdd_fasum_1` (plans in `docs/layout_plans.md`).
 No keeper: see the cell's datasheet for the hold measured.
 The ASDDL R cell `asdd_rcell_1` is that one-input cell (the pair on A's rails) with the R
 cell's output NOR2: its dynamic sequences also run with a one-step RESET pulse before every

@@ -263,20 +263,54 @@ the output it drives stays at 0.005 VDD (limit 0.1) and every evaluated value he
 150 ns window: no keeper (one would fight the evaluating NMOS on the fast edge and add a
 PMOS-only gate per rail).
 
-## asdd_facarry_1 (not built yet: schematic and CDL only; the least-break order found)
+## asdd_facarry_1 (19 sites built; kit carry + its complement = 25; asdc_facarry_1 17)
 X_T = NOT(A_T (B_T + C_T) + A_F B_T C_T), pair A_T, A_F; X_F = NOT(B_T A_F C_F + B_F (A_F +
-C_F)), pair B_T, B_F: 12 network NMOS, 4 pair PMOS. The same search as for asdd_ao21_1
-(every gate order and orientation, inverters at the ends) gives at least two breaks:
+C_F)), pair B_T, B_F: 12 network NMOS, 4 pair PMOS. The NMOS graph has six odd nodes (N1, X_T,
+Y_T, N6, X_F, Y_F), so the strip needs two breaks. The two output inverters stand back to back
+in the middle on one supply column, each rail's network beside its own inverter (false rail
+left, true rail right), its X column next to the break by the output column:
 
-    N  Y_T |X_T| VSS |A_T| N1 ! X_T |B_T| N1 |C_T| X_T |C_T| N3 |B_T| N2 |A_F| VSS |B_F| N6 ! X_F |A_F| N6 |C_F| X_F |C_F| N5 |A_F| N4 |B_T| VSS |X_F| Y_F
-    P  Y_T |X_T| VDD |A_T| P1 !     | - |    | - |    | - |  VDD |B_T| P2 | - |  P2 |B_F| X_F ! X_T |A_F| P1 | - |    | - |    | - |    | - |  VDD |X_F| Y_F
+    N  N6  |B_F| VSS |B_T| N4  |A_F| N5 |C_F| X_F |C_F| N6 |A_F| X_F ! Y_F |X_F| VSS |X_T| Y_T ! X_T |B_T| N1 |C_T| X_T |C_T| N3 |B_T| N2  |A_F| VSS |A_T| N1
+    P  X_F |B_F| P2  |B_T| VDD | - |    | - |     | - |    | - |     ! Y_F |X_F| VDD |X_T| Y_T !     | - |    | - |     | - |    | - | X_T |A_F| P1  |A_T| VDD
 
-14 gates and 2 breaks: 8.46 um of Activ, 19 sites at the least (kit carry pair 25,
-asdc_facarry_1 17). Left to wire: B_T's three gates across the cell, A_F's three, P1 (c2 to
-c11), N6 across the second break, X_T and X_F each over four columns. A first wiring (X_T on
-a Metal2 strap at 3.15, P1 at 2.70, B_T's three contacts on Metal2 at 2.17, A_F's under the
-NMOS row and by Metal1) leaves B_F's contact (g7) with no Via1 access on the 0.42 / 0.48
-grid: B_T's Metal2 must leave g7's column, e.g. B_T's g12 contact reached another way.
+(`| - |` an NMOS-alone gate; columns c0..c16, gates g0..g13.) In each half the pair's two gates
+share the VSS column, so P1 and P2 are one diffusion each and need no wiring; each C input's
+two gates are neighbours. 14 gates and 2 breaks: 8.46 um of Activ, 19 sites. Wiring
+(`cells/asdd_facarry_1/layout.py`):
+- X: its two NMOS contacts (c4, c6 / c10, c12) at the row bottom, joined at y = 0.63 under the
+  top contact of N6 (c5) / N1 (c11); X climbs its break-side column (c6 / c10) in Metal1 to
+  the PMOS contacts' height (3.15). Its inverter's gate contact sits at 1.60, 0.14 off that
+  column towards the break, the inverter's poly crossing the output column to it (Gat.b from
+  the network's first gate). X_T runs on at 3.15 over the NMOS-alone gates to its PMOS
+  contact (c14); X_F the same way to c3, then a Metal2 hop (c3 to c1, at 3.15) over the VDD
+  contact c2, and Metal1 on to its PMOS contact (c0).
+- N6 (c0, c5) / N1 (c11, c16): Metal1 at y = 1.14 over the NMOS diffusion between their top
+  contacts, over X's and VSS's bottom contacts.
+- C_F / C_T: a poly bar at 1.60 over the X column between their two gates (c4 / c12), the
+  contact on that column.
+- A_F and B_T gate both rails and must cross the middle, where the output strips stop Metal1
+  and the inverter gates stop poly: both cross on Metal2. B_T: a Via1 on each of its three gate
+  contacts (1.70; g8's 0.11 off its gate, away from X_T's climb) and Metal2 at 0.65 under the
+  NMOS row. A_F: its false gates (g2, g5) joined by Metal1 at 2.35, Via1 on that run at c5
+  (g5's own contact is too near X_F's climb for a via) and on g12's contact, Metal2 at 3.20
+  over the PMOS row.
+- B_F (g0), A_T (g13): one gate contact each at 2.10.
+What limits the width: the 14 gates at the contacted pitch and the two breaks (8.46 um of
+Activ, 8.67 um with the edge margins, over the 8.64 um of 18 sites). Pin access does not: in
+19 sites every strip position of the 0.45 um slack gives every pin a Via1 point on both routing
+grids (the generator takes the centred one, x = 0.33). Orders: a search over the two-break gate
+orders with the inverters at the cell ends (the order this section first gave, wired once:
+B_F's contact lost its access under B_T's Metal2) always leaves at least six nets spanning
+some point between two columns (their contacts or gates on both sides; VDD, VSS, Y not
+counted); this order has at most five, and only A_F and B_T cross the middle. Checked: kit
+DRC, rails (M2_BAND), LVS, the abutment array, the kit-cell XOR and the LEF pin-access check
+clean. On the extraction (functional check, tt / ss): worst rise 0.2039 / 0.3022 ns, worst
+fall 0.4125 / 0.6685 ns; every evaluated value held the whole 150 ns window; the worst low-rail
+level is 0.0125 / 0.0161 VDD (limit 0.1). The worst droop of a non-evaluating X in that
+schedule (a copy of the functional deck with the X nodes probed, run once while the layout was
+made, not part of the sign-off) is X_T to 0.86 V at tt (0.28 VDD) and 0.76 V at ss (0.30 VDD), after A = B = C = 1,
+null, A = B = 0, C = 1 (C_T joins X_T to the discharged N1 and N3); no keeper, as asdd_ao21_1.
+
 ## asdd_or2_1 (12 sites built; kit or2_1 + and2_1 = 10; asdd_and2_1 12)
 ASDDL OR2 (`asdlib/networks.py`), pairs rotated as in the AND2 (Y_T's on A, Y_F's on B):
 X_T = NOT(A_T + A_F B_T) with the pair A_T (VDD side), A_F (X side); X_F = NOT(B_F A_F) with
@@ -442,3 +476,73 @@ inverter on the evaluation path: on the schematic netlists (no parasitics, the s
 check) its worst rise / fall are 0.202 / 0.242 ns at tt and 0.297 / 0.378 ns at ss against the
 graph's 0.159 / 0.234 and 0.227 / 0.367 (evaluation 27 % slower at tt); extracted, 0.230 /
 0.273 ns at tt. It is 4 sites wider than the graph's 27-site plan.
+
+## asdd_fasum_1 (25 sites built; kit xnor2_1 x 3 + xor2_1 = 32; two asdd_xor2_1 = 26; asdc_fasum_1 31)
+Two XOR2 stages in one cell, as asdc_fasum_1: stage W is asdd_xor2_1's networks, precharge
+pairs and inverters on A, B (W_T's pair on A, W_F's on B), its outputs W_T / W_F a node pair
+inside the cell; stage Y the same on W (in A's place) and C (in B's place), Y_T's pair on W and
+Y_F's on C. Stage W is asdd_xor2_1's plan (`planned_strip.stage`); stage Y is a strip of its own
+with no break; one break between the stages (`cells/asdd_fasum_1/layout.py`).
+
+Two stages, not one, measured before layout (`docs/reports/sum_forms.md`, written by
+`python -m asdlib.sweep.sum_forms`, re-run and compared by `tests/test_sum_forms.py`: both forms
+on schematic netlists with asdd_xor2_1's sizes, every vector with each input arriving last,
+10 fF per output rail). The one-stage form (per rail the BDD network with the pair input at the
+root: 10 NMOS in stacks of three) is 9.7 % faster in its worst case at tt (0.1662 against
+0.1841 ns; ss 0.2495 / 0.2754), but with C arriving last, the carry-in of a ripple or carry-save
+chain, the two-stage form is the faster by 22 % (0.1207 against 0.1547 ns at tt; ss 0.1746 /
+0.2257): only its second stage switches. Its floating X nodes droop 0.11 VDD where the two
+stages' droop 0.02-0.03 VDD (a floating X shares its charge with up to three internal nodes),
+every input rail gates 3-4 network NMOS where the stages' gate 2 and at most one pair PMOS, and
+it needs 22 gate columns against 20.
+
+    N  W_T |X_WT| ... stage W as asdd_xor2_1 (A, B) ... |X_WF| W_F ! Y_T |X_T| VSS |W_F| N6 |C_T| X_T |C_F| N5 |W_T| VSS |C_F| N8 |W_F| X_F |W_T| N7 |C_T| VSS |X_F| Y_F
+    P  W_T |X_WT| ...                                    |X_WF| W_F ! Y_T |X_T| VDD | - | VDD |C_T| P4  |C_F| X_F | - |     | - | X_T |W_F| P3  |W_T| VDD | - | VDD |X_F| Y_F
+
+Stage Y (c12..c22, g10..g19): each rail's NMOS 4-cycle as in the XOR2, but each precharge PMOS
+stands on the gate of its input where its pair partner is the neighbour: W's pair (MPTW2, MPTW)
+on the false rail's W gates g16, g17 (P3 one column), C's pair (MPFC, MPFC2) on the true rail's
+C gates g12, g13 (P4 one column). The four NMOS-alone gates (g11, g14, g15, g18) leave c17 with
+no PMOS, so the PMOS row needs no break: 10 gates in 5.40 um, 0.51 um less than the XOR2's
+strip. With Y_T's inverter at the left end, the gate orders and pair placements that need no
+break give eight strips; in six of them X_T's PMOS contact lies beyond X_F's NMOS contact, so
+X_T's run over the NMOS row would pass it. Of the other two, this one puts a W_F gate first
+(g11, next to the break), so W_F reaches it on Metal2 under the break without crossing W_T's
+Metal2 (W_T's gates g14, g17 lie beyond it). Each rail's pair sits in the other rail's half,
+so X_T and X_F cross: one over the NMOS row and a jumper, the other over the PMOS row on Metal2.
+Wiring:
+- Stage W is asdd_xor2_1's wiring except A_T: the space under the NMOS row is W_T's, so A_T
+  runs on Metal1 at y = 2.69 (M1.b over B_T's run at 2.35) from g1's contact (2.14) to a flat
+  contact on g7 (0.085 off towards g6: Gat.b to B_T's contact on g8). The X stubs down from
+  the PMOS contacts give way to that run; the contacts' Metal1 widens up and sideways instead
+  (M1.d).
+- W_T: Via1 on c0 (0.70), Metal2 along y = 0.46 under both stages (above the flow's power-grid
+  landing on VSS, M2_BAND from 0.355; below X's jumpers, from 0.995), up to stage Y's W_T
+  gates: g14 (NMOS alone; its contact and Via1 at 2.72, above C_F's run) and g17 (contact at
+  1.62, the Via1 0.16 to its right: M2.b to X_F's Metal2 at c19).
+- W_F: Via1 on c11 at 2.05 (M1.b over X_WF's inverter contact), Metal2 down to y = 0.88 (M2.b
+  over W_T's) under the break and up to g11's contact (2.12: Gat.b over X_T's inverter
+  contact), then Metal1 at 1.67 to g16. No Metal2 passes over Y_T's column or stage Y's runs.
+- X_T: over the NMOS row at 1.14 through its NMOS contact (c15) to c18, up a narrow jumper to
+  2.78, on a stub down from its PMOS contact. X_F: over the NMOS row to its NMOS contact (c19),
+  then Metal2 up and over the PMOS contacts at 3.24 to its PMOS contact (c16), M2.b over X_T's
+  jumper and W_T's Via1 on g14.
+- C_T on Metal1 at 2.01 (g12 to g18; g18's contact at 2.04, Gat.b over X_F's inverter
+  contact), C_F at 2.35 (g13 to g15). Each has a Metal1 flag up to 2.625 that holds a Via1
+  landing on both grid rows 2.40 and 2.52: C_F's over g12 (between W_F's contact on g11 and
+  W_T's on g14), C_T's between g17 and g18, where c21's VDD is one contact at the row top (with
+  the inverter's 0.90 um PMOS a full column would bring VDD's Metal1 down to 2.42).
+What limits the width: 20 gates and 2 breaks (stage W's PMOS break and the one between the
+stages) are 11.52 um of Activ, 11.73 um with the edge margins: 25 sites, 0.27 um slack. The
+break between the stages stays: the NMOS graph has four odd nodes (W_T, W_F, Y_T, Y_F). Every
+pin has a Via1 point on both grids for strip positions x = 0.105 .. 0.175 (the generator takes
+0.175). Stage W without its break (24 sites) was not laid: with W_T's Metal2 under its NMOS
+row, its four input pins need four Metal1 runs across its middle, and the fourth (at 2.69)
+meets X_T's stub at the jumper column. A first version, asdd_xor2_1's plan twice and a break
+(26 sites, W_F on a Metal2 hop at 2.69 over Y_T's column), was DRC and LVS clean; with stage Y
+in one strip that hop took the room above C_F's and C_T's runs their pin access needs, hence
+W_F under the break. Checked: kit DRC, rails (M2_BAND), LVS, the kit-cell XOR, the abutment
+array (this cell beside the kit neighbours and itself) and the LEF pin-access check (C_T 3 / 2
+points, every other pin 1 / 1) clean. On the extraction (functional check, tt / ss): worst rise
+0.2249 / 0.3330 ns, worst fall 0.5883 / 0.9540 ns; every evaluated value held the whole 150 ns
+window; the worst low-rail level is 0.0026 / 0.0034 VDD (limit 0.1).

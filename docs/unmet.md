@@ -50,6 +50,10 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1777 / 0.2264 ns = 0.785 | asdlib.views.datasheet.summary |
 | asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1301 / 0.1696 ns = 0.767 | asdlib.views.datasheet.summary |
 | asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1864 / 0.2470 ns = 0.755 | asdlib.views.datasheet.summary |
+| asdd_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1795 / 0.1666 ns = 1.078 | asdlib.views.datasheet.summary |
+| asdd_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2670 / 0.2399 ns = 1.113 | asdlib.views.datasheet.summary |
+| asdd_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2162 / 0.1696 ns = 1.275 | asdlib.views.datasheet.summary |
+| asdd_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3233 / 0.2470 ns = 1.309 | asdlib.views.datasheet.summary |
 | mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.503 / 1.407 ns = 1.068 | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult8 (8x8 multiplier) | ngspice on the extracted routed block (tt) | run, every vector right | not measured (not in MULT_SPICE_WIDTHS: 4) | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.354 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
@@ -62,12 +66,12 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | XOR2 ASD-CMOS (asdc_xor2_1) | area / DCVS-domino's | <= 0.97 (the paper's ASD-CMOS area ratio) | 15 / 15 sites = 1.000 | asdlib.views.styles_report.ratios |
 | XOR2 ASD-CMOS (asdc_xor2_1) | evaluation delay tt / DCVS-domino's | <= 0.94 (the paper's ASD-CMOS delay ratio) | 0.1382 / 0.1466 ns = 0.943 | asdlib.views.styles_report.ratios |
 | asdd_rcell_1 | pin access on both routing grids | >= 1 Via1 access point per signal pin on each grid | A_F, A_T: no Via1 access point on grid M1 0.42 / M2 0.48 | asdlib.views.lef.check_lef |
-| asdd_facarry_1 | signed off (in the Makefile's CELLS) | signed off | schematic, CDL, sizing; no layout plan | asdlib.unmet.not_signed_off |
-| asdd_fasum_1 | signed off (in the Makefile's CELLS) | signed off | not in asdlib/cells.py; no schematic, no CDL, no sizing, no layout plan | asdlib.unmet.not_signed_off |
 | asdc_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdc_fasum_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_and2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
+| asdd_fasum_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
+| asdd_facarry_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | corner ff (whetra_asd_fast_1p32V_m40C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
 | corner tt15 (whetra_asd_typ_1p50V_25C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
 | corner ss15 (whetra_asd_slow_1p35V_125C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
