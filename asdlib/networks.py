@@ -314,13 +314,25 @@ def stage_devices(spec: CellSpec) -> list[Device]:
     devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
     stages = stage_specs(spec)
     for k, st in enumerate(stages):
-        last = k == len(stages) - 1
-        for pin, (n, p) in rail_networks(st).items():
-            tag = pin.split("_")[1] if last else pin.replace("_", "")
-            x = f"X_{tag}"
-            devs += _devices(n, "nmos", tag, "VSS", x, names, counter)
-            devs += _devices(p, "pmos", tag, "VDD", x, names, counter)
-            devs += inverter(tag, x, pin)
+        devs += stage_rails(st, k == len(stages) - 1, names, counter)
+    return devs
+
+
+def stage_rails(st: CellSpec, last: bool = True, names: dict | None = None,
+                counter: dict | None = None) -> list[Device]:
+    """One stage's transistors: per output rail its networks (rail_networks) on the logic node
+    X_<tag> and the output inverter. The last stage's tag is the rail (T, F), an inner stage's
+    its output rail (WT, WF); names / counter carry the device names and node numbers on
+    through the stages of one cell (fresh ones: a stage alone)."""
+    names = {} if names is None else names
+    counter = {"nmos": 0, "pmos": 0} if counter is None else counter
+    devs = []
+    for pin, (n, p) in rail_networks(st).items():
+        tag = pin.split("_")[1] if last else pin.replace("_", "")
+        x = f"X_{tag}"
+        devs += _devices(n, "nmos", tag, "VSS", x, names, counter)
+        devs += _devices(p, "pmos", tag, "VDD", x, names, counter)
+        devs += inverter(tag, x, pin)
     return devs
 
 

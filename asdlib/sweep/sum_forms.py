@@ -53,8 +53,7 @@ from asdlib.char import config as K
 from asdlib.char import ngspice
 from asdlib.corners import CORNERS
 from asdlib.netlist import parse
-from asdlib.networks import (Device, _devices, cell_devices, inverter, rail_networks,
-                             stage_specs)
+from asdlib.networks import Device, cell_devices, stage_rails, stage_specs
 from asdlib.template import NMOS_MODEL, PMOS_MODEL
 
 RUNS = BUILD / "sweep" / "sum_forms"
@@ -102,15 +101,9 @@ def cases() -> list[Case]:
 # ------------------------------------------------------------------ the two forms' devices
 def one_stage_devices() -> list[Device]:
     """Per output rail of ONE_STAGE: its BDD NMOS network (pair input at the root), the series
-    PMOS pair, the output inverter (asdlib.networks, as cell_devices makes an ASDDL cell's)."""
-    devs, names, counter = [], {}, {"nmos": 0, "pmos": 0}
-    for pin, (n, p) in rail_networks(ONE_STAGE).items():
-        rail = pin.split("_")[1]
-        x = f"X_{rail}"
-        devs += _devices(n, "nmos", rail, "VSS", x, names, counter)
-        devs += _devices(p, "pmos", rail, "VDD", x, names, counter)
-        devs += inverter(rail, x, pin)
-    return devs
+    PMOS pair, the output inverter (asdlib.networks.stage_rails, as cell_devices makes an
+    ASDDL cell's)."""
+    return stage_rails(ONE_STAGE)
 
 
 def two_stage_devices() -> list[Device]:
