@@ -8,7 +8,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS   := asdc_and2_1 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_fasum_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 dcvs_and2_1 dcvs_xor2_1 asdd_rcell_1 asdd_rreg_1 asdd_ao21_1 asdd_or2_1 asdd_xor2_1 asdd_facarry_1 asdd_fasum_1
+CELLS   := asdc_and2_1 asdc_and2_2 asdc_or2_1 asdc_buf_1 asdc_buf_2 asdc_ao21_1 asdc_facarry_1 asdc_rcell_1 asdc_rreg_1 asdc_xor2_1 asdc_fasum_1 asdc_s2d_1 asdc_d2s_1 asdd_and2_1 dcvs_and2_1 dcvs_xor2_1 asdd_rcell_1 asdd_rreg_1 asdd_ao21_1 asdd_or2_1 asdd_xor2_1 asdd_facarry_1 asdd_fasum_1
 CORNERS := tt ss
 LIBNAME := whetra_asd
 B       := build
@@ -285,9 +285,28 @@ unmet-sources: $(UNMET_SRC)
 unmet-check: unmet-sources | $(VENV)/.stamp
 	$(PY) -m asdlib.unmet check
 
+# --- chain bench (`make chain`, in `make test`): 7-stage chains of each logic cell of CELLS
+# (asdlib.chain.chained_cells) and of the kit's cells (asdlib.chain.KIT_CHAINS), both sides
+# Magic-extracted (the kit's cells from its GDS into build/pex/kit) and simulated alike at tt and
+# ss, 2 ngspice runs at a time; build/chain/<corner>.json, docs/reports/chain.md
+KIT_CHAINS := $(shell python3 -c 'from asdlib.chain import KIT_CHAINS; print(*KIT_CHAINS)')
+KIT_GDS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+CHAINPY    := $(wildcard asdlib/chain/*.py) asdlib/networks.py
+CHAIN_JSON := $(CORNERS:%=$(B)/chain/%.json)
+.PHONY: chain
+chain: docs/reports/chain.md
+$(B)/pex/kit/%.spice: $(KIT_GDS) asdlib/signoff/pex.py asdlib/chain/kit.py | $(VENV)/.stamp
+	$(PY) -m asdlib.chain.kit $*
+$(CHAIN_JSON) &: $(PEX) $(KIT_CHAINS:%=$(B)/pex/kit/%.spice) $(CHAINPY) $(CHARPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.chain.report measure $(CELLS) --corners $(CORNERS) -j 2
+docs/reports/chain.md: $(CHAIN_JSON) $(CHAINPY) asdlib/unmet.py $(SPECFILES) | $(VENV)/.stamp
+	$(PY) -m asdlib.chain.report write $(CELLS) --corners $(CORNERS)
+# the unmet list's chain rows read build/chain/tt.json
+unmet-sources: $(CHAIN_JSON)
+
 # --- the full sign-off suite ----------------------------------------------------------------
-test: cells drc lvs xor pex char buildviews block mult4block | $(VENV)/.stamp
+test: cells drc lvs xor pex char buildviews block mult4block chain | $(VENV)/.stamp
 	$(PY) -m pytest -q tests
 
 clean:
-	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/allcells $(B)/mult4 $(MULT_WIDTHS:%=$(B)/mult%_asdc) $(MULT_WIDTHS:%=$(B)/mult%_kit) $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png
+	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/allcells $(B)/mult4 $(MULT_WIDTHS:%=$(B)/mult%_asdc) $(MULT_WIDTHS:%=$(B)/mult%_kit) $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png $(B)/chain $(B)/chain_sta

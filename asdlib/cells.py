@@ -68,6 +68,14 @@ CELLS = {
         "asdc_and2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a & b,),
         ("sg13g2_and2_1", "sg13g2_or2_1"),
         "ASD-CMOS dual-rail AND2 (NAND2 with output rails swapped)"),
+    "asdc_and2_2": CellSpec(
+        "asdc_and2_2", "asdc", ("A", "B"), ("Y",), lambda a, b: (a & b,),
+        ("sg13g2_and2_2", "sg13g2_or2_2"),
+        "ASD-CMOS dual-rail AND2, drive 2, sized for the evaluation edge: asdc_and2_1's "
+        "networks with network NMOS of two fingers (1.35 um) and output PMOS of three "
+        "(2.7 um); the output NMOS (the null edge) stays 0.4 um"),
+        # the drive is in the sizing table's fingers (nf), not in separate inverter devices:
+        # `drive` (1 here) counts asdc_buf_2's parallel inverter devices only
     "asdc_or2_1": CellSpec(
         "asdc_or2_1", "asdc", ("A", "B"), ("Y",), lambda a, b: (a | b,),
         ("sg13g2_or2_1", "sg13g2_and2_1"),

@@ -2,8 +2,9 @@
 (the constants below) and the built views: cell widths from the GDS, evaluation delays from
 our Liberty (build/lib) and the functional sign-off results (build/char/func), the logic styles'
 ratios to DCVS-domino (asdlib.views.styles_report), pin access from the LEF (build/lib), the
-multipliers' STA figures from docs/reports/mult<N>.json (demo/mult4/report.py), the Makefile's
-CELLS, and the CI run time .ci/run measures.
+multipliers' STA figures from docs/reports/mult<N>.json (demo/mult4/report.py), the chain
+bench's ratios from build/chain/tt.json (`make chain`, asdlib.chain), the Makefile's CELLS, and
+the CI run time .ci/run measures.
 
     python -m asdlib.unmet print                      # the committed list (reads only the file)
     python -m asdlib.unmet check                      # every target check against the list
@@ -170,7 +171,7 @@ def mult_what(w: int) -> str:
 def check_mult(ctx) -> list[Item]:
     """Per required width: ours / the kit twin routed by the same flow (docs/reports/mult<N>.json),
     or, with no twin routed, / the kit's figure (KIT_MULT_NS); the paper's silicon figure where
-    it has one; and the per-logic-level chain bench."""
+    it has one; and the per-logic-level chain bench (check_chain)."""
     out = []
     built = [int(w) for w in ctx["make"]["MULT_WIDTHS"].split()]
     spiced = [int(w) for w in ctx["make"]["MULT_SPICE_WIDTHS"].split()]
@@ -205,9 +206,32 @@ def check_mult(ctx) -> list[Item]:
                             f"{d['evaluation_ns']:.3f} ns" if d else why,
                             d is not None and _at_most(d["evaluation_ns"], PAPER_SILICON_NS[w]),
                             src, (STA_PRECISION_NS,) if d else ()))
-    out.append(Item("logic-level chain bench", "evaluation delay per logic level, ours / the kit cell's",
-                    f"<= {CHAIN_DELAY_MAX:.2f}", f"{NOT_MEASURED} (no chain bench yet)", False,
-                    "none yet"))
+    return out + check_chain(ctx)
+
+
+CHAIN_CHECK = "make chain (asdlib.chain) -> build/chain/tt.json"
+CHAIN_CORNER = "tt"
+
+
+def chain_figure(kit: str) -> str:
+    return f"chain evaluation per logic level {CHAIN_CORNER}, ours / {kit}'s worst edge"
+
+
+def check_chain(ctx) -> list[Item]:
+    """Per chained cell of ours (asdlib.chain.chained_cells over the cells): our worst
+    evaluation per stage of its 7-stage chain / the kit cell of the same function's worst edge
+    in the same chain bench at tt (build/chain/tt.json, or ctx "chain_dir"). A results file
+    missing or malformed, or a chained cell missing from it, is an error (ChainError)."""
+    from asdlib.chain import CHAIN_DIR, chained_cells
+    from asdlib.chain.report import read_corners
+    data = read_corners(ctx["cells"], [CHAIN_CORNER], ctx.get("chain_dir", CHAIN_DIR))[CHAIN_CORNER]
+    out = []
+    for name, compare in chained_cells(ctx["cells"])[0].items():
+        ours = data["chains"][name]["eval_worst_ps"]
+        kit = data["chains"][compare]["worst_ps"]
+        out.append(Item(name, chain_figure(compare), f"<= {CHAIN_DELAY_MAX:.2f}",
+                        _ratio_text(ours, kit, "ps", ".1f"), _at_most(ours / kit, CHAIN_DELAY_MAX),
+                        CHAIN_CHECK, (None, None, RATIO_PRECISION)))
     return out
 
 

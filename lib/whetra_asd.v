@@ -37,6 +37,40 @@ endmodule
 `endcelldefine
 
 `celldefine
+module asdc_and2_2 (A_T, A_F, B_T, B_F, Y_T, Y_F);
+  input A_T;
+  input A_F;
+  input B_T;
+  input B_F;
+  output Y_T;
+  output Y_F;
+  reg [1:0] y;   // {Y_T, Y_F}
+  always @* begin
+    case ({A_T, A_F, B_T, B_F})
+      4'b0101: y = 2'b01;   // A=0 B=0
+      4'b0110: y = 2'b01;   // A=0 B=1
+      4'b0100: y = 2'b01;   // A=0 B=N
+      4'b1001: y = 2'b01;   // A=1 B=0
+      4'b1010: y = 2'b10;   // A=1 B=1
+      4'b1000: y = 2'b00;   // A=1 B=N
+      4'b0001: y = 2'b01;   // A=N B=0
+      4'b0010: y = 2'b00;   // A=N B=1
+      4'b0000: y = 2'b00;   // A=N B=N
+      default: y = {2{1'bx}};   // a {1,1} or unknown input
+    endcase
+  end
+  assign Y_T = y[1];
+  assign Y_F = y[0];
+  specify
+    (A_T => Y_T) = (0.0998, 0.3079);
+    (B_T => Y_T) = (0.0938, 0.2704);
+    (A_F => Y_F) = (0.0849, 0.4317);
+    (B_F => Y_F) = (0.0838, 0.4273);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module asdc_ao21_1 (A_T, A_F, B_T, B_F, C_T, C_F, Y_T, Y_F);
   input A_T;
   input A_F;

@@ -11,6 +11,7 @@ runs on one Metal1 track between the device bands to the inverter's gate contact
 are vertical Metal1 strips on poly contacts beside their gate. Input: a cell name, its
 stage plan (cells/<cell>/layout.py) and the sizing table; output: build/gds/<cell>.gds.
 Runs inside `klayout -zz` (the kit PCells)."""
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -19,7 +20,7 @@ from asdlib import template as T
 from asdlib.template import dbu
 from asdlib.sizing import load as load_sizing
 from asdlib.layout.frame import box, draw_frame
-from asdlib.layout.devices import place, reduce_to_channels
+from asdlib.layout.devices import check_fingers, place, reduce_to_channels
 from asdlib.layout.pins import draw_pins, grow_access
 
 # --- family geometry, derived from the template rules ------------------------------------
@@ -37,6 +38,7 @@ PIN_Y = (IN_CONT_Y[0] - T.M1_CONT_ENDCAP, IN_CONT_Y[1] + T.M1_CONT_ENDCAP)   # p
 N_W_MAX = 0.92          # NMOS top 1.40: the inverter pad clears it by Gat.d / Cnt.e
 P_W_MAX = 0.92          # PMOS bottom 2.38: the input pads clear it by Gat.d / Cnt.e
 CONT_PITCH = T.CONT + T.CONT_SPACE                    # 0.34
+GRID = 0.005            # the kit DRC's grid for contacts and Metal1 (its Offgrid checks)
 
 
 @dataclass(frozen=True)
@@ -66,12 +68,14 @@ class Stage:
 
 
 def device_range(cell_name, sizing, name):
-    """(y0, y1) of a device's channel: NMOS up from N_BOTTOM, PMOS down from P_TOP."""
+    """(y0, y1) of one finger's channel: NMOS up from N_BOTTOM, PMOS down from P_TOP."""
     d = sizing[name]
     lim = N_W_MAX if d.type == "nmos" else P_W_MAX
-    if d.w > lim + 1e-9:
-        raise ValueError(f"{cell_name}/{name}: W {d.w} um exceeds this template's {lim} um")
-    return (N_BOTTOM, N_BOTTOM + d.w) if d.type == "nmos" else (P_TOP - d.w, P_TOP)
+    w = d.w_finger
+    if w > lim + 1e-9:
+        raise ValueError(f"{cell_name}/{name}: W per finger {w:g} um (W {d.w:g} / nf {d.nf}) "
+                         f"exceeds this template's {lim} um: more fingers are needed")
+    return (N_BOTTOM, N_BOTTOM + w) if d.type == "nmos" else (P_TOP - w, P_TOP)
 
 
 def gate_devices(gx, names, dev_range, sizing, keepout):
@@ -88,11 +92,13 @@ def gate_devices(gx, names, dev_range, sizing, keepout):
 
 
 def _contacts(y0, y1):
-    """Contact y ranges filling an Activ span with the kit's enclosure and spacing."""
+    """Contact y ranges filling an Activ span with the kit's enclosure and spacing, centred
+    on it to the 5 nm grid the kit's DRC holds contacts to (rounded down)."""
     h = y1 - y0 - 2 * T.CONT_ACTIV_ENC
     n = max(1, int((h - T.CONT) / CONT_PITCH + 1e-9) + 1)
     span = T.CONT + (n - 1) * CONT_PITCH
     start = y0 + (y1 - y0 - span) / 2
+    start = math.floor(round(start / GRID, 6)) * GRID
     return [(round(start + k * CONT_PITCH, 3), round(start + k * CONT_PITCH + T.CONT, 3)) for k in range(n)]
 
 
@@ -230,10 +236,12 @@ def draw(cell_name, sizing, width, activ, keepout, poly, conts, nets, pins, plac
     ly.technology_name = T.TECH_NAME
     top = ly.create_cell(cell_name)
     L = lambda ld: ly.layer(*ld)
+    check_fingers(cell_name, sizing, [name for name, _, _ in placements])
+    heads = db.Region()
     for name, gx, y0 in placements:
-        place(ly, top, sizing[name], gx, y0)
+        heads += place(ly, top, sizing[name], gx, y0)
     reduce_to_channels(ly, top)
-    act_all = (db.Region(top.begin_shapes_rec(L(T.L_ACTIV))) + activ).merged() - keepout
+    act_all = ((db.Region(top.begin_shapes_rec(L(T.L_ACTIV))) - heads) + activ).merged() - keepout
     top.shapes(L(T.L_ACTIV)).clear()
     top.shapes(L(T.L_ACTIV)).insert(act_all)
     top.shapes(L(T.L_GATPOLY)).insert(poly.merged())

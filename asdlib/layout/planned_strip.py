@@ -23,7 +23,9 @@ Wiring, in um and column / gate indices (counted in plan order, from 0):
   Strap(net, col0, col1, y, narrow)  Via1 at (col0, y) and (col1, y) joined by horizontal
                            Metal2 (narrow: upright Metal1 landings)
   PolyBar(net, gate0, gate1, y)  a horizontal poly bar joining two gates of one input
-                           between the device bands (a GatePad on it makes its contact)
+                           between the device bands (a GatePad on it makes its contact); the
+                           line of an end gate that stops short of the bar (an NMOS or PMOS
+                           alone) is drawn on to it
   Bridge(net, x0, x1, y, y_m2, narrow, y1)  Via1 at anchors x0 and x1 at height y (x1's at
                            y1 when given; on the net's Metal1 there; narrow: upright landings),
                            joined by Metal2 legs down (or up) to y_m2 and a Metal2 run along
@@ -52,6 +54,9 @@ VIA1_M1 = (VIA1 / 2 + 0.05, VIA1 / 2 + 0.01)       # Metal1 landing half sizes (
 VIA1_M2 = (VIA1 / 2 + 0.005, VIA1 / 2 + 0.05)      # Metal2 landing half sizes: M2.c / M2.c1
 M2_W = 0.20
 JUMPER_M1_HALF = 0.20       # a jumper's Metal1 landing half width: with the contact it meets M1.d
+# a contact column beside a gate narrower than its Activ: the contact's Activ edge
+# (Cnt.c from the contact) stands ACTIV_JOG_GATE_SPACE from that gate's poly
+STEP_EXTRA = round(T.ACTIV_JOG_GATE_SPACE + T.CONT_ACTIV_ENC + T.CONT / 2 - (GATE_TO_COL - HALF_GATE), 3)   # 0.11
 
 
 @dataclass(frozen=True)
@@ -184,33 +189,51 @@ def stage(plan, nets: dict, devices, dc: int, dg: int, drop=lambda w: False):
     return strip, wiring
 
 
-def positions(strip, x_act):
-    """x of every contact column and gate (plan order), and the Activ span."""
+def step_gap(gate, col, sizing) -> float:
+    """Extra room between a gate and a contacted column beside it where the gate's device in
+    a row the column contacts is narrower than a contact column's Activ (CONT_COL_ACTIV_MIN):
+    the column's Activ widens to take its contact, stepping ACTIV_JOG_GATE_SPACE from the
+    narrow gate, as the kit's cells step; 0 elsewhere."""
+    if sizing is None or gate == BREAK or col == BREAK or not isinstance(gate, Gate) or not isinstance(col, Col):
+        return 0.0
+    for dev, how in ((gate.nmos, col.nc), (gate.pmos, col.pc)):
+        if dev and how is not None and sizing[dev].w_finger < T.CONT_COL_ACTIV_MIN - 1e-9:
+            return STEP_EXTRA
+    return 0.0
+
+
+def positions(strip, x_act, sizing=None):
+    """x of every contact column and gate (plan order), and the Activ span. With the sizing
+    table, a gate of a device narrower than a contact column stands STEP_EXTRA further from
+    each contacted column beside it (step_gap)."""
     cols, gates, x, pending_break = [], [], x_act + COL_HALF, False
-    last = None
+    last, prev = None, None
     for item in strip:
         if item == BREAK:
             pending_break = True
+            prev = BREAK
             continue
         if isinstance(item, Col):
             if last == "c" and not pending_break:
                 raise ValueError("two columns in a row need a BREAK between them")
             if pending_break:
                 x += 2 * GATE_TO_COL
+            x += step_gap(prev, item, sizing)
             cols.append(round(x, 3))
             last, pending_break = "c", False
         else:
-            x += GATE_TO_COL
+            x += GATE_TO_COL + step_gap(item, prev, sizing)
             gates.append(round(x, 3))
             x += GATE_TO_COL
             last = "g"
+        prev = item
     return cols, gates, cols[-1] + COL_HALF - x_act
 
 
 def geometry(cell_name, plan, sizing, width, x_act):
     strip, wiring = plan.STRIP, plan.WIRING
     spec = CELLS[cell_name]
-    xs_c, xs_g, span = positions(strip, x_act)
+    xs_c, xs_g, span = positions(strip, x_act, sizing)
     activ, keepout, poly, conts, m2, via1 = (db.Region() for _ in range(6))
     nets, placements = {}, []
 
@@ -261,6 +284,10 @@ def geometry(cell_name, plan, sizing, width, x_act):
                     raise ValueError(f"{cell_name}: column c{i} has a {row} contact but no device beside it")
                 continue
             y0, y1 = max(rng(a)[0] for a in adj), min(rng(a)[1] for a in adj)
+            if how is not None and y1 - y0 < T.CONT_COL_ACTIV_MIN - 1e-9:
+                # narrower than its contact: widened from the band edge (the keepout of the
+                # narrow gate steps it back ACTIV_JOG_GATE_SPACE from that gate)
+                y0, y1 = ((y0, y0 + T.CONT_COL_ACTIV_MIN) if row == "n" else (y1 - T.CONT_COL_ACTIV_MIN, y1))
             xl = xc - COL_HALF if not dev(left) else xs_g[left[1]] + HALF_GATE
             xr = xc + COL_HALF if not dev(right) else xs_g[right[1]] - HALF_GATE
             activ += db.Region(box(xl, y0, xr, y1))
@@ -363,6 +390,11 @@ def geometry(cell_name, plan, sizing, width, x_act):
             x0, x1 = sorted((xs_g[w.gate0], xs_g[w.gate1]))
             h = T.CONT / 2 + PAD_ENC
             poly += db.Region(box(x0 - HALF_GATE, w.y - h, x1 + HALF_GATE, w.y + h))
+            for g in (w.gate0, w.gate1):      # an NMOS- or PMOS-alone gate: its line to the bar
+                if w.y - h > gate_top[g]:
+                    poly += db.Region(box(xs_g[g] - HALF_GATE, gate_top[g] - HALF_GATE, xs_g[g] + HALF_GATE, w.y))
+                if w.y + h < gate_bot[g]:
+                    poly += db.Region(box(xs_g[g] - HALF_GATE, w.y, xs_g[g] + HALF_GATE, gate_bot[g] + HALF_GATE))
         else:
             raise TypeError(f"{cell_name}: unknown wiring piece {w}")
     m1("VSS", box(0, T.VSS_Y[0], width, T.VSS_Y[1]))
@@ -376,7 +408,7 @@ def build(cell_name: str, plan, out_gds: str) -> None:
     """Lay the plan centred, then shifted in 5 nm steps, until every pin has router access."""
     sizing = load_sizing(cell_name)
     width = plan.WIDTH_SITES * T.SITE_W
-    span = positions(plan.STRIP, 0.0)[2]
+    span = positions(plan.STRIP, 0.0, sizing)[2]
     x_act, laid, nets = accessible_start(cell_name, span, plan.WIDTH_SITES,
                                          lambda x: geometry(cell_name, plan, sizing, width, x),
                                          lambda g: grow_access(g[4], g[5], width, m2=g[7]))

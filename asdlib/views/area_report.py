@@ -26,7 +26,8 @@ def least_sites(cell: str) -> int:
     family = getattr(plan, "FAMILY", "dualrail_static")
     if family == "planned_strip":
         from asdlib.layout.planned_strip import positions
-        spans = [positions(plan.STRIP, 0.0)[2]]          # breaks are part of the plan
+        from asdlib.sizing import load as load_sizing
+        spans = [positions(plan.STRIP, 0.0, load_sizing(cell))[2]]   # breaks are part of the plan
     elif family == "buffer_strip":
         from asdlib.layout.buffer_strip import columns
         from asdlib.layout.dualrail_static import COL_HALF, GATE_TO_COL

@@ -47,7 +47,7 @@ Set by the project itself (nothing to do):
 `cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
 by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
-`reports`, `corners`, `sweep`, `mult4`, `mult8`, `test`.
+`reports`, `corners`, `sweep`, `mult4`, `mult8`, `chain`, `test`.
 
 What the sign-off runs, and what it leaves out:
 - Kit DRC (`asdlib/signoff/drc.py`) runs every rule deck the kit runs by default, on the cells
@@ -83,6 +83,18 @@ blocks removed, written under `build/`: `demo/mult4/kit_icarus.py`).
 `docs/reports/mult8.md`), and runs the bench on its routed netlist (`routed_icarus.json`,
 failing on a mismatch); it is not part of `make test` or CI: `tests/test_mult8.py` runs the
 bench on its generated netlist there.
+
+`make chain` (part of `make test`; about 5 min, two ngspice runs at a time) times one logic level in
+7-stage chains (`asdlib/chain`, `docs/reports/chain.md`, per stage in `build/chain/<corner>.json`):
+each logic cell of `CELLS` and the kit's nand2_1, and2_1, and2_2, or2_1, xor2_1, xnor2_1, a21o_1 and
+a21oi_1, each stage driving the next cell, a side copy and 3 fF per output rail, the other inputs
+non-controlling; both sides Magic-extracted by the same function (the kit's cells from its GDS into
+`build/pex/kit`) and simulated under the characterisation's ngspice header at tt and ss. Ours:
+evaluation and null per rail; the kit's: rise and fall; means of stages 2..6. An ASDDL rail whose
+precharge pair is a side input holds when the path input nulls, so it has no null delay along the
+chain (the report names these rails and why buffers, R cells, RREGs, converters and dcvs_ cells are
+not chained). Our worst evaluation / the same function's kit cell's worst edge at tt is a target
+(`chain_delay_max`), each cell over it a row of `docs/unmet.md`.
 
 `make sweep` (long; not part of `make test` or CI) sweeps the sizing of the cells listed in
 `asdlib/sweep/__init__.py` (`SWEEP_CELLS`; one not in the Makefile's `CELLS` must be listed as
@@ -181,6 +193,13 @@ sum, takes the BDD's graph with its nodes shared and the complement's graph as P
 sizing table; `python -m asdlib.netlist
 export <cell>` exports its CDL with xschem.
 
+Drive and fingers: a sizing row's `nf` is its device's finger count; the schematic carries it
+as `ng` and the layout lays one gate column per finger (W / nf each, at most 0.92 um; a finger
+narrower than a contact column gets a stepped Activ, `docs/layout_plans.md`). asdc_and2_2 is
+asdc_and2_1's networks with two-finger network NMOS (1.35 um) and three-finger output PMOS
+(2.7 um), for the evaluation edge (`docs/reports/chain.md`); asdc_buf_2 instead has parallel
+inverter devices (`CellSpec.drive`).
+
 ## What the Liberty holds
 Each timing entry is the worst over the arc's sensitising states: the other inputs valid, or
 some still or already null, every arrival and null order the dual-rail protocol allows
@@ -224,7 +243,7 @@ the platform's RC rules, the committed Liberty files, the Makefile's corner and 
 
 ## Layout of the repository
 `asdlib/` the Python package (template, sizing, layout generators, sign-off, characterisation,
-views; layout families: `dualrail_static` one strip per rail, `buffer_strip` both rails in one
-strip for multi-finger buffers, `planned_strip` a hand-worked strip plan per cell with
+views, the chain bench `asdlib/chain`; layout families: `dualrail_static` one strip per rail,
+`buffer_strip` both rails in one strip for multi-finger buffers, `planned_strip` a hand-worked strip plan per cell with
 Metal1/Metal2 wiring pieces (`docs/layout_plans.md`)); `cells/<cell>/` schematic, symbol, exported CDL, layout plan; `sizing/` the sizing
 table; `lib/` committed views; `docs/` template, datasheets, reports; `tests/` pytest.

@@ -10,6 +10,36 @@ names between gates are the diffusion nets. NMOS over PMOS, one row each.
 - `buffer_strip` (asdc_buf_2): both rails in ONE strip, the false rail mirrored so the two
   rails share the middle supply column; the output inverter's fingers are joined by a poly
   bar across the output column, between the device bands (no Activ there).
+- A device of nf fingers (the sizing table's `nf`) is laid on nf gate columns of a plan, each
+  finger W / nf wide (at most 0.92 um), its fingers sharing diffusion with their neighbours;
+  `asdlib.layout.devices.check_fingers` stops the build when a device is not placed exactly nf
+  times. A finger narrower than a contact column (0.30 um) beside a contacted column moves 0.11
+  um further from it (`planned_strip.step_gap`): the column's Activ widens to 0.30 for its
+  contact and steps 0.15 um from the narrow gate, as the kit's cells step; the PCell's own
+  contact heads of such a finger are dropped (`tests/test_fingers.py` lays asdc_and2_2 with
+  0.22 um network PMOS in 18 sites, kit DRC clean and LVS matched).
+
+## asdc_and2_2 (17 sites built; kit and2_2 + or2_2 = 12)
+asdc_and2_1's networks sized for the evaluation edge: network NMOS of two fingers (1.35 um),
+output PMOS of three (2.7 um), output NMOS 0.40 and network PMOS 0.30 of one. One strip, no
+break (the NMOS-alone and PMOS-alone gates let the rails meet on a shared VSS column):
+
+    N  Y_T|X_T|VSS  .  .  .   VSS|A_T|N1 |B_T|X_T|B_T|N1|A_T|VSS|B_F|X_F|B_F|VSS|A_F|X_F|A_F|VSS  .   .  .   VSS|X_F|Y_F
+    P  Y_T|X_T|VDD|X_T|Y_T|X_T|VDD|A_T|X_T|B_T|VDD  .   .   .   .   .  X_F|B_F|P1 |A_F|VDD  .   VDD|X_F|Y_F|X_F|VDD|X_F|Y_F
+
+The series stack folds about X_T: its two N1 columns (contacts at the row bottom) are joined
+by Metal1 at y = 0.52 under X_T's top contact (M1.e from the VSS rail). A_T's two gates lie
+either side of B_T's: a Metal1 run at 1.50 joins their contacts, and X_T crosses it in Metal2
+(a jumper from its NMOS contact at 1.00 to 2.10). Each inverter's three gates share a poly bar
+and contact at 2.10, the X run's height; the two Y columns of a rail are strapped in Metal2 at
+3.20. The false rail's inputs each have their two fingers side by side (poly bars; B_F's
+contact off its gate towards the VSS column, A_F's above X_F's run at 2.55), B_F outside, so
+X_F's PMOS drain shares column c8 with an NMOS drain. 14 gates, 7.44 um of Activ: 16 sites;
+A_F's access on the ORFS grid (x pitch 0.42) needs 17. The sizes were chosen among chains of
+schematic netlists (network NMOS 0.9, 1.35, 1.6 and 1.8 um; output PMOS of two or three
+fingers; output NMOS 0.3 or 0.4 um; network PMOS 0.22 or 0.30 um): the last 0.45 um of network
+NMOS and the narrower PMOS each gained under 5 % of evaluation for 10-15 % more null delay. The
+extracted chain figure of the cell as built is in `docs/reports/chain.md`.
 
 ## asdc_xor2_1 (15 sites built; kit xor2_1 + xnor2_1 = 16)
 Each rail's networks are 4-cycles (NMOS VSS -A_T- N1 -B_F- X_T -B_T- N2 -A_F- VSS, PMOS

@@ -26,10 +26,11 @@ the kit's cells in one row, in both orientations, and rows flip in Y on shared r
 | NMOS channel top (logic stages) | <= 1.40 | the inverter's poly contact (y 1.51..1.81) clears it by Gat.d / Cnt.e |
 | PMOS channel top | 3.30 | pSD.i: 0.30 inside pSD (3.60) |
 | PMOS channel bottom (inverters) | >= 2.38 | the input poly contacts (y 1.99..2.29) clear it by Gat.d / Cnt.e |
-| max W per device in this family | 0.92 NMOS, 0.92 PMOS | from the two rows above |
+| max W per finger in this family | 0.92 NMOS, 0.92 PMOS | from the two rows above; a device of nf fingers (the sizing table's `nf`) is laid on nf gates |
 | device Activ from the cell edge | >= 0.105 | half of Act.b, so any two cells abut |
 | contacted gate pitch | 0.51 | Gat.a 0.13 + 2 x Cnt.f 0.11 + Cnt.a 0.16 |
 | Activ step beside a narrower neighbour's gate | 0.15 from its poly | as the kit's cells step |
+| contacted column beside a finger narrower than 0.30 | 0.11 further from that gate | its Activ widens to 0.30 for the contact, stepped 0.15 from the narrow gate (planned-strip cells) |
 
 ## Wiring and pins
 - Metal1 only inside cells (width >= 0.16, M1.b 0.18, M1.c1 endcap 0.05 over contacts).
@@ -72,6 +73,7 @@ in a block while the cell alone is DRC clean.
 
 | cell | sites | width um | limited by |
 |---|---|---|---|
+| asdc_and2_2 | 17 | 8.16 | 14 gates (fingers of 2 and 3), no break: 7.44 um of Activ fit 16 sites; A_F's access on the ORFS grid needs 17 |
 | asdc_ao21_1 | 13 | 6.24 | 8 gates and 2 breaks fit 12; pin access on both routing grids needs 13 |
 | asdc_facarry_1 | 17 | 8.16 | 12 gates and 2 NMOS breaks (six odd nodes in the NMOS graph) fit 16; the output strips' pin access needs 17 |
 | asdc_rcell_1 | 10 | 4.80 | 6 gates and 2 PMOS breaks (the A inverter's VDD beside Y's PMOS drain) |

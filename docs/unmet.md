@@ -7,6 +7,7 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | what | figure | target | value measured now | check |
 |---|---|---|---|---|
 | asdc_and2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 9 / 10 sites = 0.900 | asdlib.views.area_report.rows |
+| asdc_and2_2 | width (sites / the kit cells' giving both rails) | <= 0.80 | 17 / 12 sites = 1.417 | asdlib.views.area_report.rows |
 | asdc_or2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 9 / 10 sites = 0.900 | asdlib.views.area_report.rows |
 | asdc_buf_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 7 / 8 sites = 0.875 | asdlib.views.area_report.rows |
 | asdc_ao21_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 13 / 12 sites = 1.083 | asdlib.views.area_report.rows |
@@ -59,7 +60,16 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.354 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit's 16x16 4.44 ns = 2.220 ns | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA) | <= 1.57 ns (the paper's 0.13 um silicon, 1.2 V) | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
-| logic-level chain bench | evaluation delay per logic level, ours / the kit cell's | <= 0.70 | not measured (no chain bench yet) | none yet |
+| asdc_and2_1 | chain evaluation per logic level tt, ours / sg13g2_and2_1's worst edge | <= 0.70 | 100.3 / 117.8 ps = 0.851 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdc_or2_1 | chain evaluation per logic level tt, ours / sg13g2_or2_1's worst edge | <= 0.70 | 100.8 / 137.9 ps = 0.731 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdc_ao21_1 | chain evaluation per logic level tt, ours / sg13g2_a21o_1's worst edge | <= 0.70 | 103.3 / 142.8 ps = 0.723 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdc_facarry_1 | chain evaluation per logic level tt, ours / sg13g2_a21oi_1's worst edge | <= 0.70 | 128.5 / 142.4 ps = 0.902 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdc_fasum_1 | chain evaluation per logic level tt, ours / sg13g2_xor2_1's worst edge | <= 0.70 | 249.2 / 232.2 ps = 1.073 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdd_and2_1 | chain evaluation per logic level tt, ours / sg13g2_and2_1's worst edge | <= 0.70 | 102.1 / 117.8 ps = 0.866 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdd_ao21_1 | chain evaluation per logic level tt, ours / sg13g2_a21o_1's worst edge | <= 0.70 | 129.0 / 142.8 ps = 0.903 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdd_or2_1 | chain evaluation per logic level tt, ours / sg13g2_or2_1's worst edge | <= 0.70 | 113.8 / 137.9 ps = 0.825 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdd_facarry_1 | chain evaluation per logic level tt, ours / sg13g2_a21oi_1's worst edge | <= 0.70 | 230.5 / 142.4 ps = 1.619 | make chain (asdlib.chain) -> build/chain/tt.json |
+| asdd_fasum_1 | chain evaluation per logic level tt, ours / sg13g2_xor2_1's worst edge | <= 0.70 | 227.9 / 232.2 ps = 0.982 | make chain (asdlib.chain) -> build/chain/tt.json |
 | AND2 ASDDL (asdd_and2_1) | area / DCVS-domino's | <= 0.92 (the paper's ASDDL area ratio) | 12 / 11 sites = 1.091 | asdlib.views.styles_report.ratios |
 | AND2 ASDDL (asdd_and2_1) | energy per cycle tt / DCVS-domino's | <= 0.80 (the paper's ASDDL power ratio) | 26.41 / 29.74 fJ = 0.888 | asdlib.views.styles_report.ratios |
 | XOR2 ASDDL (asdd_xor2_1) | energy per cycle tt / DCVS-domino's | <= 0.80 (the paper's ASDDL power ratio) | 28.11 / 32.37 fJ = 0.868 | asdlib.views.styles_report.ratios |
