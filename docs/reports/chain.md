@@ -1,6 +1,6 @@
 # The chain bench: one logic level, ours against the kit's
 
-Made by `make chain` at commit 94b7bd9 (with uncommitted changes) in 1787 s (corners tt, ss; one ngspice run per chain and corner, 2 at a time). Numbers: `build/chain/<corner>.json` (asdlib/chain/report.py), the per-stage delays included.
+Made by `make chain` at commit 458cbce in 433 s (corners tt, ss; one ngspice run per chain and corner, 2 at a time). Numbers: `build/chain/<corner>.json` (asdlib/chain/report.py), the per-stage delays included.
 
 ## The chain
 
