@@ -122,9 +122,8 @@ def test_same_chains_as_the_ngspice_bench():
     chs = S.chains()
     ours, _ = B.chained_cells(S.makefile_cells())
     assert [c.cell for c in chs["ours"]] == list(ours)
-    assert S.CHAIN_TIES == B.NONCONTROLLING
     for ch in chs["ours"]:
-        want = {f"{n}_{r}": v for n, val in B.NONCONTROLLING[S._OURS.fullmatch(ch.cell)[2]].items()
+        want = {f"{n}_{r}": v for n, val in B.NONCONTROLLING[B.function(ch.cell)].items()
                 for r, v in zip("TF", (val, 1 - val))}
         assert ch.ties == want, ch.cell
         holds = set(bench.null_holds(ch.cell))

@@ -1,12 +1,12 @@
 """The chain bench's second method: the same 7-stage chains timed by OpenSTA from the committed
 Liberty, and the check of the ngspice figures (build/chain/<corner>.json) against them.
 
-The chains (as asdlib/chain/bench.py builds them for ngspice): 7 stages of one cell, the path
+The chains (their definition is asdlib.chain's, the one bench.py builds for ngspice): 7 stages of one cell, the path
 entering at the cell's first input (A_T / A_F for ours, A or A1 for the kit's); stage k's
 output (Y_T and Y_F; the kit's X or Y) drives stage k+1's path input, the path input of one
 side copy (same cell, outputs open) and 3 fF per output net (set_load on the net, added to the
 pin loads); stage 7 is loaded the same way by an 8th copy, its side copy and 3 fF. The other
-inputs hold their non-controlling values (CHAIN_TIES, KIT_CHAINS), as ports under
+inputs hold their non-controlling values (asdlib.chain.check_sides / check_kit_sides), as ports under
 set_case_analysis; a dual-rail value 1 is T high, F low. The path input port gets a virtual
 clock's input delay 0 and the input transition of spec.toml [sdc] (stage 1 only; the figures
 start at stage 2).
@@ -17,8 +17,8 @@ previous stage output's, both 50 %), in ps:
   per rail), eval_worst_ps = the larger; null_ps {T, F} (the same rail falling), null_worst_ps;
 - the kit: rise_ps, fall_ps (the output's edge; an inverting cell alternates edges along the
   chain, and each stage's rise and fall come from the two paths), worst_ps = the larger.
-Our cells: those of the Makefile's CELLS of the styles asdc / asdd whose function is one of
-CHAIN_TIES' (AND2, OR2, XOR2, AO21, FACARRY, FASUM; every drive); the kit's: KIT_CHAINS.
+Our cells: those of the Makefile's CELLS that asdlib.chain.chained_cells chains; the kit's:
+asdlib.chain.KIT_CHAINS.
 
 How OpenSTA (`sta`, one run per corner and side, ours with our Liberty only and the kit's with
 the kit's only) is read: for every chain and output rail, `report_path -max` to stage 7's
@@ -88,7 +88,8 @@ from asdlib.cells import CELLS
 from asdlib.corners import CI_CORNERS, CORNERS
 from asdlib.networks import null_inputs
 from asdlib.spec import SPEC
-from asdlib.chain import MEAN_STAGES, STAGES, WIRE_FF
+from asdlib.chain import (KIT_CHAINS, MEAN_STAGES, STAGES, WIRE_FF, ChainError, chained_cells,
+                          check_kit_sides, check_sides)
 
 FIGURE_STAGES = MEAN_STAGES     # the figures: mean over stages 2..6
 LOAD_PF = WIRE_FF / 1000        # wire load per stage output net (each rail), pF
@@ -104,45 +105,6 @@ BAND = tuple(SPEC["signoff"]["chain_sta_band"])
 BALANCE = tuple(SPEC["signoff"]["chain_sta_balance"])
 CONSISTENCY_TOL_PS = 0.05       # a JSON figure vs. the mean of its stages, a worst vs. the
                                 # larger of its two (their rounding)
-
-# our cells' functions with a chain: the other inputs' values (non-controlling; the path
-# enters at A). The name's middle part: asdc_<func>_<drive>, asdd_<func>_<drive>
-CHAIN_TIES = {
-    "and2": {"B": 1},
-    "or2": {"B": 0},
-    "xor2": {"B": 0},
-    "ao21": {"B": 1, "C": 0},          # (A & B) | C
-    "facarry": {"B": 1, "C": 0},       # majority
-    "fasum": {"B": 0, "C": 0},
-}
-CHAIN_STYLES = ("asdc", "asdd")
-_OURS = re.compile(r"(%s)_(%s)_(\d+)" % ("|".join(CHAIN_STYLES), "|".join(CHAIN_TIES)))
-
-
-@dataclass(frozen=True)
-class KitCell:
-    path_in: str
-    out: str
-    ties: dict
-    func: object                    # inputs (by pin name) -> output, 0/1
-
-    @property
-    def inverting(self) -> bool:
-        return self.func(**{self.path_in: 1}, **self.ties) == 0
-
-
-KIT_CHAINS = {
-    "sg13g2_nand2_1": KitCell("A", "Y", {"B": 1}, lambda A, B: 1 - (A & B)),
-    "sg13g2_and2_1": KitCell("A", "X", {"B": 1}, lambda A, B: A & B),
-    "sg13g2_and2_2": KitCell("A", "X", {"B": 1}, lambda A, B: A & B),
-    "sg13g2_or2_1": KitCell("A", "X", {"B": 0}, lambda A, B: A | B),
-    "sg13g2_xor2_1": KitCell("A", "X", {"B": 0}, lambda A, B: A ^ B),
-    "sg13g2_xnor2_1": KitCell("A", "Y", {"B": 1}, lambda A, B: 1 - (A ^ B)),
-    "sg13g2_a21o_1": KitCell("A1", "X", {"A2": 1, "B1": 0}, lambda A1, A2, B1: (A1 & A2) | B1),
-    "sg13g2_a21oi_1": KitCell("A1", "Y", {"A2": 1, "B1": 0},
-                              lambda A1, A2, B1: 1 - ((A1 & A2) | B1)),
-}
-
 
 class StaChainError(RuntimeError):
     """OpenSTA failed, or its output is not the chain paths it was asked for."""
@@ -187,20 +149,16 @@ class Chain:
 
 
 def ours_chain(cell: str) -> Chain:
-    m = _OURS.fullmatch(cell)
-    if not m or cell not in CELLS:
-        raise ValueError(f"{cell}: not a chain cell of ours (styles {CHAIN_STYLES}, "
-                         f"functions {sorted(CHAIN_TIES)}, in asdlib.cells)")
+    if cell not in CELLS:
+        raise ValueError(f"{cell}: not in asdlib.cells")
     spec = CELLS[cell]
-    ties = CHAIN_TIES[m.group(2)]
-    if spec.inputs[0] != "A" or set(spec.inputs[1:]) != set(ties) or spec.extra_inputs \
-            or spec.outputs != ("Y",) or spec.single:
+    try:
+        ties = check_sides(cell)        # asdlib.chain's side values, checked non-controlling
+    except ChainError as e:
+        raise ValueError(str(e)) from None
+    if spec.extra_inputs or spec.outputs != ("Y",) or spec.single:
         raise ValueError(f"{cell}: ports {spec.inputs} -> {spec.outputs} are not the chain's "
                          f"A + {sorted(ties)} -> Y")
-    for a in (0, 1):                    # the ties are non-controlling: Y = A
-        got = spec.func(*[a if n == "A" else ties[n] for n in spec.inputs])
-        if tuple(got) != (a,):
-            raise ValueError(f"{cell}: with {ties}, Y({a}) = {got}: the ties control the cell")
     pins = {}
     for n, v in ties.items():
         t, f = spec.rails(v)
@@ -217,16 +175,16 @@ def ours_chain(cell: str) -> Chain:
 def kit_chain(cell: str) -> Chain:
     if cell not in KIT_CHAINS:
         raise ValueError(f"{cell}: not a kit chain cell ({sorted(KIT_CHAINS)})")
-    k = KIT_CHAINS[cell]
-    if k.func(**{k.path_in: 0}, **k.ties) == k.func(**{k.path_in: 1}, **k.ties):
-        raise ValueError(f"{cell}: with {k.ties} the output does not follow {k.path_in}")
-    return Chain(cell, "kit", (k.path_in, *k.ties), (k.path_in,), (k.out,), dict(k.ties),
-                 k.inverting)
+    try:
+        k = check_kit_sides(cell)       # the output follows (or inverts) the path input
+    except ChainError as e:
+        raise ValueError(str(e)) from None
+    return Chain(cell, "kit", k.inputs, (k.path,), (k.out,), dict(k.sides), k.inverting)
 
 
 def our_cells(cells) -> list[str]:
     """The chain cells of ours among `cells` (the Makefile's CELLS), in their order."""
-    return [c for c in cells if _OURS.fullmatch(c) and c in CELLS]
+    return list(chained_cells(cells)[0])
 
 
 def makefile_cells() -> list[str]:
