@@ -87,6 +87,7 @@ M1_SPACE_WIDE = 0.22      # M1.e: beside a line wider than 0.30 over a run longe
 M1_CONT_ENDCAP = 0.05     # M1.c1
 M2_SPACE = 0.21           # M2.b
 ACTIV_JOG_GATE_SPACE = 0.15   # Activ width step this far from a gate, as the kit's cells do
+DRC_GRID = 0.005          # the kit DRC's grid for contacts and Metal1 (its Offgrid checks)
 
 # derived: contacted gate pitch (gate, contact-to-gate, contact, contact-to-gate)
 CONTACTED_PITCH = GATE_L_MIN + 2 * CONT_GATE_SPACE + CONT     # 0.51

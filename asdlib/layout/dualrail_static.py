@@ -38,7 +38,6 @@ PIN_Y = (IN_CONT_Y[0] - T.M1_CONT_ENDCAP, IN_CONT_Y[1] + T.M1_CONT_ENDCAP)   # p
 N_W_MAX = 0.92          # NMOS top 1.40: the inverter pad clears it by Gat.d / Cnt.e
 P_W_MAX = 0.92          # PMOS bottom 2.38: the input pads clear it by Gat.d / Cnt.e
 CONT_PITCH = T.CONT + T.CONT_SPACE                    # 0.34
-GRID = 0.005            # the kit DRC's grid for contacts and Metal1 (its Offgrid checks)
 
 
 @dataclass(frozen=True)
@@ -98,7 +97,7 @@ def _contacts(y0, y1):
     n = max(1, int((h - T.CONT) / CONT_PITCH + 1e-9) + 1)
     span = T.CONT + (n - 1) * CONT_PITCH
     start = y0 + (y1 - y0 - span) / 2
-    start = math.floor(round(start / GRID, 6)) * GRID
+    start = math.floor(round(start / T.DRC_GRID, 6)) * T.DRC_GRID
     return [(round(start + k * CONT_PITCH, 3), round(start + k * CONT_PITCH + T.CONT, 3)) for k in range(n)]
 
 

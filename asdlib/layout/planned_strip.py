@@ -194,7 +194,7 @@ def step_gap(gate, col, sizing) -> float:
     a row the column contacts is narrower than a contact column's Activ (CONT_COL_ACTIV_MIN):
     the column's Activ widens to take its contact, stepping ACTIV_JOG_GATE_SPACE from the
     narrow gate, as the kit's cells step; 0 elsewhere."""
-    if sizing is None or gate == BREAK or col == BREAK or not isinstance(gate, Gate) or not isinstance(col, Col):
+    if sizing is None or not isinstance(gate, Gate) or not isinstance(col, Col):
         return 0.0
     for dev, how in ((gate.nmos, col.nc), (gate.pmos, col.pc)):
         if dev and how is not None and sizing[dev].w_finger < T.CONT_COL_ACTIV_MIN - 1e-9:
@@ -326,6 +326,15 @@ def geometry(cell_name, plan, sizing, width, x_act):
         if it != BREAK and it[0] == "c" and it[2].n == it[2].p and it[2].n in outs:
             i = it[1]
             m1(it[2].n, box(xs_c[i] - T.CONT / 2, stub[(i, "n")][0], xs_c[i] + T.CONT / 2, stub[(i, "p")][1]))
+    def line_to(g, y):
+        """Gate g's line drawn on to height y where it stops short of it: an NMOS-alone gate's
+        up, a PMOS-alone gate's down (to a pad or a poly bar)."""
+        if y > gate_top[g]:
+            return db.Region(box(xs_g[g] - HALF_GATE, gate_top[g] - HALF_GATE, xs_g[g] + HALF_GATE, y))
+        if y < gate_bot[g]:
+            return db.Region(box(xs_g[g] - HALF_GATE, y, xs_g[g] + HALF_GATE, gate_bot[g] + HALF_GATE))
+        return db.Region()
+
     hw = T.M1_W / 2
     for w in wiring:
         if isinstance(w, Run):
@@ -344,12 +353,7 @@ def geometry(cell_name, plan, sizing, width, x_act):
             c = T.CONT / 2
             conts += db.Region(box(x - c, w.y - c, x + c, w.y + c))
             poly += db.Region(box(x - c - PAD_ENC, w.y - c - PAD_ENC, x + c + PAD_ENC, w.y + c + PAD_ENC))
-            if w.y > gate_top[w.gate]:    # an NMOS-alone gate: its line up to the pad
-                poly += db.Region(box(xs_g[w.gate] - HALF_GATE, gate_top[w.gate] - HALF_GATE,
-                                      xs_g[w.gate] + HALF_GATE, w.y))
-            if w.y < gate_bot[w.gate]:    # a PMOS-alone gate: its line down to the pad
-                poly += db.Region(box(xs_g[w.gate] - HALF_GATE, w.y,
-                                      xs_g[w.gate] + HALF_GATE, gate_bot[w.gate] + HALF_GATE))
+            poly += line_to(w.gate, w.y)
             if w.dx:      # join the pad to the gate line
                 poly += db.Region(box(min(x, xs_g[w.gate]) - HALF_GATE, w.y - c - PAD_ENC,
                                       max(x, xs_g[w.gate]) + HALF_GATE, w.y + c + PAD_ENC))
@@ -390,11 +394,7 @@ def geometry(cell_name, plan, sizing, width, x_act):
             x0, x1 = sorted((xs_g[w.gate0], xs_g[w.gate1]))
             h = T.CONT / 2 + PAD_ENC
             poly += db.Region(box(x0 - HALF_GATE, w.y - h, x1 + HALF_GATE, w.y + h))
-            for g in (w.gate0, w.gate1):      # an NMOS- or PMOS-alone gate: its line to the bar
-                if w.y - h > gate_top[g]:
-                    poly += db.Region(box(xs_g[g] - HALF_GATE, gate_top[g] - HALF_GATE, xs_g[g] + HALF_GATE, w.y))
-                if w.y + h < gate_bot[g]:
-                    poly += db.Region(box(xs_g[g] - HALF_GATE, w.y, xs_g[g] + HALF_GATE, gate_bot[g] + HALF_GATE))
+            poly += line_to(w.gate0, w.y) + line_to(w.gate1, w.y)
         else:
             raise TypeError(f"{cell_name}: unknown wiring piece {w}")
     m1("VSS", box(0, T.VSS_Y[0], width, T.VSS_Y[1]))
