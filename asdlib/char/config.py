@@ -38,6 +38,12 @@ ENERGY_FREQ_MHZ = 100.0
 HOLD_WINDOW_NS = _SIGNOFF["hold_window_ns"]
 HOLD_MIN_NS = _SIGNOFF["hold_min_ns"]
 
+# a functional schedule longer than this many entries is cut into decks of at most this many,
+# consecutive decks sharing one entry, run at once (asdlib.char.functional.schedule_parts): a
+# 2-input ASDDL cell's 4 * 4 + 1 = 17 entries stay one deck, a 3-input one's 8 * 8 + 1 = 65
+# become 4 decks of 17. The cut depends on the schedule and this count only, never on the host.
+FUNC_PART_ENTRIES = 17
+
 # the independent re-simulation (asdlib.char.recheck) matches a Liberty delay within this
 RECHECK_TOLERANCE = _SIGNOFF["recheck_tolerance"]
 

@@ -26,12 +26,26 @@ measurement absent from the results, or a loss shown without its crossing, is an
 ASDDL RREG's hold likewise, from the high rail's minimum while the input is null). A clocked
 (DCVS-domino) cell: CLK rises with the inputs null (outputs stay null), the inputs go valid
 (rise measured from them), CLK falls (precharge: the null edge, measured from CLK) and the
-inputs return to null after it. One ngspice run per corner, corners in parallel. CLI: python -m asdlib.char.functional <cell> [--netlist PATH]
+inputs return to null after it.
+
+A schedule longer than K.FUNC_PART_ENTRIES entries (a 3-input ASDDL cell's 8 * 8 + 1 = 65, one
+ngspice run of several minutes on one core) is cut into consecutive parts of at most that many
+entries, each part's last entry the next part's first (schedule_parts): every ordered pair of
+vectors that stood next to each other still does in one part, and every vector runs. Each part
+is its own deck, laid by build_deck from null at t = 0 like the whole one, and the parts run at
+once (one ngspice process each, at most one per core the process may use) under
+RUNS/<cell>/<corner>/part<k>/; a schedule of one part keeps RUNS/<cell>/<corner>/. The corner's
+result merges them: every part's rows (an entry two parts share stands in both), the worst rise
+and fall the largest over all rows, the hold the shortest, the glitch the highest, every part's
+errors; a part whose run fails raises. An R cell's RESET check runs in the first part only, a
+holding cell's deck is not split. Corners in parallel processes. CLI: python -m
+asdlib.char.functional <cell> [--netlist PATH]
 """
 import argparse
 import json
+import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from asdlib import BUILD
@@ -111,14 +125,38 @@ def vector_schedule(spec):
     return [vecs[i] for i in pair_order(len(vecs))], K.HOLD_WINDOW_NS
 
 
-def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
-    """Deck text and the per-vector schedule [(inputs, outputs, tv, tn, tend)]."""
+def schedule_parts(n: int, size: int = K.FUNC_PART_ENTRIES) -> list[range]:
+    """The entries 0..n-1 of a schedule cut into consecutive parts of at most `size` entries,
+    each part's last entry the next part's first: every two entries next to each other in the
+    whole schedule stand next to each other in one part, and every entry runs. A schedule of
+    at most `size` entries is one part. The cut depends on n and size only."""
+    if size < 2:
+        raise ValueError(f"parts of {size} entries cannot share one entry and still advance")
+    if n < 1:
+        raise ValueError(f"a schedule of {n} entries has no parts")
+    if n <= size:
+        return [range(n)]
+    return [range(s, min(s + size, n)) for s in range(0, n - 1, size - 1)]
+
+
+def deck_parts(spec) -> list[list]:
+    """The functional schedule (vector_schedule) as the entries of each deck that runs it."""
+    vectors, _ = vector_schedule(spec)
+    return [[vectors[i] for i in part] for part in schedule_parts(len(vectors))]
+
+
+def build_deck(cell: str, netlist: Path, corner: str, workdir: Path, vectors=None,
+               reset_check: bool = True):
+    """Deck text and the per-vector schedule [(inputs, outputs, tv, tn, tend)] of the entries
+    `vectors` (a list of (inputs, outputs), laid from null at t = 0; default the whole
+    vector_schedule), and, for an R cell with reset_check, the RESET check after them."""
     spec = CELLS[cell]
     vdd = CORNERS[corner].vdd
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, workdir / f"{cell}.spice")
     ramp = K.full_ramp(K.FUNC_SLEW_NS)
-    vectors, held = vector_schedule(spec)
+    whole, held = vector_schedule(spec)
+    vectors = whole if vectors is None else vectors
     period = held + K.SETTLE_NS
     sched, waves = [], {p: [(0.0, 0.0)] for p in spec.input_pins}
     lead = 0.0
@@ -140,7 +178,7 @@ def build_deck(cell: str, netlist: Path, corner: str, workdir: Path):
         _pulse(spec, waves, ins, tv, tn, ramp, vdd)
     tstop = len(sched) * period
     resets = []
-    if spec.reset == "null" and not spec.convert:
+    if spec.reset == "null" and not spec.convert and reset_check:
         # RESET check: valid inputs evaluate, RESET rises with them still valid (the rails must
         # go null within RESET_NULL_MAX_NS and stay null), the inputs go null, RESET falls
         rp = 3 * K.SETTLE_NS
@@ -335,14 +373,9 @@ def check_hold_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                 if holds else None)
 
 
-def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
-    """Simulate one corner (decks under root/<cell>/<corner>); return rows, worst delays,
-    errors and ok."""
-    if CELLS[cell].reset == "hold":
-        return check_hold_corner(cell, netlist, corner, root)
-    work = Path(root) / cell / corner
-    deck, (sched, resets) = build_deck(cell, Path(netlist), corner, work)
-    vals = ngspice.run(deck, work, "functional")
+def judge_part(cell: str, corner: str, vals, sched, resets) -> dict:
+    """One deck's rows, errors and worst RESET-to-null (s) from its measurements `vals` and
+    its schedule (build_deck's (sched, resets))."""
     vdd = CORNERS[corner].vdd
     rows, errors = [], []
     s2d = CELLS[cell].convert == "s2d"
@@ -400,17 +433,73 @@ def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
                 if held is None or held > K.FUNC_LOW * vdd:
                     errors.append(f"RESET check {vec}: {r} rises above {K.FUNC_LOW} VDD while "
                                   f"RESET is high or after ({held})")
+    return dict(rows=rows, errors=errors, reset_to_null=reset_worst)
+
+
+def merge_parts(corner: str, parts: list[dict]) -> dict:
+    """One corner's result from its decks' (judge_part, in schedule order): the rows of every
+    part (an entry two parts share stands once in each), worst rise and worst fall the largest
+    over all rows, the hold the shortest, the glitch the highest low-rail level, the RESET edge
+    the slowest, and every part's errors (prefixed with the part where there are several)."""
+    if not parts:
+        raise ValueError(f"functional check at {corner}: no deck results to merge")
+    vdd = CORNERS[corner].vdd
+    rows, errors, reset_worst = [], [], None
+    for n, part in enumerate(parts, 1):
+        rows += part["rows"]
+        errors += [f"part {n} of {len(parts)}: {e}" if len(parts) > 1 else e
+                   for e in part["errors"]]
+        if part["reset_to_null"] is not None:
+            reset_worst = max(reset_worst or 0.0, part["reset_to_null"])
     rises = [r["rise"] for r in rows if r["rise"] is not None]
     falls = [r["fall"] for r in rows if r["fall"] is not None]
     wr, wf = (max(rises) if rises else None), (max(falls) if falls else None)
     if wr is not None and wf is not None and not wr < wf:
         errors.append(f"worst rise {wr * 1e9:.4f} ns is not below worst fall {wf * 1e9:.4f} ns")
     holds = [r["hold"] for r in rows if "hold" in r]
+    lows = [r["vlo"] for r in rows if r["vlo"] is not None]
     return dict(corner=corner, rows=rows, worst_rise=wr, worst_fall=wf, errors=errors,
                 reset_to_null=reset_worst, ok=not errors,
                 hold_ns=min(holds) if holds and None not in holds else None,
-                glitch=max(r["vlo"] for r in rows if r["vlo"] is not None) / vdd
-                if holds else None)
+                glitch=max(lows) / vdd if holds and lows else None)
+
+
+def part_dirs(work: Path, n: int) -> list[Path]:
+    """Where each of n decks runs: work itself for a single deck, else work/part1 .. part<n>."""
+    return [Path(work)] if n == 1 else [Path(work) / f"part{k}" for k in range(1, n + 1)]
+
+
+def run_parts(decks: list[str], dirs: list[Path]) -> list:
+    """Run the decks at once (ngspice processes from threads, at most one per core this
+    process may use), each as dirs[k]/functional.cir; their Measurements in order. A run that
+    fails raises its SimError (the runs not started yet are dropped)."""
+    workers = max(1, min(len(decks), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = [pool.submit(ngspice.run, deck, d, "functional") for deck, d in zip(decks, dirs)]
+        try:
+            return [f.result() for f in futs]
+        except BaseException:
+            for f in futs:
+                f.cancel()
+            raise
+
+
+def check_corner(cell: str, netlist: str, corner: str, root=RUNS) -> dict:
+    """Simulate one corner: each part of the schedule (deck_parts) its own deck, run at once,
+    under root/<cell>/<corner> (a single deck) or root/<cell>/<corner>/part<k>; return the
+    merged rows, worst delays, errors and ok. A part whose run fails raises."""
+    if CELLS[cell].reset == "hold":
+        return check_hold_corner(cell, netlist, corner, root)
+    work = Path(root) / cell / corner
+    parts = deck_parts(CELLS[cell])
+    dirs = part_dirs(work, len(parts))
+    if len(parts) > 1:            # a whole deck's files left from an earlier run are not this run's
+        for name in ("functional.cir", "functional.log"):
+            (work / name).unlink(missing_ok=True)
+    built = [build_deck(cell, Path(netlist), corner, d, vectors, reset_check=k == 0)
+             for k, (d, vectors) in enumerate(zip(dirs, parts))]
+    vals = run_parts([deck for deck, _ in built], dirs)
+    return merge_parts(corner, [judge_part(cell, corner, v, *s) for v, (_, s) in zip(vals, built)])
 
 
 # where `make char` keeps each cell's sign-off result (<cell>.json; the CLI's default --json)
@@ -461,7 +550,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS))
     ap.add_argument("--json", help="result file (default build/char/func/<cell>.json)")
     ap.add_argument("--runs", default=str(RUNS),
-                    help="decks and logs under RUNS/<cell>/<corner>/ (default build/char/functional)")
+                    help="decks and logs under RUNS/<cell>/<corner>/ (a split schedule's in "
+                    "part<k>/ below it; default build/char/functional)")
     a = ap.parse_args(argv)
     res = check(a.cell, a.netlist, tuple(a.corner) if a.corner else CI_CORNERS, a.runs)
     print(report(a.cell, res))
