@@ -14,6 +14,10 @@ WORK = WORK_ROOT / "test_abut"    # arrays and DRC runs (not make's build/abut, 
 
 
 def test_abut_array_clean(real_cell):
+    """The undamaged twin of the damaged array below: clean.
+    Independent of `make drc`'s abutment array (abut.ok): a one-cell array, whose second row
+    puts the cell across the shared VDD rail from its own copies, where the array of every
+    cell puts other cells."""
     r = check_array([real_cell.name], name="abut_test", gds={real_cell.name: real_cell.gds},
                     run_dir=WORK / "real")
     print(format_result(r))

@@ -3,6 +3,9 @@ deterministic) and the independent re-simulation, each also run on a damaged cop
 
 Netlist: the extracted build/pex/<cell>.spice and layout build/gds/<cell>.gds, both built
 through the project Makefile. The freshly characterised Liberty must equal the committed one.
+The real cell's functional sign-off is read from `make char` (build/char/func/<cell>.json, through
+signed_off: its CLI run exits 0 only when every corner passes); only the damaged copies are
+simulated here.
 The characterisation benches read their results and fail on a garbled one: an arc bench's log
 from `make`'s run, printed again by a stand-in ngspice (tests/cases/log_damage.py) with a
 measurement removed or failing, and the table assembly given stand-in points whose entry at
@@ -22,9 +25,9 @@ from asdlib.char import config as K
 from asdlib.char.dualrail import arcs
 from asdlib.char.area import AreaError, cell_area
 from asdlib.char.netlist import PEX_DIR
-from asdlib.corners import CORNERS
+from asdlib.corners import CI_CORNERS, CORNERS
 from asdlib.char.sta import sta_reads_clean
-from conftest import WORK_ROOT, make_target
+from conftest import WORK_ROOT, make_target, signed_off
 from cases.char_damage import drop_table_values, halve_delay, swap_input_rails
 from cases.log_damage import drop_measurement, fail_measurement, stand_in_ngspice
 from cases.physical_damage import real_cell  # noqa: F401  (fixture)
@@ -48,9 +51,11 @@ def tt_lib():
     return fresh_lib("tt")
 
 
-def test_functional_passes(netlist):
-    res = functional.check(CELL, netlist, root=WORK / "runs")
-    print(functional.report(CELL, res))
+def test_functional_passes():
+    """`make char`'s result of the extracted cell at every CI corner."""
+    res = signed_off(CELL)
+    print(json.dumps(res, indent=1))
+    assert set(res) == set(CI_CORNERS), res
     assert all(r["ok"] for r in res.values())
 
 
@@ -65,16 +70,21 @@ def test_functional_fails_with_swapped_rails(netlist):
 
 
 def test_functional_cli_exit_code(netlist):
+    """The CLI on the real netlist is `make char`'s run (`python -m asdlib.char.functional
+    <cell> --netlist build/pex/<cell>.spice`): its .ok is touched only on exit 0, and the result
+    it wrote says tt passes. The damaged copy runs the CLI here and must exit 1."""
     bad = swap_input_rails(netlist, CELL, "A", WORK / "swapped_cli" / f"{CELL}.spice")
     # not build/char/func and build/char/functional: make's own results and runs
     js = ["--json", str(WORK / "cli.json"), "--runs", str(WORK / "runs_cli")]
-    assert functional.main([CELL, "--netlist", str(netlist), "--corner", "tt"] + js) == 0
+    assert signed_off(CELL)["tt"]["ok"]           # make's CLI run exited 0
     assert functional.main([CELL, "--netlist", str(bad), "--corner", "tt"] + js) == 1
     tt = json.loads((WORK / "cli.json").read_text())["tt"]     # the verdict it wrote
     assert not tt["ok"] and any("does not rise above" in e for e in tt["errors"]), tt
 
 
 def test_liberty_reads_clean_in_sta(tt_lib):
+    """Independent of `make buildviews`: OpenSTA reads the Liberty the stage wrote (the stage
+    runs no STA)."""
     ok, log = sta_reads_clean(tt_lib)
     assert ok, log
     text = tt_lib.read_text()
@@ -96,6 +106,8 @@ def test_area_needs_a_layout(tmp_path):
 
 
 def test_recheck_passes(tt_lib, netlist):
+    """Independent of `make buildviews`: asdlib.char.recheck re-simulates arcs with its own
+    bench and compares them with the Liberty's tables (no stage runs it)."""
     r = recheck.recheck(CELL, tt_lib, "tt", netlist, root=WORK / "recheck")
     print(r)
     assert r["ok"]

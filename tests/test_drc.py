@@ -1,23 +1,34 @@
-"""Kit DRC of the real cell (must be clean), of a Metal1-spacing damaged copy (must fail), of a
-run whose runner stopped after its first deck (must not read as clean), and of stand-in runners
-writing a merged report that is empty, cut, without its rules or with an item of no rule (each
-an error, never zero violations) beside a well-formed clean one (clean) and one with a single
-marker (one violation). The antenna deck (`antenna`, the routed blocks' DRC) on a deliberate
-two-gate layout (tests/cases/antenna.py) marks the gate whose Metal1 plate is 1 % past the
-kit's Ant.b ratio and not the one 1 % inside it, and a report of a run asked for the antenna
-deck that holds none of its rules is an error."""
+"""Kit DRC of the real cell (must be clean: the result `make drc` kept, read, not run again), of
+a Metal1-spacing damaged copy (must fail), of a run whose runner stopped after its first deck
+(must not read as clean), and of stand-in runners writing a merged report that is empty, cut,
+without its rules or with an item of no rule (each an error, never zero violations) beside a
+well-formed clean one (clean) and one with a single marker (one violation). A kept result
+(`read_result`) reads back as the run gave it, and is an error when it is missing or garbled,
+of a GDS one byte different, of other options or top cell, or when its report changed. The
+antenna deck (`antenna`, the routed blocks' DRC) on a deliberate two-gate layout
+(tests/cases/antenna.py) marks the gate whose Metal1 plate is 1 % past the kit's Ant.b ratio
+and not the one 1 % inside it, and a report of a run asked for the antenna deck that holds
+none of its rules is an error."""
+import shutil
+
 import pytest
 
-from asdlib.signoff.drc import ReportError, format_result, run_drc
+from asdlib import BUILD
+from asdlib.signoff.drc import (RESULT, ReportError, ResultError, format_result, read_result,
+                                run_drc)
 from cases.antenna import two_gates
 from cases.physical_damage import metal1_spacing, real_cell  # noqa: F401  (fixture)
-from conftest import WORK_ROOT
+from cases.result_damage import cut_in_half, flip_last_byte
+from conftest import WORK_ROOT, make_target
 
 WORK = WORK_ROOT / "test_drc"     # the runs' folders (not make's build/drc/<cell>)
 
 
 def test_drc_real_cell_clean(real_cell):
-    r = run_drc(real_cell.gds, top=real_cell.name, run_dir=WORK / "real")
+    """The kit DRC `make drc` ran on this very GDS (build/ok/drc/<cell>.ok, its result
+    build/drc/<cell>/result.json), read instead of run again: clean."""
+    make_target(BUILD / "ok" / "drc" / f"{real_cell.name}.ok")
+    r = read_result(real_cell.gds, top=real_cell.name)
     print(format_result(r))
     assert r.clean, format_result(r)
 
@@ -105,6 +116,77 @@ def test_drc_unreadable_report_is_an_error(real_cell, tmp_path, monkeypatch, rep
     _reporting_runner(tmp_path, monkeypatch, report, rc=0)
     with pytest.raises(ReportError, match=what):
         run_drc(real_cell.gds, top=real_cell.name, run_dir=tmp_path / "run")
+
+
+# --- the kept result: read back only when it is of this GDS, top cell and options ------------
+@pytest.fixture
+def kept(real_cell, tmp_path, monkeypatch):
+    """A stand-in run's kept result on a copy of the real GDS: (gds, run dir, DrcResult)."""
+    gds = tmp_path / "gds" / f"{real_cell.name}.gds"
+    gds.parent.mkdir()
+    shutil.copy(real_cell.gds, gds)
+    _reporting_runner(tmp_path, monkeypatch, CLEAN, rc=0)
+    run = tmp_path / "run"
+    return gds, run, run_drc(gds, top=real_cell.name, run_dir=run)
+
+
+def test_drc_kept_result_reads_back(kept, real_cell):
+    """Just inside: the result of the same GDS, top cell and options reads as the run gave it."""
+    gds, run, r = kept
+    back = read_result(gds, top=real_cell.name, run_dir=run)
+    assert (back.clean, back.counts, back.report, back.top) == (r.clean, r.counts, r.report, r.top)
+
+
+def test_drc_kept_result_with_a_marker_reads_back(real_cell, tmp_path, monkeypatch):
+    """A run with one violation keeps it: the result reads back not clean, one marker."""
+    _reporting_runner(tmp_path, monkeypatch, ONE_MARKER, rc=1)
+    run_drc(real_cell.gds, top=real_cell.name, run_dir=tmp_path / "run")
+    back = read_result(real_cell.gds, top=real_cell.name, run_dir=tmp_path / "run")
+    assert not back.clean and back.counts == {RULE: 1}, format_result(back)
+
+
+@pytest.mark.parametrize("damage, what", [
+    ("gds_byte", "differs in \\['gds_sha256'\\]"),      # the layout one byte different
+    ("top", "differs in \\['top'\\]"),
+    ("antenna", "differs in \\['options'\\]"),
+    ("report_marker", "its report"),                        # the report changed after the run
+    ("missing", "no readable DRC result"),
+    ("garbled", "no readable DRC result"),
+    ("no_report", "cannot be read"),
+], ids=["gds-byte", "top", "antenna", "report-marker", "missing", "garbled", "no-report"])
+def test_drc_kept_result_not_of_this_run_is_an_error(kept, real_cell, damage, what):
+    """Just past (a GDS one byte different, another top cell, the antenna option) and with the
+    result removed, cut or its report gone or changed: an error, never a clean cell."""
+    gds, run, r = kept
+    top, antenna = real_cell.name, False
+    if damage == "gds_byte":
+        flip_last_byte(gds)
+    elif damage == "top":
+        top = "asdc_or2_1"
+    elif damage == "antenna":
+        antenna = True
+    elif damage == "report_marker":
+        r.report.write_text(ONE_MARKER)
+    elif damage == "missing":
+        (run / RESULT).unlink()
+    elif damage == "garbled":
+        cut_in_half(run / RESULT)
+    elif damage == "no_report":
+        r.report.unlink()
+    with pytest.raises((ResultError, ReportError), match=what):
+        read_result(gds, top=top, run_dir=run, antenna=antenna)
+
+
+def test_drc_run_that_raised_keeps_no_result(kept, real_cell, tmp_path, monkeypatch):
+    """A run that stops before its verdict removes the result an earlier run left."""
+    gds, run, _ = kept
+    assert (run / RESULT).is_file()
+    _stopping_runner(tmp_path, monkeypatch, rc=1)
+    with pytest.raises(RuntimeError, match="did not finish every deck"):
+        run_drc(gds, top=real_cell.name, run_dir=run)
+    assert not (run / RESULT).exists()
+    with pytest.raises(ResultError, match="no readable DRC result"):
+        read_result(gds, top=real_cell.name, run_dir=run)
 
 
 def test_drc_antenna_marks_the_gate_past_its_ratio():

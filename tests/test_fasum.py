@@ -1,13 +1,15 @@
 """The full-adder cells (the sums asdc_fasum_1, asdd_fasum_1 and the ASDDL carry asdd_facarry_1):
 their damaged copies (tests/cases/fasum_damage.py) are each caught by LVS, and those that change
-the function by simulation of their extracted netlist; the real cell passes both (LVS here, the
-functional sign-off as `make char` ran it). The ASDDL cells' precharge pair cut is in
-tests/test_asdd.py (every ASDDL cell)."""
+the function by simulation of their extracted netlist; the real cell passes both, as `make lvs`
+and `make char` judged it: their kept results are read (build/lvs/<cell>/result.json through
+lvs.read_result, build/char/func/<cell>.json through signed_off), not run again; only the
+damaged copies run through kit LVS, Magic and ngspice here. The ASDDL cells' precharge pair cut
+is in tests/test_asdd.py (every ASDDL cell)."""
 import pytest
 from cases.fasum_damage import CELLS_DAMAGED, inner_cut, inputs_swapped, rail_swapped
 from cases.physical_damage import build_real_cell
 
-from conftest import WORK_ROOT, signed_off
+from conftest import WORK_ROOT, lvs_signed_off, signed_off
 from asdlib.char.functional import check_corner
 from asdlib.signoff.lvs import format_result, run_lvs
 from asdlib.signoff.pex import extract
@@ -19,7 +21,9 @@ cells = pytest.mark.parametrize("cell", CELLS_DAMAGED)
 @cells
 def test_real_cell_passes_lvs_and_simulation(cell):
     real = build_real_cell(cell)
-    assert run_lvs(real.gds, real.cdl, cell, run_dir=WORK / cell / "lvs_real").match
+    lvs = lvs_signed_off(cell, real.gds, real.cdl)      # `make lvs`'s run of the cell
+    print(format_result(lvs))
+    assert lvs.match
     res = signed_off(cell)
     assert all(res[c]["ok"] for c in ("tt", "ss")), res
 

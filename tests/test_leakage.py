@@ -2,8 +2,11 @@
 by the transition into the state, each storage node (a net that gates a device and floats in
 the state) held at the rail it holds after the transition.
 
-Netlists: the extracted build/pex/<cell>.spice, built through the Makefile; every deck and log
-under build/test/test_leakage. Checked here: no state of any cell in the Makefile's CELLS is
+Numbers: the tt Liberty `make buildviews` characterised (build/lib, per-state leakage_power
+values in pW to 3 decimals, and its runs' DC decks under build/char/runs), read, not simulated
+again; netlists: the extracted build/pex/<cell>.spice; both built through the Makefile. The
+test's own runs (the plain .op bench, the finder's transients, the damaged clamps) write under
+build/test/test_leakage. Checked here: no state of any cell in the Makefile's CELLS is
 negative (tt); a static cell's number is its plain DC operating point; the dynamic cells whose
 old numbers were wrong (a node drifting over tens of ns: asdd_ao21_1 at 1.5-2.1 nW,
 asdd_rcell_1 negative) now give what their off devices leak; the storage-node finder finds
@@ -11,12 +14,14 @@ the precharged node of a dynamic cell and nothing in a static one; and a clamp a
 level gives another number (the clamp level matters).
 """
 import re
+from pathlib import Path
 
 import pytest
 
+from asdlib import BUILD
 from asdlib.cells import CELLS
+from asdlib.char import bench, libread, ngspice
 from asdlib.char import leakage as L
-from asdlib.char import ngspice
 from asdlib.char.dualrail import forced, rail_levels
 from asdlib.char.liberty import leak_states, when
 from asdlib.char.netlist import PEX_DIR, instance, sim_copy, subckt_ports
@@ -39,6 +44,31 @@ def states_of(cell: str) -> list[dict]:
 def by_when(cell: str, values) -> dict:
     spec = CELLS[cell]
     return {when(spec, s): v for s, v in zip(states_of(cell), values)}
+
+
+def tt_lib() -> Path:
+    """The tt Liberty `make buildviews` characterised from the extracted netlists: its
+    leakage_power values are asdlib.char.leakage's numbers for every cell at tt."""
+    return make_target(BUILD / "lib" / f"{CORNERS[CORNER].liberty_name}.lib")
+
+
+@pytest.fixture(scope="module")
+def lib_leak() -> dict:
+    """{cell: [(when, pW) of each leakage_power group]} of every cell in the tt Liberty."""
+    lib = libread.read(tt_lib())
+    return {c.args[0]: [(g.attrs["when"], float(g.attrs["value"]))
+                        for g in c.find("leakage_power")] for c in lib.find("cell")}
+
+
+def leak_of(lib_leak: dict, cell: str) -> list[float]:
+    """The cell's leakage per state (pW) in the Liberty, in leak_states order; the Liberty must
+    hold exactly the cell's states, each once."""
+    assert cell in lib_leak, f"{cell} not in {tt_lib()}"
+    want = [when(CELLS[cell], s) for s in states_of(cell)]
+    have = [w for w, _ in lib_leak[cell]]
+    assert sorted(have) == sorted(want), \
+        f"{cell}: the Liberty's leakage states {sorted(have)} are not {sorted(want)}"
+    return [dict(lib_leak[cell])[w] for w in want]
 
 
 def plain_op(cell: str, netlist: str, root) -> list[float]:
@@ -66,10 +96,9 @@ def plain_op(cell: str, netlist: str, root) -> list[float]:
 
 
 @pytest.fixture(scope="module")
-def tt_all():
-    """{cell: [pW per state]} at tt for every cell the Makefile builds."""
-    return {c: L.leakage(c, pex(c), CORNER, states_of(c), root=WORK / "all")
-            for c in makefile_cells()}
+def tt_all(lib_leak):
+    """{cell: [pW per state]} at tt for every cell the Makefile builds, from the Liberty."""
+    return {c: leak_of(lib_leak, c) for c in makefile_cells()}
 
 
 def test_every_state_of_every_cell_is_not_negative(tt_all):
@@ -80,11 +109,13 @@ def test_every_state_of_every_cell_is_not_negative(tt_all):
 
 
 @pytest.mark.parametrize("cell", ["asdc_and2_1", "asdc_rreg_1"])
-def test_static_cell_equals_plain_operating_point(cell):
+def test_static_cell_equals_plain_operating_point(cell, lib_leak):
     """A static cell has no storage node: the number is its plain DC operating point (a
-    latch's steered by .nodeset), state by state within 0.1 %."""
+    latch's steered by .nodeset), state by state within 0.1 %.
+    Independent of `make buildviews`: a plain .op bench (no transition, no clamp, one .subckt
+    call per state) against the Liberty's numbers."""
     net = pex(cell)
-    new = L.leakage(cell, net, CORNER, states_of(cell), root=WORK / "static")
+    new = leak_of(lib_leak, cell)
     ref = plain_op(cell, net, WORK / "static")
     assert all(r > 0 for r in ref)
     bad = [f"{w}: {n:.4f} pW vs plain .op {r:.4f} pW"
@@ -92,13 +123,13 @@ def test_static_cell_equals_plain_operating_point(cell):
     assert not bad, f"{cell}:\n" + "\n".join(bad)
 
 
-def test_rcell_reset_state_is_positive():
+def test_rcell_reset_state_is_positive(lib_leak):
     """asdd_rcell_1 with A = 0 and RESET = 1: its T node (precharged, then A_F rising lifts it
     by coupling) floats; the old bench let it discharge into the well over 50-100 ns and read
     a negative supply current (-60 pW). Held at VDD it gives the leakage of the devices
-    between VDD and VSS, a positive number."""
+    between VDD and VSS, a positive number (the Liberty's)."""
     cell = "asdd_rcell_1"
-    vals = by_when(cell, L.leakage(cell, pex(cell), CORNER, states_of(cell), root=WORK / "rcell"))
+    vals = by_when(cell, leak_of(lib_leak, cell))
     v = vals["!A_T&A_F&RESET"]
     assert v > 0, f"{cell} !A_T&A_F&RESET: {v:.3f} pW"
 
@@ -119,7 +150,7 @@ def ao21_violations(values: list[float]) -> list[str]:
     return out
 
 
-def test_asdd_ao21_every_state_is_device_leakage():
+def test_asdd_ao21_every_state_is_device_leakage(lib_leak):
     """asdd_ao21_1: every state below 300 pW, and no valid state above the all-null one.
 
     Why (physics): with every node at a rail, the VDD current of a state is the sum of the
@@ -131,10 +162,10 @@ def test_asdd_ao21_every_state_is_device_leakage():
     leaks less than the precharge state: one precharge pair, one inverter NMOS and one
     inverter PMOS (~85-95 pW). 300 pW is twice the largest sum any state can form. A node
     left to drift towards VDD/2 turns an output inverter half on, a crowbar current an order
-    above (the old bench's 1.5-2.1 nW), which this bound rejects."""
+    above (the old bench's 1.5-2.1 nW), which this bound rejects. Numbers: the Liberty's."""
     assert ao21_violations(OLD_AO21), "the bound would not have caught the old numbers"
     cell = "asdd_ao21_1"
-    vals = L.leakage(cell, pex(cell), CORNER, states_of(cell), root=WORK / "ao21")
+    vals = leak_of(lib_leak, cell)
     bad = ao21_violations(vals)
     assert not bad, f"{cell}: " + "; ".join(bad) + f" (all: {[round(v, 1) for v in vals]})"
 
@@ -151,7 +182,9 @@ def test_storage_node_finder():
     with A & B = 0 its precharge pair and its NMOS network are both off, so the node floats
     high: it must be found and clamped at VDD (and appear as a clamp source in the DC deck).
     Where A & B = 1 it is driven low (not clamped), and in the all-null state nothing floats.
-    asdc_and2_1 (static): no node is clamped in any state."""
+    asdc_and2_1 (static): no node is clamped in any state. The finder's levels and clamps are
+    the test's own transients (the build keeps neither); the DC deck is the one the tt
+    Liberty's run wrote (`make buildviews`), read, not run again."""
     cell = "asdd_and2_1"
     net = pex(cell)
     cn = L.read_cell(net, cell)
@@ -168,8 +201,11 @@ def test_storage_node_finder():
             assert node not in cl and lv[node] < 0.1 * VDD, f"{w}: {node} {lv[node]:.3f} V {cl}"
         else:
             assert cl == {}, f"{w} (precharge): clamped {cl}"
-    L.leakage(cell, net, CORNER, sts, root=root)        # writes the DC deck with the clamps
-    deck = (root / CORNER / cell / "leakage" / "dc.cir").read_text().splitlines()
+    # the DC deck with the clamps, as the Liberty's run (asdlib.char.liberty.build: its runs
+    # under bench.RUNS / <library stem>) wrote it
+    dc = bench.RUNS / tt_lib().stem / CORNER / cell / "leakage" / "dc.cir"
+    assert dc.is_file(), f"the tt Liberty's run left no DC deck {dc}"
+    deck = dc.read_text().splitlines()
     k = next(i for i, st in enumerate(sts) if st == {"A": 0, "B": 0})
     flat = f"s{k}_" + re.sub(r"[^A-Za-z0-9_]", "_", cn.node_of(node))
     sources = [l.split() for l in deck if l.startswith(f"vc{k}_")]

@@ -3,32 +3,56 @@
 The real cell's LEF must pass check_lef; a copy with one pin's RECTs moved 0.5 um
 (tests/cases/lef_damage.py) must fail it, and so must the file cut off before its END LIBRARY,
 before its MACRO's END or inside a PIN. The writer must reproduce the kit's own pin and
-OBS geometry and antenna areas for the kit and2_1, and write the same text twice; given the
-real antenna extraction with a device parameter (w, l, ad, as) removed or a device line cut,
-it must fail naming it, and with an input pin that gates no device it writes that pin
-without an antenna area.
+OBS geometry and antenna areas for the kit and2_1, and write again the text `make buildviews`
+wrote; given the real antenna extraction with a device parameter (w, l, ad, as) removed or a
+device line cut, it must fail naming it, and with an input pin that gates no device it writes
+that pin without an antenna area.
+
+The real cell's LEF and antenna extraction are `make buildviews`'s: its MACRO of
+build/lib/whetra_asd.lef (as a one-macro library) and the C-only Magic netlist the stage's
+writer read (build/lef/antenna/<cell>.spice); the writer runs here once, to be compared with it.
 """
 import os
+import re
 from pathlib import Path
 
 import pytest
 
+from asdlib import BUILD
 from asdlib.cells import CELLS
 from asdlib.signoff import extract_cell, kit_gds, pex
-from asdlib.views.lef import check_lef, macro, parse_lef, write_library
+from asdlib.views.lef import LEF_WORK, check_lef, macro, parse_lef, write_library
 from cases.lef_damage import (cut_device_line, cut_lef, damaged_lef, drop_device_param,
                               ungate)
 from cases.physical_damage import real_cell  # noqa: F401  (fixture)
-from conftest import WORK_ROOT
+from conftest import WORK_ROOT, make_target
 
 OUT = WORK_ROOT / "test_lef"      # LEF files and antenna extractions (not make's build/lef)
+MADE_LEF = BUILD / "lib" / "whetra_asd.lef"   # `make buildviews`'s library LEF
 KIT_ROLES = {"A": ("INPUT", "SIGNAL"), "B": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"),
              "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
 
+def one_macro_library(text: str, cell: str) -> str:
+    """A library LEF's text with every MACRO but `cell`'s removed (each with the blank line
+    after it): what write_library([cell]) writes. A text without that MACRO is an error."""
+    blocks = list(re.finditer(r"^MACRO (\S+)\n.*?^END \1\n\n?", text, re.M | re.S))
+    if cell not in [b.group(1) for b in blocks]:
+        raise ValueError(f"no MACRO {cell} in the LEF")
+    for b in reversed(blocks):
+        if b.group(1) != cell:
+            text = text[:b.start()] + text[b.end():]
+    return text
+
+
 @pytest.fixture(scope="module")
 def real_lef(real_cell):
-    return write_library([real_cell.name], OUT / "whetra_asd.lef", real_cell.gds.parent, work=OUT / "work")
+    """The real cell's MACRO of `make buildviews`'s library LEF, as a one-macro library."""
+    made = make_target(MADE_LEF)
+    out = OUT / "whetra_asd.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(one_macro_library(made.read_text(), real_cell.name))
+    return out
 
 
 def test_real_lef_passes(real_cell, real_lef):
@@ -48,12 +72,32 @@ def test_shifted_pin_fails(real_cell, real_lef):
     assert any(e.startswith(f"LEF pin {pin}:") for e in r.errors)
 
 
+@pytest.mark.parametrize("garble", ["macro removed", "macro cut off"])
+def test_one_macro_library_of_a_garbled_lef_fails(real_cell, real_lef, garble):
+    """The stage's LEF with the cell's MACRO removed, or cut off before its END: no library of
+    that MACRO is made from it."""
+    text = MADE_LEF.read_text()
+    name = real_cell.name
+    if garble == "macro removed":
+        block = re.search(rf"^MACRO {name}\n.*?^END {name}\n", text, re.M | re.S).group(0)
+        bad = text.replace(block, "")
+    else:
+        bad = cut_lef(text, f"END {name}")
+    assert bad != text and f"\nEND {name}\n" not in bad
+    with pytest.raises(ValueError, match=f"no MACRO {name} in the LEF"):
+        one_macro_library(bad, name)
+
+
 def test_lef_is_deterministic(real_cell, real_lef):
+    """The writer run again on the cell (its own antenna extraction) writes the text the
+    stage wrote for it."""
     again = write_library([real_cell.name], OUT / "again.lef", real_cell.gds.parent, work=OUT / "work_again")
     assert again.read_text() == real_lef.read_text()
 
 
 def test_writer_reproduces_kit_and2():
+    """Independent of `make buildviews`: the writer on the kit's and2_1 against the kit's own
+    LEF."""
     gds = extract_cell(kit_gds(), "sg13g2_and2_1", OUT / "dev" / "sg13g2_and2_1.gds")
     ours = OUT / "dev" / "sg13g2_and2_1.lef"
     ours.parent.mkdir(parents=True, exist_ok=True)
@@ -87,8 +131,8 @@ def test_lef_cut_off_fails(real_cell, real_lef, before):
 
 
 def _antenna_netlist(real_cell, real_lef) -> str:
-    """The C-only extraction the real_lef fixture's writer read."""
-    return (OUT / "work" / "antenna" / f"{real_cell.name}.spice").read_text()
+    """The C-only extraction the stage's writer read for the real_lef fixture's MACRO."""
+    return (LEF_WORK / "antenna" / f"{real_cell.name}.spice").read_text()
 
 
 def _macro_on(monkeypatch, real_cell, net_text: str, tag: str) -> str:

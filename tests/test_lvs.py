@@ -1,18 +1,25 @@
-"""Kit LVS of the real cell against its CDL (must match) and of a copy missing contacts (must not);
-the verdict gate of asdlib.signoff.lvs (a stand-in runner's log with the match line, exit 0 and
-a report is a match, the mismatch line a mismatch, anything undecided raises; the real runner
-on a layout that is not a GDS raises) and its reference (the named subckt or an error)."""
+"""Kit LVS of the real cell against its CDL (must match: the result `make lvs` kept, read, not
+run again) and of a copy missing contacts (must not); the verdict gate of asdlib.signoff.lvs (a
+stand-in runner's log with the match line, exit 0 and a report is a match, the mismatch line a
+mismatch, anything undecided raises; the real runner on a layout that is not a GDS raises) and
+its reference (the named subckt or an error). A kept result (`read_result`) reads back as the
+run gave it, and is an error when it is missing or garbled, of a GDS or CDL one byte
+different, of another top cell, or when its log or report changed or went."""
+import shutil
+from pathlib import Path
+
 import pytest
 
-from asdlib.signoff.lvs import format_result, run_lvs
+from asdlib.signoff.lvs import RESULT, ResultError, format_result, read_result, run_lvs
 from cases.physical_damage import input_contacts, real_cell  # noqa: F401  (fixture)
-from conftest import WORK_ROOT
+from cases.result_damage import cut_in_half, flip_last_byte
+from conftest import WORK_ROOT, lvs_signed_off
 
 WORK = WORK_ROOT / "test_lvs"     # the runs' folders (not make's build/lvs/<cell>)
 
 
 def test_lvs_real_cell_matches(real_cell):
-    r = run_lvs(real_cell.gds, real_cell.cdl, real_cell.name, run_dir=WORK / real_cell.name)
+    r = lvs_signed_off(real_cell.name, real_cell.gds, real_cell.cdl)
     print(format_result(r))
     assert r.match, format_result(r)
     assert r.extracted.exists()
@@ -34,10 +41,11 @@ def test_lvs_fails_with_inner_node_cut(real_cell):
 
 
 def test_lvs_multi_finger_cell_and_its_bar_cut():
-    """asdc_buf_2 matches; with its finger bar cut the second finger's gate floats: mismatch."""
+    """asdc_buf_2 matches (`make lvs`'s result, read); with its finger bar cut the second
+    finger's gate floats: mismatch."""
     from cases.physical_damage import FINGER_CELL, build_real_cell, finger_bar_cut
     cell = build_real_cell(FINGER_CELL)
-    r = run_lvs(cell.gds, cell.cdl, cell.name, run_dir=WORK / cell.name)
+    r = lvs_signed_off(cell.name, cell.gds, cell.cdl)
     assert r.match, format_result(r)
     gds, what = finger_bar_cut(cell)
     r = run_lvs(gds, cell.cdl, cell.name, run_dir=WORK / f"damaged_{gds.stem}")
@@ -105,6 +113,81 @@ def test_lvs_raises_on_a_truncated_gds(real_cell, tmp_path):
     bad.write_bytes(data[:len(data) // 2])
     with pytest.raises(RuntimeError, match="gave no verdict"):
         run_lvs(bad, real_cell.cdl, real_cell.name, run_dir=tmp_path / "run")
+
+
+# --- the kept result: read back only when it is of this GDS, CDL and top cell ---------------
+@pytest.fixture
+def kept(real_cell, tmp_path, monkeypatch):
+    """A stand-in run's kept result (match) on copies of the real GDS and CDL:
+    (gds, cdl, run dir, LvsResult)."""
+    src = tmp_path / "src"
+    src.mkdir()
+    gds, cdl = (Path(shutil.copy(f, src / f.name)) for f in (real_cell.gds, real_cell.cdl))
+    _standin_runner(tmp_path, monkeypatch, ["match"], rc=0, report=True)
+    run = tmp_path / "run"
+    return gds, cdl, run, run_lvs(gds, cdl, real_cell.name, run_dir=run)
+
+
+def test_lvs_kept_result_reads_back(kept, real_cell):
+    """Just inside: the result of the same GDS, CDL and top cell reads as the run gave it."""
+    gds, cdl, run, r = kept
+    back = read_result(gds, cdl, real_cell.name, run_dir=run)
+    assert (back.match, back.report, back.log, back.extracted) == \
+        (r.match, r.report, r.log, r.extracted)
+    assert back.match
+
+
+def test_lvs_kept_mismatch_reads_back(real_cell, tmp_path, monkeypatch):
+    """A run that gave a mismatch keeps it: the result reads back a mismatch."""
+    _standin_runner(tmp_path, monkeypatch, ["mismatch"], rc=1, report=True)
+    run_lvs(real_cell.gds, real_cell.cdl, real_cell.name, run_dir=tmp_path / "run")
+    assert not read_result(real_cell.gds, real_cell.cdl, real_cell.name,
+                           run_dir=tmp_path / "run").match
+
+
+@pytest.mark.parametrize("damage, what", [
+    ("gds_byte", "differs in \\['gds_sha256'\\]"),      # the layout one byte different
+    ("cdl_byte", "differs in \\['cdl_sha256'\\]"),      # the reference one byte different
+    ("top", "differs in \\['top', 'subckt'\\]"),
+    ("log_mismatch", "its log .* says False"),             # the log changed after the run
+    ("no_report", "left no report"),
+    ("missing", "no readable LVS result"),
+    ("garbled", "no readable LVS result"),
+], ids=["gds-byte", "cdl-byte", "top", "log-mismatch", "no-report", "missing", "garbled"])
+def test_lvs_kept_result_not_of_this_run_is_an_error(kept, real_cell, damage, what):
+    """Just past (a GDS or CDL one byte different, another top cell) and with the result
+    removed or cut, its log changed or its report gone: an error, never a match."""
+    from asdlib.signoff.lvs import MISMATCH_TEXT
+    gds, cdl, run, r = kept
+    top = real_cell.name
+    if damage == "gds_byte":
+        flip_last_byte(gds)
+    elif damage == "cdl_byte":
+        flip_last_byte(cdl)
+    elif damage == "top":
+        top = "asdc_or2_1"
+    elif damage == "log_mismatch":
+        r.log.write_text(f"ERROR : {MISMATCH_TEXT}\n")
+    elif damage == "no_report":
+        r.report.unlink()
+    elif damage == "missing":
+        (run / RESULT).unlink()
+    elif damage == "garbled":
+        cut_in_half(run / RESULT)
+    with pytest.raises(ResultError, match=what):
+        read_result(gds, cdl, top, run_dir=run)
+
+
+def test_lvs_run_that_raised_keeps_no_result(kept, real_cell, tmp_path, monkeypatch):
+    """A run that decides nothing removes the result an earlier run left."""
+    gds, cdl, run, _ = kept
+    assert (run / RESULT).is_file()
+    _standin_runner(tmp_path, monkeypatch, [], rc=1, report=False)
+    with pytest.raises(RuntimeError, match="gave no verdict"):
+        run_lvs(gds, cdl, real_cell.name, run_dir=run)
+    assert not (run / RESULT).exists()
+    with pytest.raises(ResultError, match="no readable LVS result"):
+        read_result(gds, cdl, real_cell.name, run_dir=run)
 
 
 # --- the reference: the named subckt or an error, never another one -------------------------

@@ -1,7 +1,8 @@
 """Magic extraction (asdlib.signoff.pex) -> ngspice DC operating points with the kit models.
 
-The kit and2_1 (written alone into build/test/test_pex/dev/) and our real cell are extracted; their
-netlists must compute the logic function at DC. A copy without contacts (tests/cases/
+The kit and2_1 (written alone into build/test/test_pex/dev/) is extracted here; our real cell's
+netlist is the one `make pex` extracted (build/pex/<cell>.spice), read, not extracted again;
+both netlists must compute the logic function at DC. A copy without contacts (tests/cases/
 pex_damage.py) must fail the same check for the reason it names: ngspice gives an operating
 point, and an output that must be high is not (a simulator crash fails the test). The
 canonical form of Magic's netlist gives every element its own name, a floating node's too.
@@ -12,10 +13,10 @@ import pytest
 
 from asdlib.cells import CELLS
 from asdlib.signoff import extract_cell, kit_gds, pex
-from asdlib.signoff.pex import canonical, extract, op_points, subckt_ports
+from asdlib.signoff.pex import PEX_DIR, canonical, extract, op_points, subckt_ports
 from cases.pex_damage import drop_port, remove_contacts, remove_label
 from cases.physical_damage import real_cell  # noqa: F401  (fixture)
-from conftest import WORK_ROOT
+from conftest import WORK_ROOT, make_target
 
 VDD = 1.2
 WORK = WORK_ROOT / "test_pex"     # extractions and benches (not make's build/pex)
@@ -65,6 +66,7 @@ def kit_and2():
 
 
 def test_kit_and2_extracts_and_works(kit_and2):
+    """Independent of `make pex`: the kit's and2_1, which no stage extracts."""
     net = extract("sg13g2_and2_1", kit_and2, DEV / "pex")
     text = net.read_text()
     assert sorted(subckt_ports(text, "sg13g2_and2_1")) == ["A", "B", "VDD", "VSS", "X"]
@@ -80,10 +82,15 @@ def test_kit_and2_without_contacts_fails(kit_and2):
     assert any(w.startswith("A=1 B=1: X =") and w.endswith("expected 1") for w in wrong), wrong
 
 
+def stage_pex(cell: str):
+    """The netlist `make pex` extracted from the cell's GDS (build/pex/<cell>.spice)."""
+    return make_target(PEX_DIR / f"{cell}.spice")
+
+
 def test_real_cell_extracts_and_works(real_cell):
-    # its own folder: rewriting make's build/pex/<cell>.spice would make every view built
-    # from it (both Liberty files) stale, and the next make would characterise them again
-    net = extract(real_cell.name, real_cell.gds, WORK / "real")
+    """The extraction is `make pex`'s, read, not run again. The DC check is independent of
+    `make char`: operating points at every valid vector, where char runs transients."""
+    net = stage_pex(real_cell.name)
     assert sorted(subckt_ports(net.read_text(), real_cell.name)) == \
         sorted(CELLS[real_cell.name].ports)
     assert dual_rail_wrong(net, real_cell.name, WORK / "real" / "op") == []
@@ -124,13 +131,10 @@ def test_cell_with_a_pin_label_removed_fails(real_cell):
 
 
 def test_netlist_with_a_port_missing_fails(monkeypatch, real_cell):
-    """Magic's netlist (a stand-in: the real extraction with one port left off) must have
+    """Magic's netlist (a stand-in: `make pex`'s extraction with one port left off) must have
     every label as a port."""
     pin = CELLS[real_cell.name].output_pins[0]
-    real = (WORK / "real" / f"{real_cell.name}.spice")
-    if not real.exists():
-        extract(real_cell.name, real_cell.gds, WORK / "real")
-    text = drop_port(real.read_text(), real_cell.name, pin)
+    text = drop_port(stage_pex(real_cell.name).read_text(), real_cell.name, pin)
 
     def magic(cell, gds, labels, work, rc):
         spice = work / f"{cell}.spice"

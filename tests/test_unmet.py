@@ -4,7 +4,14 @@ too; damaged copies of the list fail the check (a met figure listed, an unmet ro
 value just past its precision, an unknown row, a changed target), one just inside the
 precision passes; a damaged measurement (a tighter target, a faster multiplier) fails against
 the committed list; the CI time is never judged, only written as measured; a fault of the
-LEF check in any one cell of the library's LEF is an error."""
+LEF check in any one cell of the library's LEF is an error.
+
+The check is measured once for the module: the CLI's `check` (asdlib.unmet.main) runs in this
+process on the build, and its measured items are the ones every other test compares; the tests
+of a damaged list compare those items with it, and a damaged measurement (a tighter target, a
+faster multiplier, a report with a section removed) measures only its own check again."""
+import contextlib
+import io
 import json
 import subprocess
 import sys
@@ -16,13 +23,31 @@ from asdlib import unmet as U
 
 
 @pytest.fixture(scope="module")
-def items():
-    """Every check's items on this build, its sources made by `make unmet-sources`."""
+def checked():
+    """`python -m asdlib.unmet check` on this build, its sources made by `make unmet-sources`:
+    asdlib.unmet.main(["check"]) run once, in this process, with U.measure recorded. Returns
+    its exit code, its printed lines and the items its one measure gave."""
     p = subprocess.run(["make", "-C", str(ROOT), "unmet-sources"], capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     if p.returncode:
         pytest.fail(f"`make unmet-sources` failed:\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
-    return U.measure()
+    runs, measure = [], U.measure
+
+    def recorded(*a, **k):
+        runs.append(measure(*a, **k))
+        return runs[-1]
+    out = io.StringIO()
+    with pytest.MonkeyPatch.context() as m, contextlib.redirect_stdout(out):
+        m.setattr(U, "measure", recorded)
+        rc = U.main(["check"])
+    assert len(runs) == 1, f"the check measured {len(runs)} times"
+    return rc, out.getvalue().splitlines(), runs[0]
+
+
+@pytest.fixture(scope="module")
+def items(checked):
+    """Every check's items on this build: those the CLI's check measured."""
+    return checked[2]
 
 
 def _list(tmp_path, rows):
@@ -54,11 +79,11 @@ def test_committed_list_agrees(items):
     assert U.read_list(U.LIST)[1], "the list has no row: every target met?"
 
 
-def test_cli_check_passes_and_print_reads_the_file(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "check"], cwd=ROOT,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert p.stdout.splitlines()[-1].startswith("ok:")
+def test_cli_check_passes_and_print_reads_the_file(checked, tmp_path):
+    """The check is the module's one run of it (`checked`); `print` runs as `python -m`."""
+    rc, lines, _ = checked
+    assert rc == 0, "\n".join(lines)
+    assert lines[-1].startswith("ok:")
     copy = _copy(tmp_path)
     p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "print", "--list", str(copy)],
                        cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)

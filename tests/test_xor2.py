@@ -1,8 +1,8 @@
 """The XOR2 (asdc_xor2_1) layout and the planned-strip pieces it brought: the Metal2 bridge
-that carries A_T under the NMOS row (LVS matches; with the bridge's vias on one gate contact
-removed, A_T splits and LVS must fail), and the shapes of Bridge, the narrow Strap and the
-flat GatePad, and the narrow Jumper asdd_xor2_1 brought, each against the default piece it
-varies."""
+that carries A_T under the NMOS row (LVS matches: the result `make lvs` kept, read, not run
+again; with the bridge's vias on one gate contact removed, A_T splits and LVS must fail), and
+the shapes of Bridge, the narrow Strap and the flat GatePad, and the narrow Jumper asdd_xor2_1
+brought, each against the default piece it varies."""
 from types import SimpleNamespace
 
 import klayout.db as db
@@ -14,7 +14,7 @@ from asdlib.signoff import damage
 from asdlib.signoff.lvs import format_result, run_lvs
 from asdlib.sizing import load as load_sizing
 from cases.physical_damage import DAMAGED, build_real_cell
-from conftest import WORK_ROOT
+from conftest import WORK_ROOT, lvs_signed_off
 
 CELL = "asdc_xor2_1"
 WORK = WORK_ROOT / "test_xor2"     # the LVS runs' folders (not make's build/lvs/<cell>)
@@ -39,7 +39,7 @@ def _um(region):
 
 def test_xor2_lvs_matches_and_fails_with_its_bridge_cut():
     cell = build_real_cell(CELL)
-    r = run_lvs(cell.gds, cell.cdl, cell.name, run_dir=WORK / cell.name)
+    r = lvs_signed_off(CELL, cell.gds, cell.cdl)       # `make lvs`'s run, read
     assert r.match, format_result(r)
     out = DAMAGED / "lvs" / f"{CELL}_bridgecut.gds"
     what = damage.remove_node_vias(cell.gds, out, "A_T", top=CELL)

@@ -1,18 +1,24 @@
 """Kit DRC of a GDS: runs the kit's run_drc.py on it and counts violations per rule.
 
-Makes build/drc/<name>/ (the kit runner's run dir, its merged <gds>_<top>_full.lyrdb report)
-from a GDS file. Every rule set the kit runs by default is kept (main tables, offgrid/angle,
-the sg13g2_maximal extra rules); only density is left out (`--no_density`, reason at DENSITY).
+Makes build/drc/<name>/ (the kit runner's run dir, its merged <gds>_<top>_full.lyrdb report,
+and result.json: the run's counts, options and the sha256 of the GDS it ran on) from a GDS
+file. Every rule set the kit runs by default is kept (main tables, offgrid/angle, the
+sg13g2_maximal extra rules); only density is left out (`--no_density`, reason at DENSITY).
 With `antenna` (`--antenna`: the routed blocks) the kit's antenna deck runs too, and its rules
 (ANTENNA_RULES) must be among the report's categories.
 The report is read strictly: a file that does not parse, or that lacks the rule categories the
 decks ran or the items list, is an error naming the file, never zero violations.
+A test reads the result of the run `make drc` made (`read_result`) instead of running the same
+DRC on the same layout again; the result must be of that very GDS (its sha256), top cell and
+options, and its report, read again, must give the counts it recorded.
 
     python -m asdlib.signoff.drc <gds> [--top CELL] [--name NAME] [--mp N] [--antenna]
 
 prints the violation count per rule and exits nonzero if there is any violation.
 """
 import argparse
+import hashlib
+import json
 import subprocess
 import sys
 import time
@@ -40,6 +46,8 @@ ANTENNA_RULES = "Ant."
 # on a thread collision (KLayout bug report 1907; one CI run lost its block DRC so), and a run is
 # one process on one core here anyway (the build runs the DRCs in parallel)
 THREADS = 1
+# the run's result, written beside its report when the run decided (a run that raised leaves none)
+RESULT = "result.json"
 
 
 @dataclass
@@ -72,6 +80,25 @@ def top_cell_of(gds: Path) -> str:
 
 class ReportError(RuntimeError):
     """A DRC report that cannot be read as the kit's decks write it."""
+
+
+class ResultError(RuntimeError):
+    """A kept DRC result that is missing, unreadable, or not of the layout and options asked."""
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run_dir_of(gds, name: str | None = None, run_dir: Path | None = None) -> Path:
+    """The run dir of a DRC of `gds`: `run_dir`, else build/drc/<name or GDS stem>."""
+    return Path(run_dir or BUILD / "drc" / (name or Path(gds).stem)).resolve()
+
+
+def options(mp: int = 1, antenna: bool = False) -> list[str]:
+    """The runner's options besides the layout, top cell and run dir."""
+    return (["--run_mode=deep", DENSITY, f"--mp={mp}", f"--density_thr={THREADS}"]
+            + (["--antenna"] if antenna else []))
 
 
 def parse_lyrdb(report: Path) -> dict:
@@ -115,13 +142,13 @@ def run_drc(gds, top: str | None = None, name: str | None = None, mp: int = 1,
     gds = Path(gds).resolve()
     top = top or top_cell_of(gds)
     name = name or gds.stem
-    run_dir = Path(run_dir or BUILD / "drc" / name).resolve()
+    run_dir = run_dir_of(gds, name, run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
+    for old in [*run_dir.glob("*.lyrdb"), run_dir / RESULT]:
+        old.unlink(missing_ok=True)
+    digest = sha256(gds)          # of the layout the runner reads
     cmd = [kit_python(), str(run_drc_py()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--run_mode=deep", DENSITY, f"--mp={mp}",
-           f"--density_thr={THREADS}"] + (["--antenna"] if antenna else [])
+           f"--run_dir={run_dir}"] + options(mp, antenna)
     t0 = time.monotonic()
     proc = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
@@ -143,7 +170,36 @@ def run_drc(gds, top: str | None = None, name: str | None = None, mp: int = 1,
     if (proc.returncode != 0) != bool(counts):
         raise RuntimeError(f"kit DRC rc {proc.returncode} disagrees with report {report}: "
                            f"{counts}; the runner's last output:\n{tail}")
+    (run_dir / RESULT).write_text(json.dumps(dict(
+        gds=str(gds), gds_sha256=digest, top=top, options=options(mp, antenna),
+        rc=proc.returncode, report=report.name, counts=counts, seconds=round(secs, 1)),
+        indent=1) + "\n")
     return DrcResult(gds, top, run_dir, report, counts, secs)
+
+
+def read_result(gds, top: str, name: str | None = None, mp: int = 1,
+                run_dir: Path | None = None, antenna: bool = False) -> DrcResult:
+    """The DrcResult that run_drc with these arguments gave when it last ran (build/drc/<name>/
+    result.json), read instead of running it again. A ResultError when the result is missing
+    or unreadable, when it is of another layout (the GDS's sha256 now differs), top cell or
+    options, or when its report, read again by the strict parser, gives other counts."""
+    gds = Path(gds).resolve()
+    path = run_dir_of(gds, name, run_dir) / RESULT
+    try:
+        rec = json.loads(path.read_text())
+        want = dict(gds_sha256=sha256(gds), top=top, options=options(mp, antenna))
+        got = {k: rec[k] for k in want}
+        report, counts, secs = path.parent / rec["report"], rec["counts"], float(rec["seconds"])
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise ResultError(f"no readable DRC result {path} ({type(e).__name__}: {e})") from e
+    if got != want:
+        diff = [k for k in want if got[k] != want[k]]
+        raise ResultError(f"DRC result {path} is not of {gds.name} top {top} with these "
+                          f"options (differs in {diff}): run the DRC again")
+    again = parse_lyrdb(report)
+    if again != counts:
+        raise ResultError(f"DRC result {path} says {counts}, its report {report} {again}")
+    return DrcResult(gds, top, path.parent, report, counts, secs)
 
 
 def format_result(r: DrcResult) -> str:

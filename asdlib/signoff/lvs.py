@@ -1,18 +1,25 @@
 """Kit LVS of a cell: runs the kit's run_lvs.py (deep mode) on its GDS against its CDL.
 
 Makes build/lvs/<name>/ (the kit runner's run dir: .lvsdb report, log, and the netlist
-extracted from the layout, <gds>_extracted.cir) from build/gds/<cell>.gds and the LVS
+extracted from the layout, <gds>_extracted.cir; and result.json: the verdict, the runner's exit
+code and the sha256 of the GDS and CDL it compared) from build/gds/<cell>.gds and the LVS
 reference cells/<cell>/<cell>.cdl. The kit wants the reference subckt named as the layout
 top cell; if the CDL names it otherwise (or holds other subckts) a copy with only that
 subckt, renamed, is written to the run dir; a CDL without the subckt asked for is an error
 (no other subckt stands in). The verdict (`verdict`) is a match only with the log's match line
 alone, exit 0 and the .lvsdb report; a run that decides nothing raises.
+A test reads the result of the run `make lvs` made (`read_result`) instead of running the same
+LVS on the same cell again; the result must be of that very GDS and CDL (their sha256), top
+cell and reference subckt, and the verdict, taken again from its kept log, exit code and
+report, must be the one it recorded.
 
     python -m asdlib.signoff.lvs <cell> [--gds GDS] [--cdl CDL] [--top TOP] [--name NAME]
 
 prints MATCH / MISMATCH and exits nonzero on a mismatch.
 """
 import argparse
+import hashlib
+import json
 import re
 import subprocess
 import sys
@@ -26,6 +33,9 @@ from asdlib.signoff import (cell_cdl, cell_gds, extract_subckt, kit_env, kit_pyt
 
 MATCH_TEXT = "Congratulations! Netlists match."
 MISMATCH_TEXT = "Netlists don't match"
+MODE = "--run_mode=deep"
+# the run's result, written beside its report when the run decided (a run that raised leaves none)
+RESULT = "result.json"
 
 
 @dataclass
@@ -37,6 +47,26 @@ class LvsResult:
     extracted: Path
     log: Path
     seconds: float
+
+
+class ResultError(RuntimeError):
+    """A kept LVS result that is missing, unreadable, or not of the layout and reference asked."""
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run_dir_of(gds, name: str | None = None, run_dir: Path | None = None) -> Path:
+    """The run dir of an LVS of `gds`: `run_dir`, else build/lvs/<name or GDS stem>."""
+    return Path(run_dir or BUILD / "lvs" / (name or Path(gds).stem)).resolve()
+
+
+def _outputs(run_dir: Path, gds: Path) -> tuple[Path, Path, Path]:
+    """(report, log, extracted netlist) as the kit runner names them."""
+    stem = Path(gds).name.split(".")[0]
+    return (run_dir / f"{stem}.lvsdb", run_dir / f"{stem}.log",
+            run_dir / f"{stem}_extracted.cir")
 
 
 def _subckts(cdl: Path) -> list[str]:
@@ -61,18 +91,16 @@ def run_lvs(gds, cdl, top: str, name: str | None = None, subckt: str | None = No
             run_dir: Path | None = None) -> LvsResult:
     """Kit LVS (`--run_mode=deep`) of `top` in `gds` against `cdl`."""
     gds = Path(gds).resolve()
-    name = name or gds.stem
-    run_dir = Path(run_dir or BUILD / "lvs" / name).resolve()
+    run_dir = run_dir_of(gds, name, run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    stem = gds.name.split(".")[0]          # the kit runner names its outputs so
-    report = run_dir / f"{stem}.lvsdb"
-    log = run_dir / f"{stem}.log"
-    extracted = run_dir / f"{stem}_extracted.cir"
-    for old in (report, log, extracted):
+    report, log, extracted = _outputs(run_dir, gds)
+    for old in (report, log, extracted, run_dir / RESULT):
         old.unlink(missing_ok=True)
     ref = reference_for(Path(cdl), top, run_dir, subckt).resolve()
+    inputs = dict(gds_sha256=sha256(gds), cdl_sha256=sha256(cdl), top=top,
+                  subckt=subckt or top, mode=MODE)       # what the runner compares
     cmd = [kit_python(), str(run_lvs_py()), f"--layout={gds}", f"--netlist={ref}",
-           f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
+           f"--topcell={top}", f"--run_dir={run_dir}", MODE]
     t0 = time.monotonic()
     proc = subprocess.run(cmd, cwd=run_dir, env=kit_env(), capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
@@ -83,6 +111,38 @@ def run_lvs(gds, cdl, top: str, name: str | None = None, subckt: str | None = No
         match = verdict(text, proc.returncode, report)
     except RuntimeError as e:
         raise RuntimeError(f"{e}, see {run_dir}:\n" + (proc.stdout + proc.stderr)[-3000:])
+    (run_dir / RESULT).write_text(json.dumps(dict(
+        gds=str(gds), cdl=str(Path(cdl).resolve()), **inputs, rc=proc.returncode, match=match,
+        seconds=round(secs, 1)), indent=1) + "\n")
+    return LvsResult(top, match, run_dir, report, extracted, log, secs)
+
+
+def read_result(gds, cdl, top: str, name: str | None = None, subckt: str | None = None,
+                run_dir: Path | None = None) -> LvsResult:
+    """The LvsResult that run_lvs with these arguments gave when it last ran (build/lvs/<name>/
+    result.json), read instead of running it again. A ResultError when the result is missing
+    or unreadable, or is of another layout or reference (a sha256 now differs), top cell or
+    subckt; the verdict is taken again (`verdict`) from the kept log, exit code and report,
+    and must be the one recorded."""
+    gds = Path(gds).resolve()
+    run_dir = run_dir_of(gds, name, run_dir)
+    path = run_dir / RESULT
+    report, log, extracted = _outputs(run_dir, gds)
+    try:
+        rec = json.loads(path.read_text())
+        want = dict(gds_sha256=sha256(gds), cdl_sha256=sha256(cdl), top=top,
+                    subckt=subckt or top, mode=MODE)
+        got = {k: rec[k] for k in want}
+        rc, match, secs = int(rec["rc"]), rec["match"], float(rec["seconds"])
+        again = verdict(log.read_text(), rc, report)
+    except (OSError, ValueError, KeyError, TypeError, RuntimeError) as e:
+        raise ResultError(f"no readable LVS result {path} ({type(e).__name__}: {e})") from e
+    if got != want:
+        diff = [k for k in want if got[k] != want[k]]
+        raise ResultError(f"LVS result {path} is not of {gds.name} against {Path(cdl).name} "
+                          f"top {top} (differs in {diff}): run the LVS again")
+    if again is not match:
+        raise ResultError(f"LVS result {path} says match={match}, its log {log} says {again}")
     return LvsResult(top, match, run_dir, report, extracted, log, secs)
 
 
