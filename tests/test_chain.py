@@ -3,10 +3,17 @@
 Real, at CI's corners (build/chain/<corner>.json made through the Makefile): every chained cell
 of the Makefile's CELLS and every kit chain has every stage measured; each figure is the mean
 of its stages 2..6 and every stage (the 7th too) lies near it, as a chain loaded alike at every
-stage gives; the committed docs/reports/chain.md agrees with the fresh results within
-asdlib.chain.report's tolerance (delays 2 %, ratios 0.01; Magic may differ in a last digit, so
-no byte compare), names `make chain` and its commit, and names every cell left out with its
-reason; the unmet list's chain rows come from the same results.
+stage gives; `make chain` (so `make test`) writes its report under build/ (build/chain/chain.md,
+exactly what the results render) and no target of `make test` is a committed file; the
+committed docs/reports/chain.md, copied from it only by `make chain-report`, agrees with the
+fresh results within asdlib.chain.report's tolerance (delays REPORT_TOL_REL, ratios RATIO_TOL;
+Magic may differ in a last digit, so no byte compare) and with the fresh report line by line
+outside its tables, names `make chain` and its commit, and names every cell left out with its
+reason; the unmet list's chain rows come from the same results. On copies of the committed
+report: one delay (ours, the kit's) or one ratio moved just past its tolerance fails, just
+inside passes, each alone and both ways; a row removed, a number garbled, a line of text
+changed or the file missing fails. A Makefile copy whose `chain` remakes the committed report
+is caught.
 
 Planted, on small synthetic inputs: a ratio just over the target is an unmet row and just under
 is met; a results file missing, not JSON, or short of a chain, a stage or a key, or with a
@@ -34,7 +41,9 @@ from asdlib.chain import bench as B
 from asdlib.chain import report as R
 from asdlib.char import ngspice
 from asdlib.corners import CI_CORNERS
-from conftest import make_target, make_targets, makefile_cells
+from conftest import WORK_ROOT, make_target, make_targets, makefile_cells
+
+WORK = WORK_ROOT / "test_chain"
 
 
 # --- the real results -----------------------------------------------------------------------
@@ -45,9 +54,9 @@ def cells():
 
 @pytest.fixture(scope="module")
 def results(cells):
-    """{corner: results} made through the Makefile (the report is not remade here: the one
-    on disk is checked against them)."""
-    make_targets(*[R.json_path(c) for c in CI_CORNERS])
+    """{corner: results} and the fresh report (build/chain/chain.md) made through the Makefile;
+    the committed report is never remade here: it is checked against them."""
+    make_targets(*[R.json_path(c) for c in CI_CORNERS], R.BUILD_REPORT)
     return R.read_corners(cells, CI_CORNERS)
 
 
@@ -94,10 +103,18 @@ def test_figures_are_the_mean_of_stages_2_to_6_and_stages_agree(results):
             assert not off, f"{corner} {name} {term}: stages {off} off the mean {fig}: {st}"
 
 
+def test_fresh_report_is_the_results_rendered(results, cells):
+    assert R.BUILD_REPORT.is_relative_to(ROOT / "build")
+    fresh = R.BUILD_REPORT.read_text()
+    assert fresh == R.render(results, chained_cells(cells)[1])
+    assert R.compare_report(fresh, results) == []
+
+
 def test_report_matches_the_results(results):
     text = R.REPORT.read_text()
-    errs = R.compare_report(text, results)
-    assert not errs, "\n".join(errs)
+    errs = R.check_committed(results)
+    assert not errs, "the committed report is off the fresh results (make chain-report):\n" \
+        + "\n".join(errs)
     meta = next(iter(results.values()))["made_by"]
     assert meta["target"] == "make chain" and meta["parallel_runs"] <= R.MAX_PARALLEL
     assert re.search(r"Made by `make chain` at commit [0-9a-f]{7,}", text)
@@ -121,12 +138,149 @@ def test_unmet_chain_rows_from_the_results(results, cells):
         assert float(i.value.rsplit("= ", 1)[1]) == pytest.approx(tt[i.what]["ratio"], abs=0.0006)
 
 
-def test_make_test_runs_the_chain_bench():
-    rule = [l for l in (ROOT / "Makefile").read_text().splitlines() if l.startswith("test:")]
-    assert len(rule) == 1 and "chain" in rule[0].split("|")[0].split()[1:], rule
-    p = subprocess.run(["make", "-n", "-C", str(ROOT), "chain"], capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+def remade(goal: str = "test", makefile=None) -> set[str]:
+    """Every target `make -n -B <goal>` would make (make's `Must remake target` lines), run from
+    the root with the Makefile or a copy of it; a make that fails fails the test."""
+    p = subprocess.run(["make", "-n", "-B", "--debug=b", "-C", str(ROOT), goal]
+                       + (["-f", str(makefile)] if makefile else []),
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, p.stderr[-3000:]
+    return set(re.findall(r"^\s*Must remake target '([^']+)'", p.stdout, re.M))
+
+
+def committed(paths) -> set[str]:
+    """The paths among `paths` (relative to the root) that git tracks."""
+    p = subprocess.run(["git", "-C", str(ROOT), "ls-files", "-z"], capture_output=True,
+                       text=True, check=True, stdin=subprocess.DEVNULL)
+    return set(paths) & set(p.stdout.split("\0"))
+
+
+def _rel(p) -> str:
+    return str(p.relative_to(ROOT))
+
+
+def test_make_test_runs_the_chain_bench_and_rewrites_no_committed_file():
+    targets = remade("test")
+    # the results' grouped rule (`&:`) shows as its first target
+    assert _rel(R.BUILD_REPORT) in targets and {_rel(R.json_path(c)) for c in CI_CORNERS} & targets
+    assert committed(targets) == set(), "make test remakes committed files"
+    assert _rel(R.REPORT) not in targets
+    p = subprocess.run(["make", "-n", "-C", str(ROOT), "chain-report"], capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0, p.stderr
+    assert f"cp {_rel(R.BUILD_REPORT)} {_rel(R.REPORT)}" in p.stdout.splitlines()
+
+
+OLD_CHAIN_RULE = "$(CHAIN_MD): $(CHAIN_JSON)"
+
+
+@pytest.mark.parametrize("how", ["the committed report a target", "garbled"])
+def test_makefile_rewriting_a_committed_file_is_caught(how):
+    """A Makefile copy whose fresh chain report is the committed one (the rule before
+    BUILD_REPORT) is caught; a Makefile make cannot read fails."""
+    text = (ROOT / "Makefile").read_text()
+    assert text.count(OLD_CHAIN_RULE) == 1
+    copy = WORK / f"Makefile.{how.split()[0]}"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    if how == "garbled":
+        copy.write_text(text.replace(OLD_CHAIN_RULE, "$(CHAIN_MD) $(CHAIN_JSON)"))
+        with pytest.raises(AssertionError):
+            remade("test", copy)
+        return
+    copy.write_text(text.replace("CHAIN_MD   := $(B)/chain/chain.md", f"CHAIN_MD   := {_rel(R.REPORT)}"))
+    assert committed(remade("test", copy)) == {_rel(R.REPORT)}
+
+
+# --- the committed report against the fresh results, on copies of it -------------------------
+def _set_figure(text: str, corner: str, row: str, col: str, value: str) -> str:
+    """text with one table cell (corner's table holding column col, row row) set to value."""
+    out, cur, cols, done = [], None, None, False
+    for line in text.splitlines(keepends=True):
+        if line.startswith("## "):
+            cur, cols = (line[3:].split()[0] if "(" in line else None), None
+        elif cur == corner and line.startswith("|"):
+            cells = [x.strip() for x in line.strip().strip("|").split("|")]
+            if tuple(cells) in (R.OURS_COLS, R.KIT_COLS):
+                cols = cells
+            elif cols and col in cols and cells[0] == row and not done:
+                cells[cols.index(col)] = value
+                line, done = "| " + " | ".join(cells) + " |\n", True
+        out.append(line)
+    assert done, (corner, row, col)
+    return "".join(out)
+
+
+def _figure(results, which: str):
+    """(corner, row, column, value in the results, tolerance, decimals in the report) of one
+    figure: the first chain of ours' eval T or ratio, or the first kit chain's worst edge."""
+    data = results["tt"]["chains"]
+    ours = next(n for n, c in data.items() if c["kind"] == "ours")
+    kit = next(n for n, c in data.items() if c["kind"] == "kit")
+    want = {"delay": (ours, "eval T ps", data[ours]["eval_ps"]["T"]),
+            "kit delay": (kit, "worst ps", data[kit]["worst_ps"]),
+            "ratio": (ours, "ratio", data[ours]["ratio"])}[which]
+    tol, dec = (R.RATIO_TOL, 3) if which == "ratio" else (R.REPORT_TOL_REL * want[2], 1)
+    return ("tt", *want, tol, dec)
+
+
+def _moved(value: float, tol: float, dec: int, sign: int, past: bool) -> str:
+    """The figure the report can print (dec decimals) nearest the edge value + sign * tol:
+    one step beyond it (past) or at or one step inside it."""
+    import math
+    step, edge = 10.0 ** -dec, (value + sign * tol) / 10.0 ** -dec
+    if sign > 0:
+        k = math.floor(edge + 1e-6) + 1 if past else math.floor(edge - 1e-6)
+    else:
+        k = math.ceil(edge - 1e-6) - 1 if past else math.ceil(edge + 1e-6)
+    return f"{k * step:.{dec}f}"
+
+
+@pytest.mark.parametrize("which", ["delay", "kit delay", "ratio"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past", [True, False])
+def test_committed_copy_with_a_figure_moved(results, which, sign, past):
+    """One figure of a copy of the committed report moved just past its tolerance from the
+    results fails (naming it); moved just inside, the copy passes."""
+    corner, row, col, want, tol, dec = _figure(results, which)
+    text, fresh = R.REPORT.read_text(), R.BUILD_REPORT.read_text()
+    new = _moved(want, tol, dec, sign, past)
+    assert (abs(float(new) - want) > tol) is past
+    assert abs(abs(float(new) - want) - tol) <= 1.5 * 10.0 ** -dec      # one printed step
+    copy = WORK / f"chain_{which.replace(' ', '_')}_{sign}_{past}.md"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(_set_figure(text, corner, row, col, new))
+    errs = R.check_committed(results, copy)
+    if past:
+        assert errs and all(e.startswith(f"{corner} {row}") for e in errs), errs
+        assert col.split()[0] in errs[0], errs
+    else:
+        assert errs == [], errs
+    assert R.compare_committed(copy.read_text(), fresh, results) == errs
+
+
+DAMAGE_COMMITTED = {
+    "a row removed": lambda t, r: t.replace(next(l for l in t.splitlines(keepends=True)
+                                                 if l.startswith(f"| {r} |")), "", 1),
+    "a number garbled": lambda t, r: _set_figure(t, "ss", r, "eval F ps", "12O.4"),
+    "a ratio garbled": lambda t, r: _set_figure(t, "tt", r, "ratio", "0.6.1"),
+    "a line of text changed": lambda t, r: t.replace(" stages of one cell,", " stages of a cell,", 1),
+    "a left-out cell removed": lambda t, r: "".join(l for l in t.splitlines(keepends=True)
+                                                    if not l.startswith("| asdc_buf_1 |")),
+    "empty": lambda t, r: "",
+}
+
+
+@pytest.mark.parametrize("damage", [*DAMAGE_COMMITTED, "missing"])
+def test_damaged_committed_copy_fails(results, damage):
+    row = next(n for n, c in results["tt"]["chains"].items() if c["kind"] == "ours")
+    copy = WORK / f"chain_damaged_{damage.replace(' ', '_')}.md"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.unlink(missing_ok=True)
+    if damage != "missing":
+        text = R.REPORT.read_text()
+        copy.write_text(DAMAGE_COMMITTED[damage](text, row))
+        assert copy.read_text() != text
+    assert R.check_committed(results, copy), damage
 
 
 # --- synthetic results ----------------------------------------------------------------------

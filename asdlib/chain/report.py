@@ -1,9 +1,15 @@
-"""The chain bench's results: build/chain/<corner>.json (measure) and docs/reports/chain.md
-(write), for the cells of the Makefile's CELLS that are chained (asdlib.chain.chained_cells)
-and the kit's chains (asdlib.chain.KIT_CHAINS), at CI's corners.
+"""The chain bench's results: build/chain/<corner>.json (measure) and the report rendered from
+them, build/chain/chain.md (write), for the cells of the Makefile's CELLS that are chained
+(asdlib.chain.chained_cells) and the kit's chains (asdlib.chain.KIT_CHAINS), at CI's corners.
 
     python -m asdlib.chain.report measure <CELLS> [--corners tt ss] [-j 2]
-    python -m asdlib.chain.report write <CELLS>
+    python -m asdlib.chain.report write <CELLS> [--out build/chain/chain.md]
+    python -m asdlib.chain.report check <CELLS>
+
+`make chain` (and so `make test`) writes only under build/: the committed report,
+docs/reports/chain.md (REPORT), is a copy of build/chain/chain.md (BUILD_REPORT) made on purpose
+by `make chain-report`. check (and tests/test_chain.py) compares the committed report with the
+fresh results and the fresh report: check_committed.
 
 measure runs every chain once per corner (asdlib.chain.bench), at most MAX_PARALLEL ngspice
 runs at a time, and writes one JSON per corner:
@@ -19,10 +25,15 @@ ratio = eval_worst_ps / the compared kit cell's worst_ps at the same corner. rea
 file against this form and recomputes every figure from its stages (a file missing, not JSON,
 short of a key, a stage or a chain, or with a figure that its stages do not give is a
 ChainError). write renders the report from the JSON files; compare_report checks a report's
-numbers against them within REPORT_TOL_REL (delays) and RATIO_TOL (ratios).
+numbers against them within REPORT_TOL_REL (delays) and RATIO_TOL (ratios); check_committed
+adds that every line of the committed report outside the corners' tables is the fresh report's
+line (the commit, the uncommitted-changes note and the seconds of the `Made by` line aside: they
+name the run, not the results).
 """
 import argparse
+import difflib
 import json
+import re
 import subprocess
 import sys
 import time
@@ -34,7 +45,8 @@ from asdlib.chain import (CHAIN_DIR, KIT_CHAINS, MEAN_STAGES, NONCONTROLLING, ST
                           ChainError, chained_cells)
 from asdlib.chain import bench as B
 
-REPORT = ROOT / "docs" / "reports" / "chain.md"
+REPORT = ROOT / "docs" / "reports" / "chain.md"     # committed: `make chain-report` copies it
+BUILD_REPORT = CHAIN_DIR / "chain.md"               # `make chain` writes the fresh report here
 MAX_PARALLEL = 2          # ngspice runs at once (one thread each): the machine is shared
 REPORT_TOL_REL = 0.02     # a delay in the report against the JSON: within 2 % (Magic's
                           # extraction may differ in a last digit from one build to the next)
@@ -253,7 +265,8 @@ def _table(cols, rows) -> list[str]:
 
 
 def render(datas: dict[str, dict], left_out: dict[str, str]) -> str:
-    """docs/reports/chain.md from {corner: data} and {cell left out: why}."""
+    """The report (build/chain/chain.md, committed as docs/reports/chain.md) from {corner: data}
+    and {cell left out: why}."""
     first = next(iter(datas.values()))
     mb = first["made_by"]
     stages = f"{MEAN_STAGES[0]}..{MEAN_STAGES[-1]}"
@@ -316,9 +329,10 @@ def render(datas: dict[str, dict], left_out: dict[str, str]) -> str:
     return "\n".join(L) + "\n"
 
 
-def write(cells, corners, root: Path = CHAIN_DIR, out: Path = REPORT) -> Path:
+def write(cells, corners, root: Path = CHAIN_DIR, out: Path = BUILD_REPORT) -> Path:
     datas = read_corners(cells, corners, root)
     _, left = chained_cells(cells)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(render(datas, left))
     return Path(out)
 
@@ -405,13 +419,58 @@ def compare_report(text: str, datas: dict[str, dict]) -> list[str]:
     return errs
 
 
+# --- the committed report against the fresh one --------------------------------------------
+# the part of the `Made by` line that names the run (commit, uncommitted changes, seconds)
+MADE_BY_RUN = re.compile(r"at commit [0-9a-f]+(?: \(with uncommitted changes\))? in \d+ s")
+MADE_BY_MASK = "at commit <commit> in <seconds> s"
+PROSE_SHOWN = 6           # differing lines shown of the text outside the tables
+
+
+def prose(text: str) -> list[str]:
+    """A report's lines other than its corners' tables (every `|` line under a `## <corner> (`
+    heading, compared by compare_report), the `Made by` line's run masked (MADE_BY_RUN)."""
+    out, corner = [], False
+    for line in text.splitlines():
+        if line.startswith("## "):
+            corner = "(" in line
+        if corner and line.startswith("|"):
+            continue
+        out.append(MADE_BY_RUN.sub(MADE_BY_MASK, line))
+    return out
+
+
+def compare_committed(committed: str, fresh: str, datas: dict[str, dict]) -> list[str]:
+    """What differs between the committed report and the fresh results: every figure of its
+    tables within REPORT_TOL_REL / RATIO_TOL of the results (compare_report), and every other
+    line the fresh report's (prose)."""
+    errs = compare_report(committed, datas)
+    diff = [d for d in difflib.unified_diff(prose(fresh), prose(committed), "fresh", "committed",
+                                            n=0, lineterm="")
+            if d[:1] in "+-" and d[:3] not in ("+++", "---")]
+    if diff:
+        errs.append(f"{len(diff)} lines outside the tables differ (- fresh, + committed):")
+        errs += [f"  {d[:160]}" for d in diff[:PROSE_SHOWN]]
+    return errs
+
+
+def check_committed(datas: dict[str, dict], committed: Path = REPORT,
+                    fresh: Path = BUILD_REPORT) -> list[str]:
+    """compare_committed on the files; a file missing is a difference."""
+    missing = [f"{p}: missing" + (" (make chain)" if p == Path(fresh) else "")
+               for p in (Path(committed), Path(fresh)) if not p.is_file()]
+    if missing:
+        return missing
+    return compare_committed(Path(committed).read_text(), Path(fresh).read_text(), datas)
+
+
 def main(argv=None) -> int:
     from asdlib.corners import CI_CORNERS
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("action", choices=("measure", "write"))
+    ap.add_argument("action", choices=("measure", "write", "check"))
     ap.add_argument("cells", nargs="+", help="the Makefile's CELLS")
     ap.add_argument("--corners", nargs="+", default=list(CI_CORNERS))
     ap.add_argument("-j", type=int, default=MAX_PARALLEL, help="ngspice runs at once")
+    ap.add_argument("--out", default=str(BUILD_REPORT), help="the report write renders")
     a = ap.parse_args(argv)
     if a.action == "measure":
         t0 = time.time()
@@ -419,8 +478,15 @@ def main(argv=None) -> int:
         for c, d in datas.items():
             print(f"{json_path(c)}: {len(d['chains'])} chains")
         print(f"chain bench: {time.time() - t0:.0f} s")
+    elif a.action == "write":
+        print(f"wrote {write(a.cells, a.corners, out=Path(a.out))}")
     else:
-        print(f"wrote {write(a.cells, a.corners)}")
+        errs = check_committed(read_corners(a.cells, a.corners))
+        for e in errs:
+            print(e)
+        print(f"{REPORT.relative_to(ROOT)} against {BUILD_REPORT.relative_to(ROOT)} and the "
+              f"results: {'FAIL' if errs else 'ok'}")
+        return 1 if errs else 0
     return 0
 
 
