@@ -14,10 +14,21 @@ LIBNAME := whetra_asd
 B       := build
 VENV    := $(B)/venv
 PY      := $(VENV)/bin/python
-JOBS    ?= 2
+# as many jobs as the process may use cores (`nproc` reads its CPU affinity: `taskset -c 0,1
+# make` runs two): the stages' jobs (`make -j1` on the command line still wins), pytest's
+# workers (`make test`) and the cells of `make sweep`
+NPROC   := $(shell nproc)
+JOBS    ?= $(NPROC)
+MAKEFLAGS += -j$(JOBS)
 # every run's temporary files under build/ (asdlib.TMP), not the machine's shared folder
 export TMPDIR := $(CURDIR)/$(B)/tmp
 $(shell mkdir -p $(TMPDIR))
+# the values Python defines (corners beyond CI's and their Liberty suffixes, the kit chains, the
+# styles report's cells), written once into an include file: a parse starts no Python process
+MAKEVARS := $(B)/vars.mk
+include $(MAKEVARS)
+$(MAKEVARS): asdlib/makevars.py asdlib/corners.py asdlib/spec.py spec.toml asdlib/chain/__init__.py asdlib/views/styles_report.py
+	python3 -m asdlib.makevars --out $@
 
 PKG      := $(wildcard asdlib/*.py)
 LAYOUTPY := asdlib/template.py asdlib/sizing.py $(wildcard asdlib/layout/*.py) $(wildcard sizing/*.csv)
@@ -130,8 +141,8 @@ $(B)/png/%.png: $(B)/gds/%.gds asdlib/views/picture.py | $(VENV)/.stamp
 
 # --- corners beyond CI's tt and ss (`make corners`): sign-off and Liberty at each -----------
 # the corner list and the kit-style Liberty names come from asdlib/corners.py
-EXTRA_CORNERS := $(shell python3 -m asdlib.corners extra)
-corner_suffix  = $(shell python3 -m asdlib.corners suffix $(1))
+# EXTRA_CORNERS and CORNER_SUFFIX_<corner> come from $(MAKEVARS) (asdlib.corners)
+corner_suffix  = $(CORNER_SUFFIX_$(1))
 CORNER_LIBS   := $(foreach c,$(EXTRA_CORNERS),$(LIBNAME)_$(call corner_suffix,$(c)).lib)
 CORNER_FUNC   := $(CELLS:%=$(B)/char/func_corners/%.json)
 corners: $(CORNER_LIBS:%=lib/%) docs/reports/corners.md
@@ -163,7 +174,6 @@ sweep: | $(VENV)/.sweep-stamp
 # for it, e.g. MULT_W=8); $(B)/<name>/<name>.v is the block's netlist (its own rule below);
 # demo/common holds the Tcl every block shares.
 KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-NPROC := $(shell nproc)
 # ORFS runs as its own make with MAKEFLAGS cleared; the recipes name it through FLOW_MAKE, not
 # $(MAKE), so that `make -n` only lists the flow (a line naming $(MAKE) runs even under -n,
 # and the cleared MAKEFLAGS would drop the -n)
@@ -261,15 +271,19 @@ docs/reports/area.md: $(GDS) $(foreach c,$(CELLS),cells/$(c)/layout.py) asdlib/v
 # ASDDL, the kit cells): the cells the report
 # compares come from asdlib/views/styles_report.py; one not in CELLS must be listed as not
 # signed off (asdlib/unmet_cells.py: a "not signed off" row), any other stops the report
-STYLE_CELLS := $(filter $(shell python3 -m asdlib.views.styles_report --cells),$(CELLS))
+STYLE_CELLS := $(filter $(STYLE_LIST),$(CELLS))
 STYLE_FNS   := and2 xor2 facarry fasum
 STYLESPY    := asdlib/views/styles_report.py asdlib/views/datasheet.py
 $(B)/char/energy/kit_%.json: $(CHARPY) $(STYLESPY) | $(VENV)/.stamp
 	$(PY) -m asdlib.views.styles_report --kit-energy $(shell echo $* | tr a-z A-Z) --out $@
 $(B)/char/energy/%.json: $(B)/pex/%.spice $(CHARPY) $(STYLESPY) | $(VENV)/.stamp
 	$(PY) -m asdlib.views.styles_report --energy $* --out $@
-docs/reports/styles.md: $(STYLE_CELLS:%=$(B)/ok/func/%.ok) $(STYLE_CELLS:%=$(B)/char/energy/%.json) \
-  $(STYLE_FNS:%=$(B)/char/energy/kit_%.json) $(LIBFILES:lib/%=$(BLIB)/%) $(STYLESPY) asdlib/unmet.py | $(VENV)/.stamp
+ENERGY := $(STYLE_CELLS:%=$(B)/char/energy/%.json) $(STYLE_FNS:%=$(B)/char/energy/kit_%.json)
+# the energy results the styles report and the list's paper ratios read: a stage of its own, so
+# that `make test` has them before pytest's workers start (two workers never make one file)
+.PHONY: energy
+energy: $(ENERGY)
+docs/reports/styles.md: $(STYLE_CELLS:%=$(B)/ok/func/%.ok) $(ENERGY) $(LIBFILES:lib/%=$(BLIB)/%) $(STYLESPY) asdlib/unmet.py | $(VENV)/.stamp
 	$(PY) -m asdlib.views.styles_report $(CELLS)
 
 # --- the list of figures not yet met (docs/unmet.md, asdlib/unmet.py) ------------------------
@@ -277,8 +291,7 @@ docs/reports/styles.md: $(STYLE_CELLS:%=$(B)/ok/func/%.ok) $(STYLE_CELLS:%=$(B)/
 # `make unmet-check` measures every target on the built views and compares with the list;
 # `python -m asdlib.unmet write` regenerates it. The multipliers' figures come from the
 # committed docs/reports/mult<N>.json (`make mult<N>`).
-UNMET_SRC := $(GDS) $(FUNOK) $(LIBFILES:lib/%=$(BLIB)/%) $(BLIB)/$(LIBNAME).lef \
-  $(STYLE_CELLS:%=$(B)/char/energy/%.json) $(STYLE_FNS:%=$(B)/char/energy/kit_%.json)
+UNMET_SRC := $(GDS) $(FUNOK) $(LIBFILES:lib/%=$(BLIB)/%) $(BLIB)/$(LIBNAME).lef $(ENERGY)
 unmet:
 	@python3 -m asdlib.unmet print
 unmet-sources: $(UNMET_SRC)
@@ -288,25 +301,41 @@ unmet-check: unmet-sources | $(VENV)/.stamp
 # --- chain bench (`make chain`, in `make test`): 7-stage chains of each logic cell of CELLS
 # (asdlib.chain.chained_cells) and of the kit's cells (asdlib.chain.KIT_CHAINS), both sides
 # Magic-extracted (the kit's cells from its GDS into build/pex/kit) and simulated alike at tt and
-# ss, 2 ngspice runs at a time; build/chain/<corner>.json, docs/reports/chain.md
-KIT_CHAINS := $(shell python3 -c 'from asdlib.chain import KIT_CHAINS; print(*KIT_CHAINS)')
+# ss, JOBS ngspice runs at a time; build/chain/<corner>.json and the report build/chain/chain.md.
+# `make chain` writes nothing outside build/: tests/test_chain.py compares the committed
+# docs/reports/chain.md with the fresh results; `make chain-report` copies the fresh report over
+# the committed one, on purpose (asdlib/chain/report.py: BUILD_REPORT, REPORT)
+# KIT_CHAINS comes from $(MAKEVARS) (asdlib.chain.KIT_CHAINS)
 KIT_GDS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 CHAINPY    := $(wildcard asdlib/chain/*.py) asdlib/networks.py
 CHAIN_JSON := $(CORNERS:%=$(B)/chain/%.json)
-.PHONY: chain
-chain: docs/reports/chain.md
+CHAIN_MD   := $(B)/chain/chain.md
+.PHONY: chain chain-report
+chain: $(CHAIN_MD)
+chain-report: $(CHAIN_MD)
+	cp $< docs/reports/chain.md
 $(B)/pex/kit/%.spice: $(KIT_GDS) asdlib/signoff/pex.py asdlib/chain/kit.py | $(VENV)/.stamp
 	$(PY) -m asdlib.chain.kit $*
 $(CHAIN_JSON) &: $(PEX) $(KIT_CHAINS:%=$(B)/pex/kit/%.spice) $(CHAINPY) $(CHARPY) | $(VENV)/.stamp
-	$(PY) -m asdlib.chain.report measure $(CELLS) --corners $(CORNERS) -j 2
-docs/reports/chain.md: $(CHAIN_JSON) $(CHAINPY) asdlib/unmet.py $(SPECFILES) | $(VENV)/.stamp
-	$(PY) -m asdlib.chain.report write $(CELLS) --corners $(CORNERS)
+	$(PY) -m asdlib.chain.report measure $(CELLS) --corners $(CORNERS) -j $(JOBS)
+$(CHAIN_MD): $(CHAIN_JSON) $(CHAINPY) asdlib/unmet.py $(SPECFILES) | $(VENV)/.stamp
+	$(PY) -m asdlib.chain.report write $(CELLS) --corners $(CORNERS) --out $@
 # the unmet list's chain rows read build/chain/tt.json
 unmet-sources: $(CHAIN_JSON)
 
 # --- the full sign-off suite ----------------------------------------------------------------
-test: cells drc lvs xor pex char buildviews block mult4block chain | $(VENV)/.stamp
-	$(PY) -m pytest -q tests
+# every file a test reads from a stage is made before pytest starts; pytest then runs JOBS
+# workers (pytest-xdist), tests handed out one at a time except a module marked with an
+# xdist_group (its module fixture is shared: one worker runs it); each worker writes under
+# build/test/<worker> (tests/conftest.py). The 15 slowest tests are printed at the end.
+# netlists: the multipliers' generated netlists the Icarus benches read (mult4's is also made by
+# mult4block; mult8's only here: `make mult8` is not part of `make test`)
+.PHONY: netlists
+netlists: $(foreach w,$(MULT_WIDTHS),$(B)/mult$(w)_asdc/mult$(w)_asdc.v)
+# the stages, in the order .ci/run times them (it reads this list)
+TEST_STAGES := venv cells drc lvs xor pex char buildviews block mult4block netlists energy chain
+test: $(TEST_STAGES) | $(VENV)/.stamp
+	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup --durations=15 tests
 
 clean:
 	rm -rf $(B)/gds $(B)/ok $(B)/xor $(B)/allcells $(B)/mult4 $(MULT_WIDTHS:%=$(B)/mult%_asdc) $(MULT_WIDTHS:%=$(B)/mult%_kit) $(B)/pex $(B)/drc $(B)/lvs $(B)/abut $(B)/char $(B)/lib $(B)/png $(B)/chain $(B)/chain_sta

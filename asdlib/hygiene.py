@@ -11,6 +11,11 @@ Checks, each a function over one file (so a test can hand it a damaged copy):
   outside_words      - committed text that points at a task text outside the project
                        instead of stating the fact (see OUTSIDE_WORDS)
   ignored_but_tracked - a committed file that .gitignore hides (over the whole repository)
+  uncalled_tools     - a tool .ci/run requires (its DEB table) that no project source calls:
+                       a Python subprocess argument list starting with it ("tool", ...), or a
+                       Makefile / shell recipe running it (at a line's start, after `&&`, `;`
+                       or `|`); ORFS's own calls (yosys) count only where a project file calls
+                       the tool too
 
     python -m asdlib.hygiene     # prints every finding; exits nonzero if there is one
 """
@@ -158,6 +163,43 @@ def ignored_but_tracked(root: Path = ROOT) -> list[tuple[str, int, str]]:
     return [(p, 0, "committed, but .gitignore hides it") for p in out.split("\0") if p]
 
 
+# --- tools .ci/run requires that nothing calls --------------------------------------------
+CI_RUN = ROOT / ".ci" / "run"
+_DEB = re.compile(r"declare -A DEB=\((.*?)\)\n", re.S)
+
+
+def ci_tools(text: str) -> list[str]:
+    """The commands of .ci/run's DEB table ([command]=package ...); ValueError if it has none."""
+    m = _DEB.search(text)
+    tools = re.findall(r"\[([\w.+-]+)\]=", m.group(1)) if m else []
+    if not tools:
+        raise ValueError("no DEB table ([command]=package) in .ci/run")
+    return tools
+
+
+def calls_tool(path: Path, tool: str) -> bool:
+    """Whether the file runs `tool`: a Python argument list starting with it, or a Makefile /
+    shell / Tcl line running it."""
+    text = _text(path)
+    if text is None:
+        return False
+    t = re.escape(tool)
+    if path.suffix == ".py":
+        return re.search(rf"[\[(]\s*[\"']{t}[\"']\s*,", text) is not None
+    return re.search(rf"(?:^\t|&&|;|\|)\s*(?:[A-Z_]+=\S+\s+)*{t}\s", text, re.M) is not None
+
+
+def uncalled_tools(ci_run: Path = CI_RUN, files: list[Path] | None = None
+                   ) -> list[tuple[str, int, str]]:
+    """The tools of .ci/run's DEB table that no project file (but .ci/run itself) runs."""
+    files = [p for p in (project_files() if files is None else files)
+             if p.resolve() != Path(ci_run).resolve() and (is_source(p) or p.name == "Makefile")]
+    text = Path(ci_run).read_text()
+    line = next((n for n, l in enumerate(text.splitlines(), 1) if "declare -A DEB=" in l), 0)
+    return [(rel(Path(ci_run)), line, f"requires {tool}, which no project file runs")
+            for tool in ci_tools(text) if not any(calls_tool(p, tool) for p in files)]
+
+
 # --- all -----------------------------------------------------------------------------------
 def findings(root: Path = ROOT) -> dict[str, list[tuple[str, int, str]]]:
     files = project_files(root)
@@ -168,6 +210,7 @@ def findings(root: Path = ROOT) -> dict[str, list[tuple[str, int, str]]]:
         "orfs_seed": [f for p in orfs_configs(files) for f in orfs_seed(p)],
         "ignored_but_tracked": ignored_but_tracked(root),
         "outside_words": [f for p in files for f in outside_words(p)],
+        "uncalled_tools": uncalled_tools(root / ".ci" / "run", files),
     }
 
 

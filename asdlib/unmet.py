@@ -16,6 +16,7 @@ measured one beyond its check's precision, where a row's figure is met now, and 
 check produces.
 """
 import argparse
+import functools
 import json
 import re
 import subprocess
@@ -43,9 +44,12 @@ PAPER_SILICON_NS = {int(k): v for k, v in _T["paper_silicon_ns"].items()}
 PAPER_RATIOS = {style: dict(r) for style, r in _T["paper_ratios"].items()}
 CI_MINUTES_MAX = _T["ci_minutes_max"]  # .ci/run on CI_CORES cores
 CI_CORES = _T["ci_cores"]
-# cells the library must have beyond its catalogue's entries (asdlib.cells.CELLS): none now,
-# every required cell (the first release: the ASD-CMOS and ASDDL sets) has its entry there
-REQUIRED_BEYOND_CATALOGUE = ()
+# cells the library must have beyond its catalogue's entries (asdlib.cells.CELLS), each with why
+# it is required: each is a "not signed off" row until it is built and in the Makefile's CELLS
+REQUIRED_BEYOND_CATALOGUE = {
+    c: "required: the ASDDL release has the same logic set as the ASD-CMOS one, whose buffer "
+       "comes in two drives (asdc_buf_1, asdc_buf_2); not designed yet"
+    for c in ("asdd_buf_1", "asdd_buf_2")}
 BASELINE_STYLE = "dcvs"   # DCVS-domino: the comparison baseline, not library cells
 
 # --- precision of each compared number (None: printed for context, not compared) -----------
@@ -92,11 +96,17 @@ def _at_most(x, limit: float) -> bool:
 
 # --- the Makefile -------------------------------------------------------------------------
 def makefile_vars(*names: str) -> dict[str, str]:
-    """The Makefile's values of `names`, one make run."""
+    """The Makefile's values of `names`, one make run per process and set of names (the
+    Makefile does not change while a process runs: a test session reads it once per worker)."""
+    return dict(_makefile_vars(names))
+
+
+@functools.cache
+def _makefile_vars(names: tuple[str, ...]) -> tuple[tuple[str, str], ...]:
     rule = "print-vars: ; @" + " && ".join(f"echo '{n}=$({n})'" for n in names)
     p = subprocess.run(["make", "-s", "-C", str(ROOT), "--eval", rule, "print-vars"],
                        capture_output=True, text=True, check=True, stdin=subprocess.DEVNULL)
-    return dict(line.split("=", 1) for line in p.stdout.splitlines() if "=" in line)
+    return tuple(tuple(line.split("=", 1)) for line in p.stdout.splitlines() if "=" in line)
 
 
 def library_cells(cells) -> list[str]:
@@ -146,6 +156,10 @@ def mult_json(width: int, reports: Path | None = None) -> Path:
 
 
 SPICE_FIGURE = "ngspice on the extracted routed block (tt)"
+# the same run at the slow corner: demo/mult4/spice.py runs tt only, so every multiplier's is a row
+# until it runs there too (a report's "spice_ss", written as "spice_tt" is)
+SPICE_SS_FIGURE = "ngspice on the extracted routed block (ss)"
+SPICE_SS_MISSING = f"{NOT_MEASURED} (demo/mult4/spice.py runs tt only)"
 SWEEP_FIGURE = "sizing sweep (a chosen point in docs/reports/sizing_sweep.md)"
 SWEEP_REPORT = ROOT / "docs" / "reports" / "sizing_sweep.md"
 
@@ -168,6 +182,14 @@ def mult_what(w: int) -> str:
     return f"mult{w} ({w}x{w} multiplier)"
 
 
+def _spice_item(what: str, figure: str, sp: dict | None, src: str, missing: str) -> Item:
+    """A multiplier's ngspice run at one corner (a report's spice_<corner>), or `missing`."""
+    return Item(what, figure, "run, every vector right",
+                f"{sp['errors']} wrong vectors, evaluation {sp['evaluation_ns']:.4f} ns"
+                if sp else missing, bool(sp) and sp["errors"] == 0, src,
+                (0, STA_PRECISION_NS) if sp else ())
+
+
 def check_mult(ctx) -> list[Item]:
     """Per required width: ours / the kit twin routed by the same flow (docs/reports/mult<N>.json),
     or, with no twin routed, / the kit's figure (KIT_MULT_NS); the paper's silicon figure where
@@ -181,13 +203,11 @@ def check_mult(ctx) -> list[Item]:
         report = json.loads(f.read_text()) if w in built and f.is_file() else None
         d = report["corners"]["tt"] if report else None
         if report is not None:                   # ngspice on the extracted routed block
-            sp = report.get("spice_tt")
-            out.append(Item(what, SPICE_FIGURE, "run, every vector right",
-                            f"{sp['errors']} wrong vectors, evaluation {sp['evaluation_ns']:.4f} ns"
-                            if sp else f"{NOT_MEASURED} (not in MULT_SPICE_WIDTHS: "
-                            f"{' '.join(map(str, spiced))})",
-                            bool(sp) and sp["errors"] == 0, src,
-                            (0, STA_PRECISION_NS) if sp else ()))
+            out.append(_spice_item(what, SPICE_FIGURE, report.get("spice_tt"), src,
+                                   f"{NOT_MEASURED} (not in MULT_SPICE_WIDTHS: "
+                                   f"{' '.join(map(str, spiced))})"))
+            out.append(_spice_item(what, SPICE_SS_FIGURE, report.get("spice_ss"), src,
+                                   SPICE_SS_MISSING))
         why = (f"{NOT_MEASURED} (no make mult{w}: MULT_WIDTHS is {' '.join(map(str, built))})"
                if w not in built else f"{NOT_MEASURED} (no {f.name}: make mult{w})")
         if d is not None:
@@ -381,7 +401,8 @@ def check_cells(ctx) -> list[Item]:
                                 ("sizing", _sized(sizing, c)),
                                 ("layout plan", (d / "layout.py").is_file())) if ok]
         lacks = [n for n in ("schematic", "CDL", "sizing", "layout plan") if n not in have]
-        value = "; ".join(x for x in ("not in asdlib/cells.py" if c not in CELLS else "",
+        value = "; ".join(x for x in (f"not in asdlib/cells.py ({REQUIRED_BEYOND_CATALOGUE[c]})"
+                                      if c not in CELLS else "",
                                       ", ".join(have),
                                       "no " + ", no ".join(lacks) if lacks else
                                       "not in the Makefile's CELLS") if x)

@@ -173,3 +173,33 @@ def test_two_runs_of_one_name_get_two_folders(tmp_path):
     a, b = run_folder(tmp_path, "A_T_Y_T_cell_rise"), run_folder(tmp_path, "A_T_Y_T_cell_rise")
     assert a != b and a.is_dir() and b.is_dir()
     assert a.parent == b.parent == tmp_path and a.name.startswith("A_T_Y_T_cell_rise.")
+
+
+# --- .ci/run requires only tools the project runs ---------------------------------------------
+def test_ci_run_requires_only_tools_the_project_runs():
+    assert H.uncalled_tools() == []
+    assert "netgen" not in H.ci_tools(H.CI_RUN.read_text())
+
+
+def test_ci_run_requiring_an_uncalled_tool_fails(tmp_path):
+    """A copy of .ci/run whose DEB table also names netgen (nothing runs it): one finding."""
+    text = H.CI_RUN.read_text()
+    bad = tmp_path / "run"
+    bad.write_text(text.replace("[make]=make ", "[make]=make [netgen]=netgen-lvs ", 1))
+    found = H.uncalled_tools(bad)
+    assert [f[2] for f in found] == ["requires netgen, which no project file runs"], found
+
+
+def test_a_tool_whose_only_caller_is_gone_fails():
+    """The project's files without asdlib/netlist.py (the one file that runs xschem): xschem
+    alone is found."""
+    files = [p for p in H.project_files() if p != ROOT / "asdlib" / "netlist.py"]
+    found = H.uncalled_tools(H.CI_RUN, files)
+    assert [f[2] for f in found] == ["requires xschem, which no project file runs"], found
+
+
+def test_ci_run_without_its_tool_table_fails(tmp_path):
+    bad = tmp_path / "run"
+    bad.write_text(H.CI_RUN.read_text().replace("declare -A DEB=(", "declare -A TOOLS=("))
+    with pytest.raises(ValueError, match="no DEB table"):
+        H.uncalled_tools(bad)

@@ -1,5 +1,6 @@
 """The cells listed as not signed off (docs/unmet.md, read by asdlib/unmet_cells.py): each is a cell the library plans
-(asdlib.cells knows it, or the sweep lists it) and none is in the Makefile's CELLS, which `make`
+(asdlib.cells knows it, the sweep lists it, or asdlib.unmet requires it beyond the catalogue:
+REQUIRED_BEYOND_CATALOGUE) and none is in the Makefile's CELLS, which `make`
 signs off; the helper the generators use returns a listed unbuilt cell and refuses an unlisted
 one, naming it."""
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from asdlib import unmet_cells
 from asdlib.cells import CELLS
 from asdlib.sweep import SWEEP_CELLS
+from asdlib.unmet import REQUIRED_BEYOND_CATALOGUE
 from asdlib.unmet_cells import NOT_SIGNED_OFF, NotBuiltError, not_signed_off, unbuilt
 from conftest import makefile_cells
 
@@ -15,7 +17,7 @@ def test_listed_cells_are_planned_and_not_built():
     built = makefile_cells()
     assert len(built) > 10, built
     for c in NOT_SIGNED_OFF:
-        assert c in CELLS or c in SWEEP_CELLS, c
+        assert c in CELLS or c in SWEEP_CELLS or c in REQUIRED_BEYOND_CATALOGUE, c
         assert c not in built, f"{c} is in the Makefile's CELLS: take it off the not-signed-off list"
     assert not_signed_off() == set(NOT_SIGNED_OFF)
 

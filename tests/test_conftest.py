@@ -1,0 +1,48 @@
+"""The harness of the sign-off suite (tests/conftest.py) under pytest-xdist: a test's make target
+must be up to date before the workers start (an up-to-date one is returned without running
+make; one not made fails the test, naming it, where two workers could otherwise make one file
+at once); each worker writes under its own WORK_ROOT; the modules whose module fixture runs a
+long tool are one group each (one group per corner where that fixture has corners)."""
+import pytest
+
+import conftest
+from asdlib import BUILD
+
+
+@pytest.fixture
+def as_worker(monkeypatch):
+    monkeypatch.setattr(conftest, "WORKER", "gw99")
+
+
+def test_up_to_date_target_is_returned(as_worker):
+    made = BUILD / "vars.mk"
+    assert made.is_file()
+    assert conftest.make_targets(made) == [made]
+
+
+def test_target_not_made_before_the_workers_fails(as_worker):
+    """A target no stage made (a cell that does not exist): the test fails naming it, and make
+    is not run."""
+    target = BUILD / "gds" / "nokit_cell.gds"
+    with pytest.raises(pytest.fail.Exception, match="build/gds/nokit_cell.gds`: not made before"):
+        conftest.make_targets(target)
+    assert not target.exists()
+
+
+def test_worker_folder():
+    if conftest.WORKER:
+        assert conftest.WORK_ROOT == BUILD / "test" / conftest.WORKER
+    else:
+        assert conftest.WORK_ROOT == BUILD / "test"
+
+
+def test_groups(request):
+    """Every collected test of a shared-fixture module is grouped, by module and (test_recheck)
+    by corner; a test of any other module is not."""
+    items = request.session.items
+    groups = {conftest.xdist_group(i) for i in items if i.module.__name__ == "test_recheck"}
+    if groups:            # the session collected test_recheck (the whole suite does)
+        assert groups == {"test_recheck-tt", "test_recheck-ss"}, groups
+    assert conftest.xdist_group(request.node) is None
+    others = [i for i in items if i.module.__name__ not in conftest.SHARED_FIXTURE_MODULES]
+    assert all(conftest.xdist_group(i) is None for i in others)

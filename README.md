@@ -10,8 +10,10 @@ Source paper: `../shared/seeds/000_9e0825e154f4d1fe.txt`. Template: `docs/templa
 make          # builds every cell (schematic export, layout, DRC, LVS, extraction, characterisation) and its views
 make test     # the full sign-off suite (pytest), the one `.ci/run` calls
 ```
-Both create `build/venv` (Python 3.11, pinned `klayout` and `pytest` from `pyproject.toml`) on
-first use. Needs the machine's EDA tools on PATH (klayout, magic, ngspice, xschem, sta, openroad,
+Both create `build/venv` (Python 3.11, pinned `klayout`, `pytest` and `pytest-xdist` from
+`pyproject.toml`) on first use, and both run as many jobs as the process may use cores
+(`nproc`, which reads the CPU affinity: `taskset -c 0,1 make test` runs two; `make -j1` on the
+command line still wins). Needs the machine's EDA tools on PATH (klayout, magic, ngspice, xschem, sta, openroad,
 iverilog), OpenROAD-flow-scripts in `FLOW_HOME` and `PDK_ROOT` with `ihp-sg13g2`; the Makefile
 exports `PDK=ihp-sg13g2`.
 
@@ -41,12 +43,18 @@ Set by the project itself (nothing to do):
   (`demo/common/seed.mk`, included by every `demo/**/config.mk`); for
   `demo/common/write_cdl.tcl`: `ODB`, `KIT_CDL`, `OUR_CDL`, `OUT` (Makefile).
 
-`make` takes `JOBS` (cells in parallel in `make sweep`, default 2) as a make variable.
+`make` takes `JOBS` as a make variable (default `nproc`): make's own jobs, pytest's workers in
+`make test` and the cells in parallel in `make sweep`.
+The values Python defines for the Makefile (the corners beyond CI's and their Liberty suffixes,
+the kit chains, the styles report's cells) are written once into `build/vars.mk`
+(`asdlib/makevars.py`), which the Makefile includes and re-makes when their sources change: a
+parse of the Makefile starts no Python process.
 
 ## Stages (each a make target that can run alone)
 `cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
-by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `datasheets`,
+by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `energy` (the
+energy per cycle the styles report and the list read, `build/char/energy/`), `datasheets`,
 `reports`, `corners`, `sweep`, `mult4`, `mult8`, `chain`, `test`.
 
 What the sign-off runs, and what it leaves out:
@@ -84,8 +92,11 @@ blocks removed, written under `build/`: `demo/mult4/kit_icarus.py`).
 failing on a mismatch); it is not part of `make test` or CI: `tests/test_mult8.py` runs the
 bench on its generated netlist there.
 
-`make chain` (part of `make test`; about 5 min, two ngspice runs at a time) times one logic level in
-7-stage chains (`asdlib/chain`, `docs/reports/chain.md`, per stage in `build/chain/<corner>.json`):
+`make chain` (part of `make test`; JOBS ngspice runs at a time) times one logic level in
+7-stage chains (`asdlib/chain`, per stage in `build/chain/<corner>.json`, the report in
+`build/chain/chain.md`; `make chain` writes nothing outside `build/`: `tests/test_chain.py`
+compares the committed `docs/reports/chain.md` with the fresh results within the report's
+stated tolerances, and `make chain-report` copies the fresh report over it on purpose):
 each logic cell of `CELLS` and the kit's nand2_1, and2_1, and2_2, or2_1, xor2_1, xnor2_1, a21o_1 and
 a21oi_1, each stage driving the next cell, a side copy and 3 fF per output rail, the other inputs
 non-controlling; both sides Magic-extracted by the same function (the kit's cells from its GDS into
@@ -171,6 +182,10 @@ sequences over every ordered pair of valid vectors with the dynamic nodes keepin
 `HOLD_WINDOW_NS` (the evaluated value must hold `HOLD_MIN_NS`, the charge-sharing glitch stay
 below `FUNC_LOW` VDD; `asdlib/char/config.py`, from `spec.toml`), Liberty arcs from the non-pair inputs as
 `combinational_rise` (the rail holds when they return to null), and a Verilog model that holds.
+The functional schedule puts every ordered pair of valid vectors next to each other (n * n + 1
+entries); one longer than `FUNC_PART_ENTRIES` (a 3-input cell's 65) is cut into decks of at most
+that many entries, each deck's last entry the next one's first, run at once under
+`build/char/functional/<cell>/<corner>/part<k>/` (`asdlib.char.functional.schedule_parts`).
 Built: `asdd_and2_1`, `asdd_or2_1`, `asdd_xor2_1`, `asdd_ao21_1`, the full adder's
 `asdd_facarry_1` and `asdd_fasum_1` (plans in `docs/layout_plans.md`).
 No keeper: see the cell's datasheet for the hold measured.
@@ -224,9 +239,23 @@ leakage, within 1e-3 relative plus one printed unit). That tolerance was measure
 runs it and again with the C library's FMA / AVX paths off, as a host without them would, and
 compares the raw numbers (tables 7.8e-7, capacitances 0, leakage 1.4e-5). `.ci/run` checks each
 tool it calls (installing from Debian's packages those Debian has, where missing) and the
-settings above, builds the stages with their times, runs `make test`, fails on any skipped or
-xfailed test, checks the targets against `docs/unmet.md`, writes its own wall time into that
-list as measured (never failing on it) and prints the list last, also when a stage failed.
+settings above, builds the stages with their times (each `make -j<nproc>`: the cores the
+process may use), runs `make test`, fails on any skipped or xfailed test, checks the targets
+against `docs/unmet.md`, writes its own wall time into that list as measured (never failing on
+it; the timing summary also goes to `build/ci_times.txt` with the commit and job count) and
+prints the list last, also when a stage failed. It requires only the tools the project runs
+(`asdlib.hygiene.uncalled_tools`, in `tests/test_hygiene.py`).
+
+How `make test` runs pytest: every file a test reads from a stage (the Liberty, the LEF, the
+extracted netlists, the functional and energy results, the routed blocks, the chain results)
+is made by the stages before pytest starts; pytest then runs one worker per job
+(pytest-xdist, `--dist loadgroup`), each test handed to whichever worker is free, except the
+modules of `SHARED_FIXTURE_MODULES` (`tests/conftest.py`), whose module fixture runs one long
+tool for all of their tests: one worker runs such a module (one group per corner where the
+fixture has one). A worker writes under `build/test/<worker>` and `build/pytest/<worker>`;
+under xdist a test whose make target is not up to date fails, naming it (two workers never
+make one file). pytest prints its 15 slowest tests; `docs/reports/ci_time.md`
+(`python -m asdlib.ci_time`) holds the stage times and the slowest tests of clean-clone runs.
 
 ## The specification: `spec.toml`
 `spec.toml` (repository root, read through `asdlib/spec.py`) holds the values the project

@@ -55,8 +55,10 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdd_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2670 / 0.2399 ns = 1.113 | asdlib.views.datasheet.summary |
 | asdd_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2162 / 0.1696 ns = 1.275 | asdlib.views.datasheet.summary |
 | asdd_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3233 / 0.2470 ns = 1.309 | asdlib.views.datasheet.summary |
+| mult4 (4x4 multiplier) | ngspice on the extracted routed block (ss) | run, every vector right | not measured (demo/mult4/spice.py runs tt only) | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.503 / 1.407 ns = 1.068 | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult8 (8x8 multiplier) | ngspice on the extracted routed block (tt) | run, every vector right | not measured (not in MULT_SPICE_WIDTHS: 4) | demo/mult4/report.py -> docs/reports/mult8.json |
+| mult8 (8x8 multiplier) | ngspice on the extracted routed block (ss) | run, every vector right | not measured (demo/mult4/spice.py runs tt only) | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult8 (8x8 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 2.354 / 2.329 ns = 1.011 | demo/mult4/report.py -> docs/reports/mult8.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit's 16x16 4.44 ns = 2.220 ns | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
 | mult16 (16x16 multiplier) | evaluation delay tt (STA) | <= 1.57 ns (the paper's 0.13 um silicon, 1.2 V) | not measured (no make mult16: MULT_WIDTHS is 4 8) | demo/mult4/report.py -> docs/reports/mult16.json |
@@ -76,6 +78,8 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | XOR2 ASD-CMOS (asdc_xor2_1) | area / DCVS-domino's | <= 0.97 (the paper's ASD-CMOS area ratio) | 15 / 15 sites = 1.000 | asdlib.views.styles_report.ratios |
 | XOR2 ASD-CMOS (asdc_xor2_1) | evaluation delay tt / DCVS-domino's | <= 0.94 (the paper's ASD-CMOS delay ratio) | 0.1382 / 0.1466 ns = 0.943 | asdlib.views.styles_report.ratios |
 | asdd_rcell_1 | pin access on both routing grids | >= 1 Via1 access point per signal pin on each grid | A_F, A_T: no Via1 access point on grid M1 0.42 / M2 0.48 | asdlib.views.lef.check_lef |
+| asdd_buf_1 | signed off (in the Makefile's CELLS) | signed off | not in asdlib/cells.py (required: the ASDDL release has the same logic set as the ASD-CMOS one, whose buffer comes in two drives (asdc_buf_1, asdc_buf_2); not designed yet); no schematic, no CDL, no sizing, no layout plan | asdlib.unmet.not_signed_off |
+| asdd_buf_2 | signed off (in the Makefile's CELLS) | signed off | not in asdlib/cells.py (required: the ASDDL release has the same logic set as the ASD-CMOS one, whose buffer comes in two drives (asdc_buf_1, asdc_buf_2); not designed yet); no schematic, no CDL, no sizing, no layout plan | asdlib.unmet.not_signed_off |
 | asdc_xor2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdc_fasum_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
 | asdd_and2_1 | sizing sweep (a chosen point in docs/reports/sizing_sweep.md) | swept | not swept | make sweep (asdlib.sweep) |
