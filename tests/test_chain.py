@@ -116,7 +116,7 @@ def test_report_matches_the_results(results):
     assert not errs, "the committed report is off the fresh results (make chain-report):\n" \
         + "\n".join(errs)
     meta = next(iter(results.values()))["made_by"]
-    assert meta["target"] == "make chain" and meta["parallel_runs"] <= R.MAX_PARALLEL
+    assert meta["target"] == "make chain" and 1 <= meta["parallel_runs"] <= R.max_parallel()
     assert re.search(r"Made by `make chain` at commit [0-9a-f]{7,}", text)
 
 
@@ -552,6 +552,25 @@ def test_chained_cells_refuses_an_uncompared_cell(monkeypatch):
         {"asdc_and2_1": "sg13g2_and2_1"}, {"asdc_buf_1": LEFT_OUT["buffer"]})
 
 
-def test_parallel_runs_are_capped():
-    with pytest.raises(ChainError, match="at most"):
-        R.measure(["asdc_and2_1"], ["tt"], jobs=R.MAX_PARALLEL + 1, root=CHAIN_DIR / "never")
+@pytest.mark.parametrize("jobs", [0, "cores + 1"])
+def test_parallel_runs_are_capped(jobs):
+    """Just past each side: no run at once, or one more than the cores this process may use."""
+    jobs = R.max_parallel() + 1 if jobs == "cores + 1" else jobs
+    with pytest.raises(ChainError, match="at least 1 and at most"):
+        R.measure(["asdc_and2_1"], ["tt"], jobs=jobs, root=CHAIN_DIR / "never")
+
+
+def test_made_by_masks_the_run_not_the_corners(results):
+    """The committed report's `Made by` line with another commit, seconds and runs at once (the
+    run, not the results) still agrees; with other corners named it does not."""
+    text = R.REPORT.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("Made by"))
+    assert R.MADE_BY_RUN.search(line), line
+    other = R.MADE_BY_RUN.sub("at commit abcdef1 in 9999 s\\g<mid>, 97 at a time)", line)
+    assert other != line
+    fresh = R.BUILD_REPORT.read_text()
+    assert R.compare_committed(text.replace(line, other), fresh, results) == \
+        R.compare_committed(text, fresh, results) == []
+    corners = line.replace("(corners tt, ss;", "(corners tt;")
+    assert corners != line
+    assert R.compare_committed(text.replace(line, corners), fresh, results) != []

@@ -2,7 +2,7 @@
 them, build/chain/chain.md (write), for the cells of the Makefile's CELLS that are chained
 (asdlib.chain.chained_cells) and the kit's chains (asdlib.chain.KIT_CHAINS), at CI's corners.
 
-    python -m asdlib.chain.report measure <CELLS> [--corners tt ss] [-j 2]
+    python -m asdlib.chain.report measure <CELLS> [--corners tt ss] [-j N]
     python -m asdlib.chain.report write <CELLS> [--out build/chain/chain.md]
     python -m asdlib.chain.report check <CELLS>
 
@@ -11,8 +11,9 @@ docs/reports/chain.md (REPORT), is a copy of build/chain/chain.md (BUILD_REPORT)
 by `make chain-report`. check (and tests/test_chain.py) compares the committed report with the
 fresh results and the fresh report: check_committed.
 
-measure runs every chain once per corner (asdlib.chain.bench), at most MAX_PARALLEL ngspice
-runs at a time, and writes one JSON per corner:
+measure runs every chain once per corner (asdlib.chain.bench), at most one ngspice run at a time
+per core the process may use (max_parallel; each run one thread and independent of the others,
+so the figures do not depend on how many run at once), and writes one JSON per corner:
     {"corner", "vdd", "temp_c", "made_by": {"target", "commit", "uncommitted_changes",
      "seconds", "parallel_runs"},
      "chains": {<cell>: {"kind": "ours", "compare": <kit cell>, "stages": {"eval": {"T": [ps
@@ -27,12 +28,13 @@ short of a key, a stage or a chain, or with a figure that its stages do not give
 ChainError). write renders the report from the JSON files; compare_report checks a report's
 numbers against them within REPORT_TOL_REL (delays) and RATIO_TOL (ratios); check_committed
 adds that every line of the committed report outside the corners' tables is the fresh report's
-line (the commit, the uncommitted-changes note and the seconds of the `Made by` line aside: they
-name the run, not the results).
+line (the commit, the uncommitted-changes note, the seconds and the ngspice runs at once of the
+`Made by` line aside: they name the run, not the results).
 """
 import argparse
 import difflib
 import json
+import os
 import re
 import subprocess
 import sys
@@ -47,7 +49,6 @@ from asdlib.chain import bench as B
 
 REPORT = ROOT / "docs" / "reports" / "chain.md"     # committed: `make chain-report` copies it
 BUILD_REPORT = CHAIN_DIR / "chain.md"               # `make chain` writes the fresh report here
-MAX_PARALLEL = 2          # ngspice runs at once (one thread each): the machine is shared
 REPORT_TOL_REL = 0.02     # a delay in the report against the JSON: within 2 % (Magic's
                           # extraction may differ in a last digit from one build to the next)
 RATIO_TOL = 0.01          # a ratio in the report against the JSON (asdlib.unmet's precision)
@@ -76,13 +77,20 @@ def made_by(seconds: float, jobs: int) -> dict:
             "seconds": round(seconds, 1), "parallel_runs": jobs}
 
 
-def measure(cells, corners, jobs: int = MAX_PARALLEL, root: Path = CHAIN_DIR,
+def max_parallel() -> int:
+    """The most ngspice runs at once: one per core this process may use (its CPU affinity)."""
+    return len(os.sched_getaffinity(0))
+
+
+def measure(cells, corners, jobs: int | None = None, root: Path = CHAIN_DIR,
             runs: Path = B.RUNS) -> dict[str, dict]:
-    """Run every chain at every corner (jobs ngspice runs at a time) and write
-    <root>/<corner>.json; returns {corner: data}."""
+    """Run every chain at every corner (jobs ngspice runs at a time, default max_parallel) and
+    write <root>/<corner>.json; returns {corner: data}."""
     from asdlib.corners import CORNERS
-    if not 1 <= jobs <= MAX_PARALLEL:
-        raise ChainError(f"-j {jobs}: at most {MAX_PARALLEL} ngspice runs at once")
+    jobs = max_parallel() if jobs is None else jobs
+    if not 1 <= jobs <= max_parallel():
+        raise ChainError(f"-j {jobs}: at least 1 and at most {max_parallel()} ngspice runs at "
+                         "once (one per core this process may use)")
     bad = [c for c in corners if c not in CORNERS]
     if bad:
         raise ChainError(f"corners {bad} are not in spec.toml")
@@ -421,8 +429,10 @@ def compare_report(text: str, datas: dict[str, dict]) -> list[str]:
 
 # --- the committed report against the fresh one --------------------------------------------
 # the part of the `Made by` line that names the run (commit, uncommitted changes, seconds)
-MADE_BY_RUN = re.compile(r"at commit [0-9a-f]+(?: \(with uncommitted changes\))? in \d+ s")
-MADE_BY_MASK = "at commit <commit> in <seconds> s"
+# the run itself: its commit, seconds and ngspice runs at once (the cores it had) are not figures
+MADE_BY_RUN = re.compile(r"at commit [0-9a-f]+(?: \(with uncommitted changes\))? in \d+ s"
+                         r"(?P<mid>.*?), \d+ at a time\)")
+MADE_BY_MASK = r"at commit <commit> in <seconds> s\g<mid>, <runs> at a time)"
 PROSE_SHOWN = 6           # differing lines shown of the text outside the tables
 
 
@@ -469,7 +479,8 @@ def main(argv=None) -> int:
     ap.add_argument("action", choices=("measure", "write", "check"))
     ap.add_argument("cells", nargs="+", help="the Makefile's CELLS")
     ap.add_argument("--corners", nargs="+", default=list(CI_CORNERS))
-    ap.add_argument("-j", type=int, default=MAX_PARALLEL, help="ngspice runs at once")
+    ap.add_argument("-j", type=int, help="ngspice runs at once (default: one per core the "
+                    "process may use)")
     ap.add_argument("--out", default=str(BUILD_REPORT), help="the report write renders")
     a = ap.parse_args(argv)
     if a.action == "measure":

@@ -249,10 +249,11 @@ prints the list last, also when a stage failed. It requires only the tools the p
 How `make test` runs pytest: every file a test reads from a stage (the Liberty, the LEF, the
 extracted netlists, the functional and energy results, the routed blocks, the chain results)
 is made by the stages before pytest starts; pytest then runs one worker per job
-(pytest-xdist, `--dist loadgroup`), each test handed to whichever worker is free, except the
+(pytest-xdist, `--dist loadgroup`), which share out the tests as they free up, except the
 modules of `SHARED_FIXTURE_MODULES` (`tests/conftest.py`), whose module fixture runs one long
 tool for all of their tests: one worker runs such a module (one group per corner where the
-fixture has one). A worker writes under `build/test/<worker>` and `build/pytest/<worker>`;
+fixture has one). A functional deck of more than `FUNC_PART_ENTRIES` entries
+(`asdlib/char/config.py`: the 3-input ASDDL cells') runs as parts at once, within a test too. A worker writes under `build/test/<worker>` and `build/pytest/<worker>`;
 under xdist a test whose make target is not up to date fails, naming it (two workers never
 make one file). pytest prints its 15 slowest tests; `docs/reports/ci_time.md`
 (`python -m asdlib.ci_time`) holds the stage times and the slowest tests of clean-clone runs.
