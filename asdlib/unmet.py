@@ -9,7 +9,7 @@ the CI run time .ci/run measures.
     python -m asdlib.unmet print                      # the committed list (reads only the file)
     python -m asdlib.unmet check                      # every target check against the list
     python -m asdlib.unmet write                      # regenerate the list from the checks
-    python -m asdlib.unmet ci --ci-seconds N          # write the measured CI time into the list
+    python -m asdlib.unmet ci --ci-seconds N --cores C   # write the CI time measured on C cores
 
 `check` fails where a figure is unmet and has no row, where a row's value differs from the
 measured one beyond its check's precision, where a row's figure is met now, and on a row no
@@ -331,19 +331,22 @@ def check_pins(ctx) -> list[Item]:
 
 
 def ci_seconds_measured(given: int | None = None, times: Path = CI_TIMES) -> int | None:
-    """The CI run's total wall seconds: given, else the "total" line of .ci/run's timing file."""
+    """The CI run's total wall seconds: given, else the "total" line of .ci/run's timing file
+    when its "jobs" line is CI_CORES (a run on other cores does not measure this figure)."""
     if given is not None:
         return given
     if times.is_file():
-        m = re.search(r"^\s*total\s+(\d+)\s*$", times.read_text(), re.M)
-        if m:
+        text = times.read_text()
+        m = re.search(r"^\s*total\s+(\d+)\s*$", text, re.M)
+        j = re.search(r"^jobs\s+(\d+)\s*$", text, re.M)
+        if m and j and int(j.group(1)) == CI_CORES:
             return int(m.group(1))
     return None
 
 
 CI_WHAT = ".ci/run"
 CI_FIGURE = f"wall time on {CI_CORES} cores"
-CI_CHECK = ".ci/run -> python -m asdlib.unmet ci --ci-seconds N"
+CI_CHECK = ".ci/run -> python -m asdlib.unmet ci --ci-seconds N --cores C"
 
 
 def ci_item(seconds: int | None) -> Item:
@@ -361,10 +364,14 @@ def check_ci(ctx) -> list[Item]:
     return [ci_item(ci_seconds_measured(ctx.get("ci_seconds"), ctx.get("ci_times", CI_TIMES)))]
 
 
-def ci_row(seconds: int, path: Path = LIST) -> str:
-    """Write the measured CI time into the list at path: its row holds the time when it is over
-    the target and is removed when it is within it; every other row is kept as it is. Returns
-    what was done (a line to print)."""
+def ci_row(seconds: int, cores: int, path: Path = LIST) -> str:
+    """Write the CI time measured on `cores` cores into the list at path: its row holds the
+    time when it is over the target and is removed when it is within it; every other row is
+    kept as it is. A run on other than CI_CORES cores does not measure the row's figure: the
+    list is left as it is. Returns what was done (a line to print)."""
+    if cores != CI_CORES:
+        return (f"CI wall time {seconds / 60:.0f} min ({seconds} s) on {cores} cores: not the "
+                f"figure ({CI_FIGURE}); the list is left as it is")
     head, rows = read_list(path)
     rows = [r for r in rows if r[:2] != (CI_WHAT, CI_FIGURE)]
     i = ci_item(seconds)
@@ -455,8 +462,9 @@ HEADER = [
     "ASDDL and ASD-CMOS against, not library cells: the width and evaluation-delay targets "
     "cover every other cell of the Makefile's CELLS; pin access covers every cell. The CI "
     "wall time is printed and written here as measured (`python -m asdlib.unmet ci "
-    "--ci-seconds N`, which .ci/run calls: a row while it is over the target, none within "
-    "it); it depends on the host, so no check passes or fails on it.",
+    "--ci-seconds N --cores C`, which .ci/run calls: a row while it is over the target, none "
+    "within it; a run on other than the figure's cores leaves the row as it is); it depends "
+    "on the host, so no check passes or fails on it.",
     "",
 ]
 
@@ -576,6 +584,7 @@ def main(argv=None) -> int:
     ap.add_argument("action", choices=("print", "check", "write", "ci"))
     ap.add_argument("--list", default=str(LIST), help="the list file (default docs/unmet.md)")
     ap.add_argument("--ci-seconds", type=int, help="the CI run's total wall seconds")
+    ap.add_argument("--cores", type=int, help="the cores the CI run used (ci: required)")
     ap.add_argument("--cells", nargs="+", help="the cells (default: the Makefile's CELLS)")
     a = ap.parse_args(argv)
     path = Path(a.list)
@@ -586,9 +595,11 @@ def main(argv=None) -> int:
         print(print_list(path))
         return 0
     if a.action == "ci":
-        if a.ci_seconds is None:
-            ap.error("ci needs --ci-seconds N")
-        print(ci_row(a.ci_seconds, path))
+        if a.ci_seconds is None or a.cores is None:
+            ap.error("ci needs --ci-seconds N and --cores N")
+        if a.cores < 1:
+            ap.error(f"--cores {a.cores}: a run uses at least one core")
+        print(ci_row(a.ci_seconds, a.cores, path))
         return 0
     items = measure(a.cells, a.ci_seconds)
     if a.action == "write":

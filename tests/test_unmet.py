@@ -231,8 +231,8 @@ def test_ci_row_written_as_measured(tmp_path, seconds, row):
     path = _copy(tmp_path, lambda rows: rows + [old])
     before = [r for r in U.read_list(path)[1] if r[0] != U.CI_WHAT]
     p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "ci", "--ci-seconds", str(seconds),
-                        "--list", str(path)], cwd=ROOT, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+                        "--cores", str(U.CI_CORES), "--list", str(path)], cwd=ROOT,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0, p.stderr
     rows = U.read_list(path)[1]
     assert [r for r in rows if r[0] != U.CI_WHAT] == before
@@ -243,18 +243,48 @@ def test_ci_row_written_as_measured(tmp_path, seconds, row):
     assert ("over" if row else "within") in p.stdout
 
 
-def test_ci_row_needs_the_seconds(tmp_path):
-    path = _copy(tmp_path)
-    p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "ci", "--list", str(path)], cwd=ROOT,
+@pytest.mark.parametrize("cores", [U.CI_CORES - 1, U.CI_CORES + 1, 8])
+@pytest.mark.parametrize("seconds", [U.CI_MINUTES_MAX * 60 - 1, U.CI_MINUTES_MAX * 60 + 1])
+def test_ci_row_left_by_a_run_on_other_cores(tmp_path, cores, seconds):
+    """A run on fewer or more cores than the figure's does not measure it: the list is left
+    byte for byte (an old row stays, none is written), and the line printed names the cores."""
+    path = _copy(tmp_path, lambda rows: rows + [U.ci_item(80 * 60).row()])
+    before = path.read_text()
+    p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "ci", "--ci-seconds", str(seconds),
+                        "--cores", str(cores), "--list", str(path)], cwd=ROOT,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert p.returncode != 0 and "--ci-seconds" in p.stderr
+    assert p.returncode == 0, p.stderr
+    assert path.read_text() == before
+    assert f"on {cores} cores" in p.stdout and "left as it is" in p.stdout
+
+
+@pytest.mark.parametrize("args, missing", [((), "--ci-seconds"), (("--ci-seconds", "100"), "--cores"),
+                                           (("--cores", "2"), "--ci-seconds"),
+                                           (("--ci-seconds", "100", "--cores", "0"), "--cores 0"),
+                                           (("--ci-seconds", "100", "--cores", "two"), "--cores")])
+def test_ci_row_needs_the_seconds_and_cores(tmp_path, args, missing):
+    """`unmet ci` without its seconds or its cores, or with cores that are no count, fails
+    naming the argument and leaves the list as it was."""
+    path = _copy(tmp_path)
+    before = path.read_text()
+    p = subprocess.run([sys.executable, "-m", "asdlib.unmet", "ci", *args, "--list", str(path)],
+                       cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode != 0 and missing in p.stderr
+    assert path.read_text() == before
 
 
 def test_ci_time_from_the_timing_file(tmp_path):
+    """The timing file's total counts only when its jobs line is the figure's cores."""
     f = tmp_path / "ci_times.txt"
-    f.write_text("=== timing summary (wall seconds)\n  cells            120\n  total           3700\n")
+    body = "commit abc1234\njobs {}\n  cells            120\n  total           3700\n"
+    f.write_text(body.format(U.CI_CORES))
     assert U.ci_seconds_measured(None, f) == 3700
     assert U.ci_seconds_measured(3000, f) == 3000
+    for cores in (U.CI_CORES - 1, U.CI_CORES + 1):
+        f.write_text(body.format(cores))
+        assert U.ci_seconds_measured(None, f) is None
+    f.write_text(body.format(U.CI_CORES).replace("jobs", "cores"))     # no jobs line
+    assert U.ci_seconds_measured(None, f) is None
     assert U.ci_seconds_measured(None, tmp_path / "absent.txt") is None
 
 

@@ -135,7 +135,8 @@ unmet figure has no row, a row's value differs from the measured one beyond its 
 row's figure is met now, or a row has no check. `python -m asdlib.unmet write` regenerates
 the list. The CI wall time is never a pass/fail condition (it depends on the host as much as on
 the library): `.ci/run` prints it and writes it, as measured, into the list with `python -m
-asdlib.unmet ci --ci-seconds N` (a row while it is over the target, none within it). The
+asdlib.unmet ci --ci-seconds N --cores C` (a row while it is over the target, none within it;
+a run on other than the figure's cores leaves the row as it is). The
 corners CI does not re-characterise are each a row (`check_corners`). The LEF check behind the
 pin-access rows runs on every cell of the library's LEF; any other fault it finds there (SIZE
 against the prBoundary, a label without a LEF pin, a pin off its Metal1, a macro missing) is an
