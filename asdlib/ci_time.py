@@ -28,7 +28,7 @@ class LogError(ValueError):
     """A .ci/run log that does not hold what the report needs."""
 
 
-def parse(text: str, where: str = "log") -> dict:
+def parse(text: str, where: str = "log", slowest_block: bool = True) -> dict:
     """{commit, jobs, stages: [(name, s)], total, slowest: [(s, phase, test)], closing, pytest_s}
     of one .ci/run log (commit and jobs None where the summary does not name them)."""
     lines = text.splitlines()
@@ -53,6 +53,10 @@ def parse(text: str, where: str = "log") -> dict:
     if run["total"] is None or not run["stages"]:
         raise LogError(f"{where}: the timing summary has no stage or no total line")
     heads = [i for i, l in enumerate(lines) if _SLOWEST.match(l.strip())]
+    if not slowest_block:         # a run whose pytest printed no durations (given as such)
+        if heads:
+            raise LogError(f"{where}: given as printing no slowest durations, but it does")
+        heads = [len(lines)]
     if len(heads) != 1:
         raise LogError(f"{where}: {len(heads)} 'slowest N durations' blocks of pytest, not one")
     slowest = []
@@ -61,7 +65,7 @@ def parse(text: str, where: str = "log") -> dict:
         if not m:
             break             # a blank line or pytest's note on hidden short durations ends it
         slowest.append((float(m.group(1)), m.group(2), m.group(3)))
-    if not slowest:
+    if not slowest and slowest_block:
         raise LogError(f"{where}: the slowest-durations block lists no test")
     closing = [m for l in lines if (m := _CLOSING.match(l.strip()))]
     if not closing:
@@ -77,7 +81,7 @@ def render(runs: list[tuple[str, dict, str]]) -> str:
            "Written by `python -m asdlib.ci_time` from the output of clean-clone `.ci/run` runs "
            "(a fresh clone with an empty HOME and `CI=true`, as CI runs it). The seconds are "
            "wall times of those runs on this machine; they are host-dependent and no check "
-           "passes or fails on them (the list's CI row holds the last run's total).", ""]
+           "passes or fails on them (the list's CI row holds the total of the last run on the figure's cores).", ""]
     for label, run, note in runs:
         out.append(f"- **{label}**: commit {run['commit']}, {run['jobs']} jobs"
                    + (f"; {note}" if note else "") + f"; pytest: {run['closing']}.")
@@ -93,6 +97,10 @@ def render(runs: list[tuple[str, dict, str]]) -> str:
             cells.append("-" if s is None else f"{s} s ({s / 60:.1f} min)")
         out.append(f"| {n} | " + " | ".join(cells) + " |")
     for label, run, _ in runs:
+        if not run["slowest"]:
+            out += ["", f"## Slowest tests: {label} (commit {run['commit']})", "",
+                    "Not printed: pytest ran without --durations at this commit."]
+            continue
         out += ["", f"## The {SLOWEST_SHOWN} slowest tests: {label} (commit {run['commit']})", "",
                 "| s | phase | test |", "|---:|---|---|"]
         out += [f"| {s:.1f} | {ph} | `{t}` |" for s, ph, t in run["slowest"][:SLOWEST_SHOWN]]
@@ -115,12 +123,18 @@ def main(argv=None) -> int:
     ap.add_argument("--commit", action="append", help="LABEL=HASH, for a log that does not name it")
     ap.add_argument("--jobs", action="append", help="LABEL=N, for a log that does not name it")
     ap.add_argument("--note", action="append", help="LABEL=TEXT: how the run was made")
+    ap.add_argument("--no-durations", action="append", default=[],
+                    help="LABEL of a run whose pytest printed no slowest durations")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     commits, jobs, notes = _pairs(a.commit, "commit"), _pairs(a.jobs, "jobs"), _pairs(a.note, "note")
+    unknown = set(a.no_durations) - set(_pairs(a.run, "run"))
+    if unknown:
+        raise SystemExit(f"--no-durations names no run: {sorted(unknown)}")
     runs = []
     for label, log in _pairs(a.run, "run").items():
-        run = parse(Path(log).read_text(errors="replace"), log)
+        run = parse(Path(log).read_text(errors="replace"), log,
+                    slowest_block=label not in a.no_durations)
         run["commit"] = run["commit"] or commits.get(label)
         run["jobs"] = run["jobs"] or (int(jobs[label]) if label in jobs else None)
         if run["commit"] is None or run["jobs"] is None:

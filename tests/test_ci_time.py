@@ -74,3 +74,21 @@ def test_each_run_in_its_own_column(first):
     want = ["10429 s (173.8 min)", "2000 s (33.3 min)"]
     assert row == "| total | " + " | ".join(want if first == 0 else want[::-1]) + " |"
     assert "**8 cores**: commit abc1234, 8 jobs" in text
+
+
+def test_a_run_given_as_printing_no_durations():
+    """A run of a commit whose pytest printed no durations is read when given as such (its
+    report section says so); a log given so that does print them, or one not given so that
+    does not, fails."""
+    head = "============================= slowest 15 durations ============================="
+    no_block = "\n".join(l for l in LOG.splitlines() if l != head and not l.endswith("]")
+                         and "test_committed_list_agrees" not in l) + "\n"
+    r = C.parse(no_block, slowest_block=False)
+    assert r["slowest"] == [] and r["total"] == 10429 and r["closing"] == "905 passed"
+    with pytest.raises(C.LogError, match="given as printing no slowest durations, but it does"):
+        C.parse(LOG, slowest_block=False)
+    with pytest.raises(C.LogError, match="0 'slowest N durations' blocks"):
+        C.parse(no_block)
+    text = C.render([("a", r, ""), ("b", C.parse(LOG), "")])
+    assert "Not printed: pytest ran without --durations" in text
+    assert "| 349.1 | call |" in text

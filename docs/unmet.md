@@ -90,4 +90,4 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | corner tt15 (whetra_asd_typ_1p50V_25C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
 | corner ss15 (whetra_asd_slow_1p35V_125C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
 | corner ff15 (whetra_asd_fast_1p65V_m40C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
-| .ci/run | wall time on 2 cores | <= 60 min | 84 min (5043 s, the last .ci/run) | .ci/run -> python -m asdlib.unmet ci --ci-seconds N --cores C |
+| .ci/run | wall time on 2 cores | <= 60 min | 72 min (4342 s, the last .ci/run) | .ci/run -> python -m asdlib.unmet ci --ci-seconds N --cores C |
