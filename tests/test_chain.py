@@ -26,6 +26,7 @@ report off the results beyond the tolerance fails, one within it passes.
 """
 import copy
 import json
+import os
 import re
 import subprocess
 from statistics import fmean
@@ -116,7 +117,9 @@ def test_report_matches_the_results(results):
     assert not errs, "the committed report is off the fresh results (make chain-report):\n" \
         + "\n".join(errs)
     meta = next(iter(results.values()))["made_by"]
-    assert meta["target"] == "make chain" and 1 <= meta["parallel_runs"] <= R.max_parallel()
+    # the results may come from a `make chain` given more cores than this test process (its
+    # affinity): bounded by the machine's cores, not by max_parallel() here
+    assert meta["target"] == "make chain" and 1 <= meta["parallel_runs"] <= os.cpu_count()
     assert re.search(r"Made by `make chain` at commit [0-9a-f]{7,}", text)
 
 
