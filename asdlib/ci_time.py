@@ -6,10 +6,11 @@ wall seconds of each stage and of the whole run, the test count and pytest's slo
 and `make test` prints pytest's `slowest N durations` block (pytest --durations) and its
 closing line. A log that lacks one of these, or has a line in the summary that is none of
 them, is an error naming it: no figure of the report is guessed. A run of `.ci/run` from
-before the summary named its commit and jobs is read with them given (`--commit`, `--jobs`).
+before the summary named its commit and jobs is read with them given (`--commit`, `--jobs`);
+one whose pytest printed no durations is read when given as such (`--no-durations LABEL`).
 
     python -m asdlib.ci_time --run "2 cores=LOG" [--run "8 cores=LOG" ...] [--commit LABEL=HASH]
-        [--jobs LABEL=N] [--note LABEL=TEXT] --out docs/reports/ci_time.md
+        [--jobs LABEL=N] [--note LABEL=TEXT] [--no-durations LABEL] --out docs/reports/ci_time.md
 """
 import argparse
 import re
@@ -52,11 +53,22 @@ def parse(text: str, where: str = "log", slowest_block: bool = True) -> dict:
             raise LogError(f"{where}: a line of the timing summary not read: {line!r}")
     if run["total"] is None or not run["stages"]:
         raise LogError(f"{where}: the timing summary has no stage or no total line")
+    slowest = _slowest(lines, where, slowest_block)
+    closing = [m for l in lines if (m := _CLOSING.match(l.strip()))]
+    if not closing:
+        raise LogError(f"{where}: no closing line of pytest ('N passed ... in S s')")
+    run.update(slowest=slowest, closing=closing[-1].group(1), pytest_s=float(closing[-1].group(2)))
+    return run
+
+
+def _slowest(lines: list[str], where: str, printed: bool) -> list[tuple[float, str, str]]:
+    """pytest's slowest durations [(s, phase, test)]: the one block's rows where the run
+    printed it; [] for a run given as printing none (an error if it did print one)."""
     heads = [i for i, l in enumerate(lines) if _SLOWEST.match(l.strip())]
-    if not slowest_block:         # a run whose pytest printed no durations (given as such)
+    if not printed:
         if heads:
             raise LogError(f"{where}: given as printing no slowest durations, but it does")
-        heads = [len(lines)]
+        return []
     if len(heads) != 1:
         raise LogError(f"{where}: {len(heads)} 'slowest N durations' blocks of pytest, not one")
     slowest = []
@@ -65,13 +77,9 @@ def parse(text: str, where: str = "log", slowest_block: bool = True) -> dict:
         if not m:
             break             # a blank line or pytest's note on hidden short durations ends it
         slowest.append((float(m.group(1)), m.group(2), m.group(3)))
-    if not slowest and slowest_block:
+    if not slowest:
         raise LogError(f"{where}: the slowest-durations block lists no test")
-    closing = [m for l in lines if (m := _CLOSING.match(l.strip()))]
-    if not closing:
-        raise LogError(f"{where}: no closing line of pytest ('N passed ... in S s')")
-    run.update(slowest=slowest, closing=closing[-1].group(1), pytest_s=float(closing[-1].group(2)))
-    return run
+    return slowest
 
 
 def render(runs: list[tuple[str, dict, str]]) -> str:
@@ -81,7 +89,8 @@ def render(runs: list[tuple[str, dict, str]]) -> str:
            "Written by `python -m asdlib.ci_time` from the output of clean-clone `.ci/run` runs "
            "(a fresh clone with an empty HOME and `CI=true`, as CI runs it). The seconds are "
            "wall times of those runs on this machine; they are host-dependent and no check "
-           "passes or fails on them (the list's CI row holds the total of the last run on the figure's cores).", ""]
+           "passes or fails on them (the list's CI row holds the total of the last run on the "
+           "figure's cores).", ""]
     for label, run, note in runs:
         out.append(f"- **{label}**: commit {run['commit']}, {run['jobs']} jobs"
                    + (f"; {note}" if note else "") + f"; pytest: {run['closing']}.")
@@ -128,11 +137,12 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     commits, jobs, notes = _pairs(a.commit, "commit"), _pairs(a.jobs, "jobs"), _pairs(a.note, "note")
-    unknown = set(a.no_durations) - set(_pairs(a.run, "run"))
+    logs = _pairs(a.run, "run")
+    unknown = set(a.no_durations) - set(logs)
     if unknown:
         raise SystemExit(f"--no-durations names no run: {sorted(unknown)}")
     runs = []
-    for label, log in _pairs(a.run, "run").items():
+    for label, log in logs.items():
         run = parse(Path(log).read_text(errors="replace"), log,
                     slowest_block=label not in a.no_durations)
         run["commit"] = run["commit"] or commits.get(label)
