@@ -96,6 +96,7 @@ def set_pin_attr(lib: Path, out: Path, cell: str, pin: str, attr: str, value: fl
 def drop_table_values(lib: Path, out: Path) -> Path:
     """Copy of the Liberty file whose first table has no `values`."""
     text = Path(lib).read_text()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)     # a worker may run this test first
     Path(out).write_text(text.replace("values (", "valuez (", 1))
     return Path(out)
 
