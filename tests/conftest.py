@@ -32,6 +32,23 @@ WORK_ROOT = BUILD / "test" / WORKER if WORKER else BUILD / "test"
 BASETEMP = BUILD / "pytest"       # pytest's tmp_path root (unless --basetemp is given)
 
 
+def module_folder(module_name: str) -> Path:
+    """A test module's own folder under WORK_ROOT (read at call time: a test may stand in a
+    worker)."""
+    return WORK_ROOT / module_name
+
+
+@pytest.fixture(autouse=True, scope="module")
+def module_work_folder(request):
+    """The module's folder exists before its first test: under xdist a module's tests run on
+    several workers, each with its own WORK_ROOT, so the test that writes a file into it may be
+    the first of that module on its worker (the clean-clone CI of cf9ea73 failed
+    test_recheck_fails_on_halved_delay so)."""
+    folder = module_folder(request.module.__name__)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 @pytest.hookimpl(tryfirst=True)
 def pytest_configure(config):
     """Before pytest's tmp_path factory reads it: tmp_path and TMPDIR under build/."""

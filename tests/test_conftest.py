@@ -46,3 +46,34 @@ def test_groups(request):
     assert conftest.xdist_group(request.node) is None
     others = [i for i in items if i.module.__name__ not in conftest.SHARED_FIXTURE_MODULES]
     assert all(conftest.xdist_group(i) is None for i in others)
+
+
+def test_module_folder_exists_before_its_first_test(request):
+    """The autouse module fixture made this module's folder (no test here writes it)."""
+    assert conftest.module_folder(request.module.__name__).is_dir()
+
+
+def misnamed_folders(sources: dict[str, str]) -> list[str]:
+    """Module-level `NAME = WORK_ROOT / "<folder>"` lines whose folder is not the module's own
+    name: the folder module_work_folder makes would not be the one the module writes into."""
+    import re
+    bad = []
+    for module, text in sorted(sources.items()):
+        for m in re.finditer(r'^\w+ = WORK_ROOT / "([^"]+)"', text, re.M):
+            if m.group(1) != module:
+                bad.append(f"{module}: {m.group(0)}")
+    return bad
+
+
+def test_every_module_writes_into_its_own_folder():
+    tests = conftest.Path(conftest.__file__).parent
+    sources = {p.stem: p.read_text() for p in tests.glob("test_*.py")}
+    assert sum('= WORK_ROOT / "' in t for t in sources.values()) >= 30   # the check reads them
+    assert misnamed_folders(sources) == []
+
+
+def test_a_module_naming_another_folder_fails():
+    good = 'WORK = WORK_ROOT / "test_char"    # decks\n'
+    assert misnamed_folders({"test_char": good}) == []
+    assert misnamed_folders({"test_chain": good}) == ['test_chain: WORK = WORK_ROOT / "test_char"']
+    assert misnamed_folders({"test_char": good.replace("test_char", "test_cha")}) != []

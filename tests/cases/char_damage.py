@@ -54,6 +54,7 @@ def halve_delay(lib: Path, out: Path, cell: str, out_pin: str, related: str,
     text = Path(lib).read_text()
     s, e = _table_span(text, cell, out_pin, related, kind)
     body = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group()) / 2:.5f}", text[s:e])
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text[:s] + body + text[e:])
     return Path(out)
 
@@ -74,6 +75,7 @@ def set_entry(lib: Path, out: Path, cell: str, out_pin: str, related: str, kind:
         pos = a + 1
     if body == text[s:e]:
         raise ValueError("recipe did not change the table")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text[:s] + body + text[e:])
     return Path(out)
 
@@ -89,6 +91,7 @@ def set_pin_attr(lib: Path, out: Path, cell: str, pin: str, attr: str, value: fl
     new = text[:a] + f"      {attr} : {value:.6f}" + text[e:]
     if new == text:
         raise ValueError("recipe did not change the pin")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(new)
     return Path(out)
 
@@ -96,7 +99,7 @@ def set_pin_attr(lib: Path, out: Path, cell: str, pin: str, attr: str, value: fl
 def drop_table_values(lib: Path, out: Path) -> Path:
     """Copy of the Liberty file whose first table has no `values`."""
     text = Path(lib).read_text()
-    Path(out).parent.mkdir(parents=True, exist_ok=True)     # a worker may run this test first
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text.replace("values (", "valuez (", 1))
     return Path(out)
 
@@ -108,5 +111,6 @@ def swap_model_outputs(verilog: Path, out: Path) -> Path:
                  r"assign \1_T = y[\4];\n  assign \3_F = y[\2];", text)
     if new == text:
         raise ValueError("recipe did not change the model")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(new)
     return Path(out)

@@ -146,6 +146,7 @@ def wrapper_cdl(cell: str, out: Path, swap: bool) -> Path:
             f".SUBCKT wrap_{cell} {' '.join(ports)}\n"
             f"X1 {' '.join(ports)} {cell}\n"
             f".ENDS\n" + block)
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
 
