@@ -36,8 +36,8 @@ SIGNOFF  := $(wildcard asdlib/signoff/*.py)
 # spec.toml: the values the project fixes (corners, SDC, Liberty header, sign-off limits)
 SPECFILES := spec.toml asdlib/spec.py
 # the characterisation's modules; the checks that read its results (the re-simulation, the
-# host-spread measure) are not among them: editing a check does not re-characterise
-CHARPY   := $(filter-out asdlib/char/recheck.py asdlib/char/hostspread.py,$(wildcard asdlib/char/*.py)) \
+# host-spread measure, the speed study) are not among them: editing one does not re-characterise
+CHARPY   := $(filter-out asdlib/char/recheck.py asdlib/char/hostspread.py asdlib/char/speed.py,$(wildcard asdlib/char/*.py)) \
             asdlib/corners.py asdlib/cells.py $(SPECFILES)
 
 GDS   := $(CELLS:%=$(B)/gds/%.gds)
@@ -48,6 +48,7 @@ PEX   := $(CELLS:%=$(B)/pex/%.spice)
 FUNOK := $(CELLS:%=$(B)/ok/func/%.ok)
 LIBS  := $(CORNERS:%=lib/$(LIBNAME)_%.lib)
 LIBFILES := lib/$(LIBNAME)_typ_1p20V_25C.lib lib/$(LIBNAME)_slow_1p08V_125C.lib
+BLIB     := $(B)/lib
 DS    := $(CELLS:%=docs/datasheets/%.md)
 
 .PHONY: all venv cells drc lvs xor block mult4 mult4block pex char buildviews views datasheets reports corners sweep test unmet unmet-sources unmet-check clean
@@ -105,8 +106,10 @@ pex: $(PEX)
 $(B)/pex/%.spice: $(B)/gds/%.gds asdlib/signoff/pex.py | $(VENV)/.stamp
 	$(PY) -m asdlib.signoff.pex $*
 
-# --- characterisation: functional sign-off at tt and ss -----------------------------------
-char: $(FUNOK)
+# --- characterisation: functional sign-off and the Liberty view at tt and ss ---------------
+# the Liberty runs print each cell as it is finished and, at the end, the core-seconds per
+# table value and the wall time of the corner
+char: $(FUNOK) $(LIBFILES:lib/%=$(BLIB)/%)
 $(B)/ok/func/%.ok: $(B)/pex/%.spice $(CHARPY) | $(VENV)/.stamp
 	@mkdir -p $(@D)
 	$(PY) -m asdlib.char.functional $* --netlist $<
@@ -114,7 +117,6 @@ $(B)/ok/func/%.ok: $(B)/pex/%.spice $(CHARPY) | $(VENV)/.stamp
 
 # --- views: made under build/lib, copied to lib/ (committed) by `make views` ------------
 # `make test` builds build/lib and checks it equals the committed lib/ byte for byte.
-BLIB  := $(B)/lib
 VIEWS := $(LIBFILES:lib/%=%) $(LIBNAME).lef $(LIBNAME).v $(LIBNAME).cdl
 buildviews: $(VIEWS:%=$(BLIB)/%)
 views: buildviews $(VIEWS:%=lib/%)

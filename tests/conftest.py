@@ -63,7 +63,8 @@ def pytest_configure(config):
 # pytest-xdist (`make test`: --dist loadgroup) each is one group that one worker runs, so the
 # fixture runs once, as in a serial session; a module-scoped fixture with params (test_recheck's
 # corners) makes one group per param. Every other test is handed to whichever worker is free.
-SHARED_FIXTURE_MODULES = ("test_chain", "test_chain_sta", "test_fingers", "test_lvs_damage",
+SHARED_FIXTURE_MODULES = ("test_chain", "test_chain_sta", "test_char_batching", "test_fingers",
+                          "test_lvs_damage",
                           "test_mult_gates", "test_pex", "test_recheck", "test_sum_forms",
                           "test_unmet")
 

@@ -141,8 +141,9 @@ ARC_RUN = f"arc_{ARC['pin']}_{ARC['out']}"
 
 
 def make_bench_log(tt_lib) -> str:
-    """The log of make's tt bench of ARC (run beside the Liberty it made, bench.RUNS/<lib>)."""
-    return (bench.RUNS / tt_lib.stem / "tt" / CELL / ARC_RUN / f"{ARC_RUN}.log").read_text()
+    """The log of make's tt bench of ARC (run beside the Liberty it made, bench.RUNS/<lib>):
+    its one state's deck, <run>_0."""
+    return (bench.RUNS / tt_lib.stem / "tt" / CELL / ARC_RUN / f"{ARC_RUN}_0.log").read_text()
 
 
 def stand_in_point(monkeypatch, netlist, log: str, tag: str) -> list[dict]:

@@ -4,7 +4,10 @@ stand-in ngspice (tests/cases/log_damage.py) and must each fail: a measurement's
 removed, an error line about a measurement that is not the no-crossing failure, any other
 error line, a failure echo without its error line, an aborted run, a non-zero exit. A window
 past the stop time (ngspice would give 0 for it without an error) fails before reading; one
-ending at the stop time passes."""
+ending at the stop time passes. A .control block's measurements (one transient per point, as
+the timing-table bench runs them) are read the same way: each against the stop time of the
+last `tran` command before it, its no-crossing error line found wherever the log holds it
+(after the rest, with stderr)."""
 import os
 
 import pytest
@@ -87,3 +90,80 @@ def test_a_window_past_the_stop_fails():
 def test_a_window_ending_at_the_stop_passes():
     vals = ngspice.run(deck(f".meas tran last MAX v(b) FROM=4n TO={STOP_NS}n"), WORK / "last", "rc")
     assert vals["last"] > 0.9
+
+
+# --- measurements in a .control block ----------------------------------------------------------
+def control_deck(*extra: str, first_stop: str = f"{STOP_NS}n", second_stop: str = "3n") -> str:
+    """Two transients of the RC (the second with 2 pF), each measured after its tran."""
+    return "\n".join(["* tiny RC, two runs", "v1 a 0 PWL(0 0 1n 1)", "r1 a b 1k", "c1 b 0 1p",
+                      ".control", f"tran 10p {first_stop}",
+                      "meas tran found0 WHEN v(b)=0.5 RISE=1",
+                      "meas tran nocross0 WHEN v(b)=2 RISE=1", "destroy all",
+                      "alter c1 = 2p", f"tran 10p {second_stop}",
+                      "meas tran found1 WHEN v(b)=0.5 RISE=1",
+                      "meas tran top1 MAX v(b) FROM=1n TO=3n", *extra, "destroy all",
+                      ".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def control_log():
+    ngspice.run(control_deck(), WORK / "control", "rc2")
+    return (WORK / "control" / "rc2.log").read_text()
+
+
+def test_control_block_measurements(control_log):
+    """Each run's own values (the 2 pF run crosses 0.5 V later); the no-crossing error line
+    comes after its echo in the log and still marks the measurement failed."""
+    vals = ngspice.parse_log(control_log, control_deck())
+    assert 0.5e-9 < vals["found0"] < vals["found1"] < 3e-9, vals
+    assert vals.failed == {"nocross0"}
+    assert control_log.index("nocross0 when") < control_log.index("Error: measure  nocross0")
+
+
+def run_control_stand_in(monkeypatch, tag: str, log: str):
+    folder = stand_in_ngspice(WORK / tag / "bin", log)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return ngspice.run(control_deck(), WORK / tag, "rc2")
+
+
+@pytest.mark.parametrize("name", ["found0", "top1", "nocross0"])
+def test_control_block_result_removed_fails(monkeypatch, control_log, name):
+    with pytest.raises(ngspice.SimError, match=f"{name}: neither a value nor a failure"):
+        run_control_stand_in(monkeypatch, f"cdrop_{name}", drop_measurement(control_log, name))
+
+
+def test_control_block_echo_without_its_error_line_fails(monkeypatch, control_log):
+    log = "\n".join(l for l in control_log.splitlines() if not l.startswith("Error: measure"))
+    with pytest.raises(ngspice.SimError, match="not for want of a crossing"):
+        run_control_stand_in(monkeypatch, "cecho", log)
+
+
+def test_control_block_error_line_without_its_echo_fails(monkeypatch, control_log):
+    log = "\n".join(l for l in control_log.splitlines() if "nocross0 when" not in l)
+    with pytest.raises(ngspice.SimError, match="no crossing announced but no failure echoed"):
+        run_control_stand_in(monkeypatch, "cnoecho", log)
+
+
+@pytest.mark.parametrize("second_stop, ok", [("3n", True), ("2.99n", False)])
+def test_control_window_against_its_own_run(second_stop, ok):
+    """top1's window ends at 3 ns: within a second run of 3 ns, past one of 2.99 ns (the
+    first run's 5 ns does not count for it)."""
+    d = control_deck(second_stop=second_stop)
+    names, errors = ngspice.deck_names(d)
+    assert "top1" in names
+    assert (errors == []) == ok, errors
+    if not ok:
+        assert any("top1: TO=3n is not a time within the run (stop 2.99e-09 s)" in e
+                   for e in errors), errors
+
+
+def test_control_measurement_before_any_run_fails():
+    d = control_deck().replace(".control\n", ".control\nmeas tran early MAX v(b) FROM=0 TO=1n\n")
+    names, errors = ngspice.deck_names(d)
+    assert "early" in names and errors == ["measurement early: no tran command before it"]
+
+
+def test_control_tran_with_no_stop_time_fails():
+    d = control_deck(second_stop="later")
+    _, errors = ngspice.deck_names(d)
+    assert any("its stop time is not a time" in e for e in errors), errors

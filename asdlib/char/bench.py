@@ -1,16 +1,20 @@
 """Characterisation benches: NLDM timing tables of one arc, input pin capacitances and the
-energy per evaluate + null cycle of a cell (or of the kit's
-single-rail cells standing in for it, on the kit's CDL) at one corner, each as ONE ngspice run.
+energy per evaluate + null cycle of a cell (or of the kit's single-rail cells standing in for
+it, on the kit's CDL) at one corner.
 
-Timing: one cell instance per (side state, slew, load) point in the deck, each with its own
-linear-ramp input (null -> valid -> null on the arc's input rail, the other inputs held at the
-side state) and load; a RESET arc (negative unate) pulses RESET high with the inputs held
-valid. Every table entry is the worst over the arc's sensitising side states (the other
-inputs valid, or some still or already null: every arrival and null order the protocol
-allows), the states screened at three table points first (arc_tables). A dynamic (ASDDL)
-cell starts every bench with all inputs null (its nodes precharged: with its pair input valid
-a node floats, and a DC solution would set it anywhere), then raises the side inputs; a
-clocked (DCVS-domino) cell starts with CLK low (precharge) and raises it the same way.
+Timing (arc_points): each table point (side state, slew, load) its own transient of one cell
+instance: a deck per side state wires the instance to it, and a .control loop sets each
+point's load and linear-ramp input (null -> valid -> null on the arc's input rail) and runs
+its transient, at the tables' own truncation-error factor and largest step
+(config.ARC_TRTOL, ARC_TMAX_NS), so a point's values do not depend on which points share its
+deck. A RESET arc (negative unate) pulses RESET high with the inputs held valid. Every table
+entry is the worst over the arc's sensitising side states (the other inputs valid, or some
+still or already null: every arrival and null order the protocol allows), the states
+screened at three table points first (arc_tables). A dynamic (ASDDL) cell starts every bench
+with all inputs null (its nodes precharged: with its pair input valid a node floats, and a DC
+solution would set it anywhere), then raises the side inputs; a clocked (DCVS-domino) cell
+starts with CLK low (precharge) and raises it the same way. Pin capacitances and the energy
+per cycle: one ngspice run each.
 """
 import math
 from pathlib import Path
@@ -94,9 +98,9 @@ def arc_tables(cell: str, netlist: str, corner: str, arc: dict,
     entry the worst (largest, worst_tables) over the arc's sensitising states (arc["sides"]:
     the other inputs valid, or some of them still or already null, as the protocol allows).
 
-    One state: its table. Several: each state is simulated at SCREEN_POINTS (one deck), the
-    table (a second deck) for every state that is the slowest of some table at some screening
-    point, and each entry is the largest over those. The arc gets "worst": {table: the side
+    One state: its table. Several: each state is simulated at SCREEN_POINTS (the screening
+    run), the table (the table run) for every state that is the slowest of some table at some
+    screening point, and each entry is the largest over those. The arc gets "worst": {table: the side
     state whose value stands at the middle entry}."""
     sides = arc.get("sides") or [arc["side"]]
     kind = arc.get("kind", "combinational")
@@ -172,81 +176,140 @@ def slowest_states(screen: dict) -> list[int]:
 
 
 def arc_points(cell: str, netlist: str, corner: str, arc: dict, points: list, name: str,
-               root=RUNS) -> list[dict[str, float]]:
-    """One deck, one cell instance per point (side state, input slew ns, load pF), each with
-    its own linear-ramp input (null -> valid -> null on the arc's input rail, the side inputs
-    held at the state) and load; returns per point {table: ns} for the arc kind's tables."""
+               root=RUNS, per_deck: int | None = None,
+               step: tuple[float, float] = (K.ARC_TRTOL, K.ARC_TMAX_NS)) -> list[dict[str, float]]:
+    """Per point (side state, input slew ns, load pF) its {table: ns} for the arc kind's
+    tables (point_tables), each point its own transient of one cell instance.
+
+    The points of one side state share a deck (one instance wired to that state, its output
+    rails loaded by capacitors): a .control loop sets each point's load and input ramp (null
+    -> valid -> null on the arc's input rail) and runs its transient (arc_control). A
+    point's result therefore does not depend on which other points share its deck or in
+    which order they run (the decks differ only in how the points are grouped); per_deck
+    caps the points of a deck (None: every point of the state in one deck). step: the
+    transients' truncation-error factor and largest step (ns); a reference run passes a finer
+    one (asdlib.char.speed). The decks are named <name>_<n>, run one after another."""
     spec = CELLS[cell]
-    vdd = CORNERS[corner].vdd
     work = _workdir(root, cell, corner, name)
     ports = subckt_ports(netlist, cell)
     local = sim_copy(netlist, work / f"{cell}.spice")
-    neg = arc.get("sense") == "negative_unate"
-    kind = arc.get("kind", "combinational")
-    rmax = K.full_ramp(max(sl for _, sl, _ in points))
+    groups = {}
+    for k, (side, _, _) in enumerate(points):
+        key = repr(sorted(side.items()))
+        groups.setdefault(key, []).append(k)
+    decks = [ks[n:n + (per_deck or len(ks))] for ks in groups.values()
+             for n in range(0, len(ks), per_deck or len(ks))]
+    out = {}
+    for d, ks in enumerate(decks):
+        deck_name = f"{name}_{d}"
+        deck = arc_deck(spec, corner, arc, local, points, ks, f"{cell} {corner} {deck_name}",
+                        ports, step)
+        vals = ngspice.run(deck, work, deck_name)
+        for k in ks:
+            out[k] = point_result(spec, corner, arc, points[k], k, vals,
+                                  f"{cell} {corner} {deck_name} side {points[k][0]} "
+                                  f"slew {points[k][1]} load {points[k][2]}")
+    return [out[k] for k in range(len(points))]
+
+
+def point_times(spec, arc: dict, slew: float) -> tuple[float, float, float, float]:
+    """(ramp, t1, t2, tstop) ns of a point: the input edge toward valid starts at t1, the one
+    back to null at t2, each followed by K.SETTLE_NS; a holding cell's and a dynamic cell's
+    bench opens with HOLD_INIT_NS (RESET pulse, or every input null), a dynamic cell's RESET
+    arc lets the side state evaluate first."""
+    ramp = K.full_ramp(slew)
+    dyn = spec.style in ("asdd", "dcvs")
+    t1 = 0.1 + (HOLD_INIT_NS if spec.reset == "hold" or dyn else 0.0)
+    if dyn and arc.get("sense") == "negative_unate":
+        t1 += K.SETTLE_NS
+    t2 = t1 + ramp + K.SETTLE_NS
+    return ramp, t1, t2, t2 + ramp + K.SETTLE_NS
+
+
+def arc_deck(spec, corner: str, arc: dict, local: Path, points: list, ks: list[int],
+             title: str, ports: list[str], step: tuple[float, float]) -> str:
+    """The deck of points[k] for k in ks (one side state): one instance X0, its arc input on
+    source vin, every output rail on a capacitor; in a .control block per point the loads
+    and the input's PWL altered, its transient run, its measurements taken (arc_control)."""
+    vdd = CORNERS[corner].vdd
     hold = spec.reset == "hold"
     dyn = spec.style in ("asdd", "dcvs")
-    t1 = 0.1 + (HOLD_INIT_NS if hold or dyn else 0.0)
-    if dyn and neg:       # a dynamic cell's RESET arc: the side state evaluates before RESET rises
-        t1 += K.SETTLE_NS
-    t2 = t1 + rmax + K.SETTLE_NS
-    tstop = t2 + rmax + K.SETTLE_NS
-    lines = [ngspice.header(corner, local, f"{cell} {corner} {name}"),
+    side = points[ks[0]][0]
+    if any(points[k][0] != side for k in ks):
+        raise ValueError(f"{title}: a deck's points must share one side state")
+    lines = [ngspice.header(corner, local, title, trtol=step[0]),
              f"vdd vdd 0 {vdd}", f"vhi vhi 0 {vdd}"]
     if hold:
         lines.append(f"vrst rst 0 PWL(0 {vdd} {HOLD_INIT_NS / 2}n {vdd} {HOLD_INIT_NS * 0.7}n 0)")
     if dyn:
         lines.append(_side_source(vdd))
-    meas = []
+    base = dict(side, **{pin_key(spec, arc["pin"]): NULL})   # the arc's input null
+    static = _levels_nodes(spec, base)
+    if hold and arc["pin"] != "RESET":
+        static["RESET"] = "rst"    # a latch starts from its reset state: RESET pulse first
+    nodes = _nodes(spec, 0, dict(static, **{arc["pin"]: "in0"}))
+    lines.append(instance("X0", spec.name, ports, nodes))
+    _, t1, t2, _ = point_times(spec, arc, points[ks[0]][1])
+    lines.append(f"vin in0 0 PWL(0 0 {t1}n 0 {t1 + 0.1}n {vdd})")   # altered per point
+    lines += [f"c_{p} {nodes[p]} 0 {points[ks[0]][2]}p" for p in spec.output_pins]
+    lines.append(".control")
+    for k in ks:
+        lines += arc_control(spec, corner, arc, points[k], k, nodes[arc["out"]], step[1])
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def arc_control(spec, corner: str, arc: dict, point: tuple, k: int, o: str,
+                tmax_ns: float) -> list[str]:
+    """The .control lines of point k: its loads and input ramp, its transient (largest step
+    tmax_ns),
+    its measurements cr/rt/cf/ft<k> and the output at the second input edge and at the end
+    (vs/ve<k>), then the
+    run's vectors freed. Positive unate: the input's rise at t1 evaluates the output, its fall
+    at t2 nulls it; negative unate (RESET): the rise at t1 clears it, the fall at t2 lets it
+    rise again. Each output edge is searched from the window its input edge opens."""
+    vdd = CORNERS[corner].vdd
+    side, s, c = point
+    ramp, t1, t2, tstop = point_times(spec, arc, s)
+    neg = arc.get("sense") == "negative_unate"
     lo, mid, hi = K.SLEW_LO * vdd, K.DELAY_TH * vdd, K.SLEW_HI * vdd
-    for k, (side, s, c) in enumerate(points):
-        ramp = K.full_ramp(s)
-        base = dict(side, **{pin_key(spec, arc["pin"]): NULL})   # the arc's input null
-        static = _levels_nodes(spec, base)
-        if hold and arc["pin"] != "RESET":
-            static["RESET"] = "rst"    # a latch starts from its reset state: RESET pulse first
-        drive = dict(static, **{arc["pin"]: f"in{k}"})
-        nodes = _nodes(spec, k, drive)
-        o = nodes[arc["out"]]
-        lines.append(instance(f"X{k}", cell, ports, nodes))
-        lines.append(f"vin{k} in{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} "
-                     f"{t2}n {vdd} {t2 + ramp:.5f}n 0)")
-        lines += [f"c{k}_{p} {nodes[p]} 0 {c}p" for p in spec.output_pins]
-        # positive unate: the input's rise at t1 evaluates the output, its fall at t2
-        # nulls it; negative unate (RESET): the rise at t1 clears it, the fall at t2 lets
-        # it rise again. Each output edge is searched from the window its input edge opens.
-        t_r, t_f = (t1, t2) if not neg else (t2, t1)
-        td_r, td_f = (0.0 if t_r == t1 else t2), (0.0 if t_f == t1 else t2)
-        meas += [
-            f".meas tran cr{k} TRIG AT={t_r + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-            f"TD={td_r}n RISE=1",
-            f".meas tran rt{k} TRIG v({o}) VAL={lo} TD={td_r}n RISE=1 "
-            f"TARG v({o}) VAL={hi} TD={td_r}n RISE=1",
-            f".meas tran cf{k} TRIG AT={t_f + ramp / 2:.6f}n TARG v({o}) VAL={mid} "
-            f"TD={td_f}n FALL=1",
-            f".meas tran ft{k} TRIG v({o}) VAL={hi} TD={td_f}n FALL=1 "
-            f"TARG v({o}) VAL={lo} TD={td_f}n FALL=1",
-            f".meas tran vs{k} FIND v({o}) AT={t2}n",
-            f".meas tran ve{k} FIND v({o}) AT={tstop}n",
-        ]
-    lines += meas + [f".tran {K.TSTEP_NS}n {tstop}n 0 {K.TMAX_NS}n", ".end", ""]
-    vals = ngspice.run("\n".join(lines), work, name)
-    out = []
-    for k, (side, s, c) in enumerate(points):
-        where = f"{cell} {corner} {name} side {side} slew {s} load {c}"
-        vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
-        if neg:
-            vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
-        tabs = point_tables(arc, side)
-        if kind in HOLDING_KINDS or "cell_fall" not in tabs:
-            ve = vdd - ve                     # a latch (or a dynamic node) holds its value
-        if vs < 0.98 * vdd or ve > 0.02 * vdd:
-            raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
-        out.append({tab: ngspice.need(vals, f"{key}{k}", where) * 1e9
-                    for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
-                                     ("cf", "cell_fall"), ("ft", "fall_transition"))
-                    if tab in tabs})
-    return out
+    t_r, t_f = (t1, t2) if not neg else (t2, t1)
+    td_r, td_f = (0.0 if t_r == t1 else t2), (0.0 if t_f == t1 else t2)
+    return [
+        *[f"alter c_{p} = {c}p" for p in spec.output_pins],
+        f"alter @vin[pwl] = [ 0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} "
+        f"{t2 + ramp:.5f}n 0 ]",
+        f"tran {K.TSTEP_NS}n {tstop:.5f}n 0 {tmax_ns:g}n",
+        f"meas tran cr{k} TRIG AT={t_r + ramp / 2:.6f}n TARG v({o}) VAL={mid} TD={td_r:.5f}n RISE=1",
+        f"meas tran rt{k} TRIG v({o}) VAL={lo} TD={td_r:.5f}n RISE=1 "
+        f"TARG v({o}) VAL={hi} TD={td_r:.5f}n RISE=1",
+        f"meas tran cf{k} TRIG AT={t_f + ramp / 2:.6f}n TARG v({o}) VAL={mid} TD={td_f:.5f}n FALL=1",
+        f"meas tran ft{k} TRIG v({o}) VAL={hi} TD={td_f:.5f}n FALL=1 "
+        f"TARG v({o}) VAL={lo} TD={td_f:.5f}n FALL=1",
+        f"meas tran vs{k} FIND v({o}) AT={t2:.5f}n",
+        f"meas tran ve{k} FIND v({o}) AT={tstop - K.TSTEP_NS:.5f}n",   # the run's last point
+                                                         # may fall short of tstop by rounding
+        "destroy all",
+    ]
+
+
+def point_result(spec, corner: str, arc: dict, point: tuple, k: int, vals, where: str) -> dict:
+    """{table: ns} of point k from its deck's measurements, once its output has settled: at
+    the second input edge (vs) and at the end (ve) it must stand at the rail its edge drove
+    it to (a latch or a dynamic node holds its value after the input returns to null)."""
+    vdd = CORNERS[corner].vdd
+    vs, ve = ngspice.need(vals, f"vs{k}", where), ngspice.need(vals, f"ve{k}", where)
+    if arc.get("sense") == "negative_unate":
+        vs, ve = vdd - vs, vdd - ve       # low while the input is high, high at the end
+    tabs = point_tables(arc, point[0])
+    if arc.get("kind", "combinational") in HOLDING_KINDS or "cell_fall" not in tabs:
+        ve = vdd - ve                     # a latch (or a dynamic node) holds its value
+    if vs < 0.98 * vdd or ve > 0.02 * vdd:
+        raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
+    return {tab: ngspice.need(vals, f"{key}{k}", where) * 1e9
+            for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
+                             ("cf", "cell_fall"), ("ft", "fall_transition"))
+            if tab in tabs}
 
 
 def pin_caps(cell: str, netlist: str, corner: str, states: dict[str, list[dict]],

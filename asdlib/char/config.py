@@ -50,6 +50,11 @@ RECHECK_TOLERANCE = _SIGNOFF["recheck_tolerance"]
 # transient settings
 TSTEP_NS = 0.002
 TMAX_NS = 0.02               # largest step; edges are resolved by the truncation-error control (trtol=1)
+# the timing tables' transients (asdlib.char.bench.arc_points: one transient per table point):
+# a tighter truncation-error factor resolves each output edge, a longer largest step lets the
+# settled stretches pass in few steps (docs/reports/char_speed.md: accuracy and cost)
+ARC_TRTOL = 0.05
+ARC_TMAX_NS = 0.1
 SETTLE_NS = 2.5              # time allowed for an output to settle after an input edge
 
 # pin-capacitance bench

@@ -3,16 +3,20 @@
 Inputs: each cell's netlist (build/pex/<cell>.spice, or --netlist-dir), its layout for the area
 (build/gds/<cell>.gds prBoundary, or --gds-dir), the corner from asdlib.corners and the table
 indexes from asdlib.char.config. Timing arcs, pin capacitances and leakage are simulated in
-parallel (per arc a screening run of its side states and a table run, per cell one pin
-capacitance run and the two leakage runs of asdlib.char.leakage); the header's defaults, limits and thresholds come
-from spec.toml ([liberty]); the output is deterministic (fixed formatting, no dates).
+parallel (per arc a screening run of its side states and a table run, each table point its
+own transient, asdlib.char.bench.arc_points; per cell one pin capacitance run and the two
+leakage runs of asdlib.char.leakage); the header's defaults, limits and thresholds come from
+spec.toml ([liberty]); the output is deterministic (fixed formatting, no dates). The CLI
+prints each cell as it is finished (cell i of n, arcs done) and at its end the table values,
+the core-seconds of its runs per table value and the wall time.
 CLI: python -m asdlib.char.liberty <cells> --corner tt|ss --out lib/<name>.lib
 """
 import argparse
 import os
+import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from asdlib import ROOT
@@ -60,31 +64,61 @@ def when(spec, state) -> str:
 
 def characterise(cells: list[str], corner: str, netlists: dict[str, Path],
                  gds_dir: Path = GDS_DIR, workers: int | None = None,
-                 root: Path = bench.RUNS) -> dict:
-    """{cell: data} with area, arcs (tables), caps, leakage, from parallel ngspice runs."""
+                 root: Path = bench.RUNS, progress=None) -> dict:
+    """{cell: data} with area, arcs (tables), caps, leakage, from parallel ngspice runs.
+    progress(line), when given, hears of each cell finished: "<corner>: cell i of n (<cell>)
+    done, arcs a of m"."""
     data = {}
     for cell in cells:                     # fail early and clearly on missing inputs
         subckt_ports(netlists[cell], cell)
         sites, area = cell_area(cell, gds_dir)
         data[cell] = dict(sites=sites, area=area, arcs=arcs(CELLS[cell]))
     workers = workers or min(8, len(os.sched_getaffinity(0)))
+    n_arcs = sum(len(d["arcs"]) for d in data.values())
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futs = {}
         for cell in cells:
             spec, net = CELLS[cell], str(netlists[cell])
             for k, arc in enumerate(data[cell]["arcs"]):
-                futs[(cell, "arc", k)] = pool.submit(bench.arc_tables, cell, net, corner, arc, root=root)
-            futs[(cell, "caps")] = pool.submit(bench.pin_caps, cell, net, corner,
-                                               bench.pin_states(data[cell]["arcs"]), root=root)
-            futs[(cell, "leak")] = pool.submit(leakage.leakage, cell, net, corner,
-                                               leak_states(spec), root=root)
-        for key, f in futs.items():
-            cell = key[0]
-            if key[1] == "arc":
-                data[cell]["arcs"][key[2]] = dict(data[cell]["arcs"][key[2]], tables=f.result())
-            else:
-                data[cell][key[1]] = f.result()
+                futs[pool.submit(bench.arc_tables, cell, net, corner, arc, root=root)] = (cell, "arc", k)
+            futs[pool.submit(bench.pin_caps, cell, net, corner,
+                             bench.pin_states(data[cell]["arcs"]), root=root)] = (cell, "caps")
+            futs[pool.submit(leakage.leakage, cell, net, corner,
+                             leak_states(spec), root=root)] = (cell, "leak")
+        left = {c: sum(1 for key in futs.values() if key[0] == c) for c in cells}
+        cells_done = arcs_done = 0
+        try:
+            for f in as_completed(futs):
+                key = futs[f]
+                cell = key[0]
+                if key[1] == "arc":
+                    data[cell]["arcs"][key[2]] = dict(data[cell]["arcs"][key[2]], tables=f.result())
+                    arcs_done += 1
+                else:
+                    data[cell][key[1]] = f.result()
+                left[cell] -= 1
+                if not left[cell]:
+                    cells_done += 1
+                    if progress:
+                        progress(f"{corner}: cell {cells_done} of {len(cells)} ({cell}) done, "
+                                 f"arcs {arcs_done} of {n_arcs}")
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     return data
+
+
+def table_values(data: dict) -> int:
+    """The number of NLDM table entries the data holds (every table of every arc)."""
+    return sum(len(rows) * len(rows[0]) for d in data.values() for a in d["arcs"]
+               for rows in a["tables"].values())
+
+
+def children_cpu_seconds() -> float:
+    """User + system seconds of this process's finished children and theirs (the pool's
+    workers and the ngspice runs they waited for)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 # --- writer ---------------------------------------------------------------------------
@@ -234,16 +268,19 @@ def default_out(corner: str) -> Path:
 
 
 def build(cells, corner, out: Path, netlist_dir: Path = PEX_DIR, gds_dir: Path = GDS_DIR,
-          workers=None) -> dict:
-    """Characterise and write one library; returns timing and the data."""
-    t0 = time.time()
+          workers=None, progress=None) -> dict:
+    """Characterise and write one library; returns the output, its wall seconds, the core
+    seconds its runs took (children_cpu_seconds), its table values and the data."""
+    t0, cpu0 = time.time(), children_cpu_seconds()
     netlists = {c: Path(netlist_dir) / f"{c}.spice" for c in cells}
     out = Path(out)
     # runs beside their output, so two libraries can be characterised at once
-    data = characterise(cells, corner, netlists, gds_dir, workers, root=bench.RUNS / out.stem)
+    data = characterise(cells, corner, netlists, gds_dir, workers, root=bench.RUNS / out.stem,
+                        progress=progress)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(write_library(data, corner))
-    return dict(out=out, seconds=time.time() - t0, data=data)
+    return dict(out=out, seconds=time.time() - t0, cpu_seconds=children_cpu_seconds() - cpu0,
+                values=table_values(data), data=data)
 
 
 def main(argv=None) -> int:
@@ -257,13 +294,17 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         r = build(a.cells, a.corner, Path(a.out) if a.out else default_out(a.corner),
-                  Path(a.netlist_dir), Path(a.gds_dir), a.workers)
+                  Path(a.netlist_dir), Path(a.gds_dir), a.workers,
+                  progress=lambda line: print(line, flush=True))
     except (NetlistError, AreaError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
     ok, log = sta_reads_clean(r["out"])
     print(f"wrote {r['out']} in {r['seconds']:.1f} s wall; sta read: "
           + ("clean" if ok else "NOT clean"))
+    print(f"{a.corner}: {len(a.cells)} cells, {r['values']} table values, "
+          f"{r['cpu_seconds']:.0f} core-seconds ({r['cpu_seconds'] / r['values']:.4f} per table "
+          f"value), {r['seconds']:.0f} s wall", flush=True)
     if not ok:
         print(log)
     return 0 if ok else 1

@@ -26,12 +26,14 @@ SPICEINIT = libs_tech() / "ngspice" / ".spiceinit"
 _VALUE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.I)
 # the two lines of a measurement that found no crossing in its window (ngspice 45)
 _NO_CROSSING = re.compile(r"^Error: measure\s+(\S+)\s+\w+\(\w+\)\s*:\s*out of interval\s*$", re.I)
-_FAILED_ECHO = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!\s*$", re.I)
+_FAILED_ECHO = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!\s*$", re.I)
 _ERROR = re.compile(r"^\s*(error|fatal)", re.I)
-# what the deck names: `.meas <analysis> <name> ...`, and `print <name>` in a .control block
-_DECK_MEAS = re.compile(r"^\s*\.meas(?:ure)?\s+(\w+)\s+(\S+)(.*)$", re.I)
+# what the deck names: `.meas <analysis> <name> ...` in the netlist, `meas ...` and
+# `print <name>` in a .control block; its transients: `.tran` in the netlist, `tran` commands
+# in a .control block (a control `meas` reads the transient the last `tran` before it ran)
+_DECK_MEAS = re.compile(r"^\s*(\.?)meas(?:ure)?\s+(\w+)\s+(\S+)(.*)$", re.I)
 _DECK_PRINT = re.compile(r"^\s*print\s+([a-z_]\w*)\s*$", re.I)
-_DECK_TRAN = re.compile(r"^\s*\.tran\s+(\S+)\s+(\S+)", re.I)
+_DECK_TRAN = re.compile(r"^\s*(\.?)tran\s+(\S+)\s+(\S+)", re.I)
 _WINDOW = re.compile(r"\b(FROM|TO|AT|TD)\s*=\s*(\S+)", re.I)
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -56,11 +58,15 @@ def write_spiceinit(workdir: Path) -> None:
     Path(workdir, ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
 
 
-def header(corner: str, netlist: Path, title: str) -> str:
-    """Deck preamble: models of the corner, the cell netlist, temperature, options."""
+TRTOL = 1          # the truncation-error factor of every bench but the timing tables
+
+
+def header(corner: str, netlist: Path, title: str, trtol: float = TRTOL) -> str:
+    """Deck preamble: models of the corner, the cell netlist, temperature, options (the
+    timing-table bench passes its own truncation-error factor, asdlib.char.config.ARC_TRTOL)."""
     c = CORNERS[corner]
     return (f"* {title}\n.lib cornerMOSlv.lib {c.lib_section}\n.include {Path(netlist).resolve()}\n"
-            f".temp {c.temp}\n.option reltol=1e-4 trtol=1 method=gear\n")
+            f".temp {c.temp}\n.option reltol=1e-4 trtol={trtol:g} method=gear\n")
 
 
 def _seconds(text: str) -> float | None:
@@ -71,24 +77,37 @@ def _seconds(text: str) -> float | None:
 
 def deck_names(deck: str) -> tuple[list[str], list[str]]:
     """(the lowercase names of the deck's measurements and printed vectors, errors): a
-    measurement whose window (FROM, TO, AT, TD) lies past the .tran stop time is an error."""
+    measurement whose window (FROM, TO, AT, TD) lies past its transient's stop time is an
+    error; a netlist `.meas` reads the deck's one `.tran`, a control `meas` the stop time of
+    the last `tran` command before it (none: an error)."""
     names, errors = [], []
-    tran = [_DECK_TRAN.match(l) for l in deck.splitlines()]
-    stops = [_seconds(m.group(2)) for m in tran if m]
-    stop = stops[0] if len(stops) == 1 else None
-    for line in deck.splitlines():
+    lines = deck.splitlines()
+    dot_stops = [_seconds(m.group(3)) for m in map(_DECK_TRAN.match, lines) if m and m.group(1)]
+    dot_stop = dot_stops[0] if len(dot_stops) == 1 else None
+    run_stop = None                       # the last control `tran` command's stop time
+    for line in lines:
+        m = _DECK_TRAN.match(line)
+        if m and not m.group(1):
+            run_stop = _seconds(m.group(3))
+            if run_stop is None:
+                errors.append(f"tran command {line.strip()!r}: its stop time is not a time")
+            continue
         m = _DECK_MEAS.match(line)
         if m:
-            names.append(m.group(2).lower())
-            if m.group(1).lower() != "tran":
+            dot, analysis, name, rest = m.groups()
+            names.append(name.lower())
+            if analysis.lower() != "tran":
                 continue
+            stop = dot_stop if dot else run_stop
             if stop is None:
-                errors.append(f"measurement {m.group(2)}: the deck has {len(stops)} .tran lines")
+                errors.append(f"measurement {name}: " + (
+                    f"the deck has {len(dot_stops)} .tran lines" if dot
+                    else "no tran command before it"))
                 continue
-            for key, val in _WINDOW.findall(m.group(3)):
+            for key, val in _WINDOW.findall(rest):
                 t = _seconds(val)
                 if t is None or t > stop * (1 + 1e-9):
-                    errors.append(f"measurement {m.group(2)}: {key}={val} is not a time "
+                    errors.append(f"measurement {name}: {key}={val} is not a time "
                                   f"within the run (stop {stop:g} s)")
             continue
         m = _DECK_PRINT.match(line)
@@ -101,13 +120,14 @@ def parse_log(log: str, deck: str) -> Measurements:
     """The measurements of an ngspice log of `deck`: a value for each name the deck measures
     or prints, or its name in .failed (no crossing in its window). A SimError lists every
     other error line, a failure echo no no-crossing line announced, each name with neither a
-    value nor a failure, and each window past the stop time."""
+    value nor a failure, and each window past the stop time. The no-crossing line may come
+    before or after its echo (a .control block's measurements echo on stdout, their errors
+    on stderr, which the log holds after it)."""
     want, bad = deck_names(deck)
-    vals, failed, announced = {}, set(), set()
+    vals, failed = {}, set()
+    announced = {m.group(1).lower() for m in map(_NO_CROSSING.match, log.splitlines()) if m}
     for line in log.splitlines():
-        m = _NO_CROSSING.match(line)
-        if m:
-            announced.add(m.group(1).lower())
+        if _NO_CROSSING.match(line):
             continue
         m = _FAILED_ECHO.match(line)
         if m:

@@ -3,7 +3,8 @@
 Each recipe takes the text of a real ngspice 45 log (a run the test made, or one `make` left)
 and returns a damaged copy; the checks reading the log must fail on it:
 - drop_measurement: a measurement's result removed (its value line, or the two lines of its
-  no-crossing failure), as if ngspice had printed nothing for it;
+  no-crossing failure: together in a netlist .meas's log, apart in a .control block's, whose
+  error line comes with stderr after the rest), as if ngspice had printed nothing for it;
 - set_measurement: a measurement's result replaced by a value (a failure turned into a value
   too), e.g. a hold or a delay moved past its limit;
 - fail_measurement: a measurement's value replaced by ngspice's no-crossing failure;
@@ -24,13 +25,23 @@ def _value_line(name: str) -> re.Pattern:
 
 
 def _failure_lines(name: str) -> re.Pattern:
-    return re.compile(rf"^Error: measure\s+{re.escape(name)}\s+.*\n\s*\.meas\S*\s+\w+\s+"
+    return re.compile(rf"^Error: measure\s+{re.escape(name)}\s+.*\n\s*\.?meas\S*\s+\w+\s+"
                       rf"{re.escape(name)}\s.*failed!\s*$", re.M | re.I)
+
+
+def _error_line(name: str) -> re.Pattern:
+    return re.compile(rf"^Error: measure\s+{re.escape(name)}\s+.*$", re.M | re.I)
+
+
+def _echo_line(name: str) -> re.Pattern:
+    return re.compile(rf"^\s*\.?meas\S*\s+\w+\s+{re.escape(name)}\s.*failed!\s*$", re.M | re.I)
 
 
 def drop_measurement(log: str, name: str) -> str:
     """The log without the result of measurement `name` (value or failure)."""
     new = _failure_lines(name).sub("", _value_line(name).sub("", log))
+    if new == log:                  # a .control block's failure: its two lines apart
+        new = _echo_line(name).sub("", _error_line(name).sub("", log))
     if new == log:
         raise ValueError(f"recipe found no result of {name} in the log")
     return new
@@ -43,6 +54,8 @@ def set_measurement(log: str, name: str, value: float) -> str:
     new, n = _value_line(name).subn(line, log, count=1)
     if not n:
         new, n = _failure_lines(name).subn(line, log, count=1)
+    if not n and _error_line(name).search(log):     # a .control block's failure
+        new, n = _echo_line(name).subn(line, _error_line(name).sub("", log, count=1), count=1)
     if not n:
         raise ValueError(f"recipe found no result of {name} in the log")
     return new

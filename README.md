@@ -51,7 +51,8 @@ the kit chains, the styles report's cells) are written once into `build/vars.mk`
 parse of the Makefile starts no Python process.
 
 ## Stages (each a make target that can run alone)
-`cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off at tt/ss),
+`cells` (GDS + CDL re-export check), `drc` (each cell and the abutment array), `lvs`, `xor` (no cell equals a kit cell), `pex`, `char` (functional sign-off and Liberty at tt/ss under
+`build/lib`, printing cell i of n, arcs done, and at the end the core-seconds per table value),
 `views` (LEF, Liberty tt/ss, Verilog, CDL under `lib/`), `block` (the cells placed and routed
 by OpenROAD-flow-scripts in `demo/allcells`, kit DRC and LVS of the merged GDS), `energy` (the
 energy per cycle the styles report and the list read, `build/char/energy/`), `datasheets`,
