@@ -41,19 +41,21 @@ def cost(**kw):
 @pytest.mark.parametrize("field, value", [("corner", "ss"), ("cells", ["b"]), ("workers", 3)])
 def test_the_report_compares_like_with_like(field, value):
     with pytest.raises(S.SpeedError, match="differ in corner, cells or workers"):
-        S.report([cost(), cost(**{field: value})], [], [], "test")
+        S.report([(cost(), cost(**{field: value}))], [], [], "test")
+    with pytest.raises(S.SpeedError, match="no cost runs"):
+        S.report([], [], [], "test")
 
 
 def test_the_report_ratio_and_a_bad_timing_file(tmp_path):
-    text = S.report([cost(core_s_per_value=1.0), cost(core_s_per_value=0.4)], [], [], "test")
-    assert "per table value: 2.50." in text
+    text = S.report([(cost(core_s_per_value=1.0), cost(core_s_per_value=0.4))], [], [], "test")
+    assert "Ratio at tt, before / after, core-seconds per table value: 2.50." in text
     bad = tmp_path / "ci_times.txt"
     bad.write_text("commit abc\njobs 2\n  venv 9\n")                 # no total line
     with pytest.raises(S.SpeedError, match="no commit, jobs or total"):
-        S.report([cost(), cost()], [], [("x", bad)], "test")
+        S.report([(cost(), cost())], [], [("x", bad)], "test")
     bad.write_text("commit abc\njobs 2\n  venv 9 extra\n  total 9\n")
     with pytest.raises(S.SpeedError, match="a line not read"):
-        S.report([cost(), cost()], [], [("x", bad)], "test")
+        S.report([(cost(), cost())], [], [("x", bad)], "test")
 
 
 def test_the_sample_arcs_have_one_state_each():

@@ -14,7 +14,7 @@ same measure for any tree), divided by the table values the written Liberty hold
 
     python -m asdlib.char.speed accuracy --corner tt [--lib OLD.lib] --out A.json
     python -m asdlib.char.speed cost --tree DIR --tag old --corner tt --workers N --out C.json CELLS...
-    python -m asdlib.char.speed report --cost OLD.json NEW.json --accuracy A.json ...
+    python -m asdlib.char.speed report --cost OLD.json NEW.json [--cost ...] --accuracy CORNER=A.json ...
         --ci LABEL=TIMES ... --made-by TEXT --out docs/reports/char_speed.md
 report renders the JSON files (and .ci/run timing files, build/ci_times.txt) as markdown.
 Runs under build/char/speed/.
@@ -178,29 +178,34 @@ def _ci_times(path: Path) -> tuple[str, int, list[tuple[str, int]]]:
     return commit, jobs, stages
 
 
-def report(costs: list[dict], accs: list[tuple[str, dict]], cis: list[tuple[str, Path]],
-           made_by: str) -> str:
-    """docs/reports/char_speed.md from cost runs (first: the earlier method), accuracy runs
+def report(costs: list[tuple[dict, dict]], accs: list[tuple[str, dict]],
+           cis: list[tuple[str, Path]], made_by: str) -> str:
+    """docs/reports/char_speed.md from cost runs ((before, after) per corner), accuracy runs
     ((corner, result)) and .ci/run timing files ((label, path))."""
-    if len(costs) != 2:
-        raise SpeedError(f"{len(costs)} cost runs: the report compares two (before, after)")
-    old, new = costs
-    if (old["corner"], old["cells"], old["workers"]) != (new["corner"], new["cells"], new["workers"]):
-        raise SpeedError("the two cost runs differ in corner, cells or workers")
+    if not costs:
+        raise SpeedError("no cost runs: the report compares a before and an after run")
+    for old, new in costs:
+        if (old["corner"], old["cells"], old["workers"]) != (new["corner"], new["cells"], new["workers"]):
+            raise SpeedError("two cost runs of a pair differ in corner, cells or workers")
     L = ["# Characterisation speed and accuracy", "",
          f"Made by: {made_by}", "",
          "## Core-seconds per table value", "",
          f"`python -m asdlib.char.speed cost`: the Liberty characterisation (`asdlib.char.liberty`) "
-         f"of {len(new['cells'])} cells at {new['corner']}, {new['workers']} workers, on the same "
-         "extracted netlists, one run after the other on the same host; core-seconds are the "
-         "user + system seconds of every process of the run.", "",
-         "| method | source tree | table values | core-seconds | per table value | wall s |",
-         "|---|---|---:|---:|---:|---:|"]
-    for label, c in (("before", old), ("after", new)):
-        L.append(f"| {label} | {c['tag']} | {c['values']} | {c['core_s']:.0f} | "
-                 f"{c['core_s_per_value']:.4f} | {c['wall_s']:.0f} |")
-    L += ["", f"Ratio, before / after, core-seconds per table value: "
-          f"{old['core_s_per_value'] / new['core_s_per_value']:.2f}.", ""]
+         f"of the library's {len(costs[0][1]['cells'])} cells, {costs[0][1]['workers']} workers, "
+         "by the earlier method's source tree (before) and this one (after), on the same extracted "
+         "netlists, one run after the other on the same host; core-seconds are the user + system "
+         "seconds of every process of the run.", "",
+         "| corner | method | source tree | table values | core-seconds | per table value | wall s |",
+         "|---|---|---|---:|---:|---:|---:|"]
+    for old, new in costs:
+        for label, c in (("before", old), ("after", new)):
+            L.append(f"| {c['corner']} | {label} | {c['tag']} | {c['values']} | {c['core_s']:.0f} | "
+                     f"{c['core_s_per_value']:.4f} | {c['wall_s']:.0f} |")
+    L.append("")
+    for old, new in costs:
+        L.append(f"Ratio at {new['corner']}, before / after, core-seconds per table value: "
+                 f"{old['core_s_per_value'] / new['core_s_per_value']:.2f}.")
+    L.append("")
     L += ["## Accuracy against a reference", "",
           f"`python -m asdlib.char.speed accuracy`: the sample arcs ({len(SAMPLE)}, one "
           "sensitising state each: " + ", ".join(f"{c} {p}->{o}" for c, p, o in SAMPLE) +
@@ -248,7 +253,8 @@ def main(argv=None) -> int:
     a2.add_argument("--workers", type=int, required=True)
     a2.add_argument("--out", required=True)
     a3 = sub.add_parser("report")
-    a3.add_argument("--cost", nargs=2, required=True, help="before.json after.json")
+    a3.add_argument("--cost", nargs=2, action="append", required=True,
+                    help="before.json after.json (once per corner)")
     a3.add_argument("--accuracy", nargs="+", required=True, help="CORNER=accuracy.json")
     a3.add_argument("--ci", action="append", default=[], help="LABEL=ci_times.txt")
     a3.add_argument("--made-by", required=True)
@@ -259,7 +265,7 @@ def main(argv=None) -> int:
             pairs = lambda items: [tuple(x.split("=", 1)) for x in items]
             if any(len(p) != 2 for p in pairs(a.accuracy) + pairs(a.ci)):
                 raise SpeedError("--accuracy and --ci take LABEL=FILE")
-            text = report([json.loads(Path(f).read_text()) for f in a.cost],
+            text = report([tuple(json.loads(Path(f).read_text()) for f in pair) for pair in a.cost],
                           [(c, json.loads(Path(f).read_text())) for c, f in pairs(a.accuracy)],
                           [(l, Path(f)) for l, f in pairs(a.ci)], a.made_by)
             Path(a.out).write_text(text)

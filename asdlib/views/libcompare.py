@@ -10,9 +10,11 @@ rounding boundary then prints one unit apart).
 RTOL is measured, not guessed: the whole library characterised at tt on this host and again
 with the C library's FMA / AVX2 / AVX-512 code paths turned off (GLIBC_TUNABLES
 glibc.cpu.hwcaps=-AVX512F,-AVX2,-FMA: what a host without them runs) differs, before rounding,
-by at most 7.8e-7 relative in a timing table value, not at all in a pin capacitance, and by
-at most SPREAD_SEEN in a leakage (after the dynamic cells' leakage read was made
-well-conditioned, asdlib.char.leakage; before, 7.8e-5). RTOL is well over ten times
+by at most 1.33e-5 relative in a timing table value (a transition; with the timing tables'
+per-point transients, asdlib.char.bench.arc_points, at 3f1cc05; 7.8e-7 with the earlier
+shared decks), not at all in a pin capacitance, and by at most SPREAD_SEEN in a leakage
+(after the dynamic cells' leakage read was made well-conditioned, asdlib.char.leakage;
+before, 7.8e-5; 0 in the 3f1cc05 run). RTOL is well over ten times
 SPREAD_SEEN and ten times below a 1 % change. Every simulated number the writer prints
 resolves finer than that (`resolution_problems`), so a 1 % change is always caught.
 CLI: python -m asdlib.views.libcompare FRESH COMMITTED
@@ -21,7 +23,7 @@ import re
 import sys
 from pathlib import Path
 
-SPREAD_SEEN = 1.5e-5     # largest relative difference seen across the two hosts' runs
+SPREAD_SEEN = 1.5e-5     # largest relative difference seen across the two hosts' runs (any number)
 RTOL = 1e-3              # >= 10 x SPREAD_SEEN, <= 1 % / 10
 
 # attributes whose numbers are simulation results (and the rows of a `values` table)

@@ -239,7 +239,9 @@ areas and every stated number exactly; the simulated numbers, tables, pin capaci
 leakage, within 1e-3 relative plus one printed unit). That tolerance was measured:
 `python -m asdlib.char.hostspread <cells> --corner tt` runs the characterisation as this host
 runs it and again with the C library's FMA / AVX paths off, as a host without them would, and
-compares the raw numbers (tables 7.8e-7, capacitances 0, leakage 1.4e-5). `.ci/run` checks each
+compares the raw numbers (whole library at tt with the per-point timing transients of
+3f1cc05: tables 1.33e-5, capacitances 0, leakage 0; with the earlier shared decks tables
+7.8e-7, leakage 1.4e-5). `.ci/run` checks each
 tool it calls (installing from Debian's packages those Debian has, where missing) and the
 settings above, builds the stages with their times (each `make -j<nproc>`: the cores the
 process may use), runs `make test`, fails on any skipped or xfailed test, checks the targets

@@ -21,40 +21,40 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | asdd_ao21_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 14 / 12 sites = 1.167 | asdlib.views.area_report.rows |
 | asdd_or2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 12 / 10 sites = 1.200 | asdlib.views.area_report.rows |
 | asdd_xor2_1 | width (sites / the kit cells' giving both rails) | <= 0.80 | 13 / 16 sites = 0.812 | asdlib.views.area_report.rows |
-| asdc_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1223 / 0.1548 ns = 0.790 | asdlib.views.datasheet.summary |
-| asdc_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1753 / 0.2264 ns = 0.774 | asdlib.views.datasheet.summary |
-| asdc_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1220 / 0.1548 ns = 0.788 | asdlib.views.datasheet.summary |
-| asdc_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1750 / 0.2264 ns = 0.773 | asdlib.views.datasheet.summary |
-| asdc_buf_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1008 / 0.1160 ns = 0.869 | asdlib.views.datasheet.summary |
-| asdc_buf_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1448 / 0.1654 ns = 0.875 | asdlib.views.datasheet.summary |
-| asdc_buf_2 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.0936 / 0.1170 ns = 0.800 | asdlib.views.datasheet.summary |
-| asdc_buf_2 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1288 / 0.1615 ns = 0.798 | asdlib.views.datasheet.summary |
-| asdc_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1337 / 0.1647 ns = 0.811 | asdlib.views.datasheet.summary |
-| asdc_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1917 / 0.2399 ns = 0.799 | asdlib.views.datasheet.summary |
-| asdc_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1563 / 0.1666 ns = 0.938 | asdlib.views.datasheet.summary |
-| asdc_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2290 / 0.2399 ns = 0.955 | asdlib.views.datasheet.summary |
-| asdc_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1484 / 0.1648 ns = 0.901 | asdlib.views.datasheet.summary |
-| asdc_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2225 / 0.2415 ns = 0.921 | asdlib.views.datasheet.summary |
-| asdc_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1334 / 0.1696 ns = 0.786 | asdlib.views.datasheet.summary |
-| asdc_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1910 / 0.2470 ns = 0.773 | asdlib.views.datasheet.summary |
-| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2300 / 0.1696 ns = 1.356 | asdlib.views.datasheet.summary |
-| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3437 / 0.2470 ns = 1.391 | asdlib.views.datasheet.summary |
-| asdc_s2d_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1509 / 0.1648 ns = 0.916 | asdlib.views.datasheet.summary |
-| asdc_s2d_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2167 / 0.2415 ns = 0.898 | asdlib.views.datasheet.summary |
-| asdd_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1275 / 0.1548 ns = 0.824 | asdlib.views.datasheet.summary |
-| asdd_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1830 / 0.2264 ns = 0.808 | asdlib.views.datasheet.summary |
-| asdd_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1524 / 0.1648 ns = 0.925 | asdlib.views.datasheet.summary |
-| asdd_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2268 / 0.2415 ns = 0.939 | asdlib.views.datasheet.summary |
-| asdd_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1461 / 0.1647 ns = 0.887 | asdlib.views.datasheet.summary |
-| asdd_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2096 / 0.2399 ns = 0.874 | asdlib.views.datasheet.summary |
-| asdd_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1240 / 0.1548 ns = 0.801 | asdlib.views.datasheet.summary |
-| asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1777 / 0.2264 ns = 0.785 | asdlib.views.datasheet.summary |
-| asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1301 / 0.1696 ns = 0.767 | asdlib.views.datasheet.summary |
-| asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1864 / 0.2470 ns = 0.755 | asdlib.views.datasheet.summary |
-| asdd_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1795 / 0.1666 ns = 1.078 | asdlib.views.datasheet.summary |
-| asdd_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2670 / 0.2399 ns = 1.113 | asdlib.views.datasheet.summary |
-| asdd_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2162 / 0.1696 ns = 1.275 | asdlib.views.datasheet.summary |
-| asdd_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3233 / 0.2470 ns = 1.309 | asdlib.views.datasheet.summary |
+| asdc_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1221 / 0.1548 ns = 0.789 | asdlib.views.datasheet.summary |
+| asdc_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1752 / 0.2264 ns = 0.774 | asdlib.views.datasheet.summary |
+| asdc_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1218 / 0.1548 ns = 0.787 | asdlib.views.datasheet.summary |
+| asdc_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1748 / 0.2264 ns = 0.772 | asdlib.views.datasheet.summary |
+| asdc_buf_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1007 / 0.1160 ns = 0.868 | asdlib.views.datasheet.summary |
+| asdc_buf_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1446 / 0.1654 ns = 0.874 | asdlib.views.datasheet.summary |
+| asdc_buf_2 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.0934 / 0.1170 ns = 0.799 | asdlib.views.datasheet.summary |
+| asdc_buf_2 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1286 / 0.1615 ns = 0.797 | asdlib.views.datasheet.summary |
+| asdc_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1335 / 0.1647 ns = 0.810 | asdlib.views.datasheet.summary |
+| asdc_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1913 / 0.2399 ns = 0.798 | asdlib.views.datasheet.summary |
+| asdc_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1561 / 0.1666 ns = 0.937 | asdlib.views.datasheet.summary |
+| asdc_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2287 / 0.2399 ns = 0.953 | asdlib.views.datasheet.summary |
+| asdc_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1485 / 0.1648 ns = 0.901 | asdlib.views.datasheet.summary |
+| asdc_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2223 / 0.2415 ns = 0.921 | asdlib.views.datasheet.summary |
+| asdc_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1332 / 0.1696 ns = 0.785 | asdlib.views.datasheet.summary |
+| asdc_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1908 / 0.2470 ns = 0.772 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2297 / 0.1696 ns = 1.354 | asdlib.views.datasheet.summary |
+| asdc_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3433 / 0.2470 ns = 1.390 | asdlib.views.datasheet.summary |
+| asdc_s2d_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1508 / 0.1648 ns = 0.915 | asdlib.views.datasheet.summary |
+| asdc_s2d_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2168 / 0.2415 ns = 0.898 | asdlib.views.datasheet.summary |
+| asdd_and2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1273 / 0.1548 ns = 0.822 | asdlib.views.datasheet.summary |
+| asdd_and2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1828 / 0.2264 ns = 0.808 | asdlib.views.datasheet.summary |
+| asdd_rcell_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1523 / 0.1648 ns = 0.924 | asdlib.views.datasheet.summary |
+| asdd_rcell_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2266 / 0.2415 ns = 0.939 | asdlib.views.datasheet.summary |
+| asdd_ao21_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1458 / 0.1647 ns = 0.885 | asdlib.views.datasheet.summary |
+| asdd_ao21_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2092 / 0.2399 ns = 0.872 | asdlib.views.datasheet.summary |
+| asdd_or2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1238 / 0.1548 ns = 0.800 | asdlib.views.datasheet.summary |
+| asdd_or2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1775 / 0.2264 ns = 0.784 | asdlib.views.datasheet.summary |
+| asdd_xor2_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1299 / 0.1696 ns = 0.766 | asdlib.views.datasheet.summary |
+| asdd_xor2_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1863 / 0.2470 ns = 0.754 | asdlib.views.datasheet.summary |
+| asdd_facarry_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.1793 / 0.1666 ns = 1.076 | asdlib.views.datasheet.summary |
+| asdd_facarry_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2665 / 0.2399 ns = 1.111 | asdlib.views.datasheet.summary |
+| asdd_fasum_1 | evaluation delay tt (worst rise / the kit cells' worst edge) | <= 0.70 | 0.2158 / 0.1696 ns = 1.272 | asdlib.views.datasheet.summary |
+| asdd_fasum_1 | evaluation delay ss (worst rise / the kit cells' worst edge) | <= 0.70 | 0.3228 / 0.2470 ns = 1.307 | asdlib.views.datasheet.summary |
 | mult4 (4x4 multiplier) | ngspice on the extracted routed block (ss) | run, every vector right | not measured (demo/mult4/spice.py runs tt only) | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult4 (4x4 multiplier) | evaluation delay tt (STA), ours / the kit's | <= 0.50 x the kit-cell multiplier's by the same flow | 1.503 / 1.407 ns = 1.068 | demo/mult4/report.py -> docs/reports/mult4.json |
 | mult8 (8x8 multiplier) | ngspice on the extracted routed block (tt) | run, every vector right | not measured (not in MULT_SPICE_WIDTHS: 4) | demo/mult4/report.py -> docs/reports/mult8.json |

@@ -22,18 +22,18 @@ inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.0998 | 0.4317 | 0.23 | 0.1740 | 0.57 | 292.6 (378.4) | 4.58 (2.55) | 0.1011 / 0.4454 |
-| ss 1.08 V 125 C | 0.1399 | 0.6804 | 0.21 | 0.2518 | 0.56 | 1816.6 (1770.8) | 4.30 (2.39) | 0.1364 / 0.6998 |
+| tt 1.20 V 25 C | 0.0997 | 0.4317 | 0.23 | 0.1740 | 0.57 | 292.6 (378.4) | 4.58 (2.55) | 0.1011 / 0.4454 |
+| ss 1.08 V 125 C | 0.1397 | 0.6806 | 0.21 | 0.2518 | 0.55 | 1816.6 (1770.8) | 4.30 (2.39) | 0.1364 / 0.6998 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_and2_2 + sg13g2_or2_2 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.0998 | 0.3079 |
-| B_T | Y_T | 0.0938 | 0.2704 |
-| A_F | Y_F | 0.0849 | 0.4317 |
-| B_F | Y_F | 0.0838 | 0.4273 |
+| A_T | Y_T | 0.0997 | 0.3080 |
+| B_T | Y_T | 0.0936 | 0.2704 |
+| A_F | Y_F | 0.0848 | 0.4317 |
+| B_F | Y_F | 0.0837 | 0.4280 |
 
 ## Layout
 `build/png/asdc_and2_2.png` (made by `make datasheets`, not committed).

@@ -22,18 +22,18 @@ inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1220 | 0.2913 | 0.42 | 0.1548 | 0.79 | 142.4 (252.5) | 3.57 (2.54) | 0.1258 / 0.2997 |
-| ss 1.08 V 125 C | 0.1750 | 0.4554 | 0.38 | 0.2264 | 0.77 | 823.2 (1158.1) | 3.42 (2.38) | 0.1751 / 0.4654 |
+| tt 1.20 V 25 C | 0.1218 | 0.2913 | 0.42 | 0.1548 | 0.79 | 142.4 (252.5) | 3.57 (2.54) | 0.1258 / 0.2997 |
+| ss 1.08 V 125 C | 0.1748 | 0.4556 | 0.38 | 0.2264 | 0.77 | 823.2 (1158.1) | 3.42 (2.38) | 0.1751 / 0.4654 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_or2_1 + sg13g2_and2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1075 | 0.2913 |
-| B_T | Y_T | 0.1056 | 0.2877 |
-| A_F | Y_F | 0.1220 | 0.2221 |
-| B_F | Y_F | 0.1163 | 0.1981 |
+| A_T | Y_T | 0.1073 | 0.2913 |
+| B_T | Y_T | 0.1055 | 0.2879 |
+| A_F | Y_F | 0.1218 | 0.2219 |
+| B_F | Y_F | 0.1160 | 0.1979 |
 
 ## Layout
 `build/png/asdc_or2_1.png` (made by `make datasheets`, not committed).

@@ -21,18 +21,18 @@ inputs A, RESET; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1509 | 0.1809 | 0.83 | 0.1648 | 0.92 | 148.5 (213.2) | 10.05 (3.04) | 0.1165 / 0.1699 |
-| ss 1.08 V 125 C | 0.2167 | 0.2672 | 0.81 | 0.2415 | 0.90 | 916.0 (1043.1) | 9.39 (2.84) | 0.1691 / 0.2551 |
+| tt 1.20 V 25 C | 0.1508 | 0.1812 | 0.83 | 0.1648 | 0.91 | 148.5 (213.2) | 10.05 (3.04) | 0.1165 / 0.1699 |
+| ss 1.08 V 125 C | 0.2168 | 0.2679 | 0.81 | 0.2415 | 0.90 | 916.0 (1043.1) | 9.39 (2.84) | 0.1691 / 0.2551 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_nor2b_1 + sg13g2_nor2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A | Y_T | 0.1509 | 0.1494 |
-| RESET | Y_T | 0.1220 | 0.1809 |
-| A | Y_F | 0.1214 | 0.1144 |
-| RESET | Y_F | 0.1198 | 0.1802 |
+| A | Y_T | 0.1508 | 0.1493 |
+| RESET | Y_T | 0.1217 | 0.1812 |
+| A | Y_F | 0.1214 | 0.1145 |
+| RESET | Y_F | 0.1195 | 0.1805 |
 
 ## Layout
 `build/png/asdc_s2d_1.png` (made by `make datasheets`, not committed).

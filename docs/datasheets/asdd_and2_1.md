@@ -23,19 +23,19 @@ inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1275 | 0.3529 | 0.36 | 0.1548 | 0.82 | 105.2 (252.5) | 5.40 (2.54) | 0.1318 / 0.3072 |
-| ss 1.08 V 125 C | 0.1830 | 0.5548 | 0.33 | 0.2264 | 0.81 | 655.3 (1158.1) | 4.98 (2.38) | 0.1846 / 0.4912 |
+| tt 1.20 V 25 C | 0.1273 | 0.3526 | 0.36 | 0.1548 | 0.82 | 105.2 (252.5) | 5.40 (2.54) | 0.1318 / 0.3072 |
+| ss 1.08 V 125 C | 0.1828 | 0.5548 | 0.33 | 0.2264 | 0.81 | 655.3 (1158.1) | 4.98 (2.38) | 0.1846 / 0.4912 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_and2_1 + sg13g2_or2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1231 | 0.3300 |
-| B_T | Y_T | 0.1209 | - |
-| A_F | Y_F | 0.1259 | - |
-| B_T | Y_F | 0.1275 | 0.3529 |
-| B_F | Y_F | 0.1125 | 0.3456 |
+| A_T | Y_T | 0.1229 | 0.3299 |
+| B_T | Y_T | 0.1207 | - |
+| A_F | Y_F | 0.1256 | - |
+| B_T | Y_F | 0.1273 | 0.3526 |
+| B_F | Y_F | 0.1123 | 0.3462 |
 
 ## Layout
 `build/png/asdd_and2_1.png` (made by `make datasheets`, not committed).

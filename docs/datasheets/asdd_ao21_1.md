@@ -27,21 +27,21 @@ inputs A_T, A_F, B_T, B_F, C_T, C_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1461 | 0.4856 | 0.30 | 0.1647 | 0.89 | 96.8 (272.8) | 5.77 (3.05) | 0.1571 / 0.3821 |
-| ss 1.08 V 125 C | 0.2096 | 0.7658 | 0.27 | 0.2399 | 0.87 | 598.7 (1089.2) | 5.32 (2.83) | 0.2253 / 0.6204 |
+| tt 1.20 V 25 C | 0.1458 | 0.4855 | 0.30 | 0.1647 | 0.89 | 96.8 (272.8) | 5.77 (3.05) | 0.1571 / 0.3821 |
+| ss 1.08 V 125 C | 0.2092 | 0.7658 | 0.27 | 0.2399 | 0.87 | 598.7 (1089.2) | 5.32 (2.83) | 0.2253 / 0.6204 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_a21o_1 + sg13g2_a21oi_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1453 | 0.4856 |
-| A_F | Y_T | 0.1442 | 0.4778 |
-| B_T | Y_T | 0.1345 | - |
-| C_T | Y_T | 0.1461 | - |
-| A_F | Y_F | 0.1247 | - |
-| B_F | Y_F | 0.1240 | - |
-| C_F | Y_F | 0.1296 | 0.3921 |
+| A_T | Y_T | 0.1451 | 0.4855 |
+| A_F | Y_T | 0.1441 | 0.4784 |
+| B_T | Y_T | 0.1342 | - |
+| C_T | Y_T | 0.1458 | - |
+| A_F | Y_F | 0.1244 | - |
+| B_F | Y_F | 0.1237 | - |
+| C_F | Y_F | 0.1293 | 0.3927 |
 
 ## Layout
 `build/png/asdd_ao21_1.png` (made by `make datasheets`, not committed).

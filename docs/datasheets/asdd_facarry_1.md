@@ -27,22 +27,22 @@ inputs A_T, A_F, B_T, B_F, C_T, C_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1795 | 0.5364 | 0.33 | 0.1666 | 1.08 | 96.8 (574.1) | 7.80 (3.37) | 0.2039 / 0.4125 |
-| ss 1.08 V 125 C | 0.2670 | 0.8443 | 0.32 | 0.2399 | 1.11 | 603.8 (2269.2) | 7.31 (3.14) | 0.3022 / 0.6685 |
+| tt 1.20 V 25 C | 0.1793 | 0.5364 | 0.33 | 0.1666 | 1.08 | 96.8 (574.1) | 7.80 (3.37) | 0.2039 / 0.4125 |
+| ss 1.08 V 125 C | 0.2665 | 0.8444 | 0.32 | 0.2399 | 1.11 | 603.8 (2269.2) | 7.31 (3.14) | 0.3022 / 0.6685 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_a21o_1 + sg13g2_o21ai_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1459 | 0.5311 |
-| A_F | Y_T | 0.1702 | 0.5259 |
-| B_T | Y_T | 0.1749 | - |
-| C_T | Y_T | 0.1682 | - |
-| A_F | Y_F | 0.1795 | - |
-| B_T | Y_F | 0.1743 | 0.5364 |
-| B_F | Y_F | 0.1451 | 0.5324 |
-| C_F | Y_F | 0.1728 | - |
+| A_T | Y_T | 0.1456 | 0.5310 |
+| A_F | Y_T | 0.1699 | 0.5265 |
+| B_T | Y_T | 0.1746 | - |
+| C_T | Y_T | 0.1679 | - |
+| A_F | Y_F | 0.1793 | - |
+| B_T | Y_F | 0.1741 | 0.5364 |
+| B_F | Y_F | 0.1449 | 0.5330 |
+| C_F | Y_F | 0.1725 | - |
 
 ## Layout
 `build/png/asdd_facarry_1.png` (made by `make datasheets`, not committed).

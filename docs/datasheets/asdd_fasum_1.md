@@ -27,26 +27,26 @@ inputs A_T, A_F, B_T, B_F, C_T, C_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.2162 | 0.6836 | 0.32 | 0.1696 | 1.27 | 235.2 (769.1) | 7.30 (5.75) | 0.2249 / 0.5883 |
-| ss 1.08 V 125 C | 0.3233 | 1.0911 | 0.30 | 0.2470 | 1.31 | 1219.1 (3433.3) | 6.83 (5.31) | 0.3330 / 0.9540 |
+| tt 1.20 V 25 C | 0.2158 | 0.6832 | 0.32 | 0.1696 | 1.27 | 235.2 (769.1) | 7.30 (5.75) | 0.2249 / 0.5883 |
+| ss 1.08 V 125 C | 0.3228 | 1.0902 | 0.30 | 0.2470 | 1.31 | 1219.1 (3433.3) | 6.83 (5.31) | 0.3330 / 0.9540 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_xnor2_1 + sg13g2_xnor2_1 + sg13g2_xor2_1 + sg13g2_xnor2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.2161 | 0.6836 |
-| A_F | Y_T | 0.2126 | 0.6710 |
-| B_T | Y_T | 0.2156 | 0.6812 |
-| B_F | Y_T | 0.2148 | 0.6690 |
-| C_T | Y_T | 0.1277 | - |
-| C_F | Y_T | 0.1300 | - |
-| A_T | Y_F | 0.2162 | - |
-| A_F | Y_F | 0.2126 | - |
-| B_T | Y_F | 0.2157 | - |
-| B_F | Y_F | 0.2149 | - |
-| C_T | Y_F | 0.1313 | 0.3650 |
-| C_F | Y_F | 0.1296 | 0.3606 |
+| A_T | Y_T | 0.2157 | 0.6832 |
+| A_F | Y_T | 0.2121 | 0.6714 |
+| B_T | Y_T | 0.2152 | 0.6806 |
+| B_F | Y_T | 0.2144 | 0.6690 |
+| C_T | Y_T | 0.1275 | - |
+| C_F | Y_T | 0.1298 | - |
+| A_T | Y_F | 0.2158 | - |
+| A_F | Y_F | 0.2122 | - |
+| B_T | Y_F | 0.2153 | - |
+| B_F | Y_F | 0.2145 | - |
+| C_T | Y_F | 0.1311 | 0.3649 |
+| C_F | Y_F | 0.1294 | 0.3612 |
 
 ## Layout
 `build/png/asdd_fasum_1.png` (made by `make datasheets`, not committed).

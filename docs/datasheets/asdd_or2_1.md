@@ -23,19 +23,19 @@ inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1240 | 0.3478 | 0.36 | 0.1548 | 0.80 | 105.2 (252.5) | 5.39 (2.54) | 0.1266 / 0.2950 |
-| ss 1.08 V 125 C | 0.1777 | 0.5444 | 0.33 | 0.2264 | 0.78 | 655.2 (1158.1) | 5.01 (2.38) | 0.1764 / 0.4662 |
+| tt 1.20 V 25 C | 0.1238 | 0.3475 | 0.36 | 0.1548 | 0.80 | 105.2 (252.5) | 5.39 (2.54) | 0.1266 / 0.2950 |
+| ss 1.08 V 125 C | 0.1775 | 0.5446 | 0.33 | 0.2264 | 0.78 | 655.2 (1158.1) | 5.01 (2.38) | 0.1764 / 0.4662 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_or2_1 + sg13g2_and2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1132 | 0.3478 |
-| A_F | Y_T | 0.1240 | 0.3429 |
-| B_T | Y_T | 0.1205 | - |
-| A_F | Y_F | 0.1139 | - |
-| B_F | Y_F | 0.1170 | 0.3087 |
+| A_T | Y_T | 0.1129 | 0.3475 |
+| A_F | Y_T | 0.1238 | 0.3435 |
+| B_T | Y_T | 0.1202 | - |
+| A_F | Y_F | 0.1136 | - |
+| B_F | Y_F | 0.1168 | 0.3092 |
 
 ## Layout
 `build/png/asdd_or2_1.png` (made by `make datasheets`, not committed).

@@ -22,18 +22,18 @@ inputs A_T, A_F, RESET; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1524 | 0.2710 | 0.56 | 0.1648 | 0.92 | 122.9 (260.5) | 5.68 (2.92) | 0.1474 / 0.2648 |
-| ss 1.08 V 125 C | 0.2268 | 0.4210 | 0.54 | 0.2415 | 0.94 | 801.7 (1268.3) | 5.53 (2.76) | 0.2191 / 0.4151 |
+| tt 1.20 V 25 C | 0.1523 | 0.2707 | 0.56 | 0.1648 | 0.92 | 122.9 (260.5) | 5.68 (2.92) | 0.1474 / 0.2648 |
+| ss 1.08 V 125 C | 0.2266 | 0.4212 | 0.54 | 0.2415 | 0.94 | 801.7 (1268.3) | 5.53 (2.76) | 0.2191 / 0.4151 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_nor2b_1 + sg13g2_nor2b_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1524 | 0.2710 |
-| RESET | Y_T | 0.1467 | 0.1197 |
-| A_F | Y_F | 0.1506 | 0.2673 |
-| RESET | Y_F | 0.1461 | 0.1194 |
+| A_T | Y_T | 0.1523 | 0.2707 |
+| RESET | Y_T | 0.1464 | 0.1198 |
+| A_F | Y_F | 0.1505 | 0.2673 |
+| RESET | Y_F | 0.1458 | 0.1194 |
 
 ## Layout
 `build/png/asdd_rcell_1.png` (made by `make datasheets`, not committed).

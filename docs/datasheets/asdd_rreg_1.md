@@ -21,8 +21,8 @@ inputs A_T, A_F, RESET; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1314 | 0.1526 | 0.86 | 0.2560 | 0.51 | 156.4 (794.4) | 10.47 (2.95) | 0.1268 / 0.1409 |
-| ss 1.08 V 125 C | 0.1940 | 0.2182 | 0.89 | 0.3845 | 0.50 | 984.9 (3674.4) | 10.19 (2.72) | 0.1867 / 0.2053 |
+| tt 1.20 V 25 C | 0.1315 | 0.1529 | 0.86 | 0.2560 | 0.51 | 156.4 (794.4) | 10.47 (2.95) | 0.1268 / 0.1409 |
+| ss 1.08 V 125 C | 0.1939 | 0.2187 | 0.89 | 0.3845 | 0.50 | 984.9 (3674.4) | 10.19 (2.72) | 0.1867 / 0.2053 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_dlhrq_1 + sg13g2_dlhrq_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
@@ -30,9 +30,9 @@ Kit pair worst = the slowest edge of any arc of sg13g2_dlhrq_1 + sg13g2_dlhrq_1 
 | from | to | rise ns | fall ns |
 |---|---|---|---|
 | A_T | Y_T | 0.1314 | - |
-| RESET | Y_T | 0.1248 | 0.1524 |
-| A_F | Y_F | 0.1314 | - |
-| RESET | Y_F | 0.1250 | 0.1526 |
+| RESET | Y_T | 0.1244 | 0.1526 |
+| A_F | Y_F | 0.1315 | - |
+| RESET | Y_F | 0.1247 | 0.1529 |
 
 ## Layout
 `build/png/asdd_rreg_1.png` (made by `make datasheets`, not committed).

@@ -23,22 +23,22 @@ inputs A_T, A_F, B_T, B_F; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1301 | 0.3658 | 0.36 | 0.1696 | 0.77 | 102.6 (379.6) | 6.35 (5.75) | 0.1370 / 0.3205 |
-| ss 1.08 V 125 C | 0.1864 | 0.5731 | 0.33 | 0.2470 | 0.75 | 638.3 (1718.9) | 5.90 (5.31) | 0.1920 / 0.5102 |
+| tt 1.20 V 25 C | 0.1299 | 0.3656 | 0.36 | 0.1696 | 0.77 | 102.6 (379.6) | 6.35 (5.75) | 0.1370 / 0.3205 |
+| ss 1.08 V 125 C | 0.1863 | 0.5730 | 0.33 | 0.2470 | 0.75 | 638.3 (1718.9) | 5.90 (5.31) | 0.1920 / 0.5102 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_xor2_1 + sg13g2_xnor2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1301 | 0.3658 |
-| A_F | Y_T | 0.1270 | 0.3549 |
-| B_T | Y_T | 0.1253 | - |
-| B_F | Y_T | 0.1290 | - |
-| A_T | Y_F | 0.1285 | - |
-| A_F | Y_F | 0.1247 | - |
-| B_T | Y_F | 0.1297 | 0.3638 |
-| B_F | Y_F | 0.1264 | 0.3527 |
+| A_T | Y_T | 0.1299 | 0.3656 |
+| A_F | Y_T | 0.1268 | 0.3555 |
+| B_T | Y_T | 0.1251 | - |
+| B_F | Y_T | 0.1288 | - |
+| A_T | Y_F | 0.1283 | - |
+| A_F | Y_F | 0.1245 | - |
+| B_T | Y_F | 0.1295 | 0.3636 |
+| B_F | Y_F | 0.1262 | 0.3533 |
 
 ## Layout
 `build/png/asdd_xor2_1.png` (made by `make datasheets`, not committed).

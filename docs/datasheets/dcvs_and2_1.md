@@ -22,22 +22,22 @@ inputs A_T, A_F, B_T, B_F, CLK; outputs Y_T, Y_F; supplies VDD, VSS.
 ## Timing and power (extracted layout; Liberty at input slew 0.12 ns, load 10 fF)
 | corner | worst rise (evaluation) ns | worst fall (null) ns | rise/fall | kit pair worst ns | rise / kit | leakage pW (kit pair) | input cap fF (kit max) | functional worst rise / fall ns |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.1415 | 0.2501 | 0.57 | 0.1548 | 0.91 | 96.0 (252.5) | 6.34 (2.54) | 0.1373 / 0.2399 |
-| ss 1.08 V 125 C | 0.2068 | 0.3721 | 0.56 | 0.2264 | 0.91 | 602.9 (1158.1) | 5.88 (2.38) | 0.1938 / 0.3626 |
+| tt 1.20 V 25 C | 0.1413 | 0.2500 | 0.57 | 0.1548 | 0.91 | 96.0 (252.5) | 6.34 (2.54) | 0.1373 / 0.2399 |
+| ss 1.08 V 125 C | 0.2063 | 0.3727 | 0.55 | 0.2264 | 0.91 | 602.9 (1158.1) | 5.88 (2.38) | 0.1938 / 0.3626 |
 
 Kit pair worst = the slowest edge of any arc of sg13g2_and2_1 + sg13g2_or2_1 (single-rail cells evaluate on both edges). Functional = every valid vector from null, load 10 fF, slew 0.1 ns, 50 %-50 %. Liberty values (worst rise / fall, arcs): each the worst over the arc's sensitising states of the other inputs (valid, or still or already null). Input cap = Liberty's `capacitance`: the charge a pin draws over its own edge / VDD, the larger of its rise and fall, the largest over its arcs' states. Leakage = the mean over the input states of the VDD power in the DC state each transition reaches, storage nodes held at the rail they hold.
 
 ### Arcs (tt)
 | from | to | rise ns | fall ns |
 |---|---|---|---|
-| A_T | Y_T | 0.1385 | - |
-| B_T | Y_T | 0.1287 | - |
-| CLK | Y_T | 0.1415 | - |
-| CLK | Y_T | - | 0.2410 |
-| A_F | Y_F | 0.1207 | - |
-| B_F | Y_F | 0.1213 | - |
-| CLK | Y_F | 0.1301 | - |
-| CLK | Y_F | - | 0.2501 |
+| A_T | Y_T | 0.1382 | - |
+| B_T | Y_T | 0.1284 | - |
+| CLK | Y_T | 0.1413 | - |
+| CLK | Y_T | - | 0.2409 |
+| A_F | Y_F | 0.1204 | - |
+| B_F | Y_F | 0.1210 | - |
+| CLK | Y_F | 0.1298 | - |
+| CLK | Y_F | - | 0.2500 |
 
 ## Layout
 `build/png/dcvs_and2_1.png` (made by `make datasheets`, not committed).
