@@ -3,6 +3,10 @@ simulations are the benches the other tests run): the largest difference from th
 is the largest, whichever order the entries or the arcs come in; a table missing from the
 compared side fails; the report refuses two cost runs of different corners, cells or
 workers, and a timing file it cannot read; the sample arcs each have one sensitising state.
+The sensitivity study: every capacitor of a netlist scaled (a negative one too) and no other
+line; a netlist without capacitors or with one it cannot read fails; every timing table of a
+Liberty read; the largest move per table kind in either order; a table missing fails; the
+report's rows.
 """
 import pytest
 
@@ -63,3 +67,85 @@ def test_the_sample_arcs_have_one_state_each():
         assert S.sample_arc(cell, pin, out)["pin"] == pin
     with pytest.raises(S.SpeedError, match="sensitising states, not one"):
         S.sample_arc("asdc_and2_1", "A_F", "Y_F")
+
+
+NETLIST = """.subckt c A Y VSS
+X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+C0 A VSS 0.5182f
+C1 A Y -0.11892f
+R0 A A.t0 12.5
+.ends
+"""
+
+
+def test_scale_capacitors_scales_every_capacitor_and_nothing_else():
+    new = S.scale_capacitors(NETLIST, 1 + 1e-3).splitlines()
+    old = NETLIST.splitlines()
+    assert new[3] == "C0 A VSS 0.5187182f" and new[4] == "C1 A Y -0.11903892f"
+    assert [l for i, l in enumerate(new) if i not in (3, 4)] == \
+           [l for i, l in enumerate(old) if i not in (3, 4)]
+
+
+@pytest.mark.parametrize("text, what", [
+    (NETLIST.replace("C0 A VSS 0.5182f\nC1 A Y -0.11892f\n", ""), "0 capacitor lines"),
+    (NETLIST.replace("C1 A Y -0.11892f", "C1 A Y cval"), "2 capacitor lines, 1 of the form"),
+])
+def test_scale_capacitors_fails_on_a_line_it_cannot_scale(text, what):
+    with pytest.raises(S.SpeedError, match=what):
+        S.scale_capacitors(text, 1.0)
+
+
+LIB = """library (x) {
+  cell (c) {
+    pin (Y) {
+      timing () { related_pin : "A";
+        cell_rise (t) { values ("1.0, 2.0", "3.0, 4.0"); }
+        rise_transition (t) { values ("1.0, 1.0", "1.0, 1.0"); } }
+    }
+  }
+}
+"""
+
+
+def tables(rise_row0=(1.0, 2.0), tran_row1=(1.0, 1.0)):
+    from asdlib.char import libread
+    text = LIB.replace('"1.0, 2.0"', '"%g, %g"' % rise_row0).replace(
+        '("1.0, 1.0", "1.0, 1.0")', '("1.0, 1.0", "%g, %g")' % tran_row1)
+    return S.lib_tables(libread.parse(text), ["c"])
+
+
+def test_lib_tables_reads_every_table_of_the_cells():
+    t = tables()
+    assert t == {"c A->Y cell_rise #0": [[1.0, 2.0], [3.0, 4.0]],
+                 "c A->Y rise_transition #0": [[1.0, 1.0], [1.0, 1.0]]}
+    from asdlib.char import libread
+    with pytest.raises(S.SpeedError, match="no cell d"):
+        S.lib_tables(libread.parse(LIB), ["d"])
+
+
+def test_table_moves_keep_the_largest_per_kind_in_either_order():
+    base = tables()
+    small, large = tables(rise_row0=(1.01, 2.0)), tables(rise_row0=(1.0, 2.2))   # 1 %, 10 %
+    for first, second in ((small, large), (large, small)):
+        moves = S.merge_worst(S.table_moves(base, first, "first"), S.table_moves(base, second, "second"))
+        assert moves["cell_rise"][0] == pytest.approx(0.1)
+        assert moves["cell_rise"][1] == f"c A->Y cell_rise #0 {'first' if first is large else 'second'} [0][1]"
+        assert moves["rise_transition"][0] == 0.0
+    # two entries of one table: the larger, whichever comes first in the table
+    moves = S.table_moves(base, tables(tran_row1=(1.02, 1.05)), "x")
+    assert moves["rise_transition"] == (pytest.approx(0.05), "c A->Y rise_transition #0 x [1][1]")
+    moves = S.table_moves(base, tables(tran_row1=(1.05, 1.02)), "x")
+    assert moves["rise_transition"] == (pytest.approx(0.05), "c A->Y rise_transition #0 x [1][0]")
+    with pytest.raises(S.SpeedError, match="no table c A->Y cell_rise #0"):
+        S.table_moves(base, {k: v for k, v in base.items() if "cell_rise" not in k}, "x")
+
+
+def test_the_report_shows_the_sensitivity_per_table():
+    sens = dict(corner="tt", cells=["c"], rel=2e-5, workers=2, values=8,
+                moves={"cell_rise": (1e-5, "c A->Y cell_rise #0 +2e-05 [0][0]"),
+                       "rise_transition": (2.4e-3, "c A->Y rise_transition #0 -2e-05 [1][1]")})
+    text = S.report([(cost(), cost())], [], [], "test", [sens])
+    assert "## Sensitivity to the extracted netlist (tt)" in text
+    assert "| cell_rise | 1.00e-05 (0.5x the scaling) | c A->Y cell_rise #0 +2e-05 [0][0] |" in text
+    assert "| rise_transition | 2.40e-03 (120.0x the scaling) | c A->Y rise_transition #0 -2e-05 [1][1] |" in text

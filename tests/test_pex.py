@@ -143,3 +143,17 @@ def test_netlist_with_a_port_missing_fails(monkeypatch, real_cell):
     monkeypatch.setattr(pex, "_run_magic", magic)
     with pytest.raises(RuntimeError, match=rf"ports .* != labels .*'{pin}'"):
         extract(real_cell.name, real_cell.gds, WORK / "noport")
+
+
+def test_extraction_repeats_byte_for_byte():
+    """Three extractions of one GDS, into folders of different path lengths, write one file
+    (Magic runs with its address space not randomised: pex.magic_command). Without that, runs
+    here printed one capacitance of asdd_rcell_1 in two ways, and a Liberty made from one run
+    differed from a committed one made from another past libcompare's tolerance."""
+    cell = "asdd_rcell_1"
+    gds = make_target(PEX_DIR.parent / "gds" / f"{cell}.gds")
+    outs = [extract(cell, gds, WORK / "repeat" / name)
+            for name in ("a", "bb_longer", "c/with/more/levels")]
+    texts = [p.read_text() for p in outs]
+    assert texts[0] and all(t == texts[0] for t in texts[1:])
+    assert pex.magic_command(WORK / "x.tcl")[:3] == ["setarch", pex.platform.machine(), "-R"]

@@ -16,12 +16,21 @@ same measure for any tree), divided by the table values the written Liberty hold
     python -m asdlib.char.speed cost --tree DIR --tag old --corner tt --workers N --out C.json CELLS...
     python -m asdlib.char.speed report --cost OLD.json NEW.json [--cost ...] --accuracy CORNER=A.json ...
         --ci LABEL=TIMES ... --made-by TEXT --out docs/reports/char_speed.md
+sensitivity: the same characterisation of the given cells on their extracted netlists and on
+two copies with every capacitance scaled by 1 + REL and 1 - REL (REL 2e-5: the last printed
+digit of a Magic capacitance), each timing table value's largest relative move, per table kind,
+and where. A value that moves much more than REL is set by where the simulator's steps fall, not
+by the circuit: it shows why a Liberty equals a fresh build only when the extraction repeats
+byte for byte (asdlib.signoff.pex.magic_command).
+
+    python -m asdlib.char.speed sensitivity --corner tt --workers N --out S.json CELLS...
 report renders the JSON files (and .ci/run timing files, build/ci_times.txt) as markdown.
 Runs under build/char/speed/.
 """
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -158,6 +167,77 @@ def cost(tree: Path, cells: list[str], corner: str, workers: int, tag: str) -> d
 
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SENSITIVITY_REL = 2e-5
+_CAP = re.compile(r"^(C\S*\s+\S+\s+\S+\s+)(-?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)\s*$", re.M)
+
+
+def scale_capacitors(text: str, factor: float) -> str:
+    """The netlist with every capacitor's value (`C<name> <a> <b> <value><unit>`) times factor;
+    a netlist with no capacitor, or with a capacitor line of another form, fails."""
+    new, n = _CAP.subn(lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.9g}{m.group(3)}", text)
+    lines = sum(1 for line in text.splitlines() if line[:1] in ("C", "c"))
+    if not n or n != lines:
+        raise SpeedError(f"{lines} capacitor lines, {n} of the form C<name> <a> <b> <value>")
+    return new
+
+
+def lib_tables(lib, cells: list[str]) -> dict[str, list[list[float]]]:
+    """{"<cell> <related>-><out> <kind> #<k>": rows} of every timing table of the cells
+    (k counts the arc's timing groups, so two groups of one arc stay apart)."""
+    out = {}
+    for cell in cells:
+        found = lib.find("cell", cell)
+        if not found:
+            raise SpeedError(f"no cell {cell} in the Liberty")
+        for pin in found[0].find("pin"):
+            for k, t in enumerate(pin.find("timing")):
+                for g in t.groups:
+                    if "values" in g.attrs:
+                        key = f"{cell} {t.attrs.get('related_pin')}->{pin.args[0]} {g.kind} #{k}"
+                        out[key] = [libread.numbers(r) for r in g.attrs["values"][0]]
+    if not out:
+        raise SpeedError("no timing table in the Liberty")
+    return out
+
+
+def table_moves(base: dict, other: dict, label: str) -> dict[str, tuple[float, str]]:
+    """{table kind: (largest relative move from base, where)} over every table of base; a
+    table missing from other fails (worst_difference)."""
+    out = {}
+    for key, rows in base.items():
+        if key not in other:
+            raise SpeedError(f"{label}: no table {key}")
+        kind = key.split()[2]
+        for t, (d, where) in worst_difference({"v": other[key]}, {"v": rows}, f"{key} {label}").items():
+            merge_worst(out, {kind: (d, where)})
+    return out
+
+
+def sensitivity(cells: list[str], corner: str, workers: int, rel: float = SENSITIVITY_REL) -> dict:
+    """The cells characterised on their netlists and on copies with every capacitance scaled
+    by 1 + rel and 1 - rel: per table kind the largest relative move of a value, and where."""
+    libs = {}
+    for name, label, factor in (("base", "base", 1.0), ("up", f"+{rel:g}", 1 + rel),
+                                ("down", f"-{rel:g}", 1 - rel)):
+        folder = RUNS / "sensitivity" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            text = (PEX_DIR / f"{cell}.spice").read_text()
+            (folder / f"{cell}.spice").write_text(text if factor == 1.0 else scale_capacitors(text, factor))
+        out = folder / f"{corner}.lib"
+        p = subprocess.run([sys.executable, "-m", "asdlib.char.liberty", *cells, "--corner", corner,
+                            "--out", str(out), "--workers", str(workers), "--netlist-dir",
+                            str(folder), "--gds-dir", str(GDS_DIR)], capture_output=True,
+                           text=True, stdin=subprocess.DEVNULL)
+        if p.returncode != 0:
+            raise SpeedError(f"sensitivity {label}: the characterisation failed (rc {p.returncode}):\n"
+                             + (p.stdout + p.stderr)[-3000:])
+        libs[label] = lib_tables(libread.read(out), cells)
+    moves = {}
+    for label in list(libs)[1:]:
+        merge_worst(moves, table_moves(libs["base"], libs[label], label))
+    return dict(corner=corner, cells=cells, rel=rel, workers=workers,
+                values=sum(len(r) for rows in libs["base"].values() for r in rows), moves=moves)
 
 
 def _ci_times(path: Path) -> tuple[str, int, list[tuple[str, int]]]:
@@ -179,9 +259,9 @@ def _ci_times(path: Path) -> tuple[str, int, list[tuple[str, int]]]:
 
 
 def report(costs: list[tuple[dict, dict]], accs: list[tuple[str, dict]],
-           cis: list[tuple[str, Path]], made_by: str) -> str:
+           cis: list[tuple[str, Path]], made_by: str, sens: list[dict] = ()) -> str:
     """docs/reports/char_speed.md from cost runs ((before, after) per corner), accuracy runs
-    ((corner, result)) and .ci/run timing files ((label, path))."""
+    ((corner, result)), sensitivity runs and .ci/run timing files ((label, path))."""
     if not costs:
         raise SpeedError("no cost runs: the report compares a before and an after run")
     for old, new in costs:
@@ -224,6 +304,22 @@ def report(costs: list[tuple[dict, dict]], accs: list[tuple[str, dict]],
             cells = [f"{a[k][t][0] * 100:.3f} % ({a[k][t][1]})" if t in a.get(k, {}) else "-"
                      for k in ("bench", "lib", "reference_check")]
             L.append(f"| {corner} | {t} | " + " | ".join(cells) + " |")
+    for s in sens:
+        L += ["", f"## Sensitivity to the extracted netlist ({s['corner']})", "",
+              f"`python -m asdlib.char.speed sensitivity`: {len(s['cells'])} cells ("
+              + ", ".join(s["cells"]) + f"; {s['values']} table values) characterised on their "
+              f"extracted netlists and on two copies with every capacitance scaled by "
+              f"1 + {s['rel']:g} and 1 - {s['rel']:g} (the last digit Magic prints), "
+              f"{s['workers']} workers. Largest relative move of a value, per table kind:", "",
+              "| table | largest move | where |", "|---|---:|---|"]
+        for t in TABLE_ORDER:
+            if t in s["moves"]:
+                d, where = s["moves"][t]
+                L.append(f"| {t} | {d:.2e} ({d / s['rel']:.1f}x the scaling) | {where} |")
+        L += ["", "A move far beyond the scaling is where the simulator's steps fall, not the "
+              "circuit: a Liberty equals a fresh build only when the extraction repeats byte for "
+              "byte, which Magic does under `setarch -R` (`asdlib.signoff.pex.magic_command`; "
+              "tests/test_pex.py)."]
     if cis:
         L += ["", "## CI stage times on 2 cores", "",
               "Wall seconds of each stage of clean-clone `.ci/run` runs (their timing files):", ""]
@@ -252,11 +348,17 @@ def main(argv=None) -> int:
     a2.add_argument("--corner", required=True)
     a2.add_argument("--workers", type=int, required=True)
     a2.add_argument("--out", required=True)
+    a4 = sub.add_parser("sensitivity")
+    a4.add_argument("cells", nargs="+", choices=sorted(CELLS))
+    a4.add_argument("--corner", required=True)
+    a4.add_argument("--workers", type=int, required=True)
+    a4.add_argument("--out", required=True)
     a3 = sub.add_parser("report")
     a3.add_argument("--cost", nargs=2, action="append", required=True,
                     help="before.json after.json (once per corner)")
     a3.add_argument("--accuracy", nargs="+", required=True, help="CORNER=accuracy.json")
     a3.add_argument("--ci", action="append", default=[], help="LABEL=ci_times.txt")
+    a3.add_argument("--sensitivity", action="append", default=[], help="sensitivity.json")
     a3.add_argument("--made-by", required=True)
     a3.add_argument("--out", required=True)
     a = ap.parse_args(argv)
@@ -267,12 +369,15 @@ def main(argv=None) -> int:
                 raise SpeedError("--accuracy and --ci take LABEL=FILE")
             text = report([tuple(json.loads(Path(f).read_text()) for f in pair) for pair in a.cost],
                           [(c, json.loads(Path(f).read_text())) for c, f in pairs(a.accuracy)],
-                          [(l, Path(f)) for l, f in pairs(a.ci)], a.made_by)
+                          [(l, Path(f)) for l, f in pairs(a.ci)], a.made_by,
+                          [json.loads(Path(f).read_text()) for f in a.sensitivity])
             Path(a.out).write_text(text)
             print(f"wrote {a.out}")
             return 0
         if a.what == "accuracy":
             res = accuracy(a.corner, Path(a.lib) if a.lib else None)
+        elif a.what == "sensitivity":
+            res = sensitivity(a.cells, a.corner, a.workers)
         else:
             res = cost(Path(a.tree), a.cells, a.corner, a.workers, a.tag)
     except (SpeedError, OSError, ValueError) as e:

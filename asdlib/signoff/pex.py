@@ -14,6 +14,7 @@ missing: an error naming it).
 """
 import argparse
 import os
+import platform
 import re
 import shutil
 import subprocess
@@ -106,15 +107,24 @@ def subckt_ports(spice_text: str, cell: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+def magic_command(tcl: Path) -> list[str]:
+    """Magic on the script, its address space not randomised (setarch -R): Magic's tables are
+    ordered by memory address, so with addresses randomised two runs on one GDS sum a node's
+    capacitances in different orders and may print them differently in the last digit (seen
+    here: asdd_rcell_1 A_T.t0 to VSS 0.51821f in 4 runs of 6 and 0.5182f in 2), enough to move
+    a Liberty entry past the committed-equals-fresh tolerance. With -R eight runs gave one file."""
+    return (["setarch", platform.machine(), "-R"]
+            + ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl.resolve())])
+
+
 def _run_magic(cell, gds, labels, work, rc) -> tuple[Path, str]:
     spice = work / f"{cell}.spice"
     if spice.exists():
         spice.unlink()
     tcl = work / "pex.tcl"
     tcl.write_text(magic_script(cell, gds.resolve(), labels, spice.resolve(), rc))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl.resolve())],
-                       cwd=work, capture_output=True, stdin=subprocess.DEVNULL, text=True,
-                       env={**os.environ, "PDK": PDK})
+    p = subprocess.run(magic_command(tcl), cwd=work, capture_output=True,
+                       stdin=subprocess.DEVNULL, text=True, env={**os.environ, "PDK": PDK})
     (work / "magic.log").write_text(p.stdout + p.stderr)
     return spice, p.stdout + p.stderr
 
