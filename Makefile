@@ -37,7 +37,7 @@ SIGNOFF  := $(wildcard asdlib/signoff/*.py)
 SPECFILES := spec.toml asdlib/spec.py
 # the characterisation's modules; the checks that read its results (the re-simulation, the
 # host-spread measure, the speed study) are not among them: editing one does not re-characterise
-CHARPY   := $(filter-out asdlib/char/recheck.py asdlib/char/hostspread.py asdlib/char/speed.py,$(wildcard asdlib/char/*.py)) \
+CHARPY   := $(filter-out asdlib/char/recheck.py asdlib/char/hostspread.py asdlib/char/speed.py asdlib/char/kitcal.py asdlib/char/kitlib.py,$(wildcard asdlib/char/*.py)) \
             asdlib/corners.py asdlib/cells.py $(SPECFILES)
 
 GDS   := $(CELLS:%=$(B)/gds/%.gds)
@@ -325,6 +325,27 @@ $(CHAIN_MD): $(CHAIN_JSON) $(CHAINPY) asdlib/unmet.py $(SPECFILES) | $(VENV)/.st
 # the unmet list's chain rows read build/chain/tt.json
 unmet-sources: $(CHAIN_JSON)
 
+# --- the characteriser on the kit's own cells (`make calibrate`, in `make test`) ------------
+# the kit cells of spec.toml [calibration] (CAL_CELLS, from $(MAKEVARS)) extracted from the kit's
+# GDS like the chain's, characterised by our timing-table bench at the kit's own index points at
+# each of CAL_CORNERS, every value against the kit's Liberty (asdlib/char/kitcal.py):
+# build/calibrate/<corner>.json and the report build/calibrate/kit_calibration.md; tests/
+# test_kitcal.py compares the committed docs/reports/kit_calibration.md with it, and
+# `make calibrate-report` copies the fresh report over the committed one, on purpose
+CALPY   := asdlib/char/kitcal.py asdlib/char/kitlib.py
+CAL_JSON := $(CAL_CORNERS:%=$(B)/calibrate/%.json)
+CAL_MD   := $(B)/calibrate/kit_calibration.md
+.PHONY: calibrate calibrate-report
+calibrate: $(CAL_MD)
+calibrate-report: $(CAL_MD)
+	cp $< docs/reports/kit_calibration.md
+$(CAL_JSON): $(B)/calibrate/%.json: $(CAL_CELLS:%=$(B)/pex/kit/%.spice) $(CALPY) $(CHARPY) | $(VENV)/.stamp
+	$(PY) -m asdlib.char.kitcal measure --corner $* -j $(JOBS) --out $@
+$(CAL_MD): $(CAL_JSON) $(CALPY) $(SPECFILES) | $(VENV)/.stamp
+	$(PY) -m asdlib.char.kitcal report $(CAL_JSON) --out $@
+# the unmet list's calibration rows read build/calibrate/<corner>.json
+unmet-sources: $(CAL_JSON)
+
 # --- the full sign-off suite ----------------------------------------------------------------
 # every file a test reads from a stage is made before pytest starts; pytest then runs JOBS
 # workers (pytest-xdist), tests handed out one at a time except a module marked with an
@@ -335,7 +356,7 @@ unmet-sources: $(CHAIN_JSON)
 .PHONY: netlists
 netlists: $(foreach w,$(MULT_WIDTHS),$(B)/mult$(w)_asdc/mult$(w)_asdc.v)
 # the stages, in the order .ci/run times them (it reads this list)
-TEST_STAGES := venv cells drc lvs xor pex char buildviews block mult4block netlists energy chain
+TEST_STAGES := venv cells drc lvs xor pex char buildviews block mult4block netlists energy chain calibrate
 test: $(TEST_STAGES) | $(VENV)/.stamp
 	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup --durations=15 tests
 

@@ -2,10 +2,11 @@
 
 The Makefile includes `build/vars.mk`, which this module writes from the Python that owns each
 value: the corners beyond CI's and their kit-style Liberty suffixes (asdlib.corners), the kit
-cells of the chain bench (asdlib.chain.KIT_CHAINS) and the cells the styles report compares
-(asdlib.views.styles_report.style_cells). make re-writes the file only when one of those
-sources changes, so a parse of the Makefile starts no Python process (it started eleven, one
-per corner suffix and list, before: `make` runs about 220 times in a test session).
+cells of the chain bench (asdlib.chain.KIT_CHAINS), the cells the styles report compares
+(asdlib.views.styles_report.style_cells) and the calibration's kit cells and corners (spec.toml
+[calibration]). make re-writes the file only when one of those sources changes, so a parse
+of the Makefile starts no Python process (it started eleven, one per corner suffix and list,
+before: `make` runs about 220 times in a test session).
 
     python3 -m asdlib.makevars --out build/vars.mk
 """
@@ -22,14 +23,18 @@ SOURCES = ("asdlib/makevars.py", "asdlib/corners.py", "asdlib/spec.py", "spec.to
 
 def variables() -> dict[str, str]:
     """{make variable: value}: EXTRA_CORNERS, CORNER_SUFFIX_<corner> for every corner,
-    KIT_CHAINS and STYLE_LIST."""
+    KIT_CHAINS, STYLE_LIST, and the calibration's kit cells and corners (CAL_CELLS,
+    CAL_CORNERS: spec.toml [calibration])."""
     from asdlib.chain import KIT_CHAINS
     from asdlib.corners import CORNERS, EXTRA_CORNERS
+    from asdlib.spec import SPEC
     from asdlib.views.styles_report import style_cells
     out = {"EXTRA_CORNERS": " ".join(EXTRA_CORNERS)}
     out.update({f"CORNER_SUFFIX_{c}": CORNERS[c].lib_suffix for c in CORNERS})
     out["KIT_CHAINS"] = " ".join(KIT_CHAINS)
     out["STYLE_LIST"] = " ".join(style_cells())
+    out["CAL_CELLS"] = " ".join(SPEC["calibration"]["kit_cells"])
+    out["CAL_CORNERS"] = " ".join(SPEC["calibration"]["corners"])
     return out
 
 

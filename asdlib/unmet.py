@@ -3,8 +3,9 @@
 our Liberty (build/lib) and the functional sign-off results (build/char/func), the logic styles'
 ratios to DCVS-domino (asdlib.views.styles_report), pin access from the LEF (build/lib), the
 multipliers' STA figures from docs/reports/mult<N>.json (demo/mult4/report.py), the chain
-bench's ratios from build/chain/tt.json (`make chain`, asdlib.chain), the Makefile's CELLS, and
-the CI run time .ci/run measures.
+bench's ratios from build/chain/tt.json (`make chain`, asdlib.chain), the characteriser on the
+kit's own cells from build/calibrate/<corner>.json (`make calibrate`, asdlib.char.kitcal), the
+Makefile's CELLS, and the CI run time .ci/run measures.
 
     python -m asdlib.unmet print                      # the committed list (reads only the file)
     python -m asdlib.unmet check                      # every target check against the list
@@ -426,10 +427,45 @@ def _sized(sizing, cell: str) -> bool:
         return False
 
 
+CALIBRATION_CHECK = "make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json"
+CALIBRATION_PRECISION = 0.001   # a median or a mean deviation of the calibration, absolute
+
+
+def check_calibration(ctx) -> list[Item]:
+    """The characteriser on the kit's own cells (asdlib.char.kitcal): per corner of spec.toml
+    [calibration] and per table kind, the median of ours / the kit's Liberty (|median - 1| at
+    most calibration_median_max) and the mean deviation (at most calibration_mean_dev_max),
+    from build/calibrate/<corner>.json (or ctx "calibration_dir"). A results file missing or
+    malformed is an error."""
+    from asdlib.char import kitcal as KC
+    root = Path(ctx.get("calibration_dir", KC.CAL_DIR))
+    out = []
+    for corner in KC.CAL_CORNERS:
+        path = root / f"{corner}.json"
+        try:
+            res = json.loads(path.read_text())
+        except (OSError, ValueError) as e:
+            raise KC.CalError(f"{path}: {e} (make calibrate)") from None
+        if res.get("corner") != corner:
+            raise KC.CalError(f"{path}: the results of corner {res.get('corner')!r}")
+        for t in KC.TABLES:
+            s = KC.stats(KC.ratios(res, t))
+            what = f"kit cells {corner} {t}"
+            out.append(Item(what, "our bench / the kit's Liberty: median",
+                            f"within 1 +- {KC.MEDIAN_MAX:g}", f"{s['median']:.4f}",
+                            abs(s["median"] - 1) <= KC.MEDIAN_MAX, CALIBRATION_CHECK,
+                            (CALIBRATION_PRECISION,)))
+            out.append(Item(what, "our bench / the kit's Liberty: mean deviation from 1",
+                            f"<= {KC.MEAN_DEV_MAX:g}", f"{s['mean_dev']:.4f}",
+                            s["mean_dev"] <= KC.MEAN_DEV_MAX, CALIBRATION_CHECK,
+                            (CALIBRATION_PRECISION,)))
+    return out
+
+
 # in the list's row order; the CI time last, where `ci` (ci_row) appends its row
 CHECKS = {"width": check_width, "delay": check_delay, "multipliers": check_mult,
           "paper": check_paper, "pins": check_pins, "cells": check_cells, "sweep": check_sweep,
-          "corners": check_corners, "ci": check_ci}
+          "corners": check_corners, "calibration": check_calibration, "ci": check_ci}
 
 
 def measure(cells=None, ci_seconds: int | None = None, checks=None, **ctx) -> list[Item]:

@@ -1,6 +1,7 @@
-"""The kit cells of the chain bench, extracted from the kit's sg13g2_stdcell GDS by the same
-Magic extraction as ours (asdlib.signoff.pex.extract: R and C, a cell's ports its Metal1 text
-labels) into build/pex/kit/<cell>.spice. The extracted ports are checked against the kit's
+"""The kit cells of the chain bench and of the calibration (asdlib.char.kitcal), extracted
+from the kit's sg13g2_stdcell GDS by the same Magic extraction as ours
+(asdlib.signoff.pex.extract: R and C, a cell's ports its Metal1 text labels) into
+build/pex/kit/<cell>.spice. The extracted ports are checked against the kit's
 own CDL: the same names, none missing and none more.
 
     python -m asdlib.chain.kit sg13g2_and2_1 [more kit cells]
@@ -12,6 +13,7 @@ from pathlib import Path
 from asdlib.chain import KIT_CHAINS, KIT_PEX_DIR, ChainError
 from asdlib.kit import stdcell_ref
 from asdlib.signoff.pex import extract, subckt_ports
+from asdlib.spec import SPEC
 
 
 def kit_gds() -> Path:
@@ -32,9 +34,11 @@ def cdl_ports(cell: str, cdl: Path | None = None) -> list[str]:
 
 
 def extract_kit(cell: str, out_dir: Path = KIT_PEX_DIR) -> Path:
-    """Extract a kit cell of the chain bench; its ports checked against the kit's CDL."""
-    if cell not in KIT_CHAINS:
-        raise ChainError(f"{cell}: not a kit chain of asdlib.chain (KIT_CHAINS)")
+    """Extract a kit cell of the chain bench or the calibration; its ports checked against
+    the kit's CDL."""
+    if cell not in KIT_CHAINS and cell not in SPEC["calibration"]["kit_cells"]:
+        raise ChainError(f"{cell}: not a kit chain of asdlib.chain (KIT_CHAINS) nor a kit cell "
+                         "of the calibration (spec.toml [calibration])")
     path = extract(cell, kit_gds(), out_dir)
     got, want = sorted(subckt_ports(path.read_text(), cell)), sorted(cdl_ports(cell))
     if got != want:

@@ -212,18 +212,19 @@ def arc_points(cell: str, netlist: str, corner: str, arc: dict, points: list, na
     return [out[k] for k in range(len(points))]
 
 
-def point_times(spec, arc: dict, slew: float) -> tuple[float, float, float, float]:
+def point_times(spec, arc: dict, slew: float,
+                settle_ns: float = K.SETTLE_NS) -> tuple[float, float, float, float]:
     """(ramp, t1, t2, tstop) ns of a point: the input edge toward valid starts at t1, the one
-    back to null at t2, each followed by K.SETTLE_NS; a holding cell's and a dynamic cell's
+    back to null at t2, each followed by settle_ns; a holding cell's and a dynamic cell's
     bench opens with HOLD_INIT_NS (RESET pulse, or every input null), a dynamic cell's RESET
     arc lets the side state evaluate first."""
     ramp = K.full_ramp(slew)
     dyn = spec.style in ("asdd", "dcvs")
     t1 = 0.1 + (HOLD_INIT_NS if spec.reset == "hold" or dyn else 0.0)
     if dyn and arc.get("sense") == "negative_unate":
-        t1 += K.SETTLE_NS
-    t2 = t1 + ramp + K.SETTLE_NS
-    return ramp, t1, t2, t2 + ramp + K.SETTLE_NS
+        t1 += settle_ns
+    t2 = t1 + ramp + settle_ns
+    return ramp, t1, t2, t2 + ramp + settle_ns
 
 
 def arc_deck(spec, corner: str, arc: dict, local: Path, points: list, ks: list[int],
@@ -260,9 +261,9 @@ def arc_deck(spec, corner: str, arc: dict, local: Path, points: list, ks: list[i
 
 
 def arc_control(spec, corner: str, arc: dict, point: tuple, k: int, o: str,
-                tmax_ns: float) -> list[str]:
+                tmax_ns: float, settle_ns: float = K.SETTLE_NS) -> list[str]:
     """The .control lines of point k: its loads and input ramp, its transient (largest step
-    tmax_ns),
+    tmax_ns, settle_ns after each input edge),
     its measurements cr/rt/cf/ft<k> and the output at the second input edge and at the end
     (vs/ve<k>), then the
     run's vectors freed. Positive unate: the input's rise at t1 evaluates the output, its fall
@@ -270,7 +271,7 @@ def arc_control(spec, corner: str, arc: dict, point: tuple, k: int, o: str,
     rise again. Each output edge is searched from the window its input edge opens."""
     vdd = CORNERS[corner].vdd
     side, s, c = point
-    ramp, t1, t2, tstop = point_times(spec, arc, s)
+    ramp, t1, t2, tstop = point_times(spec, arc, s, settle_ns)
     neg = arc.get("sense") == "negative_unate"
     lo, mid, hi = K.SLEW_LO * vdd, K.DELAY_TH * vdd, K.SLEW_HI * vdd
     t_r, t_f = (t1, t2) if not neg else (t2, t1)
@@ -293,7 +294,8 @@ def arc_control(spec, corner: str, arc: dict, point: tuple, k: int, o: str,
     ]
 
 
-def point_result(spec, corner: str, arc: dict, point: tuple, k: int, vals, where: str) -> dict:
+def point_result(spec, corner: str, arc: dict, point: tuple, k: int, vals, where: str,
+                 settle_ns: float = K.SETTLE_NS) -> dict:
     """{table: ns} of point k from its deck's measurements, once its output has settled: at
     the second input edge (vs) and at the end (ve) it must stand at the rail its edge drove
     it to (a latch or a dynamic node holds its value after the input returns to null)."""
@@ -305,7 +307,7 @@ def point_result(spec, corner: str, arc: dict, point: tuple, k: int, vals, where
     if arc.get("kind", "combinational") in HOLDING_KINDS or "cell_fall" not in tabs:
         ve = vdd - ve                     # a latch (or a dynamic node) holds its value
     if vs < 0.98 * vdd or ve > 0.02 * vdd:
-        raise ngspice.SimError(f"{where}: output did not settle within {K.SETTLE_NS} ns")
+        raise ngspice.SimError(f"{where}: output did not settle within {settle_ns} ns")
     return {tab: ngspice.need(vals, f"{key}{k}", where) * 1e9
             for key, tab in (("cr", "cell_rise"), ("rt", "rise_transition"),
                              ("cf", "cell_fall"), ("ft", "fall_transition"))

@@ -56,6 +56,8 @@ TMAX_NS = 0.02               # largest step; edges are resolved by the truncatio
 ARC_TRTOL = 0.05
 ARC_TMAX_NS = 0.1
 SETTLE_NS = 2.5              # time allowed for an output to settle after an input edge
+KIT_SETTLE_NS = 10.0         # ... for a kit cell's output at the kit's largest load (0.3 pF) and
+                             # slew (2.5 ns) in the calibration (asdlib.char.kitcal)
 
 # pin-capacitance bench
 CAP_SLEW_NS = 0.1

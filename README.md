@@ -110,6 +110,18 @@ chain (the report names these rails and why buffers, R cells, RREGs, converters 
 not chained). Our worst evaluation / the same function's kit cell's worst edge at tt is a target
 (`chain_delay_max`), each cell over it a row of `docs/unmet.md`.
 
+`make calibrate` (part of `make test`) runs the characteriser on the kit's own cells
+(`asdlib/char/kitcal.py`): the kit cells of `spec.toml` `[calibration]` extracted from the kit's
+GDS like the chain's, every unate single-state arc of the kit's Liberty (`asdlib/char/kitlib.py`:
+its `when` states, or the function's one sensitising state) simulated by our timing-table bench at
+the kit's own index points at tt and ss, each value divided by the kit's. Per table kind and per
+cell the report gives the median, the mean |ours / kit - 1| and the worst
+(`build/calibrate/kit_calibration.md`; `tests/test_kitcal.py` compares the committed
+`docs/reports/kit_calibration.md` with it, and `make calibrate-report` copies it on purpose). The
+median within 1 +- `calibration_median_max` and the mean deviation within
+`calibration_mean_dev_max` per table kind and corner are targets: each miss is a row of
+`docs/unmet.md`.
+
 `make sweep` (long; not part of `make test` or CI) sweeps the sizing of the cells listed in
 `asdlib/sweep/__init__.py` (`SWEEP_CELLS`; one not in the Makefile's `CELLS` must be listed as
 not signed off in `docs/unmet.md` and is named as not swept, any other stops the sweep):

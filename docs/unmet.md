@@ -90,4 +90,13 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | corner tt15 (whetra_asd_typ_1p50V_25C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
 | corner ss15 (whetra_asd_slow_1p35V_125C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
 | corner ff15 (whetra_asd_fast_1p65V_m40C.lib) | re-characterised and compared with the committed Liberty in CI | every corner re-characterised by .ci/run | not re-made in CI (only tt ss are): CI reads the committed file (STA-clean, its voltage and temperature); make corners re-makes it | asdlib.unmet.check_corners |
+| kit cells tt cell_rise | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0423 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells tt cell_fall | our bench / the kit's Liberty: median | within 1 +- 0.02 | 1.0250 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells tt cell_fall | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0475 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells tt rise_transition | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0313 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells tt fall_transition | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0352 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells ss cell_rise | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0349 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells ss cell_fall | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0428 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells ss rise_transition | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0322 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
+| kit cells ss fall_transition | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0355 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
 | .ci/run | wall time on 2 cores | <= 60 min | 72 min (4342 s, the last .ci/run) | .ci/run -> python -m asdlib.unmet ci --ci-seconds N --cores C |
