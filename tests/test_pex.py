@@ -145,15 +145,21 @@ def test_netlist_with_a_port_missing_fails(monkeypatch, real_cell):
         extract(real_cell.name, real_cell.gds, WORK / "noport")
 
 
-def test_extraction_repeats_byte_for_byte():
-    """Three extractions of one GDS, into folders of different path lengths, write one file
-    (Magic runs with its address space not randomised: pex.magic_command). Without that, runs
-    here printed one capacitance of asdd_rcell_1 in two ways, and a Liberty made from one run
-    differed from a committed one made from another past libcompare's tolerance."""
+def test_extraction_repeats_byte_for_byte(monkeypatch):
+    """Three extractions of one GDS, into folders of different path lengths and under callers
+    with different environments, write one file (pex.magic_command, magic_env: no address
+    randomisation, the same arguments, environment and file names). Before, one capacitance of
+    asdd_rcell_1 came out 0.5182f or 0.51821f by the run (with randomisation, and then by the
+    run's folder), and a Liberty made from one differed from one made from the other past
+    libcompare's tolerance."""
     cell = "asdd_rcell_1"
     gds = make_target(PEX_DIR.parent / "gds" / f"{cell}.gds")
-    outs = [extract(cell, gds, WORK / "repeat" / name)
-            for name in ("a", "bb_longer", "c/with/more/levels")]
+    outs = []
+    for n, name in enumerate(("a", "bb_longer", "c/with/more/levels")):
+        monkeypatch.setenv("WHETRA_TEST_PADDING", "x" * (700 * n))     # the caller's environment
+        outs.append(extract(cell, gds, WORK / "repeat" / name))
     texts = [p.read_text() for p in outs]
     assert texts[0] and all(t == texts[0] for t in texts[1:])
-    assert pex.magic_command(WORK / "x.tcl")[:3] == ["setarch", pex.platform.machine(), "-R"]
+    assert pex.magic_command()[:3] == ["setarch", pex.platform.machine(), "-R"]
+    assert pex.magic_command()[-1] == pex.SCRIPT and "/" not in pex.SCRIPT
+    assert set(pex.magic_env()) == {"PATH", "PDK", "PDK_ROOT", "HOME"}

@@ -21,7 +21,7 @@ two copies with every capacitance scaled by 1 + REL and 1 - REL (REL 2e-5: the l
 digit of a Magic capacitance), each timing table value's largest relative move, per table kind,
 and where. A value that moves much more than REL is set by where the simulator's steps fall, not
 by the circuit: it shows why a Liberty equals a fresh build only when the extraction repeats
-byte for byte (asdlib.signoff.pex.magic_command).
+byte for byte (asdlib.signoff.pex: magic_command, magic_env).
 
     python -m asdlib.char.speed sensitivity --corner tt --workers N --out S.json CELLS...
 report renders the JSON files (and .ci/run timing files, build/ci_times.txt) as markdown.
@@ -318,8 +318,8 @@ def report(costs: list[tuple[dict, dict]], accs: list[tuple[str, dict]],
                 L.append(f"| {t} | {d:.2e} ({d / s['rel']:.1f}x the scaling) | {where} |")
         L += ["", "A move far beyond the scaling is where the simulator's steps fall, not the "
               "circuit: a Liberty equals a fresh build only when the extraction repeats byte for "
-              "byte, which Magic does under `setarch -R` (`asdlib.signoff.pex.magic_command`; "
-              "tests/test_pex.py)."]
+              "byte, which Magic does with no address randomisation and the same arguments, "
+              "environment and file names in every run (`asdlib.signoff.pex`; tests/test_pex.py)."]
     if cis:
         L += ["", "## CI stage times on 2 cores", "",
               "Wall seconds of each stage of clean-clone `.ci/run` runs (their timing files):", ""]

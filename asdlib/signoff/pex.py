@@ -107,24 +107,44 @@ def subckt_ports(spice_text: str, cell: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
-def magic_command(tcl: Path) -> list[str]:
-    """Magic on the script, its address space not randomised (setarch -R): Magic's tables are
-    ordered by memory address, so with addresses randomised two runs on one GDS sum a node's
-    capacitances in different orders and may print them differently in the last digit (seen
-    here: asdd_rcell_1 A_T.t0 to VSS 0.51821f in 4 runs of 6 and 0.5182f in 2), enough to move
-    a Liberty entry past the committed-equals-fresh tolerance. With -R eight runs gave one file."""
+# Magic's tables are ordered by memory address: two runs whose addresses differ sum a node's
+# capacitances in other orders (extresist), and ext2spice may then print one differently in its
+# last digit (seen here: asdd_rcell_1 A_T.t0 to VSS as 518.205 or 518.206 aF, printed 0.5182f or
+# 0.51821f), enough to move a Liberty entry past the committed-equals-fresh tolerance. So every
+# run gets the same addresses: no randomisation (setarch -R), and the same arguments,
+# environment and file names whichever folder it runs in (the GDS linked in as LAYOUT, the
+# script and the netlist named relative to the run's folder).
+LAYOUT = "layout.gds"
+SCRIPT = "pex.tcl"
+
+
+def magic_command() -> list[str]:
+    """Magic on the run folder's SCRIPT, its address space not randomised."""
     return (["setarch", platform.machine(), "-R"]
-            + ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl.resolve())])
+            + ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), SCRIPT])
+
+
+def magic_env() -> dict[str, str]:
+    """The same environment for every run: the folder of the magic found on PATH and the
+    system's, the kit (PDK, PDK_ROOT) and a fixed HOME; nothing of the caller's."""
+    exe = shutil.which("magic")
+    if exe is None:
+        raise FileNotFoundError("magic is not on PATH")
+    return {"PATH": f"{Path(exe).parent}:/usr/local/bin:/usr/bin:/bin", "PDK": PDK,
+            "PDK_ROOT": os.environ.get("PDK_ROOT", ""), "HOME": "/"}
 
 
 def _run_magic(cell, gds, labels, work, rc) -> tuple[Path, str]:
     spice = work / f"{cell}.spice"
     if spice.exists():
         spice.unlink()
-    tcl = work / "pex.tcl"
-    tcl.write_text(magic_script(cell, gds.resolve(), labels, spice.resolve(), rc))
-    p = subprocess.run(magic_command(tcl), cwd=work, capture_output=True,
-                       stdin=subprocess.DEVNULL, text=True, env={**os.environ, "PDK": PDK})
+    layout = work / LAYOUT
+    if layout.is_symlink() or layout.exists():
+        layout.unlink()
+    layout.symlink_to(Path(gds).resolve())
+    (work / SCRIPT).write_text(magic_script(cell, Path(LAYOUT), labels, Path(spice.name), rc))
+    p = subprocess.run(magic_command(), cwd=work, capture_output=True,
+                       stdin=subprocess.DEVNULL, text=True, env=magic_env())
     (work / "magic.log").write_text(p.stdout + p.stderr)
     return spice, p.stdout + p.stderr
 

@@ -29,8 +29,9 @@ Set by the machine (the build and CI read them; none has a default):
 - `PYTHON_EXE`: the interpreter that runs the kit's `run_drc.py` and `run_lvs.py`
   (`asdlib.signoff.kit_python`; DRC and LVS stop with an error when it is unset).
 - `PATH`: klayout, magic, ngspice, xschem, sta, openroad, iverilog/vvp, make, git, setarch
-  (util-linux: Magic runs under `setarch -R`, its address space not randomised, so that one GDS
-  always extracts to one netlist: `asdlib.signoff.pex.magic_command`).
+  (util-linux: Magic runs under `setarch -R`, its address space not randomised, with the same
+  arguments, environment and file names in every run, so that one GDS always extracts to one
+  netlist: `asdlib.signoff.pex.magic_command`, `magic_env`).
 
 Set by the project itself (nothing to do):
 - `PDK=ihp-sg13g2`: the Makefile exports it, and `asdlib` passes it to every Magic, ngspice,
