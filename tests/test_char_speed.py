@@ -149,3 +149,12 @@ def test_the_report_shows_the_sensitivity_per_table():
     assert "## Sensitivity to the extracted netlist (tt)" in text
     assert "| cell_rise | 1.00e-05 (0.5x the scaling) | c A->Y cell_rise #0 +2e-05 [0][0] |" in text
     assert "| rise_transition | 2.40e-03 (120.0x the scaling) | c A->Y rise_transition #0 -2e-05 [1][1] |" in text
+
+
+def test_the_ci_table_ends_with_the_total(tmp_path):
+    a, b = tmp_path / "a.txt", tmp_path / "b.txt"
+    a.write_text("commit a\njobs 2\n  venv 9\n  total 9\n")
+    b.write_text("commit b\njobs 2\n  venv 8\n  calibrate 5\n  total 13\n")
+    text = S.report([(cost(), cost())], [], [("before", a), ("after", b)], "test")
+    rows = [l for l in text.splitlines() if l.startswith("| ") and "jobs" not in l][-3:]
+    assert rows == ["| venv | 9 | 8 |", "| calibrate | - | 5 |", "| total | 9 | 13 |"]

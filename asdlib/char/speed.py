@@ -310,7 +310,8 @@ def report(costs: list[tuple[dict, dict]], accs: list[tuple[str, dict]],
               + ", ".join(s["cells"]) + f"; {s['values']} table values) characterised on their "
               f"extracted netlists and on two copies with every capacitance scaled by "
               f"1 + {s['rel']:g} and 1 - {s['rel']:g} (the last digit Magic prints), "
-              f"{s['workers']} workers. Largest relative move of a value, per table kind:", "",
+              f"{s['workers']} workers. Largest relative move of a value as the Liberty prints it, "
+              "per table kind:", "",
               "| table | largest move | where |", "|---|---:|---|"]
         for t in TABLE_ORDER:
             if t in s["moves"]:
@@ -326,7 +327,8 @@ def report(costs: list[tuple[dict, dict]], accs: list[tuple[str, dict]],
         runs = [(label, *_ci_times(p)) for label, p in cis]
         names = []
         for _, _, _, stages in runs:
-            names += [n for n, _ in stages if n not in names]
+            names += [n for n, _ in stages if n not in names and n != "total"]
+        names.append("total")                 # the stages of every run, then their total
         L.append("| stage | " + " | ".join(f"{l} ({c}, {j} jobs)" for l, c, j, _ in runs) + " |")
         L.append("|---|" + "---:|" * len(runs))
         for n in names:

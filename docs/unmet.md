@@ -99,4 +99,3 @@ Scope: the DCVS-domino cells (dcvs_*) are the comparison baseline the paper meas
 | kit cells ss cell_fall | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0428 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
 | kit cells ss rise_transition | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0322 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
 | kit cells ss fall_transition | our bench / the kit's Liberty: mean deviation from 1 | <= 0.03 | 0.0355 | make calibrate (asdlib.char.kitcal) -> build/calibrate/<corner>.json |
-| .ci/run | wall time on 2 cores | <= 60 min | 72 min (4342 s, the last .ci/run) | .ci/run -> python -m asdlib.unmet ci --ci-seconds N --cores C |
