@@ -1,4 +1,5 @@
 """Whetra dual-rail ASD-CMOS / ASDDL standard-cell library for IHP SG13G2 (package root)."""
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -14,3 +15,20 @@ def run_folder(parent: Path, name: str) -> Path:
     parent = Path(parent)
     parent.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix=f"{name}.", dir=parent))
+
+
+class GitError(RuntimeError):
+    """git could not answer (not a checkout, no git)."""
+
+
+def checkout_state(root: Path = ROOT) -> tuple[str, bool]:
+    """(the short commit of HEAD, whether tracked files differ from it) of the checkout at
+    root: what a report's `Made by` line names. A folder that is not a checkout is an error."""
+    def git(*args) -> str:
+        p = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
+        if p.returncode != 0:
+            raise GitError(f"git {' '.join(args)} in {root} failed: {p.stderr.strip()}")
+        return p.stdout.strip()
+    return (git("rev-parse", "--short", "HEAD"),
+            bool(git("status", "--porcelain", "--untracked-files=no")))

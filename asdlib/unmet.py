@@ -448,16 +448,14 @@ def check_calibration(ctx) -> list[Item]:
             raise KC.CalError(f"{path}: {e} (make calibrate)") from None
         if res.get("corner") != corner:
             raise KC.CalError(f"{path}: the results of corner {res.get('corner')!r}")
-        for t in KC.TABLES:
-            s = KC.stats(KC.ratios(res, t))
+        for t, s, median_ok, mean_ok in KC.verdicts(res):
             what = f"kit cells {corner} {t}"
             out.append(Item(what, "our bench / the kit's Liberty: median",
                             f"within 1 +- {KC.MEDIAN_MAX:g}", f"{s['median']:.4f}",
-                            abs(s["median"] - 1) <= KC.MEDIAN_MAX, CALIBRATION_CHECK,
-                            (CALIBRATION_PRECISION,)))
+                            median_ok, CALIBRATION_CHECK, (CALIBRATION_PRECISION,)))
             out.append(Item(what, "our bench / the kit's Liberty: mean deviation from 1",
                             f"<= {KC.MEAN_DEV_MAX:g}", f"{s['mean_dev']:.4f}",
-                            s["mean_dev"] <= KC.MEAN_DEV_MAX, CALIBRATION_CHECK,
+                            mean_ok, CALIBRATION_CHECK,
                             (CALIBRATION_PRECISION,)))
     return out
 

@@ -172,3 +172,11 @@ def test_made_by_outside_a_checkout_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))   # not the project's
     with pytest.raises(KC.CalError, match="names the commit"):
         KC.made_by()
+
+
+def test_a_port_left_unwired_fails(tmp_path):
+    arc = {"pin": "A", "out": "Y", "sense": "negative_unate", "side": {}}
+    cell = KC.KitBenchCell("sg13g2_inv_1", ())          # its output Y not given
+    with pytest.raises(KC.CalError, match=r"ports \['Y'\] of the extracted netlist are not wired"):
+        KC.kit_deck(cell, "tt", arc, tmp_path / "x.spice", ["A", "Y", "VDD", "VSS"],
+                    [({}, 0.1, 0.01)], "t")

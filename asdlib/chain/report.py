@@ -36,13 +36,12 @@ import difflib
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from asdlib import ROOT
+from asdlib import ROOT, checkout_state
 from asdlib.chain import (CHAIN_DIR, KIT_CHAINS, MEAN_STAGES, NONCONTROLLING, STAGES, WIRE_FF,
                           ChainError, chained_cells)
 from asdlib.chain import bench as B
@@ -65,15 +64,9 @@ def json_path(corner: str, root: Path = CHAIN_DIR) -> Path:
 
 
 # --- measure -------------------------------------------------------------------------------
-def _git(*args) -> str:
-    p = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True,
-                       check=True, stdin=subprocess.DEVNULL)
-    return p.stdout.strip()
-
-
 def made_by(seconds: float, jobs: int) -> dict:
-    return {"target": "make chain", "commit": _git("rev-parse", "--short", "HEAD"),
-            "uncommitted_changes": bool(_git("status", "--porcelain", "--untracked-files=no")),
+    commit, dirty = checkout_state()
+    return {"target": "make chain", "commit": commit, "uncommitted_changes": dirty,
             "seconds": round(seconds, 1), "parallel_runs": jobs}
 
 

@@ -22,13 +22,12 @@ import argparse
 import json
 import re
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from asdlib import BUILD, ROOT
+from asdlib import BUILD, ROOT, GitError, checkout_state
 from asdlib.chain import KIT_PEX_DIR
 from asdlib.char import bench, kitlib, libread, ngspice
 from asdlib.char import config as K
@@ -60,7 +59,6 @@ class KitBenchCell:
     output_pins: tuple[str, ...]
     style: str = "kit"
     reset: str = ""
-    inputs: tuple = field(default=())
 
 
 def kit_netlist(cell: str) -> Path:
@@ -78,19 +76,19 @@ def kit_points(arc: dict) -> list[tuple[dict, float, float]]:
 def kit_deck(cell: KitBenchCell, corner: str, arc: dict, local: Path, ports: list[str],
              points: list, title: str) -> str:
     """One instance of the kit cell, its side inputs at DC (vhi or 0) as the arc's state
-    says, the arc's input on vin, its outputs on capacitors; a .control loop runs each point
-    (bench.arc_control) with KIT_SETTLE_NS after each input edge."""
+    says, the arc's input on vin, its output pins on capacitors; a .control loop runs each
+    point (bench.arc_control) with KIT_SETTLE_NS after each input edge. A pin the netlist
+    lacks, or a port left unwired, is an error."""
     vdd = CORNERS[corner].vdd
-    side = arc["side"]
-    nodes = {p: ("vhi" if v else "0") for p, v in side.items()}
+    nodes = {p: ("vhi" if v else "0") for p, v in arc["side"].items()}
     nodes[arc["pin"]] = "in0"
-    for p in ports:
-        if p not in nodes and p not in ("VDD", "VSS"):
-            nodes[p] = f"o0_{p}"
-    nodes.update(VDD="vdd", VSS="0")
+    nodes.update({p: f"o0_{p}" for p in cell.output_pins}, VDD="vdd", VSS="0")
     unknown = sorted(set(nodes) - set(ports))
     if unknown:
         raise CalError(f"{title}: pins {unknown} are not ports of the extracted netlist {ports}")
+    unwired = sorted(set(ports) - set(nodes))
+    if unwired:
+        raise CalError(f"{title}: ports {unwired} of the extracted netlist are not wired")
     barc = bench_arc(arc)
     _, t1, _, _ = bench.point_times(cell, barc, points[0][1], K.KIT_SETTLE_NS)
     lines = [ngspice.header(corner, local, title, trtol=K.ARC_TRTOL),
@@ -124,7 +122,8 @@ def measure_arc(cell: str, corner: str, arc: dict, netlist: Path, root: Path = R
     points = kit_points(arc)
     deck = kit_deck(spec, corner, arc, local, ports, points, f"{cell} {corner} {name}")
     vals = ngspice.run(deck, work, name)
-    got = [bench.point_result(spec, corner, bench_arc(arc), p, k, vals,
+    barc = bench_arc(arc)
+    got = [bench.point_result(spec, corner, barc, p, k, vals,
                               f"{cell} {corner} {name} slew {p[1]} load {p[2]}",
                               K.KIT_SETTLE_NS)
            for k, p in enumerate(points)]
@@ -191,16 +190,26 @@ def stats(values: list[tuple[float, str]]) -> dict:
             "worst": abs(worst[0] - 1), "worst_ratio": worst[0], "worst_at": worst[1]}
 
 
+def verdicts(result: dict) -> list[tuple[str, dict, bool, bool]]:
+    """Per table kind of a corner's result: (kind, its stats, |median - 1| within
+    calibration_median_max, mean deviation within calibration_mean_dev_max). The one place
+    the targets are judged (misses, the report, asdlib.unmet.check_calibration)."""
+    out = []
+    for t in TABLES:
+        s = stats(ratios(result, t))
+        out.append((t, s, abs(s["median"] - 1) <= MEDIAN_MAX, s["mean_dev"] <= MEAN_DEV_MAX))
+    return out
+
+
 def misses(result: dict) -> list[str]:
     """The targets a corner's result misses: per table kind |median - 1| over
     calibration_median_max, mean deviation over calibration_mean_dev_max."""
     out = []
-    for t in TABLES:
-        s = stats(ratios(result, t))
-        if abs(s["median"] - 1) > MEDIAN_MAX:
+    for t, s, median_ok, mean_ok in verdicts(result):
+        if not median_ok:
             out.append(f"{result['corner']} {t}: median {s['median']:.4f} "
                        f"(|median - 1| > {MEDIAN_MAX})")
-        if s["mean_dev"] > MEAN_DEV_MAX:
+        if not mean_ok:
             out.append(f"{result['corner']} {t}: mean deviation {s['mean_dev']:.4f} "
                        f"(> {MEAN_DEV_MAX})")
     return out
@@ -222,16 +231,13 @@ def report(results: list[dict], made_by: str) -> str:
          ""]
     for res in results:
         c = res["corner"]
-        miss = misses(res)
         L += [f"## {c}", "", f"{len(res['arcs'])} arcs, {len(ratios(res))} values.", "",
               "| table | values | median | mean deviation | worst | where | verdict |",
               "|---|---:|---:|---:|---:|---|---|"]
-        for t in TABLES:
-            s = stats(ratios(res, t))
-            bad = [m for m in miss if m.startswith(f"{c} {t}:")]
+        for t, s, median_ok, mean_ok in verdicts(res):
             L.append(f"| {t} | {s['n']} | {s['median']:.4f} | {s['mean_dev'] * 100:.2f} % | "
                      f"{s['worst'] * 100:.1f} % ({s['worst_ratio']:.3f}) | {s['worst_at']} | "
-                     f"{'miss' if bad else 'met'} |")
+                     f"{'met' if median_ok and mean_ok else 'miss'} |")
         L += ["", "| cell | values | median | mean deviation | worst | where |",
               "|---|---:|---:|---:|---:|---|"]
         for cell in res["cells"]:
@@ -248,21 +254,14 @@ REPORT_RTOL = 1e-3        # a number of the committed report against the fresh o
                           # unit of its last printed digit: asdlib.views.libcompare.allowed)
 
 
-def _git(*args) -> str:
-    """git in the repository; a folder that is not a checkout is an error (the report names
-    the commit that made it)."""
-    p = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
-    if p.returncode != 0:
-        raise CalError(f"git {' '.join(args)} in {ROOT} failed: {p.stderr.strip()} (the report "
-                       "names the commit that made it)")
-    return p.stdout.strip()
-
-
 def made_by() -> str:
-    dirty = bool(_git("status", "--porcelain", "--untracked-files=no"))
-    return (f"`make calibrate` at commit {_git('rev-parse', '--short', 'HEAD')}"
-            + (" (with uncommitted changes)" if dirty else ""))
+    """The report's `Made by`: the checkout's commit (asdlib.checkout_state); a folder that is
+    not a checkout is an error."""
+    try:
+        commit, dirty = checkout_state(ROOT)
+    except GitError as e:
+        raise CalError(f"{e} (the report names the commit that made it)") from None
+    return f"`make calibrate` at commit {commit}" + (" (with uncommitted changes)" if dirty else "")
 
 
 def committed_differences(committed: str, fresh: str) -> list[str]:

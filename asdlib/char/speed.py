@@ -131,25 +131,33 @@ def accuracy(corner: str, lib: Path | None, sample=SAMPLE) -> dict:
     return res
 
 
+def characterise(cells: list[str], corner: str, workers: int, out: Path, label: str,
+                 netlist_dir: Path = PEX_DIR, tree: Path = ROOT) -> None:
+    """`python -m asdlib.char.liberty` of the source tree `tree` (its asdlib) on the cells'
+    netlists in netlist_dir and this build's layouts, writing out; a failed run is an error
+    naming label."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cmd = [sys.executable, "-m", "asdlib.char.liberty", *cells, "--corner", corner,
+           "--out", str(out), "--workers", str(workers),
+           "--netlist-dir", str(netlist_dir), "--gds-dir", str(GDS_DIR)]
+    env = dict(os.environ, PYTHONPATH=str(Path(tree).resolve()))
+    p = subprocess.run(cmd, cwd=tree, env=env, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    if p.returncode != 0:
+        raise SpeedError(f"{label}: the characterisation failed (rc {p.returncode}):\n"
+                         + (p.stdout + p.stderr)[-3000:])
+
+
 def cost(tree: Path, cells: list[str], corner: str, workers: int, tag: str) -> dict:
     """Wall and core seconds of the Liberty characterisation of `cells` by the source tree
     `tree` (its asdlib), on this build's netlists and layouts; the table values of the
     Liberty it wrote."""
     out = RUNS / "cost" / f"{tag}_{corner}.lib"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cmd = [sys.executable, "-m", "asdlib.char.liberty", *cells, "--corner", corner,
-           "--out", str(out), "--workers", str(workers),
-           "--netlist-dir", str(PEX_DIR), "--gds-dir", str(GDS_DIR)]
-    env = dict(os.environ, PYTHONPATH=str(Path(tree).resolve()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=tree, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+    characterise(cells, corner, workers, out, tag, tree=tree)
     wall = time.time() - t0
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if p.returncode != 0:
-        raise SpeedError(f"{tag}: the characterisation failed (rc {p.returncode}):\n"
-                         + (p.stdout + p.stderr)[-3000:])
     lib = libread.read(out)
     values = 0
     for cell in cells:
@@ -207,9 +215,8 @@ def table_moves(base: dict, other: dict, label: str) -> dict[str, tuple[float, s
     for key, rows in base.items():
         if key not in other:
             raise SpeedError(f"{label}: no table {key}")
-        kind = key.split()[2]
-        for t, (d, where) in worst_difference({"v": other[key]}, {"v": rows}, f"{key} {label}").items():
-            merge_worst(out, {kind: (d, where)})
+        d, where = worst_difference({"v": other[key]}, {"v": rows}, f"{key} {label}")["v"]
+        merge_worst(out, {key.split()[2]: (d, where)})
     return out
 
 
@@ -225,13 +232,7 @@ def sensitivity(cells: list[str], corner: str, workers: int, rel: float = SENSIT
             text = (PEX_DIR / f"{cell}.spice").read_text()
             (folder / f"{cell}.spice").write_text(text if factor == 1.0 else scale_capacitors(text, factor))
         out = folder / f"{corner}.lib"
-        p = subprocess.run([sys.executable, "-m", "asdlib.char.liberty", *cells, "--corner", corner,
-                            "--out", str(out), "--workers", str(workers), "--netlist-dir",
-                            str(folder), "--gds-dir", str(GDS_DIR)], capture_output=True,
-                           text=True, stdin=subprocess.DEVNULL)
-        if p.returncode != 0:
-            raise SpeedError(f"sensitivity {label}: the characterisation failed (rc {p.returncode}):\n"
-                             + (p.stdout + p.stderr)[-3000:])
+        characterise(cells, corner, workers, out, f"sensitivity {label}", netlist_dir=folder)
         libs[label] = lib_tables(libread.read(out), cells)
     moves = {}
     for label in list(libs)[1:]:
